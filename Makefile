@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------
+# Makefile    Build rules for the segtap DLL
+# ------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS      := receiver bias delay_cell tap_mux fine_stage pd div4 strobe_buffer por code_flop
+
+# ---------------------------------------------------------------- netlists
+
+# build/xschem holds xschem's own output (top .subckt commented out), which
+# signoff reads; build/netlist holds the same with the .subckt restored, for
+# decks run by hand.
+XSCHEM_NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS        := $(CELLS:%=build/netlist/%.spice)
+
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON     ?= python3
+
+.PHONY: all setup netlists test unit loop clean
+all: netlists cosim
+
+# ---------------------------------------------------------------- set-up
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+netlists: $(XSCHEM_NETLISTS) $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice $(CURDIR)/$<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/netlist/%.spice: build/xschem/%.spice
+	@mkdir -p build/netlist
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' $< > $@
+
+-include rtl/rtl.mk
+
+# ---------------------------------------------------------------- benches and tests
+
+# The closed loop at the typical corner, as sign-off runs it.
+loop: setup all
+	signoff sim signoff/segtap.toml loop --corner tt_1p20V_25C
+
+unit: setup all
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/ is run whole; SIGNOFF FAIL or ERROR stops.
+test: unit logic-test
+	@for config in $(CONFIGS); do \
+	    signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# register.py    Load timing of a code register against clk_logic
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure  # noqa: E402
+from benches.spicebench import BenchError, environment, includes, run_ngspice  # noqa: E402
+
+# ---------------------------------------------------------------- stimulus
+
+FREQUENCY    = 533e6        # register clock, the fastest input clock
+CYCLES       = 40           # logic cycles; clk_logic drifts through one input period
+EDGE         = 50e-12
+EARLY_OUTPUT = 0.3e-9       # fastest logic output after clk_logic (bits 8 to 4)
+LATE_OUTPUT  = 3.3e-9       # slowest logic output, 2T less margin (bits 3 to 0)
+SETTLE       = 0.3e-9       # after a load, before q is read
+MAX_STEP     = 25e-12
+
+
+def pwl(times, levels, vdd):
+    """PWL points of a logic waveform with finite edges."""
+    points = ["0 0"]
+    level = 0
+    for time, new in zip(times, levels):
+        if new != level:
+            points += [f"{time:.6e} {level * vdd}", f"{time + EDGE:.6e} {new * vdd}"]
+            level = new
+    return " ".join(points)
+
+
+def deck(setting):
+    vdd = setting["vdd"]
+    period = 1 / FREQUENCY
+    logic = 4 * period + period / CYCLES
+    stop = (CYCLES + 1) * logic
+    edges = np.arange(CYCLES + 1) * logic + logic / 2
+    words = [index % 2 for index in range(CYCLES + 1)]
+    early = pwl(edges + EARLY_OUTPUT, words, vdd)
+    late = pwl(edges + LATE_OUTPUT, words, vdd)
+    lines = [f"segtap code register against a drifting clk_logic",
+             includes(setting),
+             f"vdd vdd 0 {vdd}",
+             f"vclock clock_source 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE} {period})",
+             f"vlogic logic_source 0 pulse(0 {vdd} {logic / 2} {EDGE} {EDGE} {logic / 2 - EDGE} {logic})",
+             "xclock clk clock_source vdd 0 sg13g2_buf_1",
+             "xlogic clk_logic logic_source vdd 0 sg13g2_buf_1",
+             f"vearly early 0 pwl({early})",
+             f"vlate late 0 pwl({late})",
+             "xregister clk clk_logic early early early early early late late late late",
+             "+ q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 code_register"]
+    lines += [f"cload{bit} q{bit} 0 10f" for bit in range(9)]
+    lines += [".control",
+              f"tran 1p {stop} 0 {MAX_STEP}",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata register.txt v(clk_logic) v(xregister.gclk) " + " ".join(f"v(q{bit})" for bit in range(8, -1, -1)),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", logic
+
+
+def figures(wave, vdd, logic):
+    """Loads per logic cycle, their delay, and loads that caught a mixed code."""
+    time = wave["time"]
+    half = vdd / 2
+    logic_edges = measure.crossings(time, wave["v(clk_logic)"], half, "rise")
+    loads = measure.crossings(time, wave["v(xregister.gclk)"], half, "rise")
+    if logic_edges.size < 4 or loads.size < 4:
+        raise BenchError("the register saw fewer than four logic cycles or loads")
+    counts = [int(np.sum((loads > start) & (loads <= end))) for start, end in zip(logic_edges[1:-1], logic_edges[2:])]
+    _, delay = measure.following(logic_edges[1:-1], loads, logic)
+    reads = loads[loads + SETTLE < time[-1]] + SETTLE
+    code = measure.sample(time, measure.decode([wave[f"v(q{bit})"] for bit in range(8, -1, -1)], vdd), reads)
+    mixed = int(np.sum((code != 0) & (code != 511)))
+    return {"loads_per_cycle_min": min(counts), "loads_per_cycle_max": max(counts),
+            "load_delay_min_ns": float(delay.min() * 1e9), "load_delay_max_ns": float(delay.max() * 1e9),
+            "mixed_loads": mixed}
+
+
+def main():
+    try:
+        setting = environment("register")
+        text, logic = deck(setting)
+        run_ngspice(setting["dir"], "register.sp", text)
+        names = ["time", "v(clk_logic)", "v(xregister.gclk)"] + [f"v(q{bit})" for bit in range(8, -1, -1)]
+        wave = measure.read_wrdata(setting["dir"] / "register.txt", names)
+        result = figures(wave, setting["vdd"], logic)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"register: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(measure.figure_line(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

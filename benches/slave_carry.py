@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# slave_carry.py    Strobe edges while the slave carries tap 3 to 4
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure  # noqa: E402
+from benches.spicebench import (BenchError, clock_source, environment, includes,  # noqa: E402
+                                line_delays, run_ngspice)
+
+# ---------------------------------------------------------------- stimulus
+
+FREQUENCY   = 300e6       # the carry between taps 3 and 4 falls at T = 16 tau
+DUTY        = 0.55        # the widest duty that the receiver may pass
+TOGGLES     = 6           # code changes, alternately up and down
+HOLD_CYCLES = 2           # logic cycles between code changes
+LAUNCH      = 0.5e-9      # code launch after the clk_logic edge
+RUNT        = 0.3         # a pulse narrower than this share of T is a runt
+MAX_STEP    = 25e-12
+
+
+def pick_band(setting):
+    """The band whose tap 16 lies nearest one period, with its cell delay and K."""
+    period = 1 / FREQUENCY
+    found = {}
+    low, high = 0, 7
+    while low < high:
+        middle = (low + high) // 2
+        found[middle] = line_delays(setting, middle, FREQUENCY, DUTY)
+        if found[middle][0][15] > period:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [band for band in (low - 1, low) if 0 <= band <= 7]
+    for band in candidates:
+        if band not in found:
+            found[band] = line_delays(setting, band, FREQUENCY, DUTY)
+    band = min(candidates, key=lambda one: abs(found[one][0][15] - period))
+    taps, delta = found[band]
+    tau = float(np.mean(np.diff(taps[3:])))
+    return band, tau, tau / delta
+
+
+def code_bits(coarse, fine):
+    """s_code bits 8 to 0 of a tap (1 to 16) and fine code."""
+    word = (coarse - 1) << 5 | fine
+    return [word >> bit & 1 for bit in range(8, -1, -1)]
+
+
+def deck(setting, band, k_steps):
+    vdd = setting["vdd"]
+    period = 1 / FREQUENCY
+    below = code_bits(3, min(31, int(round(k_steps)) - 1))
+    above = code_bits(4, 0)
+    drive = []
+    for bit, (low, high) in zip(range(8, -1, -1), zip(below, above)):
+        node = {(0, 0): "0", (1, 1): "vdd", (0, 1): "toggle", (1, 0): "toggle_b"}[(low, high)]
+        drive.append(node)
+    stop = (6 + TOGGLES * HOLD_CYCLES) * 4 * period
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    taps = " ".join(f"stap{index}" for index in range(1, 17))
+    return f"""segtap slave path across the carry between taps 3 and 4
+{includes(setting)}
+vdd vdd 0 {vdd}
+{clock_source(vdd, FREQUENCY, DUTY)}
+vband0 band0 0 {bits[0] * vdd}
+vband1 band1 0 {bits[1] * vdd}
+vband2 band2 0 {bits[2] * vdd}
+vmode mode 0 {vdd}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+xreceiver clk_in rclk vdd 0 receiver
+xdivider rclk clk_logic vdd 0 div4
+xgate slave_in rclk vdd vdd 0 sg13g2_lgcp_1
+xline slave_in {taps} vn vp vdd 0 delay_line
+xmux {taps} ssel2 ssel3 o0 o1 o2 o3 vdd 0 tap_mux
+xfine o0 o1 o2 o3 ssel0 ssel1 sfine0 sfine1 sfine2 sfine3 sfine4 vn vp strobe vdd 0 fine_stage
+xdqs strobe dqs_out vdd 0 strobe_buffer
+xcopy strobe strobe_copy vdd 0 strobe_buffer
+xinvert slave_clk strobe_copy vdd 0 sg13g2_inv_1
+xregister slave_clk clk_logic {' '.join(drive)}
++ ssel3 ssel2 ssel1 ssel0 sfine4 sfine3 sfine2 sfine1 sfine0 vdd 0 code_register
+cdqs dqs_out 0 100f
+
+* the logic's stand-in: the code flips every {HOLD_CYCLES} logic cycles
+.model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50e-12 t_fall=50e-12
+.model flop d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0
+.model launch d_buffer rise_delay={LAUNCH} fall_delay={LAUNCH}
+aclock [clk_logic] [d_clock] to_digital
+ahalf d_half_b d_clock null null d_half d_half_b flop
+aflip d_flip_b d_half null null d_flip d_flip_b flop
+alaunch d_flip d_toggle launch
+alaunch_b d_flip_b d_toggle_b launch
+aout [d_toggle d_toggle_b] [toggle toggle_b] to_analog
+.control
+tran 1p {stop} 0 {MAX_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata carry.txt v(clk_in) v(dqs_out) v(ssel0) v(ssel1) v(sfine0)
+.endc
+.end
+""", period
+
+
+def figures(wave, vdd, period):
+    """Strobe edges in every input period, the narrowest pulse, and the carries seen."""
+    time = wave["time"]
+    half = vdd / 2
+    start = time[-1] - TOGGLES * HOLD_CYCLES * 4 * period
+    inputs = measure.crossings(time, wave["v(clk_in)"], half, "rise")
+    inputs = inputs[inputs > start]
+    rises = measure.crossings(time, wave["v(dqs_out)"], half, "rise")
+    falls = measure.crossings(time, wave["v(dqs_out)"], half, "fall")
+    counts = [int(np.sum((rises > a) & (rises <= b))) for a, b in zip(inputs[:-1], inputs[1:])]
+    edges = np.sort(np.concatenate([rises[rises > start], falls[falls > start]]))
+    if edges.size < 4 or not counts:
+        raise BenchError("the strobe shows fewer than four edges in the window")
+    pulses = np.diff(edges)
+    select = measure.decode([wave["v(ssel1)"], wave["v(ssel0)"]], vdd)
+    carries = int(np.sum(np.diff(select[time > start]) != 0))
+    return {"edges_per_period_min": min(counts), "edges_per_period_max": max(counts),
+            "narrowest_pulse_ps": float(pulses.min() * 1e12),
+            "runts": int(np.sum(pulses < RUNT * period)), "carries": carries}
+
+
+def main():
+    try:
+        setting = environment("slave_carry")
+        band, tau, k_steps = pick_band(setting)
+        text, period = deck(setting, band, k_steps)
+        run_ngspice(setting["dir"], "carry.sp", text)
+        names = ["time", "v(clk_in)", "v(dqs_out)", "v(ssel0)", "v(ssel1)", "v(sfine0)"]
+        wave = measure.read_wrdata(setting["dir"] / "carry.txt", names)
+        result = figures(wave, setting["vdd"], period)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"slave_carry: {error}", file=sys.stderr)
+        return 1
+    print(f"band {band}, tau {tau * 1e12:.1f} ps, T/tau {period / tau:.2f}, K {k_steps:.2f}")
+    for name, value in result.items():
+        print(measure.figure_line(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

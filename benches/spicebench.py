@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------
+# spicebench.py    Shared set-up of the segtap command benches
+# ------------------------------------------------------------------
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from benches import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LEVELS = [ROOT / "spice/delay_line.spice", ROOT / "spice/code_register.spice", ROOT / "spice/segtap_analog.spice"]
+
+SOURCE_OHMS = 200
+SOURCE_EDGE = 150e-12
+LINE_STEP   = 20e-12
+
+
+class BenchError(RuntimeError):
+    """A bench that can't produce its figures."""
+
+
+def environment(bench, needs=()):
+    """The corner's set-up from signoff, with every file the bench needs checked."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"run through signoff (signoff sim signoff/segtap.toml {bench} --corner NAME); "
+                         f"{', '.join(missing)} unset")
+    setting = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(setting[name]).is_file():
+            raise BenchError(f"{name} names {setting[name]}, which is missing")
+    for path in [STDCELLS, *LEVELS, *needs]:
+        if not Path(path).is_file():
+            raise BenchError(f"{path} is missing (run make)")
+    return {"dir": Path(setting["SIGNOFF_DIR"]), "header": setting["SIGNOFF_HEADER"],
+            "netlist": setting["SIGNOFF_NETLIST"], "vdd": float(setting["SIGNOFF_VDD"]),
+            "corner": setting["SIGNOFF_CORNER"]}
+
+
+def includes(setting):
+    files = [setting["header"], setting["netlist"], STDCELLS, *LEVELS]
+    return "\n".join(f'.include "{path}"' for path in files)
+
+
+def clock_source(vdd, frequency, duty=0.5, name="source", node="clk_in"):
+    """A pulse clock behind the source impedance, with the duty measured at half swing."""
+    period = 1 / frequency
+    high = duty * period - SOURCE_EDGE
+    return (f"vclock_{name} {name} 0 pulse(0 {vdd} 0 {SOURCE_EDGE} {SOURCE_EDGE} {high} {period})\n"
+            f"rsource_{name} {name} {node} {SOURCE_OHMS}")
+
+
+def run_ngspice(folder, deck_name, text):
+    """Run one deck in batch mode; a failed run raises with the lines that say why."""
+    deck = folder / deck_name
+    deck.write_text(text)
+    log = folder / (deck.stem + ".log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    lines = log.read_text(errors="replace").splitlines()
+    bad = [line for line in lines
+           if line.lstrip().lower().startswith(("error", "fatal"))
+           or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
+    if status != 0 or bad:
+        detail = "; ".join(bad[:3]) or f"ngspice exited with status {status}"
+        raise BenchError(f"{deck_name} failed: {detail} (see {log})")
+    return lines
+
+
+# ---------------------------------------------------------------- line probe
+
+def line_deck(setting, band, frequency, duty):
+    """Bias, gates, master line, replica, and fine stages at fine 0 and 31 for one band.
+
+    Each mux drives two fine stages, at fine 0 and 31, so the master and the replica paths
+    carry the same load and their difference is the loop's.
+    """
+    period = 1 / frequency
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    taps = " ".join(f"tap{index}" for index in range(1, 17))
+    probes = " ".join(f"v(tap{index})" for index in range(1, 17))
+    return f"""segtap line at one band
+{includes(setting)}
+vdd vdd 0 {setting['vdd']}
+{clock_source(setting['vdd'], frequency, duty)}
+vband0 band0 0 {bits[0] * setting['vdd']}
+vband1 band1 0 {bits[1] * setting['vdd']}
+vband2 band2 0 {bits[2] * setting['vdd']}
+vmode mode 0 {setting['vdd']}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+xreceiver clk_in rclk vdd 0 receiver
+xgate line_in rclk vdd vdd 0 sg13g2_lgcp_1
+xgate_ref ref_in rclk vdd vdd 0 sg13g2_lgcp_1
+xline line_in {taps} vn vp vdd 0 delay_line
+xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
+xfine_zero o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
+xfine_full o0 o1 o2 o3 0 0 vdd vdd vdd vdd vdd vn vp full vdd 0 fine_stage
+xref_mux ref_in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 r0 r1 r2 r3 vdd 0 tap_mux
+xref_fine r0 r1 r2 r3 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
+xref_twin r0 r1 r2 r3 0 0 vdd vdd vdd vdd vdd vn vp twin vdd 0 fine_stage
+xload_zero1 zero nz1 vdd 0 strobe_buffer
+xload_zero2 zero nz2 vdd 0 strobe_buffer
+xload_full1 full nf1 vdd 0 strobe_buffer
+xload_full2 full nf2 vdd 0 strobe_buffer
+xload_ref1 ref nr1 vdd 0 strobe_buffer
+xload_ref2 ref nr2 vdd 0 strobe_buffer
+xload_twin1 twin nt1 vdd 0 strobe_buffer
+xload_twin2 twin nt2 vdd 0 strobe_buffer
+.control
+op
+print all > bias_op.txt
+tran 1p {5 * period} 0 {LINE_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata line.txt v(line_in) {probes} v(zero) v(full) v(ref)
+.endc
+.end
+"""
+
+
+def line_delays(setting, band, frequency, duty=0.5):
+    """Delays at one band: master path against the replica at each tap and fine 0, the
+    fine step, and the bias operating point (node, volts)."""
+    folder = setting["dir"]
+    run_ngspice(folder, f"line_band{band}.sp", line_deck(setting, band, frequency, duty))
+    names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
+    wave = measure.read_wrdata(folder / "line.txt", names)
+    half = setting["vdd"] / 2
+    edges = {name: measure.crossings(wave["time"], wave[name], half, "rise") for name in names[1:]}
+    short = [name for name, found in edges.items() if found.size < 3]
+    if short:
+        raise BenchError(f"{', '.join(short)} at band {band} show fewer than three edges")
+    taps = np.array([edges[f"v(tap{index})"][2] - edges["v(line_in)"][2] for index in range(1, 17)])
+    offset = edges["v(zero)"][2] - edges["v(ref)"][2] - taps[0]
+    delta = (edges["v(full)"][2] - edges["v(zero)"][2]) / 31
+    operating = {}
+    for line in (folder / "bias_op.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and (words[0].startswith("xbias.") or words[0] in ("vn", "vp")):
+            operating[words[0]] = float(words[2])
+    if "vn" not in operating or "vp" not in operating:
+        raise BenchError(f"the bias operating point at band {band} lacks vn or vp")
+    return {"taps": taps, "paths": taps + offset, "delta": delta, "bias": operating}

@@ -1,0 +1,453 @@
+Logic (segtap_logic)
+====================
+
+1 Design
+--------
+
+``segtap_logic`` closes the loop of the DLL. It runs from ``clk_logic``, the
+received clock divided by 4 (75 to 133 MHz), reads the retimed phase
+detector decision ``early`` once a cycle and drives the bias band, the mode,
+the master clock gate and the master and slave codes. A code is
+``{C-1, F}``, with C the tap (1 to 16) and F the fine code (0 to 31), so the
+master delay is ``C*tau + F*delta`` and K is ``tau/delta``. The logic is one
+SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 1826 generic
+cells, of which 163 are flip-flops (``make logic-lint``).
+
+The power-on reset ``rst_n`` is applied asynchronously and released through
+a two-flop synchroniser, so register writes in the two cycles after its
+release are lost.
+
+1.1 Ports
+~~~~~~~~~
+
+The ports are listed in the following table.
+
+============== ===== ====== ====================================================
+Port           Dir   Width  Function
+============== ===== ====== ====================================================
+clk            in    1      ``clk_logic``
+rst_n          in    1      power-on reset, active low
+early          in    1      detector decision, 1 when the master is short of T
+band           out   3      bias band, 0 fastest to 7 slowest
+mode           out   1      1 compensated, 0 fallback
+master_on      out   1      enable of the master clock gate
+m_code         out   9      master ``{C-1, F}``
+s_code         out   9      slave ``{C_s-1, F_s}``
+lock           out   1      lock
+out_of_range   out   1      the clock lies outside what the line can lock
+reg_addr       in    3      register address
+reg_wdata      in    16     write data
+reg_we         in    1      write enable, sampled at ``clk``
+reg_rdata      out   16     read data of ``reg_addr``, combinational
+============== ===== ====== ====================================================
+
+1.2 Sample validity
+~~~~~~~~~~~~~~~~~~~
+
+The logic assumes the latency of the detector path. A code set at edge n
+is seen in the sample of edge n+2, and the sample of edge n+1 is
+unreliable. After ``master_on`` rises at edge n the line refills in one
+cycle and the first valid sample arrives at edge n+3. A sample counts as a
+vote only when the code did not change at the previous edge and the master
+ran through the two cycles behind it. At the shortest interval the master
+therefore moves at most every second cycle, and in lock its code
+alternates between the two codes on either side of the lock point.
+
+The bias needs 50 ns after a band step, which is 6.7 cycles at 533 MHz.
+Because a sample reflects the compare of the cycle before last, the logic
+takes its first sample 8 cycles after a one-band step, which leaves the
+bias 7 cycles, and 9 cycles after a jump of more than one band, which
+leaves 8. A jump is a restart, a mode change, the return to band 0 after a
+failed re-acquisition, or a preset to a distant band. Line fill after
+reset takes the same 9 cycles.
+
+1.3 State machine
+~~~~~~~~~~~~~~~~~
+
+The states and their codes, as read in STATUS, are listed in the following
+table.
+
+==== ============ ===============================================================
+Code State        Action and exit
+==== ============ ===============================================================
+0    IDLE         CTRL enable is 0. Codes held, ``master_on`` low.
+1    FILL         Line fill and bias wait after reset, restart or a mode change.
+2    BAND_SEARCH  Probes each band from 0 to 7 (section 1.4).
+3    COARSE       Binary search over taps 9 to 16 at fine 0.
+4    FINE         Successive approximation of F at tap C.
+5    CAL_FIRST    Tracks at tap C and averages a window of eight updates.
+6    CAL_SECOND   Tracks one tap away and averages again, then sets K.
+7    LOCK_DETECT  Tracks until four direction reversals are counted.
+8    LOCKED       Tracks at the interval of INTERVAL, ``lock`` high.
+9    HOLD         Loss of lock with auto relock off. Codes held.
+10   NO_RANGE     ``out_of_range`` high, the search stopped.
+11   CAL_FAIL     K could not be measured. Tracks within the fine range,
+                  never declares lock.
+12   FORCED       OVERRIDE force set. Codes from MCODE and SCODE.
+13   CAL_PROBE    Probes the next tap at fine 0 to place the second window.
+==== ============ ===============================================================
+
+Acquisition runs FILL, BAND_SEARCH, COARSE, FINE, CAL_FIRST, CAL_SECOND and,
+when fewer than four reversals were seen in CAL_SECOND, LOCK_DETECT. A
+restart (CTRL restart bit, a change of CTRL mode, enable set again, or force
+released) returns to FILL.
+
+1.4 Search
+~~~~~~~~~~
+
+A probe applies a tap at fine 0 and decides by the majority of three valid
+samples. A sample of delay x is high when x modulo T lies above
+``(1-d)T``, with d the duty cycle. At each band the logic probes tap 16,
+tap 10, tap 4 and tap 3 in turn, and accepts the band when tap 16 is low,
+tap 10 high and taps 4 and 3 low. It stops at the first probe that fails.
+A failed band moves the search to the next slower band, and rejecting band
+7 raises ``out_of_range``.
+
+On band 0 every outcome other than acceptance is followed by probes of
+taps 6, 5 and 3, and a high one raises ``out_of_range``, because the clock
+is then faster than the line follows. On a band that is early (D16 < T)
+these taps all lie below 0.375T and sample low. Tap 3 in the acceptance
+rule rejects the aliases that taps 16, 10 and 4 pass with D16 near 4.3T,
+for example 975 MHz on the slow corner with band steps of 1.25.
+
+Band 0 is accepted, and the loop locks at D = T, up to D16 = (2-d)T, since
+tap 16 still samples low there. The flag therefore rises from D16 = 1.5T at
+duty cycles from 50%, and from 1.55T at 45%. Above D16 = 6T, which is
+2.7 GHz on the slow corner, duty cycles below 50% open alias windows again
+(D16 of 6.0 to 6.2T and near 6.4T and 8T at 45%). Those clocks lie far
+beyond what the receiver passes.
+
+The coarse search then finds the largest tap C in 9 to 16 whose master path
+is still early, and the fine search finds the largest F that is early at
+tap C. The lock point then lies in the range 0 to K of the fine code at tap C.
+
+1.5 K calibration
+~~~~~~~~~~~~~~~~~
+
+The loop tracks at tap C from the fine result, and the codes of eight
+updates are summed in a window. A window opens at a reversal, where the two
+updates before it count as the first two because that code was held
+through them. A second move in one direction drops the window, which then
+waits for the next reversal, so a window only ever holds the two codes
+around the lock point and never averages codes taken before the loop
+converged.
+
+The second window tracks the same delay one tap away. The lower code a of
+the first window picks the side. Since the lock point moves by K, which is
+15.5 steps at most, the second window goes to tap C-1 for a up to 14 and to
+tap C+1 for a of 16 or more. For a of 15 the logic probes tap C+1 at fine 0
+(CAL_PROBE), and an early result puts the lock point on tap C+1. The second
+window starts at a plus or minus the current K and tracks to its lock
+point. K in quarter steps is half the difference of the two window sums.
+
+After the search the lock point x at tap C lies below K. The first window
+holds the codes ``floor(x)`` and ``floor(x)+1`` at tap C and the second the
+two codes around ``x+K`` at tap C-1, so neither reaches past 0 or 31 for any
+K up to 15.5.
+A margin of two codes from the ends cannot be kept for every lock point at
+that K. The two windows span K codes and the lock point can sit anywhere in
+0 to K, so with a span of exactly two coarse steps the codes reach 0 for F
+of 0 and 31 for F of 15.
+
+A fine code that leaves 0 to 31 in the first window, which only a preset
+far from lock or a wrong detector decision can cause, steps over by K and
+starts that window again, twice at most. The calibration fails, and the
+loop enters CAL_FAIL, when the code leaves the fine range in the second
+window, when a third restart would be needed, or when K falls outside 10 to
+16. A K of 16 is kept as 15.75, the most that SLAVE holds. K resets to 13.5.
+
+Note that a detector without noise resolves each lock point only to the
+nearest step, so the measured K is the integer below or above tau/delta,
+and its error stays below one step. Its effect on the strobe is
+``(K_measured - K)(C/4 - C_s)`` steps.
+
+1.6 Tracking and loss of lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Tracking moves F by one step per update, by the majority of the valid votes
+in the interval. Acquisition and lock detection update every cycle. In lock
+the interval is ``2^k`` cycles in compensated mode and one cycle in
+fallback mode. In compensated mode the master is gated off for each
+interval except the last ``wake + 2`` cycles before the update (refill,
+latency and ``wake`` samples). An interval shorter than ``wake + 4`` cycles
+keeps the master running.
+
+A fine code that leaves 0 to 31 carries into C by K rounded. Loss of lock
+is declared on a carry beyond tap 16 or below tap 9, or on a run of more
+than ``2K + 8`` updates in one direction. With auto relock on, the logic
+then runs the fine search at the current band and tap, then the coarse
+search, and the full band search only when both end at the edge of their
+range. Each success leads to LOCK_DETECT, keeping K. With auto relock off
+the loop enters HOLD.
+
+1.7 Slave mapping
+~~~~~~~~~~~~~~~~~
+
+The slave takes a quarter of the master position ``C*K + F``, with F
+averaged over blocks of four updates, so master dither does not reach the
+strobe. A block that holds a carry is dropped. With ``C = 4q + r`` the
+quarter is ``q*K + (r*K + F)/4``, and the second term lies below 2K for K
+of 10 or more, so ``C_s`` is q or q+1 after one compare and ``F_s`` is the
+rest rounded to a step. The slave code is loaded at the end of each block,
+and a new K maps the average of the calibration window at the edge that
+sets it. The mapping error is at most half a step.
+
+1.8 Preset, track and force
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A write of OVERRIDE with preset set and force clear loads band, C and F
+from MCODE at that edge and enters CAL_FIRST. Votes wait for the bias as in
+section 1.2 when the band changes, and never less than a wait that is still
+running. Lock is declared at the end of the second calibration window,
+since reversals are counted there, and never before K is set. With force
+set, band and ``m_code`` follow MCODE, ``s_code`` follows SCODE, the loop is
+frozen and ``master_on`` is high.
+
+2 Register map
+--------------
+
+The registers are listed in the following table. Bits 15 to 12 are
+reserved in every register and read 0.
+
+======= ========== ======= =======================================================
+Address Name       Reset   Content
+======= ========== ======= =======================================================
+0       CTRL       0x0007  enable, mode, auto relock, restart
+1       INTERVAL   0x0030  update exponent k, wake samples
+2       OVERRIDE   0x0000  force, preset and track
+3       MCODE      0x0000  band, C-1 and F to force or preset
+4       SCODE      0x0000  C_s-1 and F_s to force
+5       CODES      0x01e0  band, C-1 and F now (read only)
+6       SLAVE      0xd860  slave code and K (read only)
+7       STATUS     --      lock, loss of lock, range, state (read only but bit 1)
+======= ========== ======= =======================================================
+
+The fields are listed in the following table. W1 marks a bit that acts on
+a write of 1 and reads 0, and W1C a bit that a write of 1 clears.
+
+========== ======= ====== ================================================================
+Register   Bits    Access Field
+========== ======= ====== ================================================================
+CTRL       0       RW     enable. 0 holds the loop in IDLE, 1 again restarts the search
+CTRL       1       RW     mode, 1 compensated, 0 fallback. A change restarts the search
+CTRL       2       RW     auto relock after loss of lock
+CTRL       3       W1     restart the search
+INTERVAL   3:0     RW     k, update interval ``2^k`` cycles in lock, compensated mode
+INTERVAL   7:4     RW     wake, valid samples before each update, 3 where set lower
+OVERRIDE   0       RW     force codes from MCODE and SCODE, loop frozen
+OVERRIDE   1       W1     start preset and track from MCODE, ignored with bit 0 set
+MCODE      4:0     RW     F
+MCODE      8:5     RW     C-1
+MCODE      11:9    RW     band
+SCODE      4:0     RW     F_s
+SCODE      8:5     RW     C_s-1
+CODES      4:0     RO     F
+CODES      8:5     RO     C-1
+CODES      11:9    RO     band
+SLAVE      8:0     RO     ``s_code``
+SLAVE      15:10   RO     K in quarter steps, 54 at reset, 40 to 63 once measured
+STATUS     0       RO     lock
+STATUS     1       W1C    loss of lock, sticky
+STATUS     2       RO     out of range
+STATUS     3       RO     last detector sample
+STATUS     7:4     RO     state (section 1.3)
+STATUS     8       RO     ``master_on``
+========== ======= ====== ================================================================
+
+3 Timing
+--------
+
+Cycle counts are in ``clk_logic`` cycles and are listed in the following
+table, with the figures of ``make logic-bench`` and ``make logic-sweep``.
+
+====================================== ===========================================
+Step                                   Cycles
+====================================== ===========================================
+Reset release                          2
+Line fill after reset or mode change   9 to the first sample
+Probe (apply, unreliable sample, 3)    4
+Band step (8 for the bias, 3)          11 to decide tap 16
+Band accepted (taps 16, 10, 4, 3)      4 probes, 16
+Band 0 range checks (taps 6, 5, 3)     12 when band 0 is not accepted
+Coarse search                          12
+Fine search                            20
+Calibration                            two windows of 8 updates from a reversal,
+                                       4 more for a side probe
+Lock from reset, model                 76 to 181 (bench), 189 at most (sweep),
+                                       2.49 us at 300 MHz
+Range flag from reset                  16 (800 MHz), 20 (975 MHz), 30 at most
+                                       for D16/T of 1.5 to 6
+Preset and track to lock, 4 steps      35 and 37 (bench, K 13.5), 43 at most
+                                       at tap C for K of 12 to 15.5 (sweep)
+Preset and track to lock, 8 steps      43 and 45 (bench, K 13.5), 53 at most
+                                       (sweep)
+Slave code after a block or a new K    1
+Master awake per interval, k >= 3      ``wake + 2``
+====================================== ===========================================
+
+The worst lock from reset is on the fast table at 300 MHz, where the
+search steps through all eight bands. The sweep bounds each preset run by a budget of 32
+cycles, plus 2 for every step walked to the first lock point and from the
+start of the second window to its own, plus 4 for a side probe.
+
+4 Co-simulation wrapper
+-----------------------
+
+``rtl/segtap_cosim.sv`` wraps the logic for ``d_cosim`` in one input and
+one output vector, because vlnggen orders separate ports by name. The first
+node of each list in the instance is the most significant bit. The input
+bits are listed in the following table.
+
+========== =====================
+din bits   Signal
+========== =====================
+22         rst_n
+21         clk
+20         early
+19         reg_we
+18:16      reg_addr[2:0]
+15:0       reg_wdata[15:0]
+========== =====================
+
+The output bits are listed in the following table.
+
+========== =====================
+dout bits  Signal
+========== =====================
+40:38      band[2:0]
+37         mode
+36         master_on
+35:27      m_code[8:0]
+26:18      s_code[8:0]
+17         lock
+16         out_of_range
+15:0       reg_rdata[15:0]
+========== =====================
+
+``make cosim`` builds ``build/cosim/segtap_cosim.so`` with ``ngspice
+vlnggen``. The Verilator shim installed with ngspice 45 tests output bits
+with an ``int`` shift, so dout bits 32 to 40 read back as bits 0 to 8. The
+build places a copy with a 64-bit shift ahead of the installed one.
+``make cosim-test`` runs ``tests/logic/cosim.sp``, which reads the codes
+during the fill and after the range flag and prints ``cosim_errors``. With
+the stock shim it prints 6.
+
+5 Verification
+--------------
+
+5.1 Benches
+~~~~~~~~~~~
+
+The bench ``tests/logic/logic_tb.sv`` closes the loop around a behavioural
+model (``tests/logic/loop_model.sv``) of the line, the sampling detector with
+its two-cycle latency, band settling and master refill. The model gives a
+random answer for a sample right after a code change, for a stopped master,
+and for 7 cycles after a one-band step or 8 after a larger band jump or a
+mode change. It marks each such sample, and the bench counts every one that
+the logic uses. The bench can also invert single detector decisions. The
+band tables are geometric in steps of 1.2 unless a case says otherwise.
+Band 0 is 141 ps on the slow table, band 7 is 229 ps on the fast table, and
+the typical table starts at 95 ps. The sweep ``tests/logic/sweep_tb.sv``
+runs the same model over corners, clocks, duty cycles, K, presets and
+period steps.
+
+Each case has a name, and ``tests/logic/known_misses.txt`` lists the cases
+that fail with the reason. Each bench prints ``failures`` (every failing
+case), ``unlisted_failures`` and ``listed_passes`` (listed cases that pass
+or did not run). ``make logic-test`` fails when either of the last two is
+not 0, when the reset or co-simulation checks fail, or when a tool or a
+result line is missing, and it ends by printing the listed misses.
+
+5.2 Results
+~~~~~~~~~~~
+
+The results of ``make logic-bench`` are listed in the following table.
+
+========================= ====== ==============================================================
+Case                      Result Figures
+========================= ====== ==============================================================
+reset_values              PASS   every register at its reset value
+register_fields           PASS   INTERVAL, MCODE and SCODE read back as written
+band_search (13)          PASS   right band at 45% and 55% duty, 300, 400 and 533 MHz, slow and
+                                 fast tables, no range flag, lock in 76 to 181 cycles (2.41 us
+                                 at 300 MHz)
+out_of_range (4)          PASS   flag at 250 MHz (fast table) and 800 MHz (slow table)
+out_of_range_slow_975_50  PASS   slow table in steps of 1.25, D16/T 2.2 on band 0, flag after 20
+                                 cycles on band 0, no lock
+R3_step (3)               PASS   longest run 8 and 9 for +100 and -100 ps, 14 for +165 ps, limit
+                                 34, no loss of lock, lock kept
+relock (2)                PASS   +450 ps relocks from the fine search in 29 cycles, +700 ps from a
+                                 full search in 198 cycles
+loss_clear (2)            PASS   sticky bit cleared by a write of 1
+hold                      PASS   auto relock off parks the loop in HOLD
+R5_preset (2)             MISS   lock 37 and 39 cycles after the write, only after K was set, but
+                                 K 13.00 against tau/delta 13.50
+preset_after_step         PASS   preset to the band that the search stepped to a cycle before, no
+                                 unreliable sample used, lock after 28 cycles
+preset_glitch             PASS   8 steps off with two wrong decisions in the walk, window codes
+                                 within 0.8 steps of T, lock after 47 cycles, K 13.00
+preset_error (4)          PASS   -8, -4, +4 and +8 steps at tap 15, 8 reversals before lock, lock
+                                 after 45, 37, 35 and 43 cycles, window codes within 0.8 steps
+                                 of T, K 13.00 against 13.50
+K_span (3)                PASS   K 15.5, lock points 15.25, 0.25 and 1.25 at tap 15, fine codes
+                                 15 to 31, 0 to 16 and 1 to 17, no leave, K 15.00
+K_span_preset (2)         PASS   K 15.5, preset at tap 14 with lock points 15.25 and 15.75, side
+                                 probe to tap 13 and tap 15, no leave, K 15.00, lock after 35
+                                 and 33 cycles
+R9_k_error (2)            PASS   model K 12.5 and 14.5 measured as 13 and 14, slave error -0.09
+                                 and -0.71 steps
+K_resolution (2)          PASS   worst K error 0.50 (K 13.5) and 0.80 (K 13.2) over 12 lock points
+R4_sleep (2)              PASS   k = 4 and 15, 32 intervals, net change 0 steps, no loss of lock,
+                                 master awake 30.9% and 0.02% of cycles
+calibration_fail (2)      PASS   fine span of 0.89 and 4.43 coarse steps, no lock, CAL_FAIL,
+                                 K left at 13.5
+force                     PASS   codes held for 100 cycles, lock 122 cycles after release
+restart_mode              PASS   restart bit and mode change restart the search, fallback mode
+                                 keeps the master running at k = 4
+enable                    PASS   enable 0 gives IDLE with the master off, enable 1 relocks
+sample_validity           PASS   0 of 7504 counted samples unreliable, least bias settling 7
+                                 cycles after a one-band step and 8 after a jump
+========================= ====== ==============================================================
+
+The two R5 cases fail on K alone and are listed misses. A noiseless
+detector dithers evenly between the two codes around each lock point, so K
+comes out as the integer next to tau/delta (section 1.5) and lies within a
+quarter step only when tau/delta does. The other cases allow half a step of
+K error, and the resolution cases and the sweep less than one step.
+
+The results of ``make logic-sweep`` are listed in the following table.
+
+===================== ====== =================================================================
+Case                  Result Figures
+===================== ====== =================================================================
+sweep_acquire         PASS   5616 runs from reset, 3 corners with band steps of 1.2 and 1.25,
+                             300 to 533 MHz in 3 MHz steps, duty 45, 50 and 55%, K 12 to
+                             15.5. No range flag, no band change after lock, no leave in
+                             calibration. Worst lock 189 cycles (2.49 us), worst K error
+                             0.70, worst slave error 0.84 steps, of which the mapping 0.56
+sweep_fast_clock      PASS   1804 runs with D16/T of 1.5 to 6 on band 0 of the slow table,
+                             band steps of 1.2 and 1.25, duty 45 and 55%. 1792 flagged within
+                             30 cycles, 12 locked at D = T (D16/T up to 1.55 at 45%)
+sweep_k_span          PASS   1076 runs with lock points a quarter step apart, K 12 to 15.5,
+                             from reset and from a preset with the lock point anywhere in 0
+                             to 31. No leave, least distance from an end 0 codes, worst K
+                             error 0.70
+sweep_preset          PASS   11016 runs, presets up to 8 steps from lock at taps C and C-1,
+                             every run within its cycle budget (least slack 3), worst lock 43
+                             cycles from 4 steps at tap C, 53 in all
+sweep_step            PASS   1188 runs with period steps of 100, 300 and 600 ps, relock every
+                             time, no loss of lock and a longest run of 13 on 100 ps steps
+sweep_sample_validity PASS   0 of 2511180 counted samples unreliable
+===================== ====== =================================================================
+
+The other checks are listed in the following table.
+
+=================== ===========================================================================
+Command             Result
+=================== ===========================================================================
+make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
+make cosim-test     ``cosim_errors = 0``
+make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
+                    latch, 1826 generic cells
+make logic-test     all of the above, passes with the two R5 cases as listed misses
+=================== ===========================================================================

@@ -1,0 +1,128 @@
+.. ------------------------------------------------------------------
+.. failures.rst    Design failures of segtap and their fixes
+.. ------------------------------------------------------------------
+
+=======================
+segtap design failures
+=======================
+
+1 Scope
+=======
+
+Each entry is a failure met while the first cut was designed or brought up,
+with its cause and the fix. Entries that are still open say so and stand in
+``signoff/pending``.
+
+2 Loop bring-up
+===============
+
+The loop was first closed with behavioural stand-ins for every analog leaf
+(XSPICE delays and flip-flops, B-source muxes and a ramp fine stage) around
+the co-simulated logic, run through ``benches/loop.py`` with the stand-in
+netlist in place of the leaves. The stand-ins were then replaced by the
+transistor leaves. The stand-ins were scratch files and are not part of the
+project.
+
+2.1 Stand-in fine stage would not find an operating point
+   Cause: the ramp node of the stand-in had only a capacitor and a current
+   source, so the matrix was singular at DC. Fix: a 1 Gohm resistor to
+   ground on the ramp node.
+
+2.2 The logic was never reset
+   Cause: the power-on reset was preset released, so ``rst_n`` was high from
+   the first time point and the co-simulated logic started from Verilator's
+   zero state without a reset. Fix: the bench ANDs ``por_n`` with its own
+   3 ns reset pulse in the digital domain, and checks that ``por_n`` is high
+   before that pulse ends.
+
+2.3 Preset writes were lost
+   Cause: the logic releases its reset through a two-flop synchroniser and
+   ignores writes in the two cycles after release, and the first writes fell
+   there. Fix: the bench writes three logic cycles after its reset pulse.
+
+2.4 Codes above bit 31 of the co-simulated output were wrong
+   Cause: the Verilator shim that ngspice 45 installs for d_cosim tests
+   output bits with an ``int`` shift (``1 << i``), so bits 32 to 40 of
+   ``dout`` (band, mode, master_on, the top of ``m_code``) read back as bits
+   0 to 8. Fix: ``make cosim`` builds from a copy of the shim with a 64-bit
+   shift, placed ahead of the installed one, and still uses ``ngspice
+   vlnggen``.
+
+2.5 Transient operating point failed on the transistor bias
+   Cause: ``optran``, which had cut the operating point of the whole deck to
+   a third of the iterations, stopped on a timestep too small in an npn13G2
+   of the bias. Fix: the loop deck uses the default operating point (gmin
+   and then source stepping), which converges.
+
+3 Code registers
+================
+
+3.1 A register clocked every period caught codes in transit
+   Cause: the plan clocked each code register by a tap on every input
+   period, while the logic's outputs change once a logic cycle with up to
+   3 ns of skew. The ``register`` bench, run on a copy with the load enable
+   removed, counted 64 mixed loads in 40 logic cycles at 533 MHz. Fix: the
+   register samples ``clk_logic`` with its own clock and loads through a kit
+   clock gate on one defined edge a logic cycle (0 mixed loads).
+
+3.2 Two loads a cycle left a hold race
+   Cause: the first fix loaded on the second and third edges after
+   ``clk_logic`` was seen high. The ``register`` bench, run on a copy,
+   showed two or three loads a cycle, one of them 50 ps after the next
+   ``clk_logic`` edge. Fix: a third flip-flop and a kit ``nor2b`` make the
+   load enable a single edge, 2T to 3T after ``clk_logic`` (loads 3.97 to
+   5.76 ns after it at 533 MHz, typical corner).
+
+3.3 Register outputs floated and were pulled by the mux
+   Cause: ``code_flop`` is a C2MOS flop whose output stage drives ``q`` only
+   while its clock is high. A register's gated clock is low for all but one
+   period a logic cycle, and the select lines of the tap mux and the fine
+   stage couple to the clock passing through their transmission gates. In
+   the ``slave_carry`` bench at the fast corner ``ssel0`` swung between
+   -0.33 and 0.54 V between loads. The cell's own glitch and retention
+   decks had loaded ``q`` with a plain capacitor and missed it. Fix: a weak
+   keeper (a sense inverter and a 0.5 um feedback inverter) on ``q``.
+
+4 Clocking cells
+================
+
+4.1 A stopped simulation hid behind a stale measure
+   Cause: with maximum steps of 1 and 2 ps ngspice sometimes stopped at a
+   source breakpoint with "timestep too small", and the failed ``.meas``
+   kept its old value, so a bisection of the detector threshold reported a
+   false -7.5 ps. Fix: maximum steps of 0.9, 1.9 and 4.7 ps, and every
+   characterisation deck checks that each transient reached its stop time.
+
+4.2 The detector remembered its last decision
+   Cause: the first StrongARM reset only its outputs, so its two internal
+   nodes kept 40 to 60 mV of the previous decision. Fix: an equalising NMOS
+   in reset, with a matching dummy on the ``fb`` side.
+
+4.3 Standard-size bench drivers could not drive the detector input
+   Cause: each detector input stage loads its driver with 28 to 32 fF, so
+   two inverters of the standard input size gave 1 ns edges that did not
+   settle in half a period at 400 MHz. Fix: the bench drives ``ref`` and
+   ``fb`` like a fine stage output (63 to 97 ps edges), and a fine stage must
+   drive about 60 fF plus wire with edges near 100 ps.
+
+5 Receiver, strobe buffer and power-on reset
+============================================
+
+5.1 A two-stage strobe buffer was too slow
+   Cause: behind the standard input stage, two stages gave 10-90% edges of
+   220 ps or more into 100 fF at the slow corner, and three stages invert.
+   Fix: four stages (8 transistors).
+
+5.2 The strobe buffer's rise and fall delays differ (open)
+   Cause: the long-channel input stage trips at 0.42 VDD and is 40 to 55 ps
+   faster on one edge. Short-channel compensation tracks process poorly and
+   leaves +12 ps at ss and -14 ps at ff. The difference is common to
+   ``clk_out`` and ``dqs_out``, so it leaves the rising-edge quarter error
+   alone but shifts the falling edges of both.
+
+5.3 The power-on reset released during slow ramps
+   Cause: below the device thresholds the Schmitt output sat near mid-supply
+   at cold corners and could settle released before VDD reached 90%. Fix: a
+   300 fF cap_cmim from ``vdd`` to the reset node, an upper trip point of
+   0.74 to 0.84 VDD, and an RC of 4.5 us (rppd, 1.5 Mohm). Ramps slower than
+   15 us and supply dips shorter than 1 us are not covered.

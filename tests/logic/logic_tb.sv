@@ -1,0 +1,761 @@
+// ------------------------------------------------------------------
+// logic_tb.sv    Self-checking bench of segtap_logic on the model
+// ------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+  // ---------------------------------------------------------------- parts
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic        early;
+  logic        unreliable;
+  logic [2:0]  band;
+  logic        mode;
+  logic        master_on;
+  logic [8:0]  m_code;
+  logic [8:0]  s_code;
+  logic        lock;
+  logic        out_of_range;
+  logic [2:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic        reg_we;
+  logic [15:0] reg_rdata;
+
+  always #5 clk = ~clk;
+
+  segtap_logic dut (.*);
+
+  loop_model model (
+      .clk        (clk),
+      .band       (band),
+      .mode       (mode),
+      .master_on  (master_on),
+      .m_code     (m_code),
+      .early      (early),
+      .unreliable (unreliable)
+  );
+
+  localparam logic [2:0] CTRL     = 3'd0;
+  localparam logic [2:0] INTERVAL = 3'd1;
+  localparam logic [2:0] OVERRIDE = 3'd2;
+  localparam logic [2:0] MCODE    = 3'd3;
+  localparam logic [2:0] SCODE    = 3'd4;
+  localparam logic [2:0] CODES    = 3'd5;
+  localparam logic [2:0] SLAVE    = 3'd6;
+  localparam logic [2:0] STATUS   = 3'd7;
+
+  localparam logic [3:0] STATE_HOLD     = 4'd9;
+  localparam logic [3:0] STATE_CAL_FAIL = 4'd11;
+
+  // A noiseless detector resolves K to the step next to tau/delta, so half
+  // a step is the least error where tau/delta sits midway.
+  localparam real K_TOLERANCE = 0.5;
+
+  real duty_list      [2] = '{0.45, 0.55};
+  real frequency_list [3] = '{300.0, 400.0, 533.0};
+
+  int cycle = 0;
+
+  always @(posedge clk) cycle <= cycle + 1;
+
+  `include "report.svh"
+
+  // ---------------------------------------------------------------- monitors
+
+  // runs, lock drops and master duty
+  real  master_previous;
+  int   run_length, run_direction, longest_run;
+  int   lock_drops, awake_cycles, watched_cycles;
+  int   loss_run;
+  bit   loss_carry;
+  logic lock_before;
+  bit   k_update_seen;
+
+  // calibration windows and ends of the fine range
+  int   calibration_low, calibration_high, calibration_leaves, calibration_probes;
+  real  window_error, window_open_error;
+  int   reversals_seen, reversals_at_lock;
+
+  task automatic clear_monitors();
+    master_previous    = master_delay();
+    run_length         = 0;
+    run_direction      = 0;
+    longest_run        = 0;
+    lock_drops         = 0;
+    awake_cycles       = 0;
+    watched_cycles     = 0;
+    lock_before        = lock;
+    k_update_seen      = 1'b0;
+    loss_run           = 0;
+    loss_carry         = 1'b0;
+    calibration_low    = 31;
+    calibration_high   = 0;
+    calibration_leaves = 0;
+    calibration_probes = 0;
+    window_error       = 0.0;
+    window_open_error  = 0.0;
+    reversals_seen     = 0;
+  endtask
+
+  always @(negedge clk) if (rst_n === 1'b1) begin
+    real now;
+    int  direction;
+    now = master_delay();
+    if (now != master_previous) begin
+      direction     = (now > master_previous) ? 1 : -1;
+      if (run_direction != 0 && direction != run_direction) reversals_seen++;
+      run_length    = (direction == run_direction) ? run_length + 1 : 1;
+      run_direction = direction;
+      if (run_length > longest_run) longest_run = run_length;
+    end
+    master_previous = now;
+    if (lock_before && !lock) lock_drops++;
+    lock_before     = lock;
+    awake_cycles   += int'(master_on);
+    watched_cycles += 1;
+    if (dut.k_update) k_update_seen = 1'b1;
+    if (dut.lock_lost && loss_run == 0) begin
+      loss_run   = int'(dut.run_next);
+      loss_carry = !dut.run_too_long;
+    end
+    if (dut.calibrating) begin
+      if (int'(dut.fine) < calibration_low)  calibration_low  = int'(dut.fine);
+      if (int'(dut.fine) > calibration_high) calibration_high = int'(dut.fine);
+      if (dut.leave_top || dut.leave_bottom) calibration_leaves++;
+      // distance from T of every code in a window that completes
+      if (!dut.settled) window_open_error = 0.0;
+      else if (absolute(now - model.period) / delta_now() > window_open_error)
+        window_open_error = absolute(now - model.period) / delta_now();
+      if (dut.window_done && window_open_error > window_error) window_error = window_open_error;
+    end
+    if (dut.state == 4'd13 && dut.probe_done) calibration_probes++;
+  end
+
+  // Samples that the logic counts while the model gives a random answer
+  // (a code just changed, a settling bias or a stopped master), and the
+  // bias settling time behind each counted sample after a band change.
+  int samples_counted = 0;
+  int samples_unreliable = 0;
+  int band_change_cycle = -100;
+  bit band_jumped;
+  int least_settle_step = 1000;
+  int least_settle_jump = 1000;
+  logic [2:0] band_watched = 3'd0;
+
+  always @(negedge clk) if (rst_n === 1'b1) begin
+    int distance, settle;
+    if (band !== band_watched) begin
+      distance          = int'(band) - int'(band_watched);
+      band_jumped       = distance != 1 && distance != -1;
+      band_change_cycle = cycle;
+      band_watched      = band;
+    end
+    if ((dut.probing && dut.sample_ready) || dut.vote_valid) begin
+      samples_counted++;
+      if (unreliable) samples_unreliable++;
+      // the compare behind the sample taken at the next edge starts one
+      // cycle after this one
+      settle = cycle - 1 - band_change_cycle;
+      if (band_jumped && settle < least_settle_jump) least_settle_jump = settle;
+      if (!band_jumped && settle < least_settle_step) least_settle_step = settle;
+    end
+  end
+
+  // ---------------------------------------------------------------- model access
+
+  function automatic real tau_now();
+    return model.tau_table[band];
+  endfunction
+
+  function automatic real delta_now();
+    return model.tau_table[band] / model.k_ratio;
+  endfunction
+
+  function automatic real master_delay();
+    return model.master_delay(band, m_code);
+  endfunction
+
+  function automatic real slave_delay();
+    return real'(int'(s_code[8:5]) + 1) * tau_now() + real'(int'(s_code[4:0])) * delta_now();
+  endfunction
+
+  // slave error against T/4 in fine steps
+  function automatic real slave_error_steps();
+    return (slave_delay() - model.period / 4.0) / delta_now();
+  endfunction
+
+  // first band with tap 16 beyond T
+  function automatic int expected_band();
+    for (int b = 0; b < 8; b++)
+      if (16.0 * model.tau_table[b] > model.period) return b;
+    return 8;
+  endfunction
+
+  function automatic real k_register();
+    return real'(int'(dut.k_quarter)) / 4.0;
+  endfunction
+
+  // case names carry no sign characters (plus4, minus8)
+  function automatic string signed_name(input int value);
+    string sign;
+    sign = (value < 0) ? "minus" : "plus";
+    return $sformatf("%s%0d", sign, (value < 0) ? -value : value);
+  endfunction
+
+  function automatic real absolute(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  // ---------------------------------------------------------------- stimulus
+
+  task automatic set_corner(input string corner, input real ratio);
+    for (int b = 0; b < 8; b++)
+      if (corner == "slow")      model.tau_table[b] = 141.0 * (ratio ** b);
+      else if (corner == "fast") model.tau_table[b] = 229.0 / (ratio ** (7 - b));
+      else                       model.tau_table[b] = 95.0 * (ratio ** b);
+  endtask
+
+  task automatic start_with(input string corner, input real ratio, input real period,
+                            input real duty, input real k_ratio, input int seed);
+    set_corner(corner, ratio);
+    model.period  = period;
+    model.duty    = duty;
+    model.k_ratio = k_ratio;
+    @(negedge clk);
+    rst_n     = 1'b0;
+    reg_we    = 1'b0;
+    reg_addr  = 3'd0;
+    reg_wdata = 16'd0;
+    model.power_up(seed);
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk);
+    clear_monitors();
+  endtask
+
+  task automatic start(input string corner, input real mhz, input real duty, input real k_ratio,
+                       input int seed);
+    start_with(corner, 1.2, 1.0e6 / mhz, duty, k_ratio, seed);
+  endtask
+
+  task automatic write_register(input logic [2:0] address, input logic [15:0] data);
+    @(negedge clk);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge clk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [2:0] address, output logic [15:0] data);
+    reg_addr = address;
+    #1 data = reg_rdata;
+  endtask
+
+  task automatic run_cycles(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  // lock or range flag, at most limit cycles
+  task automatic wait_lock(input int limit, output int cycles);
+    cycles = 0;
+    while (!lock && !out_of_range && cycles < limit) begin
+      @(negedge clk);
+      cycles++;
+    end
+  endtask
+
+  // MCODE, then preset and track, with cycles counted from the write edge
+  task automatic preset_and_track(input int preset_band, input int tap, input int fine,
+                                  input int limit, output int cycles);
+    int write_cycle;
+    write_register(MCODE, 16'((preset_band << 9) | ((tap - 1) << 5) | fine));
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = 16'h0002;
+    reg_we    = 1'b1;
+    write_cycle = cycle;
+    clear_monitors();
+    @(negedge clk);
+    reg_we = 1'b0;
+    while (!lock && cycle - write_cycle < limit) @(negedge clk);
+    cycles = cycle - write_cycle;
+    reversals_at_lock = reversals_seen;
+  endtask
+
+  // ---------------------------------------------------------------- cases
+
+  task automatic case_registers();
+    logic [15:0] value [8];
+    bit pass;
+    start("typical", 400.0, 0.5, 13.5, 11);
+    for (int a = 0; a < 8; a++) read_register(3'(a), value[a]);
+    pass = value[CTRL] == 16'h0007 && value[INTERVAL] == 16'h0030 && value[OVERRIDE] == 16'h0000 &&
+           value[MCODE] == 16'h0000 && value[SCODE] == 16'h0000 && value[CODES] == 16'h01e0 &&
+           value[SLAVE] == 16'hd860 && value[STATUS][2:0] == 3'b000;
+    report(pass, "reset_values",
+           $sformatf("CTRL %h INTERVAL %h OVERRIDE %h MCODE %h SCODE %h CODES %h SLAVE %h STATUS %h",
+                     value[0], value[1], value[2], value[3], value[4], value[5], value[6], value[7]));
+
+    write_register(INTERVAL, 16'h00a7);
+    write_register(MCODE, 16'h0abc);
+    write_register(SCODE, 16'h0155);
+    read_register(INTERVAL, value[1]);
+    read_register(MCODE, value[3]);
+    read_register(SCODE, value[4]);
+    pass = value[1] == 16'h00a7 && value[3] == 16'h0abc && value[4] == 16'h0155;
+    report(pass, "register_fields",
+           $sformatf("INTERVAL %h MCODE %h SCODE %h after writes of 00a7 0abc 0155",
+                     value[1], value[3], value[4]));
+  endtask
+
+  task automatic case_band_search(input string corner, input real mhz, input real duty);
+    int  cycles, expected;
+    real error_ps;
+    bit  pass;
+    start(corner, mhz, duty, 13.5, 3);
+    expected = expected_band();
+    wait_lock(1500, cycles);
+    run_cycles(40);
+    error_ps = master_delay() - model.period;
+    pass = !out_of_range && lock && int'(band) == expected &&
+           absolute(error_ps) <= 2.0 * delta_now();
+    report(pass, $sformatf("band_search_%s_%0.0f_%0.0f", corner, mhz, duty * 100.0),
+           $sformatf("band %0d (expected %0d), lock in %0d cycles (%0.2f us), D-T %0.1f ps, K %0.2f, out_of_range %0d",
+                     band, expected, cycles, real'(cycles) * 4.0 / mhz, error_ps, k_register(),
+                     out_of_range));
+  endtask
+
+  task automatic case_out_of_range(input string corner, input real ratio, input real mhz,
+                                   input real duty);
+    int cycles;
+    bit pass;
+    start_with(corner, ratio, 1.0e6 / mhz, duty, 13.5, 5);
+    wait_lock(1500, cycles);
+    run_cycles(100);
+    pass = out_of_range && !lock;
+    report(pass, $sformatf("out_of_range_%s_%0.0f_%0.0f", corner, mhz, duty * 100.0),
+           $sformatf("band ratio %0.2f, D16/T on band 0 %0.3f: out_of_range %0d after %0d cycles, lock %0d, band %0d",
+                     ratio, 16.0 * model.tau_table[0] / model.period, out_of_range, cycles, lock,
+                     band));
+  endtask
+
+  // R3 period steps in lock
+  task automatic case_period_step(input real step_ps, input int least_run);
+    int  cycles;
+    logic [15:0] status;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 7);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    clear_monitors();
+    model.period = model.period + step_ps;
+    run_cycles(300);
+    read_register(STATUS, status);
+    pass = lock && !status[1] && lock_drops == 0 && longest_run >= least_run &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, {"R3_step_", signed_name(int'(step_ps))},
+           $sformatf("%0.1f steps: longest run %0d (limit %0d), loss of lock %0d, lock drops %0d, lock %0d",
+                     step_ps / delta_now(), longest_run, int'(dut.run_limit), status[1],
+                     lock_drops, lock));
+  endtask
+
+  // large step, loss of lock and relock
+  task automatic case_relock(input real step_ps);
+    int  cycles;
+    int  band_before;
+    logic [15:0] status;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 9);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    band_before = int'(band);
+    clear_monitors();
+    model.period = model.period + step_ps;
+    cycles = 0;
+    while (lock_drops == 0 && cycles < 1000) begin
+      @(negedge clk);
+      cycles++;
+    end
+    wait_lock(1500, cycles);
+    run_cycles(40);
+    read_register(STATUS, status);
+    pass = lock && status[1] && absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, $sformatf("relock_%0.0f", step_ps),
+           $sformatf("loss of lock on %s (run %0d, limit %0d), sticky bit %0d, lock again after %0d cycles, band %0d to %0d",
+                     loss_carry ? "a carry" : "the run", loss_run, int'(dut.run_limit),
+                     status[1], cycles, band_before, band));
+    write_register(STATUS, 16'h0002);
+    read_register(STATUS, status);
+    report(!status[1], $sformatf("loss_clear_%0.0f", step_ps),
+           $sformatf("STATUS bit 1 after writing 1: %0d", status[1]));
+  endtask
+
+  // auto relock off
+  task automatic case_hold();
+    int cycles;
+    logic [15:0] status;
+    bit pass;
+    start("typical", 400.0, 0.5, 13.5, 13);
+    write_register(CTRL, 16'h0003);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    model.period = model.period + 450.0;
+    run_cycles(400);
+    read_register(STATUS, status);
+    pass = !lock && status[1] && status[7:4] == STATE_HOLD && !master_on;
+    report(pass, "hold", $sformatf("auto relock off, +450 ps: state %0d, lock %0d, loss of lock %0d, master_on %0d",
+                                   status[7:4], lock, status[1], master_on));
+  endtask
+
+  // R5 preset within four steps of the lock point at tap C - 1
+  task automatic case_preset(input int offset);
+    int  tap, cycles;
+    real x;
+    int  fine_preset;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 17);
+    run_cycles(2);
+    tap = int'($floor(model.period / model.tau_table[expected_band()]));
+    x   = (model.period - real'(tap - 1) * model.tau_table[expected_band()]) /
+          (model.tau_table[expected_band()] / model.k_ratio);
+    fine_preset = int'($floor(x)) + offset;
+    preset_and_track(expected_band(), tap - 1, fine_preset, 500, cycles);
+    run_cycles(20);
+    pass = lock && k_update_seen && cycles <= 40 && absolute(k_register() - model.k_ratio) <= 0.25;
+    report(pass, {"R5_preset_", signed_name(offset)},
+           $sformatf("tap %0d fine %0d (lock point %0.2f): lock %0d cycles after the write, K ready first %0d, K %0.2f against %0.2f, slave error %0.2f steps",
+                     tap - 1, fine_preset, x, cycles, k_update_seen, k_register(),
+                     model.k_ratio, slave_error_steps()));
+  endtask
+
+  // Preset at tap C, as the loop bench does, offset steps from the lock
+  // point. Windows may only hold the two codes around the lock point.
+  task automatic case_preset_error(input int offset);
+    int  cycles, limit;
+    real tau, x;
+    bit  pass;
+    x = 10.3;
+    start("typical", 400.0, 0.5, 13.5, 61);
+    tau = model.tau_table[3];
+    model.period = 15.0 * tau + x * tau / model.k_ratio;
+    run_cycles(2);
+    limit = (offset >= -4 && offset <= 4) ? 40 : 48;
+    preset_and_track(3, 15, int'($floor(x)) + offset, 500, cycles);
+    run_cycles(20);
+    pass = lock && cycles <= limit && window_error < 1.0 &&
+           absolute(k_register() - model.k_ratio) <= K_TOLERANCE;
+    report(pass, {"preset_error_", signed_name(offset)},
+           $sformatf("tap 15 fine %0d (lock point %0.1f): %0d reversals before lock, lock %0d cycles after the write (limit %0d), window codes within %0.2f steps of T, K %0.2f against %0.2f",
+                     int'($floor(x)) + offset, x, reversals_at_lock, cycles, limit, window_error,
+                     k_register(), model.k_ratio));
+  endtask
+
+  // Two wrong detector decisions in the walk after a preset, so that one
+  // reversal comes from a wrong vote. The window must wait for the loop.
+  task automatic case_preset_glitch();
+    int  cycles, write_cycle;
+    real tau, x;
+    bit  pass;
+    x = 10.3;
+    start("typical", 400.0, 0.5, 13.5, 73);
+    tau = model.tau_table[3];
+    model.period = 15.0 * tau + x * tau / model.k_ratio;
+    write_register(MCODE, 16'((3 << 9) | (14 << 5) | (int'($floor(x)) + 8)));
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = 16'h0002;
+    reg_we    = 1'b1;
+    write_cycle = cycle;
+    clear_monitors();
+    @(negedge clk);
+    reg_we = 1'b0;
+    run_cycles(13);
+    model.flip = 1'b1;
+    run_cycles(2);
+    model.flip = 1'b0;
+    while (!lock && cycle - write_cycle < 200) @(negedge clk);
+    cycles = cycle - write_cycle;
+    reversals_at_lock = reversals_seen;
+    pass = lock && window_error < 1.0 && absolute(k_register() - model.k_ratio) <= K_TOLERANCE;
+    report(pass, "preset_glitch",
+           $sformatf("8 steps, two wrong decisions in the walk: %0d reversals before lock, lock %0d cycles after the write, window codes within %0.2f steps of T, K %0.2f against %0.2f",
+                     reversals_at_lock, cycles, window_error, k_register(), model.k_ratio));
+  endtask
+
+  // Preset to the band that the search has just stepped to, so that the
+  // bias is still settling from that step.
+  task automatic case_preset_after_step();
+    int  cycles, unreliable_before, write_cycle;
+    real tau, x;
+    bit  pass;
+    start("slow", 400.0, 0.5, 13.5, 71);
+    tau = model.tau_table[1];
+    x   = (model.period - 14.0 * tau) / (tau / model.k_ratio);
+    write_register(MCODE, 16'((1 << 9) | (13 << 5) | int'($floor(x))));
+    unreliable_before = samples_unreliable;
+    while (band != 3'd1) @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = 16'h0002;
+    reg_we    = 1'b1;
+    write_cycle = cycle;
+    @(negedge clk);
+    reg_we = 1'b0;
+    while (!lock && cycle - write_cycle < 200) @(negedge clk);
+    cycles = cycle - write_cycle;
+    pass = lock && samples_unreliable == unreliable_before;
+    report(pass, "preset_after_step",
+           $sformatf("preset to band 1 one cycle after the search stepped there: %0d unreliable samples counted, lock %0d cycles after the write",
+                     samples_unreliable - unreliable_before, cycles));
+  endtask
+
+  // K of 15.5, a fine span of exactly two coarse steps, with the lock point
+  // at either end of what the coarse bracket leaves, from reset or preset.
+  task automatic case_k_span(input real x, input int preset_tap);
+    int  cycles;
+    real tau;
+    bit  pass;
+    string name;
+    start("typical", 400.0, 0.5, 15.5, 67);
+    tau = model.tau_table[3];
+    if (preset_tap == 0) begin
+      model.period = 15.0 * tau + x * tau / model.k_ratio;
+      clear_monitors();
+      wait_lock(1500, cycles);
+      name = $sformatf("K_span_F%0d", int'($floor(x)));
+    end else begin
+      model.period = real'(preset_tap) * tau + x * tau / model.k_ratio;
+      run_cycles(2);
+      preset_and_track(3, preset_tap, int'($floor(x)), 500, cycles);
+      name = $sformatf("K_span_preset_%0.2f", x);
+    end
+    run_cycles(20);
+    pass = lock && calibration_leaves == 0 && absolute(k_register() - model.k_ratio) <= K_TOLERANCE;
+    report(pass, name,
+           $sformatf("lock point %0.2f at tap %0d: fine %0d to %0d in calibration (margins %0d and %0d), %0d leaves, %0d side probes, lock after %0d cycles, K %0.2f against %0.2f",
+                     x, preset_tap == 0 ? 15 : preset_tap, calibration_low, calibration_high,
+                     calibration_low, 31 - calibration_high, calibration_leaves, calibration_probes,
+                     cycles, k_register(), model.k_ratio));
+  endtask
+
+  // R9 model K a step away from the reset value
+  task automatic case_k_error(input real k_ratio);
+    int  cycles;
+    real error;
+    bit  pass;
+    start("typical", 400.0, 0.5, k_ratio, 19);
+    wait_lock(1500, cycles);
+    run_cycles(60);
+    error = slave_error_steps();
+    pass = lock && absolute(k_register() - k_ratio) <= K_TOLERANCE && absolute(error) <= 1.0;
+    report(pass, $sformatf("R9_k_error_%0.1f", k_ratio),
+           $sformatf("reset K 13.50, measured K %0.2f, slave error %0.2f steps (%0.1f ps), s_code C_s %0d F_s %0d",
+                     k_register(), error, error * delta_now(), s_code[8:5] + 1, s_code[4:0]));
+  endtask
+
+  // Resolution of the K measurement over lock points a twelfth of a step apart
+  task automatic case_k_resolution(input real k_ratio);
+    int  cycles, close_count, far_count;
+    real error, worst, base;
+    close_count = 0;
+    far_count   = 0;
+    worst   = 0.0;
+    for (int point = 0; point < 12; point++) begin
+      start("typical", 400.0, 0.5, k_ratio, 41 + point);
+      base = model.period;
+      model.period = base + real'(point) * model.tau_table[expected_band()] / k_ratio / 12.0;
+      wait_lock(1500, cycles);
+      error = k_register() - k_ratio;
+      if (absolute(error) <= 0.25) close_count++;
+      if (absolute(error) >= 1.0 || !lock) far_count++;
+      if (absolute(error) > worst) worst = absolute(error);
+    end
+    report(far_count == 0, $sformatf("K_resolution_%0.1f", k_ratio),
+           $sformatf("12 lock points: worst K error %0.2f, within a quarter step %0d of 12, a step or more off %0d",
+                     worst, close_count, far_count));
+  endtask
+
+  // R4 compensated tracking at a long interval, started in lock
+  task automatic case_sleeping_master(input int k);
+    int  cycles, interval;
+    real start_delay, change_steps;
+    logic [15:0] status;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 23);
+    write_register(INTERVAL, 16'(16'h0030 | k));
+    wait_lock(1500, cycles);
+    clear_monitors();
+    start_delay = master_delay();
+    interval = 1 << k;
+    run_cycles(32 * interval + 8);
+    change_steps = (master_delay() - start_delay) / delta_now();
+    read_register(STATUS, status);
+    pass = lock && lock_drops == 0 && !status[1] && absolute(change_steps) <= 1.0;
+    report(pass, $sformatf("R4_sleep_k%0d", k),
+           $sformatf("32 intervals: net change %0.2f steps, loss of lock %0d, lock drops %0d, master awake %0.2f%% of cycles",
+                     change_steps, status[1], lock_drops,
+                     100.0 * real'(awake_cycles) / real'(watched_cycles)));
+  endtask
+
+  // Calibration that cannot succeed
+  task automatic case_calibration_fails(input real k_ratio);
+    int  cycles;
+    bit  locked_once;
+    logic [15:0] status;
+    bit  pass;
+    start("typical", 400.0, 0.5, k_ratio, 29);
+    locked_once = 1'b0;
+    for (cycles = 0; cycles < 2000; cycles++) begin
+      @(negedge clk);
+      if (lock) locked_once = 1'b1;
+    end
+    read_register(STATUS, status);
+    pass = !locked_once && status[7:4] == STATE_CAL_FAIL && dut.k_quarter == 6'd54;
+    report(pass, $sformatf("calibration_fail_%0.0f", k_ratio),
+           $sformatf("fine span %0.2f coarse steps: lock seen %0d in 2000 cycles, state %0d, K register %0.2f, tap %0d fine %0d",
+                     31.0 / k_ratio, locked_once, status[7:4], k_register(),
+                     m_code[8:5] + 1, m_code[4:0]));
+  endtask
+
+  // Force with codes from MCODE and SCODE and the loop frozen
+  task automatic case_force();
+    int cycles;
+    bit frozen;
+    bit pass;
+    start("typical", 400.0, 0.5, 13.5, 31);
+    wait_lock(1500, cycles);
+    write_register(MCODE, 16'h0b47);
+    write_register(SCODE, 16'h0069);
+    write_register(OVERRIDE, 16'h0001);
+    run_cycles(2);
+    frozen = 1'b1;
+    for (int i = 0; i < 100; i++) begin
+      @(negedge clk);
+      if (band != 3'd5 || m_code != 9'h147 || s_code != 9'h069 || lock) frozen = 1'b0;
+    end
+    write_register(OVERRIDE, 16'h0000);
+    wait_lock(1500, cycles);
+    pass = frozen && lock;
+    report(pass, "force", $sformatf("codes held for 100 cycles %0d, lock again %0d cycles after release",
+                                    frozen, cycles));
+  endtask
+
+  // Restart bit and mode change
+  task automatic case_restart();
+    int  restart_cycles, mode_cycles, fallback_awake, enable_cycles;
+    logic [15:0] status;
+    bit  pass, dropped;
+    logic idle_lock, idle_on;
+    start("typical", 400.0, 0.5, 13.5, 37);
+    write_register(INTERVAL, 16'h0034);
+    wait_lock(1500, restart_cycles);
+    write_register(CTRL, 16'h000f);
+    dropped = !lock;
+    wait_lock(1500, restart_cycles);
+    write_register(CTRL, 16'h0005);
+    dropped = dropped && !lock;
+    wait_lock(1500, mode_cycles);
+    clear_monitors();
+    run_cycles(200);
+    fallback_awake = awake_cycles;
+    pass = dropped && lock && !mode && fallback_awake == watched_cycles && lock_drops == 0;
+    report(pass, "restart_mode",
+           $sformatf("restart bit: lock in %0d cycles; fallback mode: lock in %0d cycles, master awake %0d of %0d cycles at k = 4",
+                     restart_cycles, mode_cycles, fallback_awake, watched_cycles));
+
+    write_register(CTRL, 16'h0004);
+    run_cycles(3);
+    read_register(STATUS, status);
+    idle_lock = lock;
+    idle_on   = master_on;
+    write_register(CTRL, 16'h0005);
+    wait_lock(1500, enable_cycles);
+    pass = !idle_lock && !idle_on && status[7:4] == 4'd0 && lock;
+    report(pass, "enable",
+           $sformatf("enable 0: state %0d, lock %0d, master_on %0d; enable 1: lock in %0d cycles",
+                     status[7:4], idle_lock, idle_on, enable_cycles));
+  endtask
+
+  // Every sample that the logic counted over the whole bench
+  task automatic case_sample_validity();
+    report(samples_unreliable == 0 && least_settle_step >= 7 && least_settle_jump >= 8,
+           "sample_validity",
+           $sformatf("%0d of %0d counted samples unreliable, least bias settling %0d cycles after a one-band step and %0d after a jump",
+                     samples_unreliable, samples_counted, least_settle_step, least_settle_jump));
+  endtask
+
+  // ---------------------------------------------------------------- sequence
+
+  initial begin
+    rst_n     = 1'b0;
+    reg_we    = 1'b0;
+    reg_addr  = 3'd0;
+    reg_wdata = 16'd0;
+    model.tau_table = '{default: 100.0};
+    model.k_ratio   = 13.5;
+    model.period    = 2500.0;
+    model.duty      = 0.5;
+    model.power_up(1);
+    load_known_misses("sweep_", 1'b0);
+
+    case_registers();
+
+    foreach (duty_list[d])
+      foreach (frequency_list[f]) begin
+        case_band_search("slow", frequency_list[f], duty_list[d]);
+        case_band_search("fast", frequency_list[f], duty_list[d]);
+      end
+    case_band_search("typical", 400.0, 0.5);
+
+    case_out_of_range("fast", 1.2, 250.0, 0.45);
+    case_out_of_range("fast", 1.2, 250.0, 0.55);
+    case_out_of_range("slow", 1.2, 800.0, 0.45);
+    case_out_of_range("slow", 1.2, 800.0, 0.55);
+    case_out_of_range("slow", 1.25, 975.0, 0.5);
+
+    case_period_step(100.0, 1);
+    case_period_step(-100.0, 1);
+    case_period_step(165.0, 13);
+    case_relock(450.0);
+    case_relock(700.0);
+    case_hold();
+
+    case_preset(4);
+    case_preset(-4);
+    case_preset_after_step();
+    case_preset_glitch();
+    case_preset_error(-8);
+    case_preset_error(-4);
+    case_preset_error(4);
+    case_preset_error(8);
+
+    case_k_span(15.25, 0);
+    case_k_span(0.25, 0);
+    case_k_span(1.25, 0);
+    case_k_span(15.25, 14);
+    case_k_span(15.75, 14);
+
+    case_k_error(12.5);
+    case_k_error(14.5);
+    case_k_resolution(13.5);
+    case_k_resolution(13.2);
+
+    case_sleeping_master(4);
+    case_sleeping_master(15);
+
+    case_calibration_fails(35.0);
+    case_calibration_fails(7.0);
+
+    case_force();
+    case_restart();
+
+    case_sample_validity();
+
+    summarize();
+    $finish;
+  end
+
+endmodule

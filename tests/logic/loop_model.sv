@@ -1,0 +1,115 @@
+// ------------------------------------------------------------------
+// loop_model.sv    Behavioural line and detector for the logic bench
+// ------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module loop_model (
+    input  logic       clk,
+    input  logic [2:0] band,
+    input  logic       mode,
+    input  logic       master_on,
+    input  logic [8:0] m_code,
+    output logic       early,
+    output logic       unreliable
+);
+
+  // ---------------------------------------------------------------- settings
+
+  // set by the testbench, delays in ps
+  real tau_table [8];
+  real k_ratio;
+  real period;
+  real duty;
+
+  // set by the testbench for a wrong detector decision
+  logic flip = 1'b0;
+
+  // The bias settles in 7 cycles after a one-band step, which covers its
+  // 50 ns budget at 533 MHz (6.7 cycles), and in 8 after a larger jump or a
+  // mode change.
+  localparam int STEP_SETTLE = 7;
+  localparam int JUMP_SETTLE = 8;
+
+  // ---------------------------------------------------------------- line
+
+  function automatic real master_delay(input logic [2:0] band_index, input logic [8:0] code);
+    real tau;
+    tau = tau_table[band_index];
+    return real'(int'(code[8:5]) + 1) * tau + real'(int'(code[4:0])) * tau / k_ratio;
+  endfunction
+
+  // The detector samples the master output level at the reference edge, so
+  // it sees high where the delay modulo T falls in ((1-d)T, T].
+  function automatic logic sampled_level(input real delay);
+    real remainder;
+    remainder = delay - period * $floor(delay / period);
+    return remainder == 0.0 || remainder > (1.0 - duty) * period;
+  endfunction
+
+  // ---------------------------------------------------------------- detector pipeline
+
+  logic        decision;
+  logic        decision_stale;
+  logic        running;
+  logic [8:0]  code_before;
+  logic [2:0]  band_before;
+  logic        mode_before;
+  int          band_age;
+  int          band_age_now;
+  int          settle;
+  int          step;
+  logic [15:0] noise;
+
+  // Each edge retimes the decision of the cycle that just ended. A stopped
+  // master leaves fb low, and a settling bias gives a random answer.
+  always @(posedge clk) begin
+    if (band != band_before || mode != mode_before) begin
+      band_age_now = 1;
+      step   = int'(band) - int'(band_before);
+      settle = (mode != mode_before || (step != 1 && step != -1)) ? JUMP_SETTLE : STEP_SETTLE;
+    end else begin
+      band_age_now = (band_age < 1000) ? band_age + 1 : band_age;
+    end
+
+    if (!master_on || !running) begin
+      decision       <= 1'b0;
+      decision_stale <= 1'b1;
+    end else if (band_age_now <= settle) begin
+      decision       <= noise[0];
+      decision_stale <= 1'b1;
+    end else begin
+      decision       <= sampled_level(master_delay(band, m_code)) ^ flip;
+      decision_stale <= 1'b0;
+    end
+
+    running     <= master_on;
+    code_before <= m_code;
+    band_before <= band;
+    mode_before <= mode;
+    band_age    <= band_age_now;
+    noise       <= {noise[14:0], noise[15] ^ noise[13] ^ noise[12] ^ noise[10]};
+  end
+
+  // The sample right after a code change is unreliable.
+  logic code_changed;
+
+  assign code_changed = m_code != code_before || band != band_before;
+  assign early        = code_changed ? noise[1] : decision;
+  assign unreliable   = code_changed || decision_stale;
+
+  // ---------------------------------------------------------------- helpers
+
+  task automatic power_up(input int seed);
+    decision       = 1'b0;
+    decision_stale = 1'b1;
+    running        = 1'b0;
+    code_before    = 9'd0;
+    band_before    = 3'd0;
+    mode_before    = 1'b1;
+    band_age       = 0;
+    settle         = JUMP_SETTLE;
+    noise          = 16'(seed) | 16'h0001;
+  endtask
+
+endmodule

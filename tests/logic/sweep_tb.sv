@@ -1,0 +1,460 @@
+// ------------------------------------------------------------------
+// sweep_tb.sv    Corner, clock and K sweep of segtap_logic
+// ------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sweep_tb;
+
+  // ---------------------------------------------------------------- parts
+
+  logic        clk = 1'b0;
+  logic        rst_n;
+  logic        early;
+  logic        unreliable;
+  logic [2:0]  band;
+  logic        mode;
+  logic        master_on;
+  logic [8:0]  m_code;
+  logic [8:0]  s_code;
+  logic        lock;
+  logic        out_of_range;
+  logic [2:0]  reg_addr;
+  logic [15:0] reg_wdata;
+  logic        reg_we;
+  logic [15:0] reg_rdata;
+
+  always #5 clk = ~clk;
+
+  segtap_logic dut (.*);
+
+  loop_model model (
+      .clk        (clk),
+      .band       (band),
+      .mode       (mode),
+      .master_on  (master_on),
+      .m_code     (m_code),
+      .early      (early),
+      .unreliable (unreliable)
+  );
+
+  `include "report.svh"
+
+  // Band 0 at the slow corner and typical, band 7 at the fast corner
+  string corner_name [3] = '{"slow", "typical", "fast"};
+  real   ratio_list  [2] = '{1.2, 1.25};
+  real   k_list      [6] = '{12.0, 12.7, 13.5, 14.3, 15.0, 15.5};
+  real   duty_list   [3] = '{0.45, 0.5, 0.55};
+
+  // ---------------------------------------------------------------- monitors
+
+  // flag, band after lock, leaves of the fine range in calibration
+  bit   flag_seen, band_moved, leave_seen;
+  int   calibration_low, calibration_high;
+  logic [2:0] lock_band;
+
+  task automatic clear_monitors();
+    flag_seen        = 1'b0;
+    band_moved       = 1'b0;
+    leave_seen       = 1'b0;
+    calibration_low  = 31;
+    calibration_high = 0;
+    lock_band        = 3'd0;
+  endtask
+
+  logic lock_before = 1'b0;
+
+  always @(negedge clk) if (rst_n === 1'b1) begin
+    if (out_of_range) flag_seen = 1'b1;
+    if (lock && !lock_before) lock_band = band;
+    if (lock && band != lock_band) band_moved = 1'b1;
+    lock_before = lock;
+    if (dut.calibrating) begin
+      if (int'(dut.fine) < calibration_low)  calibration_low  = int'(dut.fine);
+      if (int'(dut.fine) > calibration_high) calibration_high = int'(dut.fine);
+      if (dut.leave_top || dut.leave_bottom) leave_seen = 1'b1;
+    end
+  end
+
+  // samples counted while the model answers at random
+  int samples_counted    = 0;
+  int samples_unreliable = 0;
+
+  always @(negedge clk) if (rst_n === 1'b1)
+    if ((dut.probing && dut.sample_ready) || dut.vote_valid) begin
+      samples_counted++;
+      if (unreliable) samples_unreliable++;
+    end
+
+  // ---------------------------------------------------------------- helpers
+
+  function automatic real absolute(input real value);
+    return (value < 0.0) ? -value : value;
+  endfunction
+
+  function automatic real delta_now();
+    return model.tau_table[band] / model.k_ratio;
+  endfunction
+
+  function automatic real error_steps();
+    return (model.master_delay(band, m_code) - model.period) / delta_now();
+  endfunction
+
+  function automatic real slave_error_steps();
+    real slave;
+    slave = real'(int'(s_code[8:5]) + 1) * model.tau_table[band] +
+            real'(int'(s_code[4:0])) * delta_now();
+    return (slave - model.period / 4.0) / delta_now();
+  endfunction
+
+  // slave code against a quarter of the master code, both in steps of the
+  // logic's own K, so that only the mapping arithmetic counts
+  function automatic real mapping_error();
+    real k;
+    k = real'(int'(dut.k_quarter)) / 4.0;
+    return real'(int'(s_code[8:5]) + 1) * k + real'(int'(s_code[4:0])) -
+           (real'(int'(m_code[8:5]) + 1) * k + real'(int'(m_code[4:0]))) / 4.0;
+  endfunction
+
+  function automatic real k_error();
+    return real'(int'(dut.k_quarter)) / 4.0 - model.k_ratio;
+  endfunction
+
+  function automatic int expected_band();
+    for (int b = 0; b < 8; b++)
+      if (16.0 * model.tau_table[b] > model.period) return b;
+    return 8;
+  endfunction
+
+  task automatic start(input int corner, input real ratio, input real period, input real duty,
+                       input real k_ratio, input int seed);
+    for (int b = 0; b < 8; b++)
+      if (corner == 0)      model.tau_table[b] = 141.0 * (ratio ** b);
+      else if (corner == 1) model.tau_table[b] = 95.0 * (ratio ** b);
+      else                  model.tau_table[b] = 229.0 / (ratio ** (7 - b));
+    model.period  = period;
+    model.duty    = duty;
+    model.k_ratio = k_ratio;
+    @(negedge clk);
+    rst_n = 1'b0;
+    model.power_up(seed);
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    clear_monitors();
+  endtask
+
+  task automatic wait_lock(input int limit, output int cycles);
+    cycles = 0;
+    while (!lock && !out_of_range && cycles < limit) begin
+      @(negedge clk);
+      cycles++;
+    end
+  endtask
+
+  // MCODE and preset, then cycles from the write edge to lock
+  task automatic preset_and_track(input int preset_band, input int tap, input int fine,
+                                  input int limit, output int cycles);
+    @(negedge clk);
+    reg_addr  = 3'd3;
+    reg_wdata = 16'((preset_band << 9) | ((tap - 1) << 5) | fine);
+    reg_we    = 1'b1;
+    @(negedge clk);
+    reg_addr  = 3'd2;
+    reg_wdata = 16'h0002;
+    clear_monitors();
+    @(negedge clk);
+    reg_we = 1'b0;
+    cycles = 1;
+    while (!lock && cycles < limit) begin
+      @(negedge clk);
+      cycles++;
+    end
+  endtask
+
+  // ---------------------------------------------------------------- acquisition from reset
+
+  int  acquire_runs   = 0;
+  int  acquire_misses = 0;
+  int  worst_lock     = 0;
+  real worst_lock_us  = 0.0;
+  int  worst_lock_300 = 0;
+  real worst_k        = 0.0;
+  real worst_slave    = 0.0;
+  real worst_mapping  = 0.0;
+
+  task automatic acquire(input int corner, input real ratio, input int mhz, input int duty,
+                         input int k);
+    int  cycles;
+    real slave, mapping;
+    start(corner, ratio, 1.0e6 / real'(mhz), duty_list[duty], k_list[k], acquire_runs + 5);
+    wait_lock(2000, cycles);
+    repeat (60) @(negedge clk);
+    slave   = slave_error_steps();
+    mapping = mapping_error();
+    acquire_runs++;
+    if (cycles > worst_lock) worst_lock = cycles;
+    if (real'(cycles) * 4.0 / real'(mhz) > worst_lock_us) worst_lock_us = real'(cycles) * 4.0 / real'(mhz);
+    if (mhz == 300 && cycles > worst_lock_300) worst_lock_300 = cycles;
+    if (absolute(k_error()) > worst_k) worst_k = absolute(k_error());
+    if (absolute(slave) > worst_slave) worst_slave = absolute(slave);
+    if (absolute(mapping) > worst_mapping) worst_mapping = absolute(mapping);
+    if (absolute(mapping) > 0.625 || !lock || flag_seen || band_moved || leave_seen || int'(band) != expected_band() ||
+        absolute(error_steps()) > 2.0 || absolute(k_error()) >= 1.0 || absolute(slave) > 1.0) begin
+      acquire_misses++;
+      $display("  acquire %s ratio %0.2f %0d MHz duty %0.2f K %0.1f: lock %0d, flag %0d, band %0d of %0d (moved %0d), leave %0d, error %0.2f, K error %0.2f, slave %0.2f, mapping %0.2f",
+               corner_name[corner], ratio, mhz, duty_list[duty], k_list[k], lock, flag_seen, band,
+               expected_band(), band_moved, leave_seen, error_steps(), k_error(), slave, mapping);
+    end
+  endtask
+
+  // ---------------------------------------------------------------- clocks above the range
+
+  // Band 0 of the slow table with D16/T from 1.5 to 6. The flag must rise,
+  // unless band 0 is accepted and the loop locks at D = T, which the
+  // detector allows up to D16 = (2 - d)T.
+  int fast_runs    = 0;
+  int fast_misses  = 0;
+  int fast_flags   = 0;
+  int fast_locks   = 0;
+  int fast_cycles  = 0;
+  real fast_lock_top = 0.0;
+
+  task automatic fast_clock(input real ratio, input real r, input int duty);
+    int cycles;
+    start(0, ratio, 16.0 * 141.0 / r, duty_list[duty], 13.5, fast_runs + 11);
+    wait_lock(2000, cycles);
+    repeat (40) @(negedge clk);
+    fast_runs++;
+    if (out_of_range && !lock && band == 3'd0) begin
+      fast_flags++;
+      if (cycles > fast_cycles) fast_cycles = cycles;
+    end else if (lock && !flag_seen && band == 3'd0 && absolute(error_steps()) <= 2.0) begin
+      fast_locks++;
+      if (r > fast_lock_top) fast_lock_top = r;
+    end else begin
+      fast_misses++;
+      $display("  fast clock ratio %0.2f D16/T %0.2f duty %0.2f: flag %0d, lock %0d, band %0d, error %0.2f",
+               ratio, r, duty_list[duty], out_of_range, lock, band, error_steps());
+    end
+  endtask
+
+  // ---------------------------------------------------------------- calibration near the ends
+
+  // Lock points across the fine range of one tap, from reset (at tap 15 of
+  // band 3) and from a preset at tap 14 with the lock point anywhere in 0
+  // to 31. Calibration must never reach past either end.
+  int  span_runs   = 0;
+  int  span_misses = 0;
+  int  span_margin = 31;
+  real span_worst_k = 0.0;
+
+  task automatic k_span(input real k_ratio, input real x, input bit from_preset);
+    int  cycles;
+    real tau;
+    start(1, 1.2, 2500.0, 0.5, k_ratio, span_runs + 13);
+    tau = model.tau_table[3];
+    if (!from_preset) begin
+      model.period = 15.0 * tau + x * tau / k_ratio;
+      wait_lock(2000, cycles);
+    end else begin
+      model.period = 14.0 * tau + x * tau / k_ratio;
+      repeat (4) @(negedge clk);
+      preset_and_track(3, 14, int'($floor(x)), 400, cycles);
+    end
+    repeat (20) @(negedge clk);
+    span_runs++;
+    if (calibration_low < span_margin)       span_margin = calibration_low;
+    if (31 - calibration_high < span_margin) span_margin = 31 - calibration_high;
+    if (absolute(k_error()) > span_worst_k)   span_worst_k = absolute(k_error());
+    if (!lock || leave_seen || absolute(k_error()) >= 1.0 || absolute(error_steps()) > 2.0) begin
+      span_misses++;
+      $display("  K span K %0.1f lock point %0.2f %s: lock %0d, leave %0d, fine %0d to %0d, K error %0.2f",
+               k_ratio, x, from_preset ? "preset" : "reset", lock, leave_seen, calibration_low,
+               calibration_high, k_error());
+    end
+  endtask
+
+  // ---------------------------------------------------------------- preset and track
+
+  int preset_runs   = 0;
+  int preset_misses = 0;
+  int preset_worst4 = 0;
+  int preset_worst8 = 0;
+  int preset_slack  = 1000;
+
+  // Steps from a code to the nearer of the two codes around a lock point
+  function automatic int walk(input int from, input real lock_point);
+    int low;
+    low = int'($floor(lock_point));
+    return (from < low) ? low - from : (from > low + 1) ? from - low - 1 : 0;
+  endfunction
+
+  // Cycles that preset-and-track may take. The budget is 32, plus 2 for
+  // every step walked to the first lock point and from the start of the
+  // second window (K of 13.5 at reset) to its own, plus 4 for a side probe
+  // at code 15.
+  function automatic int preset_budget(input int fine_preset, input real x, input real k_ratio);
+    int  low;
+    bit  down, side_probe;
+    real second;
+    low        = int'($floor(x));
+    side_probe = low == 15;
+    down       = side_probe ? x < k_ratio : low < 15;
+    second     = down ? x + k_ratio : x - k_ratio;
+    return 32 + 2 * walk(fine_preset, x) + 2 * walk(down ? low + 14 : low - 14, second) +
+           (side_probe ? 4 : 0);
+  endfunction
+
+  task automatic preset(input int corner, input int mhz, input int k, input int lower_tap,
+                        input int offset);
+    int  cycles, tap, fine_preset, target, limit;
+    real x;
+    start(corner, 1.2, 1.0e6 / real'(mhz), 0.5, k_list[k], preset_runs + 7);
+    repeat (4) @(negedge clk);
+    target = expected_band();
+    tap    = int'($floor(model.period / model.tau_table[target])) - lower_tap;
+    x      = (model.period - real'(tap) * model.tau_table[target]) /
+             (model.tau_table[target] / model.k_ratio);
+    fine_preset = int'($floor(x + 0.5)) + offset;
+    if (fine_preset < 0)  fine_preset = 0;
+    if (fine_preset > 31) fine_preset = 31;
+    limit = preset_budget(fine_preset, x, model.k_ratio);
+    preset_and_track(target, tap, fine_preset, 400, cycles);
+    repeat (30) @(negedge clk);
+    preset_runs++;
+    if (lower_tap == 0 && offset >= -4 && offset <= 4 && cycles > preset_worst4)
+      preset_worst4 = cycles;
+    if (cycles > preset_worst8) preset_worst8 = cycles;
+    if (limit - cycles < preset_slack) preset_slack = limit - cycles;
+    if (!lock || cycles > limit || absolute(error_steps()) > 2.0 || absolute(k_error()) >= 1.0) begin
+      preset_misses++;
+      $display("  preset %s %0d MHz K %0.1f tap %0d fine %0d (lock point %0.2f): lock %0d after %0d cycles (limit %0d), error %0.2f, K error %0.2f",
+               corner_name[corner], mhz, k_list[k], tap, fine_preset, x, lock, cycles, limit,
+               error_steps(), k_error());
+    end
+  endtask
+
+  // ---------------------------------------------------------------- period steps
+
+  int step_runs    = 0;
+  int step_misses  = 0;
+  int step_losses  = 0;
+  int step_longest = 0;
+
+  task automatic period_step(input int corner, input int mhz, input int k, input real step_ps);
+    int  cycles, run, direction, longest;
+    real previous, now;
+    bit  lost;
+    start(corner, 1.2, 1.0e6 / real'(mhz), 0.5, k_list[k], step_runs + 9);
+    wait_lock(2000, cycles);
+    repeat (40) @(negedge clk);
+    model.period = model.period + step_ps;
+    previous  = model.master_delay(band, m_code);
+    run       = 0;
+    direction = 0;
+    longest   = 0;
+    lost      = 1'b0;
+    repeat (2500) begin
+      @(negedge clk);
+      now = model.master_delay(band, m_code);
+      if (now != previous) begin
+        run       = ((now > previous ? 1 : -1) == direction) ? run + 1 : 1;
+        direction = now > previous ? 1 : -1;
+        if (run > longest) longest = run;
+      end
+      previous = now;
+      if (dut.lock_lost_flag) lost = 1'b1;
+    end
+    step_runs++;
+    if (absolute(step_ps) == 100.0) begin
+      if (lost) step_losses++;
+      if (longest > step_longest) step_longest = longest;
+    end
+    if (!lock || absolute(error_steps()) > 2.0 || (absolute(step_ps) == 100.0 && lost)) begin
+      step_misses++;
+      $display("  step %s %0d MHz K %0.1f %0.0f ps: lock %0d, error %0.2f, loss of lock %0d",
+               corner_name[corner], mhz, k_list[k], step_ps, lock, error_steps(), lost);
+    end
+  endtask
+
+  // ---------------------------------------------------------------- sequence
+
+  initial begin
+    rst_n     = 1'b0;
+    reg_we    = 1'b0;
+    reg_addr  = 3'd0;
+    reg_wdata = 16'd0;
+    model.tau_table = '{default: 100.0};
+    model.k_ratio   = 13.5;
+    model.period    = 2500.0;
+    model.duty      = 0.5;
+    model.power_up(1);
+    load_known_misses("sweep_", 1'b1);
+
+    // acquisition, 300 to 533 MHz
+    for (int corner = 0; corner < 3; corner++)
+      foreach (ratio_list[ratio])
+        for (int mhz = 300; mhz <= 533; mhz += 3)
+          for (int duty = 0; duty < 3; duty++)
+            for (int k = 0; k < 6; k += (duty == 1) ? 1 : 2)
+              acquire(corner, ratio_list[ratio], mhz, duty, k);
+    report(acquire_misses == 0, "sweep_acquire",
+           $sformatf("%0d runs, %0d misses, worst lock %0d cycles (%0.2f us), %0d cycles at 300 MHz (%0.2f us), worst K error %0.2f, worst slave error %0.2f steps (mapping alone %0.2f)",
+                     acquire_runs, acquire_misses, worst_lock, worst_lock_us, worst_lock_300,
+                     real'(worst_lock_300) * 4.0 / 300.0, worst_k, worst_slave, worst_mapping));
+
+    // clocks above the range
+    foreach (ratio_list[ratio])
+      for (int step = 0; step <= 450; step++) begin
+        fast_clock(ratio_list[ratio], 1.5 + 0.01 * real'(step), 0);
+        fast_clock(ratio_list[ratio], 1.5 + 0.01 * real'(step), 2);
+      end
+    report(fast_misses == 0, "sweep_fast_clock",
+           $sformatf("%0d runs at D16/T of 1.5 to 6 on band 0, duty 45%% and 55%%: %0d flagged (within %0d cycles), %0d locked at D = T (D16/T up to %0.2f), %0d misses",
+                     fast_runs, fast_flags, fast_cycles, fast_locks, fast_lock_top, fast_misses));
+
+    // calibration near the ends of the fine range
+    foreach (k_list[k])
+      for (real x = 0.05; x < k_list[k]; x += 0.25)
+        k_span(k_list[k], x, 1'b0);
+    foreach (k_list[k])
+      for (real x = 0.05; x < 31.0; x += 0.25)
+        k_span(k_list[k], x, 1'b1);
+    report(span_misses == 0, "sweep_k_span",
+           $sformatf("%0d runs, lock points a quarter step apart, K 12 to 15.5: %0d misses, least distance from an end of the fine range %0d codes, worst K error %0.2f",
+                     span_runs, span_misses, span_margin, span_worst_k));
+
+    // preset and track, 8 steps either side of the lock point
+    for (int corner = 0; corner < 3; corner++)
+      for (int mhz = 300; mhz <= 533; mhz += 13)
+        for (int k = 0; k < 6; k++)
+          for (int lower_tap = 0; lower_tap < 2; lower_tap++)
+            for (int offset = -8; offset <= 8; offset++)
+              preset(corner, mhz, k, lower_tap, offset);
+    report(preset_misses == 0, "sweep_preset",
+           $sformatf("%0d runs, %0d misses, least slack to the cycle budget %0d, worst lock %0d cycles after the write from 4 steps at tap C, %0d in all",
+                     preset_runs, preset_misses, preset_slack, preset_worst4, preset_worst8));
+
+    // period steps in lock
+    for (int corner = 0; corner < 3; corner++)
+      for (int mhz = 300; mhz <= 533; mhz += 11)
+        for (int k = 0; k < 6; k += 2) begin
+          period_step(corner, mhz, k, 100.0);
+          period_step(corner, mhz, k, -100.0);
+          period_step(corner, mhz, k, 300.0);
+          period_step(corner, mhz, k, -300.0);
+          period_step(corner, mhz, k, 600.0);
+          period_step(corner, mhz, k, -600.0);
+        end
+    report(step_misses == 0, "sweep_step",
+           $sformatf("%0d runs, %0d misses, loss of lock on 100 ps steps %0d, longest run on 100 ps steps %0d",
+                     step_runs, step_misses, step_losses, step_longest));
+
+    report(samples_unreliable == 0, "sweep_sample_validity",
+           $sformatf("%0d of %0d counted samples unreliable", samples_unreliable, samples_counted));
+
+    summarize();
+    $finish;
+  end
+
+endmodule
