@@ -19,7 +19,7 @@ NETLISTS        := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
-.PHONY: all setup netlists test unit loop clean
+.PHONY: all setup netlists test unit loop plots clean
 all: netlists cosim
 
 # ---------------------------------------------------------------- set-up
@@ -55,6 +55,12 @@ test: unit logic-test
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
+
+# The lock transient of a loop run (default: the last typical run of make loop).
+LOOP_RUN ?= build/signoff/segtap.sim.loop/spec/loop/tt_1p20V_25C
+plots:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r doc/plots/requirements.txt
+	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)
 
 clean:
 	rm -rf build

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import measure, registers  # noqa: E402
-from benches.spicebench import BenchError, clock_source, environment, includes, line_delays, run_ngspice  # noqa: E402
+from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
+                                line_delays, run_ngspice)
 
 # ---------------------------------------------------------------- stimulus
 
@@ -24,8 +25,10 @@ LOGIC_DELAY    = 400e-12    # clock to code at the logic's outputs
 MAX_STEP       = 20e-12
 SETTLE_CYCLES  = 1          # logic cycles after lock before the window opens
 HOLD_CYCLES    = 4          # logic cycles held in lock at the end
-LOCK_BUDGET    = 48         # logic cycles from the preset write to lock
+LOCK_BUDGET    = 64         # logic cycles from the preset write to lock, band step included
 RESET_END      = 1e-9       # the bench's own reset pulse, ANDed with por_n
+PROBE_SETTLE   = 150e-9     # the preset band's line probe runs this long before it reads
+FIT_CYCLES     = 32         # logic cycles before lock over which K is measured
 
 COSIM = ROOT / "build/cosim/segtap_cosim.so"
 
@@ -55,9 +58,7 @@ def find_preset(setting):
         else:
             low = middle + 1
     band = low
-    if band not in found:
-        found[band] = line_delays(setting, band, FREQUENCY)
-    line = found[band]
+    line = line_delays(setting, band, FREQUENCY, settle=PROBE_SETTLE)
     paths, delta = line["paths"], line["delta"]
     if paths[15] <= period:
         raise BenchError(f"no band reaches a period of {period * 1e12:.0f} ps (tap 16 at {paths[15] * 1e12:.0f} ps)")
@@ -67,13 +68,12 @@ def find_preset(setting):
     fine = min(max(fine, 0), 31)
     preset = fine + PHASE_ERROR if fine + PHASE_ERROR <= 31 else fine - PHASE_ERROR
     tau = float(np.mean(np.diff(line["taps"][3:])))
-    return {"band": band, "coarse": coarse, "fine": preset, "lock_fine": fine, "tau": tau, "delta": delta,
-            "bias": line["bias"]}
+    return {"band": band, "coarse": coarse, "fine": preset, "lock_fine": fine, "tau": tau, "delta": delta}
 
 
 # ---------------------------------------------------------------- closed loop
 
-def loop_deck(setting, preset, writes, stop):
+def loop_deck(setting, bias, writes, stop):
     vdd = setting["vdd"]
     digital_in = ["d_reset", "d_clk", "d_early", "d_we"] + [f"d_addr{bit}" for bit in (2, 1, 0)] \
         + [f"d_wdata{bit}" for bit in range(15, -1, -1)]
@@ -83,7 +83,7 @@ def loop_deck(setting, preset, writes, stop):
     (setting["dir"] / "writes.txt").write_text(registers.source_lines(writes, RESET_END))
     probes = PROBES[1:]
     outs = " ".join(outputs)
-    bias_presets = "\n".join(f".ic v(xdut.{node})={volts:.6g}" for node, volts in sorted(preset["bias"].items()))
+    bias_presets = "\n".join(f".ic v(xdut.{node})={volts:.6g}" for node, volts in sorted(bias.items()))
     delayed = " ".join(f"q_{name}" for name in outputs)
     return f"""segtap closed loop from preset codes
 {includes(setting)}
@@ -115,12 +115,14 @@ bheld 0 held i = v(lock) > {vdd / 2} ? 1e-3 : 0
 cheld held 0 1e-12
 rheld held 0 1e12
 
-* preset voltages: the power-on reset released, the bias at the preset band
+* Preset voltages: the power-on reset released, and the bias at its operating point on
+* band 0, where the logic leaves reset; it steps to the preset band on the forced write.
+* Presets at the preset band gained nothing, as band 0 holds for the first 40 ns.
 .ic v(xdut.xpor.rc)={vdd}
 {bias_presets}
-* A relative tolerance of 3e-3 moved test edges by under 1 ps and saved a
-* fifth of the Newton iterations.
-.option reltol=3e-3
+* Tolerances (doc/failures.rst, section 6): fb and dqs_out edges within 7 ps of a run at
+* reltol=1e-3 and a 5 ps step, a quarter of the operating point time of the defaults.
+.option reltol=3e-3 abstol=1e-10 vntol=1e-4
 .control
 stop when v(held) > {(SETTLE_CYCLES + HOLD_CYCLES) * 4e9 / FREQUENCY}
 tran 1p {stop} 0 {MAX_STEP}
@@ -132,8 +134,14 @@ wrdata loop.txt {' '.join(probes)}
 """
 
 
-def loop_figures(wave, vdd, preset, k_logic):
-    """Figures of the closed loop from its waveforms."""
+def loop_figures(wave, vdd, k_logic, fit_from):
+    """Figures of the closed loop from its waveforms.
+
+    fb edges count from fit_from, the last preset write. K is fitted over the calibration,
+    which ends at lock, from FIT_CYCLES logic cycles before lock to the end; a loop that
+    locked without changing tap there raises. Unlocked, K is fitted over the last
+    FIT_CYCLES cycles where it can be.
+    """
     half = vdd / 2
     time = wave["time"]
     lock_from = measure.held_from(time, wave["v(lock)"], half)
@@ -141,24 +149,34 @@ def loop_figures(wave, vdd, preset, k_logic):
     period = measure.period(clock_edges)
     figures = {"locked": 0, "k_logic": k_logic}
 
-    # fb against ref, and the step fit over the whole run
+    # fb against ref, with the master code that each fb edge passed through
     ref = measure.crossings(time, wave["v(xdut.ref)"], half, "rise")
     fb = measure.crossings(time, wave["v(xdut.fb)"], half, "rise")
-    fb = fb[fb > time[0] + 2 * period]
+    fb = fb[(fb > fit_from) & (fb > time[0] + period)]
+    if fb.size < 8:
+        raise BenchError(f"only {fb.size} fb edges follow the preset")
     error = measure.nearest(ref, fb)
-    bits = [wave[f"v(xdut.m{name})"] for name in ("sel3", "sel2", "sel1", "sel0")]
-    coarse = measure.sample(time, measure.decode(bits, vdd), fb - 0.2 * period) + 1
-    fine_bits = [wave[f"v(xdut.m{name})"] for name in ("fine4", "fine3", "fine2", "fine1", "fine0")]
-    fine = measure.sample(time, measure.decode(fine_bits, vdd), fb - 0.2 * period)
-    tau, delta = measure.step_fit(error + coarse * 0, coarse, fine)
-    figures["k_measured"] = tau / delta if np.isfinite(tau) else float("nan")
+    read = fb - 0.2 * period
+    coarse = measure.sample(time, measure.decode([wave[f"v(xdut.m{name})"] for name in CODE_BITS[:4]], vdd), read) + 1
+    fine = measure.sample(time, measure.decode([wave[f"v(xdut.m{name})"] for name in CODE_BITS[4:]], vdd), read)
+    fitted = fb >= (lock_from if lock_from is not None else time[-1]) - FIT_CYCLES * 4 * period
+    try:
+        tau, delta = measure.step_fit(error[fitted], coarse[fitted], fine[fitted])
+    except measure.MeasureError:
+        tau, delta = float("nan"), float("nan")
+    if np.isfinite(tau):
+        figures["k_measured"] = tau / delta
+        figures["tau_ps"] = tau * 1e12
+        figures["delta_ps"] = delta * 1e12
+    elif lock_from is not None:
+        raise BenchError("the master locked without changing tap in its calibration, so K can't be measured")
 
     if lock_from is None:
         return figures, None
-    opened = lock_from + SETTLE_CYCLES * 4 * period
     final = np.abs(np.mean(error[fb > time[-1] - 4 * 4 * period])) <= 2 * delta
     figures["locked"] = int(bool(final))
 
+    opened = lock_from + SETTLE_CYCLES * 4 * period
     clock = clock_edges[clock_edges > opened]
     strobe = measure.crossings(time, wave["v(dqs_out)"], half, "rise")
     _, shift = measure.following(clock, strobe, period / 2)
@@ -180,14 +198,15 @@ def main():
         cycle = 4 / FREQUENCY
         writes = registers.preset_writes(preset, cycle, RESET_END + 2.25 * cycle)
         stop = writes[-1][0] + (LOCK_BUDGET + SETTLE_CYCLES + HOLD_CYCLES) * cycle
-        run_ngspice(setting["dir"], "loop.sp", loop_deck(setting, preset, writes, stop))
+        bias = bias_operating_point(setting, 0)
+        run_ngspice(setting["dir"], "loop.sp", loop_deck(setting, bias, writes, stop))
         wave = measure.read_wrdata(setting["dir"] / "loop.txt", PROBES)
         released = measure.held_from(wave["time"], wave["v(por_n)"], setting["vdd"] / 2)
         if released is None or released > RESET_END:
             raise BenchError(f"the power-on reset released at {released} s, after the bench's reset, "
                              "so the preset writes may be lost")
         word = int(measure.decode([wave[f"v(rdata{bit})"][-1:] for bit in range(15, -1, -1)], setting["vdd"])[0])
-        figures, opened = loop_figures(wave, setting["vdd"], preset, registers.k_from_slave(word))
+        figures, _ = loop_figures(wave, setting["vdd"], registers.k_from_slave(word), writes[2][0])
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

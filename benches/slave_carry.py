@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
-from benches.spicebench import (BenchError, clock_source, environment, includes,  # noqa: E402
+from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
                                 line_delays, run_ngspice)
 
 # ---------------------------------------------------------------- stimulus
@@ -33,7 +33,7 @@ def pick_band(setting):
     while low < high:
         middle = (low + high) // 2
         found[middle] = line_delays(setting, middle, FREQUENCY, DUTY)
-        if found[middle][0][15] > period:
+        if found[middle]["taps"][15] > period:
             high = middle
         else:
             low = middle + 1
@@ -41,8 +41,8 @@ def pick_band(setting):
     for band in candidates:
         if band not in found:
             found[band] = line_delays(setting, band, FREQUENCY, DUTY)
-    band = min(candidates, key=lambda one: abs(found[one][0][15] - period))
-    taps, delta = found[band]
+    band = min(candidates, key=lambda one: abs(found[one]["taps"][15] - period))
+    taps, delta = found[band]["taps"], found[band]["delta"]
     tau = float(np.mean(np.diff(taps[3:])))
     return band, tau, tau / delta
 
@@ -53,7 +53,7 @@ def code_bits(coarse, fine):
     return [word >> bit & 1 for bit in range(8, -1, -1)]
 
 
-def deck(setting, band, k_steps):
+def deck(setting, band, k_steps, bias):
     vdd = setting["vdd"]
     period = 1 / FREQUENCY
     below = code_bits(3, min(31, int(round(k_steps)) - 1))
@@ -98,6 +98,10 @@ aflip d_flip_b d_half null null d_flip d_flip_b flop
 alaunch d_flip d_toggle launch
 alaunch_b d_flip_b d_toggle_b launch
 aout [d_toggle d_toggle_b] [toggle toggle_b] to_analog
+
+* the bias at its operating point: without it the operating point failed on an npn13G2
+* of the bias at the slow corner
+{chr(10).join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
 .control
 tran 1p {stop} 0 {MAX_STEP}
 set wr_singlescale
@@ -133,7 +137,7 @@ def main():
     try:
         setting = environment("slave_carry")
         band, tau, k_steps = pick_band(setting)
-        text, period = deck(setting, band, k_steps)
+        text, period = deck(setting, band, k_steps, bias_operating_point(setting, band))
         run_ngspice(setting["dir"], "carry.sp", text)
         names = ["time", "v(clk_in)", "v(dqs_out)", "v(ssel0)", "v(ssel1)", "v(sfine0)"]
         wave = measure.read_wrdata(setting["dir"] / "carry.txt", names)

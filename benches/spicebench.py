@@ -75,7 +75,7 @@ def run_ngspice(folder, deck_name, text):
 
 # ---------------------------------------------------------------- line probe
 
-def line_deck(setting, band, frequency, duty):
+def line_deck(setting, band, frequency, duty, periods):
     """Bias, gates, master line, replica, and fine stages at fine 0 and 31 for one band.
 
     Each mux drives two fine stages, at fine 0 and 31, so the master and the replica paths
@@ -113,9 +113,7 @@ xload_ref2 ref nr2 vdd 0 strobe_buffer
 xload_twin1 twin nt1 vdd 0 strobe_buffer
 xload_twin2 twin nt2 vdd 0 strobe_buffer
 .control
-op
-print all > bias_op.txt
-tran 1p {5 * period} 0 {LINE_STEP}
+tran 1p {periods * period} 0 {LINE_STEP}
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt v(line_in) {probes} v(zero) v(full) v(ref)
@@ -124,21 +122,53 @@ wrdata line.txt v(line_in) {probes} v(zero) v(full) v(ref)
 """
 
 
-def line_delays(setting, band, frequency, duty=0.5):
-    """Delays at one band: master path against the replica at each tap and fine 0, the
-    fine step, and the bias operating point (node, volts)."""
+def line_delays(setting, band, frequency, duty=0.5, settle=0.0):
+    """Delays at one band, read on the third edge from the end: the master path against the
+    replica at each tap and fine 0, and the fine step.
+
+    With settle, the lines run that long first. A switching line pulls its bias lines away
+    from their operating point with no clock (vp rose 12 mV and the master line slowed by 3.4%
+    over 150 ns at band 5, typical corner), so a preset taken at the operating point is
+    several fine steps off; a settled probe takes the delays where the loop will find them.
+    """
     folder = setting["dir"]
-    run_ngspice(folder, f"line_band{band}.sp", line_deck(setting, band, frequency, duty))
+    periods = 5 + int(round(settle * frequency))
+    run_ngspice(folder, f"line_band{band}.sp", line_deck(setting, band, frequency, duty, periods))
     names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
     wave = measure.read_wrdata(folder / "line.txt", names)
     half = setting["vdd"] / 2
     edges = {name: measure.crossings(wave["time"], wave[name], half, "rise") for name in names[1:]}
-    short = [name for name, found in edges.items() if found.size < 3]
-    if short:
-        raise BenchError(f"{', '.join(short)} at band {band} show fewer than three edges")
-    taps = np.array([edges[f"v(tap{index})"][2] - edges["v(line_in)"][2] for index in range(1, 17)])
-    offset = edges["v(zero)"][2] - edges["v(ref)"][2] - taps[0]
-    delta = (edges["v(full)"][2] - edges["v(zero)"][2]) / 31
+    read = edges["v(line_in)"].size - 3
+    short = [name for name, found in edges.items() if found.size <= max(read, 2)]
+    if read < 2 or short:
+        raise BenchError(f"{', '.join(short) or 'the line input'} at band {band} show too few edges")
+    taps = np.array([edges[f"v(tap{index})"][read] - edges["v(line_in)"][read] for index in range(1, 17)])
+    offset = edges["v(zero)"][read] - edges["v(ref)"][read] - taps[0]
+    delta = (edges["v(full)"][read] - edges["v(zero)"][read]) / 31
+    return {"taps": taps, "paths": taps + offset, "delta": delta}
+
+
+# ---------------------------------------------------------------- bias operating point
+
+def bias_operating_point(setting, band):
+    """Node voltages of the bias alone at one band and compensated mode, by name inside the
+    bias (vn and vp by their port names), for .ic presets of a larger deck."""
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    folder = setting["dir"]
+    run_ngspice(folder, f"bias_band{band}.sp", f"""segtap bias operating point at one band
+{includes(setting)}
+vdd vdd 0 {setting['vdd']}
+vband0 band0 0 {bits[0] * setting['vdd']}
+vband1 band1 0 {bits[1] * setting['vdd']}
+vband2 band2 0 {bits[2] * setting['vdd']}
+vmode mode 0 {setting['vdd']}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+.control
+op
+print all > bias_op.txt
+.endc
+.end
+""")
     operating = {}
     for line in (folder / "bias_op.txt").read_text().splitlines():
         words = line.split()
@@ -146,4 +176,4 @@ def line_delays(setting, band, frequency, duty=0.5):
             operating[words[0]] = float(words[2])
     if "vn" not in operating or "vp" not in operating:
         raise BenchError(f"the bias operating point at band {band} lacks vn or vp")
-    return {"taps": taps, "paths": taps + offset, "delta": delta, "bias": operating}
+    return operating

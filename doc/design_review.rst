@@ -226,12 +226,18 @@ following table.
      - The logic waits 8 cycles after a one-band step and 9 after a jump.
      - Logic bench and sweep. The bias settles in 88 to 226 ns after a band
        step with the real line load, so the wait is still short: open, see
-       ``doc/failures.rst``.
+       ``doc/failures.rst`` (section 6.4). The ``loop`` bench budgets the
+       band step of its preset.
    * - D9
      - The 15-minute budget of the loop bench was not shown to close.
      - serious
-     - Measured: see the loop figure ``cpu_s``.
-     - ``loop.cpu_s``.
+     - Measured, and not closed: the typical run takes CPU_TT s, for
+       about 3.5 s of CPU a simulated nanosecond and a band step, a walk and
+       the K calibration before lock. Three attempts on the solver options
+       are in ``doc/failures.rst`` (section 6.5); the model's settling run
+       of a later issue is the way out that the specification gives.
+     - ``loop.cpu_s`` against the project's row ``loop_cpu`` (900 s), open
+       in ``signoff/pending``.
    * - D10
      - Bus ports of the mux and fine stage would fail in ngspice too.
      - minor

@@ -126,3 +126,72 @@ project.
    300 fF cap_cmim from ``vdd`` to the reset node, an upper trip point of
    0.74 to 0.84 VDD, and an RC of 4.5 us (rppd, 1.5 Mohm). Ramps slower than
    15 us and supply dips shorter than 1 us are not covered.
+
+6 Closed loop on transistors
+============================
+
+6.1 The first closed-loop run did not lock: the preset was 12 steps off
+   Cause: the preset came from a line probe whose replica fine stage drove
+   one strobe-buffer load while each master fine stage drove two, so the
+   replica path was fast and the preset code sat 12 fine steps from the lock
+   point. The run (613 ns, 2613 s) ended walking. Fix: the probe gives the
+   replica's mux a twin fine stage, so that both paths carry the loop's
+   loads.
+
+6.2 Bias presets at the preset band were undone by the reset band
+   Cause: the bench preset the bias nodes with ``.ic`` at the preset band,
+   but the logic leaves reset at band 0 and holds it until the forced write,
+   about 40 ns later. In those 40 ns the master path moved by 560 ps, and
+   the bias took 250 ns to return (run ``loop``, typical corner, bench of
+   the first cut with bias presets: 598 ns, 2471 s, no lock; the walk
+   reached the lock point at 510 ns and the calibration had not finished).
+   A line-and-bias deck with the same band sequence gave the same recovery
+   with and without the presets. Fix: no bias presets; the bias starts at
+   band 0 and steps with the forced write, and the budget of the run
+   includes the band step. The band-step settling itself is still too slow
+   for the 50 ns of the plan (section 6.4).
+
+6.3 A line probe at the operating point gave a preset 9 steps off
+   Cause: a switching line pulls its bias lines away from their operating
+   point with no clock: ``vp`` rose 12 mV and the master path slowed by
+   3.4% over 150 ns at band 5, typical corner. The five-period probe read
+   the delays before that, so the loop found its lock point 9 fine steps
+   beyond the preset. Fix: the preset band is probed again after 150 ns of
+   switching, and the preset is taken there.
+
+6.4 A band step settles in 113 to 226 ns (open)
+   Cause: a band step settles with the 7.45 pF of gate load on ``vp``
+   against the diode's transconductance, and ``vn`` follows ``vp``; the
+   plan allows 50 ns. The logic waits 8 cycles after a one-band step and
+   9 after a jump. Not fixed in the first cut: the ``loop`` bench budgets
+   the step, and the bias bench of a later issue must show the step.
+
+6.5 The loop bench misses its CPU budget of 15 minutes (open)
+   Cause: the deck holds about 1225 PSP103 devices at 9 us of model
+   evaluation each per Newton iteration, and edges through the two lines
+   and three paths come every 16 ps or so, so a simulated nanosecond costs
+   about 3.5 s of CPU. The preset, the band step and the K calibration
+   before lock (finding R5) need 500 to 700 ns. Three attempts on a 40 ns
+   window of the loop deck at the typical corner, against a reference run
+   at reltol=1e-3 and a 5 ps maximum step (368 s of transient analysis),
+   six runs at once on eight cores:
+
+   ============================================ ========== ========== ============
+   Options                                      Transient  Rest       fb error
+   ============================================ ========== ========== ============
+   reltol=3e-3, 20 ps step (the first cut)      146 s      91 s       10.4 ps
+   attempt 1: abstol=1e-10, vntol=1e-4 added    135 s      23 s       6.8 ps
+   attempt 2: maximum step 50 ps                150 s      27 s       18.0 ps
+   attempt 3: reltol=5e-3                       122 s      20 s       28.9 ps
+   Gear integration                             211 s      73 s       not read
+   trtol=14                                     171 s      83 s       10.4 ps
+   ============================================ ========== ========== ============
+
+   "Rest" is the rest of the analysis time, mostly the operating point.
+   "fb error" is the largest difference of the last six fb edges from the
+   reference. The steps are bounded by the maximum step and not by the
+   truncation error, since trtol=14 changed no edge. Attempt 1 is kept.
+   Larger steps and a looser reltol trade accuracy for little time, and
+   Gear is slower. The budget needs fewer devices or a shorter run: the
+   model of a later issue takes the settling, as the specification allows
+   where a transistor run exceeds 30 minutes.

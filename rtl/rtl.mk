@@ -4,7 +4,7 @@
 
 LOGIC_RTL    := rtl/segtap_logic.sv
 COSIM_RTL    := rtl/segtap_cosim.sv $(LOGIC_RTL)
-LOGIC_MODEL  := tests/logic/loop_model.sv tests/logic/report.svh
+LOGIC_MODEL  := tests/logic/loop_model.sv tests/logic/report.svh tests/logic/harness.svh
 KNOWN_MISSES := tests/logic/known_misses.txt
 LOGIC_SYNTH  := read_slang $(LOGIC_RTL); synth -top segtap_logic; check -assert; \
                 select -assert-none t:$$_DLATCH_* t:$$dlatch; stat

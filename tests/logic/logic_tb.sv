@@ -6,37 +6,7 @@
 
 module logic_tb;
 
-  // ---------------------------------------------------------------- parts
-
-  logic        clk = 1'b0;
-  logic        rst_n;
-  logic        early;
-  logic        unreliable;
-  logic [2:0]  band;
-  logic        mode;
-  logic        master_on;
-  logic [8:0]  m_code;
-  logic [8:0]  s_code;
-  logic        lock;
-  logic        out_of_range;
-  logic [2:0]  reg_addr;
-  logic [15:0] reg_wdata;
-  logic        reg_we;
-  logic [15:0] reg_rdata;
-
-  always #5 clk = ~clk;
-
-  segtap_logic dut (.*);
-
-  loop_model model (
-      .clk        (clk),
-      .band       (band),
-      .mode       (mode),
-      .master_on  (master_on),
-      .m_code     (m_code),
-      .early      (early),
-      .unreliable (unreliable)
-  );
+  `include "harness.svh"
 
   localparam logic [2:0] CTRL     = 3'd0;
   localparam logic [2:0] INTERVAL = 3'd1;
@@ -259,14 +229,6 @@ module logic_tb;
     repeat (count) @(negedge clk);
   endtask
 
-  // lock or range flag, at most limit cycles
-  task automatic wait_lock(input int limit, output int cycles);
-    cycles = 0;
-    while (!lock && !out_of_range && cycles < limit) begin
-      @(negedge clk);
-      cycles++;
-    end
-  endtask
 
   // MCODE, then preset and track, with cycles counted from the write edge
   task automatic preset_and_track(input int preset_band, input int tap, input int fine,
@@ -690,15 +652,7 @@ module logic_tb;
   // ---------------------------------------------------------------- sequence
 
   initial begin
-    rst_n     = 1'b0;
-    reg_we    = 1'b0;
-    reg_addr  = 3'd0;
-    reg_wdata = 16'd0;
-    model.tau_table = '{default: 100.0};
-    model.k_ratio   = 13.5;
-    model.period    = 2500.0;
-    model.duty      = 0.5;
-    model.power_up(1);
+    start_bench();
     load_known_misses("sweep_", 1'b0);
 
     case_registers();

@@ -6,37 +6,7 @@
 
 module sweep_tb;
 
-  // ---------------------------------------------------------------- parts
-
-  logic        clk = 1'b0;
-  logic        rst_n;
-  logic        early;
-  logic        unreliable;
-  logic [2:0]  band;
-  logic        mode;
-  logic        master_on;
-  logic [8:0]  m_code;
-  logic [8:0]  s_code;
-  logic        lock;
-  logic        out_of_range;
-  logic [2:0]  reg_addr;
-  logic [15:0] reg_wdata;
-  logic        reg_we;
-  logic [15:0] reg_rdata;
-
-  always #5 clk = ~clk;
-
-  segtap_logic dut (.*);
-
-  loop_model model (
-      .clk        (clk),
-      .band       (band),
-      .mode       (mode),
-      .master_on  (master_on),
-      .m_code     (m_code),
-      .early      (early),
-      .unreliable (unreliable)
-  );
+  `include "harness.svh"
 
   `include "report.svh"
 
@@ -143,13 +113,6 @@ module sweep_tb;
     clear_monitors();
   endtask
 
-  task automatic wait_lock(input int limit, output int cycles);
-    cycles = 0;
-    while (!lock && !out_of_range && cycles < limit) begin
-      @(negedge clk);
-      cycles++;
-    end
-  endtask
 
   // MCODE and preset, then cycles from the write edge to lock
   task automatic preset_and_track(input int preset_band, input int tap, input int fine,
@@ -380,15 +343,7 @@ module sweep_tb;
   // ---------------------------------------------------------------- sequence
 
   initial begin
-    rst_n     = 1'b0;
-    reg_we    = 1'b0;
-    reg_addr  = 3'd0;
-    reg_wdata = 16'd0;
-    model.tau_table = '{default: 100.0};
-    model.k_ratio   = 13.5;
-    model.period    = 2500.0;
-    model.duty      = 0.5;
-    model.power_up(1);
+    start_bench();
     load_known_misses("sweep_", 1'b1);
 
     // acquisition, 300 to 533 MHz
