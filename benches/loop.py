@@ -28,7 +28,6 @@ HOLD_CYCLES    = 4          # logic cycles held in lock at the end
 LOCK_BUDGET    = 64         # logic cycles from the preset write to lock, band step included
 RESET_END      = 1e-9       # the bench's own reset pulse, ANDed with por_n
 PROBE_SETTLE   = 150e-9     # the preset band's line probe runs this long before it reads
-FIT_CYCLES     = 32         # logic cycles before lock over which K is measured
 
 COSIM = ROOT / "build/cosim/segtap_cosim.so"
 
@@ -67,7 +66,7 @@ def find_preset(setting):
     fine = int(round((period - paths[coarse - 1]) / delta))
     fine = min(max(fine, 0), 31)
     preset = fine + PHASE_ERROR if fine + PHASE_ERROR <= 31 else fine - PHASE_ERROR
-    tau = float(np.mean(np.diff(line["taps"][3:])))
+    tau = measure.cell_delay(line["taps"])
     return {"band": band, "coarse": coarse, "fine": preset, "lock_fine": fine, "tau": tau, "delta": delta}
 
 
@@ -134,14 +133,10 @@ wrdata loop.txt {' '.join(probes)}
 """
 
 
-def loop_figures(wave, vdd, k_logic, fit_from):
-    """Figures of the closed loop from its waveforms.
-
-    fb edges count from fit_from, the last preset write. K is fitted over the calibration,
-    which ends at lock, from FIT_CYCLES logic cycles before lock to the end; a loop that
-    locked without changing tap there raises. Unlocked, K is fitted over the last
-    FIT_CYCLES cycles where it can be.
-    """
+def loop_figures(wave, vdd, k_logic, fit_from, delta):
+    """Figures of the closed loop from its waveforms; fb edges count from fit_from, the
+    last preset write, and lock holds where the final fb error is within two fine steps
+    of delta."""
     half = vdd / 2
     time = wave["time"]
     lock_from = measure.held_from(time, wave["v(lock)"], half)
@@ -149,27 +144,12 @@ def loop_figures(wave, vdd, k_logic, fit_from):
     period = measure.period(clock_edges)
     figures = {"locked": 0, "k_logic": k_logic}
 
-    # fb against ref, with the master code that each fb edge passed through
     ref = measure.crossings(time, wave["v(xdut.ref)"], half, "rise")
     fb = measure.crossings(time, wave["v(xdut.fb)"], half, "rise")
     fb = fb[(fb > fit_from) & (fb > time[0] + period)]
     if fb.size < 8:
         raise BenchError(f"only {fb.size} fb edges follow the preset")
     error = measure.nearest(ref, fb)
-    read = fb - 0.2 * period
-    coarse = measure.sample(time, measure.decode([wave[f"v(xdut.m{name})"] for name in CODE_BITS[:4]], vdd), read) + 1
-    fine = measure.sample(time, measure.decode([wave[f"v(xdut.m{name})"] for name in CODE_BITS[4:]], vdd), read)
-    fitted = fb >= (lock_from if lock_from is not None else time[-1]) - FIT_CYCLES * 4 * period
-    try:
-        tau, delta = measure.step_fit(error[fitted], coarse[fitted], fine[fitted])
-    except measure.MeasureError:
-        tau, delta = float("nan"), float("nan")
-    if np.isfinite(tau):
-        figures["k_measured"] = tau / delta
-        figures["tau_ps"] = tau * 1e12
-        figures["delta_ps"] = delta * 1e12
-    elif lock_from is not None:
-        raise BenchError("the master locked without changing tap in its calibration, so K can't be measured")
 
     if lock_from is None:
         return figures, None
@@ -206,7 +186,14 @@ def main():
             raise BenchError(f"the power-on reset released at {released} s, after the bench's reset, "
                              "so the preset writes may be lost")
         word = int(measure.decode([wave[f"v(rdata{bit})"][-1:] for bit in range(15, -1, -1)], setting["vdd"])[0])
-        figures, _ = loop_figures(wave, setting["vdd"], registers.k_from_slave(word), writes[2][0])
+        figures, _ = loop_figures(wave, setting["vdd"], registers.k_from_slave(word), writes[2][0],
+                                  preset["delta"])
+        # K measured in the same run by the settled line probe of the preset band. A fit of
+        # the closed loop's own fb error can't stand in: the calibration dithers over two
+        # pairs of codes K apart, on which tau and delta are collinear.
+        figures["k_measured"] = preset["tau"] / preset["delta"]
+        figures["tau_ps"] = preset["tau"] * 1e12
+        figures["delta_ps"] = preset["delta"] * 1e12
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

@@ -133,22 +133,16 @@ def held_from(time, level, threshold):
     return float(time[low[-1] + 1])
 
 
-def step_fit(delay, coarse, fine):
-    """Cell delay tau and fine step delta from delay = a + coarse*tau + fine*delta."""
-    delay = np.asarray(delay, dtype=float)
-    coarse = np.asarray(coarse, dtype=float)
-    fine = np.asarray(fine, dtype=float)
-    if not (delay.shape == coarse.shape == fine.shape) or delay.size < 3:
-        raise MeasureError("the fit needs three samples or more of equal length")
-    if np.ptp(fine) < 2:
-        raise MeasureError("the fine code must span two steps or more for the fit")
-    columns = [np.ones_like(delay), fine]
-    if np.ptp(coarse) > 0:
-        columns.insert(1, coarse)
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), delay, rcond=None)
-    if np.ptp(coarse) == 0:
-        return math.nan, float(solution[1])
-    return float(solution[1]), float(solution[2])
+def cell_delay(taps):
+    """Mean cell delay of a line from its 16 tap delays, leaving out taps 1 to 3, whose
+    cells see the gate's sharper edge."""
+    taps = np.asarray(taps, dtype=float)
+    if taps.shape != (16,) or not np.all(np.isfinite(taps)):
+        raise MeasureError("a line has 16 finite tap delays")
+    steps = np.diff(taps[3:])
+    if np.any(steps <= 0):
+        raise MeasureError("the tap delays do not rise along the line")
+    return float(np.mean(steps))
 
 
 def figure_line(name, value, digits=4):

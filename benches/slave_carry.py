@@ -43,7 +43,7 @@ def pick_band(setting):
             found[band] = line_delays(setting, band, FREQUENCY, DUTY)
     band = min(candidates, key=lambda one: abs(found[one]["taps"][15] - period))
     taps, delta = found[band]["taps"], found[band]["delta"]
-    tau = float(np.mean(np.diff(taps[3:])))
+    tau = measure.cell_delay(taps)
     return band, tau, tau / delta
 
 

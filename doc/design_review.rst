@@ -244,3 +244,87 @@ following table.
      - Every leaf port is scalar; ``out_j`` of ``tap_mux`` carries taps
        j+1, j+5, j+9 and j+13.
      - Every bench netlists the leaves with xschem and runs them.
+
+5 Review of the lead-cell change
+================================
+
+A change of the replica path, from the gate straight into the mux to one
+delay cell loaded like a tap, with a lead cell in every line that carries a
+copy of a tap's mux load (``doc/failures.rst``, section 6.7), is held on the
+branch ``lead-cell`` until it has run at every corner. A fresh reviewer given
+only the specification, the plan and the change reported the findings
+below; the reviewer's delays are estimates from the plan, not simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - None: the change cancels the offset of the gate's sharp edge; the
+       reviewer expects under 5 ps to remain.
+     - none
+     - A line bench should fit master minus replica at taps 9 to 16 to
+       j*tau + eps at every band and corner, |eps| under 5 ps.
+     - ``loop.quarter_error_ps`` at the slow corner on the branch (+10.6
+       ps); the line bench: not built yet.
+   * - L2
+     - The three lead cells mismatch independently: the slave error gains
+       1.27 sigma_cell, about 3 ps, so the mismatch total rises from 6.7
+       to 7.4 ps against 8.33 ps.
+     - serious
+     - One gate and one lead cell shared by the slave and the replica.
+     - ``mismatch.slave_error_ps``: not built yet (open).
+   * - L3
+     - The slave path has one more starved cell, so the supply sensitivity
+       rises by about 0.16 ps/mV and the ripple budget loses its margin.
+     - serious
+     - Re-budget per-cell supply sensitivity and re-run the ripple bench.
+     - ``ripple`` bench: not built yet (open).
+   * - L4
+     - The lead-cell delay is 110 to 280 ps over the band range, not 150 to
+       230 ps as the change stated.
+     - minor
+     - Use 110 to 280 ps in every timing check.
+     - Text corrected here.
+   * - L5
+     - Against ``clk_logic`` the code registers now load one cell later;
+       about 120 ps after a receiver edge at 533 MHz, slow corner, with
+       margin left.
+     - minor
+     - A timing row for the logic-to-register crossing at 300 and 533 MHz.
+     - ``register`` bench (loads 2T to 3T after ``clk_logic``); the flow's
+       constraint: not built yet.
+   * - L6
+     - The plan clocks the slave register from slave tap 12, the design
+       from the slave's dummy strobe buffer; an extra load on the slave
+       fine stage would offset the slave.
+     - minor
+     - Every fine stage output drives two standard input stages, the slave
+       its strobe buffer and a dummy that stands in for a detector input,
+       so no output carries an extra load (findings D1, D5).
+     - No test needed: the loads are equal by construction.
+   * - L7
+     - None: the band probes and the range rows hold, since D_j = j*tau now
+       matches the plan's arithmetic.
+     - none
+     - The line bench must time D16 as master minus replica.
+     - The line bench: not built yet.
+   * - L8
+     - None: latency rises by one cell on both outputs, power by about
+       0.1 mW.
+     - none
+     - None.
+     - ``power`` bench: not built yet.
+   * - L9
+     - The specification names a master line of 16 cells and a zero-code
+       replica of the mux and fine stage; the lead cell is each path's
+       input stage, and taps and codes stay as they are.
+     - minor
+     - Documented as the input stage of each path in the branch's
+       datasheet.
+     - No test needed.

@@ -195,3 +195,30 @@ project.
    Gear is slower. The budget needs fewer devices or a shorter run: the
    model of a later issue takes the settling, as the specification allows
    where a transistor run exceeds 30 minutes.
+
+6.6 The operating point failed on the bias npn at the slow and fast corners
+   Cause: with no bias presets, the operating point of the whole loop deck
+   (gmin stepping, then source stepping, then a transient operating point)
+   stopped on a timestep too small in npn13G2 Q1 of the bias at the slow
+   and fast corners, and so did the slave-carry deck at the slow corner.
+   Fix: a deck of the bias alone finds its operating point first, and the
+   loop and slave-carry decks preset every bias node to it with ``.ic``
+   (at band 0 in ``loop``, where the logic leaves reset, and at the bench's
+   band in ``slave_carry``).
+
+6.7 The strobe sits 45 ps late at the slow corner (open)
+   Cause: the replica path goes from the gate straight into its mux, while
+   each master and slave tap is driven by a cell. The gate's edge is much
+   sharper than a tap edge, so the replica's mux and the first cell of each
+   line are faster, and the master locks with ``C*tau + F*delta + eps =
+   T``. The slave, set to a quarter of the master position, then sits at
+   ``T/4 + 3*eps/4``. Runs of ``loop`` (2026-12-20) gave quarter errors of
+   +7.3 ps at tt, +45.1 ps at ss and -12.6 ps at ff, against 35 ps.
+   Attempt 1: the replica path becomes one delay cell loaded like a tap (a
+   dummy cell and the mux input), and each line starts with a lead cell
+   whose output carries ``tap_load``, a copy of a tap's load in the mux, so
+   every cell of the three paths is driven by a cell and sees the same
+   load; the logic is unchanged. Its run at ss gave +10.6 ps (locked,
+   jitter 2.7 ps). It is held on the branch ``lead-cell`` until its runs at
+   tt and ff are in, since a change of the rows' outcome at any corner
+   changes the pending list.

@@ -58,7 +58,7 @@ def waves(quarter, lock_period=20, codes=None):
 
 
 def test_quarter_error_and_jitter_of_a_known_strobe():
-    figures, _ = loop.loop_figures(waves([10e-12, 14e-12]), VDD, 13.25, 0.0)
+    figures, _ = loop.loop_figures(waves([10e-12, 14e-12]), VDD, 13.25, 0.0, DELTA)
     assert figures["locked"] == 1
     assert figures["quarter_error_ps"] == pytest.approx(12.0, abs=0.2)
     assert figures["jitter_pp_ps"] == pytest.approx(4.0, abs=0.2)
@@ -66,31 +66,34 @@ def test_quarter_error_and_jitter_of_a_known_strobe():
 
 @pytest.mark.parametrize("quarter", [[-20e-12, 5e-12, 5e-12], [5e-12, 5e-12, -20e-12]])
 def test_jitter_takes_the_widest_spread_in_either_order(quarter):
-    figures, _ = loop.loop_figures(waves(quarter), VDD, 13.25, 0.0)
+    figures, _ = loop.loop_figures(waves(quarter), VDD, 13.25, 0.0, DELTA)
     assert figures["jitter_pp_ps"] == pytest.approx(25.0, abs=0.2)
     assert figures["quarter_error_ps"] < 0
 
 
-def test_k_measured_from_the_code_law():
-    figures, _ = loop.loop_figures(waves([0.0]), VDD, 13.25, 0.0)
-    assert figures["tau_ps"] == pytest.approx(160.0, abs=0.5)
-    assert figures["delta_ps"] == pytest.approx(12.0, abs=0.2)
-    assert figures["k_measured"] == pytest.approx(TAU / DELTA, abs=0.05)
+def test_k_logic_is_passed_through():
+    figures, _ = loop.loop_figures(waves([0.0]), VDD, 13.25, 0.0, DELTA)
     assert figures["k_logic"] == 13.25
+    assert "k_measured" not in figures
+
+
+def test_a_final_error_beyond_two_fine_steps_is_no_lock():
+    codes = [(14, 10 + (index % 2)) if index < 40 else (14, 14) for index in range(CYCLES - 2)]
+    figures, _ = loop.loop_figures(waves([0.0], codes=codes), VDD, 13.25, 0.0, DELTA)
+    assert figures["locked"] == 0
 
 
 def test_a_late_strobe_is_positive():
-    figures, _ = loop.loop_figures(waves([30e-12]), VDD, 13.25, 0.0)
+    figures, _ = loop.loop_figures(waves([30e-12]), VDD, 13.25, 0.0, DELTA)
     assert figures["quarter_error_ps"] == pytest.approx(30.0, abs=0.2)
 
 
 def test_no_lock_gives_zero():
-    figures, opened = loop.loop_figures(waves([0.0], lock_period=CYCLES), VDD, 13.25, 0.0)
+    figures, opened = loop.loop_figures(waves([0.0], lock_period=CYCLES), VDD, 13.25, 0.0, DELTA)
     assert figures["locked"] == 0 and opened is None
     assert "quarter_error_ps" not in figures
 
 
-def test_a_loop_that_never_changes_tap_cannot_measure_k():
-    codes = [(14, 10 + (index % 3)) for index in range(CYCLES - 2)]
+def test_too_few_fb_edges_after_the_preset_fail():
     with pytest.raises(BenchError):
-        loop.loop_figures(waves([0.0], codes=codes), VDD, 13.25, 0.0)
+        loop.loop_figures(waves([0.0]), VDD, 13.25, (CYCLES - 4) * PERIOD, DELTA)

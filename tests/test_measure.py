@@ -110,19 +110,17 @@ def test_held_from_finds_the_last_rise():
     assert measure.held_from(time, [0, 1.2, 1.2, 1.2, 1.2, 0], 0.6) is None
 
 
-def test_step_fit_recovers_tau_and_delta():
-    coarse = np.array([12, 12, 12, 11, 11, 11, 12, 11])
-    fine = np.array([3, 5, 4, 17, 16, 18, 2, 15])
-    delay = 40e-12 + coarse * 180e-12 + fine * 13e-12
-    tau, delta = measure.step_fit(delay, coarse, fine)
-    assert tau == pytest.approx(180e-12, rel=1e-9)
-    assert delta == pytest.approx(13e-12, rel=1e-9)
-    assert tau / delta == pytest.approx(13.846, abs=1e-3)
+def test_cell_delay_of_a_known_line():
+    taps = 30e-12 + 150e-12 * np.arange(1, 17)
+    taps[:3] -= 20e-12  # the first cells see the gate's sharper edge
+    assert measure.cell_delay(taps) == pytest.approx(150e-12, rel=1e-9)
 
 
-def test_step_fit_refuses_a_flat_fine_code():
+@pytest.mark.parametrize("taps", [np.arange(15) * 1e-10, np.arange(16)[::-1] * 1e-10,
+                                  np.r_[np.arange(15), np.nan] * 1e-10])
+def test_cell_delay_refuses_a_short_falling_or_garbled_line(taps):
     with pytest.raises(measure.MeasureError):
-        measure.step_fit([1.0, 1.0, 1.0], [12, 12, 12], [4, 4, 4])
+        measure.cell_delay(taps)
 
 
 # ---------------------------------------------------------------- files and figures

@@ -22,7 +22,49 @@ bias (PTAT+CTAT, band DAC, mode) ─ vn, vp ─ all cells      PD ─ retime ─
 POR ─ logic reset                                          codes ─ code registers ─ muxes
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematics (no layout is drawn yet), at the
+corners of the locked limits: typical (tt, 1.2 V, 25 C), slow (ss, 1.14 V,
+125 C) and fast (ff, 1.26 V, -40 C). A figure names the run that made it:
+a bench run by `signoff sim signoff/segtap.toml BENCH` (the same command
+that `signoff run` calls in CI) or a characterisation deck in
+`benches/char/` run by hand. Rows that are not met, and the parts not
+built yet, stand in `signoff/pending`.
+
+| Figure | Value | Limit | Corner | Run | Kind |
+|---|---|---|---|---|---|
+| `loop.locked` | 1, 1, 1 (lock from 622, 422 and 662 ns) | 1 | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
+| `loop.quarter_error_ps` | +7.3, **+45.1 (not met)**, -12.6 | -35 to 35 ps | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
+| `loop.jitter_pp_ps` | 1.6, 3.0, 5.9 | 45 ps | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
+| `loop.k_logic` | 11, 13, 12 | (finding R5) | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
+| `loop.k_measured` | 13.18, 12.92, 14.17 | (finding R5) | tt, ss, ff | the same runs' settled line probe (tau/delta) | schematic |
+| `loop.cpu_s` | **3220, 2395, 3932 (not met)** | 900 s (own row, finding R7) | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
+| `register.loads_per_cycle` | 1 to 1 | 1 a logic cycle | tt, ss, ff | `register`, 2026-12-20 | schematic |
+| `register.mixed_loads` | 0 | 0 | tt, ss, ff | `register`, 2026-12-20 | schematic |
+| `register.load_delay_ns` | 3.92 to 5.83 | (2T to 3T at 533 MHz) | tt, ss, ff | `register`, 2026-12-20 | schematic |
+| `slave_carry.edges_per_period` | 1 to 1 | 1 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss run by hand in signoff's environment after the fix of doc/failures.rst 6.6) | schematic |
+| `slave_carry.runts` | 0 | 0 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss as above) | schematic |
+| `logic.failures` | 2 of 57 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-20 | RTL |
+| logic sweep | 0 misses in 20,700 runs | (own) | RTL | `make logic-sweep`, 2026-12-20 | RTL |
+| `logic_reset.unknown_outputs` | 0 | 0 | RTL | `make logic-reset`, 2026-12-20 | RTL |
+| pd offset | -0.27 to -1.56 ps | -10 to 10 ps | tt, ss, ff | `benches/char/pd_offset.sp` by hand (doc/cells/clocking.rst) | schematic |
+| div4 miscounts | 0 at 300 and 533 MHz | 0 | tt, ss, ff | `benches/char/div4_count.sp` by hand (doc/cells/clocking.rst) | schematic |
+| receiver duty | worst 50.21% (ss cold, 533 MHz) | 45 to 55% | tt, ss, ff | `benches/char/receiver_duty.sp` by hand (doc/cells/io.rst) | schematic |
+| POR delay | 3624 ns or more | 500 ns or more | tt, ss, ff | `benches/char/por_ramp.sp` by hand (doc/cells/io.rst) | schematic |
+| bias power-up settling | 0 to 134 ns | 400 ns | tt, ss, ff | `benches/char/bias_<corner>.sp` by hand (doc/cells/bias.rst) | schematic |
+| bias band-step settling | 88 to 226 ns, not met | 50 ns (plan) | tt, ss, ff | `benches/char/bias_<corner>.sp` by hand (doc/cells/bias.rst) | schematic |
+| compensated drift of the bias | 1.8% tt, 1.5% ss, 10.8% ff (ff not met) | 5% | tt, ss, ff | `benches/char/bias_drift_<corner>.sp` by hand (doc/cells/bias.rst) | schematic |
+
+The `loop` runs of 2026-12-20 ran `benches/loop.py` in signoff's
+environment for each corner (its header and cell netlist), with the code of
+this commit but for the definition of `k_measured`, which those runs
+printed as a fit of the closed loop's own fb error (10.94 at tt); the
+figure above is the settled probe's tau/delta of the same runs, as the
+bench now prints it. The runs of the `register` and `slave_carry` benches
+are `signoff sim` runs of 2026-12-20. `doc/plots/lock_transient.png`,
+made by `doc/plots/lock_transient.py` (`make plots`), shows the typical
+run from reset to lock.
 
 ## Sign-off
 
@@ -45,7 +87,7 @@ xschem netlists and the co-simulation library) before they run.
 | `make test` | runs the unit and logic tests and `signoff run` on each configuration in `signoff/` (the command that `.ci/run` calls) |
 
 The tools come with the machine: ngspice 45, xschem, Verilator, Icarus
-Verilog, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. `make cosim`
+Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `make cosim`
 builds the d_cosim library with `ngspice vlnggen` from a copy of the
 installed Verilator shim with a 64-bit bit mask (the installed one loses
 output bits above 31).
