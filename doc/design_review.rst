@@ -270,8 +270,8 @@ below; the reviewer's delays are estimates from the plan, not simulations.
      - none
      - A line bench should fit master minus replica at taps 9 to 16 to
        j*tau + eps at every band and corner, |eps| under 5 ps.
-     - ``loop.quarter_error_ps`` at the slow corner on the branch (+10.6
-       ps); the line bench: not built yet.
+     - ``loop.quarter_error_ps`` on the branch: +10.6 ps at ss and -12.4 ps
+       at tt; ff and the line bench: not run yet.
    * - L2
      - The three lead cells mismatch independently: the slave error gains
        1.27 sigma_cell, about 3 ps, so the mismatch total rises from 6.7

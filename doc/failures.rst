@@ -218,7 +218,21 @@ project.
    dummy cell and the mux input), and each line starts with a lead cell
    whose output carries ``tap_load``, a copy of a tap's load in the mux, so
    every cell of the three paths is driven by a cell and sees the same
-   load; the logic is unchanged. Its run at ss gave +10.6 ps (locked,
-   jitter 2.7 ps). It is held on the branch ``lead-cell`` until its runs at
-   tt and ff are in, since a change of the rows' outcome at any corner
-   changes the pending list.
+   load; the logic is unchanged. Its runs gave +10.6 ps at ss (locked at
+   542 ns, jitter 2.7 ps, K 13 against 13.04) and -12.4 ps at tt (locked,
+   jitter 1.4 ps, K 13 against 13.13, 3391 s). It is held on the branch
+   ``lead-cell`` until its run at ff is in, since a change of the rows'
+   outcome at any corner changes the pending list. Its first run at ff stopped in the line probe
+   of band 3: the operating point failed on npn13G2 Q1 of the bias, as in
+   section 6.6, so the line probe needs the bias presets too.
+
+6.8 The calibrated K sits up to 2.2 steps below tau/delta (open)
+   The logic's K against tau/delta of the settled probe (tau from taps 4 to
+   16, delta from fine codes 0 and 31) in the ``loop`` runs: 11 against
+   13.18 at tt, 13 against 12.91 at ss, 12 against 14.18 at ff. The
+   calibration measures the fine codes that span one tap near the lock
+   point (fine codes 8 to 22 in these runs), so a fine step that is larger
+   there than its average over the range would give this, and a noiseless
+   detector resolves K to whole steps only (the listed logic misses). Not
+   yet traced: a fine-stage bench of the step at each code is needed. The
+   quarter errors at tt and ff (+7.3 and -12.6 ps) include its effect.

@@ -38,7 +38,7 @@ built yet, stand in `signoff/pending`.
 | `loop.quarter_error_ps` | +7.3, **+45.1 (not met)**, -12.6 | -35 to 35 ps | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
 | `loop.jitter_pp_ps` | 1.6, 3.0, 5.9 | 45 ps | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
 | `loop.k_logic` | 11, 13, 12 | (finding R5) | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
-| `loop.k_measured` | 13.18, 12.92, 14.17 | (finding R5) | tt, ss, ff | the same runs' settled line probe (tau/delta) | schematic |
+| `loop.k_measured` | 13.18, 12.91, 14.18 | (finding R5) | tt, ss, ff | the same runs' settled line probe (tau/delta) | schematic |
 | `loop.cpu_s` | **3220, 2395, 3932 (not met)** | 900 s (own row, finding R7) | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
 | `register.loads_per_cycle` | 1 to 1 | 1 a logic cycle | tt, ss, ff | `register`, 2026-12-20 | schematic |
 | `register.mixed_loads` | 0 | 0 | tt, ss, ff | `register`, 2026-12-20 | schematic |
@@ -64,7 +64,11 @@ figure above is the settled probe's tau/delta of the same runs, as the
 bench now prints it. The runs of the `register` and `slave_carry` benches
 are `signoff sim` runs of 2026-12-20. `doc/plots/lock_transient.png`,
 made by `doc/plots/lock_transient.py` (`make plots`), shows the typical
-run from reset to lock.
+run from reset to lock. The clean-clone `.ci/run` of 2026-12-20 (`make
+test`, `signoff run` whole) repeated every `loop` figure above, printed
+`k_measured` as in this table, and took 3213, 2139 and 3828 s of CPU for
+the three corners; its verdict was SIGNOFF OPEN, with every failing row on
+the pending list.
 
 ## Sign-off
 
