@@ -230,11 +230,8 @@ module logic_tb;
   endtask
 
 
-  // MCODE, then preset and track, with cycles counted from the write edge
-  task automatic preset_and_track(input int preset_band, input int tap, input int fine,
-                                  input int limit, output int cycles);
-    int write_cycle;
-    write_register(MCODE, 16'((preset_band << 9) | ((tap - 1) << 5) | fine));
+  // OVERRIDE preset-and-track, written for one cycle; the monitors count from its edge
+  task automatic start_preset(output int write_cycle);
     @(negedge clk);
     reg_addr  = OVERRIDE;
     reg_wdata = 16'h0002;
@@ -243,6 +240,14 @@ module logic_tb;
     clear_monitors();
     @(negedge clk);
     reg_we = 1'b0;
+  endtask
+
+  // MCODE, then preset and track, with cycles counted from the write edge
+  task automatic preset_and_track(input int preset_band, input int tap, input int fine,
+                                  input int limit, output int cycles);
+    int write_cycle;
+    write_register(MCODE, 16'((preset_band << 9) | ((tap - 1) << 5) | fine));
+    start_preset(write_cycle);
     while (!lock && cycle - write_cycle < limit) @(negedge clk);
     cycles = cycle - write_cycle;
     reversals_at_lock = reversals_seen;
@@ -427,14 +432,7 @@ module logic_tb;
     tau = model.tau_table[3];
     model.period = 15.0 * tau + x * tau / model.k_ratio;
     write_register(MCODE, 16'((3 << 9) | (14 << 5) | (int'($floor(x)) + 8)));
-    @(negedge clk);
-    reg_addr  = OVERRIDE;
-    reg_wdata = 16'h0002;
-    reg_we    = 1'b1;
-    write_cycle = cycle;
-    clear_monitors();
-    @(negedge clk);
-    reg_we = 1'b0;
+    start_preset(write_cycle);
     run_cycles(13);
     model.flip = 1'b1;
     run_cycles(2);
