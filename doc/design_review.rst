@@ -251,7 +251,7 @@ following table.
 A change of the replica path, from the gate straight into the mux to one
 delay cell loaded like a tap, with a lead cell in every line that carries a
 copy of a tap's mux load (``doc/failures.rst``, section 6.7), is held on the
-branch ``lead-cell`` until it has run at every corner. A fresh reviewer given
+branch ``lead-cell`` until a whole CI run takes it. A fresh reviewer given
 only the specification, the plan and the change reported the findings
 below; the reviewer's delays are estimates from the plan, not simulations.
 
@@ -270,8 +270,8 @@ below; the reviewer's delays are estimates from the plan, not simulations.
      - none
      - A line bench should fit master minus replica at taps 9 to 16 to
        j*tau + eps at every band and corner, |eps| under 5 ps.
-     - ``loop.quarter_error_ps`` on the branch: +10.6 ps at ss and -12.4 ps
-       at tt; ff and the line bench: not run yet.
+     - ``loop.quarter_error_ps`` on the branch: -12.4 ps at tt, +10.6 ps at
+       ss, -29.7 ps at ff; the line bench: not built yet.
    * - L2
      - The three lead cells mismatch independently: the slave error gains
        1.27 sigma_cell, about 3 ps, so the mismatch total rises from 6.7

@@ -220,11 +220,14 @@ project.
    every cell of the three paths is driven by a cell and sees the same
    load; the logic is unchanged. Its runs gave +10.6 ps at ss (locked at
    542 ns, jitter 2.7 ps, K 13 against 13.04) and -12.4 ps at tt (locked,
-   jitter 1.4 ps, K 13 against 13.13, 3391 s). It is held on the branch
-   ``lead-cell`` until its run at ff is in, since a change of the rows'
-   outcome at any corner changes the pending list. Its first run at ff stopped in the line probe
-   of band 3: the operating point failed on npn13G2 Q1 of the bias, as in
-   section 6.6, so the line probe needs the bias presets too.
+   jitter 1.4 ps, K 13 against 13.13, 3391 s). Its first run at ff stopped
+   in the line probe of band 3: the operating point failed on npn13G2 Q1 of
+   the bias, as in section 6.6, so the branch's line probe presets the bias
+   too; the ff run then gave -29.7 ps (locked, jitter 1.4 ps, K 13 against
+   14.01, 3750 s). All three corners are inside 35 ps on the branch, ff
+   with little margin; the negative part at tt and ff follows the K that
+   reads low (section 6.8). It is held on the branch ``lead-cell`` until a
+   whole CI run takes it with the quarter-error row off the pending list.
 
 6.8 The calibrated K sits up to 2.2 steps below tau/delta (open)
    The logic's K against tau/delta of the settled probe (tau from taps 4 to
