@@ -45,9 +45,9 @@ built yet, stand in `signoff/pending`.
 | `register.load_delay_ns` | 3.92 to 5.83 | (2T to 3T at 533 MHz) | tt, ss, ff | `register`, 2026-12-20 | schematic |
 | `slave_carry.edges_per_period` | 1 to 1 | 1 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss run by hand in signoff's environment after the fix of doc/failures.rst 6.6) | schematic |
 | `slave_carry.runts` | 0 | 0 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss as above) | schematic |
-| `logic.failures` | 2 of 57 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-20 | RTL |
-| logic sweep | 0 misses in 20,700 runs | (own) | RTL | `make logic-sweep`, 2026-12-20 | RTL |
-| `logic_reset.unknown_outputs` | 0 | 0 | RTL | `make logic-reset`, 2026-12-20 | RTL |
+| `logic.failures` | 2 of 57 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-20 | model (the RTL closed around the behavioural loop model) |
+| logic sweep | 0 misses in 20,700 runs | (own) | RTL | `make logic-sweep`, 2026-12-20 | model (as above) |
+| `logic_reset.unknown_outputs` | 0 | 0 | RTL | `make logic-reset`, 2026-12-20 | model (the RTL alone, in Icarus) |
 | pd offset | -0.27 to -1.56 ps | -10 to 10 ps | tt, ss, ff | `benches/char/pd_offset.sp` by hand (doc/cells/clocking.rst) | schematic |
 | div4 miscounts | 0 at 300 and 533 MHz | 0 | tt, ss, ff | `benches/char/div4_count.sp` by hand (doc/cells/clocking.rst) | schematic |
 | receiver duty | worst 50.21% (ss cold, 533 MHz) | 45 to 55% | tt, ss, ff | `benches/char/receiver_duty.sp` by hand (doc/cells/io.rst) | schematic |
