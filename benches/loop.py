@@ -119,7 +119,7 @@ rheld held 0 1e12
 * Presets at the preset band gained nothing, as band 0 holds for the first 40 ns.
 .ic v(xdut.xpor.rc)={vdd}
 {bias_presets}
-* Tolerances (doc/failures.rst, section 6): fb and dqs_out edges within 7 ps of a run at
+* Tolerances (doc/failures.rst, section 6.5): fb and dqs_out edges within 7 ps of a run at
 * reltol=1e-3 and a 5 ps step, a quarter of the operating point time of the defaults.
 .option reltol=3e-3 abstol=1e-10 vntol=1e-4
 .control
@@ -133,8 +133,8 @@ wrdata loop.txt {' '.join(probes)}
 """
 
 
-def loop_figures(wave, vdd, k_logic, fit_from, delta):
-    """Figures of the closed loop from its waveforms; fb edges count from fit_from, the
+def loop_figures(wave, vdd, k_logic, count_from, delta):
+    """Figures of the closed loop from its waveforms; fb edges count from count_from, the
     last preset write, and lock holds where the final fb error is within two fine steps
     of delta."""
     half = vdd / 2
@@ -146,7 +146,7 @@ def loop_figures(wave, vdd, k_logic, fit_from, delta):
 
     ref = measure.crossings(time, wave["v(xdut.ref)"], half, "rise")
     fb = measure.crossings(time, wave["v(xdut.fb)"], half, "rise")
-    fb = fb[(fb > fit_from) & (fb > time[0] + period)]
+    fb = fb[(fb > count_from) & (fb > time[0] + period)]
     if fb.size < 8:
         raise BenchError(f"only {fb.size} fb edges follow the preset")
     error = measure.nearest(ref, fb)
