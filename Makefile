@@ -20,7 +20,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
 .PHONY: all setup netlists test unit loop plots clean
-all: netlists cosim
+all: netlists cosim model
 
 # ---------------------------------------------------------------- set-up
 
@@ -40,6 +40,7 @@ build/netlist/%.spice: build/xschem/%.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' $< > $@
 
 -include rtl/rtl.mk
+-include model/model.mk
 
 # ---------------------------------------------------------------- benches and tests
 

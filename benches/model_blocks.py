@@ -1,0 +1,296 @@
+# ------------------------------------------------------------------
+# model_blocks.py    Block measurements that the behavioural model tables
+# ------------------------------------------------------------------
+
+import numpy as np
+
+from benches import measure
+from benches.spicebench import BenchError, clock_source, includes, run_ngspice
+
+PROBE_FREQUENCY = 400e6
+PROBE_STOP      = 8e-9
+PROBE_STEP      = 40e-12
+FINE_CODES      = 31
+BANDS           = 8
+STEP_HOLD       = 240e-9
+OFFSET_SKEWS    = np.arange(-12e-12, 12.1e-12, 3e-12)
+FORCE_SKEW      = 300e-12
+
+
+def band_sources(band, mode, vdd):
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    return "\n".join([f"vband{bit} band{bit} 0 {bits[bit] * vdd}" for bit in range(3)]
+                     + [f"vmode mode 0 {mode * vdd}"])
+
+
+# ---------------------------------------------------------------- line by band
+
+LINE_NODES = ["line_in"] + [f"tap{index}" for index in range(1, 17)] + ["zero", "full", "ref"]
+
+
+def line_deck(setting, states, frequency=PROBE_FREQUENCY):
+    """Bias, receiver, gates, master line, mux, fine stages at codes 0 and 31 and the replica
+    path, run once for each (band, mode)."""
+    vdd = setting["vdd"]
+    taps = " ".join(f"tap{index}" for index in range(1, 17))
+    runs = []
+    for band, mode in states:
+        bits = [(band >> bit) & 1 for bit in range(3)]
+        runs.append("\n".join([f"alter vband{bit} dc = {bits[bit] * vdd}" for bit in range(3)]
+                              + [f"alter vmode dc = {mode * vdd}",
+                                 f"tran 1p {PROBE_STOP} 0 {PROBE_STEP}",
+                                 f"wrdata model_line_{band}_{mode}.txt "
+                                 + " ".join(f"v({node})" for node in LINE_NODES)]))
+    return f"""segtap model line probe by band
+{includes(setting)}
+vdd vdd 0 {vdd}
+{clock_source(vdd, frequency)}
+{band_sources(0, 1, vdd)}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+xreceiver clk_in rclk vdd 0 receiver
+xgate line_in rclk vdd vdd 0 sg13g2_lgcp_1
+xgate_ref ref_in rclk vdd vdd 0 sg13g2_lgcp_1
+xline line_in {taps} vn vp vdd 0 delay_line
+xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
+xfine_zero o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
+xfine_full o0 o1 o2 o3 0 0 vdd vdd vdd vdd vdd vn vp full vdd 0 fine_stage
+xref_mux ref_in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 r0 r1 r2 r3 vdd 0 tap_mux
+xref_fine r0 r1 r2 r3 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
+xref_twin r0 r1 r2 r3 0 0 vdd vdd vdd vdd vdd vn vp twin vdd 0 fine_stage
+xload_zero1 zero nz1 vdd 0 strobe_buffer
+xload_zero2 zero nz2 vdd 0 strobe_buffer
+xload_full1 full nf1 vdd 0 strobe_buffer
+xload_full2 full nf2 vdd 0 strobe_buffer
+xload_ref1 ref nr1 vdd 0 strobe_buffer
+xload_ref2 ref nr2 vdd 0 strobe_buffer
+xload_twin1 twin nt1 vdd 0 strobe_buffer
+xload_twin2 twin nt2 vdd 0 strobe_buffer
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def edge_table(wave, vdd, edges=1):
+    """Rising and falling edge times of every line node, the first `edges` of each."""
+    half = vdd / 2
+    table = {}
+    for node in LINE_NODES:
+        for edge in ("rise", "fall"):
+            found = measure.crossings(wave["time"], wave[f"v({node})"], half, edge)
+            if found.size < edges:
+                raise BenchError(f"{node} shows {found.size} {edge} edges, fewer than {edges}")
+            table[node, edge] = found[:edges]
+    return table
+
+
+def path_delays(table, edge, index=0):
+    """Master path against the replica at taps 1 to 16 (fine 0) and the fine step, on one
+    clock edge."""
+    first = table["tap1", edge][index]
+    paths = np.array([table[f"tap{tap}", edge][index] - first for tap in range(1, 17)]) \
+        + (table["zero", edge][index] - table["ref", edge][index])
+    step = (table["full", edge][index] - table["zero", edge][index]) / FINE_CODES
+    return paths, float(step)
+
+
+def line_states(setting, states):
+    """Tabled delays of each (band, mode): the taps and the fine step on both edges."""
+    folder = setting["dir"]
+    run_ngspice(folder, "model_line.sp", line_deck(setting, states))
+    names = ["time"] + [f"v({node})" for node in LINE_NODES]
+    result = {}
+    for band, mode in states:
+        wave = measure.read_wrdata(folder / f"model_line_{band}_{mode}.txt", names)
+        table = edge_table(wave, setting["vdd"])
+        rise, rise_step = path_delays(table, "rise")
+        fall, fall_step = path_delays(table, "fall")
+        result[band, mode] = {"rise": rise, "fall": fall, "step": (rise_step, fall_step),
+                              "tau": measure.cell_delay(rise)}
+    return result
+
+
+# ---------------------------------------------------------------- bias band step
+
+def step_deck(setting, stop):
+    """The bias with the idle lines and fine stages that hang on vn and vp, stepped one band
+    at a time from band 0 to 7, each held STEP_HOLD."""
+    vdd = setting["vdd"]
+    sources = []
+    for bit in range(3):
+        points = ["0 0"]
+        for band in range(1, BANDS):
+            at = 2e-9 + (band - 1) * STEP_HOLD
+            before, after = ((band - 1) >> bit) & 1, (band >> bit) & 1
+            if before != after:
+                points.append(f"{at:.6e} {before * vdd} {at + 50e-12:.6e} {after * vdd}")
+        sources.append(f"vband{bit} band{bit} 0 pwl({' '.join(points)})")
+    idle = " ".join(["0"] * 16)
+    return f"""segtap model band step of the bias
+{includes(setting)}
+vdd vdd 0 {vdd}
+{chr(10).join(sources)}
+vmode mode 0 {vdd}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+xmaster 0 {idle} vn vp vdd 0 delay_line
+xslave 0 {idle} vn vp vdd 0 delay_line
+xfine_master 0 0 0 0 0 0 0 0 0 0 0 vn vp fm vdd 0 fine_stage
+xfine_ref 0 0 0 0 0 0 0 0 0 0 0 vn vp fr vdd 0 fine_stage
+xfine_slave 0 0 0 0 0 0 0 0 0 0 0 vn vp fs vdd 0 fine_stage
+.control
+tran 0.1n {stop} 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata model_step.txt v(vn) v(vp)
+.endc
+.end
+"""
+
+
+def step_constant(time, values, start, stop):
+    """First-order time constant of a step from start: the area of the normalised remaining
+    error, which equals the time constant of a first-order response."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise measure.MeasureError("a step needs four points or more")
+    t, v = time[inside], values[inside]
+    initial, final = v[0], v[-1]
+    if abs(final - initial) < 1e-6:
+        raise measure.MeasureError("the step does not move")
+    remaining = (final - v) / (final - initial)
+    tail = remaining[t >= stop - 0.1 * (stop - start)]
+    if np.max(np.abs(tail)) > 0.05:
+        raise measure.MeasureError(f"the step has not settled within {(stop - start) * 1e9:.0f} ns")
+    return float(np.sum(0.5 * (remaining[1:] + remaining[:-1]) * np.diff(t)))
+
+
+def band_steps(setting):
+    """Time constant of each one-band step (band b-1 to b), the slower of vn and vp."""
+    stop = 2e-9 + (BANDS - 1) * STEP_HOLD
+    run_ngspice(setting["dir"], "model_step.sp", step_deck(setting, stop))
+    wave = measure.read_wrdata(setting["dir"] / "model_step.txt", ["time", "v(vn)", "v(vp)"])
+    constants = {}
+    for band in range(1, BANDS):
+        start = 2e-9 + (band - 1) * STEP_HOLD
+        constants[band] = max(step_constant(wave["time"], wave[node], start, start + STEP_HOLD)
+                              for node in ("v(vn)", "v(vp)"))
+    return constants
+
+
+# ---------------------------------------------------------------- detector offset
+
+def offset_deck(setting, frequency=PROBE_FREQUENCY):
+    """The detector driven through strobe buffers, each input loaded as in the top. Each test
+    cycle is preceded by a cycle that forces the opposite decision."""
+    vdd = setting["vdd"]
+    period = 1 / frequency
+    edge = 60e-12
+    cycles = []
+    for skew in OFFSET_SKEWS:
+        cycles += [-FORCE_SKEW, skew, FORCE_SKEW, skew]
+    points = ["0 0"]
+    for index, skew in enumerate(cycles):
+        at = (index + 1) * period + skew
+        points += [f"{at - edge / 2:.6e} 0", f"{at + edge / 2:.6e} {vdd}",
+                   f"{at + period / 2 - edge / 2:.6e} {vdd}", f"{at + period / 2 + edge / 2:.6e} 0"]
+    stop = (len(cycles) + 1.5) * period
+    return f"""segtap model detector offset
+{includes(setting)}
+vdd vdd 0 {vdd}
+vref sref 0 pulse(0 {vdd} {period - edge / 2} {edge} {edge} {period / 2 - edge} {period})
+vfb sfb 0 pwl({' '.join(points)})
+xdrive_ref sref ref vdd 0 strobe_buffer
+xdrive_fb sfb fb vdd 0 strobe_buffer
+xpd ref fb 0 early vdd 0 pd
+xload_ref ref nr vdd 0 strobe_buffer
+xload_fb fb nf vdd 0 strobe_buffer
+.control
+tran 1p {stop} 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata model_offset.txt v(ref) v(fb) v(xpd.q)
+.endc
+.end
+""", len(cycles)
+
+
+def detector_offset(setting, frequency=PROBE_FREQUENCY):
+    """Skew of fb after ref at which the decision turns from early to late, averaged over both
+    prior decisions; fb edges are timed at the detector's own inputs."""
+    text, count = offset_deck(setting, frequency)
+    run_ngspice(setting["dir"], "model_offset.sp", text)
+    wave = measure.read_wrdata(setting["dir"] / "model_offset.txt", ["time", "v(ref)", "v(fb)", "v(xpd.q)"])
+    return offset_from(wave, setting["vdd"], count, 1 / frequency)
+
+
+def offset_from(wave, vdd, count, period):
+    half = vdd / 2
+    ref = measure.crossings(wave["time"], wave["v(ref)"], half, "rise")
+    fb = measure.crossings(wave["time"], wave["v(fb)"], half, "rise")
+    if ref.size < count or fb.size < count:
+        raise BenchError(f"the detector deck shows {ref.size} ref and {fb.size} fb edges, not {count}")
+    ref, fb = ref[:count], fb[:count]
+    decision = measure.sample(wave["time"], wave["v(xpd.q)"], ref + period / 2) > half
+    skew = fb - ref
+    forced_early = decision[0::4]
+    forced_late = decision[2::4]
+    if not (np.all(forced_early == forced_early[0]) and np.all(forced_late == forced_late[0])
+            and forced_early[0] != forced_late[0]):
+        raise BenchError("the forcing cycles do not give two opposite decisions")
+    early = forced_early[0]
+    flips = []
+    for first in (1, 3):
+        tested, reads = skew[first::4], decision[first::4] == early
+        order = np.argsort(tested)
+        tested, reads = tested[order], reads[order]
+        turn = int(np.argmin(reads)) if not np.all(reads) else reads.size
+        if turn == 0 or turn == reads.size or not (np.all(reads[:turn]) and not np.any(reads[turn:])):
+            raise BenchError("the decision does not turn once inside the skew sweep")
+        flips.append(0.5 * (tested[turn - 1] + tested[turn]))
+    return float(np.mean(flips))
+
+
+# ---------------------------------------------------------------- divider
+
+def divider_deck(setting, frequency=PROBE_FREQUENCY):
+    vdd = setting["vdd"]
+    period = 1 / frequency
+    return f"""segtap model divider delay
+{includes(setting)}
+vdd vdd 0 {vdd}
+{clock_source(vdd, frequency)}
+xreceiver clk_in rclk vdd 0 receiver
+xdiv rclk clk_logic vdd 0 div4
+xpd 0 0 clk_logic early vdd 0 pd
+xflop_master clk_logic rclk q1 vdd 0 code_flop
+xflop_slave clk_logic rclk q2 vdd 0 code_flop
+.control
+tran 1p {12 * period} 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata model_divider.txt v(rclk) v(clk_logic)
+.endc
+.end
+"""
+
+
+def divider_delay(setting, frequency=PROBE_FREQUENCY):
+    """Delay from the received clock's rising edge to clk_logic's, over the last logic cycles."""
+    run_ngspice(setting["dir"], "model_divider.sp", divider_deck(setting, frequency))
+    wave = measure.read_wrdata(setting["dir"] / "model_divider.txt", ["time", "v(rclk)", "v(clk_logic)"])
+    half = setting["vdd"] / 2
+    clock = measure.crossings(wave["time"], wave["v(rclk)"], half, "rise")
+    logic = measure.crossings(wave["time"], wave["v(clk_logic)"], half, "rise")
+    logic = logic[logic > 4 / frequency]
+    if logic.size < 2:
+        raise BenchError(f"clk_logic shows {logic.size} rising edges after start-up")
+    before = np.searchsorted(clock, logic) - 1
+    if np.any(before < 0):
+        raise BenchError("a clk_logic edge precedes every received clock edge")
+    delay = logic - clock[before]
+    return float(np.mean(delay))
