@@ -4,7 +4,10 @@
 
 `timescale 1ns / 1ps
 
-module segtap_logic (
+module segtap_logic #(
+    // Band step of the bias to 1%, from the bias bench at the slowest corner
+    parameter int BAND_STEP_PS = 50000
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        early,
@@ -47,13 +50,16 @@ module segtap_logic (
   localparam logic [3:0] TAP3  = 4'd2;
 
   // Cycles before the first counted sample. A sample reflects the compare
-  // of the cycle before last, so a wait of n leaves the bias n - 1 cycles,
-  // which gives 7 after a one-band step (50 ns at 533 MHz) and 8 after a
-  // larger jump. FILL adds one cycle of its own.
-  localparam logic [3:0] PROBE_WAIT = 4'd1;
-  localparam logic [3:0] STEP_WAIT  = 4'd8;
-  localparam logic [3:0] JUMP_WAIT  = 4'd9;
-  localparam logic [3:0] FILL_WAIT  = 4'd8;
+  // of the cycle before last, so a wait of n leaves the bias n - 1 cycles.
+  // The band step is counted in cycles of 533 MHz / 4, the shortest, and a
+  // jump of more than one band gets one cycle more. FILL adds one of its own.
+  localparam int LOGIC_CYCLE_PS = 7500;
+  localparam int STEP_CYCLES    = (BAND_STEP_PS + LOGIC_CYCLE_PS - 1) / LOGIC_CYCLE_PS;
+
+  localparam logic [5:0] PROBE_WAIT = 6'd1;
+  localparam logic [5:0] STEP_WAIT  = 6'(STEP_CYCLES + 1);
+  localparam logic [5:0] JUMP_WAIT  = 6'(STEP_CYCLES + 2);
+  localparam logic [5:0] FILL_WAIT  = 6'(STEP_CYCLES + 1);
 
   localparam logic [2:0] LOCK_REVERSALS = 3'd4;
   localparam logic [1:0] CAL_RESTARTS   = 2'd2;
@@ -110,6 +116,8 @@ module segtap_logic (
   logic [3:0]  interval_k;
   logic [3:0]  interval_wake;
   logic        override_force;
+  logic        override_k_on;
+  logic [5:0]  override_k;
   logic [11:0] mcode;
   logic [8:0]  scode;
   logic        lock_lost_flag;
@@ -123,30 +131,56 @@ module segtap_logic (
   assign write_scode    = reg_we && reg_addr == ADDR_SCODE;
   assign write_status   = reg_we && reg_addr == ADDR_STATUS;
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
+  // The registers take writes from the first edge after rst_n rises, while
+  // the sequencer still waits for its synchroniser. Their release needs no
+  // synchroniser because each flop holds its reset value until written.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       ctrl_enable    <= 1'b1;
       ctrl_mode      <= 1'b1;
       ctrl_relock    <= 1'b1;
       interval_k     <= 4'd0;
       interval_wake  <= 4'd3;
       override_force <= 1'b0;
+      override_k_on  <= 1'b0;
+      override_k     <= 6'd0;
       mcode          <= 12'd0;
       scode          <= 9'd0;
     end else begin
       if (write_ctrl)     {ctrl_relock, ctrl_mode, ctrl_enable} <= reg_wdata[2:0];
       if (write_interval) {interval_wake, interval_k} <= reg_wdata[7:0];
-      if (write_override) override_force <= reg_wdata[0];
+      if (write_override) {override_k, override_k_on, override_force} <= {reg_wdata[8:2], reg_wdata[0]};
       if (write_mcode)    mcode <= reg_wdata[11:0];
       if (write_scode)    scode <= reg_wdata[8:0];
     end
 
   // Restart and preset act on the write itself, so preset-and-track
-  // starts counting at the write edge.
+  // starts counting at the write edge. A preset written before the
+  // sequencer leaves reset is kept and taken at its first edge.
   logic start_restart, start_preset;
+  logic preset_pending, preset_request;
 
   assign start_restart = write_ctrl && (reg_wdata[3] || reg_wdata[1] != ctrl_mode);
   assign start_preset  = write_override && reg_wdata[1] && !reg_wdata[0];
+
+  // reset_n is read as data here, to clear the request at the sequencer's
+  // first edge, which takes it.
+  /* verilator lint_off SYNCASYNCNET */
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) preset_pending <= 1'b0;
+    else        preset_pending <= !reset_n && (start_preset || (preset_pending && !write_override));
+  /* verilator lint_on SYNCASYNCNET */
+
+  assign preset_request = (start_preset || preset_pending) && !(write_override && reg_wdata[0]);
+
+  // K carried by the preset, held to the range that the carry and slave
+  // arithmetic allow
+  logic       preset_k_on;
+  logic [5:0] preset_k_field, preset_k;
+
+  assign preset_k_on    = start_preset ? reg_wdata[2] : override_k_on;
+  assign preset_k_field = start_preset ? reg_wdata[8:3] : override_k;
+  assign preset_k       = (preset_k_field < 6'(K_MIN)) ? 6'(K_MIN) : preset_k_field;
 
   // Write bits 15 to 12 are reserved in every register.
   logic unused_wdata;
@@ -159,7 +193,7 @@ module segtap_logic (
   probe_t      probe;
   logic [3:0]  coarse;
   logic [4:0]  fine;
-  logic [3:0]  timer;
+  logic [5:0]  timer;
   logic [1:0]  samples;
   logic [1:0]  hits;
   logic [4:0]  sar_mask;
@@ -175,6 +209,7 @@ module segtap_logic (
   logic [7:0]  first_sum;
   logic        jumped_up;
   logic [1:0]  restarts;
+  logic        gear;
   logic [5:0]  k_quarter;
   logic        k_update;
   logic        early_q;
@@ -191,7 +226,7 @@ module segtap_logic (
   logic line_ready, sample_ready;
 
   assign line_ready   = on_d1 && on_d2;
-  assign sample_ready = timer == 4'd0 && line_ready;
+  assign sample_ready = timer == 6'd0 && line_ready;
 
   // ---------------------------------------------------------------- probes
 
@@ -326,6 +361,14 @@ module segtap_logic (
   assign run_next       = !same_direction ? 6'd1 : (run == 6'd63) ? run : run + 6'd1;
   assign reversals_next = (reversal && reversals != 3'd7) ? reversals + 3'd1 : reversals;
 
+  // The acquisition gear after a preset doubles a step that follows one in
+  // the same direction, until the first reversal, and never carries.
+  logic       gear_double;
+  logic [4:0] fine_step;
+
+  assign gear_double = gear && same_direction && (step_up ? fine < 5'd30 : fine > 5'd1);
+  assign fine_step   = gear_double ? 5'd2 : 5'd1;
+
   // carries and loss of lock
   logic [4:0] k_round;
   logic [4:0] fine_carry_up;
@@ -406,10 +449,10 @@ module segtap_logic (
   // A preset waits for the bias by the size of its band change, and never
   // less than a wait that is still running.
   logic [3:0] band_distance;
-  logic [3:0] preset_wait;
+  logic [5:0] preset_wait;
 
   assign band_distance = {1'b0, mcode[11:9]} - {1'b0, band};
-  assign preset_wait   = (band_distance == 4'd0) ? 4'd0 :
+  assign preset_wait   = (band_distance == 4'd0) ? 6'd0 :
                          (band_distance == 4'd1 || band_distance == 4'd15) ? STEP_WAIT : JUMP_WAIT;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -436,12 +479,14 @@ module segtap_logic (
       first_sum    <= 8'd0;
       jumped_up    <= 1'b0;
       restarts     <= 2'd0;
+      gear         <= 1'b0;
       k_quarter    <= K_RESET;
       lock         <= 1'b0;
       out_of_range <= 1'b0;
       master_on    <= 1'b1;
     end else begin
-      if (timer != 4'd0) timer <= timer - 4'd1;
+      if (timer != 6'd0) timer <= timer - 6'd1;
+      if (state != LOCK_DETECT || reversal) gear <= 1'b0;
 
       // probe sample counting
       if (probing && sample_ready) begin
@@ -450,7 +495,7 @@ module segtap_logic (
       end
 
       // tracking bookkeeping, cleared outside tracking
-      if (!tracking || start_preset) begin
+      if (!tracking || preset_request) begin
         countdown <= 15'd0;
         tally     <= 6'sd0;
         dir_valid <= 1'b0;
@@ -475,19 +520,25 @@ module segtap_logic (
         lock      <= 1'b0;
         master_on <= 1'b0;
 
-      end else if (start_preset) begin
-        state        <= CAL_FIRST;
+      end else if (preset_request) begin
+        // A preset that carries K goes straight to lock detection.
+        if (preset_k_on) state <= LOCK_DETECT;
+        else             state <= CAL_FIRST;
         path         <= ACQUIRE;
         band         <= mcode[11:9];
         coarse       <= mcode[8:5];
         fine         <= mcode[4:0];
         timer        <= (preset_wait > timer) ? preset_wait : timer;
+        gear         <= preset_k_on;
         lock         <= 1'b0;
         out_of_range <= 1'b0;
         master_on    <= 1'b1;
+        if (preset_k_on) k_quarter <= preset_k;
 
       end else if (override_force) begin
         state        <= FORCED;
+        gear         <= 1'b0;
+        if (override_k_on) k_quarter <= preset_k;
         lock         <= 1'b0;
         out_of_range <= 1'b0;
         master_on    <= 1'b1;
@@ -515,7 +566,7 @@ module segtap_logic (
             samples   <= 2'd0;
             hits      <= 2'd0;
             probe     <= PROBE_TAP16;
-            if (timer == 4'd0) state <= BAND_SEARCH;
+            if (timer == 6'd0) state <= BAND_SEARCH;
           end
 
           // ------------------------------------------------ band search
@@ -675,7 +726,7 @@ module segtap_logic (
                 coarse <= coarse - 4'd1;
                 fine   <= k_round - 5'd1;
               end else if (!leave_top && !leave_bottom) begin
-                fine <= step_up ? fine + 5'd1 : fine - 5'd1;
+                fine <= step_up ? fine + fine_step : fine - fine_step;
               end
             end
 
@@ -724,7 +775,7 @@ module segtap_logic (
       on_d2      <= 1'b0;
       early_q    <= 1'b0;
     end else begin
-      code_moved <= moved || window_done || !tracking || start_preset;
+      code_moved <= moved || window_done || !tracking || preset_request;
       on_d1      <= master_on;
       on_d2      <= on_d1;
       early_q    <= early;
@@ -764,10 +815,16 @@ module segtap_logic (
   assign block_end = tracking && at_update && block_count == 2'd3 && coarse == block_coarse;
   assign block_sum = fine_total + {2'b00, fine};
 
-  // K and the sums of four fine codes are in quarter steps
-  assign k_map     = k_update ? k_next : k_quarter;
-  assign map_sum   = k_update ? sum_final[7:1] : block_sum;
-  assign tap       = {1'b0, coarse} + 5'd1;
+  // K and the sums of four fine codes are in quarter steps. A preset maps
+  // its own code at the write edge.
+  logic preset_map;
+  logic slave_load;
+
+  assign preset_map = preset_request && ctrl_enable;
+  assign slave_load = preset_map || k_update || block_end;
+  assign k_map      = (preset_map && preset_k_on) ? preset_k : k_update ? k_next : k_quarter;
+  assign map_sum    = preset_map ? {mcode[4:0], 2'b00} : k_update ? sum_final[7:1] : block_sum;
+  assign tap        = {1'b0, preset_map ? mcode[8:5] : coarse} + 5'd1;
   assign tap_part  = (tap[1] ? {1'b0, k_map, 1'b0} : 8'd0) + (tap[0] ? {2'b00, k_map} : 8'd0);
   assign quarter   = {1'b0, tap_part} + {2'b00, map_sum};
   assign wrap      = quarter >= {1'b0, k_map, 2'b00};
@@ -782,7 +839,7 @@ module segtap_logic (
       slave_coarse <= 4'd3;
       slave_fine   <= 5'd0;
     end else begin
-      if (!tracking || k_update) begin
+      if (!tracking || k_update || preset_map) begin
         fine_total  <= 7'd0;
         block_count <= 2'd0;
       end else if (at_update) begin
@@ -791,7 +848,7 @@ module segtap_logic (
         if (block_count == 2'd0) block_coarse <= coarse;
       end
 
-      if (k_update || block_end) begin
+      if (slave_load) begin
         slave_coarse <= (slave_tap == 3'd0) ? 4'd0 : {1'b0, slave_tap - 3'd1};
         slave_fine   <= (slave_tap == 3'd0) ? 5'd0 : 5'((remainder + 9'd8) >> 4);
       end
@@ -805,7 +862,7 @@ module segtap_logic (
     case (reg_addr)
       ADDR_CTRL:     reg_rdata = {13'd0, ctrl_relock, ctrl_mode, ctrl_enable};
       ADDR_INTERVAL: reg_rdata = {8'd0, interval_wake, interval_k};
-      ADDR_OVERRIDE: reg_rdata = {15'd0, override_force};
+      ADDR_OVERRIDE: reg_rdata = {7'd0, override_k, override_k_on, 1'b0, override_force};
       ADDR_MCODE:    reg_rdata = {4'd0, mcode};
       ADDR_SCODE:    reg_rdata = {7'd0, scode};
       ADDR_CODES:    reg_rdata = {4'd0, band, coarse, fine};

@@ -53,5 +53,7 @@
     model.k_ratio   = 13.5;
     model.period    = 2500.0;
     model.duty      = 0.5;
+    model.step_settle = (dut.BAND_STEP_PS + 7499) / 7500;
+    model.jump_settle = model.step_settle + 1;
     model.power_up(1);
   endtask

@@ -268,15 +268,18 @@ module logic_tb;
                      value[0], value[1], value[2], value[3], value[4], value[5], value[6], value[7]));
 
     write_register(INTERVAL, 16'h00a7);
+    write_register(OVERRIDE, 16'h01b4);
     write_register(MCODE, 16'h0abc);
     write_register(SCODE, 16'h0155);
     read_register(INTERVAL, value[1]);
+    read_register(OVERRIDE, value[2]);
     read_register(MCODE, value[3]);
     read_register(SCODE, value[4]);
-    pass = value[1] == 16'h00a7 && value[3] == 16'h0abc && value[4] == 16'h0155;
+    pass = value[1] == 16'h00a7 && value[2] == 16'h01b4 && value[3] == 16'h0abc &&
+           value[4] == 16'h0155;
     report(pass, "register_fields",
-           $sformatf("INTERVAL %h MCODE %h SCODE %h after writes of 00a7 0abc 0155",
-                     value[1], value[3], value[4]));
+           $sformatf("INTERVAL %h OVERRIDE %h MCODE %h SCODE %h after writes of 00a7 01b4 0abc 0155",
+                     value[1], value[2], value[3], value[4]));
   endtask
 
   task automatic case_band_search(input string corner, input real mhz, input real duty);
@@ -397,6 +400,104 @@ module logic_tb;
            $sformatf("tap %0d fine %0d (lock point %0.2f): lock %0d cycles after the write, K ready first %0d, K %0.2f against %0.2f, slave error %0.2f steps",
                      tap - 1, fine_preset, x, cycles, k_update_seen, k_register(),
                      model.k_ratio, slave_error_steps()));
+  endtask
+
+  // OVERRIDE word of a preset that carries K, in quarter steps
+  function automatic logic [15:0] preset_with_k(input int k_quarter);
+    return 16'(16'h0006 | (k_quarter << 3));
+  endfunction
+
+  // Preset with K at tap C - 1, offset steps from the lock point, written
+  // after the search has begun. Tracking starts at the write, with no
+  // calibration, and lock must follow within a few tens of cycles.
+  task automatic case_preset_k(input string corner, input real mhz, input int offset,
+                               input real k_ratio, input int k_written, input int limit);
+    int  target, tap, fine_preset, write_cycle, cycles;
+    real x;
+    bit  codes_at_once, pass;
+    start(corner, mhz, 0.5, k_ratio, 79);
+    run_cycles(2);
+    target = expected_band();
+    tap = int'($floor(model.period / model.tau_table[target]));
+    x   = (model.period - real'(tap - 1) * model.tau_table[target]) /
+          (model.tau_table[target] / model.k_ratio);
+    fine_preset = int'($floor(x)) + offset;
+    write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = preset_with_k(k_written);
+    reg_we    = 1'b1;
+    write_cycle = cycle;
+    clear_monitors();
+    @(negedge clk);
+    reg_we = 1'b0;
+    codes_at_once = int'(band) == target && int'(m_code[8:5]) == tap - 2 &&
+                    int'(m_code[4:0]) == fine_preset && int'(dut.k_quarter) == k_written &&
+                    dut.state == 4'd7;
+    while (!lock && cycle - write_cycle < 200) @(negedge clk);
+    cycles = cycle - write_cycle;
+    run_cycles(20);
+    pass = codes_at_once && lock && cycles <= limit && !k_update_seen &&
+           int'(dut.k_quarter) == k_written && absolute(slave_error_steps()) <= 1.0 &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, $sformatf("preset_k_%s_%0.0f_%s", corner, mhz, signed_name(offset)),
+           $sformatf("band %0d tap %0d fine %0d (lock point %0.2f), K %0.2f written for %0.2f: codes and K at the write edge %0d, lock %0d cycles after the write (limit %0d), no calibration %0d, slave error %0.2f steps",
+                     target, tap - 1, fine_preset, x, real'(k_written) / 4.0, model.k_ratio,
+                     codes_at_once, cycles, limit, !k_update_seen, slave_error_steps()));
+  endtask
+
+  // The preset of the transistor loop: MCODE at the first edge after the
+  // reset is released and OVERRIDE at the second, while the sequencer
+  // still waits for its synchroniser. Band, codes, slave code and K must
+  // be on the outputs after the third edge, and never band 0 before lock.
+  task automatic case_preset_k_at_reset(input int offset);
+    int  target, tap, fine_preset, cycles, release_cycle;
+    real x;
+    bit  at_third, band_held, pass;
+    logic [8:0] slave_expected;
+    set_corner("typical", 1.2);
+    model.period  = 2500.0;
+    model.duty    = 0.5;
+    model.k_ratio = 13.5;
+    @(negedge clk);
+    rst_n  = 1'b0;
+    reg_we = 1'b0;
+    model.power_up(83);
+    repeat (3) @(negedge clk);
+    target = expected_band();
+    tap = int'($floor(model.period / model.tau_table[target]));
+    x   = (model.period - real'(tap - 1) * model.tau_table[target]) /
+          (model.tau_table[target] / model.k_ratio);
+    fine_preset = int'($floor(x)) + offset;
+    rst_n = 1'b1;
+    release_cycle = cycle;
+    reg_addr  = MCODE;
+    reg_wdata = 16'((target << 9) | ((tap - 2) << 5) | fine_preset);
+    reg_we    = 1'b1;
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = preset_with_k(54);
+    @(negedge clk);
+    reg_we = 1'b0;
+    clear_monitors();
+    @(negedge clk);
+    at_third = int'(band) == target && int'(m_code[8:5]) == tap - 2 &&
+               int'(m_code[4:0]) == fine_preset && int'(dut.k_quarter) == 54 &&
+               s_code != 9'h060;
+    band_held = 1'b1;
+    while (!lock && cycle - release_cycle < 200) begin
+      @(negedge clk);
+      if (int'(band) != target) band_held = 1'b0;
+    end
+    cycles = cycle - release_cycle;
+    run_cycles(20);
+    pass = at_third && band_held && lock && cycles <= 40 &&
+           absolute(slave_error_steps()) <= 1.0 &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, {"preset_k_at_reset_", signed_name(offset)},
+           $sformatf("band %0d tap %0d fine %0d (lock point %0.2f): codes, slave code and K out after the third edge %0d, band held %0d, lock %0d cycles after the reset (limit 40), slave error %0.2f steps",
+                     target, tap - 1, fine_preset, x, at_third, band_held, cycles,
+                     slave_error_steps()));
   endtask
 
   // Preset at tap C, as the loop bench does, offset steps from the lock
@@ -641,7 +742,8 @@ module logic_tb;
 
   // Every sample that the logic counted over the whole bench
   task automatic case_sample_validity();
-    report(samples_unreliable == 0 && least_settle_step >= 7 && least_settle_jump >= 8,
+    report(samples_unreliable == 0 && least_settle_step >= model.step_settle &&
+           least_settle_jump >= model.jump_settle,
            "sample_validity",
            $sformatf("%0d of %0d counted samples unreliable, least bias settling %0d cycles after a one-band step and %0d after a jump",
                      samples_unreliable, samples_counted, least_settle_step, least_settle_jump));
@@ -678,6 +780,13 @@ module logic_tb;
     case_preset(4);
     case_preset(-4);
     case_preset_after_step();
+    case_preset_k("typical", 400.0, 8, 13.5, 54, 40);
+    case_preset_k("typical", 400.0, -8, 13.5, 54, 40);
+    case_preset_k("typical", 400.0, 4, 13.5, 54, 40);
+    case_preset_k("slow", 533.0, 8, 12.2, 49, 40);
+    case_preset_k("fast", 300.0, -8, 14.8, 59, 40);
+    case_preset_k_at_reset(8);
+    case_preset_k_at_reset(-8);
     case_preset_glitch();
     case_preset_error(-8);
     case_preset_error(-4);

@@ -25,11 +25,11 @@ module loop_model (
   // set by the testbench for a wrong detector decision
   logic flip = 1'b0;
 
-  // The bias settles in 7 cycles after a one-band step, which covers its
-  // 50 ns budget at 533 MHz (6.7 cycles), and in 8 after a larger jump or a
-  // mode change.
-  localparam int STEP_SETTLE = 7;
-  localparam int JUMP_SETTLE = 8;
+  // Cycles that the bias takes to settle after a one-band step, its band
+  // step in cycles of 533 MHz / 4, and one more after a larger jump or a
+  // mode change. Set by the testbench.
+  int step_settle = 7;
+  int jump_settle = 8;
 
   // ---------------------------------------------------------------- line
 
@@ -67,7 +67,7 @@ module loop_model (
     if (band != band_before || mode != mode_before) begin
       band_age_now = 1;
       step   = int'(band) - int'(band_before);
-      settle = (mode != mode_before || (step != 1 && step != -1)) ? JUMP_SETTLE : STEP_SETTLE;
+      settle = (mode != mode_before || (step != 1 && step != -1)) ? jump_settle : step_settle;
     end else begin
       band_age_now = (band_age < 1000) ? band_age + 1 : band_age;
     end
@@ -108,7 +108,7 @@ module loop_model (
     band_before    = 3'd0;
     mode_before    = 1'b1;
     band_age       = 0;
-    settle         = JUMP_SETTLE;
+    settle         = jump_settle;
     noise          = 16'(seed) | 16'h0001;
   endtask
 
