@@ -64,6 +64,11 @@ module segtap_logic #(
   localparam logic [2:0] LOCK_REVERSALS = 3'd4;
   localparam logic [1:0] CAL_RESTARTS   = 2'd2;
 
+  // Cycles in lock between harmonic probes, and in a failed state before
+  // the search is tried again
+  localparam int HARMONIC_PERIOD = 1024;
+  localparam int RETRY_WAIT      = 32;
+
   typedef enum logic [3:0] {
     IDLE        = 4'd0,
     FILL        = 4'd1,
@@ -78,7 +83,8 @@ module segtap_logic #(
     NO_RANGE    = 4'd10,
     CAL_FAIL    = 4'd11,
     FORCED      = 4'd12,
-    CAL_PROBE   = 4'd13
+    CAL_PROBE   = 4'd13,
+    HARMONIC    = 4'd14
   } state_t;
 
   typedef enum logic [2:0] {
@@ -216,7 +222,9 @@ module segtap_logic #(
   logic        code_moved;
   logic        on_d1, on_d2;
 
-  assign m_code = {coarse, fine};
+  logic [8:0]  harmonic_code;
+
+  assign m_code = (state == HARMONIC) ? harmonic_code : {coarse, fine};
   assign mode   = ctrl_mode;
 
   // ---------------------------------------------------------------- sample validity
@@ -233,7 +241,7 @@ module segtap_logic #(
   logic probing, probe_done, probe_high;
 
   assign probing    = state == BAND_SEARCH || state == COARSE || state == FINE ||
-                      state == CAL_PROBE;
+                      state == CAL_PROBE || state == HARMONIC;
   assign probe_done = probing && sample_ready && samples == 2'd2;
   assign probe_high = ({1'b0, hits} + {2'b00, early}) >= 3'd2;
 
@@ -343,7 +351,12 @@ module segtap_logic #(
                                  countdown[4:0] <= {1'b0, wake} + 5'd2);
 
   // votes
-  assign vote_valid  = tracking && sample_ready && !code_moved;
+  // Only the last 31 cycles before an update vote, so the tally never
+  // wraps however long the interval.
+  logic vote_window;
+
+  assign vote_window = countdown[14:5] == 10'd0 && countdown[4:0] != 5'd31;
+  assign vote_valid  = tracking && sample_ready && !code_moved && vote_window;
   assign tally_total = tally + (!vote_valid ? 6'sd0 : early ? 6'sd1 : -6'sd1);
 
   // Sign of the tally with this vote, taken from the register alone to keep
@@ -444,6 +457,50 @@ module segtap_logic #(
   // 16 steps is kept as 15.75, the most that SLAVE can hold.
   assign k_next = k_measured[6] ? 6'd63 : k_measured[5:0];
 
+  // ---------------------------------------------------------------- harmonic probe
+
+  // The probe delay is 11/16 of the master delay. It samples early at
+  // D = T (0.69T), and late at 2T (0.38T after the edge) and at 3T (0.06T
+  // after it), for duty cycles of 32% to 62%. With C = 16m + r taps in
+  // sixteenths, the probe is m taps and r*K/16 + 11F/16 steps, and a fine
+  // part beyond 31 moves to the next tap.
+  logic [7:0]  tap_eleven;
+  logic [5:0]  probe_fine;
+  logic        probe_carry;
+  logic [3:0]  probe_tap;
+  logic [8:0]  probe_code;
+
+  assign tap_eleven  = 8'd11 * ({4'd0, coarse} + 8'd1);
+  assign probe_fine  = 6'((12'(tap_eleven[3:0]) * 12'(k_quarter) + 12'd44 * 12'(fine) + 12'd32) >> 6);
+  assign probe_carry = probe_fine > 6'd31;
+  assign probe_tap   = tap_eleven[7:4] + {3'd0, probe_carry};
+  assign probe_code  = {probe_tap - 4'd1,
+                        probe_carry ? 5'(probe_fine - {1'b0, k_round}) : probe_fine[4:0]};
+
+  logic [9:0] harmonic_timer;
+  logic       harmonic_due;
+  logic       harmonic_failed;
+  logic [5:0] retry_timer;
+  logic       retry_due;
+
+  assign harmonic_due    = state == LOCKED && harmonic_timer == 10'(HARMONIC_PERIOD - 1) &&
+                           at_update && !lock_lost;
+  assign harmonic_failed = state == HARMONIC && probe_done && !probe_high;
+  assign retry_due       = ctrl_relock && retry_timer == 6'(RETRY_WAIT - 1);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      harmonic_timer <= 10'd0;
+      retry_timer    <= 6'd0;
+    end else begin
+      if (state != LOCKED)      harmonic_timer <= 10'd0;
+      else if (!harmonic_due &&
+               harmonic_timer != 10'(HARMONIC_PERIOD - 1)) harmonic_timer <= harmonic_timer + 10'd1;
+
+      if (state != NO_RANGE && state != CAL_FAIL) retry_timer <= 6'd0;
+      else if (!retry_due)                        retry_timer <= retry_timer + 6'd1;
+    end
+
   // ---------------------------------------------------------------- sequencer
 
   // A preset waits for the bias by the size of its band change, and never
@@ -481,6 +538,7 @@ module segtap_logic #(
       restarts     <= 2'd0;
       gear         <= 1'b0;
       k_quarter    <= K_RESET;
+      harmonic_code <= 9'd0;
       lock         <= 1'b0;
       out_of_range <= 1'b0;
       master_on    <= 1'b1;
@@ -504,7 +562,8 @@ module segtap_logic #(
         settled   <= 1'b0;
         restarts  <= 2'd0;
       end else begin
-        countdown <= at_update ? interval_load : countdown - 15'd1;
+        // A new interval applies at once: the update comes in the next cycle.
+        countdown <= write_interval ? 15'd0 : at_update ? interval_load : countdown - 15'd1;
         tally     <= at_update ? 6'sd0 : tally_total;
         master_on <= awake_next;
         if (moved) begin
@@ -583,7 +642,8 @@ module segtap_logic #(
                 probe  <= PROBE_TAP16;
                 timer  <= STEP_WAIT;
               end else if (band_accept) begin
-                state    <= COARSE;
+                state        <= COARSE;
+                out_of_range <= 1'b0;
                 coarse   <= TAP13;
                 sar_mask <= 5'b00100;
               end else begin
@@ -750,15 +810,68 @@ module segtap_logic #(
               lock      <= 1'b1;
               countdown <= 15'd0;
               tally     <= 6'sd0;
+            end else if (harmonic_due) begin
+              state         <= HARMONIC;
+              harmonic_code <= probe_code;
+              timer         <= PROBE_WAIT;
+              samples       <= 2'd0;
+              hits          <= 2'd0;
+              master_on     <= 1'b1;
+            end
+          end
+
+          // ------------------------------------------------ harmonic check
+          // Tracking resumes with a fresh interval. A late probe means that
+          // the master follows a later edge, so the search starts again.
+          HARMONIC: begin
+            master_on <= 1'b1;
+            if (probe_done && probe_high) begin
+              state <= LOCKED;
+            end else if (probe_done && !ctrl_relock) begin
+              state     <= HOLD;
+              lock      <= 1'b0;
+              master_on <= 1'b0;
+            end else if (probe_done) begin
+              state  <= BAND_SEARCH;
+              path   <= ACQUIRE;
+              probe  <= PROBE_TAP16;
+              band   <= 3'd0;
+              coarse <= TAP16;
+              fine   <= 5'd0;
+              lock   <= 1'b0;
+              timer  <= JUMP_WAIT;
             end
           end
 
           // ------------------------------------------------ no lock, keeps following
           CAL_FAIL:
-            if (moved && !leave_top && !leave_bottom)
+            if (retry_due) begin
+              state  <= FILL;
+              path   <= ACQUIRE;
+              band   <= 3'd0;
+              coarse <= TAP16;
+              fine   <= 5'd0;
+              timer  <= FILL_WAIT;
+            end else if (moved && !leave_top && !leave_bottom) begin
               fine <= step_up ? fine + 5'd1 : fine - 5'd1;
+            end
 
-          HOLD, NO_RANGE:
+          // ------------------------------------------------ no range, tried again with auto relock
+          // The flag stays up until a band is accepted.
+          NO_RANGE:
+            if (retry_due) begin
+              state     <= FILL;
+              path      <= ACQUIRE;
+              band      <= 3'd0;
+              coarse    <= TAP16;
+              fine      <= 5'd0;
+              timer     <= FILL_WAIT;
+              master_on <= 1'b1;
+            end else begin
+              master_on <= 1'b0;
+            end
+
+          HOLD:
             master_on <= 1'b0;
 
           default: ;
@@ -785,7 +898,7 @@ module segtap_logic #(
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)                          lock_lost_flag <= 1'b0;
-    else if (lock_lost && state == LOCKED) lock_lost_flag <= 1'b1;
+    else if ((lock_lost && state == LOCKED) || harmonic_failed) lock_lost_flag <= 1'b1;
     else if (write_status && reg_wdata[1]) lock_lost_flag <= 1'b0;
 
   // ---------------------------------------------------------------- slave mapping

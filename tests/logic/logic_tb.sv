@@ -24,8 +24,13 @@ module logic_tb;
   // a step is the least error where tau/delta sits midway.
   localparam real K_TOLERANCE = 0.5;
 
+  // Lock from a cold start within the specification's 3 us, in logic cycles
+  // at 400 MHz
+  localparam int COLD_START_LIMIT = 300;
+
   real duty_list      [2] = '{0.45, 0.55};
   real frequency_list [3] = '{300.0, 400.0, 533.0};
+  int  stuck_lengths  [5] = '{8, 40, 140, 300, 600};
 
   int cycle = 0;
 
@@ -123,7 +128,8 @@ module logic_tb;
       band_change_cycle = cycle;
       band_watched      = band;
     end
-    if ((dut.probing && dut.sample_ready) || dut.vote_valid) begin
+    if (((dut.probing && dut.sample_ready) || dut.vote_valid) &&
+        !model.stuck_high && !model.stuck_low) begin
       samples_counted++;
       if (unreliable) samples_unreliable++;
       // the compare behind the sample taken at the next edge starts one
@@ -148,6 +154,11 @@ module logic_tb;
     return model.master_delay(band, m_code);
   endfunction
 
+  // the tracked code, which a harmonic probe leaves alone
+  function automatic real tracked_delay();
+    return model.master_delay(band, {dut.coarse, dut.fine});
+  endfunction
+
   function automatic real slave_delay();
     return real'(int'(s_code[8:5]) + 1) * tau_now() + real'(int'(s_code[4:0])) * delta_now();
   endfunction
@@ -166,6 +177,13 @@ module logic_tb;
 
   function automatic real k_register();
     return real'(int'(dut.k_quarter)) / 4.0;
+  endfunction
+
+  // Words picked by a condition. A conditional operator between string
+  // literals of unequal length pads the shorter one.
+  function automatic string pick(input bit condition, input string yes, input string no);
+    if (condition) return yes;
+    return no;
   endfunction
 
   // case names carry no sign characters (plus4, minus8)
@@ -356,7 +374,7 @@ module logic_tb;
     pass = lock && status[1] && absolute(master_delay() - model.period) <= 2.0 * delta_now();
     report(pass, $sformatf("relock_%0.0f", step_ps),
            $sformatf("loss of lock on %s (run %0d, limit %0d), sticky bit %0d, lock again after %0d cycles, band %0d to %0d",
-                     loss_carry ? "a carry" : "the run", loss_run, int'(dut.run_limit),
+                     pick(loss_carry, "a carry", "the run"), loss_run, int'(dut.run_limit),
                      status[1], cycles, band_before, band));
     write_register(STATUS, 16'h0002);
     read_register(STATUS, status);
@@ -661,24 +679,30 @@ module logic_tb;
                      100.0 * real'(awake_cycles) / real'(watched_cycles)));
   endtask
 
-  // Calibration that cannot succeed
+  // Calibration that cannot succeed, tried again after each failure
   task automatic case_calibration_fails(input real k_ratio);
-    int  cycles;
+    int  cycles, failed_count, retry_count;
     bit  locked_once;
-    logic [15:0] status;
+    logic [3:0] state_before;
     bit  pass;
     start("typical", 400.0, 0.5, k_ratio, 29);
-    locked_once = 1'b0;
+    locked_once  = 1'b0;
+    failed_count = 0;
+    retry_count  = 0;
+    state_before = dut.state;
     for (cycles = 0; cycles < 2000; cycles++) begin
       @(negedge clk);
       if (lock) locked_once = 1'b1;
+      if (dut.state == STATE_CAL_FAIL && state_before != STATE_CAL_FAIL) failed_count++;
+      if (dut.state == 4'd1 && state_before == STATE_CAL_FAIL) retry_count++;
+      state_before = dut.state;
     end
-    read_register(STATUS, status);
-    pass = !locked_once && status[7:4] == STATE_CAL_FAIL && dut.k_quarter == 6'd54;
+    pass = !locked_once && failed_count >= 2 && retry_count >= 1 && dut.k_quarter == 6'd54 &&
+           !out_of_range;
     report(pass, $sformatf("calibration_fail_%0.0f", k_ratio),
-           $sformatf("fine span %0.2f coarse steps: lock seen %0d in 2000 cycles, state %0d, K register %0.2f, tap %0d fine %0d",
-                     31.0 / k_ratio, locked_once, status[7:4], k_register(),
-                     m_code[8:5] + 1, m_code[4:0]));
+           $sformatf("fine span %0.2f coarse steps: lock seen %0d in 2000 cycles, calibration failed %0d times and tried again %0d times, K register %0.2f, out_of_range %0d",
+                     31.0 / k_ratio, locked_once, failed_count, retry_count, k_register(),
+                     out_of_range));
   endtask
 
   // Force with codes from MCODE and SCODE and the loop frozen
@@ -738,6 +762,169 @@ module logic_tb;
     report(pass, "enable",
            $sformatf("enable 0: state %0d, lock %0d, master_on %0d; enable 1: lock in %0d cycles",
                      status[7:4], idle_lock, idle_on, enable_cycles));
+  endtask
+
+  // F10 detector output stuck while locked, then recovered
+  task automatic case_stuck(input bit high, input int length);
+    int  cycles, flag_cycles, retries;
+    bit  dropped, flagged;
+    logic [3:0] state_before;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 89);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    clear_monitors();
+    if (high) model.stuck_high = 1'b1;
+    else      model.stuck_low  = 1'b1;
+    flagged = 1'b0;
+    retries = 0;
+    state_before = dut.state;
+    repeat (length) begin
+      @(negedge clk);
+      if (out_of_range) flagged = 1'b1;
+      if (state_before == 4'd10 && dut.state == 4'd1) retries++;
+      state_before = dut.state;
+    end
+    model.stuck_high = 1'b0;
+    model.stuck_low  = 1'b0;
+    dropped = lock_drops != 0;
+    cycles = 0;
+    while ((!lock || out_of_range) && cycles < 2000) begin
+      @(negedge clk);
+      cycles++;
+      if (out_of_range) flagged = 1'b1;
+      if (state_before == 4'd10 && dut.state == 4'd1) retries++;
+      state_before = dut.state;
+    end
+    run_cycles(100);
+    pass = lock && !out_of_range && cycles <= COLD_START_LIMIT && int'(band) == expected_band() &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, $sformatf("F10_stuck_%s_%0d", pick(high, "high", "low"), length),
+           $sformatf("lock dropped %0d, range flag raised %0d, %0d retries, locked %0d cycles after recovery (limit %0d), band %0d, D-T %0.1f ps",
+                     dropped, flagged, retries, cycles, COLD_START_LIMIT, band,
+                     master_delay() - model.period));
+  endtask
+
+  // F10 a clock outside the range raises the flag, the search is tried
+  // again, and the flag clears once a band is accepted. With auto relock
+  // off the loop stays in NO_RANGE.
+  task automatic case_range_retry(input bit relock);
+    int  cycles, flag_cycles;
+    logic [15:0] status;
+    bit  pass;
+    start("slow", 800.0, 0.5, 13.5, 97);
+    if (!relock) write_register(CTRL, 16'h0003);
+    wait_lock(1500, flag_cycles);
+    run_cycles(100);
+    model.period = 2500.0;
+    cycles = 0;
+    while ((!lock || out_of_range) && cycles < 1000) begin
+      @(negedge clk);
+      cycles++;
+    end
+    read_register(STATUS, status);
+    if (relock)
+      pass = lock && !out_of_range && cycles <= COLD_START_LIMIT;
+    else
+      pass = !lock && out_of_range && status[7:4] == 4'd10 && !master_on;
+    report(pass, pick(relock, "F10_range_retry", "F10_range_hold"),
+           $sformatf("800 MHz on the slow table, flag after %0d cycles, then 400 MHz: lock %0d and flag %0d %0d cycles later, state %0d",
+                     flag_cycles, lock, out_of_range, cycles, status[7:4]));
+  endtask
+
+  // F9 clock jump to 2 or 3 times the rate while locked
+  task automatic case_clock_jump(input string corner, input real mhz, input int factor);
+    int  cycles, probes;
+    real error_steps;
+    bit  at_t, flagged, pass;
+    start(corner, mhz, 0.5, 13.5, 101);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    clear_monitors();
+    model.period = model.period / real'(factor);
+    probes = 0;
+    for (int i = 0; i < 1800; i++) begin
+      @(negedge clk);
+      if (dut.state == 4'd14 && dut.probe_done) probes++;
+    end
+    error_steps = (master_delay() - model.period) / delta_now();
+    at_t    = lock && !out_of_range && absolute(error_steps) <= 2.0;
+    flagged = out_of_range && !lock;
+    pass = at_t || flagged;
+    report(pass, $sformatf("F9_jump_%s_%0.0f_x%0d", corner, mhz, factor),
+           $sformatf("%0.0f to %0.0f MHz: %0d harmonic probes, lock drops %0d, then lock %0d with D/T %0.3f, out_of_range %0d, band %0d",
+                     mhz, mhz * factor, probes, lock_drops, lock, master_delay() / model.period,
+                     out_of_range, band));
+  endtask
+
+  // F11 interval back from k = 15 to 0 after a step in the long interval.
+  // The new interval must act at once and the first move go toward T.
+  task automatic case_interval_return();
+    int  cycles, first_move, direction;
+    real start_delay;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 103);
+    wait_lock(1500, cycles);
+    write_register(INTERVAL, 16'h003f);
+    run_cycles(5000);
+    model.period = model.period + 3.0 * delta_now();
+    run_cycles(40);
+    write_register(INTERVAL, 16'h0030);
+    start_delay = tracked_delay();
+    first_move = -1;
+    direction  = 0;
+    for (int i = 0; i < 200 && first_move < 0; i++) begin
+      @(negedge clk);
+      if (tracked_delay() != start_delay) begin
+        first_move = i + 1;
+        direction  = (tracked_delay() > start_delay) ? 1 : -1;
+      end
+    end
+    run_cycles(60);
+    pass = lock && first_move >= 0 && first_move <= 12 && direction == 1 &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, "F11_k15_to_k0",
+           $sformatf("compensated, k = 15 for 5000 cycles, +3 steps, k = 0: first move %0d cycles after the write (limit 12, a harmonic probe may come first), %s T, then D-T %0.1f ps, lock %0d",
+                     first_move, pick(direction == 1, "toward", "away from"),
+                     master_delay() - model.period, lock));
+  endtask
+
+  // F11 a step at k = 15, with the master running (fallback mode, which
+  // updates every cycle) or asleep between updates (compensated). The
+  // first move must go toward T, one step at a time, at the next update.
+  task automatic case_long_interval_step(input bit fallback);
+    int  cycles, first_move, direction, largest_tally, limit;
+    real start_delay;
+    bit  awake_all, pass;
+    start("typical", 400.0, 0.5, 13.5, 107);
+    if (fallback) write_register(CTRL, 16'h0005);
+    write_register(INTERVAL, 16'h003f);
+    wait_lock(1500, cycles);
+    clear_monitors();
+    run_cycles(40000);
+    awake_all = awake_cycles == watched_cycles;
+    model.period = model.period + 3.0 * delta_now();
+    start_delay = tracked_delay();
+    first_move = -1;
+    direction  = 0;
+    largest_tally = 0;
+    limit = fallback ? 8 : 32768 + 8;
+    for (int i = 0; i < 40000 && first_move < 0; i++) begin
+      @(negedge clk);
+      if (int'(dut.tally) > largest_tally)  largest_tally = int'(dut.tally);
+      if (-int'(dut.tally) > largest_tally) largest_tally = -int'(dut.tally);
+      if (tracked_delay() != start_delay) begin
+        first_move = i + 1;
+        direction  = (tracked_delay() > start_delay) ? 1 : -1;
+      end
+    end
+    pass = lock && first_move > 0 && first_move <= limit && direction == 1 &&
+           (tracked_delay() - start_delay) / delta_now() <= 1.01 && (!fallback || awake_all);
+    report(pass, pick(fallback, "F11_k15_running", "F11_k15_asleep"),
+           $sformatf("%s, k = 15, master awake throughout %0d, +3 steps: first move %0d cycles later (limit %0d), %s T, %0.2f steps, largest tally %0d",
+                     pick(fallback, "fallback", "compensated"), awake_all, first_move, limit,
+                     pick(direction == 1, "toward", "away from"),
+                     (tracked_delay() - start_delay) / delta_now(), largest_tally));
   endtask
 
   // Every sample that the logic counted over the whole bench
@@ -809,6 +996,24 @@ module logic_tb;
 
     case_calibration_fails(35.0);
     case_calibration_fails(7.0);
+
+    foreach (stuck_lengths[i]) begin
+      case_stuck(1'b1, stuck_lengths[i]);
+      case_stuck(1'b0, stuck_lengths[i]);
+    end
+    case_range_retry(1'b1);
+    case_range_retry(1'b0);
+
+    case_clock_jump("typical", 300.0, 2);
+    case_clock_jump("typical", 300.0, 3);
+    case_clock_jump("typical", 400.0, 2);
+    case_clock_jump("typical", 400.0, 3);
+    case_clock_jump("slow", 533.0, 2);
+    case_clock_jump("slow", 533.0, 3);
+
+    case_interval_return();
+    case_long_interval_step(1'b1);
+    case_long_interval_step(1'b0);
 
     case_force();
     case_restart();

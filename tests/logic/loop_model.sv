@@ -22,8 +22,10 @@ module loop_model (
   real period;
   real duty;
 
-  // set by the testbench for a wrong detector decision
-  logic flip = 1'b0;
+  // set by the testbench for a wrong detector decision or a dead line
+  logic flip       = 1'b0;
+  logic stuck_high = 1'b0;
+  logic stuck_low  = 1'b0;
 
   // Cycles that the bias takes to settle after a one-band step, its band
   // step in cycles of 533 MHz / 4, and one more after a larger jump or a
@@ -95,7 +97,7 @@ module loop_model (
   logic code_changed;
 
   assign code_changed = m_code != code_before || band != band_before;
-  assign early        = code_changed ? noise[1] : decision;
+  assign early        = stuck_high ? 1'b1 : stuck_low ? 1'b0 : code_changed ? noise[1] : decision;
   assign unreliable   = code_changed || decision_stale;
 
   // ---------------------------------------------------------------- helpers
