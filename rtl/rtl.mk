@@ -11,7 +11,7 @@ LOGIC_SYNTH  := read_slang $(LOGIC_RTL); synth -top segtap_logic; check -assert;
 NGSPICE_SRC  ?= $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
 VERILATE     := verilator --binary --timing --build-jobs 2 -Itests/logic
 
-.PHONY: logic-lint logic-bench logic-sweep logic-reset logic-test cosim cosim-test
+.PHONY: logic-lint logic-bench logic-sweep logic-reset logic-test cosim cosim-test band-tables
 
 # ---------------------------------------------------------------- lint and synthesis
 
@@ -47,6 +47,11 @@ build/logic/sweep/sweep_tb: tests/logic/sweep_tb.sv $(LOGIC_MODEL) $(LOGIC_RTL)
 logic-sweep: build/logic/sweep/sweep_tb
 	set -o pipefail; build/logic/sweep/sweep_tb +known_misses=$(KNOWN_MISSES) | grep -v '^- ' \
 	    | tee build/logic/sweep.log
+
+# The band table of both benches, from the line bench's runs at the three
+# corners (signoff sim ... line, or a whole signoff run)
+band-tables:
+	$(PYTHON) tests/logic/band_tables.py
 
 # ---------------------------------------------------------------- reset test (Icarus)
 

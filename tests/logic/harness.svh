@@ -43,6 +43,31 @@
     end
   endtask
 
+  // One corner of the band table (tests/cases/band_tables.txt, or the file
+  // of +band_tables=) into the model, with each band's own K
+  task automatic load_band_table(input string corner);
+    string path, line, name;
+    int    file, band, count, found;
+    real   tau, delta, k;
+    if (!$value$plusargs("band_tables=%s", path)) path = "tests/cases/band_tables.txt";
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot read the band table %s", path);
+    found = 0;
+    while ($fgets(line, file) > 0) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      count = $sscanf(line, "%s %d %f %f %f", name, band, tau, delta, k);
+      if (count != 5 || band < 0 || band > 7 || tau <= 0.0 || k <= 0.0)
+        $fatal(1, "garbled line in %s: %s", path, line);
+      if (name != corner) continue;
+      model.tau_table[band] = tau;
+      model.k_table[band]   = k;
+      found++;
+    end
+    $fclose(file);
+    if (found != 8) $fatal(1, "%s holds %0d bands of %s, not 8", path, found, corner);
+    model.use_k_table = 1'b1;
+  endtask
+
   // reset held, register port idle, the model at 400 MHz and 50% duty
   task automatic start_bench();
     rst_n     = 1'b0;
@@ -51,6 +76,7 @@
     reg_wdata = 16'd0;
     model.tau_table = '{default: 100.0};
     model.k_ratio   = 13.5;
+    model.use_k_table = 1'b0;
     model.period    = 2500.0;
     model.duty      = 0.5;
     model.step_settle = (dut.BAND_STEP_PS + 7499) / 7500;

@@ -32,6 +32,8 @@ module logic_tb;
   real frequency_list [3] = '{300.0, 400.0, 533.0};
   int  stuck_lengths  [5] = '{8, 40, 140, 300, 600};
 
+  string table_corners [3] = '{"tt_1p20V_25C", "ss_1p14V_125C", "ff_1p26V_m40C"};
+
   int cycle = 0;
 
   always @(posedge clk) cycle <= cycle + 1;
@@ -147,7 +149,7 @@ module logic_tb;
   endfunction
 
   function automatic real delta_now();
-    return model.tau_table[band] / model.k_ratio;
+    return model.tau_table[band] / model.k_of(band);
   endfunction
 
   function automatic real master_delay();
@@ -209,6 +211,7 @@ module logic_tb;
   task automatic start_with(input string corner, input real ratio, input real period,
                             input real duty, input real k_ratio, input int seed);
     set_corner(corner, ratio);
+    model.use_k_table = 1'b0;
     model.period  = period;
     model.duty    = duty;
     model.k_ratio = k_ratio;
@@ -927,6 +930,62 @@ module logic_tb;
                      (tracked_delay() - start_delay) / delta_now(), largest_tally));
   endtask
 
+  // Acquisition from reset on one corner of the band table, with each
+  // band's own K, within the specification's 3 us
+  task automatic case_table(input string corner, input real mhz);
+    int  cycles, limit;
+    real k_error, error_ps;
+    bit  pass;
+    start("typical", mhz, 0.5, 13.5, 109);
+    load_band_table(corner);
+    wait_lock(1500, cycles);
+    run_cycles(60);
+    limit    = int'($floor(3.0 * mhz / 4.0));
+    k_error  = k_register() - model.k_of(band);
+    error_ps = master_delay() - model.period;
+    pass = lock && !out_of_range && int'(band) == expected_band() && cycles <= limit &&
+           absolute(error_ps) <= 2.0 * delta_now() && absolute(k_error) < 1.0 &&
+           absolute(slave_error_steps()) <= 1.0;
+    report(pass, $sformatf("table_%s_%0.0f", corner, mhz),
+           $sformatf("band %0d (expected %0d), lock in %0d cycles (%0.2f us, limit %0d), D-T %0.1f ps, K %0.2f against %0.2f, slave error %0.2f steps",
+                     band, expected_band(), cycles, real'(cycles) * 4.0 / mhz, limit, error_ps,
+                     k_register(), model.k_of(band), slave_error_steps()));
+  endtask
+
+  // The transistor loop's start on one corner of the band table: preset
+  // with the band's K 8 steps from lock, as the loop bench writes it
+  task automatic case_table_preset(input string corner, input real mhz, input int offset);
+    int  target, tap, fine_preset, write_cycle, cycles, k_written;
+    real x;
+    bit  pass;
+    start("typical", mhz, 0.5, 13.5, 113);
+    load_band_table(corner);
+    run_cycles(2);
+    target = expected_band();
+    tap = int'($floor(model.period / model.tau_table[target]));
+    x   = (model.period - real'(tap - 1) * model.tau_table[target]) /
+          (model.tau_table[target] / model.k_of(3'(target)));
+    fine_preset = int'($floor(x)) + offset;
+    k_written   = int'($floor(4.0 * model.k_of(3'(target)) + 0.5));
+    write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = preset_with_k(k_written);
+    reg_we    = 1'b1;
+    write_cycle = cycle;
+    @(negedge clk);
+    reg_we = 1'b0;
+    while (!lock && cycle - write_cycle < 200) @(negedge clk);
+    cycles = cycle - write_cycle;
+    run_cycles(20);
+    pass = lock && cycles <= 40 && absolute(slave_error_steps()) <= 1.0 &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, $sformatf("table_preset_%s_%0.0f_%s", corner, mhz, signed_name(offset)),
+           $sformatf("band %0d tap %0d fine %0d (lock point %0.2f), K %0.2f: lock %0d cycles after the write (limit 40), slave error %0.2f steps",
+                     target, tap - 1, fine_preset, x, real'(k_written) / 4.0, cycles,
+                     slave_error_steps()));
+  endtask
+
   // Every sample that the logic counted over the whole bench
   task automatic case_sample_validity();
     report(samples_unreliable == 0 && least_settle_step >= model.step_settle &&
@@ -1010,6 +1069,12 @@ module logic_tb;
     case_clock_jump("typical", 400.0, 3);
     case_clock_jump("slow", 533.0, 2);
     case_clock_jump("slow", 533.0, 3);
+
+    foreach (table_corners[c]) begin
+      foreach (frequency_list[f]) case_table(table_corners[c], frequency_list[f]);
+      case_table_preset(table_corners[c], 400.0, 8);
+      case_table_preset(table_corners[c], 400.0, -8);
+    end
 
     case_interval_return();
     case_long_interval_step(1'b1);

@@ -16,8 +16,11 @@ module loop_model (
 
   // ---------------------------------------------------------------- settings
 
-  // set by the testbench, delays in ps
+  // set by the testbench, delays in ps. K is k_ratio on every band, or
+  // each band's own from k_table where use_k_table is set.
   real tau_table [8];
+  real k_table   [8];
+  bit  use_k_table = 1'b0;
   real k_ratio;
   real period;
   real duty;
@@ -35,10 +38,14 @@ module loop_model (
 
   // ---------------------------------------------------------------- line
 
+  function automatic real k_of(input logic [2:0] band_index);
+    return use_k_table ? k_table[band_index] : k_ratio;
+  endfunction
+
   function automatic real master_delay(input logic [2:0] band_index, input logic [8:0] code);
     real tau;
     tau = tau_table[band_index];
-    return real'(int'(code[8:5]) + 1) * tau + real'(int'(code[4:0])) * tau / k_ratio;
+    return real'(int'(code[8:5]) + 1) * tau + real'(int'(code[4:0])) * tau / k_of(band_index);
   endfunction
 
   // The detector samples the master output level at the reference edge, so

@@ -63,7 +63,7 @@ module sweep_tb;
   endfunction
 
   function automatic real delta_now();
-    return model.tau_table[band] / model.k_ratio;
+    return model.tau_table[band] / model.k_of(band);
   endfunction
 
   function automatic real error_steps();
@@ -87,7 +87,7 @@ module sweep_tb;
   endfunction
 
   function automatic real k_error();
-    return real'(int'(dut.k_quarter)) / 4.0 - model.k_ratio;
+    return real'(int'(dut.k_quarter)) / 4.0 - model.k_of(band);
   endfunction
 
   function automatic int expected_band();
@@ -102,6 +102,7 @@ module sweep_tb;
       if (corner == 0)      model.tau_table[b] = 141.0 * (ratio ** b);
       else if (corner == 1) model.tau_table[b] = 95.0 * (ratio ** b);
       else                  model.tau_table[b] = 229.0 / (ratio ** (7 - b));
+    model.use_k_table = 1'b0;
     model.period  = period;
     model.duty    = duty;
     model.k_ratio = k_ratio;
@@ -340,6 +341,80 @@ module sweep_tb;
     end
   endtask
 
+  // ---------------------------------------------------------------- band table
+
+  // Acquisition from reset and presets that carry K on each corner of the
+  // band table, with each band's own K
+  string table_corners [3] = '{"tt_1p20V_25C", "ss_1p14V_125C", "ff_1p26V_m40C"};
+
+  int  table_runs     = 0;
+  int  table_misses   = 0;
+  real table_worst_us = 0.0;
+  real table_worst_k  = 0.0;
+  int  table_presets  = 0;
+  int  table_preset_misses = 0;
+  int  table_preset_worst  = 0;
+
+  task automatic table_acquire(input int corner, input int mhz, input int duty);
+    int  cycles;
+    real slave;
+    start(1, 1.2, 1.0e6 / real'(mhz), duty_list[duty], 13.5, table_runs + 15);
+    load_band_table(table_corners[corner]);
+    wait_lock(2000, cycles);
+    repeat (60) @(negedge clk);
+    slave = slave_error_steps();
+    table_runs++;
+    if (real'(cycles) * 4.0 / real'(mhz) > table_worst_us) table_worst_us = real'(cycles) * 4.0 / real'(mhz);
+    if (absolute(k_error()) > table_worst_k) table_worst_k = absolute(k_error());
+    if (!lock || flag_seen || band_moved || int'(band) != expected_band() || real'(cycles) * 4.0 / real'(mhz) > 3.0 ||
+        absolute(error_steps()) > 2.0 || absolute(k_error()) >= 1.0 || absolute(slave) > 1.0) begin
+      table_misses++;
+      $display("  table %s %0d MHz duty %0.2f: lock %0d after %0d cycles, flag %0d, band %0d of %0d, error %0.2f, K error %0.2f, slave %0.2f",
+               table_corners[corner], mhz, duty_list[duty], lock, cycles, flag_seen, band,
+               expected_band(), error_steps(), k_error(), slave);
+    end
+  endtask
+
+  task automatic table_preset(input int corner, input int mhz, input int offset);
+    int  cycles, target, tap, fine_preset, k_written;
+    real x;
+    start(1, 1.2, 1.0e6 / real'(mhz), 0.5, 13.5, table_presets + 17);
+    load_band_table(table_corners[corner]);
+    repeat (4) @(negedge clk);
+    target = expected_band();
+    tap    = int'($floor(model.period / model.tau_table[target]));
+    x      = (model.period - real'(tap - 1) * model.tau_table[target]) /
+             (model.tau_table[target] / model.k_of(3'(target)));
+    fine_preset = int'($floor(x)) + offset;
+    if (fine_preset < 0)  fine_preset = 0;
+    if (fine_preset > 31) fine_preset = 31;
+    k_written = int'($floor(4.0 * model.k_of(3'(target)) + 0.5));
+    @(negedge clk);
+    reg_addr  = 3'd3;
+    reg_wdata = 16'((target << 9) | ((tap - 2) << 5) | fine_preset);
+    reg_we    = 1'b1;
+    @(negedge clk);
+    reg_addr  = 3'd2;
+    reg_wdata = 16'(16'h0006 | (k_written << 3));
+    clear_monitors();
+    @(negedge clk);
+    reg_we = 1'b0;
+    cycles = 1;
+    while (!lock && cycles < 400) begin
+      @(negedge clk);
+      cycles++;
+    end
+    repeat (30) @(negedge clk);
+    table_presets++;
+    if (cycles > table_preset_worst) table_preset_worst = cycles;
+    if (!lock || cycles > 40 || absolute(error_steps()) > 2.0 || absolute(slave_error_steps()) > 1.0) begin
+      table_preset_misses++;
+      $display("  table preset %s %0d MHz tap %0d fine %0d (lock point %0.2f): lock %0d after %0d cycles, error %0.2f, slave %0.2f",
+               table_corners[corner], mhz, tap - 1, fine_preset, x, lock, cycles, error_steps(),
+               slave_error_steps());
+    end
+  endtask
+
   // ---------------------------------------------------------------- sequence
 
   initial begin
@@ -404,6 +479,22 @@ module sweep_tb;
     report(step_misses == 0, "sweep_step",
            $sformatf("%0d runs, %0d misses, loss of lock on 100 ps steps %0d, longest run on 100 ps steps %0d",
                      step_runs, step_misses, step_losses, step_longest));
+
+    // band table
+    for (int corner = 0; corner < 3; corner++)
+      for (int mhz = 300; mhz <= 533; mhz += 3)
+        for (int duty = 0; duty < 3; duty++)
+          table_acquire(corner, mhz, duty);
+    report(table_misses == 0, "sweep_table",
+           $sformatf("%0d runs from reset on the band table, 300 to 533 MHz, duty 45, 50 and 55%%: %0d misses, worst lock %0.2f us, worst K error %0.2f",
+                     table_runs, table_misses, table_worst_us, table_worst_k));
+    for (int corner = 0; corner < 3; corner++)
+      for (int mhz = 300; mhz <= 533; mhz += 7)
+        for (int offset = -8; offset <= 8; offset++)
+          table_preset(corner, mhz, offset);
+    report(table_preset_misses == 0, "sweep_table_preset",
+           $sformatf("%0d presets with K on the band table, up to 8 steps from lock, 300 to 533 MHz: %0d misses, worst lock %0d cycles after the write (limit 40)",
+                     table_presets, table_preset_misses, table_preset_worst));
 
     report(samples_unreliable == 0, "sweep_sample_validity",
            $sformatf("%0d of %0d counted samples unreliable", samples_unreliable, samples_counted));
