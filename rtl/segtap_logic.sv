@@ -4,7 +4,10 @@
 
 `timescale 1ns / 1ps
 
-module segtap_logic (
+module segtap_logic #(
+    // Band step of the bias to 1%, from the bias bench at the slowest corner
+    parameter int BAND_STEP_PS = 50000
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        early,
@@ -47,16 +50,24 @@ module segtap_logic (
   localparam logic [3:0] TAP3  = 4'd2;
 
   // Cycles before the first counted sample. A sample reflects the compare
-  // of the cycle before last, so a wait of n leaves the bias n - 1 cycles,
-  // which gives 7 after a one-band step (50 ns at 533 MHz) and 8 after a
-  // larger jump. FILL adds one cycle of its own.
-  localparam logic [3:0] PROBE_WAIT = 4'd1;
-  localparam logic [3:0] STEP_WAIT  = 4'd8;
-  localparam logic [3:0] JUMP_WAIT  = 4'd9;
-  localparam logic [3:0] FILL_WAIT  = 4'd8;
+  // of the cycle before last, so a wait of n leaves the bias n - 1 cycles.
+  // The band step is counted in cycles of 533 MHz / 4, the shortest, and a
+  // jump of more than one band gets one cycle more. FILL adds one of its own.
+  localparam int LOGIC_CYCLE_PS = 7500;
+  localparam int STEP_CYCLES    = (BAND_STEP_PS + LOGIC_CYCLE_PS - 1) / LOGIC_CYCLE_PS;
+
+  localparam logic [5:0] PROBE_WAIT = 6'd1;
+  localparam logic [5:0] STEP_WAIT  = 6'(STEP_CYCLES + 1);
+  localparam logic [5:0] JUMP_WAIT  = 6'(STEP_CYCLES + 2);
+  localparam logic [5:0] FILL_WAIT  = 6'(STEP_CYCLES + 1);
 
   localparam logic [2:0] LOCK_REVERSALS = 3'd4;
   localparam logic [1:0] CAL_RESTARTS   = 2'd2;
+
+  // Cycles in lock between harmonic probes, and in a failed state before
+  // the search is tried again
+  localparam int HARMONIC_PERIOD = 1024;
+  localparam int RETRY_WAIT      = 32;
 
   typedef enum logic [3:0] {
     IDLE        = 4'd0,
@@ -72,7 +83,8 @@ module segtap_logic (
     NO_RANGE    = 4'd10,
     CAL_FAIL    = 4'd11,
     FORCED      = 4'd12,
-    CAL_PROBE   = 4'd13
+    CAL_PROBE   = 4'd13,
+    HARMONIC    = 4'd14
   } state_t;
 
   typedef enum logic [2:0] {
@@ -110,6 +122,8 @@ module segtap_logic (
   logic [3:0]  interval_k;
   logic [3:0]  interval_wake;
   logic        override_force;
+  logic        override_k_on;
+  logic [5:0]  override_k;
   logic [11:0] mcode;
   logic [8:0]  scode;
   logic        lock_lost_flag;
@@ -123,30 +137,56 @@ module segtap_logic (
   assign write_scode    = reg_we && reg_addr == ADDR_SCODE;
   assign write_status   = reg_we && reg_addr == ADDR_STATUS;
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
+  // The registers take writes from the first edge after rst_n rises, while
+  // the sequencer still waits for its synchroniser. Their release needs no
+  // synchroniser because each flop holds its reset value until written.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
       ctrl_enable    <= 1'b1;
       ctrl_mode      <= 1'b1;
       ctrl_relock    <= 1'b1;
       interval_k     <= 4'd0;
       interval_wake  <= 4'd3;
       override_force <= 1'b0;
+      override_k_on  <= 1'b0;
+      override_k     <= 6'd0;
       mcode          <= 12'd0;
       scode          <= 9'd0;
     end else begin
       if (write_ctrl)     {ctrl_relock, ctrl_mode, ctrl_enable} <= reg_wdata[2:0];
       if (write_interval) {interval_wake, interval_k} <= reg_wdata[7:0];
-      if (write_override) override_force <= reg_wdata[0];
+      if (write_override) {override_k, override_k_on, override_force} <= {reg_wdata[8:2], reg_wdata[0]};
       if (write_mcode)    mcode <= reg_wdata[11:0];
       if (write_scode)    scode <= reg_wdata[8:0];
     end
 
   // Restart and preset act on the write itself, so preset-and-track
-  // starts counting at the write edge.
+  // starts counting at the write edge. A preset written before the
+  // sequencer leaves reset is kept and taken at its first edge.
   logic start_restart, start_preset;
+  logic preset_pending, preset_request;
 
   assign start_restart = write_ctrl && (reg_wdata[3] || reg_wdata[1] != ctrl_mode);
   assign start_preset  = write_override && reg_wdata[1] && !reg_wdata[0];
+
+  // reset_n is read as data here, to clear the request at the sequencer's
+  // first edge, which takes it.
+  /* verilator lint_off SYNCASYNCNET */
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) preset_pending <= 1'b0;
+    else        preset_pending <= !reset_n && (start_preset || (preset_pending && !write_override));
+  /* verilator lint_on SYNCASYNCNET */
+
+  assign preset_request = (start_preset || preset_pending) && !(write_override && reg_wdata[0]);
+
+  // K carried by the preset, held to the range that the carry and slave
+  // arithmetic allow
+  logic       preset_k_on;
+  logic [5:0] preset_k_field, preset_k;
+
+  assign preset_k_on    = start_preset ? reg_wdata[2] : override_k_on;
+  assign preset_k_field = start_preset ? reg_wdata[8:3] : override_k;
+  assign preset_k       = (preset_k_field < 6'(K_MIN)) ? 6'(K_MIN) : preset_k_field;
 
   // Write bits 15 to 12 are reserved in every register.
   logic unused_wdata;
@@ -159,7 +199,7 @@ module segtap_logic (
   probe_t      probe;
   logic [3:0]  coarse;
   logic [4:0]  fine;
-  logic [3:0]  timer;
+  logic [5:0]  timer;
   logic [1:0]  samples;
   logic [1:0]  hits;
   logic [4:0]  sar_mask;
@@ -175,13 +215,16 @@ module segtap_logic (
   logic [7:0]  first_sum;
   logic        jumped_up;
   logic [1:0]  restarts;
+  logic        gear;
   logic [5:0]  k_quarter;
   logic        k_update;
   logic        early_q;
   logic        code_moved;
   logic        on_d1, on_d2;
 
-  assign m_code = {coarse, fine};
+  logic [8:0]  harmonic_code;
+
+  assign m_code = (state == HARMONIC) ? harmonic_code : {coarse, fine};
   assign mode   = ctrl_mode;
 
   // ---------------------------------------------------------------- sample validity
@@ -191,14 +234,14 @@ module segtap_logic (
   logic line_ready, sample_ready;
 
   assign line_ready   = on_d1 && on_d2;
-  assign sample_ready = timer == 4'd0 && line_ready;
+  assign sample_ready = timer == 6'd0 && line_ready;
 
   // ---------------------------------------------------------------- probes
 
   logic probing, probe_done, probe_high;
 
   assign probing    = state == BAND_SEARCH || state == COARSE || state == FINE ||
-                      state == CAL_PROBE;
+                      state == CAL_PROBE || state == HARMONIC;
   assign probe_done = probing && sample_ready && samples == 2'd2;
   assign probe_high = ({1'b0, hits} + {2'b00, early}) >= 3'd2;
 
@@ -308,7 +351,12 @@ module segtap_logic (
                                  countdown[4:0] <= {1'b0, wake} + 5'd2);
 
   // votes
-  assign vote_valid  = tracking && sample_ready && !code_moved;
+  // Only the last 31 cycles before an update vote, so the tally never
+  // wraps however long the interval.
+  logic vote_window;
+
+  assign vote_window = countdown[14:5] == 10'd0 && countdown[4:0] != 5'd31;
+  assign vote_valid  = tracking && sample_ready && !code_moved && vote_window;
   assign tally_total = tally + (!vote_valid ? 6'sd0 : early ? 6'sd1 : -6'sd1);
 
   // Sign of the tally with this vote, taken from the register alone to keep
@@ -325,6 +373,14 @@ module segtap_logic (
   assign reversal       = moved && dir_valid && dir_up != step_up;
   assign run_next       = !same_direction ? 6'd1 : (run == 6'd63) ? run : run + 6'd1;
   assign reversals_next = (reversal && reversals != 3'd7) ? reversals + 3'd1 : reversals;
+
+  // The acquisition gear after a preset doubles a step that follows one in
+  // the same direction, until the first reversal, and never carries.
+  logic       gear_double;
+  logic [4:0] fine_step;
+
+  assign gear_double = gear && same_direction && (step_up ? fine < 5'd30 : fine > 5'd1);
+  assign fine_step   = gear_double ? 5'd2 : 5'd1;
 
   // carries and loss of lock
   logic [4:0] k_round;
@@ -401,15 +457,59 @@ module segtap_logic (
   // 16 steps is kept as 15.75, the most that SLAVE can hold.
   assign k_next = k_measured[6] ? 6'd63 : k_measured[5:0];
 
+  // ---------------------------------------------------------------- harmonic probe
+
+  // The probe delay is 11/16 of the master delay. It samples early at
+  // D = T (0.69T), and late at 2T (0.38T after the edge) and at 3T (0.06T
+  // after it), for duty cycles of 32% to 62%. With C = 16m + r taps in
+  // sixteenths, the probe is m taps and r*K/16 + 11F/16 steps, and a fine
+  // part beyond 31 moves to the next tap.
+  logic [7:0]  tap_eleven;
+  logic [5:0]  probe_fine;
+  logic        probe_carry;
+  logic [3:0]  probe_tap;
+  logic [8:0]  probe_code;
+
+  assign tap_eleven  = 8'd11 * ({4'd0, coarse} + 8'd1);
+  assign probe_fine  = 6'((12'(tap_eleven[3:0]) * 12'(k_quarter) + 12'd44 * 12'(fine) + 12'd32) >> 6);
+  assign probe_carry = probe_fine > 6'd31;
+  assign probe_tap   = tap_eleven[7:4] + {3'd0, probe_carry};
+  assign probe_code  = {probe_tap - 4'd1,
+                        probe_carry ? 5'(probe_fine - {1'b0, k_round}) : probe_fine[4:0]};
+
+  logic [9:0] harmonic_timer;
+  logic       harmonic_due;
+  logic       harmonic_failed;
+  logic [5:0] retry_timer;
+  logic       retry_due;
+
+  assign harmonic_due    = state == LOCKED && harmonic_timer == 10'(HARMONIC_PERIOD - 1) &&
+                           at_update && !lock_lost;
+  assign harmonic_failed = state == HARMONIC && probe_done && !probe_high;
+  assign retry_due       = ctrl_relock && retry_timer == 6'(RETRY_WAIT - 1);
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      harmonic_timer <= 10'd0;
+      retry_timer    <= 6'd0;
+    end else begin
+      if (state != LOCKED)      harmonic_timer <= 10'd0;
+      else if (!harmonic_due &&
+               harmonic_timer != 10'(HARMONIC_PERIOD - 1)) harmonic_timer <= harmonic_timer + 10'd1;
+
+      if (state != NO_RANGE && state != CAL_FAIL) retry_timer <= 6'd0;
+      else if (!retry_due)                        retry_timer <= retry_timer + 6'd1;
+    end
+
   // ---------------------------------------------------------------- sequencer
 
   // A preset waits for the bias by the size of its band change, and never
   // less than a wait that is still running.
   logic [3:0] band_distance;
-  logic [3:0] preset_wait;
+  logic [5:0] preset_wait;
 
   assign band_distance = {1'b0, mcode[11:9]} - {1'b0, band};
-  assign preset_wait   = (band_distance == 4'd0) ? 4'd0 :
+  assign preset_wait   = (band_distance == 4'd0) ? 6'd0 :
                          (band_distance == 4'd1 || band_distance == 4'd15) ? STEP_WAIT : JUMP_WAIT;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -436,12 +536,15 @@ module segtap_logic (
       first_sum    <= 8'd0;
       jumped_up    <= 1'b0;
       restarts     <= 2'd0;
+      gear         <= 1'b0;
       k_quarter    <= K_RESET;
+      harmonic_code <= 9'd0;
       lock         <= 1'b0;
       out_of_range <= 1'b0;
       master_on    <= 1'b1;
     end else begin
-      if (timer != 4'd0) timer <= timer - 4'd1;
+      if (timer != 6'd0) timer <= timer - 6'd1;
+      if (state != LOCK_DETECT || reversal) gear <= 1'b0;
 
       // probe sample counting
       if (probing && sample_ready) begin
@@ -450,7 +553,7 @@ module segtap_logic (
       end
 
       // tracking bookkeeping, cleared outside tracking
-      if (!tracking || start_preset) begin
+      if (!tracking || preset_request) begin
         countdown <= 15'd0;
         tally     <= 6'sd0;
         dir_valid <= 1'b0;
@@ -459,7 +562,8 @@ module segtap_logic (
         settled   <= 1'b0;
         restarts  <= 2'd0;
       end else begin
-        countdown <= at_update ? interval_load : countdown - 15'd1;
+        // A new interval applies at once: the update comes in the next cycle.
+        countdown <= write_interval ? 15'd0 : at_update ? interval_load : countdown - 15'd1;
         tally     <= at_update ? 6'sd0 : tally_total;
         master_on <= awake_next;
         if (moved) begin
@@ -475,19 +579,25 @@ module segtap_logic (
         lock      <= 1'b0;
         master_on <= 1'b0;
 
-      end else if (start_preset) begin
-        state        <= CAL_FIRST;
+      end else if (preset_request) begin
+        // A preset that carries K goes straight to lock detection.
+        if (preset_k_on) state <= LOCK_DETECT;
+        else             state <= CAL_FIRST;
         path         <= ACQUIRE;
         band         <= mcode[11:9];
         coarse       <= mcode[8:5];
         fine         <= mcode[4:0];
         timer        <= (preset_wait > timer) ? preset_wait : timer;
+        gear         <= preset_k_on;
         lock         <= 1'b0;
         out_of_range <= 1'b0;
         master_on    <= 1'b1;
+        if (preset_k_on) k_quarter <= preset_k;
 
       end else if (override_force) begin
         state        <= FORCED;
+        gear         <= 1'b0;
+        if (override_k_on) k_quarter <= preset_k;
         lock         <= 1'b0;
         out_of_range <= 1'b0;
         master_on    <= 1'b1;
@@ -515,7 +625,7 @@ module segtap_logic (
             samples   <= 2'd0;
             hits      <= 2'd0;
             probe     <= PROBE_TAP16;
-            if (timer == 4'd0) state <= BAND_SEARCH;
+            if (timer == 6'd0) state <= BAND_SEARCH;
           end
 
           // ------------------------------------------------ band search
@@ -532,7 +642,8 @@ module segtap_logic (
                 probe  <= PROBE_TAP16;
                 timer  <= STEP_WAIT;
               end else if (band_accept) begin
-                state    <= COARSE;
+                state        <= COARSE;
+                out_of_range <= 1'b0;
                 coarse   <= TAP13;
                 sar_mask <= 5'b00100;
               end else begin
@@ -675,7 +786,7 @@ module segtap_logic (
                 coarse <= coarse - 4'd1;
                 fine   <= k_round - 5'd1;
               end else if (!leave_top && !leave_bottom) begin
-                fine <= step_up ? fine + 5'd1 : fine - 5'd1;
+                fine <= step_up ? fine + fine_step : fine - fine_step;
               end
             end
 
@@ -699,15 +810,68 @@ module segtap_logic (
               lock      <= 1'b1;
               countdown <= 15'd0;
               tally     <= 6'sd0;
+            end else if (harmonic_due) begin
+              state         <= HARMONIC;
+              harmonic_code <= probe_code;
+              timer         <= PROBE_WAIT;
+              samples       <= 2'd0;
+              hits          <= 2'd0;
+              master_on     <= 1'b1;
+            end
+          end
+
+          // ------------------------------------------------ harmonic check
+          // Tracking resumes with a fresh interval. A late probe means that
+          // the master follows a later edge, so the search starts again.
+          HARMONIC: begin
+            master_on <= 1'b1;
+            if (probe_done && probe_high) begin
+              state <= LOCKED;
+            end else if (probe_done && !ctrl_relock) begin
+              state     <= HOLD;
+              lock      <= 1'b0;
+              master_on <= 1'b0;
+            end else if (probe_done) begin
+              state  <= BAND_SEARCH;
+              path   <= ACQUIRE;
+              probe  <= PROBE_TAP16;
+              band   <= 3'd0;
+              coarse <= TAP16;
+              fine   <= 5'd0;
+              lock   <= 1'b0;
+              timer  <= JUMP_WAIT;
             end
           end
 
           // ------------------------------------------------ no lock, keeps following
           CAL_FAIL:
-            if (moved && !leave_top && !leave_bottom)
+            if (retry_due) begin
+              state  <= FILL;
+              path   <= ACQUIRE;
+              band   <= 3'd0;
+              coarse <= TAP16;
+              fine   <= 5'd0;
+              timer  <= FILL_WAIT;
+            end else if (moved && !leave_top && !leave_bottom) begin
               fine <= step_up ? fine + 5'd1 : fine - 5'd1;
+            end
 
-          HOLD, NO_RANGE:
+          // ------------------------------------------------ no range, tried again with auto relock
+          // The flag stays up until a band is accepted.
+          NO_RANGE:
+            if (retry_due) begin
+              state     <= FILL;
+              path      <= ACQUIRE;
+              band      <= 3'd0;
+              coarse    <= TAP16;
+              fine      <= 5'd0;
+              timer     <= FILL_WAIT;
+              master_on <= 1'b1;
+            end else begin
+              master_on <= 1'b0;
+            end
+
+          HOLD:
             master_on <= 1'b0;
 
           default: ;
@@ -724,7 +888,7 @@ module segtap_logic (
       on_d2      <= 1'b0;
       early_q    <= 1'b0;
     end else begin
-      code_moved <= moved || window_done || !tracking || start_preset;
+      code_moved <= moved || window_done || !tracking || preset_request;
       on_d1      <= master_on;
       on_d2      <= on_d1;
       early_q    <= early;
@@ -734,7 +898,7 @@ module segtap_logic (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)                          lock_lost_flag <= 1'b0;
-    else if (lock_lost && state == LOCKED) lock_lost_flag <= 1'b1;
+    else if ((lock_lost && state == LOCKED) || harmonic_failed) lock_lost_flag <= 1'b1;
     else if (write_status && reg_wdata[1]) lock_lost_flag <= 1'b0;
 
   // ---------------------------------------------------------------- slave mapping
@@ -764,10 +928,16 @@ module segtap_logic (
   assign block_end = tracking && at_update && block_count == 2'd3 && coarse == block_coarse;
   assign block_sum = fine_total + {2'b00, fine};
 
-  // K and the sums of four fine codes are in quarter steps
-  assign k_map     = k_update ? k_next : k_quarter;
-  assign map_sum   = k_update ? sum_final[7:1] : block_sum;
-  assign tap       = {1'b0, coarse} + 5'd1;
+  // K and the sums of four fine codes are in quarter steps. A preset maps
+  // its own code at the write edge.
+  logic preset_map;
+  logic slave_load;
+
+  assign preset_map = preset_request && ctrl_enable;
+  assign slave_load = preset_map || k_update || block_end;
+  assign k_map      = (preset_map && preset_k_on) ? preset_k : k_update ? k_next : k_quarter;
+  assign map_sum    = preset_map ? {mcode[4:0], 2'b00} : k_update ? sum_final[7:1] : block_sum;
+  assign tap        = {1'b0, preset_map ? mcode[8:5] : coarse} + 5'd1;
   assign tap_part  = (tap[1] ? {1'b0, k_map, 1'b0} : 8'd0) + (tap[0] ? {2'b00, k_map} : 8'd0);
   assign quarter   = {1'b0, tap_part} + {2'b00, map_sum};
   assign wrap      = quarter >= {1'b0, k_map, 2'b00};
@@ -782,7 +952,7 @@ module segtap_logic (
       slave_coarse <= 4'd3;
       slave_fine   <= 5'd0;
     end else begin
-      if (!tracking || k_update) begin
+      if (!tracking || k_update || preset_map) begin
         fine_total  <= 7'd0;
         block_count <= 2'd0;
       end else if (at_update) begin
@@ -791,7 +961,7 @@ module segtap_logic (
         if (block_count == 2'd0) block_coarse <= coarse;
       end
 
-      if (k_update || block_end) begin
+      if (slave_load) begin
         slave_coarse <= (slave_tap == 3'd0) ? 4'd0 : {1'b0, slave_tap - 3'd1};
         slave_fine   <= (slave_tap == 3'd0) ? 5'd0 : 5'((remainder + 9'd8) >> 4);
       end
@@ -805,7 +975,7 @@ module segtap_logic (
     case (reg_addr)
       ADDR_CTRL:     reg_rdata = {13'd0, ctrl_relock, ctrl_mode, ctrl_enable};
       ADDR_INTERVAL: reg_rdata = {8'd0, interval_wake, interval_k};
-      ADDR_OVERRIDE: reg_rdata = {15'd0, override_force};
+      ADDR_OVERRIDE: reg_rdata = {7'd0, override_k, override_k_on, 1'b0, override_force};
       ADDR_MCODE:    reg_rdata = {4'd0, mcode};
       ADDR_SCODE:    reg_rdata = {7'd0, scode};
       ADDR_CODES:    reg_rdata = {4'd0, band, coarse, fine};
