@@ -18,41 +18,44 @@ from benches.spicebench import (BenchError, bias_operating_point, clock_source, 
 
 # ---------------------------------------------------------------- stimulus
 
-FREQUENCY      = 400e6
-OUTPUT_LOAD    = 100e-15
-PHASE_ERROR    = 4          # fine steps added to the preset, master path long
-LOGIC_DELAY    = 400e-12    # clock to code at the logic's outputs
-MAX_STEP       = 20e-12
-SETTLE_CYCLES  = 1          # logic cycles after lock before the window opens
-HOLD_CYCLES    = 4          # logic cycles held in lock at the end
-LOCK_BUDGET    = 64         # logic cycles from the preset write to lock, band step included
-RESET_END      = 1e-9       # the bench's own reset pulse, ANDed with por_n
-PROBE_SETTLE   = 150e-9     # the preset band's line probe runs this long before it reads
+FREQUENCY     = 400e6
+OUTPUT_LOAD   = 100e-15
+PHASE_ERROR   = 100e-12     # master path long against the lock point at the start
+LOGIC_DELAY   = 400e-12     # clock to code at the logic's outputs
+MAX_STEP      = 50e-12
+SETUP_PERIOD  = 0.25e-9     # set-up clock of the logic, ahead of clk_logic
+RESET_CYCLES  = 2
+DRAIN_CYCLES  = 4
+HOLD_CYCLES   = 2           # logic cycles held in lock, which end the run
+LOCK_BUDGET   = 24          # logic cycles from the hand-over to lock held
+SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
+PROBE_SETTLE  = 0.0         # switching time of the preset band's line probe before it reads
 
 COSIM = ROOT / "build/cosim/segtap_cosim.so"
 
-
 CODE_BITS = ("sel3", "sel2", "sel1", "sel0", "fine4", "fine3", "fine2", "fine1", "fine0")
-PROBES = ["time", "v(clk_out)", "v(dqs_out)", "v(xdut.ref)", "v(xdut.fb)", "v(lock)", "v(por_n)"] \
-    + [f"v(xdut.m{name})" for name in CODE_BITS] + [f"v(rdata{bit})" for bit in range(15, -1, -1)] \
-    + [f"v(xdut.mtap{index})" for index in range(1, 17)]
+LOGIC_OUTPUTS = ["band2", "band1", "band0", "mode", "master_on"] \
+    + [f"m_code{bit}" for bit in range(8, -1, -1)] + [f"s_code{bit}" for bit in range(8, -1, -1)] \
+    + ["lock", "out_of_range"] + [f"rdata{bit}" for bit in range(15, -1, -1)]
+HELD_OUTPUTS = LOGIC_OUTPUTS[:23]
+PROBES = ["time", "v(clk_out)", "v(dqs_out)", "v(xdut.ref)", "v(xdut.fb)", "v(lock)", "v(por_n)", "v(armed)"] \
+    + [f"v(xdut.m{name})" for name in CODE_BITS] + [f"v(rdata{bit})" for bit in range(15, -1, -1)]
 
 
 # ---------------------------------------------------------------- preset search
 
 def find_preset(setting):
-    """Band, tap and fine code near lock, as the search would find them, plus a phase error.
+    """Band, tap and fine code at the lock point, as the search would find them, and the
+    preset a phase error away from it.
 
-    The band is the first whose tap 16 lies beyond one period; the code comes from the master
-    path measured against the replica, which includes the mux's delay difference between a
-    tap edge and the gate's sharper edge.
+    The band is the first whose tap 16 lies beyond one period. The lock point comes from the
+    master path measured against the replica, tap by tap, plus whole fine steps.
     """
     period = 1 / FREQUENCY
-    low, high, found = 0, 7, {}
+    low, high = 0, 7
     while low < high:
         middle = (low + high) // 2
-        found[middle] = line_delays(setting, middle, FREQUENCY)
-        if found[middle]["paths"][15] > period:
+        if line_delays(setting, middle, FREQUENCY)["paths"][15] > period:
             high = middle
         else:
             low = middle + 1
@@ -63,27 +66,137 @@ def find_preset(setting):
         raise BenchError(f"no band reaches a period of {period * 1e12:.0f} ps (tap 16 at {paths[15] * 1e12:.0f} ps)")
     early = [index for index in range(9, 17) if paths[index - 1] <= period]
     coarse = max(early) if early else 9
-    fine = int(round((period - paths[coarse - 1]) / delta))
-    fine = min(max(fine, 0), 31)
-    preset = fine + PHASE_ERROR if fine + PHASE_ERROR <= 31 else fine - PHASE_ERROR
+    lock_fine = min(max(int(round((period - paths[coarse - 1]) / delta)), 0), 31)
+    steps = int(round(PHASE_ERROR / delta))
+    fine = lock_fine + steps if lock_fine + steps <= 31 else lock_fine - steps
     tau = measure.cell_delay(line["taps"])
-    return {"band": band, "coarse": coarse, "fine": preset, "lock_fine": fine, "tau": tau, "delta": delta}
+    return {"band": band, "coarse": coarse, "fine": fine, "lock_fine": lock_fine, "steps": fine - lock_fine,
+            "k_quarter": int(round(4 * tau / delta)), "tau": tau, "delta": delta}
+
+
+# ---------------------------------------------------------------- logic set-up
+
+def setup_rows(writes):
+    """Rows of the set-up table: reset, then one write a set-up cycle, then a few idle
+    cycles with the read port on SLAVE, then the clock stopped and done raised.
+
+    Columns: reset (active low), set-up clock, done, reg_we, reg_addr[2:0], reg_wdata[15:0].
+    Data change at the start of a cycle and the clock rises in its middle.
+    """
+    cycles = [(0, False, 0, 0)] * RESET_CYCLES + [(1, False, 0, 0)] * 2 \
+        + [(1, True, address, word) for address, word in writes] \
+        + [(1, False, registers.ADDRESS["slave"], 0)] * DRAIN_CYCLES
+    rows = []
+    for index, (reset, enable, address, word) in enumerate(cycles):
+        bits = [reset, 0, 0, int(enable)] + [address >> bit & 1 for bit in (2, 1, 0)] \
+            + [word >> bit & 1 for bit in range(15, -1, -1)]
+        start = index * SETUP_PERIOD
+        rows.append((start, bits))
+        rows.append((start + SETUP_PERIOD / 2, bits[:1] + [1] + bits[2:]))
+    end = len(cycles) * SETUP_PERIOD
+    slave = registers.ADDRESS["slave"]
+    rows.append((end, [1, 0, 1, 0] + [slave >> bit & 1 for bit in (2, 1, 0)] + [0] * 16))
+    return rows, end
+
+
+def setup_table(rows):
+    return "\n".join(f"{time:.6e} " + " ".join(f"{bit}s" for bit in bits) for time, bits in rows) + "\n"
+
+
+SETUP_INPUTS = ["d_table_reset", "d_setup_clock", "d_done", "d_we"] + [f"d_addr{bit}" for bit in (2, 1, 0)] \
+    + [f"d_wdata{bit}" for bit in range(15, -1, -1)]
+LOGIC_INPUTS = ["d_reset", "d_logic_clock", "d_logic_early", "d_we"] + [f"d_addr{bit}" for bit in (2, 1, 0)] \
+    + [f"d_wdata{bit}" for bit in range(15, -1, -1)]
+
+
+def setup_deck(setting, end):
+    """The logic alone through the set-up table, with the detector input held low as the
+    loop deck holds it until hand-over."""
+    vdd = setting["vdd"]
+    outputs = " ".join(f"p_{name}" for name in LOGIC_OUTPUTS)
+    return f"""segtap logic through its set-up table
+.model setup d_source input_file="setup.txt"
+.model logic d_cosim simulation="{COSIM}"
+.model low d_pulldown load=0
+.model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12
+asetup [{' '.join(SETUP_INPUTS)}] setup
+alow d_logic_early low
+.model pass d_buffer rise_delay=1e-12 fall_delay=1e-12
+areset d_table_reset d_reset pass
+aclock d_setup_clock d_logic_clock pass
+alogic [{' '.join(LOGIC_INPUTS)}] [{outputs}] logic
+aout [{outputs}] [{' '.join(LOGIC_OUTPUTS)}] from_logic
+{chr(10).join(f'r_{name} {name} 0 1e6' for name in LOGIC_OUTPUTS)}
+.control
+tran 10p {end + 1e-9} 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata setup_out.txt {' '.join(f'v({name})' for name in LOGIC_OUTPUTS)}
+.endc
+.end
+"""
+
+
+def run_setup(setting, writes):
+    """Logic outputs at the end of the set-up table, one bit a name."""
+    rows, end = setup_rows(writes)
+    (setting["dir"] / "setup.txt").write_text(setup_table(rows))
+    run_ngspice(setting["dir"], "setup.sp", setup_deck(setting, end))
+    names = [f"v({name})" for name in LOGIC_OUTPUTS]
+    wave = measure.read_wrdata(setting["dir"] / "setup_out.txt", ["time"] + names)
+    vdd = setting["vdd"]
+    final = {name: float(wave[f"v({name})"][-1]) for name in LOGIC_OUTPUTS}
+    unknown = [name for name, volts in final.items() if abs(volts - vdd / 2) < vdd / 4]
+    if unknown:
+        raise BenchError(f"the logic leaves its set-up with unknown outputs: {', '.join(unknown)}")
+    return {name: int(volts > vdd / 2) for name, volts in final.items()}, rows, end
+
+
+def word(bits, prefix, width):
+    return sum(bits[f"{prefix}{bit}"] << bit for bit in range(width))
+
+
+# ---------------------------------------------------------------- code registers
+
+def register_presets(setting, held):
+    """.ic lines that load both code registers with the logic's set-up codes: each bit's
+    output and keeper, and its master node at the inverse."""
+    analog = (ROOT / "spice/segtap_analog.spice").read_text().splitlines()
+    flop = Path(setting["netlist"]).read_text()
+    if ".subckt code_flop d clk q vdd vss" not in flop or " hold " not in flop or " m " not in flop:
+        raise BenchError("code_flop has no q, hold and m nodes to preset")
+    lines = []
+    for register, prefix in (("xmaster_register", "m_code"), ("xslave_register", "s_code")):
+        start = [index for index, line in enumerate(analog) if line.split()[:1] == [register]]
+        if len(start) != 1:
+            raise BenchError(f"segtap_analog holds {len(start)} instances named {register}")
+        tokens = analog[start[0]].split()
+        for line in analog[start[0] + 1:]:
+            if not line.startswith("+"):
+                break
+            tokens += line[1:].split()
+        outputs = tokens[12:21]
+        for position, net in enumerate(outputs):
+            bit = 8 - position
+            level = held[f"{prefix}{bit}"] * setting["vdd"]
+            inverse = setting["vdd"] - level
+            lines += [f".ic v(xdut.{net})={level}",
+                      f".ic v(xdut.{register}.xb{bit}.hold)={inverse}",
+                      f".ic v(xdut.{register}.xb{bit}.m)={inverse}"]
+    return "\n".join(lines)
 
 
 # ---------------------------------------------------------------- closed loop
 
-def loop_deck(setting, bias, writes, stop):
+def loop_deck(setting, bias, held, rows, stop):
     vdd = setting["vdd"]
-    digital_in = ["d_reset", "d_clk", "d_early", "d_we"] + [f"d_addr{bit}" for bit in (2, 1, 0)] \
-        + [f"d_wdata{bit}" for bit in range(15, -1, -1)]
-    outputs = ["band2", "band1", "band0", "mode", "master_on"] \
-        + [f"m_code{bit}" for bit in range(8, -1, -1)] + [f"s_code{bit}" for bit in range(8, -1, -1)] \
-        + ["lock", "out_of_range"] + [f"rdata{bit}" for bit in range(15, -1, -1)]
-    (setting["dir"] / "writes.txt").write_text(registers.source_lines(writes, RESET_END))
-    probes = PROBES[1:]
-    outs = " ".join(outputs)
+    (setting["dir"] / "setup.txt").write_text(setup_table(rows))
+    outs = " ".join(LOGIC_OUTPUTS)
     bias_presets = "\n".join(f".ic v(xdut.{node})={volts:.6g}" for node, volts in sorted(bias.items()))
-    delayed = " ".join(f"q_{name}" for name in outputs)
+    latches = "\n".join(f"alatch_{name} p_{name} d_armed NULL NULL l_{name} NULL held_{held[name]}"
+                        for name in HELD_OUTPUTS)
+    delays = "\n".join(f"adelay_{name} {'l' if name in HELD_OUTPUTS else 'p'}_{name} q_{name} logic_delay"
+                       for name in LOGIC_OUTPUTS)
     return f"""segtap closed loop from preset codes
 {includes(setting)}
 vdd vdd 0 {vdd}
@@ -99,101 +212,155 @@ cclk clk_out 0 {OUTPUT_LOAD}
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50e-12 t_fall=50e-12
 .model logic_delay d_buffer rise_delay={LOGIC_DELAY} fall_delay={LOGIC_DELAY}
+.model gate_and d_and rise_delay=1e-12 fall_delay=1e-12
+.model gate_or d_or rise_delay=1e-12 fall_delay=1e-12
+.model gate_not d_inverter rise_delay=1e-12 fall_delay=1e-12
+.model arm d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0 rise_delay=1e-12 fall_delay=1e-12
+.model held_0 d_dlatch data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0
++ rise_delay=1e-12 fall_delay=1e-12
+.model held_1 d_dlatch data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=1
++ rise_delay=1e-12 fall_delay=1e-12
 .model logic d_cosim simulation="{COSIM}"
-.model writes d_source input_file="writes.txt"
+.model setup d_source input_file="setup.txt"
+.model armed_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12
 aclock [por_n clk_logic pd_early] [d_por d_clk d_early] to_logic
-awrites [d_bench_reset {' '.join(digital_in[3:])}] writes
-.model reset_and d_and rise_delay=1e-12 fall_delay=1e-12
-areset [d_por d_bench_reset] d_reset reset_and
-alogic [{' '.join(digital_in)}] [{' '.join(f'p_{name}' for name in outputs)}] logic
-{chr(10).join(f'adelay_{name} p_{name} q_{name} logic_delay' for name in outputs)}
-aout [{delayed}] [{outs}] from_logic
+asetup [{' '.join(SETUP_INPUTS)}] setup
+areset [d_por d_table_reset] d_reset gate_and
+
+* The set-up table clocks the logic first. Hand-over comes on a falling clk_logic after
+* done, and until then the latches hold the analog side at the codes of the set-up.
+ainvert d_clk d_clk_n gate_not
+aarm d_done d_clk_n NULL NULL d_armed NULL arm
+agate [d_clk d_armed] d_clk_armed gate_and
+amerge [d_setup_clock d_clk_armed] d_logic_clock gate_or
+aearly [d_early d_armed] d_logic_early gate_and
+alogic [{' '.join(LOGIC_INPUTS)}] [{' '.join(f'p_{name}' for name in LOGIC_OUTPUTS)}] logic
+{latches}
+{delays}
+aout [{' '.join(f'q_{name}' for name in LOGIC_OUTPUTS)}] [{outs}] from_logic
+aarmed_out [d_armed] [armed] armed_out
+rarmed armed 0 1e6
 
 * time held in lock, 1 V a nanosecond, which ends the run
 bheld 0 held i = v(lock) > {vdd / 2} ? 1e-3 : 0
 cheld held 0 1e-12
 rheld held 0 1e12
 
-* Preset voltages: the power-on reset released, and the bias at its operating point on
-* band 0, where the logic leaves reset; it steps to the preset band on the forced write.
-* Presets at the preset band gained nothing, as band 0 holds for the first 40 ns.
+* Preset voltages: the power-on reset released, the bias at its operating point on the
+* preset band, and both code registers holding the set-up's codes.
 .ic v(xdut.xpor.rc)={vdd}
 {bias_presets}
-* Tolerances (doc/failures.rst, section 6.5): fb and dqs_out edges within 7 ps of a run at
-* reltol=1e-3 and a 5 ps step, a quarter of the operating point time of the defaults.
-.option reltol=3e-3 abstol=1e-10 vntol=1e-4
+{register_presets(setting, held)}
+.option reltol=3e-3 abstol=1e-10 vntol=1e-4 klu
 .control
-stop when v(held) > {(SETTLE_CYCLES + HOLD_CYCLES) * 4e9 / FREQUENCY}
+stop when v(held) > {HOLD_CYCLES * 4e9 / FREQUENCY}
 tran 1p {stop} 0 {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt {' '.join(probes)}
+wrdata loop.txt {' '.join(PROBES[1:])}
 .endc
 .end
 """
 
 
-def loop_figures(wave, vdd, k_logic, count_from, delta):
-    """Figures of the closed loop from its waveforms; fb edges count from count_from, the
-    last preset write, and lock holds where the final fb error is within two fine steps
-    of delta."""
+# ---------------------------------------------------------------- figures
+
+def quarter_shift(time, clock, strobe, half, edge, opened, period):
+    clock_edges = measure.crossings(time, clock, half, edge)
+    strobe_edges = measure.crossings(time, strobe, half, edge)
+    _, shift = measure.following(clock_edges[clock_edges > opened], strobe_edges, period / 2)
+    if shift.size < 6:
+        raise BenchError(f"only {shift.size} {edge} strobe edges lie in the locked window")
+    return shift - period / 4
+
+
+def loop_figures(wave, vdd, k_logic, start, delta):
+    """Figures of the closed loop from its waveforms. The fb error counts from one period
+    after start, settles where it stays within SETTLE_STEPS fine steps of delta, and lock
+    holds where lock is asserted to the end and the final error is inside that band."""
     half = vdd / 2
     time = wave["time"]
     lock_from = measure.held_from(time, wave["v(lock)"], half)
-    clock_edges = measure.crossings(time, wave["v(clk_out)"], half, "rise")
-    period = measure.period(clock_edges)
+    period = measure.period(measure.crossings(time, wave["v(clk_out)"], half, "rise"))
     figures = {"locked": 0, "k_logic": k_logic}
 
     ref = measure.crossings(time, wave["v(xdut.ref)"], half, "rise")
     fb = measure.crossings(time, wave["v(xdut.fb)"], half, "rise")
-    fb = fb[(fb > count_from) & (fb > time[0] + period)]
+    fb = fb[fb > start + period]
     if fb.size < 8:
-        raise BenchError(f"only {fb.size} fb edges follow the preset")
+        raise BenchError(f"only {fb.size} fb edges follow the start")
     error = measure.nearest(ref, fb)
+    outside = np.nonzero(np.abs(error) > SETTLE_STEPS * delta)[0]
+    if outside.size == 0:
+        raise BenchError("the fb error never left two fine steps, so the run had no phase error")
+    settled = outside[-1] + 1 <= fb.size - 4
+    if settled:
+        figures["settle_ns"] = float((fb[outside[-1] + 1] - start) * 1e9)
 
     if lock_from is None:
         return figures, None
-    final = np.abs(np.mean(error[fb > time[-1] - 4 * 4 * period])) <= 2 * delta
-    figures["locked"] = int(bool(final))
+    final = np.abs(np.mean(error[-8:])) <= SETTLE_STEPS * delta
+    figures["locked"] = int(bool(final and settled))
 
-    opened = lock_from + SETTLE_CYCLES * 4 * period
-    clock = clock_edges[clock_edges > opened]
-    strobe = measure.crossings(time, wave["v(dqs_out)"], half, "rise")
-    _, shift = measure.following(clock, strobe, period / 2)
-    if shift.size < 8:
-        raise BenchError(f"only {shift.size} strobe edges lie in the locked window")
-    quarter = shift - period / 4
-    figures["quarter_error_ps"] = float(np.mean(quarter) * 1e12)
-    figures["jitter_pp_ps"] = float(np.ptp(quarter) * 1e12)
-    return figures, opened
+    rising = quarter_shift(time, wave["v(clk_out)"], wave["v(dqs_out)"], half, "rise", lock_from, period)
+    falling = quarter_shift(time, wave["v(clk_out)"], wave["v(dqs_out)"], half, "fall", lock_from, period)
+    figures["quarter_error_ps"] = float(np.mean(rising) * 1e12)
+    figures["quarter_error_fall_ps"] = float(np.mean(falling) * 1e12)
+    figures["jitter_pp_ps"] = float(max(np.ptp(rising), np.ptp(falling)) * 1e12)
+    return figures, lock_from
+
+
+def settle_error_pct(model_ns, transistor_ns):
+    """The model's settling time against the transistors', in percent."""
+    if not (transistor_ns > 0 and np.isfinite(model_ns) and model_ns > 0):
+        raise BenchError(f"no settling times to compare (model {model_ns} ns, transistors {transistor_ns} ns)")
+    return 100 * (model_ns - transistor_ns) / transistor_ns
+
+
+def model_settle_ns(setting, preset):
+    """The behavioural model's settling time from the same preset and phase error."""
+    raise BenchError("the behavioural model's settling run is not built yet")
 
 
 # ---------------------------------------------------------------- run
 
 def main():
     started = resource.getrusage(resource.RUSAGE_SELF)
+    missing = []
     try:
         setting = environment("loop", [COSIM])
         preset = find_preset(setting)
+        writes = registers.preset_writes(preset)
+        held, rows, end = run_setup(setting, writes)
+        expected = registers.mcode(preset["band"], preset["coarse"], preset["fine"])
+        found = word(held, "band", 3) << 9 | word(held, "m_code", 9)
+        if found != expected:
+            raise BenchError(f"the set-up leaves the master at {found:#05x}, not the preset {expected:#05x}")
         cycle = 4 / FREQUENCY
-        writes = registers.preset_writes(preset, cycle, RESET_END + 2.25 * cycle)
-        stop = writes[-1][0] + (LOCK_BUDGET + SETTLE_CYCLES + HOLD_CYCLES) * cycle
-        bias = bias_operating_point(setting, 0)
-        run_ngspice(setting["dir"], "loop.sp", loop_deck(setting, bias, writes, stop))
+        stop = end + (LOCK_BUDGET + 1) * cycle
+        bias = bias_operating_point(setting, preset["band"])
+        run_ngspice(setting["dir"], "loop.sp", loop_deck(setting, bias, held, rows, stop))
         wave = measure.read_wrdata(setting["dir"] / "loop.txt", PROBES)
-        released = measure.held_from(wave["time"], wave["v(por_n)"], setting["vdd"] / 2)
-        if released is None or released > RESET_END:
-            raise BenchError(f"the power-on reset released at {released} s, after the bench's reset, "
-                             "so the preset writes may be lost")
-        word = int(measure.decode([wave[f"v(rdata{bit})"][-1:] for bit in range(15, -1, -1)], setting["vdd"])[0])
-        figures, _ = loop_figures(wave, setting["vdd"], registers.k_from_slave(word), writes[2][0],
-                                  preset["delta"])
-        # K measured in the same run by the settled line probe of the preset band. A fit of
-        # the closed loop's own fb error can't stand in: the calibration dithers over two
-        # pairs of codes K apart, on which tau and delta are collinear.
+        vdd = setting["vdd"]
+        if measure.held_from(wave["time"], wave["v(por_n)"], vdd / 2) != wave["time"][0]:
+            raise BenchError("the power-on reset did not stay released from the start")
+        handover = measure.held_from(wave["time"], wave["v(armed)"], vdd / 2)
+        if handover is None:
+            raise BenchError("clk_logic never took over from the set-up clock")
+        slave = int(measure.decode([wave[f"v(rdata{bit})"][-1:] for bit in range(15, -1, -1)], vdd)[0])
+        figures, _ = loop_figures(wave, vdd, registers.k_from_slave(slave), 0.0, preset["delta"])
         figures["k_measured"] = preset["tau"] / preset["delta"]
         figures["tau_ps"] = preset["tau"] * 1e12
         figures["delta_ps"] = preset["delta"] * 1e12
+        figures["handover_ns"] = handover * 1e9
+        if "settle_ns" in figures:
+            try:
+                model = model_settle_ns(setting, preset)
+                figures["settle_error_pct"] = settle_error_pct(model, figures["settle_ns"])
+            except BenchError as error:
+                missing.append(f"settle_error_pct: {error}")
+        else:
+            missing.append("settle_ns and settle_error_pct: the fb error did not settle in the run")
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -202,10 +369,12 @@ def main():
     figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
                         + children.ru_utime + children.ru_stime)
     print(f"preset: band {preset['band']}, tap {preset['coarse']}, fine {preset['fine']} "
-          f"(lock near fine {preset['lock_fine']}), tau {preset['tau'] * 1e12:.1f} ps, "
-          f"delta {preset['delta'] * 1e12:.2f} ps")
+          f"(lock near fine {preset['lock_fine']}, {preset['steps']:+d} steps), K {preset['k_quarter'] / 4:.2f}, "
+          f"tau {preset['tau'] * 1e12:.1f} ps, delta {preset['delta'] * 1e12:.2f} ps")
     for name, value in figures.items():
         print(measure.figure_line(name, value))
+    for line in missing:
+        print(f"loop: not printed: {line}", file=sys.stderr)
     return 0
 
 

@@ -5,24 +5,25 @@
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import loop, measure, registers
 from benches.spicebench import BenchError
 
 PERIOD = 2.5e-9
 VDD = 1.2
 TAU = 160e-12
 DELTA = 12e-12
+OFFSET = 0.5e-12
 EDGE = 20e-12
 STEP = 1e-12
 CYCLES = 64
 
 
 def clock(time, rises, high):
-    """A clock with linear edges, rising at the given times and high for the given time."""
+    """A clock with linear edges, rising at the given times and high for the given times."""
     level = np.zeros_like(time)
-    for rise in rises:
+    for rise, width in zip(rises, np.resize(high, len(rises))):
         up = np.clip((time - rise) / EDGE + 0.5, 0, 1)
-        down = np.clip((time - rise - high) / EDGE + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / EDGE + 0.5, 0, 1)
         level += up - down
     return VDD * level
 
@@ -33,42 +34,94 @@ def held(time, changes, values):
     return VDD * np.asarray(values)[np.clip(index, 0, None)] * (index >= 0)
 
 
-def waves(quarter, lock_period=20, codes=None):
-    """Waveforms of a loop: ref, fb with a known code-to-delay law, clk_out and dqs_out."""
+def walk(count, start=8):
+    """Codes that walk down from start fine steps above the lock point, one step every four
+    edges, then dither between the lock point and one step above it."""
+    return [(14, 10 + max(start - index // 4, index % 2)) for index in range(count)]
+
+
+def waves(quarter, fall=0.0, lock_period=40, codes=None):
+    """Waveforms of a loop: ref, fb with a known code-to-delay law, clk_out and dqs_out, whose
+    falling edge trails its rising one by fall beyond half a period."""
     time = np.arange(0, CYCLES * PERIOD, STEP)
     ref = 0.1e-9 + PERIOD * np.arange(1, CYCLES - 1)
-    if codes is None:
-        codes = [(14, 10 + (index % 2)) if index < 30 else (13, 23 + (index % 2)) for index in range(ref.size)]
-    law = np.array([(coarse - 14) * TAU + (fine - 10) * DELTA for coarse, fine in codes])
+    codes = walk(ref.size) if codes is None else codes
+    law = np.array([(coarse - 14) * TAU + (fine - 10) * DELTA + OFFSET for coarse, fine in codes])
     fb = ref + law
     clk = 0.3e-9 + PERIOD * np.arange(1, CYCLES - 1)
     dqs = clk + PERIOD / 4 + np.resize(quarter, clk.size)
-    result = {"time": time,
-              "v(xdut.ref)": clock(time, ref, PERIOD / 2),
-              "v(xdut.fb)": clock(time, fb, PERIOD / 2),
-              "v(clk_out)": clock(time, clk, PERIOD / 2),
-              "v(dqs_out)": clock(time, dqs, PERIOD / 2),
-              "v(lock)": held(time, [0.0, lock_period * PERIOD], [0, 1])}
-    changes = fb - 0.4 * PERIOD
-    words = [(coarse - 1) << 5 | fine for coarse, fine in codes]
-    for position, name in enumerate(loop.CODE_BITS):
-        bit = 8 - position
-        result[f"v(xdut.m{name})"] = held(time, changes, [word >> bit & 1 for word in words])
-    return result
+    return {"time": time,
+            "v(xdut.ref)": clock(time, ref, PERIOD / 2),
+            "v(xdut.fb)": clock(time, fb, PERIOD / 2),
+            "v(clk_out)": clock(time, clk, PERIOD / 2),
+            "v(dqs_out)": clock(time, dqs, PERIOD / 2 + np.resize(fall, clk.size)),
+            "v(lock)": held(time, [0.0, lock_period * PERIOD], [0, 1])}
 
 
-def test_quarter_error_and_jitter_of_a_known_strobe():
-    figures, _ = loop.loop_figures(waves([10e-12, 14e-12]), VDD, 13.25, 0.0, DELTA)
+# ---------------------------------------------------------------- quarter error and jitter
+
+def test_quarter_errors_and_jitter_of_a_known_strobe():
+    figures, _ = loop.loop_figures(waves([10e-12, 14e-12], fall=20e-12), VDD, 13.25, 0.0, DELTA)
     assert figures["locked"] == 1
     assert figures["quarter_error_ps"] == pytest.approx(12.0, abs=0.2)
+    assert figures["quarter_error_fall_ps"] == pytest.approx(32.0, abs=0.2)
     assert figures["jitter_pp_ps"] == pytest.approx(4.0, abs=0.2)
 
 
-@pytest.mark.parametrize("quarter", [[-20e-12, 5e-12, 5e-12], [5e-12, 5e-12, -20e-12]])
-def test_jitter_takes_the_widest_spread_in_either_order(quarter):
-    figures, _ = loop.loop_figures(waves(quarter), VDD, 13.25, 0.0, DELTA)
+def test_a_late_strobe_is_positive_and_an_early_falling_edge_negative():
+    figures, _ = loop.loop_figures(waves([30e-12], fall=-50e-12), VDD, 13.25, 0.0, DELTA)
+    assert figures["quarter_error_ps"] == pytest.approx(30.0, abs=0.2)
+    assert figures["quarter_error_fall_ps"] == pytest.approx(-20.0, abs=0.2)
+
+
+@pytest.mark.parametrize("quarter, fall", [([-20e-12, 5e-12, 5e-12], [0.0, -25e-12, -25e-12]),
+                                           ([5e-12, 5e-12, -20e-12], [-25e-12, -25e-12, 0.0])])
+def test_jitter_takes_the_widest_rising_spread_in_either_order(quarter, fall):
+    figures, _ = loop.loop_figures(waves(quarter, fall), VDD, 13.25, 0.0, DELTA)
     assert figures["jitter_pp_ps"] == pytest.approx(25.0, abs=0.2)
     assert figures["quarter_error_ps"] < 0
+
+
+@pytest.mark.parametrize("fall", [[0.0, 30e-12, 0.0], [40e-12, -10e-12, 0.0]])
+def test_jitter_takes_the_falling_spread_where_it_is_wider(fall):
+    figures, _ = loop.loop_figures(waves([0.0, 10e-12, 0.0], fall), VDD, 13.25, 0.0, DELTA)
+    assert figures["jitter_pp_ps"] == pytest.approx(40.0, abs=0.2)
+
+
+# ---------------------------------------------------------------- settling and lock
+
+def test_settle_time_of_a_known_walk():
+    # The error falls one 12 ps step every four edges from 96.5 ps and is first inside
+    # 24 ps at 12.5 ps, on edge 28, which rises 29 periods after 0.1 ns.
+    figures, _ = loop.loop_figures(waves([0.0]), VDD, 13.25, 0.0, DELTA)
+    assert figures["settle_ns"] == pytest.approx((0.1e-9 + 29 * PERIOD + DELTA + OFFSET) * 1e9, abs=1e-3)
+
+
+def test_settle_time_counts_from_the_start():
+    wave = waves([0.0])
+    late, _ = loop.loop_figures(wave, VDD, 13.25, 10e-9, DELTA)
+    early, _ = loop.loop_figures(wave, VDD, 13.25, 0.0, DELTA)
+    assert early["settle_ns"] - late["settle_ns"] == pytest.approx(10.0, abs=1e-6)
+
+
+def test_a_walk_up_settles_as_a_walk_down():
+    # From -95.5 ps the error is first inside 24 ps at -23.5 ps, on edge 24.
+    codes = [(14, 10 - max(8 - index // 4, index % 2)) for index in range(CYCLES - 2)]
+    figures, _ = loop.loop_figures(waves([0.0], codes=codes), VDD, 13.25, 0.0, DELTA)
+    assert figures["settle_ns"] == pytest.approx((0.1e-9 + 25 * PERIOD - 2 * DELTA + OFFSET) * 1e9, abs=1e-3)
+
+
+def test_a_final_error_beyond_two_fine_steps_is_no_lock_and_no_settling():
+    codes = walk(40) + [(14, 14)] * (CYCLES - 42)
+    figures, _ = loop.loop_figures(waves([0.0], codes=codes), VDD, 13.25, 0.0, DELTA)
+    assert figures["locked"] == 0
+    assert "settle_ns" not in figures
+
+
+def test_no_lock_gives_no_quarter_error():
+    figures, lock_from = loop.loop_figures(waves([0.0], lock_period=CYCLES), VDD, 13.25, 0.0, DELTA)
+    assert figures["locked"] == 0 and lock_from is None
+    assert "quarter_error_ps" not in figures and "quarter_error_fall_ps" not in figures
 
 
 def test_k_logic_is_passed_through():
@@ -77,23 +130,60 @@ def test_k_logic_is_passed_through():
     assert "k_measured" not in figures
 
 
-def test_a_final_error_beyond_two_fine_steps_is_no_lock():
-    codes = [(14, 10 + (index % 2)) if index < 40 else (14, 14) for index in range(CYCLES - 2)]
-    figures, _ = loop.loop_figures(waves([0.0], codes=codes), VDD, 13.25, 0.0, DELTA)
-    assert figures["locked"] == 0
+# ---------------------------------------------------------------- model agreement
+
+@pytest.mark.parametrize("model, expected", [(88.0, 10.0), (72.0, -10.0), (160.0, 100.0)])
+def test_settle_error_is_model_against_transistors(model, expected):
+    assert loop.settle_error_pct(model, 80.0) == pytest.approx(expected)
 
 
-def test_a_late_strobe_is_positive():
-    figures, _ = loop.loop_figures(waves([30e-12]), VDD, 13.25, 0.0, DELTA)
-    assert figures["quarter_error_ps"] == pytest.approx(30.0, abs=0.2)
+@pytest.mark.parametrize("model, transistor", [(88.0, 0.0), (float("nan"), 80.0), (0.0, 80.0), (88.0, -5.0)])
+def test_settle_error_without_two_times_fails(model, transistor):
+    with pytest.raises(BenchError):
+        loop.settle_error_pct(model, transistor)
 
 
-def test_no_lock_gives_zero():
-    figures, opened = loop.loop_figures(waves([0.0], lock_period=CYCLES), VDD, 13.25, 0.0, DELTA)
-    assert figures["locked"] == 0 and opened is None
-    assert "quarter_error_ps" not in figures
+# ---------------------------------------------------------------- set-up table
+
+def test_each_write_meets_one_rising_set_up_edge():
+    writes = [(3, 0xbb2), (2, 1), (2, 2)]
+    rows, end = loop.setup_rows(writes)
+    sampled = [bits for (time, bits), (_, before) in zip(rows[1:], rows[:-1]) if bits[1] and not before[1]]
+    enabled = [(bits[4] << 2 | bits[5] << 1 | bits[6], int("".join(map(str, bits[7:])), 2))
+               for bits in sampled if bits[3]]
+    assert enabled == writes
+    assert [bits[0] for bits in sampled[:loop.RESET_CYCLES]] == [0] * loop.RESET_CYCLES
+    assert rows[-1][0] == end and rows[-1][1][1:3] == [0, 1]
+    assert all(not bits[2] for _, bits in rows[:-1])
 
 
-def test_too_few_fb_edges_after_the_preset_fail():
+def test_a_bad_preset_code_fails():
+    with pytest.raises(ValueError):
+        registers.mcode(5, 17, 3)
+
+
+# ---------------------------------------------------------------- missing or garbled input
+
+def test_too_few_fb_edges_after_the_start_fail():
     with pytest.raises(BenchError):
         loop.loop_figures(waves([0.0]), VDD, 13.25, (CYCLES - 4) * PERIOD, DELTA)
+
+
+def test_a_run_with_no_phase_error_fails():
+    codes = [(14, 10 + index % 2) for index in range(CYCLES - 2)]
+    with pytest.raises(BenchError):
+        loop.loop_figures(waves([0.0], codes=codes), VDD, 13.25, 0.0, DELTA)
+
+
+def test_a_missing_probe_fails():
+    wave = waves([0.0])
+    del wave["v(xdut.fb)"]
+    with pytest.raises(KeyError):
+        loop.loop_figures(wave, VDD, 13.25, 0.0, DELTA)
+
+
+def test_a_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text(" ".join(loop.PROBES) + "\n" + " ".join(["1e-9"] * (len(loop.PROBES) - 1)) + " x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, loop.PROBES)

@@ -26,6 +26,9 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots/lock_transient.png")
     args = parser.parse_args()
 
+    if not (args.run / "loop.txt").is_file():
+        sys.exit(f"{args.run} holds no loop run (loop.txt): run `make loop` first, which runs "
+                 "`signoff sim signoff/segtap.toml loop --corner tt_1p20V_25C`, and copy its folder aside")
     wave = measure.read_wrdata(args.run / "loop.txt", loop.PROBES)
     time, half = wave["time"], args.vdd / 2
     ref = measure.crossings(time, wave["v(xdut.ref)"], half, "rise")
@@ -35,6 +38,8 @@ def main():
     period = measure.period(clock)
     error = measure.nearest(ref, fb)
     kept, shift = measure.following(clock, strobe, period / 2)
+    falls, fall_shift = measure.following(measure.crossings(time, wave["v(clk_out)"], half, "fall"),
+                                          measure.crossings(time, wave["v(dqs_out)"], half, "fall"), period / 2)
     code = measure.decode([wave[f"v(xdut.m{name})"] for name in loop.CODE_BITS], args.vdd)
     lock_from = measure.held_from(time, wave["v(lock)"], half)
 
@@ -43,7 +48,9 @@ def main():
     axes[0].set_ylabel("C + F/13.5")
     axes[1].plot(fb * 1e9, error * 1e12, ".", ms=2)
     axes[1].set_ylabel("fb - ref (ps)")
-    axes[2].plot(kept * 1e9, (shift - period / 4) * 1e12, ".", ms=2)
+    axes[2].plot(kept * 1e9, (shift - period / 4) * 1e12, ".", ms=2, label="rising")
+    axes[2].plot(falls * 1e9, (fall_shift - period / 4) * 1e12, ".", ms=2, label="falling")
+    axes[2].legend(fontsize=7)
     axes[2].set_ylabel("dqs - clk - T/4 (ps)")
     axes[2].set_xlabel("time (ns)")
     for axis in axes:
