@@ -31,13 +31,14 @@ RECORDED = ["early", "ref", "fb", "strobe", "lock", "out_of_range", "master_on",
 
 # ---------------------------------------------------------------- blocks
 
-def measure_blocks(setting, bands=range(model_blocks.BANDS)):
+def measure_blocks(setting, bands=range(model_blocks.BANDS), fallback=True):
     """Every block measurement that the model tables, at the corner of setting."""
     bands = sorted(set(bands))
     states = [(band, 1) for band in bands]
-    if FALLBACK not in bands:
-        states.append((FALLBACK, 1))
-    states.append((FALLBACK, 0))
+    if fallback:
+        if FALLBACK not in bands:
+            states.append((FALLBACK, 1))
+        states.append((FALLBACK, 0))
     blocks, spent = {}, {}
     for name, measurement in (("lines", lambda: model_blocks.line_states(setting, states)),
                               ("steps", lambda: model_blocks.band_steps(setting)),
@@ -50,16 +51,20 @@ def measure_blocks(setting, bands=range(model_blocks.BANDS)):
     return blocks
 
 
-def table_text(blocks, start_state=8):
-    """The model's table: detector offset, replica latency and start state, then for each
+def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
+    """The model's table: detector offset (with any trim of the master path), replica
+    latency, start state and the codes that the registers start with, then for each
     state (mode * 8 + band) the tap delays on both edges, the fine steps and the time
     constant of a step into it, all in ns. Bands that were not measured take the nearest
     measured one; the fallback mode takes the compensated delays scaled by the ratio of the
     two modes at the fallback band."""
     lines, steps = blocks["lines"], blocks["steps"]
     measured = sorted(band for band, mode in lines if mode == 1)
-    ratio = lines[FALLBACK, 0]["tau"] / lines[FALLBACK, 1]["tau"]
-    rows = [f"{blocks['offset'] * 1e9:.6f} {LATENCY * 1e9:.6f} {start_state}"]
+    if (FALLBACK, 0) in lines:
+        ratio = lines[FALLBACK, 0]["tau"] / lines[FALLBACK, 1]["tau"]
+    else:
+        ratio = 1.0
+    rows = [f"{(blocks['offset'] - trim) * 1e9:.6f} {LATENCY * 1e9:.6f} {start_state} {master} {slave}"]
     for mode in (0, 1):
         for band in range(model_blocks.BANDS):
             nearest = min(measured, key=lambda other: abs(other - band))
@@ -90,26 +95,46 @@ def clock_edges(segments, stop):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(setting, divider, stop):
-    logic_in = "clk clk_logic early " + " ".join(WRITE_BITS)
-    return f"""segtap behavioural loop
-* clock, register writes and reset
-.model clock d_source input_file="model_clock.txt"
-aclock [clk] clock
+def model_deck(divider, stop, setup=False):
+    """The behavioural loop. With setup, a set-up table (model_setup.txt) clocks the logic
+    first, and hand-over to clk_logic comes on its first falling edge after done, with the
+    detector input held low until then."""
+    writes = " ".join(WRITE_BITS[1:])
+    if setup:
+        logic_side = f"""* set-up table, then hand-over on a falling clk_logic
+.model setup d_source input_file="model_setup.txt"
+asetup [d_reset d_setup_clock d_done {writes}] setup
+.model gate_and d_and rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY}
+.model gate_or d_or rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY}
+.model gate_not d_inverter rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY}
+ainvert clk_logic clk_logic_n gate_not
+aarm d_done clk_logic_n null null armed null flop
+agate [clk_logic armed] clk_armed gate_and
+amerge [d_setup_clock clk_armed] logic_clock gate_or
+aearly [early armed] logic_early gate_and"""
+    else:
+        logic_side = f"""* register writes and reset
 .model writes d_source input_file="model_writes.txt"
 awrites [{' '.join(WRITE_BITS)}] writes
+.model pass d_buffer rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY}
+aclock_logic clk_logic logic_clock pass
+aearly early logic_early pass"""
+    return f"""segtap behavioural loop
+.model clock d_source input_file="model_clock.txt"
+aclock [clk] clock
+.model flop d_dff clk_delay={FLOP_DELAY} set_delay={FLOP_DELAY} reset_delay={FLOP_DELAY}
++ rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY} ic=0
+{logic_side}
 
 * divider and detector
 .model divider d_fdiv div_factor=4 high_cycles=2 i_count=0 rise_delay={divider:.6e} fall_delay={divider:.6e}
 adivider clk clk_logic divider
-.model flop d_dff clk_delay={FLOP_DELAY} set_delay={FLOP_DELAY} reset_delay={FLOP_DELAY}
-+ rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY} ic=0
-asense fb ref null null decision decision_n flop
-aretime decision clk_logic null null early early_n flop
+asense fb ref null null decision null flop
+aretime decision clk_logic null null early null flop
 
 * logic and tabled paths
 .model model d_cosim simulation="{LIBRARY}" delay={COSIM_DELAY}
-amodel [{logic_in}] [ref fb strobe {' '.join(OUT_BITS)}] model
+amodel [clk clk_logic logic_clock logic_early d_reset {writes}] [ref fb strobe {' '.join(OUT_BITS)}] model
 
 * ngspice needs one analog node
 rground ground 0 1k
@@ -122,12 +147,13 @@ eprvcd {' '.join(RECORDED)} > model_run.vcd
 
 
 def run(setting, blocks, segments, writes, stop, start_state=8):
-    """One run of the model; returns the recorded nodes' changes."""
+    """One run of the model from reset, with register writes at their times; returns the
+    recorded nodes' changes."""
     folder = setting["dir"]
     (folder / "model_table.txt").write_text(table_text(blocks, start_state))
     (folder / "model_clock.txt").write_text(clock_edges(segments, stop))
     (folder / "model_writes.txt").write_text(registers.source_lines(writes, RESET_END))
-    run_ngspice(folder, "model_run.sp", model_deck(setting, blocks["divider"], stop))
+    run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop))
     return model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
 
 
@@ -169,28 +195,49 @@ def cpu_seconds():
 
 # ---------------------------------------------------------------- loop bench
 
-def settle_from_preset(setting, preset, writes, phase_error_ps, period_step_ps=0.0, step_at=None,
-                       frequency=400e6, reset_end=None, stop=None):
-    """The model's settle time from the loop bench's preset: the same register writes at the
-    same times, the bias starting at band 0, and the same clock. Settle is the time from the
-    preset-and-track write until the fb error stays within two fine steps to the end."""
+def master_delay(state, coarse, fine):
+    """Tabled master path against the replica at tap coarse (1 to 16) and a fine code."""
+    return state["rise"][coarse - 1] + fine * state["step"][0]
+
+
+def slave_start(state, coarse, fine):
+    """Slave code {C_s - 1, F_s} for a quarter of the master position, with K = tau/delta."""
+    k = state["tau"] / state["step"][0]
+    quarter = (coarse * k + fine) / 4
+    tap = max(int(quarter // k), 1)
+    return (tap - 1) << 5 | min(int(round(quarter - tap * k)), 31)
+
+
+def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None, frequency=400e6,
+                       hold_cycles=48):
+    """The model's settle time from the loop bench's start: bias and codes at the preset from
+    time 0, the logic through the loop bench's set-up table, hand-over on a falling clk_logic,
+    and the master path trimmed so that the preset lies phase_error_ps from the lock point as
+    on the transistors. Settle counts from time 0 to the first fb edge after which the fb error
+    stays within two fine steps (the preset's delta) to the end, with four edges after it."""
+    from benches import loop
+
     started = cpu_seconds()
-    band = preset["band"]
-    blocks = measure_blocks(setting, bands=[0, band])
-    delta = blocks["lines"][band, 1]["step"][0]
+    band, coarse, fine = preset["band"], preset["coarse"], preset["fine"]
+    blocks = measure_blocks(setting, bands=[band], fallback=False)
+    state = blocks["lines"][band, 1]
     period = 1 / frequency
-    start = writes[2][0]
-    if stop is None:
-        stop = start + 160 * 4 * period + (0.0 if step_at is None else 160 * 4 * period)
-    segments = [(CLOCK_START, period)]
-    if step_at is not None and period_step_ps:
-        segments.append((step_at, period + period_step_ps * 1e-12))
-    changes = run(setting, blocks, segments, writes, stop)
-    origin = start if step_at is None else step_at
+    trim = phase_error_ps * 1e-12 - (master_delay(state, coarse, fine) - blocks["offset"] - period)
+    delta = preset.get("delta", state["step"][0])
+    rows, end = loop.setup_rows(writes)
+    stop = end + hold_cycles * 4 * period
+    folder = setting["dir"]
+    (folder / "model_table.txt").write_text(
+        table_text(blocks, 8 + band, registers.mcode(band, coarse, fine) & 0x1FF,
+                   slave_start(state, coarse, fine), trim))
+    (folder / "model_clock.txt").write_text(clock_edges([(CLOCK_START, period)], stop))
+    (folder / "model_setup.txt").write_text(loop.setup_table(rows))
+    run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop, setup=True))
+    changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
     ref, fb = model_measure.rising(changes["ref"]), model_measure.rising(changes["fb"])
-    settle = model_measure.settle_time(ref, fb, origin, 2 * delta)
-    edges = int(np.count_nonzero((fb > origin) & (fb <= origin + settle))) if settle is not None else 0
+    settle = model_measure.settle_time(ref, fb, 0.0, 2 * delta)
+    edges = int(np.count_nonzero(fb <= settle)) if settle is not None else 0
     return {"settle_ns": None if settle is None else settle * 1e9, "edges": edges,
-            "locked": int(locked_at(changes, stop)), "delta_ps": delta * 1e12,
-            "tau_ps": blocks["lines"][band, 1]["tau"] * 1e12, "phase_error_ps": phase_error_ps,
+            "locked": int(locked_at(changes, stop)), "delta_ps": state["step"][0] * 1e12,
+            "tau_ps": state["tau"] * 1e12, "trim_ps": trim * 1e12, "phase_error_ps": phase_error_ps,
             "cpu_s": cpu_seconds() - started}

@@ -104,9 +104,10 @@ def phase_errors(ref, fb):
     return fb - nearest
 
 
-def settle_time(ref, fb, start, tolerance):
+def settle_time(ref, fb, start, tolerance, following=4):
     """Time from start to the first fb edge after which every fb error stays within tolerance
-    to the end, or None if the last edge is still outside. Edges before start are ignored."""
+    to the end, with at least `following` edges after it, or None. Edges before start are
+    ignored."""
     if tolerance <= 0:
         raise MeasureError("the tolerance must be positive")
     fb = np.asarray(fb, dtype=float)
@@ -117,7 +118,7 @@ def settle_time(ref, fb, start, tolerance):
     outside = np.nonzero(np.abs(error) > tolerance)[0]
     if outside.size == 0:
         return float(fb[0] - start)
-    if outside[-1] == fb.size - 1:
+    if outside[-1] + 1 > fb.size - following:
         return None
     return float(fb[outside[-1] + 1] - start)
 

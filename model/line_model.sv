@@ -41,20 +41,22 @@ module line_model (
   real pd_offset;
   real latency;
   int  start_state;
+  int  master_start;
+  int  slave_start;
 
   task automatic read_table;
     int  file, count;
     real extra;
     file = $fopen("model_table.txt", "r");
     if (file == 0) $fatal(1, "model_table.txt is missing");
-    count = $fscanf(file, "%f %f %d", pd_offset, latency, start_state);
-    if (count != 3) $fatal(1, "model_table.txt: bad header");
+    count = $fscanf(file, "%f %f %d %d %d", pd_offset, latency, start_state, master_start, slave_start);
+    if (count != 5) $fatal(1, "model_table.txt: bad header");
     for (int state = 0; state < STATES; state++) begin
       for (int tap = 0; tap < TAPS; tap++) count += $fscanf(file, "%f", rise_delay[state][tap]);
       for (int tap = 0; tap < TAPS; tap++) count += $fscanf(file, "%f", fall_delay[state][tap]);
       count += $fscanf(file, "%f %f %f", rise_step[state], fall_step[state], t_bias[state]);
     end
-    if (count != 3 + STATES * (2 * TAPS + 3)) $fatal(1, "model_table.txt: %0d values read", count);
+    if (count != 5 + STATES * (2 * TAPS + 3)) $fatal(1, "model_table.txt: %0d values read", count);
     count = $fscanf(file, "%f", extra);
     if (count == 1) $fatal(1, "model_table.txt: values beyond the table");
     $fclose(file);
@@ -106,6 +108,10 @@ module line_model (
     target         = start_state;
     weight[target] = 1.0;
     updated        = 0.0;
+    master_code    = 9'(master_start);
+    slave_code     = 9'(slave_start);
+    master_pipe    = '0;
+    slave_pipe     = '0;
   end
 
   always @(band or mode) begin
@@ -116,11 +122,13 @@ module line_model (
   // ---------------------------------------------------------------- clock gate
 
   // The master gate latches master_on while the clock is low.
-  logic enable = 1'b1;
+  logic enable;
   logic master_clk;
 
   always_latch
     if (!clk) enable = master_on;
+
+  initial enable = 1'b1;
 
   assign master_clk = clk & enable;
 
@@ -165,10 +173,10 @@ module line_model (
   // Each register samples clk_logic with the strobe and loads on the
   // second edge after the first that sees it high: the master on the
   // strobe's rising edge, the slave on its falling edge.
-  logic [8:0] master_code = {4'd15, 5'd0};
-  logic [8:0] slave_code  = {4'd3, 5'd0};
-  logic [2:0] master_pipe = '0;
-  logic [2:0] slave_pipe  = '0;
+  logic [8:0] master_code;
+  logic [8:0] slave_code;
+  logic [2:0] master_pipe;
+  logic [2:0] slave_pipe;
 
   always @(posedge strobe) begin
     if (master_pipe[1] && !master_pipe[2]) master_code <= m_code;

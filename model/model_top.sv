@@ -8,15 +8,17 @@
 // logic and the line model are built into one. One input and one output
 // vector, most significant bit first.
 module model_top (
-    input  logic [23:0] din,
+    input  logic [24:0] din,
     output logic [43:0] dout
 );
 
-  logic        clk, clk_logic, early, rst_n, reg_we;
+  logic        clk, clk_logic, logic_clock, early, rst_n, reg_we;
   logic [2:0]  reg_addr;
   logic [15:0] reg_wdata;
 
-  assign {clk, clk_logic, early, rst_n, reg_we, reg_addr, reg_wdata} = din;
+  // The logic takes its own clock, which a set-up table may drive ahead of
+  // clk_logic; the code registers always sample clk_logic.
+  assign {clk, clk_logic, logic_clock, early, rst_n, reg_we, reg_addr, reg_wdata} = din;
 
   logic [40:0] logic_out;
   logic [2:0]  band;
@@ -27,7 +29,7 @@ module model_top (
   assign {band, mode, master_on, m_code, s_code} = logic_out[40:18];
 
   segtap_cosim logic_core (
-      .din  ({rst_n, clk_logic, early, reg_we, reg_addr, reg_wdata}),
+      .din  ({rst_n, logic_clock, early, reg_we, reg_addr, reg_wdata}),
       .dout (logic_out)
   );
 
