@@ -79,6 +79,23 @@ def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
 
 # ---------------------------------------------------------------- stimulus
 
+def writes_table(writes, reset_end):
+    """d_source lines of the reset (active low) and the register port: reg_we, reg_addr[2:0]
+    and reg_wdata[15:0], from writes of (time, enable, address, word)."""
+    if writes and writes[0][0] <= reset_end:
+        raise ValueError("a write falls inside the reset")
+    if any(later[0] <= earlier[0] for earlier, later in zip(writes, writes[1:])):
+        raise ValueError("the writes are not in time order")
+    idle = " ".join(["0s"] * 20)
+    lines = [f"0 0s {idle}", f"{reset_end:.9e} 1s {idle}"]
+    for time, enable, address, word in writes:
+        bits = ["1s", "1s" if enable else "0s"]
+        bits += ["1s" if address >> bit & 1 else "0s" for bit in (2, 1, 0)]
+        bits += ["1s" if word >> bit & 1 else "0s" for bit in range(15, -1, -1)]
+        lines.append(f"{time:.9e} " + " ".join(bits))
+    return "\n".join(lines) + "\n"
+
+
 def clock_edges(segments, stop):
     """d_source lines of the clock: segments of (start, period), each from its start time
     until the next, rising edges on the period and falling edges half a period later."""
@@ -152,7 +169,7 @@ def run(setting, blocks, segments, writes, stop, start_state=8):
     folder = setting["dir"]
     (folder / "model_table.txt").write_text(table_text(blocks, start_state))
     (folder / "model_clock.txt").write_text(clock_edges(segments, stop))
-    (folder / "model_writes.txt").write_text(registers.source_lines(writes, RESET_END))
+    (folder / "model_writes.txt").write_text(writes_table(writes, RESET_END))
     run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop))
     return model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
 
