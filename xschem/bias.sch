@@ -44,10 +44,10 @@ C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1a w=1u l=58.155u model=rppd body=vss s
 C {lab_pin.sym} 0 -130 0 1 {name=l17 lab=e2}
 C {lab_pin.sym} 0 -70 0 1 {name=l18 lab=m2}
 T {PTAT in fallback} 90 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R1b w=1u l=87.174u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R1b w=1u l=10.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 20 0 1 {name=l19 lab=m2}
 C {lab_pin.sym} 0 80 0 1 {name=l20 lab=vss}
-T {added when compensated} 90 40 0 0 0.2 0.2 {}
+T {added when compensated: current falls 3 to 4% over -40 to 125 C, as the cell's delay at fixed current} 90 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=m2}
 C {lab_pin.sym} -20 200 0 0 {name=l22 lab=moden}
@@ -57,31 +57,11 @@ T {shorts R1b in fallback} 90 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -700 0 0 {name=RC1a w=0.5u l=219.643u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -730 0 1 {name=l25 lab=va}
 C {lab_pin.sym} 300 -670 0 1 {name=l26 lab=vss}
-T {CTAT in fallback} 390 -710 0 0 0.2 0.2 {}
+T {CTAT, both modes} 390 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -550 0 0 {name=RC1b w=0.5u l=219.643u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -580 0 1 {name=l27 lab=vb}
 C {lab_pin.sym} 300 -520 0 1 {name=l28 lab=vss}
 T {matches RC1a} 390 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -400 0 0 {name=RC2a w=0.5u l=554.381u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -430 0 1 {name=l29 lab=va}
-C {lab_pin.sym} 300 -370 0 1 {name=l30 lab=ra}
-T {added when compensated} 390 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -250 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -280 0 1 {name=l31 lab=ra}
-C {lab_pin.sym} 280 -250 0 0 {name=l32 lab=mode}
-C {lab_pin.sym} 320 -220 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 320 -250 0 1 {name=l34 lab=vss}
-T {switch at ground, full drive} 390 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=RC2b w=0.5u l=554.381u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 -130 0 1 {name=l35 lab=vb}
-C {lab_pin.sym} 300 -70 0 1 {name=l36 lab=rb}
-T {matches RC2a} 390 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=MS3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 20 0 1 {name=l37 lab=rb}
-C {lab_pin.sym} 280 50 0 0 {name=l38 lab=mode}
-C {lab_pin.sym} 320 80 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 320 50 0 1 {name=l40 lab=vss}
-T {matches MS2} 390 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=MS4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l41 lab=moden}
 C {lab_pin.sym} 280 200 0 0 {name=l42 lab=mode}
@@ -144,7 +124,7 @@ C {lab_pin.sym} 720 230 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 720 200 0 1 {name=l78 lab=vss}
 T {pulls the mirror gates low} 790 190 0 0 0.2 0.2 {}
 T {Band DAC} 1400 -820 0 0 0.3 0.3 {}
-T {Segments sit 1.5 to 4% above powers of 1.2 because the output
+T {Segments sit 30 to 40% above powers of 1.29 because the output
 conductance of the NMOS mirror compresses every step.} 1400 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -700 0 0 {name=MD1 l=1u w=8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -670 0 1 {name=l79 lab=nd}
@@ -152,49 +132,49 @@ C {lab_pin.sym} 1380 -700 0 0 {name=l80 lab=pg}
 C {lab_pin.sym} 1420 -730 0 1 {name=l81 lab=vdd}
 C {lab_pin.sym} 1420 -700 0 1 {name=l82 lab=vdd}
 T {copy of MP1} 1490 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -550 0 0 {name=MD2 l=1u w=1.76u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -550 0 0 {name=MD2 l=1u w=3.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -520 0 1 {name=l83 lab=d1}
 C {lab_pin.sym} 1380 -550 0 0 {name=l84 lab=pg}
 C {lab_pin.sym} 1420 -580 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1420 -550 0 1 {name=l86 lab=vdd}
-T {band0 segment, 0.22 of MD1} 1490 -560 0 0 0.2 0.2 {}
+T {band0 segment, 0.39 of MD1} 1490 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MB0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -370 0 1 {name=l87 lab=nd}
 C {lab_pin.sym} 1380 -400 0 0 {name=l88 lab=band0}
 C {lab_pin.sym} 1420 -430 0 1 {name=l89 lab=d1}
 C {lab_pin.sym} 1420 -400 0 1 {name=l90 lab=vdd}
 T {switch} 1490 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -700 0 0 {name=MD3 l=4u w=4.5u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -700 0 0 {name=MD3 l=1u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -730 0 1 {name=l91 lab=nd}
 C {lab_pin.sym} 1680 -700 0 0 {name=l92 lab=nd}
 C {lab_pin.sym} 1720 -670 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 1720 -700 0 1 {name=l94 lab=vss}
-T {4 um keeps nd near vp} 1790 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -550 0 0 {name=MD4 l=4u w=2.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 um: nd settles in 2 ns} 1790 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -550 0 0 {name=MD4 l=1u w=3.65u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -580 0 1 {name=l95 lab=d2}
 C {lab_pin.sym} 1680 -550 0 0 {name=l96 lab=nd}
 C {lab_pin.sym} 1720 -520 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1720 -550 0 1 {name=l98 lab=vss}
-T {band1 segment, 0.49 of MD3} 1790 -560 0 0 0.2 0.2 {}
+T {band1 segment, 0.91 of MD3} 1790 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=MB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 -430 0 1 {name=l99 lab=nd}
 C {lab_pin.sym} 1680 -400 0 0 {name=l100 lab=band1}
 C {lab_pin.sym} 1720 -370 0 1 {name=l101 lab=d2}
 C {lab_pin.sym} 1720 -400 0 1 {name=l102 lab=vss}
 T {switch} 1790 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MD5 l=4u w=4.67u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MD5 l=1u w=16.5u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -730 0 1 {name=l103 lab=vp}
 C {lab_pin.sym} 1980 -700 0 0 {name=l104 lab=nd}
 C {lab_pin.sym} 2020 -670 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 2020 -700 0 1 {name=l106 lab=vss}
 T {sets I0 with MD6} 2090 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=MD6 l=4u w=5.4u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=MD6 l=1u w=39.2u ng=78 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -580 0 1 {name=l107 lab=d3}
 C {lab_pin.sym} 1980 -550 0 0 {name=l108 lab=nd}
 C {lab_pin.sym} 2020 -520 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2020 -550 0 1 {name=l110 lab=vss}
-T {band2 segment, 15/13 of MD5} 2090 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {band2 segment, 2.38 of MD5} 2090 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 1 {name=l111 lab=vp}
 C {lab_pin.sym} 1980 -400 0 0 {name=l112 lab=b2n}
 C {lab_pin.sym} 2020 -370 0 1 {name=l113 lab=d3}
@@ -215,24 +195,24 @@ T {band2 inverter} 2090 -110 0 0 0.2 0.2 {}
 T {Outputs} 2400 -820 0 0 0.3 0.3 {}
 T {The diode sizes are the interface with the line cells. Band steps
 settle with the diode gm against the gate load of the cells.} 2400 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MO1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MO1 l=0.26u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -670 0 1 {name=l123 lab=vp}
 C {lab_pin.sym} 2380 -700 0 0 {name=l124 lab=vp}
 C {lab_pin.sym} 2420 -730 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2420 -700 0 1 {name=l126 lab=vdd}
-T {interface diode} 2490 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=MO2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 units, as a cell stage} 2490 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=MO2 l=0.26u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -520 0 1 {name=l127 lab=vn}
 C {lab_pin.sym} 2380 -550 0 0 {name=l128 lab=vp}
 C {lab_pin.sym} 2420 -580 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 2420 -550 0 1 {name=l130 lab=vdd}
 T {copy of MO1} 2490 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MO3 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MO3 l=0.26u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 1 {name=l131 lab=vn}
 C {lab_pin.sym} 2380 -400 0 0 {name=l132 lab=vn}
 C {lab_pin.sym} 2420 -370 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 2420 -400 0 1 {name=l134 lab=vss}
-T {interface diode} 2490 -410 0 0 0.2 0.2 {}
+T {4 units, as a cell stage} 2490 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 -700 0 0 {name=CVP model=cap_cmim w=12.91u l=12.91u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -730 0 1 {name=l135 lab=vp}
 C {lab_pin.sym} 2700 -670 0 1 {name=l136 lab=vdd}
