@@ -43,8 +43,13 @@ class Loop:
 
     def cold(self, frequency, cycles=COLD_CYCLES):
         stop = model_loop.RESET_END + cycles * 4 / frequency
-        changes = self.run([(model_loop.CLOCK_START, 1 / frequency)], [], stop)
-        return changes, model_loop.summary(changes)
+        status = [(model_loop.RESET_END + 1e-9, False, registers.ADDRESS["status"], 0)]
+        changes = self.run([(model_loop.CLOCK_START, 1 / frequency)], status, stop)
+        result = model_loop.summary(changes)
+        print(f"cold start at {frequency / 1e6:.0f} MHz: lock at "
+              + ("none" if result["lock_time"] is None else f"{result['lock_time'] * 1e6:.3f} us")
+              + f", range flag {result['range']}, {model_loop.final_state(changes)}")
+        return changes, result
 
     def position(self, changes, start, stop):
         """Master delay against the replica (s), from the tabled delays at each code change
@@ -72,8 +77,6 @@ def range_seen(changes):
 
 def lock_time(loop):
     changes, result = loop.cold(FREQUENCY)
-    if result["lock_time"] is None:
-        raise BenchError("the model did not lock at 400 MHz from reset")
     return result["lock_time"]
 
 
@@ -166,7 +169,7 @@ def jump_run(loop, locked_at, factor):
 
 def main():
     started = model_loop.cpu_seconds()
-    figures = {}
+    figures, missing = {}, []
     try:
         setting = environment("model", [model_loop.LIBRARY])
         blocks = model_loop.measure_blocks(setting)
@@ -181,21 +184,26 @@ def main():
 
         loop = Loop(setting, blocks)
         locked_at = lock_time(loop)
-        figures["lock_time_us"] = locked_at * 1e6
         figures.update(range_runs(loop))
-        figures.update(step_run(loop, locked_at))
-        for k in SLEEP_RUNS:
-            figures.update(sleep_run(loop, locked_at, k))
-        figures.update(mode_run(loop, locked_at))
-        if setting["corner"] == JUMP_CORNER:
-            for factor in (2, 3):
-                figures.update(jump_run(loop, locked_at, factor))
+        if locked_at is None:
+            missing.append("lock_time_us and every run that starts in lock: no lock at 400 MHz from reset")
+        else:
+            figures["lock_time_us"] = locked_at * 1e6
+            figures.update(step_run(loop, locked_at))
+            for k in SLEEP_RUNS:
+                figures.update(sleep_run(loop, locked_at, k))
+            figures.update(mode_run(loop, locked_at))
+            if setting["corner"] == JUMP_CORNER:
+                for factor in (2, 3):
+                    figures.update(jump_run(loop, locked_at, factor))
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = model_loop.cpu_seconds() - started
     for name, value in figures.items():
         print(measure.figure_line(name, value))
+    for line in missing:
+        print(f"model: not printed: {line}", file=sys.stderr)
     return 0
 
 

@@ -141,7 +141,7 @@ xfine_master 0 0 0 0 0 0 0 0 0 0 0 vn vp fm vdd 0 fine_stage
 xfine_ref 0 0 0 0 0 0 0 0 0 0 0 vn vp fr vdd 0 fine_stage
 xfine_slave 0 0 0 0 0 0 0 0 0 0 0 vn vp fs vdd 0 fine_stage
 .control
-tran 0.1n {stop} 0 2n
+tran 0.1n {stop} 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata model_step.txt v(vn) v(vp)
@@ -150,9 +150,10 @@ wrdata model_step.txt v(vn) v(vp)
 """
 
 
-def step_constant(time, values, start, stop):
-    """First-order time constant of a step from start: the area of the normalised remaining
-    error, which equals the time constant of a first-order response."""
+def step_constant(time, values, start, stop, within=0.01):
+    """First-order time constant of a step from start that settles to `within` of its final
+    value in the same time as the response does: t_within / ln(1 / within). The value at stop
+    is taken as final, and the response must have settled in the first 80% of the window."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     inside = (time >= start) & (time <= stop)
@@ -160,13 +161,15 @@ def step_constant(time, values, start, stop):
         raise measure.MeasureError("a step needs four points or more")
     t, v = time[inside], values[inside]
     initial, final = v[0], v[-1]
-    if abs(final - initial) < 1e-6:
+    if abs(final - initial) < 1e-4:
         raise measure.MeasureError("the step does not move")
-    remaining = (final - v) / (final - initial)
-    tail = remaining[t >= stop - 0.1 * (stop - start)]
-    if np.max(np.abs(tail)) > 0.05:
+    remaining = np.abs((final - v) / (final - initial))
+    last = np.nonzero(remaining > within)[0][-1]
+    fraction = (remaining[last] - within) / (remaining[last] - remaining[last + 1])
+    settled = t[last] + fraction * (t[last + 1] - t[last]) - start
+    if settled > 0.8 * (stop - start):
         raise measure.MeasureError(f"the step has not settled within {(stop - start) * 1e9:.0f} ns")
-    return float(np.sum(0.5 * (remaining[1:] + remaining[:-1]) * np.diff(t)))
+    return float(settled / np.log(1 / within))
 
 
 def band_steps(setting):

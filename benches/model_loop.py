@@ -26,7 +26,10 @@ OUT_BITS = ["band2", "band1", "band0", "mode", "master_on"] \
     + ["lock", "out_of_range"] + [f"rdata{bit}" for bit in range(15, -1, -1)]
 WRITE_BITS = ["d_reset", "d_we", "d_addr2", "d_addr1", "d_addr0"] + [f"d_wdata{bit}" for bit in range(15, -1, -1)]
 RECORDED = ["early", "ref", "fb", "strobe", "lock", "out_of_range", "master_on", "mode", "band2", "band1", "band0"] \
-    + [f"m_code{bit}" for bit in range(8, -1, -1)] + [f"s_code{bit}" for bit in range(8, -1, -1)]
+    + [f"m_code{bit}" for bit in range(8, -1, -1)] + [f"s_code{bit}" for bit in range(8, -1, -1)] \
+    + [f"rdata{bit}" for bit in range(7, -1, -1)]
+STATES = ["IDLE", "FILL", "BAND_SEARCH", "COARSE", "FINE", "CAL_FIRST", "CAL_SECOND", "LOCK_DETECT",
+          "LOCKED", "HOLD", "NO_RANGE", "CAL_FAIL", "FORCED", "CAL_PROBE", "HARMONIC", "15"]
 
 
 # ---------------------------------------------------------------- blocks
@@ -59,6 +62,8 @@ def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
     measured one; the fallback mode takes the compensated delays scaled by the ratio of the
     two modes at the fallback band."""
     lines, steps = blocks["lines"], blocks["steps"]
+    if min(steps.values()) <= 0:
+        raise BenchError("a band step time constant is not positive")
     measured = sorted(band for band, mode in lines if mode == 1)
     if (FALLBACK, 0) in lines:
         ratio = lines[FALLBACK, 0]["tau"] / lines[FALLBACK, 1]["tau"]
@@ -202,6 +207,15 @@ def summary(changes, start=RESET_END):
             "range": int(model_measure.level_at(changes["out_of_range"], np.inf) == 1),
             "losses": int(np.count_nonzero(falls > first[0])) if first.size else 0,
             "end": end}
+
+
+def final_state(changes):
+    """Band, master code and sequencer state (from STATUS on the read port) at the end."""
+    band = model_measure.bus(changes, ["band2", "band1", "band0"])[1][-1]
+    code = master_codes(changes)[1][-1]
+    status = model_measure.bus(changes, [f"rdata{bit}" for bit in range(7, -1, -1)])[1][-1]
+    state = STATES[status >> 4 & 15] if status >= 0 else "unknown"
+    return f"band {band}, tap {(code >> 5) + 1}, fine {code & 31}, state {state}"
 
 
 def cpu_seconds():
