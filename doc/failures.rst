@@ -239,3 +239,74 @@ project.
    detector resolves K to whole steps only (the listed logic misses). Not
    yet traced: a fine-stage bench of the step at each code is needed. The
    quarter errors at tt and ff (+7.3 and -12.6 ps) include its effect.
+
+.. ---------------------------------------------------------------- model
+
+10 Behavioural model
+====================
+
+10.1 Two Verilator libraries in one ngspice run crashed it
+   Cause: the logic (``segtap_cosim.so``) and the path model were first
+   loaded as two d_cosim instances. Both libraries are built by vlnggen with
+   the same class prefix and entry points and are opened with global
+   symbols, so the second instance ran the first one's code: ngspice warned
+   of a duplicate ``cm_irreversible`` value and stopped with a segmentation
+   fault. Fix: ``model/model_top.sv`` holds the logic wrapper and the path
+   model, built into one library (``make model``).
+
+10.2 The stock d_cosim shim frees the Verilator context it goes on using
+   Cause: ``Cosim_setup`` keeps the Verilator context in a
+   ``std::unique_ptr`` that goes out of scope at the end of the set-up. A
+   model with delays that reads ``$realtime`` then read freed memory, and
+   the first run stopped with ``double free detected``. The stock example
+   with delays does not read the time and runs. Fix: ``model/model.mk``
+   builds with a copy of the shim that keeps the context, and tests output
+   bits with a 64-bit shift as ``rtl/rtl.mk`` does.
+
+10.3 A delayed assignment in a loop lost its index in Verilator
+   Cause: ``tap[i] <= #(d) 1`` inside a ``for`` loop scheduled every edge
+   onto the last index, so ``fb`` toggled at every tap's time. Fix: a
+   ``generate`` loop with one delayed assignment for each tap and edge.
+
+10.4 Outputs came up to 11 ps late with a 1 ps d_cosim delay
+   Cause: d_cosim hands an output on ``delay`` after the Verilog event only
+   if ngspice's current step has not passed it by more than that; else it
+   cuts the step or, failing that, places the output at the step's end with
+   a warning (``output scheduled with impossible delay``). With 1 ps the
+   detector saw ``fb`` up to 11 ps late, and the first runs raised the range
+   flag on band 7 at 400 MHz. Fix: a d_cosim delay of 200 ps, twice the
+   longest step of the run, which every output of the library carries alike.
+
+10.5 A d_source edge at 0.1 ns was lost and the clock never started
+   Cause: with the first clock edge at 0.1 ns the ``d_source`` output stayed
+   low for the whole run, with no message; the same table from 1 ns works.
+   Fix: the model's clock starts at 1 ns (``CLOCK_START``).
+
+10.6 The band-step constant came out negative on the second-cut bias
+   Cause: the constant was first the area of the normalised remaining
+   error. The second-cut bias overshoots on some steps, and the step into
+   band 4 gave -1.6 ns at the typical corner, which made the model's bias
+   weights grow without bound and stopped Verilator (``Missed a time
+   slot``). The same bias settles to 1% in 43 to 74 ns while the area gave
+   8 to 17 ns, so the area also hid a slow tail. Fix: ``t_bias`` is the 1%
+   settling time over ln(100), and the table refuses a constant that is not
+   positive.
+
+10.7 The line probe took 42 CPU s a band
+   Cause: the first probe carried the slave path as a second switching load
+   on the bias and ran 5 periods at a 20 ps step to fit the line's pull of
+   its own bias, 380 CPU s for the nine states against 240 s for the whole
+   bench. Fix: the probe reads the first edge, without the slave path, at a
+   40 ps step (10 to 11 CPU s a state). The pull (about 3% over 150 ns in the
+   first cut) is left out of the model, as section 1.2 of the model's
+   document says.
+
+10.8 The second-cut cell with the first-cut fine stage never locks (open)
+   Cause: with the second-cut bias and cell (branch ``core``) and the fine
+   stage of the first cut, the model's line probe at tt gives a fine step of
+   6.5 to 8.5 ps rising against a cell delay of 106 to 276 ps, so K is 16 to
+   32 steps and the fine stage spans 1.0 to 1.9 steps. The logic's K
+   calibration fails (K above 16), the logic restarts the search after 32
+   cycles, and the model cycles through CAL_FAIL with no lock at 300 and
+   400 MHz (run ``model``, typical corner, 2026-12-21). The fine stage of
+   the second cut must span 2 to 2.6 steps of the new cell.

@@ -1,0 +1,127 @@
+.. ------------------------------------------------------------------
+.. model.rst    Behavioural loop model of segtap
+.. ------------------------------------------------------------------
+
+Behavioural loop model (bench ``model``)
+========================================
+
+1 Design
+--------
+
+The model closes the loop of segtap in ngspice with the real logic and
+tabled paths. The clock, the divide-by-4 and the phase detector are XSPICE
+primitives (``d_source``, ``d_fdiv``, two ``d_dff``). The logic
+(``rtl/segtap_logic.sv`` through its wrapper ``rtl/segtap_cosim.sv``) and
+the path model (``model/line_model.sv``) are built by Verilator into one
+d_cosim library, ``build/model/model_top.so`` (``make model``). Two
+Verilator libraries in one ngspice run share their symbols, so the two
+parts cannot be loaded separately (section 10.1 of the failure notes).
+
+Every delay of the model comes from transistor runs that the bench makes at
+its own corner before the loop runs, through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST``. No figure of another bench is read.
+
+1.1 Equations
+~~~~~~~~~~~~~
+
+The master path output ``fb`` follows the replica output ``ref`` by
+
+::
+
+    D(C, F) = P_b(C) + F * delta_b - offset
+
+where ``P_b(C)`` is the measured master path at tap C and fine code 0
+against the replica path on band b (it holds ``C * tau`` and the mux and
+fine-stage difference of the two paths), ``delta_b`` the fine step and
+``offset`` the detector's decision offset. Rising and falling edges have
+their own tables. The model keeps all 16 taps as delayed copies of the
+gated clock, so a code change while an edge is in the line acts as in the
+mux. The slave path is the same table with the slave code and gives the
+strobe, whose edges clock the two code registers as in the analog top
+(load on the second strobe edge after the first that sees ``clk_logic``
+high, the master on the rising and the slave on the falling edge).
+
+A band or mode change moves every delay as a first-order step. With
+``tau_b`` standing for any tabled delay,
+
+::
+
+    tau_b(t) = tau_new + (tau_old - tau_new) * exp(-t / t_bias)
+
+where ``t_bias`` is the constant of the step into the new band. A step
+that comes before the last has settled starts from where that one stood.
+
+The fallback mode takes the compensated tables scaled by the ratio of the
+two modes' cell delays, measured at band 3. The band DAC scales the core
+current in both modes, so one ratio serves every band.
+
+1.2 Block measurements
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench measures the blocks in the following decks, each with its real
+neighbours as loads.
+
+=============== ============================================================ ===================================
+Deck            Circuit                                                      Result
+=============== ============================================================ ===================================
+model_line      bias, receiver, clock gates, master line, tap_mux, fine      ``P_b(C)``, ``delta_b`` on both
+                stages at codes 0 and 31, replica mux and fine stage, each   edges, every band, and band 3 in
+                output loaded by two strobe buffer inputs; one run a band    fallback mode
+model_step      bias with the idle master and slave lines and three idle     ``t_bias`` of each one-band step
+                fine stages on ``vn`` and ``vp``, bands 0 to 7 in turn,
+                240 ns each
+model_offset    detector driven through strobe buffers, fb skewed from       ``offset``
+                -12 to +12 ps in 3 ps steps after a forced opposite
+                decision
+model_divider   receiver, divide-by-4, with detector and code register       delay from the received clock to
+                loads                                                        ``clk_logic``
+=============== ============================================================ ===================================
+
+The line deck reads the first edge through the line at 400 MHz. The first
+edge after the operating point runs about 0.8% slower than the later ones,
+and the switching lines pull their bias by about 3% over 150 ns (first cut,
+typical corner). Neither is in the model, which therefore runs slightly
+fast against a line that has switched for a while. ``t_bias`` is the
+first-order constant that settles to 1% in the same time as the slower of
+``vn`` and ``vp``, so the tail of the step, which decides the band search,
+is not understated.
+
+2 Runs
+------
+
+Each run starts from reset with the bias settled on band 0 and the clock at
+1 ns, and reads the logic's outputs, ``ref`` and ``fb`` from an event dump
+(``eprvcd``). The runs are listed in the following table.
+
+=============== ==========================================================================
+Run             Stimulus and figures
+=============== ==========================================================================
+cold start      400 MHz from reset: ``lock_time_us``, from reset release to lock
+range           300 and 533 MHz: ``locked_300``, ``locked_533``, ``range_300``,
+                ``range_533`` (the flag raised at any time); 250 and 650 MHz: ``flag_250``,
+                ``flag_650`` (the flag at the end)
+period step     locked at 400 MHz, the period steps by +100 ps and 200 logic cycles later back:
+                ``step_longest_run`` (master moves in one direction), ``step_losses``
+sleep           locked, compensated, interval exponent k = 4 for 32 intervals and k = 15
+                for one: ``sleep_k4_steps``, ``sleep_k15_steps`` (net master move in fine
+                steps), ``sleep_k15_losses``
+mode change     locked, CTRL writes fallback mode: ``mode_relock_us``, ``mode_locked``
+clock jump      typical corner only, locked at 400 MHz, the clock jumps to 2x and 3x:
+                ``jump2_ok``, ``jump3_ok`` (lock at D = T within two fine steps, or the
+                range flag), with the final error
+=============== ==========================================================================
+
+The k = 15 case covers one interval of 32768 logic cycles, which takes
+about 27 CPU s. Thirty-two intervals would take about 15 CPU minutes.
+
+3 Use by the loop bench
+-----------------------
+
+``benches.model_loop.settle_from_preset`` gives the loop bench the model's
+settling time from the transistor run's start. The model starts with the
+bias settled on the preset band, the code registers at the preset, and the
+logic clocked through the loop bench's own set-up table with hand-over on a
+falling ``clk_logic``. The master path is trimmed so that the preset lies
+the same phase error from the lock point as on transistors. Settle is the
+time to the first ``fb`` edge after which the error stays within two fine
+steps to the end, with four edges after it.
