@@ -6,7 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS      := receiver bias delay_cell tap_mux fine_stage pd div4 strobe_buffer por code_flop
+CELLS      := receiver bias delay_cell tap_mux tap_load replica_mux fine_stage pd div4 strobe_buffer por code_flop
 
 # ---------------------------------------------------------------- netlists
 

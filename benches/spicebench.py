@@ -101,9 +101,9 @@ xline line_in {taps} vn vp vdd 0 delay_line
 xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
 xfine_zero o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
 xfine_full o0 o1 o2 o3 0 0 vdd vdd vdd vdd vdd vn vp full vdd 0 fine_stage
-xref_mux ref_in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 r0 r1 r2 r3 vdd 0 tap_mux
-xref_fine r0 r1 r2 r3 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
-xref_twin r0 r1 r2 r3 0 0 vdd vdd vdd vdd vdd vn vp twin vdd 0 fine_stage
+xref_line ref_in r0 vn vp vdd 0 replica_line
+xref_fine r0 0 0 0 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
+xref_twin r0 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp twin vdd 0 fine_stage
 xload_zero1 zero nz1 vdd 0 strobe_buffer
 xload_zero2 zero nz2 vdd 0 strobe_buffer
 xload_full1 full nf1 vdd 0 strobe_buffer

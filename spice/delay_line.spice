@@ -1,11 +1,16 @@
 * ------------------------------------------------------------------
-* delay_line.spice    Sixteen-cell starved delay line with taps
+* delay_line.spice    Starved delay line with taps, and the replica path
 * ------------------------------------------------------------------
 
-* Cell 17 is a dummy, so tap 16 carries the same load as every other tap.
+* ---------------------------------------------------------------- line
+* The lead cell gives cell 1 a cell-driven edge, as every later cell has,
+* and carries a tap's load. Cell 17 is a dummy, so tap 16 carries the same
+* load as every other tap.
 .subckt delay_line in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vn vp vdd vss
-x1    in     tap1   vn vp vdd vss delay_cell
+xlead       in     lead   vn vp vdd vss delay_cell
+xlead_load  lead   vdd vss tap_load
+x1    lead   tap1   vn vp vdd vss delay_cell
 x2    tap1   tap2   vn vp vdd vss delay_cell
 x3    tap2   tap3   vn vp vdd vss delay_cell
 x4    tap3   tap4   vn vp vdd vss delay_cell
@@ -23,3 +28,13 @@ x15   tap14  tap15  vn vp vdd vss delay_cell
 x16   tap15  tap16  vn vp vdd vss delay_cell
 x17   tap16  tail   vn vp vdd vss delay_cell
 .ends delay_line
+
+* ---------------------------------------------------------------- replica
+* The lead cell drives the replica mux and a dummy cell, as a line cell
+* drives its tap and the next cell, so the replica differs from tap C of a
+* line by exactly C cells.
+.subckt replica_line in out vn vp vdd vss
+xlead   in     lead   vn vp vdd vss delay_cell
+xdummy  lead   tail   vn vp vdd vss delay_cell
+xmux    lead   out    vdd vss replica_mux
+.ends replica_line

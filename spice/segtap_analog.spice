@@ -24,9 +24,9 @@ xgate_master  master_in  rclk  master_on  vdd vss  sg13g2_lgcp_1
 xgate_slave   slave_in   rclk  vdd        vdd vss  sg13g2_lgcp_1
 
 * ---------------------------------------------------------------- reference path
-xref_mux   ref_in vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+          vss vss  ref_o0 ref_o1 ref_o2 ref_o3  vdd vss  tap_mux
-xref_fine  ref_o0 ref_o1 ref_o2 ref_o3  vss vss  vss vss vss vss vss
+* The lead cell and one copied mux input path, then the fine stage at code 0.
+xref_line  ref_in  ref_o0  vn vp  vdd vss  replica_line
+xref_fine  ref_o0 vss vss vss  vss vss  vss vss vss vss vss
 +          vn vp ref  vdd vss  fine_stage
 
 * ---------------------------------------------------------------- master path

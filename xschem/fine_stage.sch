@@ -4,234 +4,474 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -700 -700 0 0 {name=p1 lab=in0}
-C {ipin.sym} -700 -670 0 0 {name=p2 lab=in1}
-C {ipin.sym} -700 -640 0 0 {name=p3 lab=in2}
-C {ipin.sym} -700 -610 0 0 {name=p4 lab=in3}
-C {ipin.sym} -700 -580 0 0 {name=p5 lab=sel0}
-C {ipin.sym} -700 -550 0 0 {name=p6 lab=sel1}
-C {ipin.sym} -700 -520 0 0 {name=p7 lab=fine0}
-C {ipin.sym} -700 -490 0 0 {name=p8 lab=fine1}
-C {ipin.sym} -700 -460 0 0 {name=p9 lab=fine2}
-C {ipin.sym} -700 -430 0 0 {name=p10 lab=fine3}
-C {ipin.sym} -700 -400 0 0 {name=p11 lab=fine4}
-C {ipin.sym} -700 -370 0 0 {name=p12 lab=vn}
-C {ipin.sym} -700 -340 0 0 {name=p13 lab=vp}
-C {opin.sym} -700 -310 0 0 {name=p14 lab=out}
-C {iopin.sym} -700 -280 0 0 {name=p15 lab=vdd}
-C {iopin.sym} -700 -250 0 0 {name=p16 lab=vss}
-T {fine_stage: last mux level, starved stage with switched MIM loads, output stage} -700 -800 0 0 0.3 0.3 {}
-T {The starved stage switches have the cell's W/L times 1.3 at twice the length, so the fine step keeps the same} -700 -770 0 0 0.2 0.2 {}
-T {share of switch delay as the cell delay, and K = tau/delta holds over bands and corners.} -700 -745 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MPS0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -330 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} -280 -270 0 1 {name=l18 lab=sel0b}
-C {lab_pin.sym} -320 -300 0 0 {name=l19 lab=sel0}
-C {lab_pin.sym} -280 -300 0 1 {name=l20 lab=vdd}
-T {like a register output, so both TG gates hold alike} -230 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -180 0 0 {name=MNS0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 -210 0 1 {name=l21 lab=sel0b}
-C {lab_pin.sym} -280 -150 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} -320 -180 0 0 {name=l23 lab=sel0}
-C {lab_pin.sym} -280 -180 0 1 {name=l24 lab=vss}
-T {static select} -230 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -20 0 0 {name=MPS1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -280 -50 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} -280 10 0 1 {name=l26 lab=sel1b}
-C {lab_pin.sym} -320 -20 0 0 {name=l27 lab=sel1}
-C {lab_pin.sym} -280 -20 0 1 {name=l28 lab=vdd}
-T {like a register output} -230 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=MNS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 70 0 1 {name=l29 lab=sel1b}
-C {lab_pin.sym} -280 130 0 1 {name=l30 lab=vss}
-C {lab_pin.sym} -320 100 0 0 {name=l31 lab=sel1}
-C {lab_pin.sym} -280 100 0 1 {name=l32 lab=vss}
-T {static select} -230 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -300 0 0 {name=MNA0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -330 0 1 {name=l33 lab=u0}
-C {lab_pin.sym} 220 -270 0 1 {name=l34 lab=in0}
-C {lab_pin.sym} 180 -300 0 0 {name=l35 lab=sel0b}
-C {lab_pin.sym} 220 -300 0 1 {name=l36 lab=vss}
-T {TG, same size at both levels} 270 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -180 0 0 {name=MPA0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -210 0 1 {name=l37 lab=in0}
-C {lab_pin.sym} 220 -150 0 1 {name=l38 lab=u0}
-C {lab_pin.sym} 180 -180 0 0 {name=l39 lab=sel0}
-C {lab_pin.sym} 220 -180 0 1 {name=l40 lab=vdd}
-T {TG} 270 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -300 0 0 {name=MNA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -330 0 1 {name=l41 lab=u0}
-C {lab_pin.sym} 520 -270 0 1 {name=l42 lab=in1}
-C {lab_pin.sym} 480 -300 0 0 {name=l43 lab=sel0}
-C {lab_pin.sym} 520 -300 0 1 {name=l44 lab=vss}
-T {TG} 570 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -180 0 0 {name=MPA1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -210 0 1 {name=l45 lab=in1}
-C {lab_pin.sym} 520 -150 0 1 {name=l46 lab=u0}
-C {lab_pin.sym} 480 -180 0 0 {name=l47 lab=sel0b}
-C {lab_pin.sym} 520 -180 0 1 {name=l48 lab=vdd}
-T {TG} 570 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -300 0 0 {name=MNA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -330 0 1 {name=l49 lab=u1}
-C {lab_pin.sym} 820 -270 0 1 {name=l50 lab=in2}
-C {lab_pin.sym} 780 -300 0 0 {name=l51 lab=sel0b}
-C {lab_pin.sym} 820 -300 0 1 {name=l52 lab=vss}
-T {TG} 870 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -180 0 0 {name=MPA2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -210 0 1 {name=l53 lab=in2}
-C {lab_pin.sym} 820 -150 0 1 {name=l54 lab=u1}
-C {lab_pin.sym} 780 -180 0 0 {name=l55 lab=sel0}
-C {lab_pin.sym} 820 -180 0 1 {name=l56 lab=vdd}
-T {TG} 870 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=MNA3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -330 0 1 {name=l57 lab=u1}
-C {lab_pin.sym} 1120 -270 0 1 {name=l58 lab=in3}
-C {lab_pin.sym} 1080 -300 0 0 {name=l59 lab=sel0}
-C {lab_pin.sym} 1120 -300 0 1 {name=l60 lab=vss}
-T {TG} 1170 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -180 0 0 {name=MPA3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -210 0 1 {name=l61 lab=in3}
-C {lab_pin.sym} 1120 -150 0 1 {name=l62 lab=u1}
-C {lab_pin.sym} 1080 -180 0 0 {name=l63 lab=sel0b}
-C {lab_pin.sym} 1120 -180 0 1 {name=l64 lab=vdd}
-T {TG} 1170 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=MNB0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -330 0 1 {name=l65 lab=v}
-C {lab_pin.sym} 1420 -270 0 1 {name=l66 lab=u0}
-C {lab_pin.sym} 1380 -300 0 0 {name=l67 lab=sel1b}
-C {lab_pin.sym} 1420 -300 0 1 {name=l68 lab=vss}
-T {TG} 1470 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -180 0 0 {name=MPB0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -210 0 1 {name=l69 lab=u0}
-C {lab_pin.sym} 1420 -150 0 1 {name=l70 lab=v}
-C {lab_pin.sym} 1380 -180 0 0 {name=l71 lab=sel1}
-C {lab_pin.sym} 1420 -180 0 1 {name=l72 lab=vdd}
-T {TG} 1470 -190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -300 0 0 {name=MNB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 -330 0 1 {name=l73 lab=v}
-C {lab_pin.sym} 1720 -270 0 1 {name=l74 lab=u1}
-C {lab_pin.sym} 1680 -300 0 0 {name=l75 lab=sel1}
-C {lab_pin.sym} 1720 -300 0 1 {name=l76 lab=vss}
-T {TG} 1770 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -180 0 0 {name=MPB1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -210 0 1 {name=l77 lab=u1}
-C {lab_pin.sym} 1720 -150 0 1 {name=l78 lab=v}
-C {lab_pin.sym} 1680 -180 0 0 {name=l79 lab=sel1b}
-C {lab_pin.sym} 1720 -180 0 1 {name=l80 lab=vdd}
-T {TG} 1770 -190 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2100 -240 0 0 {name=Cwire_v value=2f m=1}
-C {lab_pin.sym} 2100 -270 0 1 {name=l81 lab=v}
-C {lab_pin.sym} 2100 -210 0 1 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MPR l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 220 130 0 1 {name=l84 lab=w}
-C {lab_pin.sym} 180 100 0 0 {name=l85 lab=v}
-C {lab_pin.sym} 220 100 0 1 {name=l86 lab=vdd}
-T {restores the edge after two TGs} 270 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 220 0 0 {name=MNR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 190 0 1 {name=l87 lab=w}
-C {lab_pin.sym} 220 250 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 180 220 0 0 {name=l89 lab=v}
-C {lab_pin.sym} 220 220 0 1 {name=l90 lab=vss}
-T {weak N: equal rise and fall at out} 270 210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 40 0 0 {name=MPSF l=0.5u w=96u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 10 0 1 {name=l91 lab=vdd}
-C {lab_pin.sym} 820 70 0 1 {name=l92 lab=af}
-C {lab_pin.sym} 780 40 0 0 {name=l93 lab=vp}
-C {lab_pin.sym} 820 40 0 1 {name=l94 lab=vdd}
-T {starving, 12 x I_band: 96u for equal rise and fall steps} 870 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=MPF l=0.26u w=5.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 130 0 1 {name=l95 lab=af}
-C {lab_pin.sym} 820 190 0 1 {name=l96 lab=f}
-C {lab_pin.sym} 780 160 0 0 {name=l97 lab=w}
-C {lab_pin.sym} 820 160 0 1 {name=l98 lab=vdd}
-T {switch, P/N 3 for equal floor} 870 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 280 0 0 {name=MNF l=0.26u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 250 0 1 {name=l99 lab=f}
-C {lab_pin.sym} 820 310 0 1 {name=l100 lab=bf}
-C {lab_pin.sym} 780 280 0 0 {name=l101 lab=w}
-C {lab_pin.sym} 820 280 0 1 {name=l102 lab=vss}
-T {switch, 4x a cell's area} 870 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MNSF l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 1 {name=l103 lab=bf}
-C {lab_pin.sym} 820 430 0 1 {name=l104 lab=vss}
-C {lab_pin.sym} 780 400 0 0 {name=l105 lab=vn}
-C {lab_pin.sym} 820 400 0 1 {name=l106 lab=vss}
-T {starving, 10 x I_band, 4x a cell's area} 870 390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 100 0 0 {name=Cwire_f value=3f m=1}
-C {lab_pin.sym} 1500 70 0 1 {name=l107 lab=f}
-C {lab_pin.sym} 1500 130 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1700 200 0 0 {name=CF0 model=cap_cmim w=1.36e-6 l=1.36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 170 0 1 {name=l109 lab=f}
-C {lab_pin.sym} 1700 230 0 1 {name=l110 lab=c0}
-T {LSB, sets K} 1740 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 320 0 0 {name=MNC0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 290 0 1 {name=l111 lab=c0}
-C {lab_pin.sym} 1700 350 0 1 {name=l112 lab=vss}
-C {lab_pin.sym} 1660 320 0 0 {name=l113 lab=fine0}
-C {lab_pin.sym} 1700 320 0 1 {name=l114 lab=vss}
-T {width tracks the cap, so every bit has the same RC} 1750 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 200 0 0 {name=CF1 model=cap_cmim w=1.95e-6 l=1.95e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 170 0 1 {name=l115 lab=f}
-C {lab_pin.sym} 2000 230 0 1 {name=l116 lab=c1}
-T {2 LSB} 2040 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 320 0 0 {name=MNC1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2000 290 0 1 {name=l117 lab=c1}
-C {lab_pin.sym} 2000 350 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 1960 320 0 0 {name=l119 lab=fine1}
-C {lab_pin.sym} 2000 320 0 1 {name=l120 lab=vss}
-T {2 x bit 0} 2050 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2300 200 0 0 {name=CF2 model=cap_cmim w=2.78e-6 l=2.78e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2300 170 0 1 {name=l121 lab=f}
-C {lab_pin.sym} 2300 230 0 1 {name=l122 lab=c2}
-T {4 LSB} 2340 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 320 0 0 {name=MNC2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2300 290 0 1 {name=l123 lab=c2}
-C {lab_pin.sym} 2300 350 0 1 {name=l124 lab=vss}
-C {lab_pin.sym} 2260 320 0 0 {name=l125 lab=fine2}
-C {lab_pin.sym} 2300 320 0 1 {name=l126 lab=vss}
-T {4 x bit 0} 2350 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 200 0 0 {name=CF3 model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 170 0 1 {name=l127 lab=f}
-C {lab_pin.sym} 2600 230 0 1 {name=l128 lab=c3}
-T {8 LSB} 2640 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2580 320 0 0 {name=MNC3 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2600 290 0 1 {name=l129 lab=c3}
-C {lab_pin.sym} 2600 350 0 1 {name=l130 lab=vss}
-C {lab_pin.sym} 2560 320 0 0 {name=l131 lab=fine3}
-C {lab_pin.sym} 2600 320 0 1 {name=l132 lab=vss}
-T {8 x bit 0} 2650 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2900 200 0 0 {name=CF4 model=cap_cmim w=5.6e-6 l=5.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2900 170 0 1 {name=l133 lab=f}
-C {lab_pin.sym} 2900 230 0 1 {name=l134 lab=c4}
-T {16 LSB} 2940 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 320 0 0 {name=MNC4 l=0.13u w=4.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2900 290 0 1 {name=l135 lab=c4}
-C {lab_pin.sym} 2900 350 0 1 {name=l136 lab=vss}
-C {lab_pin.sym} 2860 320 0 0 {name=l137 lab=fine4}
-C {lab_pin.sym} 2900 320 0 1 {name=l138 lab=vss}
-T {16 x bit 0} 2950 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 520 0 0 {name=MPO1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 490 0 1 {name=l139 lab=vdd}
-C {lab_pin.sym} 1720 550 0 1 {name=l140 lab=g}
-C {lab_pin.sym} 1680 520 0 0 {name=l141 lab=f}
-C {lab_pin.sym} 1720 520 0 1 {name=l142 lab=vdd}
-T {light load on the fine node} 1770 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 640 0 0 {name=MNO1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 610 0 1 {name=l143 lab=g}
-C {lab_pin.sym} 1720 670 0 1 {name=l144 lab=vss}
-C {lab_pin.sym} 1680 640 0 0 {name=l145 lab=f}
-C {lab_pin.sym} 1720 640 0 1 {name=l146 lab=vss}
-T {low threshold: equal rise and fall steps} 1770 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=MPO2 l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 490 0 1 {name=l147 lab=vdd}
-C {lab_pin.sym} 2120 550 0 1 {name=l148 lab=out}
-C {lab_pin.sym} 2080 520 0 0 {name=l149 lab=g}
-C {lab_pin.sym} 2120 520 0 1 {name=l150 lab=vdd}
-T {drives two standard input stages} 2170 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=MNO2 l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 610 0 1 {name=l151 lab=out}
-C {lab_pin.sym} 2120 670 0 1 {name=l152 lab=vss}
-C {lab_pin.sym} 2080 640 0 0 {name=l153 lab=g}
-C {lab_pin.sym} 2120 640 0 1 {name=l154 lab=vss}
-T {about 80 fF of load} 2170 630 0 0 0.2 0.2 {}
+C {ipin.sym} -900 -900 0 0 {name=p1 lab=in0}
+C {ipin.sym} -900 -870 0 0 {name=p2 lab=in1}
+C {ipin.sym} -900 -840 0 0 {name=p3 lab=in2}
+C {ipin.sym} -900 -810 0 0 {name=p4 lab=in3}
+C {ipin.sym} -900 -780 0 0 {name=p5 lab=sel0}
+C {ipin.sym} -900 -750 0 0 {name=p6 lab=sel1}
+C {ipin.sym} -900 -720 0 0 {name=p7 lab=fine0}
+C {ipin.sym} -900 -690 0 0 {name=p8 lab=fine1}
+C {ipin.sym} -900 -660 0 0 {name=p9 lab=fine2}
+C {ipin.sym} -900 -630 0 0 {name=p10 lab=fine3}
+C {ipin.sym} -900 -600 0 0 {name=p11 lab=fine4}
+C {ipin.sym} -900 -570 0 0 {name=p12 lab=vn}
+C {ipin.sym} -900 -540 0 0 {name=p13 lab=vp}
+C {opin.sym} -900 -510 0 0 {name=p14 lab=out}
+C {iopin.sym} -900 -480 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -900 -450 0 0 {name=p16 lab=vss}
+T {fine_stage: last mux level, two starved inverting stages with binary unit MIM loads, output stage} -900 -1100 0 0 0.3 0.3 {}
+T {Both stages are equal, so each output edge holds one rising and one falling starved transition.} -900 -1050 0 0 0.2 0.2 {}
+T {Every bit is made of unit capacitors and unit switches, so the load steps by one unit a code.} -900 -1025 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPIsel1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l18 lab=sel1b}
+C {lab_pin.sym} -20 0 0 0 {name=l19 lab=sel1}
+C {lab_pin.sym} 20 0 0 1 {name=l20 lab=vdd}
+T {like a register output} 70 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNIsel1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 90 0 1 {name=l21 lab=sel1b}
+C {lab_pin.sym} 20 150 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} -20 120 0 0 {name=l23 lab=sel1}
+C {lab_pin.sym} 20 120 0 1 {name=l24 lab=vss}
+T {select complement} 70 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MPIsel0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 210 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 20 270 0 1 {name=l26 lab=sel0b}
+C {lab_pin.sym} -20 240 0 0 {name=l27 lab=sel0}
+C {lab_pin.sym} 20 240 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MNIsel0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l29 lab=sel0b}
+C {lab_pin.sym} 20 390 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} -20 360 0 0 {name=l31 lab=sel0}
+C {lab_pin.sym} 20 360 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MPD0a l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 20 510 0 1 {name=l34 lab=em0}
+C {lab_pin.sym} -20 480 0 0 {name=l35 lab=sel1}
+C {lab_pin.sym} 20 480 0 1 {name=l36 lab=vdd}
+T {NOR2: one-hot select} 70 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPD0b l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l37 lab=em0}
+C {lab_pin.sym} 20 630 0 1 {name=l38 lab=e0}
+C {lab_pin.sym} -20 600 0 0 {name=l39 lab=sel0}
+C {lab_pin.sym} 20 600 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MND0a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l41 lab=e0}
+C {lab_pin.sym} 20 750 0 1 {name=l42 lab=vss}
+C {lab_pin.sym} -20 720 0 0 {name=l43 lab=sel1}
+C {lab_pin.sym} 20 720 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 840 0 0 {name=MND0b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 810 0 1 {name=l45 lab=e0}
+C {lab_pin.sym} 20 870 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} -20 840 0 0 {name=l47 lab=sel0}
+C {lab_pin.sym} 20 840 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MPE0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 20 990 0 1 {name=l50 lab=e0b}
+C {lab_pin.sym} -20 960 0 0 {name=l51 lab=e0}
+C {lab_pin.sym} 20 960 0 1 {name=l52 lab=vdd}
+T {enable complement} 70 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=MNE0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1050 0 1 {name=l53 lab=e0b}
+C {lab_pin.sym} 20 1110 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} -20 1080 0 0 {name=l55 lab=e0}
+C {lab_pin.sym} 20 1080 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPD1a l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 20 1230 0 1 {name=l58 lab=em1}
+C {lab_pin.sym} -20 1200 0 0 {name=l59 lab=sel1}
+C {lab_pin.sym} 20 1200 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MPD1b l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l61 lab=em1}
+C {lab_pin.sym} 20 1350 0 1 {name=l62 lab=e1}
+C {lab_pin.sym} -20 1320 0 0 {name=l63 lab=sel0b}
+C {lab_pin.sym} 20 1320 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=MND1a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 1 {name=l65 lab=e1}
+C {lab_pin.sym} 20 1470 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} -20 1440 0 0 {name=l67 lab=sel1}
+C {lab_pin.sym} 20 1440 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MND1b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l69 lab=e1}
+C {lab_pin.sym} 20 1590 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} -20 1560 0 0 {name=l71 lab=sel0b}
+C {lab_pin.sym} 20 1560 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MPE1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1650 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 20 1710 0 1 {name=l74 lab=e1b}
+C {lab_pin.sym} -20 1680 0 0 {name=l75 lab=e1}
+C {lab_pin.sym} 20 1680 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNE1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l77 lab=e1b}
+C {lab_pin.sym} 20 1830 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} -20 1800 0 0 {name=l79 lab=e1}
+C {lab_pin.sym} 20 1800 0 1 {name=l80 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MPD2a l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1890 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 20 1950 0 1 {name=l82 lab=em2}
+C {lab_pin.sym} -20 1920 0 0 {name=l83 lab=sel1b}
+C {lab_pin.sym} 20 1920 0 1 {name=l84 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2040 0 0 {name=MPD2b l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2010 0 1 {name=l85 lab=em2}
+C {lab_pin.sym} 20 2070 0 1 {name=l86 lab=e2}
+C {lab_pin.sym} -20 2040 0 0 {name=l87 lab=sel0}
+C {lab_pin.sym} 20 2040 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=MND2a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2130 0 1 {name=l89 lab=e2}
+C {lab_pin.sym} 20 2190 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} -20 2160 0 0 {name=l91 lab=sel1b}
+C {lab_pin.sym} 20 2160 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2280 0 0 {name=MND2b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2250 0 1 {name=l93 lab=e2}
+C {lab_pin.sym} 20 2310 0 1 {name=l94 lab=vss}
+C {lab_pin.sym} -20 2280 0 0 {name=l95 lab=sel0}
+C {lab_pin.sym} 20 2280 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MPE2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 20 2430 0 1 {name=l98 lab=e2b}
+C {lab_pin.sym} -20 2400 0 0 {name=l99 lab=e2}
+C {lab_pin.sym} 20 2400 0 1 {name=l100 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2520 0 0 {name=MNE2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2490 0 1 {name=l101 lab=e2b}
+C {lab_pin.sym} 20 2550 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} -20 2520 0 0 {name=l103 lab=e2}
+C {lab_pin.sym} 20 2520 0 1 {name=l104 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=MPD3a l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2610 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 20 2670 0 1 {name=l106 lab=em3}
+C {lab_pin.sym} -20 2640 0 0 {name=l107 lab=sel1b}
+C {lab_pin.sym} 20 2640 0 1 {name=l108 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2760 0 0 {name=MPD3b l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2730 0 1 {name=l109 lab=em3}
+C {lab_pin.sym} 20 2790 0 1 {name=l110 lab=e3}
+C {lab_pin.sym} -20 2760 0 0 {name=l111 lab=sel0b}
+C {lab_pin.sym} 20 2760 0 1 {name=l112 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2880 0 0 {name=MND3a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 1 {name=l113 lab=e3}
+C {lab_pin.sym} 20 2910 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} -20 2880 0 0 {name=l115 lab=sel1b}
+C {lab_pin.sym} 20 2880 0 1 {name=l116 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MND3b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 1 {name=l117 lab=e3}
+C {lab_pin.sym} 20 3030 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} -20 3000 0 0 {name=l119 lab=sel0b}
+C {lab_pin.sym} 20 3000 0 1 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPE3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 720 30 0 1 {name=l122 lab=e3b}
+C {lab_pin.sym} 680 0 0 0 {name=l123 lab=e3}
+C {lab_pin.sym} 720 0 0 1 {name=l124 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MNE3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 90 0 1 {name=l125 lab=e3b}
+C {lab_pin.sym} 720 150 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 680 120 0 0 {name=l127 lab=e3}
+C {lab_pin.sym} 720 120 0 1 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MNA0 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l129 lab=v}
+C {lab_pin.sym} 1420 30 0 1 {name=l130 lab=in0}
+C {lab_pin.sym} 1380 0 0 0 {name=l131 lab=e0}
+C {lab_pin.sym} 1420 0 0 1 {name=l132 lab=vss}
+T {one TG level, decoded select} 1470 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 120 0 0 {name=MPA0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 90 0 1 {name=l133 lab=in0}
+C {lab_pin.sym} 1420 150 0 1 {name=l134 lab=v}
+C {lab_pin.sym} 1380 120 0 0 {name=l135 lab=e0b}
+C {lab_pin.sym} 1420 120 0 1 {name=l136 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=MNA1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 210 0 1 {name=l137 lab=v}
+C {lab_pin.sym} 1420 270 0 1 {name=l138 lab=in1}
+C {lab_pin.sym} 1380 240 0 0 {name=l139 lab=e1}
+C {lab_pin.sym} 1420 240 0 1 {name=l140 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 360 0 0 {name=MPA1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 330 0 1 {name=l141 lab=in1}
+C {lab_pin.sym} 1420 390 0 1 {name=l142 lab=v}
+C {lab_pin.sym} 1380 360 0 0 {name=l143 lab=e1b}
+C {lab_pin.sym} 1420 360 0 1 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 480 0 0 {name=MNA2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 450 0 1 {name=l145 lab=v}
+C {lab_pin.sym} 1420 510 0 1 {name=l146 lab=in2}
+C {lab_pin.sym} 1380 480 0 0 {name=l147 lab=e2}
+C {lab_pin.sym} 1420 480 0 1 {name=l148 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MPA2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 1 {name=l149 lab=in2}
+C {lab_pin.sym} 1420 630 0 1 {name=l150 lab=v}
+C {lab_pin.sym} 1380 600 0 0 {name=l151 lab=e2b}
+C {lab_pin.sym} 1420 600 0 1 {name=l152 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 720 0 0 {name=MNA3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 690 0 1 {name=l153 lab=v}
+C {lab_pin.sym} 1420 750 0 1 {name=l154 lab=in3}
+C {lab_pin.sym} 1380 720 0 0 {name=l155 lab=e3}
+C {lab_pin.sym} 1420 720 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 840 0 0 {name=MPA3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 810 0 1 {name=l157 lab=in3}
+C {lab_pin.sym} 1420 870 0 1 {name=l158 lab=v}
+C {lab_pin.sym} 1380 840 0 0 {name=l159 lab=e3b}
+C {lab_pin.sym} 1420 840 0 1 {name=l160 lab=vdd}
+C {devices/capa.sym} 1400 960 0 0 {name=Cwire_v value=3f m=1}
+C {lab_pin.sym} 1400 930 0 1 {name=l161 lab=v}
+C {lab_pin.sym} 1400 990 0 1 {name=l162 lab=vss}
+T {estimated wire, four TGs} 1440 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPS1 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 2120 30 0 1 {name=l164 lab=ap1}
+C {lab_pin.sym} 2080 0 0 0 {name=l165 lab=vp}
+C {lab_pin.sym} 2120 0 0 1 {name=l166 lab=vdd}
+T {starving, 7.5 x I_band} 2170 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 120 0 0 {name=MP1 l=0.26u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 90 0 1 {name=l167 lab=ap1}
+C {lab_pin.sym} 2120 150 0 1 {name=l168 lab=f1}
+C {lab_pin.sym} 2080 120 0 0 {name=l169 lab=v}
+C {lab_pin.sym} 2120 120 0 1 {name=l170 lab=vdd}
+T {switch, long L: it sees the slow edge of f1} 2170 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 240 0 0 {name=MN1 l=0.26u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 210 0 1 {name=l171 lab=f1}
+C {lab_pin.sym} 2120 270 0 1 {name=l172 lab=an1}
+C {lab_pin.sym} 2080 240 0 0 {name=l173 lab=v}
+C {lab_pin.sym} 2120 240 0 1 {name=l174 lab=vss}
+T {switch} 2170 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 360 0 0 {name=MNS1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 330 0 1 {name=l175 lab=an1}
+C {lab_pin.sym} 2120 390 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 2080 360 0 0 {name=l177 lab=vn}
+C {lab_pin.sym} 2120 360 0 1 {name=l178 lab=vss}
+T {starving, 7.5 x I_band} 2170 350 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 480 0 0 {name=Cwire_f1 value=2f m=1}
+C {lab_pin.sym} 2100 450 0 1 {name=l179 lab=f1}
+C {lab_pin.sym} 2100 510 0 1 {name=l180 lab=vss}
+T {estimated wire} 2140 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPS2 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 2120 630 0 1 {name=l182 lab=ap2}
+C {lab_pin.sym} 2080 600 0 0 {name=l183 lab=vp}
+C {lab_pin.sym} 2120 600 0 1 {name=l184 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 720 0 0 {name=MP2 l=0.26u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 690 0 1 {name=l185 lab=ap2}
+C {lab_pin.sym} 2120 750 0 1 {name=l186 lab=f2}
+C {lab_pin.sym} 2080 720 0 0 {name=l187 lab=f1}
+C {lab_pin.sym} 2120 720 0 1 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 840 0 0 {name=MN2 l=0.26u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 810 0 1 {name=l189 lab=f2}
+C {lab_pin.sym} 2120 870 0 1 {name=l190 lab=an2}
+C {lab_pin.sym} 2080 840 0 0 {name=l191 lab=f1}
+C {lab_pin.sym} 2120 840 0 1 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=MNS2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 930 0 1 {name=l193 lab=an2}
+C {lab_pin.sym} 2120 990 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 2080 960 0 0 {name=l195 lab=vn}
+C {lab_pin.sym} 2120 960 0 1 {name=l196 lab=vss}
+C {devices/capa.sym} 2100 1080 0 0 {name=Cwire_f2 value=2f m=1}
+C {lab_pin.sym} 2100 1050 0 1 {name=l197 lab=f2}
+C {lab_pin.sym} 2100 1110 0 1 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MPA l=0.26u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} 2820 30 0 1 {name=l200 lab=g}
+C {lab_pin.sym} 2780 0 0 0 {name=l201 lab=f2}
+C {lab_pin.sym} 2820 0 0 1 {name=l202 lab=vdd}
+T {same gates as stage 2, so f1 and f2 see equal loads} 2870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 120 0 0 {name=MNA l=0.26u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 90 0 1 {name=l203 lab=g}
+C {lab_pin.sym} 2820 150 0 1 {name=l204 lab=vss}
+C {lab_pin.sym} 2780 120 0 0 {name=l205 lab=f2}
+C {lab_pin.sym} 2820 120 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MPB l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 210 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 2820 270 0 1 {name=l208 lab=out}
+C {lab_pin.sym} 2780 240 0 0 {name=l209 lab=g}
+C {lab_pin.sym} 2820 240 0 1 {name=l210 lab=vdd}
+T {drives two standard input stages} 2870 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 360 0 0 {name=MNB l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 330 0 1 {name=l211 lab=out}
+C {lab_pin.sym} 2820 390 0 1 {name=l212 lab=vss}
+C {lab_pin.sym} 2780 360 0 0 {name=l213 lab=g}
+C {lab_pin.sym} 2820 360 0 1 {name=l214 lab=vss}
+C {devices/capa.sym} 2800 480 0 0 {name=Cwire_out value=3f m=1}
+C {lab_pin.sym} 2800 450 0 1 {name=l215 lab=out}
+C {lab_pin.sym} 2800 510 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MPF0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 -30 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 3520 30 0 1 {name=l218 lab=fine0b}
+C {lab_pin.sym} 3480 0 0 0 {name=l219 lab=fine0}
+C {lab_pin.sym} 3520 0 0 1 {name=l220 lab=vdd}
+T {fine bit complement for the TG switches} 3570 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 120 0 0 {name=MNF0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 90 0 1 {name=l221 lab=fine0b}
+C {lab_pin.sym} 3520 150 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 3480 120 0 0 {name=l223 lab=fine0}
+C {lab_pin.sym} 3520 120 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 240 0 0 {name=MPF1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 210 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 3520 270 0 1 {name=l226 lab=fine1b}
+C {lab_pin.sym} 3480 240 0 0 {name=l227 lab=fine1}
+C {lab_pin.sym} 3520 240 0 1 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 360 0 0 {name=MNF1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 330 0 1 {name=l229 lab=fine1b}
+C {lab_pin.sym} 3520 390 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 3480 360 0 0 {name=l231 lab=fine1}
+C {lab_pin.sym} 3520 360 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 480 0 0 {name=MPF2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 450 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 3520 510 0 1 {name=l234 lab=fine2b}
+C {lab_pin.sym} 3480 480 0 0 {name=l235 lab=fine2}
+C {lab_pin.sym} 3520 480 0 1 {name=l236 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 600 0 0 {name=MNF2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 570 0 1 {name=l237 lab=fine2b}
+C {lab_pin.sym} 3520 630 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 3480 600 0 0 {name=l239 lab=fine2}
+C {lab_pin.sym} 3520 600 0 1 {name=l240 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 720 0 0 {name=MPF3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 690 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 3520 750 0 1 {name=l242 lab=fine3b}
+C {lab_pin.sym} 3480 720 0 0 {name=l243 lab=fine3}
+C {lab_pin.sym} 3520 720 0 1 {name=l244 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 840 0 0 {name=MNF3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 810 0 1 {name=l245 lab=fine3b}
+C {lab_pin.sym} 3520 870 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 3480 840 0 0 {name=l247 lab=fine3}
+C {lab_pin.sym} 3520 840 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 960 0 0 {name=MPF4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 930 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 3520 990 0 1 {name=l250 lab=fine4b}
+C {lab_pin.sym} 3480 960 0 0 {name=l251 lab=fine4}
+C {lab_pin.sym} 3520 960 0 1 {name=l252 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1080 0 0 {name=MNF4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 1050 0 1 {name=l253 lab=fine4b}
+C {lab_pin.sym} 3520 1110 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 3480 1080 0 0 {name=l255 lab=fine4}
+C {lab_pin.sym} 3520 1080 0 1 {name=l256 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNCa0 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 -30 0 1 {name=l257 lab=f1}
+C {lab_pin.sym} 4220 30 0 1 {name=l258 lab=ca0}
+C {lab_pin.sym} 4180 0 0 0 {name=l259 lab=fine0}
+C {lab_pin.sym} 4220 0 0 1 {name=l260 lab=vss}
+T {TG on the top plate: an open switch leaves no floating plate on f} 4270 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 120 0 0 {name=MPCa0 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 90 0 1 {name=l261 lab=ca0}
+C {lab_pin.sym} 4220 150 0 1 {name=l262 lab=f1}
+C {lab_pin.sym} 4180 120 0 0 {name=l263 lab=fine0b}
+C {lab_pin.sym} 4220 120 0 1 {name=l264 lab=vdd}
+T {1 x the bit-0 switch, fingers in pairs} 4270 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ca0 model=cap_cmim w=1.340e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 210 0 1 {name=l265 lab=ca0}
+C {lab_pin.sym} 4200 270 0 1 {name=l266 lab=vss}
+T {strip of exactly 2^bit units, perimeter included} 4240 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 360 0 0 {name=MNCa1 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 330 0 1 {name=l267 lab=f1}
+C {lab_pin.sym} 4220 390 0 1 {name=l268 lab=ca1}
+C {lab_pin.sym} 4180 360 0 0 {name=l269 lab=fine1}
+C {lab_pin.sym} 4220 360 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 480 0 0 {name=MPCa1 l=0.13u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 450 0 1 {name=l271 lab=ca1}
+C {lab_pin.sym} 4220 510 0 1 {name=l272 lab=f1}
+C {lab_pin.sym} 4180 480 0 0 {name=l273 lab=fine1b}
+C {lab_pin.sym} 4220 480 0 1 {name=l274 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=Ca1 model=cap_cmim w=2.731e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 570 0 1 {name=l275 lab=ca1}
+C {lab_pin.sym} 4200 630 0 1 {name=l276 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 720 0 0 {name=MNCa2 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 690 0 1 {name=l277 lab=f1}
+C {lab_pin.sym} 4220 750 0 1 {name=l278 lab=ca2}
+C {lab_pin.sym} 4180 720 0 0 {name=l279 lab=fine2}
+C {lab_pin.sym} 4220 720 0 1 {name=l280 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 840 0 0 {name=MPCa2 l=0.13u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 810 0 1 {name=l281 lab=ca2}
+C {lab_pin.sym} 4220 870 0 1 {name=l282 lab=f1}
+C {lab_pin.sym} 4180 840 0 0 {name=l283 lab=fine2b}
+C {lab_pin.sym} 4220 840 0 1 {name=l284 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4200 960 0 0 {name=Ca2 model=cap_cmim w=5.514e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 930 0 1 {name=l285 lab=ca2}
+C {lab_pin.sym} 4200 990 0 1 {name=l286 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1080 0 0 {name=MNCa3 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1050 0 1 {name=l287 lab=f1}
+C {lab_pin.sym} 4220 1110 0 1 {name=l288 lab=ca3}
+C {lab_pin.sym} 4180 1080 0 0 {name=l289 lab=fine3}
+C {lab_pin.sym} 4220 1080 0 1 {name=l290 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1200 0 0 {name=MPCa3 l=0.13u w=9.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1170 0 1 {name=l291 lab=ca3}
+C {lab_pin.sym} 4220 1230 0 1 {name=l292 lab=f1}
+C {lab_pin.sym} 4180 1200 0 0 {name=l293 lab=fine3b}
+C {lab_pin.sym} 4220 1200 0 1 {name=l294 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4200 1320 0 0 {name=Ca3 model=cap_cmim w=11.079e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 1290 0 1 {name=l295 lab=ca3}
+C {lab_pin.sym} 4200 1350 0 1 {name=l296 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1440 0 0 {name=MNCa4 l=0.13u w=9.6u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4220 1410 0 1 {name=l297 lab=f1}
+C {lab_pin.sym} 4220 1470 0 1 {name=l298 lab=ca4}
+C {lab_pin.sym} 4180 1440 0 0 {name=l299 lab=fine4}
+C {lab_pin.sym} 4220 1440 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1560 0 0 {name=MPCa4 l=0.13u w=19.2u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4220 1530 0 1 {name=l301 lab=ca4}
+C {lab_pin.sym} 4220 1590 0 1 {name=l302 lab=f1}
+C {lab_pin.sym} 4180 1560 0 0 {name=l303 lab=fine4b}
+C {lab_pin.sym} 4220 1560 0 1 {name=l304 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4200 1680 0 0 {name=Ca4 model=cap_cmim w=22.209e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 1650 0 1 {name=l305 lab=ca4}
+C {lab_pin.sym} 4200 1710 0 1 {name=l306 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=MNCb0 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 -30 0 1 {name=l307 lab=f2}
+C {lab_pin.sym} 4920 30 0 1 {name=l308 lab=cb0}
+C {lab_pin.sym} 4880 0 0 0 {name=l309 lab=fine0}
+C {lab_pin.sym} 4920 0 0 1 {name=l310 lab=vss}
+T {TG on the top plate: an open switch leaves no floating plate on f} 4970 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 120 0 0 {name=MPCb0 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 90 0 1 {name=l311 lab=cb0}
+C {lab_pin.sym} 4920 150 0 1 {name=l312 lab=f2}
+C {lab_pin.sym} 4880 120 0 0 {name=l313 lab=fine0b}
+C {lab_pin.sym} 4920 120 0 1 {name=l314 lab=vdd}
+T {1 x the bit-0 switch, fingers in pairs} 4970 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4900 240 0 0 {name=Cb0 model=cap_cmim w=1.340e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4900 210 0 1 {name=l315 lab=cb0}
+C {lab_pin.sym} 4900 270 0 1 {name=l316 lab=vss}
+T {strip of exactly 2^bit units, perimeter included} 4940 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 360 0 0 {name=MNCb1 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 330 0 1 {name=l317 lab=f2}
+C {lab_pin.sym} 4920 390 0 1 {name=l318 lab=cb1}
+C {lab_pin.sym} 4880 360 0 0 {name=l319 lab=fine1}
+C {lab_pin.sym} 4920 360 0 1 {name=l320 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 480 0 0 {name=MPCb1 l=0.13u w=2.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 450 0 1 {name=l321 lab=cb1}
+C {lab_pin.sym} 4920 510 0 1 {name=l322 lab=f2}
+C {lab_pin.sym} 4880 480 0 0 {name=l323 lab=fine1b}
+C {lab_pin.sym} 4920 480 0 1 {name=l324 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4900 600 0 0 {name=Cb1 model=cap_cmim w=2.731e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4900 570 0 1 {name=l325 lab=cb1}
+C {lab_pin.sym} 4900 630 0 1 {name=l326 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 720 0 0 {name=MNCb2 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 690 0 1 {name=l327 lab=f2}
+C {lab_pin.sym} 4920 750 0 1 {name=l328 lab=cb2}
+C {lab_pin.sym} 4880 720 0 0 {name=l329 lab=fine2}
+C {lab_pin.sym} 4920 720 0 1 {name=l330 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 840 0 0 {name=MPCb2 l=0.13u w=4.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 810 0 1 {name=l331 lab=cb2}
+C {lab_pin.sym} 4920 870 0 1 {name=l332 lab=f2}
+C {lab_pin.sym} 4880 840 0 0 {name=l333 lab=fine2b}
+C {lab_pin.sym} 4920 840 0 1 {name=l334 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4900 960 0 0 {name=Cb2 model=cap_cmim w=5.514e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4900 930 0 1 {name=l335 lab=cb2}
+C {lab_pin.sym} 4900 990 0 1 {name=l336 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1080 0 0 {name=MNCb3 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 1050 0 1 {name=l337 lab=f2}
+C {lab_pin.sym} 4920 1110 0 1 {name=l338 lab=cb3}
+C {lab_pin.sym} 4880 1080 0 0 {name=l339 lab=fine3}
+C {lab_pin.sym} 4920 1080 0 1 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1200 0 0 {name=MPCb3 l=0.13u w=9.6u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 1170 0 1 {name=l341 lab=cb3}
+C {lab_pin.sym} 4920 1230 0 1 {name=l342 lab=f2}
+C {lab_pin.sym} 4880 1200 0 0 {name=l343 lab=fine3b}
+C {lab_pin.sym} 4920 1200 0 1 {name=l344 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4900 1320 0 0 {name=Cb3 model=cap_cmim w=11.079e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4900 1290 0 1 {name=l345 lab=cb3}
+C {lab_pin.sym} 4900 1350 0 1 {name=l346 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1440 0 0 {name=MNCb4 l=0.13u w=9.6u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 1410 0 1 {name=l347 lab=f2}
+C {lab_pin.sym} 4920 1470 0 1 {name=l348 lab=cb4}
+C {lab_pin.sym} 4880 1440 0 0 {name=l349 lab=fine4}
+C {lab_pin.sym} 4920 1440 0 1 {name=l350 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1560 0 0 {name=MPCb4 l=0.13u w=19.2u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4920 1530 0 1 {name=l351 lab=cb4}
+C {lab_pin.sym} 4920 1590 0 1 {name=l352 lab=f2}
+C {lab_pin.sym} 4880 1560 0 0 {name=l353 lab=fine4b}
+C {lab_pin.sym} 4920 1560 0 1 {name=l354 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4900 1680 0 0 {name=Cb4 model=cap_cmim w=22.209e-6 l=1.340e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4900 1650 0 1 {name=l355 lab=cb4}
+C {lab_pin.sym} 4900 1710 0 1 {name=l356 lab=vss}

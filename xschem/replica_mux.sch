@@ -1,0 +1,85 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -900 -900 0 0 {name=p1 lab=in}
+C {opin.sym} -900 -870 0 0 {name=p2 lab=out}
+C {iopin.sym} -900 -840 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -900 -810 0 0 {name=p4 lab=vss}
+T {replica_mux: one input path of tap_mux with its loads} -900 -1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPT l=0.26u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 20 30 0 1 {name=l6 lab=tb}
+C {lab_pin.sym} -20 0 0 0 {name=l7 lab=in}
+C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vdd}
+T {tap inverter} 70 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNT l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 90 0 1 {name=l9 lab=tb}
+C {lab_pin.sym} 20 150 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} -20 120 0 0 {name=l11 lab=in}
+C {lab_pin.sym} 20 120 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 210 0 1 {name=l13 lab=x}
+C {lab_pin.sym} 20 270 0 1 {name=l14 lab=tb}
+C {lab_pin.sym} -20 240 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 20 240 0 1 {name=l16 lab=vss}
+T {selected TG} 70 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MPA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l17 lab=tb}
+C {lab_pin.sym} 20 390 0 1 {name=l18 lab=x}
+C {lab_pin.sym} -20 360 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 20 360 0 1 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MND1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l21 lab=x}
+C {lab_pin.sym} 20 510 0 1 {name=l22 lab=vss}
+C {lab_pin.sym} -20 480 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 20 480 0 1 {name=l24 lab=vss}
+T {deselected TGs of the other taps} 70 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPD1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 20 630 0 1 {name=l26 lab=x}
+C {lab_pin.sym} -20 600 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MND2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 690 0 1 {name=l29 lab=x}
+C {lab_pin.sym} 20 750 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} -20 720 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 20 720 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=MPD2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 810 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 20 870 0 1 {name=l34 lab=x}
+C {lab_pin.sym} -20 840 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 20 840 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=MND3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l37 lab=x}
+C {lab_pin.sym} 20 990 0 1 {name=l38 lab=vss}
+C {lab_pin.sym} -20 960 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 20 960 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1080 0 0 {name=MPD3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1050 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 20 1110 0 1 {name=l42 lab=x}
+C {lab_pin.sym} -20 1080 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 20 1080 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPO l=0.26u w=4.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 20 1230 0 1 {name=l46 lab=out}
+C {lab_pin.sym} -20 1200 0 0 {name=l47 lab=x}
+C {lab_pin.sym} 20 1200 0 1 {name=l48 lab=vdd}
+T {output inverter} 70 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=MNO l=0.26u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 1 {name=l49 lab=out}
+C {lab_pin.sym} 20 1350 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} -20 1320 0 0 {name=l51 lab=x}
+C {lab_pin.sym} 20 1320 0 1 {name=l52 lab=vss}
+C {devices/capa.sym} 0 1440 0 0 {name=Cwire_tb value=1f m=1}
+C {lab_pin.sym} 0 1410 0 1 {name=l53 lab=tb}
+C {lab_pin.sym} 0 1470 0 1 {name=l54 lab=vss}
+T {estimated wire} 40 1430 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1560 0 0 {name=Cwire_x value=3f m=1}
+C {lab_pin.sym} 0 1530 0 1 {name=l55 lab=x}
+C {lab_pin.sym} 0 1590 0 1 {name=l56 lab=vss}
+C {devices/capa.sym} 0 1680 0 0 {name=Cwire_out value=3f m=1}
+C {lab_pin.sym} 0 1650 0 1 {name=l57 lab=out}
+C {lab_pin.sym} 0 1710 0 1 {name=l58 lab=vss}
