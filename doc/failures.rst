@@ -239,3 +239,59 @@ project.
    detector resolves K to whole steps only (the listed logic misses). Not
    yet traced: a fine-stage bench of the step at each code is needed. The
    quarter errors at tt and ff (+7.3 and -12.6 ps) include its effect.
+
+11 Logic, second cut
+====================
+
+Each entry is a failure of the logic met in its bench on the loop model
+(``make logic-bench``, ``make logic-sweep``) or in the review of the first
+cut, with its cause and fix.
+
+11.1 Calibration from a preset reads K a whole step off (open, listed)
+   The cases R5_preset_plus4 and R5_preset_minus4 preset the loop without K
+   and get K 13.00 for a tau/delta of 13.50. Traced: the first window at
+   tap 14 holds codes 16 and 17 around the lock point 16.59 and the second
+   at tap 15 codes 3 and 4 around 3.09, so K is (132 - 28)/8 = 13.00. The
+   arithmetic is exact. A noiseless detector dithers evenly between the two
+   codes around each lock point, so two windows one tap apart resolve K to
+   a whole step. Windows two taps apart would halve that, but the fine
+   range holds them for few lock points only. Fix for the transistor loop:
+   OVERRIDE carries K (bit 2, bits 8:3), and a preset with K enters lock
+   detection with no calibration (cases preset_k, lock 21 to 31 cycles
+   after the write). The two cases stay listed misses.
+
+11.2 The preset band reached the outputs about 40 ns after reset
+   Cause: register writes in the two cycles after the reset release were
+   lost behind the sequencer's synchroniser, so the loop bench wrote MCODE,
+   force and preset from the third edge, and band 0 drove the bias until
+   then (section 6.2). Fix: the register file is released by ``rst_n``
+   itself, and a preset written during the synchroniser is kept and taken
+   at the third edge. MCODE at the first edge and OVERRIDE at the second put
+   band, codes and K out after the third (case preset_k_at_reset).
+
+11.3 A clock at two or three times its rate was tracked at 2T or 3T
+   Cause: once tracking began, nothing checked the harmonic, and the carry
+   rule never fired because the code stayed in taps 9 to 16 (review finding
+   F9). Fix: a probe of 11/16 of the master delay every 1024 cycles in
+   lock, which samples early only at D = T, and a restart of the search
+   when it samples late. The six F9_jump cases end locked at D = T or with
+   the range flag after one probe.
+
+11.4 A dead detector line left the loop stopped for good
+   Cause: a detector output held for 140 cycles or more drove the code to
+   an end, the search then failed and NO_RANGE waited for a restart through
+   CTRL (review finding F10). Fix: with auto relock on, NO_RANGE and
+   CAL_FAIL start the search again after 32 cycles, and the range flag
+   clears when a band is accepted. The ten F10_stuck cases (8 to 600
+   cycles) end locked 107 to 149 cycles after recovery.
+
+11.5 A new interval waited for the old one to run out
+   Cause: the interval counter was reloaded only at an update, so a return
+   from k = 15 to 0 acted up to 32767 cycles later (by reading the first-cut
+   RTL). The review also saw the 6-bit tally wrap with the master running
+   through a long interval (finding F11). On this RTL the bench could not
+   make the master run through one, because it is gated from k = 5 in
+   compensated mode and fallback mode updates every cycle. Fix: a write of
+   INTERVAL makes the next cycle an update, and only the last 31 cycles
+   before an update vote, so the tally cannot wrap. Cases F11_k15_to_k0,
+   F11_k15_running and F11_k15_asleep move toward T, one step at a time.

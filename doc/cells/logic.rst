@@ -10,12 +10,14 @@ detector decision ``early`` once a cycle and drives the bias band, the mode,
 the master clock gate and the master and slave codes. A code is
 ``{C-1, F}``, with C the tap (1 to 16) and F the fine code (0 to 31), so the
 master delay is ``C*tau + F*delta`` and K is ``tau/delta``. The logic is one
-SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 1826 generic
-cells, of which 163 are flip-flops (``make logic-lint``).
+SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2400 generic
+cells, of which 199 are flip-flops (``make logic-lint``, 2026-12-21).
 
-The power-on reset ``rst_n`` is applied asynchronously and released through
-a two-flop synchroniser, so register writes in the two cycles after its
-release are lost.
+The power-on reset ``rst_n`` is applied asynchronously to every flop. The
+register file is released with ``rst_n`` itself and takes writes from the
+first clock edge after the release, because each of its flops holds its
+reset value until it is written. The sequencer is released through a
+two-flop synchroniser and starts at the third edge.
 
 1.1 Ports
 ~~~~~~~~~
@@ -53,13 +55,17 @@ ran through the two cycles behind it. At the shortest interval the master
 therefore moves at most every second cycle, and in lock its code
 alternates between the two codes on either side of the lock point.
 
-The bias needs 50 ns after a band step, which is 6.7 cycles at 533 MHz.
-Because a sample reflects the compare of the cycle before last, the logic
-takes its first sample 8 cycles after a one-band step, which leaves the
-bias 7 cycles, and 9 cycles after a jump of more than one band, which
-leaves 8. A jump is a restart, a mode change, the return to band 0 after a
-failed re-acquisition, or a preset to a distant band. Line fill after
-reset takes the same 9 cycles.
+The wait after a band step follows from the parameter ``BAND_STEP_PS``, the
+time that the bias takes to settle a one-band step to 1% at the slowest
+corner (50 ns). It is counted in cycles of the fastest logic clock (7.5 ns
+at 533 MHz). Because a sample reflects the compare of the cycle before
+last, the first sample after a one-band step is taken ``STEP_WAIT =
+ceil(BAND_STEP_PS / 7.5 ns) + 1`` cycles after it (8 for 50 ns), which
+leaves the bias the whole band step, and one cycle later after a jump of
+more than one band (``JUMP_WAIT``, 9). A jump is a restart, a mode change,
+the return to band 0 after a failed re-acquisition or a harmonic probe, or
+a preset to a distant band. Line fill after reset takes the same 9
+cycles.
 
 1.3 State machine
 ~~~~~~~~~~~~~~~~~
@@ -80,17 +86,21 @@ Code State        Action and exit
 7    LOCK_DETECT  Tracks until four direction reversals are counted.
 8    LOCKED       Tracks at the interval of INTERVAL, ``lock`` high.
 9    HOLD         Loss of lock with auto relock off. Codes held.
-10   NO_RANGE     ``out_of_range`` high, the search stopped.
+10   NO_RANGE     ``out_of_range`` high, the search stopped. With auto
+                  relock on, the search starts again after 32 cycles.
 11   CAL_FAIL     K could not be measured. Tracks within the fine range,
-                  never declares lock.
+                  never declares lock. With auto relock on, the search
+                  starts again after 32 cycles.
 12   FORCED       OVERRIDE force set. Codes from MCODE and SCODE.
 13   CAL_PROBE    Probes the next tap at fine 0 to place the second window.
+14   HARMONIC     Probes 11/16 of the master delay in lock (section 1.7).
 ==== ============ ===============================================================
 
 Acquisition runs FILL, BAND_SEARCH, COARSE, FINE, CAL_FIRST, CAL_SECOND and,
 when fewer than four reversals were seen in CAL_SECOND, LOCK_DETECT. A
-restart (CTRL restart bit, a change of CTRL mode, enable set again, or force
-released) returns to FILL.
+preset that carries K enters LOCK_DETECT at once. A restart (CTRL restart
+bit, a change of CTRL mode, enable set again, or force released) returns to
+FILL.
 
 1.4 Search
 ~~~~~~~~~~
@@ -101,7 +111,8 @@ samples. A sample of delay x is high when x modulo T lies above
 tap 10, tap 4 and tap 3 in turn, and accepts the band when tap 16 is low,
 tap 10 high and taps 4 and 3 low. It stops at the first probe that fails.
 A failed band moves the search to the next slower band, and rejecting band
-7 raises ``out_of_range``.
+7 raises ``out_of_range``. The flag stays high through the searches that
+follow with auto relock on, and clears when a band is accepted.
 
 On band 0 every outcome other than acceptance is followed by probes of
 taps 6, 5 and 3, and a high one raises ``out_of_range``, because the clock
@@ -165,12 +176,14 @@ and its error stays below one step. Its effect on the strobe is
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Tracking moves F by one step per update, by the majority of the valid votes
-in the interval. Acquisition and lock detection update every cycle. In lock
-the interval is ``2^k`` cycles in compensated mode and one cycle in
-fallback mode. In compensated mode the master is gated off for each
-interval except the last ``wake + 2`` cycles before the update (refill,
-latency and ``wake`` samples). An interval shorter than ``wake + 4`` cycles
-keeps the master running.
+in the interval. Only the last 31 cycles before an update vote, so the
+6-bit tally cannot wrap at any interval. Acquisition and lock detection
+update every cycle. In lock the interval is ``2^k`` cycles in compensated
+mode and one cycle in fallback mode. A write of INTERVAL makes the next
+cycle an update, so a new interval applies at once. In compensated mode
+the master is gated off for each interval except the last ``wake + 2``
+cycles before the update (refill, latency and ``wake`` samples). An
+interval shorter than ``wake + 4`` cycles keeps the master running.
 
 A fine code that leaves 0 to 31 carries into C by K rounded. Loss of lock
 is declared on a carry beyond tap 16 or below tap 9, or on a run of more
@@ -180,7 +193,27 @@ search, and the full band search only when both end at the edge of their
 range. Each success leads to LOCK_DETECT, keeping K. With auto relock off
 the loop enters HOLD.
 
-1.7 Slave mapping
+With auto relock on, NO_RANGE and CAL_FAIL start the search again from
+band 0 after 32 cycles, and keep doing so until it succeeds. A detector
+output that is stuck for a while therefore costs a few searches, and lock
+returns within one search of the line's recovery.
+
+1.7 Harmonic check
+~~~~~~~~~~~~~~~~~~
+
+Tracking alone cannot tell D = T from D = 2T or 3T, which a clock that
+jumps while locked can leave. In lock, at the first update after 1024
+cycles, the master is set for one probe (four cycles and three samples) to
+a code of 11/16 of its position ``C*K + F``. That delay samples early at
+D = T (0.69T) and late at 2T (0.38T past the edge) and at 3T (0.06T past
+it), for duty cycles of 32 to 62%. With ``11C = 16m + r`` the probe is tap
+m with the fine code ``r*K/16 + 11F/16``, moved to tap m+1 where it
+exceeds 31. An early probe returns to tracking with a fresh interval. A
+late one drops lock, sets the sticky loss-of-lock bit and starts the band
+search from band 0 (HOLD with auto relock off). The probe leaves band and
+``s_code`` alone, so the strobe does not move.
+
+1.8 Slave mapping
 ~~~~~~~~~~~~~~~~~
 
 The slave takes a quarter of the master position ``C*K + F``, with F
@@ -190,31 +223,43 @@ quarter is ``q*K + (r*K + F)/4``, and the second term lies below 2K for K
 of 10 or more, so ``C_s`` is q or q+1 after one compare and ``F_s`` is the
 rest rounded to a step. The slave code is loaded at the end of each block,
 and a new K maps the average of the calibration window at the edge that
-sets it. The mapping error is at most half a step.
+sets it. A preset maps its own code at the edge that takes it. The mapping error is at most half a step.
 
-1.8 Preset, track and force
+1.9 Preset, track and force
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A write of OVERRIDE with preset set and force clear loads band, C and F
-from MCODE at that edge and enters CAL_FIRST. Votes wait for the bias as in
-section 1.2 when the band changes, and never less than a wait that is still
-running. Lock is declared at the end of the second calibration window,
-since reversals are counted there, and never before K is set. With force
-set, band and ``m_code`` follow MCODE, ``s_code`` follows SCODE, the loop is
-frozen and ``master_on`` is high.
+from MCODE at that edge. With the K bit set it also loads K from the same
+write, maps the slave code from the preset code at that edge, and enters
+LOCK_DETECT, so lock is declared at the fourth reversal with no
+calibration. An acquisition gear then doubles each step that follows one
+in the same direction, until the first reversal, where the fine code
+leaves room for it. Without the K bit the preset enters CAL_FIRST and
+declares lock at the end of the second calibration window, never before K
+is set. Votes wait for the bias as in section 1.2 when the band changes,
+and never less than a wait that is still running.
+
+A preset written while the sequencer is still in its reset synchroniser is
+kept and taken at the third edge after the release. A write of MCODE at
+the first edge and of OVERRIDE at the second therefore puts the preset
+band, codes and K on the outputs after the third edge, before the bias has
+seen band 0 for more than three cycles.
+
+With force set, band and ``m_code`` follow MCODE, ``s_code`` follows SCODE,
+the loop is frozen and ``master_on`` is high. The K bit loads K here too.
 
 2 Register map
 --------------
 
-The registers are listed in the following table. Bits 15 to 12 are
-reserved in every register and read 0.
+The registers are listed in the following table. Bits that the field
+table leaves out are reserved. They are ignored on a write and read 0.
 
 ======= ========== ======= =======================================================
 Address Name       Reset   Content
 ======= ========== ======= =======================================================
 0       CTRL       0x0007  enable, mode, auto relock, restart
 1       INTERVAL   0x0030  update exponent k, wake samples
-2       OVERRIDE   0x0000  force, preset and track
+2       OVERRIDE   0x0000  force, preset and track, K of the preset
 3       MCODE      0x0000  band, C-1 and F to force or preset
 4       SCODE      0x0000  C_s-1 and F_s to force
 5       CODES      0x01e0  band, C-1 and F now (read only)
@@ -236,6 +281,9 @@ INTERVAL   3:0     RW     k, update interval ``2^k`` cycles in lock, compensated
 INTERVAL   7:4     RW     wake, valid samples before each update, 3 where set lower
 OVERRIDE   0       RW     force codes from MCODE and SCODE, loop frozen
 OVERRIDE   1       W1     start preset and track from MCODE, ignored with bit 0 set
+OVERRIDE   2       RW     the preset or force carries K from bits 8:3 (no calibration)
+OVERRIDE   8:3     RW     K in quarter steps for bit 2, 40 to 63 (a value under 40
+                          is taken as 40)
 MCODE      4:0     RW     F
 MCODE      8:5     RW     C-1
 MCODE      11:9    RW     band
@@ -245,9 +293,9 @@ CODES      4:0     RO     F
 CODES      8:5     RO     C-1
 CODES      11:9    RO     band
 SLAVE      8:0     RO     ``s_code``
-SLAVE      15:10   RO     K in quarter steps, 54 at reset, 40 to 63 once measured
+SLAVE      15:10   RO     K in quarter steps, 54 at reset, 40 to 63 once measured or preset
 STATUS     0       RO     lock
-STATUS     1       W1C    loss of lock, sticky
+STATUS     1       W1C    loss of lock or a late harmonic probe, sticky
 STATUS     2       RO     out of range
 STATUS     3       RO     last detector sample
 STATUS     7:4     RO     state (section 1.3)
@@ -258,12 +306,13 @@ STATUS     8       RO     ``master_on``
 --------
 
 Cycle counts are in ``clk_logic`` cycles and are listed in the following
-table, with the figures of ``make logic-bench`` and ``make logic-sweep``.
+table, with the figures of ``make logic-bench`` and ``make logic-sweep``
+(2026-12-21).
 
 ====================================== ===========================================
 Step                                   Cycles
 ====================================== ===========================================
-Reset release                          2
+Reset release to the sequencer         2
 Line fill after reset or mode change   9 to the first sample
 Probe (apply, unreliable sample, 3)    4
 Band step (8 for the bias, 3)          11 to decide tap 16
@@ -277,18 +326,23 @@ Lock from reset, model                 76 to 181 (bench), 189 at most (sweep),
                                        2.49 us at 300 MHz
 Range flag from reset                  16 (800 MHz), 20 (975 MHz), 30 at most
                                        for D16/T of 1.5 to 6
-Preset and track to lock, 4 steps      35 and 37 (bench, K 13.5), 43 at most
+Preset with K to lock, 8 steps         21 to 29 after the write (bench and
+                                       sweep), 29 to 31 from the reset release
+Preset without K to lock, 4 steps      35 and 37 (bench, K 13.5), 43 at most
                                        at tap C for K of 12 to 15.5 (sweep)
-Preset and track to lock, 8 steps      43 and 45 (bench, K 13.5), 53 at most
+Preset without K to lock, 8 steps      43 and 45 (bench, K 13.5), 53 at most
                                        (sweep)
-Slave code after a block or a new K    1
+Harmonic probe                         every 1024 cycles in lock, 4 cycles
+Retry after NO_RANGE or CAL_FAIL       32
+Slave code after a block, K or preset  1
 Master awake per interval, k >= 3      ``wake + 2``
 ====================================== ===========================================
 
 The worst lock from reset is on the fast table at 300 MHz, where the
-search steps through all eight bands. The sweep bounds each preset run by a budget of 32
-cycles, plus 2 for every step walked to the first lock point and from the
-start of the second window to its own, plus 4 for a side probe.
+search steps through all eight bands. The sweep bounds each preset run
+without K by a budget of 32 cycles, plus 2 for every step walked to the
+first lock point and from the start of the second window to its own, plus
+4 for a side probe, and each preset with K by 40 cycles.
 
 4 Co-simulation wrapper
 -----------------------
@@ -342,32 +396,54 @@ The bench ``tests/logic/logic_tb.sv`` closes the loop around a behavioural
 model (``tests/logic/loop_model.sv``) of the line, the sampling detector with
 its two-cycle latency, band settling and master refill. The model gives a
 random answer for a sample right after a code change, for a stopped master,
-and for 7 cycles after a one-band step or 8 after a larger band jump or a
-mode change. It marks each such sample, and the bench counts every one that
-the logic uses. The bench can also invert single detector decisions. The
-band tables are geometric in steps of 1.2 unless a case says otherwise.
-Band 0 is 141 ps on the slow table, band 7 is 229 ps on the fast table, and
-the typical table starts at 95 ps. The sweep ``tests/logic/sweep_tb.sv``
-runs the same model over corners, clocks, duty cycles, K, presets and
-period steps.
+and after a band step for ``ceil(BAND_STEP_PS / 7.5 ns)`` cycles (7), or one
+more after a larger band jump or a mode change. It takes the band step from
+the logic's parameter but not the logic's own wait, and it marks each such
+sample, and the bench counts every one that the logic uses. The bench can
+also invert single detector decisions and hold the detector output high or
+low. Most cases use geometric band tables in steps of 1.2, where band 0 is
+141 ps on the slow table, band 7 is 229 ps on the fast table, and the
+typical table starts at 95 ps. The cases named ``table_`` use the band
+table of section 5.2 with each band's own K. The sweep
+``tests/logic/sweep_tb.sv`` runs the same model over corners, clocks, duty
+cycles, K, presets, period steps and the band table.
 
 Each case has a name, and ``tests/logic/known_misses.txt`` lists the cases
 that fail with the reason. Each bench prints ``failures`` (every failing
 case), ``unlisted_failures`` and ``listed_passes`` (listed cases that pass
 or did not run). ``make logic-test`` fails when either of the last two is
 not 0, when the reset or co-simulation checks fail, or when a tool or a
-result line is missing, and it ends by printing the listed misses.
+result line is missing, and it ends by printing the listed misses. The
+sign-off rows are ``logic.failures`` (0, the specification's) and
+``logic.unlisted_failures`` (0, the project's own).
 
-5.2 Results
+5.2 Band table
+~~~~~~~~~~~~~~
+
+``tests/cases/band_tables.txt`` holds tau, delta and K of every band at the
+three corners. ``make band-tables`` writes it with
+``tests/logic/band_tables.py`` from the figures ``tau_band<b>_ps``,
+``delta_band<b>_ps`` and ``k_band<b>`` that the line bench prints, read
+from the ``command.log`` of each corner under
+``build/signoff/segtap.sim.line`` (left by ``signoff sim
+signoff/segtap.toml line --corner NAME``) or ``build/signoff/segtap`` (a
+whole run). It fails, and leaves the table alone, when a corner, a figure
+or a number is missing or when K differs from tau/delta by more than 2%.
+The line bench does not print these figures yet, so the committed table
+is a hand table from the plan's budgets and says so in its first lines.
+
+5.3 Results
 ~~~~~~~~~~~
 
-The results of ``make logic-bench`` are listed in the following table.
+The results of ``make logic-bench`` (2026-12-21, 96 cases) are listed in
+the following table.
 
 ========================= ====== ==============================================================
 Case                      Result Figures
 ========================= ====== ==============================================================
 reset_values              PASS   every register at its reset value
-register_fields           PASS   INTERVAL, MCODE and SCODE read back as written
+register_fields           PASS   INTERVAL, OVERRIDE (with K), MCODE and SCODE read back as
+                                 written
 band_search (13)          PASS   right band at 45% and 55% duty, 300, 400 and 533 MHz, slow and
                                  fast tables, no range flag, lock in 76 to 181 cycles (2.41 us
                                  at 300 MHz)
@@ -380,10 +456,16 @@ relock (2)                PASS   +450 ps relocks from the fine search in 29 cycl
                                  full search in 198 cycles
 loss_clear (2)            PASS   sticky bit cleared by a write of 1
 hold                      PASS   auto relock off parks the loop in HOLD
-R5_preset (2)             MISS   lock 37 and 39 cycles after the write, only after K was set, but
-                                 K 13.00 against tau/delta 13.50
+R5_preset (2)             MISS   preset without K, lock 37 and 39 cycles after the write, only
+                                 after K was set, but K 13.00 against tau/delta 13.50
 preset_after_step         PASS   preset to the band that the search stepped to a cycle before, no
                                  unreliable sample used, lock after 28 cycles
+preset_k (5)              PASS   preset with K 4 and 8 steps from lock at three corners, codes and
+                                 K out at the write edge, no calibration, lock 23 to 29 cycles
+                                 after the write, slave error 0.02 to 0.54 steps
+preset_k_at_reset (2)     PASS   MCODE and OVERRIDE at the first two edges after reset, codes,
+                                 slave code and K out after the third edge, band never 0 after
+                                 it, lock 29 and 31 cycles after the release
 preset_glitch             PASS   8 steps off with two wrong decisions in the walk, window codes
                                  within 0.8 steps of T, lock after 47 cycles, K 13.00
 preset_error (4)          PASS   -8, -4, +4 and +8 steps at tap 15, 8 reversals before lock, lock
@@ -397,25 +479,52 @@ K_span_preset (2)         PASS   K 15.5, preset at tap 14 with lock points 15.25
 R9_k_error (2)            PASS   model K 12.5 and 14.5 measured as 13 and 14, slave error -0.09
                                  and -0.71 steps
 K_resolution (2)          PASS   worst K error 0.50 (K 13.5) and 0.80 (K 13.2) over 12 lock points
-R4_sleep (2)              PASS   k = 4 and 15, 32 intervals, net change 0 steps, no loss of lock,
-                                 master awake 30.9% and 0.02% of cycles
-calibration_fail (2)      PASS   fine span of 0.89 and 4.43 coarse steps, no lock, CAL_FAIL,
-                                 K left at 13.5
+R4_sleep (2)              PASS   k = 4 and 15, 32 intervals, net change 0 and 1 steps, no loss of
+                                 lock, master awake 30.9% and 0.03% of cycles
+calibration_fail (2)      PASS   fine span of 0.89 and 4.43 coarse steps, no lock in 2000
+                                 cycles, 12 failures each tried again, K left at 13.5
+F10_stuck (10)            PASS   detector held high or low for 8, 40, 140, 300 and 600 cycles in
+                                 lock: lock kept up to 40 cycles, else lock again 107 to 149
+                                 cycles after recovery (limit 300, 3 us at 400 MHz) on the
+                                 right band
+F10_range_retry           PASS   flag at 800 MHz (slow table), clock back to 400 MHz, lock and
+                                 flag clear 127 cycles later
+F10_range_hold            PASS   the same with auto relock off, NO_RANGE held for 1000 cycles
+F9_jump (6)               PASS   clock jumps of 2x and 3x in lock from 300, 400 (typical table)
+                                 and 533 MHz (slow table), one harmonic probe each, then lock at
+                                 D/T of 0.994 to 0.996 (600, 800 and 900 MHz) or the range flag
+                                 (1066, 1200 and 1599 MHz)
+table (9)                 PASS   band table, three corners at 300, 400 and 533 MHz, right band,
+                                 lock in 0.57 to 2.33 us, K error 0.80 at most, slave error 0.73
+                                 steps at most
+table_preset (6)          PASS   band table, preset with the band's K 8 steps from lock at
+                                 400 MHz, lock 21 to 29 cycles after the write
+F11_k15_to_k0             PASS   k = 15 for 5000 cycles, a 3-step period step, k = 0: first move
+                                 8 cycles after the write (after a harmonic probe), toward T
+F11_k15_running           PASS   fallback (master running), k = 15, 3-step period step: first move
+                                 2 cycles later, toward T, one step
+F11_k15_asleep            PASS   compensated, k = 15, 3-step period step: first move at the next
+                                 update, toward T, one step, tally at most 2
 force                     PASS   codes held for 100 cycles, lock 122 cycles after release
 restart_mode              PASS   restart bit and mode change restart the search, fallback mode
                                  keeps the master running at k = 4
 enable                    PASS   enable 0 gives IDLE with the master off, enable 1 relocks
-sample_validity           PASS   0 of 7504 counted samples unreliable, least bias settling 7
+sample_validity           PASS   0 of 36131 counted samples unreliable, least bias settling 7
                                  cycles after a one-band step and 8 after a jump
 ========================= ====== ==============================================================
 
-The two R5 cases fail on K alone and are listed misses. A noiseless
-detector dithers evenly between the two codes around each lock point, so K
-comes out as the integer next to tau/delta (section 1.5) and lies within a
-quarter step only when tau/delta does. The other cases allow half a step of
-K error, and the resolution cases and the sweep less than one step.
+The two R5 cases preset without K and fail on K alone, and are listed
+misses. The windows were traced: at tap 14 the codes 16 and 17 around the
+lock point 16.59 (sum 132), at tap 15 the codes 3 and 4 around 3.09 (sum
+28), so K is (132 - 28)/8 = 13.00. A noiseless detector dithers evenly
+between the two codes around each lock point, so K comes out as the
+integer next to tau/delta (section 1.5) and lies within a quarter step only
+when tau/delta does. The other cases allow half a step of K error, and the
+resolution cases and the sweep less than one step. A preset that carries
+K needs no calibration, and the transistor loop uses it.
 
-The results of ``make logic-sweep`` are listed in the following table.
+The results of ``make logic-sweep`` (2026-12-21) are listed in the
+following table.
 
 ===================== ====== =================================================================
 Case                  Result Figures
@@ -432,12 +541,18 @@ sweep_k_span          PASS   1076 runs with lock points a quarter step apart, K 
                              from reset and from a preset with the lock point anywhere in 0
                              to 31. No leave, least distance from an end 0 codes, worst K
                              error 0.70
-sweep_preset          PASS   11016 runs, presets up to 8 steps from lock at taps C and C-1,
-                             every run within its cycle budget (least slack 3), worst lock 43
-                             cycles from 4 steps at tap C, 53 in all
+sweep_preset          PASS   11016 runs, presets without K up to 8 steps from lock at taps C
+                             and C-1, every run within its cycle budget (least slack 3),
+                             worst lock 43 cycles from 4 steps at tap C, 53 in all
 sweep_step            PASS   1188 runs with period steps of 100, 300 and 600 ps, relock every
                              time, no loss of lock and a longest run of 13 on 100 ps steps
-sweep_sample_validity PASS   0 of 2511180 counted samples unreliable
+sweep_table           PASS   702 runs from reset on the band table, 300 to 533 MHz in 3 MHz
+                             steps, duty 45, 50 and 55%, worst lock 2.41 us, worst K error
+                             0.80
+sweep_table_preset    PASS   1734 presets with K on the band table, up to 8 steps from lock,
+                             300 to 533 MHz in 7 MHz steps, worst lock 29 cycles after the
+                             write
+sweep_sample_validity PASS   0 of 2616425 counted samples unreliable
 ===================== ====== =================================================================
 
 The other checks are listed in the following table.
@@ -448,6 +563,18 @@ Command             Result
 make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
 make cosim-test     ``cosim_errors = 0``
 make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
-                    latch, 1826 generic cells
+                    latch, 2400 generic cells
 make logic-test     all of the above, passes with the two R5 cases as listed misses
 =================== ===========================================================================
+
+5.4 Planted fault
+~~~~~~~~~~~~~~~~~
+
+The ``[[fault]]`` of the logic, ``tests/faults/logic_band_wait_short.patch``,
+drops the pipeline cycle from ``STEP_WAIT``, so the first sample after a
+one-band step sees a bias one cycle short of its band step. In a patched
+copy, ``make logic-bench`` fails ``sample_validity`` (373 of 36167 counted
+samples unreliable, least settling 6 cycles) and prints
+``unlisted_failures = 1``, which fails the row ``logic_unlisted``. The
+sign-off fault check itself was not run here, because it reruns the whole
+specification on a clean copy first.
