@@ -282,16 +282,17 @@ cut, with its cause and fix.
    an end, the search then failed and NO_RANGE waited for a restart through
    CTRL (review finding F10). Fix: with auto relock on, NO_RANGE and
    CAL_FAIL start the search again after 32 cycles, and the range flag
-   clears when a band is accepted. The ten F10_stuck cases (8 to 600
-   cycles) end locked 107 to 149 cycles after recovery.
+   clears when a band is accepted. In the ten F10_stuck cases (8 to 600
+   cycles) lock holds up to 40 cycles and returns 107 to 149 cycles after
+   recovery where it was lost.
 
 11.5 A new interval waited for the old one to run out
    Cause: the interval counter was reloaded only at an update, so a return
    from k = 15 to 0 acted up to 32767 cycles later (by reading the first-cut
    RTL). The review also saw the 6-bit tally wrap with the master running
    through a long interval (finding F11). On this RTL the bench could not
-   make the master run through one, because it is gated from k = 5 in
-   compensated mode and fallback mode updates every cycle. Fix: a write of
+   make the master run through one, because it is gated at k of 5 and more
+   in compensated mode and fallback mode updates every cycle. Fix: a write of
    INTERVAL makes the next cycle an update, and only the last 31 cycles
    before an update vote, so the tally cannot wrap. Cases F11_k15_to_k0,
    F11_k15_running and F11_k15_asleep move toward T, one step at a time.

@@ -45,8 +45,9 @@ built yet, stand in `signoff/pending`.
 | `register.load_delay_ns` | 3.92 to 5.83 | (2T to 3T at 533 MHz) | tt, ss, ff | `register`, 2026-12-20 | schematic |
 | `slave_carry.edges_per_period` | 1 to 1 | 1 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss run by hand in signoff's environment after the fix of doc/failures.rst 6.6) | schematic |
 | `slave_carry.runts` | 0 | 0 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss as above) | schematic |
-| `logic.failures` | 2 of 57 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-20 | model (the RTL closed around the behavioural loop model) |
-| logic sweep | 0 misses in 20,700 runs | (own) | RTL | `make logic-sweep`, 2026-12-20 | model (as above) |
+| `logic.failures` | 2 of 96 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-21 | model (the RTL closed around the behavioural loop model) |
+| `logic.unlisted_failures` | 0 | 0 (own row) | RTL | `make logic-bench`, 2026-12-21 | model (as above) |
+| logic sweep | 0 misses in 23,136 runs | (own) | RTL | `make logic-sweep`, 2026-12-21 | model (as above) |
 | `logic_reset.unknown_outputs` | 0 | 0 | RTL | `make logic-reset`, 2026-12-20 | model (the RTL alone, in Icarus) |
 | pd offset | -0.27 to -1.56 ps | -10 to 10 ps | tt, ss, ff | `benches/char/pd_offset.sp` by hand (doc/cells/clocking.rst) | schematic |
 | div4 miscounts | 0 at 300 and 533 MHz | 0 | tt, ss, ff | `benches/char/div4_count.sp` by hand (doc/cells/clocking.rst) | schematic |
@@ -94,7 +95,11 @@ The tools come with the machine: ngspice 45, xschem, Verilator, Icarus
 Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `make cosim`
 builds the d_cosim library with `ngspice vlnggen` from a copy of the
 installed Verilator shim with a 64-bit bit mask (the installed one loses
-output bits above 31).
+output bits above 31). `make band-tables` rewrites the logic benches' band
+table, `tests/cases/band_tables.txt`, from the line bench's runs at the
+three corners (`signoff sim signoff/segtap.toml line --corner NAME` for
+each); until the line bench prints the band figures the table is a hand
+table.
 
 ## Layout of the repository
 
