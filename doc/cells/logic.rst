@@ -546,13 +546,17 @@ sweep_preset          PASS   11016 runs, presets without K up to 8 steps from lo
                              worst lock 43 cycles from 4 steps at tap C, 53 in all
 sweep_step            PASS   1188 runs with period steps of 100, 300 and 600 ps, relock every
                              time, no loss of lock and a longest run of 13 on 100 ps steps
+sweep_harmonic        PASS   216 runs, 3 corners, 300 to 533 MHz, duty 45 and 55%: at least
+                             one harmonic probe in lock with no false alarm, then a clock jump
+                             of 2x or 3x, after which 109 locked again at D = T and 107
+                             raised the range flag
 sweep_table           PASS   702 runs from reset on the band table, 300 to 533 MHz in 3 MHz
                              steps, duty 45, 50 and 55%, worst lock 2.41 us, worst K error
                              0.80
 sweep_table_preset    PASS   1734 presets with K on the band table, up to 8 steps from lock,
                              300 to 533 MHz in 7 MHz steps, worst lock 29 cycles after the
                              write
-sweep_sample_validity PASS   0 of 2616425 counted samples unreliable
+sweep_sample_validity PASS   0 of 2914467 counted samples unreliable
 ===================== ====== =================================================================
 
 The other checks are listed in the following table.

@@ -341,6 +341,43 @@ module sweep_tb;
     end
   endtask
 
+  // ---------------------------------------------------------------- harmonic check
+
+  // Lock, at least one harmonic probe at D = T, which must pass, then a
+  // clock jump of 2x or 3x, which must end in lock at D = T or the flag
+  int harmonic_runs      = 0;
+  int harmonic_misses    = 0;
+  int harmonic_false     = 0;
+  int harmonic_relocks   = 0;
+  int harmonic_flags     = 0;
+
+  task automatic harmonic(input int corner, input int mhz, input int duty, input int factor);
+    int  cycles, probes;
+    bit  false_alarm;
+    start(corner, 1.2, 1.0e6 / real'(mhz), duty_list[duty], 13.5, harmonic_runs + 19);
+    wait_lock(2000, cycles);
+    probes = 0;
+    false_alarm = 1'b0;
+    repeat (1100) begin
+      @(negedge clk);
+      if (dut.harmonic_failed) false_alarm = 1'b1;
+      if (dut.state == 4'd14 && dut.probe_done) probes++;
+    end
+    model.period = model.period / real'(factor);
+    repeat (1800) @(negedge clk);
+    harmonic_runs++;
+    if (false_alarm || probes == 0) harmonic_false++;
+    if (lock && !out_of_range && absolute(error_steps()) <= 2.0) harmonic_relocks++;
+    else if (out_of_range && !lock) harmonic_flags++;
+    if (false_alarm || probes == 0 || !((lock && !out_of_range && absolute(error_steps()) <= 2.0) ||
+                                        (out_of_range && !lock))) begin
+      harmonic_misses++;
+      $display("  harmonic %s %0d MHz duty %0.2f x%0d: %0d probes in lock, false alarm %0d, then lock %0d, D/T %0.3f, flag %0d",
+               corner_name[corner], mhz, duty_list[duty], factor, probes, false_alarm, lock,
+               model.master_delay(band, m_code) / model.period, out_of_range);
+    end
+  endtask
+
   // ---------------------------------------------------------------- band table
 
   // Acquisition from reset and presets that carry K on each corner of the
@@ -479,6 +516,16 @@ module sweep_tb;
     report(step_misses == 0, "sweep_step",
            $sformatf("%0d runs, %0d misses, loss of lock on 100 ps steps %0d, longest run on 100 ps steps %0d",
                      step_runs, step_misses, step_losses, step_longest));
+
+    // harmonic check
+    for (int corner = 0; corner < 3; corner++)
+      for (int mhz = 300; mhz <= 533; mhz += 13)
+        for (int duty = 0; duty < 3; duty += 2)
+          for (int factor = 2; factor <= 3; factor++)
+            harmonic(corner, mhz, duty, factor);
+    report(harmonic_misses == 0, "sweep_harmonic",
+           $sformatf("%0d runs, 300 to 533 MHz, duty 45 and 55%%, a probe at D = T then a jump of 2x or 3x: %0d misses, %0d false alarms, %0d locked again at D = T, %0d flagged",
+                     harmonic_runs, harmonic_misses, harmonic_false, harmonic_relocks, harmonic_flags));
 
     // band table
     for (int corner = 0; corner < 3; corner++)

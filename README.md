@@ -47,7 +47,7 @@ built yet, stand in `signoff/pending`.
 | `slave_carry.runts` | 0 | 0 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss as above) | schematic |
 | `logic.failures` | 2 of 96 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-21 | model (the RTL closed around the behavioural loop model) |
 | `logic.unlisted_failures` | 0 | 0 (own row) | RTL | `make logic-bench`, 2026-12-21 | model (as above) |
-| logic sweep | 0 misses in 23,136 runs | (own) | RTL | `make logic-sweep`, 2026-12-21 | model (as above) |
+| logic sweep | 0 misses in 23,352 runs | (own) | RTL | `make logic-sweep`, 2026-12-21 | model (as above) |
 | `logic_reset.unknown_outputs` | 0 | 0 | RTL | `make logic-reset`, 2026-12-20 | model (the RTL alone, in Icarus) |
 | pd offset | -0.27 to -1.56 ps | -10 to 10 ps | tt, ss, ff | `benches/char/pd_offset.sp` by hand (doc/cells/clocking.rst) | schematic |
 | div4 miscounts | 0 at 300 and 533 MHz | 0 | tt, ss, ff | `benches/char/div4_count.sp` by hand (doc/cells/clocking.rst) | schematic |
