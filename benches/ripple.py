@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# ripple.py    Strobe shift under supply ripple, in lock
+# ------------------------------------------------------------------
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure, ripple_figures, ripple_paths, spicebench  # noqa: E402
+from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice  # noqa: E402
+
+# ---------------------------------------------------------------- stimulus
+
+FREQUENCY     = 400e6
+RIPPLE_PP     = 30e-3
+RIPPLES       = (100e6, 30e6, 10e6)     # transient copies
+QUASI_STATIC  = 1e6                     # the pair of supply extremes
+STOP          = 10e-9
+MAX_STEP      = 20e-12
+OUTPUT_LOAD   = 100e-15
+PROBE_PERIODS = 2.6                     # to the second fine stage edge
+BIAS_LAG_MAX  = 0.1e-3                  # bias line off its quasi-static value at 1 MHz, pk-pk
+
+COPIES = ["clean"] + [f"ripple{int(frequency / 1e6)}" for frequency in RIPPLES] + ["high", "low"]
+
+
+# ---------------------------------------------------------------- lock code
+
+def probe(setting, band):
+    """Taps, paths against the replica and fine step at one band, from the line probe's deck
+    under KLU, read on its second edge."""
+    text = spicebench.line_deck(setting, band, FREQUENCY, 0.5, PROBE_PERIODS)
+    text = text.replace(".control", ".option klu\n.control", 1)
+    run_ngspice(setting["dir"], f"probe_band{band}.sp", text)
+    names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
+    wave = measure.read_wrdata(setting["dir"] / "line.txt", names)
+    half = setting["vdd"] / 2
+    edges = {name: measure.crossings(wave["time"], wave[name], half, "rise") for name in names[1:]}
+    short = [name for name, found in edges.items() if found.size < 2]
+    if short:
+        raise BenchError(f"{', '.join(short)} at band {band} show fewer than two edges")
+    taps = np.array([edges[f"v(tap{index})"][1] - edges["v(line_in)"][1] for index in range(1, 17)])
+    offset = edges["v(zero)"][1] - edges["v(ref)"][1] - taps[0]
+    delta = (edges["v(full)"][1] - edges["v(zero)"][1]) / 31
+    return {"taps": taps, "paths": taps + offset, "delta": delta}
+
+
+def find_lock(setting):
+    """The band that the search picks at 400 MHz, the master's lock code on it, and the slave
+    code that the logic maps from it."""
+    period = 1 / FREQUENCY
+    low, high, found = 0, 7, {}
+    while low < high:
+        middle = (low + high) // 2
+        found[middle] = probe(setting, middle)
+        if found[middle]["paths"][15] > period:
+            high = middle
+        else:
+            low = middle + 1
+    band = low
+    if band not in found:
+        found[band] = probe(setting, band)
+    line = found[band]
+    coarse, fine = ripple_figures.lock_code(line["paths"], line["delta"], period)
+    tau = measure.cell_delay(line["taps"])
+    k_steps = tau / line["delta"]
+    slave_tap, slave_fine = ripple_figures.slave_code(coarse, fine, k_steps)
+    return {"band": band, "coarse": coarse, "fine": fine, "tau": tau, "delta": line["delta"],
+            "k": k_steps, "slave_tap": slave_tap, "slave_fine": slave_fine}
+
+
+# ---------------------------------------------------------------- decks
+
+def connections(ports, slave_outputs, lock, copy):
+    """Nets of one copy: codes from tie cells on the copy's supply, as the code registers
+    would drive them, band and mode from tie cells on the logic's own supply."""
+    bits = dict(zip(slave_outputs, ripple_figures.code_word(lock["slave_tap"], lock["slave_fine"])))
+    nets = []
+    for port in ports + slave_outputs:
+        if port == "vss":
+            nets.append("0")
+        elif port == "vdd":
+            nets.append(f"vdd_{copy}")
+        elif port in ("clk_in", "dqs_out", "clk_out"):
+            nets.append(f"{port}_{copy}")
+        elif port.startswith("band"):
+            nets.append("logic_high" if lock["band"] >> int(port[4:]) & 1 else "logic_low")
+        elif port in ("mode", "master_on"):
+            nets.append("logic_high")
+        elif port in bits:
+            nets.append(f"high_{copy}" if bits[port] else f"low_{copy}")
+        else:
+            nets.append(f"{port}_{copy}")
+    return " ".join(nets)
+
+
+def supply(setting, copy):
+    """The copy's supply: the ripple sources sit in the bench, in series with the DC supply."""
+    vdd, amplitude = setting["vdd"], RIPPLE_PP / 2
+    if copy.startswith("ripple"):
+        frequency = float(copy[6:]) * 1e6
+        return f"vdd_{copy} vdd_{copy} 0 sin({vdd} {amplitude} {frequency:g} 0 0 0)"
+    level = {"clean": vdd, "high": vdd + amplitude, "low": vdd - amplitude}[copy]
+    return f"vdd_{copy} vdd_{copy} 0 {level}"
+
+
+def bias_nodes(cells_text, paths_text):
+    """The nets of the bias lines in the cut paths, read from the bias's own port list."""
+    ports, _ = ripple_paths.subckt_lines(cells_text, "bias")
+    instance = next((line.split() for line in paths_text.splitlines() if line.startswith("xbias ")), None)
+    if instance is None or "vn" not in ports or "vp" not in ports:
+        raise BenchError("the cut paths hold no bias with vn and vp")
+    nets = instance[1:-1]
+    return nets[ports.index("vn")], nets[ports.index("vp")]
+
+
+def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess):
+    vdd = setting["vdd"]
+    lines = [f"segtap strobe and replica paths under supply ripple", includes(setting), paths_text,
+             f"vlogic logic_supply 0 {vdd}",
+             "xlogic_high logic_high logic_supply 0 sg13g2_tiehi",
+             "xlogic_low logic_low logic_supply 0 sg13g2_tielo",
+             f"vclock clock 0 pulse(0 {vdd} 0 {spicebench.SOURCE_EDGE} {spicebench.SOURCE_EDGE} "
+             f"{0.5 / FREQUENCY - spicebench.SOURCE_EDGE} {1 / FREQUENCY})"]
+    probes = []
+    for copy in COPIES:
+        lines += [supply(setting, copy),
+                  f"rsource_{copy} clock clk_in_{copy} {spicebench.SOURCE_OHMS}",
+                  f"xhigh_{copy} high_{copy} vdd_{copy} 0 sg13g2_tiehi",
+                  f"xlow_{copy} low_{copy} vdd_{copy} 0 sg13g2_tielo",
+                  f"x{copy} {connections(ports, slave_outputs, lock, copy)} ripple_paths",
+                  f"cdqs_{copy} dqs_out_{copy} 0 {OUTPUT_LOAD}",
+                  f"cclk_{copy} clk_out_{copy} 0 {OUTPUT_LOAD}"]
+        lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(guess.items())]
+        probes += [f"v(clk_in_{copy})", f"v(dqs_out_{copy})", f"v(clk_out_{copy})"]
+    lines += [".option klu",
+              ".control",
+              f"tran 1p {STOP} 0 {MAX_STEP}",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata ripple.txt " + " ".join(probes),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["time"] + probes
+
+
+def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp):
+    """Small-signal transfer from the supply to both bias lines, with the paths as their load."""
+    lines = [f"segtap bias lines against the supply", includes(setting), paths_text,
+             f"vlogic logic_supply 0 {setting['vdd']}",
+             "xlogic_high logic_high logic_supply 0 sg13g2_tiehi",
+             "xlogic_low logic_low logic_supply 0 sg13g2_tielo",
+             f"vdd_clean vdd_clean 0 dc {setting['vdd']} ac 1",
+             "vclock clk_in_clean 0 0",
+             "xhigh_clean high_clean vdd_clean 0 sg13g2_tiehi",
+             "xlow_clean low_clean vdd_clean 0 sg13g2_tielo",
+             f"xclean {connections(ports, slave_outputs, lock, 'clean')} ripple_paths",
+             f"cdqs dqs_out_clean 0 {OUTPUT_LOAD}",
+             f"cclk clk_out_clean 0 {OUTPUT_LOAD}"]
+    lines += [f".nodeset v(xclean.{node})={volts:.6g}" for node, volts in sorted(bias.items())]
+    lines += [".control",
+              "op",
+              "print all > paths_op.txt",
+              f"ac dec 1 1e3 {QUASI_STATIC:g}",
+              "let starve_p = 1 - v(xclean.%s)" % vp,
+              "let starve_n = v(xclean.%s)" % vn,
+              "wrdata bias_ac.txt starve_p starve_n",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(folder):
+    """Node voltages inside the one copy of the small-signal run, by their name in the copy."""
+    found = {}
+    for line in (folder / "paths_op.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].startswith("xclean."):
+            found[words[0][len("xclean."):]] = float(words[2])
+    if not found:
+        raise BenchError("the small-signal run printed no operating point")
+    return found
+
+
+def bias_lag(folder):
+    """Largest distance of a bias line's transfer at 1 MHz from its transfer at 1 kHz."""
+    try:
+        table = np.loadtxt(folder / "bias_ac.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the bias's small-signal run left no table: {error}") from None
+    if table.shape[1] != 6 or table[0, 0] != 1e3 or table[-1, 0] != QUASI_STATIC:
+        raise BenchError("the bias's small-signal table lacks 1 kHz or 1 MHz")
+    slow, fast = table[0], table[-1]
+    starve_p = complex(fast[1] - slow[1], fast[2] - slow[2])
+    starve_n = complex(fast[4] - slow[4], fast[5] - slow[5])
+    return max(abs(starve_p), abs(starve_n))
+
+
+# ---------------------------------------------------------------- figures
+
+def figures(wave, vdd):
+    time = wave["time"]
+    result = {}
+    for reference in ("clk_out", "clk_in"):
+        found = {}
+        for copy in COPIES:
+            for edge in ("rise", "fall"):
+                found[copy, edge] = ripple_figures.delays(time, wave[f"v({reference}_{copy})"],
+                                                          wave[f"v(dqs_out_{copy})"], vdd, edge)
+        worst = 0.0
+        for frequency in RIPPLES:
+            copy = f"ripple{int(frequency / 1e6)}"
+            swing = max(ripple_figures.sine_pp(*ripple_figures.shifts(found["clean", edge], found[copy, edge]),
+                                               frequency) for edge in ("rise", "fall"))
+            result[f"{reference}_{int(frequency / 1e6)}mhz_pp_ps"] = swing * 1e12
+            worst = max(worst, swing)
+        swing = max(ripple_figures.pair_pp(found["high", edge], found["low", edge]) for edge in ("rise", "fall"))
+        result[f"{reference}_{int(QUASI_STATIC / 1e6)}mhz_pp_ps"] = swing * 1e12
+        result[f"{reference}_worst_pp_ps"] = max(worst, swing) * 1e12
+    return result
+
+
+# ---------------------------------------------------------------- run
+
+def main():
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    try:
+        setting = environment("ripple", [ripple_paths.ANALOG_TOP])
+        paths_text, ports, slave_outputs = ripple_paths.cut(ripple_paths.ANALOG_TOP.read_text())
+        vn, vp = bias_nodes(Path(setting["netlist"]).read_text(), paths_text)
+        lock = find_lock(setting)
+        # The bias's own operating point guides the large decks' (.nodeset, released before
+        # the transient): without it the bias's npn13G2 took gmin stepping.
+        operating = spicebench.bias_operating_point(setting, lock["band"])
+        bias = {({"vn": vn, "vp": vp}.get(node, node)): volts for node, volts in operating.items()}
+
+        run_ngspice(setting["dir"], "bias_ac.sp", bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp))
+        lag = bias_lag(setting["dir"]) * RIPPLE_PP
+        if lag > BIAS_LAG_MAX:
+            raise BenchError(f"a bias line lags the supply by {lag * 1e3:.3f} mV pk-pk at 1 MHz, so the "
+                             "quasi-static pair does not stand for 1 MHz")
+
+        text, names = ripple_deck(setting, paths_text, ports, slave_outputs, lock,
+                                  operating_point(setting["dir"]))
+        run_ngspice(setting["dir"], "ripple.sp", text)
+        wave = measure.read_wrdata(setting["dir"] / "ripple.txt", names)
+        result = figures(wave, setting["vdd"])
+    except (BenchError, measure.MeasureError, ripple_paths.PathError) as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
+           + children.ru_utime + children.ru_stime)
+    print(f"lock at band {lock['band']}: master tap {lock['coarse']} fine {lock['fine']}, "
+          f"slave tap {lock['slave_tap']} fine {lock['slave_fine']}, tau {lock['tau'] * 1e12:.1f} ps, "
+          f"delta {lock['delta'] * 1e12:.2f} ps, K {lock['k']:.2f}")
+    print(measure.figure_line("added_jitter_pp_ps", result.pop("clk_out_worst_pp_ps")))
+    print(measure.figure_line("clk_in_pp_ps", result.pop("clk_in_worst_pp_ps")))
+    for name, value in result.items():
+        print(measure.figure_line(name, value))
+    print(measure.figure_line("bias_lag_1mhz_uv", lag * 1e6))
+    print(measure.figure_line("cpu_s", cpu))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
