@@ -239,3 +239,46 @@ project.
    detector resolves K to whole steps only (the listed logic misses). Not
    yet traced: a fine-stage bench of the step at each code is needed. The
    quarter errors at tt and ff (+7.3 and -12.6 ps) include its effect.
+
+12 Loop bench from preset
+=========================
+
+The ``loop`` bench starts at the preset band with the codes of the lock
+point plus a phase error of 100 ps. The band search, the K calibration and
+the cold start are left to the behavioural model.
+
+12.1 The logic leaves reset at band 0, which undoes any bias preset
+   Cause: a run from reset passes through band 0 before the preset write,
+   and in the first cut that band step took 150 to 250 ns to settle
+   (section 6.2). Fix: the logic is brought to its preset state by a
+   set-up table of its own (reset, the register writes and four idle
+   cycles on a 0.25 ns set-up clock) in the first 3 ns, while d_dlatch
+   models hold every analog-side output of the logic at the values that
+   a run of the logic alone through the same table gave. A d_dff on the
+   falling edge of clk_logic arms the hand-over, after which the logic
+   runs on clk_logic and the latches are transparent. Both code
+   registers start with those codes by ``.ic`` on each bit's output,
+   keeper and master node, and the bias nodes start at the operating
+   point of the preset band. The detector input of the logic is held low
+   until the hand-over, so the run of the logic alone and the loop deck
+   see the same inputs.
+
+12.2 KLU shortens the operating point
+   The loop deck runs with ``.option reltol=3e-3 abstol=1e-10 vntol=1e-4
+   klu`` and a maximum step of 50 ps. KLU took the operating point of the
+   whole deck from about 50 s to 15 s of CPU in an earlier trial and the
+   transient by about 20%. A reltol of 5e-3 moved the fb edges by up to
+   29 ps (section 6.5) and is not used.
+
+12.3 The first-cut bias drifts under switching (open)
+   Cause: the bias nodes start at the operating point of the bias alone,
+   and a switching line pulls them away with a time constant of about
+   45 ns. A line probe of band 5 at the typical corner, run by hand over
+   150 ns, gave ``vp`` 5 mV up, ``vn`` 5 mV down and D16 117 ps longer at
+   the end than after the first periods. In the ``loop`` run at the
+   typical corner on the first cut (2026-12-21, logic without a preset
+   K), the fb error rose from about 110 ps to 175 ps in the first 60 ns
+   with the code held, so the loop walked about 5 steps more than the
+   phase error. A settled probe of 150 ns costs 178 s of CPU and cannot
+   fit the budget. The stiffer bias of the second cut is expected to
+   remove most of the drift.
