@@ -16,27 +16,36 @@ module loop_model (
 
   // ---------------------------------------------------------------- settings
 
-  // set by the testbench, delays in ps
+  // set by the testbench, delays in ps. K is k_ratio on every band, or
+  // each band's own from k_table where use_k_table is set.
   real tau_table [8];
+  real k_table   [8];
+  bit  use_k_table = 1'b0;
   real k_ratio;
   real period;
   real duty;
 
-  // set by the testbench for a wrong detector decision
-  logic flip = 1'b0;
+  // set by the testbench for a wrong detector decision or a dead line
+  logic flip       = 1'b0;
+  logic stuck_high = 1'b0;
+  logic stuck_low  = 1'b0;
 
-  // The bias settles in 7 cycles after a one-band step, which covers its
-  // 50 ns budget at 533 MHz (6.7 cycles), and in 8 after a larger jump or a
-  // mode change.
-  localparam int STEP_SETTLE = 7;
-  localparam int JUMP_SETTLE = 8;
+  // Cycles that the bias takes to settle after a one-band step, its band
+  // step in cycles of 533 MHz / 4, and one more after a larger jump or a
+  // mode change. Set by the testbench.
+  int step_settle = 7;
+  int jump_settle = 8;
 
   // ---------------------------------------------------------------- line
+
+  function automatic real k_of(input logic [2:0] band_index);
+    return use_k_table ? k_table[band_index] : k_ratio;
+  endfunction
 
   function automatic real master_delay(input logic [2:0] band_index, input logic [8:0] code);
     real tau;
     tau = tau_table[band_index];
-    return real'(int'(code[8:5]) + 1) * tau + real'(int'(code[4:0])) * tau / k_ratio;
+    return real'(int'(code[8:5]) + 1) * tau + real'(int'(code[4:0])) * tau / k_of(band_index);
   endfunction
 
   // The detector samples the master output level at the reference edge, so
@@ -67,7 +76,7 @@ module loop_model (
     if (band != band_before || mode != mode_before) begin
       band_age_now = 1;
       step   = int'(band) - int'(band_before);
-      settle = (mode != mode_before || (step != 1 && step != -1)) ? JUMP_SETTLE : STEP_SETTLE;
+      settle = (mode != mode_before || (step != 1 && step != -1)) ? jump_settle : step_settle;
     end else begin
       band_age_now = (band_age < 1000) ? band_age + 1 : band_age;
     end
@@ -95,7 +104,7 @@ module loop_model (
   logic code_changed;
 
   assign code_changed = m_code != code_before || band != band_before;
-  assign early        = code_changed ? noise[1] : decision;
+  assign early        = stuck_high ? 1'b1 : stuck_low ? 1'b0 : code_changed ? noise[1] : decision;
   assign unreliable   = code_changed || decision_stale;
 
   // ---------------------------------------------------------------- helpers
@@ -108,7 +117,7 @@ module loop_model (
     band_before    = 3'd0;
     mode_before    = 1'b1;
     band_age       = 0;
-    settle         = JUMP_SETTLE;
+    settle         = jump_settle;
     noise          = 16'(seed) | 16'h0001;
   endtask
 
