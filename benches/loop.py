@@ -23,9 +23,11 @@ OUTPUT_LOAD   = 100e-15
 PHASE_ERROR   = 100e-12     # master path long against the lock point at the start
 LOGIC_DELAY   = 400e-12     # clock to code at the logic's outputs
 MAX_STEP      = 50e-12
+COSIM_DELAY   = 100e-12     # d_cosim's own output delay, twice the maximum step
 SETUP_PERIOD  = 0.25e-9     # set-up clock of the logic, ahead of clk_logic
 RESET_CYCLES  = 2
-DRAIN_CYCLES  = 4
+WAIT_CYCLES   = 12          # set-up cycles before the last write, longer than the logic's fill wait
+PROBE_CYCLES  = 4           # set-up cycles after done in the run of the logic alone
 HOLD_CYCLES   = 2           # logic cycles held in lock, which end the run
 LOCK_BUDGET   = 24          # logic cycles from the hand-over to lock held
 SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
@@ -76,16 +78,22 @@ def find_preset(setting):
 
 # ---------------------------------------------------------------- logic set-up
 
-def setup_rows(writes):
-    """Rows of the set-up table: reset, then one write a set-up cycle, then a few idle
-    cycles with the read port on SLAVE, then the clock stopped and done raised.
+def setup_rows(writes, extra=0):
+    """Rows of the set-up table: reset, the writes but the last, idle cycles with the read port
+    on SLAVE, the last write, then the clock stopped and done raised. The idle cycles let the
+    wait that the logic starts at reset run out, so that tracking starts with no wait at the
+    hand-over. extra adds idle clock cycles after done, for the run of the logic alone.
 
     Columns: reset (active low), set-up clock, done, reg_we, reg_addr[2:0], reg_wdata[15:0].
     Data change at the start of a cycle and the clock rises in its middle.
     """
-    cycles = [(0, False, 0, 0)] * RESET_CYCLES + [(1, False, 0, 0)] * 2 \
-        + [(1, True, address, word) for address, word in writes] \
-        + [(1, False, registers.ADDRESS["slave"], 0)] * DRAIN_CYCLES
+    if not writes:
+        raise ValueError("the set-up table needs a write")
+    slave = registers.ADDRESS["slave"]
+    idle = (1, False, slave, 0)
+    cycles = [(0, False, 0, 0)] * RESET_CYCLES + [idle] * 2 \
+        + [(1, True, address, word) for address, word in writes[:-1]] + [idle] * WAIT_CYCLES \
+        + [(1, True, *writes[-1])]
     rows = []
     for index, (reset, enable, address, word) in enumerate(cycles):
         bits = [reset, 0, 0, int(enable)] + [address >> bit & 1 for bit in (2, 1, 0)] \
@@ -94,8 +102,11 @@ def setup_rows(writes):
         rows.append((start, bits))
         rows.append((start + SETUP_PERIOD / 2, bits[:1] + [1] + bits[2:]))
     end = len(cycles) * SETUP_PERIOD
-    slave = registers.ADDRESS["slave"]
-    rows.append((end, [1, 0, 1, 0] + [slave >> bit & 1 for bit in (2, 1, 0)] + [0] * 16))
+    done = [1, 0, 1, 0] + [slave >> bit & 1 for bit in (2, 1, 0)] + [0] * 16
+    rows.append((end, done))
+    for index in range(extra):
+        rows.append((end + (index + 0.5) * SETUP_PERIOD, done[:1] + [1] + done[2:]))
+        rows.append((end + (index + 1) * SETUP_PERIOD, done))
     return rows, end
 
 
@@ -109,14 +120,14 @@ LOGIC_INPUTS = ["d_reset", "d_logic_clock", "d_logic_early", "d_we"] + [f"d_addr
     + [f"d_wdata{bit}" for bit in range(15, -1, -1)]
 
 
-def setup_deck(setting, end):
+def setup_deck(setting, stop):
     """The logic alone through the set-up table, with the detector input held low as the
     loop deck holds it until hand-over."""
     vdd = setting["vdd"]
     outputs = " ".join(f"p_{name}" for name in LOGIC_OUTPUTS)
     return f"""segtap logic through its set-up table
 .model setup d_source input_file="setup.txt"
-.model logic d_cosim simulation="{COSIM}"
+.model logic d_cosim simulation="{COSIM}" delay={COSIM_DELAY}
 .model low d_pulldown load=0
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12
 asetup [{' '.join(SETUP_INPUTS)}] setup
@@ -128,7 +139,7 @@ alogic [{' '.join(LOGIC_INPUTS)}] [{outputs}] logic
 aout [{outputs}] [{' '.join(LOGIC_OUTPUTS)}] from_logic
 {chr(10).join(f'r_{name} {name} 0 1e6' for name in LOGIC_OUTPUTS)}
 .control
-tran 10p {end + 1e-9} 0 10p
+tran 10p {stop + 0.5e-9} 0 {COSIM_DELAY / 2}
 set wr_singlescale
 set wr_vecnames
 wrdata setup_out.txt {' '.join(f'v({name})' for name in LOGIC_OUTPUTS)}
@@ -138,18 +149,31 @@ wrdata setup_out.txt {' '.join(f'v({name})' for name in LOGIC_OUTPUTS)}
 
 
 def run_setup(setting, writes):
-    """Logic outputs at the end of the set-up table, one bit a name."""
-    rows, end = setup_rows(writes)
+    """Logic outputs at the end of the set-up table, one bit a name.
+
+    The logic alone runs on for a few set-up cycles with the detector input low, and its
+    master code must move in them. A code that holds means the logic still waits after the
+    preset, which the loop run would spend in dead logic cycles after the hand-over.
+    """
+    rows, end = setup_rows(writes, extra=PROBE_CYCLES)
     (setting["dir"] / "setup.txt").write_text(setup_table(rows))
-    run_ngspice(setting["dir"], "setup.sp", setup_deck(setting, end))
+    run_ngspice(setting["dir"], "setup.sp", setup_deck(setting, rows[-1][0]))
     names = [f"v({name})" for name in LOGIC_OUTPUTS]
     wave = measure.read_wrdata(setting["dir"] / "setup_out.txt", ["time"] + names)
     vdd = setting["vdd"]
-    final = {name: float(wave[f"v({name})"][-1]) for name in LOGIC_OUTPUTS}
-    unknown = [name for name, volts in final.items() if abs(volts - vdd / 2) < vdd / 4]
-    if unknown:
-        raise BenchError(f"the logic leaves its set-up with unknown outputs: {', '.join(unknown)}")
-    return {name: int(volts > vdd / 2) for name, volts in final.items()}, rows, end
+    levels = {}
+    for instant in (end + SETUP_PERIOD / 2, wave["time"][-1]):
+        volts = {name: float(measure.sample(wave["time"], wave[f"v({name})"], [instant])[0])
+                 for name in LOGIC_OUTPUTS}
+        unknown = [name for name, value in volts.items() if abs(value - vdd / 2) < vdd / 4]
+        if unknown:
+            raise BenchError(f"the logic leaves its set-up with unknown outputs: {', '.join(unknown)}")
+        levels[instant] = {name: int(value > vdd / 2) for name, value in volts.items()}
+    held, after = levels.values()
+    if word(after, "m_code", 9) == word(held, "m_code", 9):
+        raise BenchError(f"the master code held for {PROBE_CYCLES} cycles after the preset, "
+                         "so the logic still waits for its bias")
+    return held, setup_rows(writes)[0], end
 
 
 def word(bits, prefix, width):
@@ -220,7 +244,7 @@ cclk clk_out 0 {OUTPUT_LOAD}
 + rise_delay=1e-12 fall_delay=1e-12
 .model held_1 d_dlatch data_delay=1e-12 enable_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=1
 + rise_delay=1e-12 fall_delay=1e-12
-.model logic d_cosim simulation="{COSIM}"
+.model logic d_cosim simulation="{COSIM}" delay={COSIM_DELAY}
 .model setup d_source input_file="setup.txt"
 .model armed_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=10e-12 t_fall=10e-12
 aclock [por_n clk_logic pd_early] [d_por d_clk d_early] to_logic
@@ -317,9 +341,30 @@ def settle_error_pct(model_ns, transistor_ns):
     return 100 * (model_ns - transistor_ns) / transistor_ns
 
 
-def model_settle_ns(setting, preset):
-    """The behavioural model's settling time from the same preset and phase error."""
-    raise BenchError("the behavioural model's settling run is not built yet")
+def start_error(wave, vdd, handover):
+    """Mean fb error over the logic cycle before the hand-over: the phase error that the logic
+    starts from."""
+    half = vdd / 2
+    time = wave["time"]
+    period = measure.period(measure.crossings(time, wave["v(clk_out)"], half, "rise"))
+    ref = measure.crossings(time, wave["v(xdut.ref)"], half, "rise")
+    fb = measure.crossings(time, wave["v(xdut.fb)"], half, "rise")
+    fb = fb[(fb > handover - 4 * period) & (fb <= handover)]
+    if fb.size < 2:
+        raise BenchError(f"only {fb.size} fb edges lie in the logic cycle before the hand-over")
+    return float(np.mean(measure.nearest(ref, fb)))
+
+
+def model_settle(setting, preset, writes, phase_error, handover):
+    """The behavioural model's run from the same preset, set-up and phase error."""
+    try:
+        from benches.model_loop import settle_from_preset
+    except ImportError as error:
+        raise BenchError(f"the behavioural model can't be loaded: {error}") from None
+    result = settle_from_preset(setting, preset, writes, phase_error * 1e12, handover_s=handover)
+    if result["settle_ns"] is None:
+        raise BenchError("the model's fb error did not settle in its run")
+    return result
 
 
 # ---------------------------------------------------------------- run
@@ -353,11 +398,13 @@ def main():
         figures["tau_ps"] = preset["tau"] * 1e12
         figures["delta_ps"] = preset["delta"] * 1e12
         figures["handover_ns"] = handover * 1e9
+        figures["phase_error_ps"] = start_error(wave, vdd, handover) * 1e12
         if "settle_ns" in figures:
             try:
-                model = model_settle_ns(setting, preset)
-                figures["settle_error_pct"] = settle_error_pct(model, figures["settle_ns"])
-            except BenchError as error:
+                model = model_settle(setting, preset, writes, figures["phase_error_ps"] * 1e-12, handover)
+                figures["model_settle_ns"] = model["settle_ns"]
+                figures["settle_error_pct"] = settle_error_pct(model["settle_ns"], figures["settle_ns"])
+            except (BenchError, measure.MeasureError, ValueError) as error:
                 missing.append(f"settle_error_pct: {error}")
         else:
             missing.append("settle_ns and settle_error_pct: the fb error did not settle in the run")

@@ -5,8 +5,10 @@
 ADDRESS = {"ctrl": 0, "interval": 1, "override": 2, "mcode": 3,
            "scode": 4, "codes": 5, "slave": 6, "status": 7}
 
-OVERRIDE_FORCE  = 1 << 0
-OVERRIDE_PRESET = 1 << 1
+OVERRIDE_FORCE   = 1 << 0
+OVERRIDE_PRESET  = 1 << 1
+OVERRIDE_CARRY_K = 1 << 2
+OVERRIDE_K_SHIFT = 3
 
 
 def mcode(band, coarse, fine):
@@ -22,12 +24,16 @@ def k_from_slave(word):
 
 
 def preset_writes(preset):
-    """Writes, as (address, word), that load MCODE, force it, then start preset-and-track.
+    """Writes, as (address, word), that load MCODE, force it with K, then start
+    preset-and-track with K.
 
-    Forcing first moves the band to the preset's before preset-and-track starts, so the logic
-    sees no band step and adds no bias wait.
+    Forcing first moves the band to the preset's, so the preset itself sees no band step and
+    adds no bias wait; K in quarter steps goes with both.
     """
     word = mcode(preset["band"], preset["coarse"], preset["fine"])
+    if not 40 <= preset["k_quarter"] <= 63:
+        raise ValueError(f"K of {preset['k_quarter'] / 4} steps lies outside 10 to 15.75")
+    k_field = OVERRIDE_CARRY_K | preset["k_quarter"] << OVERRIDE_K_SHIFT
     return [(ADDRESS["mcode"], word),
-            (ADDRESS["override"], OVERRIDE_FORCE),
-            (ADDRESS["override"], OVERRIDE_PRESET)]
+            (ADDRESS["override"], OVERRIDE_FORCE | k_field),
+            (ADDRESS["override"], OVERRIDE_PRESET | k_field)]

@@ -130,6 +130,17 @@ def test_k_logic_is_passed_through():
     assert "k_measured" not in figures
 
 
+def test_start_error_is_the_mean_of_the_cycle_before_hand_over():
+    # fb edges 6 to 9 lie in the cycle: 7, 7, 6 and 6 steps of 12 ps, plus 0.5 ps.
+    handover = 0.1e-9 + 10 * PERIOD + 0.1e-9
+    assert loop.start_error(waves([0.0]), VDD, handover) == pytest.approx(78.5e-12, abs=0.2e-12)
+
+
+def test_start_error_without_edges_before_hand_over_fails():
+    with pytest.raises(BenchError):
+        loop.start_error(waves([0.0]), VDD, 0.5e-9)
+
+
 # ---------------------------------------------------------------- model agreement
 
 @pytest.mark.parametrize("model, expected", [(88.0, 10.0), (72.0, -10.0), (160.0, 100.0)])
@@ -155,6 +166,21 @@ def test_each_write_meets_one_rising_set_up_edge():
     assert [bits[0] for bits in sampled[:loop.RESET_CYCLES]] == [0] * loop.RESET_CYCLES
     assert rows[-1][0] == end and rows[-1][1][1:3] == [0, 1]
     assert all(not bits[2] for _, bits in rows[:-1])
+
+
+def test_the_last_write_follows_the_wait_and_ends_the_table():
+    rows, end = loop.setup_rows([(3, 0xbb2), (2, 1), (2, 2)])
+    edges = [time for (time, bits), (_, before) in zip(rows[1:], rows[:-1]) if bits[1] and not before[1]]
+    written = [time for (time, bits), (_, before) in zip(rows[1:], rows[:-1])
+               if bits[1] and not before[1] and bits[3]]
+    assert written[-1] - written[-2] == pytest.approx((loop.WAIT_CYCLES + 1) * loop.SETUP_PERIOD)
+    assert written[-1] == edges[-1] == pytest.approx(end - loop.SETUP_PERIOD / 2)
+
+
+def test_extra_cycles_clock_after_done():
+    rows, end = loop.setup_rows([(2, 2)], extra=3)
+    after = [bits for time, bits in rows if time > end and bits[1]]
+    assert len(after) == 3 and all(bits[2] == 1 and bits[3] == 0 for bits in after)
 
 
 def test_a_bad_preset_code_fails():
