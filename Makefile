@@ -6,7 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS      := receiver bias delay_cell tap_mux fine_stage pd div4 strobe_buffer por code_flop
+CELLS      := receiver bias delay_cell tap_mux tap_load replica_mux fine_stage pd div4 strobe_buffer por code_flop
 
 # ---------------------------------------------------------------- netlists
 
@@ -20,7 +20,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
 .PHONY: all setup netlists test unit loop plots clean
-all: netlists cosim
+all: netlists cosim model
 
 # ---------------------------------------------------------------- set-up
 
@@ -40,6 +40,7 @@ build/netlist/%.spice: build/xschem/%.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' $< > $@
 
 -include rtl/rtl.mk
+-include model/model.mk
 
 # ---------------------------------------------------------------- benches and tests
 
