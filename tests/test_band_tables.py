@@ -66,6 +66,13 @@ def test_first_root_that_holds_a_run_wins(runs, tmp_path):
 
 # ---------------------------------------------------------------- bad input
 
+def test_fault_copies_are_not_read(tmp_path):
+    root = tmp_path / "segtap"
+    write_run(root / "faults" / "some_fault" / "run", "tt_1p20V_25C", 120.0, 13.5)
+    with pytest.raises(band_tables.TableError, match="no line run at tt_1p20V_25C"):
+        band_tables.build([root], tmp_path / "table.txt")
+
+
 def test_missing_corner_fails(tmp_path):
     root = tmp_path / "segtap.sim.line"
     write_run(root, "tt_1p20V_25C", 120.0, 13.5)

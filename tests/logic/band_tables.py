@@ -28,14 +28,15 @@ class TableError(Exception):
 # ---------------------------------------------------------------- reading
 
 def find_log(roots, corner):
-    """command.log of the line bench at one corner, from the first root that holds one."""
+    """command.log of the line bench at one corner, from the first root that holds one.
+
+    Only ROOT/spec/line/CORNER counts: a whole run also keeps the runs of its planted faults
+    deeper down, which must never feed the table.
+    """
     for root in roots:
-        found = sorted(Path(root).glob(f"**/line/{corner}/command.log"))
-        if len(found) > 1:
-            raise TableError(f"{root} holds more than one line run at {corner}: "
-                             + ", ".join(str(path) for path in found))
-        if found:
-            return found[0]
+        path = Path(root) / "spec" / "line" / corner / "command.log"
+        if path.is_file():
+            return path
     raise TableError(f"no line run at {corner} under " + ", ".join(str(root) for root in roots))
 
 
