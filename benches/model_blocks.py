@@ -30,7 +30,7 @@ LINE_NODES = ["line_in"] + [f"tap{index}" for index in range(1, 17)] + ["zero", 
 
 def line_deck(setting, states, frequency=PROBE_FREQUENCY):
     """Bias, receiver, gates, master line, mux, fine stages at codes 0 and 31 and the replica
-    path, run once for each (band, mode)."""
+    path (lead cell and copied mux input), run once for each (band, mode)."""
     vdd = setting["vdd"]
     taps = " ".join(f"tap{index}" for index in range(1, 17))
     runs = []
@@ -54,9 +54,9 @@ xline line_in {taps} vn vp vdd 0 delay_line
 xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
 xfine_zero o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
 xfine_full o0 o1 o2 o3 0 0 vdd vdd vdd vdd vdd vn vp full vdd 0 fine_stage
-xref_mux ref_in 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 r0 r1 r2 r3 vdd 0 tap_mux
-xref_fine r0 r1 r2 r3 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
-xref_twin r0 r1 r2 r3 0 0 vdd vdd vdd vdd vdd vn vp twin vdd 0 fine_stage
+xref_line ref_in r0 vn vp vdd 0 replica_line
+xref_fine r0 0 0 0 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
+xref_twin r0 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp twin vdd 0 fine_stage
 xload_zero1 zero nz1 vdd 0 strobe_buffer
 xload_zero2 zero nz2 vdd 0 strobe_buffer
 xload_full1 full nf1 vdd 0 strobe_buffer
@@ -116,8 +116,8 @@ def line_states(setting, states):
 # ---------------------------------------------------------------- bias band step
 
 def step_deck(setting, stop):
-    """The bias with the idle lines and fine stages that hang on vn and vp, stepped one band
-    at a time from band 0 to 7, each held STEP_HOLD."""
+    """The bias with the idle lines, replica and fine stages that hang on vn and vp, stepped
+    one band at a time from band 0 to 7, each held STEP_HOLD."""
     vdd = setting["vdd"]
     sources = []
     for bit in range(3):
@@ -137,6 +137,7 @@ vmode mode 0 {vdd}
 xbias band0 band1 band2 mode vn vp vdd 0 bias
 xmaster 0 {idle} vn vp vdd 0 delay_line
 xslave 0 {idle} vn vp vdd 0 delay_line
+xreplica 0 ref_idle vn vp vdd 0 replica_line
 xfine_master 0 0 0 0 0 0 0 0 0 0 0 vn vp fm vdd 0 fine_stage
 xfine_ref 0 0 0 0 0 0 0 0 0 0 0 vn vp fr vdd 0 fine_stage
 xfine_slave 0 0 0 0 0 0 0 0 0 0 0 vn vp fs vdd 0 fine_stage
