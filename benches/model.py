@@ -65,9 +65,7 @@ class Loop:
         return times[inside], np.array(delays)
 
     def state(self, band):
-        lines = self.blocks["lines"]
-        nearest = min((other for other, mode in lines if mode == 1), key=lambda other: abs(other - band))
-        return lines[nearest, 1]
+        return model_loop.band_state(self.blocks, band)
 
 
 def range_seen(changes):
@@ -174,10 +172,15 @@ def main():
         setting = environment("model", [model_loop.LIBRARY])
         blocks = model_loop.measure_blocks(setting)
         print("block CPU s:", " ".join(f"{name} {value:.1f}" for name, value in blocks["cpu"].items()))
-        for (band, mode), state in sorted(blocks["lines"].items()):
-            print(f"band {band} mode {mode}: D16 {state['rise'][15] * 1e12:7.1f} ps rise, "
+        for band in range(8):
+            state = model_loop.band_state(blocks, band)
+            how = "measured" if (band, 1) in blocks["lines"] else "interpolated"
+            print(f"band {band}: D16 {state['rise'][15] * 1e12:7.1f} ps rise, "
                   f"{state['fall'][15] * 1e12:7.1f} ps fall, tau {state['tau'] * 1e12:6.1f} ps, "
-                  f"delta {state['step'][0] * 1e12:5.2f}/{state['step'][1] * 1e12:5.2f} ps")
+                  f"delta {state['step'][0] * 1e12:5.2f}/{state['step'][1] * 1e12:5.2f} ps ({how})")
+        fallback = blocks["lines"][model_loop.FALLBACK, 0]
+        print(f"band {model_loop.FALLBACK} fallback: D16 {fallback['rise'][15] * 1e12:7.1f} ps rise, "
+              f"tau {fallback['tau'] * 1e12:6.1f} ps")
         print("band step time constants (ns):",
               " ".join(f"{band}:{value * 1e9:.1f}" for band, value in blocks["steps"].items()))
         print(f"detector offset {blocks['offset'] * 1e12:.2f} ps, divider {blocks['divider'] * 1e12:.1f} ps")

@@ -5,11 +5,17 @@
 import numpy as np
 
 from benches import measure
-from benches.spicebench import BenchError, clock_source, includes, run_ngspice
+from benches.spicebench import SOURCE_EDGE, SOURCE_OHMS, BenchError, clock_source, includes, run_ngspice
 
-PROBE_FREQUENCY = 400e6
-PROBE_STOP      = 8e-9
-PROBE_STEP      = 40e-12
+PROBE_FREQUENCY = 400e6     # detector and divider decks
+PROBE_DELAY     = 0.1e-9
+PROBE_STEP      = 50e-12
+PROBE_MARGIN    = 1e-9
+MIN_WIDTH       = 1.5e-9
+FIRST_D16       = 3e-9      # generous guess for the fastest band
+BAND_RATIO      = 1.3       # a band step in delay, with margin
+FALLBACK_RATIO  = 1.1
+MEASURED_BANDS  = (0, 3, 7)
 FINE_CODES      = 31
 BANDS           = 8
 STEP_HOLD       = 240e-9
@@ -25,92 +31,134 @@ def band_sources(band, mode, vdd):
 
 # ---------------------------------------------------------------- line by band
 
-LINE_NODES = ["line_in"] + [f"tap{index}" for index in range(1, 17)] + ["zero", "full", "ref"]
+LINE_NODES = ["line_in"] + [f"tap{index}" for index in range(1, 17)] + ["zero", "ref", "fine_zero", "fine_full"]
 
 
-def line_deck(setting, states, frequency=PROBE_FREQUENCY):
-    """Bias, receiver, gates, master line, mux, fine stages at codes 0 and 31 and the replica
-    path (lead cell and copied mux input), run once for each (band, mode)."""
+def line_deck(setting, band, mode, width, stop):
+    """One clock pulse of the given width through the receiver and gates into the master path
+    (line, mux, fine stage at code 0) and the replica path (replica line, fine stage at code
+    0), each fine stage loaded by the two strobe-buffer inputs that it drives in the top. A
+    cell driven from the master gate drives two more fine stages, at codes 0 and 31, for the
+    fine step."""
     vdd = setting["vdd"]
     taps = " ".join(f"tap{index}" for index in range(1, 17))
-    runs = []
-    for band, mode in states:
-        bits = [(band >> bit) & 1 for bit in range(3)]
-        runs.append("\n".join([f"alter vband{bit} dc = {bits[bit] * vdd}" for bit in range(3)]
-                              + [f"alter vmode dc = {mode * vdd}",
-                                 f"tran 1p {PROBE_STOP} 0 {PROBE_STEP}",
-                                 f"wrdata model_line_{band}_{mode}.txt "
-                                 + " ".join(f"v({node})" for node in LINE_NODES)]))
-    return f"""segtap model line probe by band
+    return f"""segtap model line probe at band {band}, mode {mode}
 {includes(setting)}
 vdd vdd 0 {vdd}
-{clock_source(vdd, frequency)}
-{band_sources(0, 1, vdd)}
+vclock_source source 0 pulse(0 {vdd} {PROBE_DELAY} {SOURCE_EDGE} {SOURCE_EDGE} {width} 1)
+rsource_source source clk_in {SOURCE_OHMS}
+{band_sources(band, mode, vdd)}
 xbias band0 band1 band2 mode vn vp vdd 0 bias
 xreceiver clk_in rclk vdd 0 receiver
 xgate line_in rclk vdd vdd 0 sg13g2_lgcp_1
 xgate_ref ref_in rclk vdd vdd 0 sg13g2_lgcp_1
 xline line_in {taps} vn vp vdd 0 delay_line
 xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
-xfine_zero o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
-xfine_full o0 o1 o2 o3 0 0 vdd vdd vdd vdd vdd vn vp full vdd 0 fine_stage
+xfine o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
 xref_line ref_in r0 vn vp vdd 0 replica_line
 xref_fine r0 0 0 0 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
-xref_twin r0 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp twin vdd 0 fine_stage
+xdrive line_in drive vn vp vdd 0 delay_cell
+xfine_zero drive 0 0 0 0 0 0 0 0 0 0 vn vp fine_zero vdd 0 fine_stage
+xfine_full drive 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp fine_full vdd 0 fine_stage
 xload_zero1 zero nz1 vdd 0 strobe_buffer
 xload_zero2 zero nz2 vdd 0 strobe_buffer
-xload_full1 full nf1 vdd 0 strobe_buffer
-xload_full2 full nf2 vdd 0 strobe_buffer
 xload_ref1 ref nr1 vdd 0 strobe_buffer
 xload_ref2 ref nr2 vdd 0 strobe_buffer
-xload_twin1 twin nt1 vdd 0 strobe_buffer
-xload_twin2 twin nt2 vdd 0 strobe_buffer
+xload_fz1 fine_zero nfz1 vdd 0 strobe_buffer
+xload_fz2 fine_zero nfz2 vdd 0 strobe_buffer
+xload_ff1 fine_full nff1 vdd 0 strobe_buffer
+xload_ff2 fine_full nff2 vdd 0 strobe_buffer
 .control
+tran 1p {stop} 0 {PROBE_STEP}
 set wr_singlescale
 set wr_vecnames
-{chr(10).join(runs)}
+wrdata model_line.txt {' '.join(f'v({node})' for node in LINE_NODES)}
 .endc
 .end
 """
 
 
-def edge_table(wave, vdd, edges=1):
-    """Rising and falling edge times of every line node, the first `edges` of each."""
+def edge_table(wave, vdd):
+    """The first rising and falling edge time of every line node."""
     half = vdd / 2
     table = {}
     for node in LINE_NODES:
         for edge in ("rise", "fall"):
             found = measure.crossings(wave["time"], wave[f"v({node})"], half, edge)
-            if found.size < edges:
-                raise BenchError(f"{node} shows {found.size} {edge} edges, fewer than {edges}")
-            table[node, edge] = found[:edges]
+            if found.size == 0:
+                raise BenchError(f"{node} shows no {edge} edge")
+            table[node, edge] = found[0]
     return table
 
 
-def path_delays(table, edge, index=0):
-    """Master path against the replica at taps 1 to 16 (fine 0) and the fine step, on one
-    clock edge."""
-    first = table["tap1", edge][index]
-    paths = np.array([table[f"tap{tap}", edge][index] - first for tap in range(1, 17)]) \
-        + (table["zero", edge][index] - table["ref", edge][index])
-    step = (table["full", edge][index] - table["zero", edge][index]) / FINE_CODES
+def path_delays(table, edge):
+    """Master path against the replica at taps 1 to 16 (fine 0), and the fine step."""
+    paths = np.array([table[f"tap{tap}", edge] - table["tap1", edge] for tap in range(1, 17)]) \
+        + (table["zero", edge] - table["ref", edge])
+    step = (table["fine_full", edge] - table["fine_zero", edge]) / FINE_CODES
     return paths, float(step)
 
 
-def line_states(setting, states):
-    """Tabled delays of each (band, mode): the taps and the fine step on both edges."""
-    folder = setting["dir"]
-    run_ngspice(folder, "model_line.sp", line_deck(setting, states))
+def line_state(setting, band, mode, guess):
+    """Tabled delays of one band and mode from one pulse. The pulse is wide enough that the
+    line's rise-fall imbalance leaves it alive at tap 16, and the run ends once its falling
+    edge can have got there, both from a guess of D16 and of the imbalance; a run that
+    falls short is repeated once, longer."""
+    width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2)
+    stop = PROBE_DELAY + width + guess["d16"] - guess["shrink"] + PROBE_MARGIN
     names = ["time"] + [f"v({node})" for node in LINE_NODES]
+    for attempt in (1, 2):
+        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp", line_deck(setting, band, mode, width, stop))
+        wave = measure.read_wrdata(setting["dir"] / "model_line.txt", names)
+        try:
+            table = edge_table(wave, setting["vdd"])
+            break
+        except BenchError:
+            if attempt == 2:
+                raise
+            width, stop = 2 * width, 1.5 * stop + width
+    rise, rise_step = path_delays(table, "rise")
+    fall, fall_step = path_delays(table, "fall")
+    return {"rise": rise, "fall": fall, "step": (rise_step, fall_step), "tau": measure.cell_delay(rise)}
+
+
+def line_states(setting, states):
+    """Tabled delays of each (band, mode): the taps and the fine step on both edges. Bands
+    run from the fastest, and each run is sized from the one before, scaled by the band
+    ratio to the power of the band distance."""
     result = {}
-    for band, mode in states:
-        wave = measure.read_wrdata(folder / f"model_line_{band}_{mode}.txt", names)
-        table = edge_table(wave, setting["vdd"])
-        rise, rise_step = path_delays(table, "rise")
-        fall, fall_step = path_delays(table, "fall")
-        result[band, mode] = {"rise": rise, "fall": fall, "step": (rise_step, fall_step),
-                              "tau": measure.cell_delay(rise)}
+    guess, last = {"d16": FIRST_D16, "shrink": 0.0}, 0
+    for band, mode in sorted(states, key=lambda state: (state[0], -state[1])):
+        scale = BAND_RATIO ** max(band - last, 0) * (FALLBACK_RATIO if mode == 0 else 1.0)
+        # The imbalance grows faster than the delay on the slow bands.
+        state = line_state(setting, band, mode, {"d16": guess["d16"] * scale,
+                                                 "shrink": guess["shrink"] * scale ** 2})
+        result[band, mode] = state
+        if mode == 1:
+            guess = {"d16": state["rise"][15], "shrink": max(state["rise"][15] - state["fall"][15], 0.0)}
+            last = band
     return result
+
+
+def interpolated(states, band):
+    """Delays of a band between measured ones: each delay's logarithm as a polynomial in the
+    band index through the measured bands (compensated mode). The band currents are
+    geometric, so a measured band is met exactly and one between follows the curvature."""
+    measured = sorted(other for other, mode in states if mode == 1)
+    if band in measured:
+        return states[band, 1]
+    if len(measured) < 2:
+        raise BenchError("two measured bands or more are needed to interpolate")
+    degree = min(len(measured) - 1, 2)
+
+    def fit(values):
+        coefficients = np.polyfit(measured, np.log(values), degree)
+        return np.exp(np.polyval(coefficients, band))
+
+    rise = np.array([fit([states[other, 1]["rise"][tap] for other in measured]) for tap in range(16)])
+    fall = np.array([fit([states[other, 1]["fall"][tap] for other in measured]) for tap in range(16)])
+    step = tuple(float(fit([states[other, 1]["step"][edge] for other in measured])) for edge in (0, 1))
+    return {"rise": rise, "fall": fall, "step": step, "tau": measure.cell_delay(rise)}
 
 
 # ---------------------------------------------------------------- bias band step

@@ -34,12 +34,12 @@ STATES = ["IDLE", "FILL", "BAND_SEARCH", "COARSE", "FINE", "CAL_FIRST", "CAL_SEC
 
 # ---------------------------------------------------------------- blocks
 
-def measure_blocks(setting, bands=range(model_blocks.BANDS), fallback=True):
-    """Every block measurement that the model tables, at the corner of setting."""
-    bands = sorted(set(bands))
-    states = [(band, 1) for band in bands]
+def measure_blocks(setting, bands=model_blocks.MEASURED_BANDS, fallback=True):
+    """Every block measurement that the model tables, at the corner of setting: the line at
+    the given bands (compensated) and, with fallback, at the fallback band in both modes."""
+    states = [(band, 1) for band in sorted(set(bands))]
     if fallback:
-        if FALLBACK not in bands:
+        if (FALLBACK, 1) not in states:
             states.append((FALLBACK, 1))
         states.append((FALLBACK, 0))
     blocks, spent = {}, {}
@@ -54,17 +54,28 @@ def measure_blocks(setting, bands=range(model_blocks.BANDS), fallback=True):
     return blocks
 
 
+def band_state(blocks, band):
+    """Compensated delays of a band: measured, else interpolated between the measured bands,
+    else (one band measured) that band's."""
+    lines = blocks["lines"]
+    measured = [other for other, mode in lines if mode == 1]
+    if band in measured:
+        return lines[band, 1]
+    if len(measured) >= 2:
+        return model_blocks.interpolated(lines, band)
+    return lines[measured[0], 1]
+
+
 def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
     """The model's table: detector offset (with any trim of the master path), replica
     latency, start state and the codes that the registers start with, then for each
     state (mode * 8 + band) the tap delays on both edges, the fine steps and the time
-    constant of a step into it, all in ns. Bands that were not measured take the nearest
-    measured one; the fallback mode takes the compensated delays scaled by the ratio of the
-    two modes at the fallback band."""
+    constant of a step into it, all in ns. The fallback mode takes the compensated delays
+    scaled by the ratio of the two modes at the fallback band, or the compensated ones where
+    it was not measured."""
     lines, steps = blocks["lines"], blocks["steps"]
     if min(steps.values()) <= 0:
         raise BenchError("a band step time constant is not positive")
-    measured = sorted(band for band, mode in lines if mode == 1)
     if (FALLBACK, 0) in lines:
         ratio = lines[FALLBACK, 0]["tau"] / lines[FALLBACK, 1]["tau"]
     else:
@@ -72,8 +83,7 @@ def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
     rows = [f"{(blocks['offset'] - trim) * 1e9:.6f} {LATENCY * 1e9:.6f} {start_state} {master} {slave}"]
     for mode in (0, 1):
         for band in range(model_blocks.BANDS):
-            nearest = min(measured, key=lambda other: abs(other - band))
-            state = lines[nearest, 1]
+            state = band_state(blocks, band)
             scale = 1.0 if mode == 1 else ratio
             constant = steps[max(band, 1)]
             values = list(state["rise"] * scale) + list(state["fall"] * scale) \

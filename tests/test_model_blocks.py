@@ -56,12 +56,13 @@ def line_table(tau=150e-12, step=10e-12, offset=40e-12, fall_extra=5e-12):
     """Edge times of a line with known taps: the input at 0 (rise) and 1.25 ns (fall)."""
     table = {}
     for edge, start, extra in (("rise", 0.0, 0.0), ("fall", 1.25e-9, fall_extra)):
-        table["line_in", edge] = np.array([start])
+        table["line_in", edge] = start
         for tap in range(1, 17):
-            table[f"tap{tap}", edge] = np.array([start + tap * (tau + extra)])
-        table["ref", edge] = np.array([start + 100e-12])
+            table[f"tap{tap}", edge] = start + tap * (tau + extra)
+        table["ref", edge] = start + 100e-12
         table["zero", edge] = table["tap1", edge] + 100e-12 + offset
-        table["full", edge] = table["zero", edge] + 31 * (step + extra / 10)
+        table["fine_zero", edge] = start + 300e-12
+        table["fine_full", edge] = table["fine_zero", edge] + 31 * (step + extra / 10)
     return table
 
 
@@ -75,17 +76,35 @@ def test_path_delays_known_answer():
     assert step == pytest.approx(10.5e-12)
 
 
-def test_edge_table_counts_edges():
-    time, tap = ramp_wave(([0.5e-9], [1.5e-9]), 3e-9)
+def test_edge_table_first_edges():
+    time, tap = ramp_wave(([0.5e-9, 2.5e-9], [1.5e-9, 3.5e-9]), 4e-9)
     wave = {"time": time}
     for node in model_blocks.LINE_NODES:
         wave[f"v({node})"] = tap
     table = model_blocks.edge_table(wave, VDD)
-    assert table["tap7", "rise"][0] == pytest.approx(0.5e-9, abs=2e-12)
-    assert table["tap7", "fall"][0] == pytest.approx(1.5e-9, abs=2e-12)
+    assert table["tap7", "rise"] == pytest.approx(0.5e-9, abs=2e-12)
+    assert table["tap7", "fall"] == pytest.approx(1.5e-9, abs=2e-12)
     wave["v(tap16)"] = np.zeros_like(time)
     with pytest.raises(BenchError):
         model_blocks.edge_table(wave, VDD)
+
+
+def geometric_state(band):
+    rise = 40e-12 * 1.2 ** band + np.arange(1, 17) * 100e-12 * 1.2 ** band
+    return {"rise": rise, "fall": rise * 0.9, "step": (8e-12 * 1.2 ** band, 9e-12 * 1.2 ** band),
+            "tau": 100e-12 * 1.2 ** band}
+
+
+def test_interpolated_bands():
+    states = {(band, 1): geometric_state(band) for band in (0, 3, 7)}
+    states[3, 0] = geometric_state(5)
+    middle = model_blocks.interpolated(states, 5)
+    assert middle["rise"][15] == pytest.approx(geometric_state(5)["rise"][15], rel=1e-6)
+    assert middle["step"][1] == pytest.approx(9e-12 * 1.2 ** 5, rel=1e-6)
+    assert middle["tau"] == pytest.approx(120e-12 * 1.2 ** 4, rel=1e-6)
+    assert model_blocks.interpolated(states, 3) is states[3, 1]
+    with pytest.raises(BenchError):
+        model_blocks.interpolated({(3, 1): geometric_state(3)}, 4)
 
 
 # ---------------------------------------------------------------- detector offset
