@@ -24,6 +24,7 @@ SLEEP_RUNS    = {4: 32, 15: 1}   # update exponent k and the intervals run at ea
 JUMP_CYCLES   = 1600       # logic cycles after a clock jump, past the harmonic probe
 JUMP_CORNER   = "tt_1p20V_25C"
 CTRL_FALLBACK = 0b101      # enable, fallback mode, auto relock
+WRITE_HOLD    = 20e-9      # 1.5 logic cycles at 300 MHz
 # A run that ends near an update runs on past the harmonic probe, which
 # shows a probe code for about 5 logic cycles.
 PROBE_CYCLES  = 16
@@ -39,12 +40,15 @@ class Loop:
         self.blocks = blocks
 
     def run(self, segments, writes, stop):
-        return model_loop.run(self.setting, self.blocks, segments, writes, stop)
+        """A run from reset; the read port is left on STATUS after the last write, which is
+        held for WRITE_HOLD so that the logic takes it whatever its clock's phase."""
+        after = writes[-1][0] + WRITE_HOLD if writes else model_loop.RESET_END + 1e-9
+        status = [(after, False, registers.ADDRESS["status"], 0)]
+        return model_loop.run(self.setting, self.blocks, segments, list(writes) + status, stop)
 
     def cold(self, frequency, cycles=COLD_CYCLES):
         stop = model_loop.RESET_END + cycles * 4 / frequency
-        status = [(model_loop.RESET_END + 1e-9, False, registers.ADDRESS["status"], 0)]
-        changes = self.run([(model_loop.CLOCK_START, 1 / frequency)], status, stop)
+        changes = self.run([(model_loop.CLOCK_START, 1 / frequency)], [], stop)
         result = model_loop.summary(changes)
         print(f"cold start at {frequency / 1e6:.0f} MHz: lock at "
               + ("none" if result["lock_time"] is None else f"{result['lock_time'] * 1e6:.3f} us")
@@ -119,14 +123,13 @@ def sleep_run(loop, locked_at, k):
     stop = start + (SLEEP_RUNS[k] * 2 ** k + PROBE_CYCLES) * cycle
     word = SLEEP_WAKE << 4 | k
     changes = loop.run([(model_loop.CLOCK_START, period)],
-                       [(write, True, registers.ADDRESS["interval"], word),
-                        (write + 1.5 * cycle, False, registers.ADDRESS["status"], 0)], stop)
+                       [(write, True, registers.ADDRESS["interval"], word)], stop)
     result = model_loop.summary(changes)
     times, delays = loop.position(changes, 0.0, stop)
     before = delays[np.searchsorted(times, start, side="right") - 1]
     band = model_measure.bus(changes, ["band2", "band1", "band0"])[1][-1]
     step = loop.state(int(band))["step"][0]
-    return {f"sleep_k{k}_steps": abs(delays[-1] - before) / step, f"sleep_k{k}_losses": result["losses"],
+    return {f"sleep_k{k}_steps": round(abs(delays[-1] - before) / step, 3), f"sleep_k{k}_losses": result["losses"],
             f"sleep_k{k}_locked": result["locked"]}
 
 
@@ -137,8 +140,7 @@ def mode_run(loop, locked_at):
     write = model_loop.RESET_END + locked_at + SETTLE_CYCLES * cycle
     stop = write + COLD_CYCLES * cycle
     changes = loop.run([(model_loop.CLOCK_START, 1 / FREQUENCY)],
-                       [(write, True, registers.ADDRESS["ctrl"], CTRL_FALLBACK),
-                        (write + 1.5 * cycle, False, registers.ADDRESS["status"], 0)], stop)
+                       [(write, True, registers.ADDRESS["ctrl"], CTRL_FALLBACK)], stop)
     rises, _ = model_loop.lock_edges(changes)
     again = rises[rises > write + cycle]
     figures = {"mode_locked": int(model_loop.locked_at(changes, stop))}
@@ -159,6 +161,8 @@ def jump_run(loop, locked_at, factor):
     band = int(model_measure.bus(changes, ["band2", "band1", "band0"])[1][-1])
     error = delays[-1] - loop.blocks["offset"] - period / factor
     at_period = result["locked"] == 1 and abs(error) <= 2 * loop.state(band)["step"][0]
+    print(f"clock jump to {factor}x: range flag {result['range']}, lock {result['locked']}, "
+          f"D - T {error * 1e12:.0f} ps, {model_loop.final_state(changes)}")
     return {f"jump{factor}_ok": int(at_period or result["range"] == 1),
             f"jump{factor}_error_ps": error * 1e12}
 

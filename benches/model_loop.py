@@ -25,7 +25,7 @@ OUT_BITS = ["band2", "band1", "band0", "mode", "master_on"] \
     + [f"m_code{bit}" for bit in range(8, -1, -1)] + [f"s_code{bit}" for bit in range(8, -1, -1)] \
     + ["lock", "out_of_range"] + [f"rdata{bit}" for bit in range(15, -1, -1)]
 WRITE_BITS = ["d_reset", "d_we", "d_addr2", "d_addr1", "d_addr0"] + [f"d_wdata{bit}" for bit in range(15, -1, -1)]
-RECORDED = ["early", "ref", "fb", "strobe", "lock", "out_of_range", "master_on", "mode", "band2", "band1", "band0"] \
+RECORDED = ["early", "lock", "out_of_range", "master_on", "mode", "band2", "band1", "band0"] \
     + [f"m_code{bit}" for bit in range(8, -1, -1)] + [f"s_code{bit}" for bit in range(8, -1, -1)] \
     + [f"rdata{bit}" for bit in range(7, -1, -1)]
 STATES = ["IDLE", "FILL", "BAND_SEARCH", "COARSE", "FINE", "CAL_FIRST", "CAL_SECOND", "LOCK_DETECT",
@@ -158,15 +158,14 @@ aclock [clk] clock
 + rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY} ic=0
 {logic_side}
 
-* divider and detector
+* divider and the detector's retiming flop
 .model divider d_fdiv div_factor=4 high_cycles=2 i_count=0 rise_delay={divider:.6e} fall_delay={divider:.6e}
 adivider clk clk_logic divider
-asense fb ref null null decision null flop
 aretime decision clk_logic null null early null flop
 
-* logic and tabled paths
+* logic, tabled paths and the detector's sense amplifier
 .model model d_cosim simulation="{LIBRARY}" delay={COSIM_DELAY}
-amodel [clk clk_logic logic_clock logic_early d_reset {writes}] [ref fb strobe {' '.join(OUT_BITS)}] model
+amodel [clk clk_logic logic_clock logic_early d_reset {writes}] [decision {' '.join(OUT_BITS)}] model
 
 * ngspice needs one analog node
 rground ground 0 1k
@@ -180,13 +179,15 @@ eprvcd {' '.join(RECORDED)} > model_run.vcd
 
 def run(setting, blocks, segments, writes, stop, start_state=8):
     """One run of the model from reset, with register writes at their times; returns the
-    recorded nodes' changes."""
+    recorded nodes' changes and the rising edges of ref, fb and strobe (as ref, fb, strobe)."""
     folder = setting["dir"]
     (folder / "model_table.txt").write_text(table_text(blocks, start_state))
     (folder / "model_clock.txt").write_text(clock_edges(segments, stop))
     (folder / "model_writes.txt").write_text(writes_table(writes, RESET_END))
     run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop))
-    return model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
+    changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
+    changes.update(model_measure.read_edges(folder / "model_edges.txt"))
+    return changes
 
 
 # ---------------------------------------------------------------- readings
@@ -210,7 +211,7 @@ def summary(changes, start=RESET_END):
     """Lock time from start, lock at the end, range flag at the end, and lock losses after the
     first lock."""
     rises, falls = lock_edges(changes)
-    end = max(changes["ref"][0][-1] if changes["ref"][0].size else 0.0, start)
+    end = max(changes["ref"][-1] if changes["ref"].size else 0.0, start)
     first = rises[rises > start]
     return {"lock_time": float(first[0] - start) if first.size else None,
             "locked": int(model_measure.level_at(changes["lock"], np.inf) == 1),
@@ -275,10 +276,11 @@ def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None,
     (folder / "model_setup.txt").write_text(loop.setup_table(rows))
     run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop, setup=True))
     changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
-    ref, fb = model_measure.rising(changes["ref"]), model_measure.rising(changes["fb"])
+    edges = model_measure.read_edges(folder / "model_edges.txt")
+    ref, fb = edges["ref"], edges["fb"]
     settle = model_measure.settle_time(ref, fb, 0.0, 2 * delta)
-    edges = int(np.count_nonzero(fb <= settle)) if settle is not None else 0
-    return {"settle_ns": None if settle is None else settle * 1e9, "edges": edges,
+    count = int(np.count_nonzero(fb <= settle)) if settle is not None else 0
+    return {"settle_ns": None if settle is None else settle * 1e9, "edges": count,
             "locked": int(locked_at(changes, stop)), "delta_ps": state["step"][0] * 1e12,
             "tau_ps": state["tau"] * 1e12, "trim_ps": trim * 1e12, "phase_error_ps": phase_error_ps,
             "cpu_s": cpu_seconds() - started}

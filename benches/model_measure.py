@@ -56,6 +56,31 @@ def read_vcd(path, names):
     return {name: (np.array(times), np.array(levels, dtype=int)) for name, (times, levels) in changes.items()}
 
 
+def read_edges(path):
+    """Rising edges of ref, fb and strobe from the model's edge log: lines of a letter (r, f,
+    s) and a time in ns, in time order."""
+    names = {"r": "ref", "f": "fb", "s": "strobe"}
+    found = {name: [] for name in names.values()}
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) != 2 or words[0] not in names:
+            raise MeasureError(f"{path} line {number} is not an edge: {line!r}")
+        try:
+            found[names[words[0]]].append(float(words[1]) * 1e-9)
+        except ValueError:
+            raise MeasureError(f"{path} line {number} holds no time") from None
+    edges = {name: np.array(times) for name, times in found.items()}
+    if edges["ref"].size == 0:
+        raise MeasureError(f"{path} holds no ref edge")
+    if any(np.any(np.diff(times) <= 0) for times in edges.values()):
+        raise MeasureError(f"{path} holds edges out of time order")
+    return edges
+
+
 def rising(change):
     """Times at which a node goes from 0 to 1."""
     times, levels = change

@@ -411,3 +411,15 @@ the cold start are left to the behavioural model.
    phase error. A settled probe of 150 ns costs 178 s of CPU and cannot
    fit the budget. The stiffer bias of the second cut is expected to
    remove most of the drift.
+
+10.9 Path edges from d_cosim fell behind above 1 GHz
+   Cause: d_cosim takes one output change of its library a call, and is
+   called once a step. With ``ref``, ``fb`` and the strobe as outputs, six
+   changes a period came faster than the 100 ps steps at 1.2 GHz, so the
+   library's time fell behind ngspice's and the edges reached ngspice up to
+   a period late and out of spacing (``ref`` periods of 0.8 to 1.67 ns
+   against 0.833 ns). The detector then read a 3x clock jump as locked at
+   D = 3T, which the harmonic check catches in the fixed model. Fix: the
+   detector's sampling is part of the library, which hands ngspice only its
+   decision (one change a period at most) and writes the path edges to a
+   file (``model_edges.txt``).

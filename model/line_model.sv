@@ -8,7 +8,7 @@
 // input and one output vector, most significant bit first.
 module line_model (
     input  logic [24:0] din,
-    output logic [2:0]  dout
+    output logic        decision
 );
 
   // ---------------------------------------------------------------- ports
@@ -22,8 +22,6 @@ module line_model (
   logic ref_out;
   logic fb;
   logic strobe;
-
-  assign dout = {ref_out, fb, strobe};
 
   // ---------------------------------------------------------------- table
 
@@ -100,9 +98,10 @@ module line_model (
   endfunction
 
   initial begin
-    ref_out = 1'b0;
-    fb      = 1'b0;
-    strobe  = 1'b0;
+    ref_out  = 1'b0;
+    fb       = 1'b0;
+    strobe   = 1'b0;
+    decision = 1'b0;
     read_table();
     for (int state = 0; state < STATES; state++) weight[state] = 0.0;
     target         = start_state;
@@ -214,5 +213,27 @@ module line_model (
     advance_bias();
     strobe <= #(real'(slave_code[4:0]) * fine_step(1'b0)) 1'b0;
   end
+
+  // ---------------------------------------------------------------- detector and edge log
+
+  // The detector's sense amplifier samples fb at the ref edge, here, and
+  // only its decision goes back to ngspice. d_cosim hands on one output
+  // change a step, so the paths' own edges, several a period, would fall
+  // behind ngspice; they are written to a file instead.
+  int edges;
+
+  initial begin
+    edges = $fopen("model_edges.txt", "w");
+    if (edges == 0) $fatal(1, "model_edges.txt can't be written");
+  end
+
+  always @(posedge ref_out) begin
+    decision = fb;
+    $fwrite(edges, "r %.6f\n", $realtime);
+  end
+
+  always @(posedge fb) $fwrite(edges, "f %.6f\n", $realtime);
+
+  always @(posedge strobe) $fwrite(edges, "s %.6f\n", $realtime);
 
 endmodule

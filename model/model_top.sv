@@ -9,7 +9,7 @@
 // vector, most significant bit first.
 module model_top (
     input  logic [24:0] din,
-    output logic [43:0] dout
+    output logic [41:0] dout
 );
 
   logic        clk, clk_logic, logic_clock, early, rst_n, reg_we;
@@ -24,7 +24,7 @@ module model_top (
   logic [2:0]  band;
   logic        mode, master_on;
   logic [8:0]  m_code, s_code;
-  logic [2:0]  paths;
+  logic        decision;
 
   assign {band, mode, master_on, m_code, s_code} = logic_out[40:18];
 
@@ -35,9 +35,9 @@ module model_top (
 
   line_model line (
       .din  ({clk, clk_logic, master_on, mode, band, m_code, s_code}),
-      .dout (paths)
+      .decision (decision)
   );
 
-  assign dout = {paths, logic_out};
+  assign dout = {decision, logic_out};
 
 endmodule

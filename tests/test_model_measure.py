@@ -132,3 +132,24 @@ def test_positions():
     assert model_measure.positions([15, 14], [0, 13], 13.5) == pytest.approx([202.5, 202.0])
     with pytest.raises(MeasureError):
         model_measure.positions([1], [1], 0)
+
+
+# ---------------------------------------------------------------- edge log
+
+def test_edge_log(tmp_path):
+    path = tmp_path / "edges.txt"
+    path.write_text("r 1.000000\nf 1.250000\ns 1.600000\nr 3.500000\nf 3.740000\n")
+    edges = model_measure.read_edges(path)
+    assert edges["ref"] == pytest.approx([1e-9, 3.5e-9])
+    assert edges["fb"] == pytest.approx([1.25e-9, 3.74e-9])
+    assert edges["strobe"] == pytest.approx([1.6e-9])
+
+
+def test_edge_log_garbled_fails(tmp_path):
+    path = tmp_path / "edges.txt"
+    for text in ("r 1.0\nx 2.0\n", "r one\n", "f 1.0\n", "r 2.0\nr 1.0\n"):
+        path.write_text(text)
+        with pytest.raises(MeasureError):
+            model_measure.read_edges(path)
+    with pytest.raises(MeasureError):
+        model_measure.read_edges(tmp_path / "none.txt")
