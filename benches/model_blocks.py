@@ -12,13 +12,14 @@ PROBE_DELAY     = 0.1e-9
 PROBE_STEP      = 50e-12
 PROBE_MARGIN    = 1e-9
 MIN_WIDTH       = 1.5e-9
-FIRST_D16       = 3e-9      # generous guess for the fastest band
+FIRST_D16       = 4.5e-9    # generous guesses for the fastest band
+FIRST_STEP      = 25e-12
 BAND_RATIO      = 1.3       # a band step in delay, with margin
 FALLBACK_RATIO  = 1.1
 MEASURED_BANDS  = (0, 3, 7)
 FINE_CODES      = 31
 BANDS           = 8
-STEP_HOLD       = 240e-9
+STEP_HOLD       = 160e-9
 OFFSET_SKEWS    = np.arange(-12e-12, 12.1e-12, 3e-12)
 FORCE_SKEW      = 300e-12
 
@@ -104,7 +105,8 @@ def line_state(setting, band, mode, guess):
     line's rise-fall imbalance leaves it alive at tap 16, and the run ends once its falling
     edge can have got there, both from a guess of D16 and of the imbalance; a run that
     falls short is repeated once, longer."""
-    width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2)
+    # The fine stage at code 31 loses a pulse that is short against its own delay.
+    width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2, 1.2 * FINE_CODES * guess["step"])
     stop = PROBE_DELAY + width + guess["d16"] - guess["shrink"] + PROBE_MARGIN
     names = ["time"] + [f"v({node})" for node in LINE_NODES]
     for attempt in (1, 2):
@@ -127,15 +129,17 @@ def line_states(setting, states):
     run from the fastest, and each run is sized from the one before, scaled by the band
     ratio to the power of the band distance."""
     result = {}
-    guess, last = {"d16": FIRST_D16, "shrink": 0.0}, 0
+    guess, last = {"d16": FIRST_D16, "shrink": 0.0, "step": FIRST_STEP}, 0
     for band, mode in sorted(states, key=lambda state: (state[0], -state[1])):
         scale = BAND_RATIO ** max(band - last, 0) * (FALLBACK_RATIO if mode == 0 else 1.0)
         # The imbalance grows faster than the delay on the slow bands.
         state = line_state(setting, band, mode, {"d16": guess["d16"] * scale,
-                                                 "shrink": guess["shrink"] * scale ** 2})
+                                                 "shrink": guess["shrink"] * scale ** 2,
+                                                 "step": guess["step"] * scale})
         result[band, mode] = state
         if mode == 1:
-            guess = {"d16": state["rise"][15], "shrink": max(state["rise"][15] - state["fall"][15], 0.0)}
+            guess = {"d16": state["rise"][15], "shrink": max(state["rise"][15] - state["fall"][15], 0.0),
+                     "step": max(state["step"])}
             last = band
     return result
 
