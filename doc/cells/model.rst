@@ -69,7 +69,7 @@ model_line      bias, receiver, clock gates, master line, tap_mux, fine      ``P
                 output loaded by two strobe buffer inputs; one run a band    fallback mode
 model_step      bias with the idle master and slave lines and three idle     ``t_bias`` of each one-band step
                 fine stages on ``vn`` and ``vp``, bands 0 to 7 in turn,
-                240 ns each
+                160 ns each
 model_offset    detector driven through strobe buffers, fb skewed from       ``offset``
                 -12 to +12 ps in 3 ps steps after a forced opposite
                 decision
