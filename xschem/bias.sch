@@ -195,24 +195,24 @@ T {band2 inverter} 2090 -110 0 0 0.2 0.2 {}
 T {Outputs} 2400 -820 0 0 0.3 0.3 {}
 T {The diode sizes are the interface with the line cells. Band steps
 settle with the diode gm against the gate load of the cells.} 2400 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MO1 l=0.26u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MO1 l=0.2u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -670 0 1 {name=l123 lab=vp}
 C {lab_pin.sym} 2380 -700 0 0 {name=l124 lab=vp}
 C {lab_pin.sym} 2420 -730 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2420 -700 0 1 {name=l126 lab=vdd}
 T {4 units, as a cell stage} 2490 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=MO2 l=0.26u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=MO2 l=0.2u w=9.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -520 0 1 {name=l127 lab=vn}
 C {lab_pin.sym} 2380 -550 0 0 {name=l128 lab=vp}
 C {lab_pin.sym} 2420 -580 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 2420 -550 0 1 {name=l130 lab=vdd}
-T {copy of MO1} 2490 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MO3 l=0.26u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 units: twice I_band into vn, so vn settles as fast as vp} 2490 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MO3 l=0.52u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 1 {name=l131 lab=vn}
 C {lab_pin.sym} 2380 -400 0 0 {name=l132 lab=vn}
 C {lab_pin.sym} 2420 -370 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 2420 -400 0 1 {name=l134 lab=vss}
-T {4 units, as a cell stage} 2490 -410 0 0 0.2 0.2 {}
+T {8 units at twice I_band} 2490 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 -700 0 0 {name=CVP model=cap_cmim w=12.91u l=12.91u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -730 0 1 {name=l135 lab=vp}
 C {lab_pin.sym} 2700 -670 0 1 {name=l136 lab=vdd}

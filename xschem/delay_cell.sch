@@ -14,7 +14,7 @@ T {delay_cell: two current-starved inverters} -400 -400 0 0 0.3 0.3 {}
 T {Each stage starves on 4 bias units a side, one unit a finger, so a cell adds 8 units to vp and 8 to vn.} -400 -470 0 0 0.2 0.2 {}
 T {Short starving fingers keep the drain node small, so the delay follows the starving current.} -400 -445 0 0 0.2 0.2 {}
 T {stage 1} -20 -280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=MPS1 l=0.26u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -180 0 0 {name=MPS1 l=0.2u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 20 -150 0 1 {name=l8 lab=a1}
 C {lab_pin.sym} -20 -180 0 0 {name=l9 lab=vp}
@@ -32,14 +32,14 @@ C {lab_pin.sym} 20 90 0 1 {name=l16 lab=b1}
 C {lab_pin.sym} -20 60 0 0 {name=l17 lab=in}
 C {lab_pin.sym} 20 60 0 1 {name=l18 lab=vss}
 T {switch} 70 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNS1 l=0.26u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNS1 l=0.52u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l19 lab=b1}
 C {lab_pin.sym} 20 210 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} -20 180 0 0 {name=l21 lab=vn}
 C {lab_pin.sym} 20 180 0 1 {name=l22 lab=vss}
-T {starving, 4 units, I_band from vn} 70 170 0 0 0.2 0.2 {}
+T {starving, 4 units, I_band from vn; 0.52 um halves the mismatch of the cell} 70 170 0 0 0.2 0.2 {}
 T {stage 2} 580 -280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -180 0 0 {name=MPS2 l=0.26u w=6.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -180 0 0 {name=MPS2 l=0.2u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 620 -150 0 1 {name=l24 lab=a2}
 C {lab_pin.sym} 580 -180 0 0 {name=l25 lab=vp}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 620 90 0 1 {name=l32 lab=b2}
 C {lab_pin.sym} 580 60 0 0 {name=l33 lab=mid}
 C {lab_pin.sym} 620 60 0 1 {name=l34 lab=vss}
 T {switch, 1.25 x stage 1} 670 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MNS2 l=0.26u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MNS2 l=0.52u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 150 0 1 {name=l35 lab=b2}
 C {lab_pin.sym} 620 210 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 580 180 0 0 {name=l37 lab=vn}

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# bias.py    Power-up, band table and band steps of the bias
+# ------------------------------------------------------------------
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure  # noqa: E402
+from benches.bias_measure import band_steps, period_average, settle_time, wait_cycles  # noqa: E402
+from benches.bias_load import LOGIC_CYCLE, band_sources, bias_load, line_with_taps, probes  # noqa: E402
+from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
+                                run_ngspice)
+
+# ---------------------------------------------------------------- stimulus
+
+RAMP          = 200e-9     # supply ramp at power-up
+POWER_WINDOW  = 700e-9     # after the ramp
+LINE_CLOCK    = 533e6
+STEPS         = [(6, 7), (0, 7)]    # slowest adjacent step and the widest jump down
+STEP_AT       = 5e-9
+STEP_END      = 80e-9
+SUPPLY_STEP   = 0.03
+
+
+# ---------------------------------------------------------------- power-up
+
+def power_up(setting):
+    vdd = setting["vdd"]
+    end = RAMP + POWER_WINDOW
+    text = f"""segtap bias power-up with the gate load of three lines
+{includes(setting)}
+vdd vdd 0 pwl(0 0 {RAMP} {vdd})
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+emode mode 0 vdd 0 1
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+{bias_load(full=True)}
+{probes("vdd", vdd / 2)}
+.control
+tran 0.2n {end} 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata power_up.txt i(vprobe_n) i(vprobe_p) v(vdd)
+.endc
+.end
+"""
+    run_ngspice(setting["dir"], "bias_power_up.sp", text)
+    wave = measure.read_wrdata(setting["dir"] / "power_up.txt", ["time", "i(vprobe_n)", "i(vprobe_p)"])
+    worst, finals = 0.0, []
+    for name in ("i(vprobe_n)", "i(vprobe_p)"):
+        current = np.abs(wave[name])
+        took, final = settle_time(wave["time"], current, RAMP, end, final_window=50e-9)
+        worst, finals = max(worst, took), finals + [final]
+    return worst, finals
+
+
+# ---------------------------------------------------------------- band table
+
+def band_table(setting):
+    vdd = setting["vdd"]
+    lines = []
+    for band in range(8):
+        lines += [*band_sources(band, vdd, alter=True), "op",
+                  f"echo BAND {band} $&i(vprobe_n) $&i(vprobe_p) $&i(vdd)"]
+        if band in (0, 3, 7):
+            for supply in (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP):
+                lines += [f"alter vdd dc = {supply}", f"alter vdd_probe dc = {supply}", f"alter vprobe_p dc = {supply / 2}",
+                          f"alter vprobe_n dc = {supply / 2}", "op",
+                          f"echo SUPPLY {band} {supply} $&i(vprobe_n) $&i(vprobe_p)"]
+            lines += [f"alter vdd dc = {vdd}", f"alter vdd_probe dc = {vdd}", f"alter vprobe_p dc = {vdd / 2}",
+                      f"alter vprobe_n dc = {vdd / 2}"]
+    control = "\n".join(lines)
+    text = f"""segtap bias band table
+{includes(setting)}
+vdd vdd 0 {vdd}
+{chr(10).join(band_sources(0, vdd))}
+vmode mode 0 {vdd}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+{probes("vdd_probe", vdd / 2)}
+vdd_probe vdd_probe 0 {vdd}
+.control
+{control}
+.endc
+.end
+"""
+    log = run_ngspice(setting["dir"], "bias_bands.sp", text)
+    table, supply = {}, {}
+    for line in log:
+        words = line.split()
+        try:
+            if words[:1] == ["BAND"] and len(words) == 5:
+                table[int(words[1])] = (-float(words[2]), float(words[3]), -float(words[4]))
+            elif words[:1] == ["SUPPLY"] and len(words) == 5:
+                supply[(int(words[1]), float(words[2]))] = -float(words[3])
+        except ValueError:
+            raise BenchError(f"bias_bands.sp printed {line!r}") from None
+    if sorted(table) != list(range(8)) or len(supply) != 6:
+        raise BenchError("bias_bands.sp did not print every band and supply point")
+    slopes = []
+    for band in (0, 3, 7):
+        low, high = supply[(band, vdd - SUPPLY_STEP)], supply[(band, vdd + SUPPLY_STEP)]
+        slopes.append((high - low) / (2 * SUPPLY_STEP) / table[band][0] * 100)
+    return table, slopes
+
+
+# ---------------------------------------------------------------- band steps under a switching line
+
+def band_step(setting, before, after):
+    """Settle time of one band step, from a preset at the first band, with one line switching."""
+    vdd = setting["vdd"]
+    preset = bias_operating_point(setting, before)
+    presets = "\n".join(f".ic v({name})={value}" for name, value in preset.items())
+    sources = []
+    for bit in range(3):
+        old, new = ((before >> bit) & 1) * vdd, ((after >> bit) & 1) * vdd
+        sources.append(f"vband{bit} band{bit} 0 pwl(0 {old} {STEP_AT} {old} {STEP_AT + 100e-12} {new})")
+    text = f"""segtap bias band step {before} to {after} under a switching line
+{includes(setting)}
+vdd vdd 0 {vdd}
+{chr(10).join(sources)}
+vmode mode 0 {vdd}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+{presets}
+{clock_source(vdd, LINE_CLOCK)}
+{line_with_taps()}
+{bias_load(full=False)}
+{probes("vdd", vdd / 2)}
+.control
+tran 5p {STEP_END} 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata band_step.txt i(vprobe_n) i(vprobe_p)
+.endc
+.end
+"""
+    run_ngspice(setting["dir"], f"bias_step_{before}_{after}.sp", text)
+    wave = measure.read_wrdata(setting["dir"] / "band_step.txt", ["time", "i(vprobe_n)", "i(vprobe_p)"])
+    took = 0.0
+    for name in ("i(vprobe_n)", "i(vprobe_p)"):
+        grid, average = period_average(wave["time"], np.abs(wave[name]), 1 / LINE_CLOCK)
+        took = max(took, settle_time(grid, average, STEP_AT, STEP_END)[0])
+    return took
+
+
+# ---------------------------------------------------------------- main
+
+def main():
+    setting = environment("bias")
+    powered, finals = power_up(setting)
+    table, slopes = band_table(setting)
+    steps = [(before, after, band_step(setting, before, after)) for before, after in STEPS]
+
+    currents = [table[band][0] for band in range(8)]
+    smallest, largest, span = band_steps(currents)
+    print(f"settle_ns = {powered * 1e9:.1f}")
+    print(f"powered_current_ua = {finals[0] * 1e6:.2f}")
+    for band in range(8):
+        print(f"band{band}_ua = {currents[band] * 1e6:.2f}")
+    for band in range(8):
+        print(f"band{band}_vp_ua = {table[band][1] * 1e6:.2f}")
+    print(f"band_step_min = {smallest:.3f}")
+    print(f"band_step_max = {largest:.3f}")
+    print(f"band_span = {span:.2f}")
+    print(f"power_band0_uw = {(table[0][2] * setting['vdd']) * 1e6:.1f}")
+    print(f"power_band7_uw = {(table[7][2] * setting['vdd']) * 1e6:.1f}")
+    for band, slope in zip((0, 3, 7), slopes):
+        print(f"supply_slope_band{band}_pct_per_v = {slope:.1f}")
+    adjacent = max(took for before, after, took in steps if abs(after - before) == 1)
+    jump = max(took for before, after, took in steps if abs(after - before) > 1)
+    for before, after, took in steps:
+        print(f"step_{before}_to_{after}_ns = {took * 1e9:.1f}")
+    worst = max(adjacent, jump)
+    print(f"band_step_adjacent_ns = {adjacent * 1e9:.1f}")
+    print(f"band_step_jump_ns = {jump * 1e9:.1f}")
+    print(f"band_step_ns = {worst * 1e9:.1f}")
+    print(f"wait_cycles_533 = {wait_cycles(worst, LOGIC_CYCLE)}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"bias bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
