@@ -5,7 +5,7 @@
 # ---------------------------------------------------------------- bias units
 
 UNIT_P_WIDTH  = 1.2        # um, one finger of sg13_lv_pmos at 0.2 um, I_band/4
-UNIT_N_WIDTH  = 0.5        # um, one finger of sg13_lv_nmos at 0.52 um, I_band/4
+UNIT_N_WIDTH  = 1.0        # um, one finger of sg13_lv_nmos at 0.52 um, I_band/4
 UNIT_P_LENGTH = 0.2
 UNIT_N_LENGTH = 0.52
 CELL_UNITS    = 8          # two stages of 4 units on each line
@@ -64,3 +64,20 @@ def line_with_taps(prefix="", clock="clk_in"):
         rows.append(f"x{prefix}cell{index} {tap[index - 1]} {tap[index]} vn vp vdd 0 delay_cell")
     rows.append(f"x{prefix}mux {' '.join(tap[1:17])} 0 0 {prefix}m0 {prefix}m1 {prefix}m2 {prefix}m3 vdd 0 tap_mux")
     return "\n".join(rows)
+
+
+def short_line(cells, clock="clk_in"):
+    """Receiver, lead cell and a number of cells plus a dummy, the taps on one tap mux."""
+    rows = [f"xreceiver {clock} rclk vdd 0 receiver", "xlead rclk t0 vn vp vdd 0 delay_cell"]
+    for index in range(1, cells + 2):
+        rows.append(f"xcell{index} t{index - 1} t{index} vn vp vdd 0 delay_cell")
+    inputs = [f"t{index}" for index in range(1, cells + 1)] + ["0"] * (16 - cells)
+    rows.append(f"xmux {' '.join(inputs)} 0 0 m0 m1 m2 m3 vdd 0 tap_mux")
+    return "\n".join(rows)
+
+
+def short_line_load(cells):
+    """Gate load of everything on the bias lines that short_line leaves out."""
+    built = cells + 2
+    return (unit_devices("lines", (LINES * LINE_CELLS - built) * CELL_UNITS) + "\n"
+            + unit_devices("fine", LINES * FINE_UNITS))

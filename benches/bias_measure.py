@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from benches import measure
 from benches.measure import MeasureError
 
 
@@ -82,3 +83,52 @@ def band_steps(currents):
     if np.any(ratios <= 1):
         raise MeasureError("the band currents do not fall from band 0 to band 7")
     return float(ratios.min()), float(ratios.max()), float(currents[0] / currents[-1])
+
+
+# ---------------------------------------------------------------- line delay and drift
+
+def chain_delay(time, taps, level, edge, back=3):
+    """Delay from an edge of the first tap to the same edge at the last, followed tap by tap.
+
+    The edge is the back-th from the end of the first tap that the last tap still shows, so
+    the bias has settled under the switching line. Each cell must be shorter than a period.
+    """
+    if len(taps) < 2:
+        raise MeasureError("a chain needs two taps or more")
+    edges = [measure.crossings(time, tap, level, edge) for tap in taps]
+    if edges[0].size < back:
+        raise MeasureError(f"the first tap shows {edges[0].size} {edge} edges, fewer than {back}")
+    start = edges[0][-back]
+    now = start
+    for index, found in enumerate(edges[1:], 1):
+        later = found[found > now]
+        if later.size == 0:
+            raise MeasureError(f"tap {index} shows no {edge} edge after {now * 1e9:.3f} ns")
+        now = later[0]
+    return now - start
+
+
+def drift_percent(delays, reference):
+    """Spread of the delays over temperature, in percent of the reference delay."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 2 or not np.all(np.isfinite(delays)) or np.any(delays <= 0) or not reference > 0:
+        raise MeasureError("drift needs two positive delays or more and a positive reference")
+    return float((delays.max() - delays.min()) / reference * 100)
+
+
+def locked_band(d16, period, bands=8):
+    """The first band, fastest to slowest, whose D16 exceeds the period, by bisection.
+
+    d16 is a function of the band; D16 grows with the band. No band beyond the period is an
+    error, because the loop would find none either.
+    """
+    low, high = 0, bands - 1
+    while low < high:
+        middle = (low + high) // 2
+        if d16(middle) > period:
+            high = middle
+        else:
+            low = middle + 1
+    if not d16(low) > period:
+        raise MeasureError(f"no band gives D16 beyond {period * 1e12:.0f} ps")
+    return low

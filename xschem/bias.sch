@@ -207,20 +207,20 @@ C {lab_pin.sym} 2380 -550 0 0 {name=l128 lab=vp}
 C {lab_pin.sym} 2420 -580 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 2420 -550 0 1 {name=l130 lab=vdd}
 T {8 units: twice I_band into vn, so vn settles as fast as vp} 2490 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MO3 l=0.52u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MO3 l=0.52u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 1 {name=l131 lab=vn}
 C {lab_pin.sym} 2380 -400 0 0 {name=l132 lab=vn}
 C {lab_pin.sym} 2420 -370 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 2420 -400 0 1 {name=l134 lab=vss}
 T {8 units at twice I_band} 2490 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 -700 0 0 {name=CVP model=cap_cmim w=12.91u l=12.91u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2700 -700 0 0 {name=CVP model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -730 0 1 {name=l135 lab=vp}
 C {lab_pin.sym} 2700 -670 0 1 {name=l136 lab=vdd}
-T {vp to its own rail} 2790 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 -550 0 0 {name=CVN model=cap_cmim w=12.91u l=12.91u m=1 spiceprefix=X}
+T {vp to its own rail, 0.1 pF: the starving gates already tie vp to vdd} 2790 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 -550 0 0 {name=CVN model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -580 0 1 {name=l137 lab=vn}
 C {lab_pin.sym} 2700 -520 0 1 {name=l138 lab=vss}
-T {vn to its own rail} 2790 -560 0 0 0.2 0.2 {}
+T {vn to its own rail, 0.1 pF} 2790 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -550 0 0 {name=CPG model=cap_cmim w=31.623u l=31.623u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -580 0 1 {name=l139 lab=pg}
 C {lab_pin.sym} 1000 -520 0 1 {name=l140 lab=vdd}

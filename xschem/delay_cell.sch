@@ -32,7 +32,7 @@ C {lab_pin.sym} 20 90 0 1 {name=l16 lab=b1}
 C {lab_pin.sym} -20 60 0 0 {name=l17 lab=in}
 C {lab_pin.sym} 20 60 0 1 {name=l18 lab=vss}
 T {switch} 70 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNS1 l=0.52u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNS1 l=0.52u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l19 lab=b1}
 C {lab_pin.sym} 20 210 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} -20 180 0 0 {name=l21 lab=vn}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 620 90 0 1 {name=l32 lab=b2}
 C {lab_pin.sym} 580 60 0 0 {name=l33 lab=mid}
 C {lab_pin.sym} 620 60 0 1 {name=l34 lab=vss}
 T {switch, 1.25 x stage 1} 670 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MNS2 l=0.52u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=MNS2 l=0.52u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 150 0 1 {name=l35 lab=b2}
 C {lab_pin.sym} 620 210 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 580 180 0 0 {name=l37 lab=vn}
