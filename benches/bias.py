@@ -169,8 +169,8 @@ def main():
     print(f"band_step_min = {smallest:.3f}")
     print(f"band_step_max = {largest:.3f}")
     print(f"band_span = {span:.2f}")
-    print(f"power_band0_uw = {(table[0][2] * setting['vdd']) * 1e6:.1f}")
-    print(f"power_band7_uw = {(table[7][2] * setting['vdd']) * 1e6:.1f}")
+    for band in range(8):
+        print(f"power_band{band}_uw = {(table[band][2] * setting['vdd']) * 1e6:.1f}")
     for band, slope in zip((0, 3, 7), slopes):
         print(f"supply_slope_band{band}_pct_per_v = {slope:.1f}")
     adjacent = max(took for before, after, took in steps if abs(after - before) == 1)

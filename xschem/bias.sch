@@ -201,18 +201,18 @@ C {lab_pin.sym} 2380 -700 0 0 {name=l124 lab=vp}
 C {lab_pin.sym} 2420 -730 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 2420 -700 0 1 {name=l126 lab=vdd}
 T {4 units, as a cell stage} 2490 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=MO2 l=0.2u w=9.6u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=MO2 l=0.2u w=8.4u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -520 0 1 {name=l127 lab=vn}
 C {lab_pin.sym} 2380 -550 0 0 {name=l128 lab=vp}
 C {lab_pin.sym} 2420 -580 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 2420 -550 0 1 {name=l130 lab=vdd}
-T {8 units: twice I_band into vn, so vn settles as fast as vp} 2490 -560 0 0 0.2 0.2 {}
+T {7 units: 1.75 I_band into vn, so vn settles about as fast as vp and the NMOS units carry 7/8 of I_band, which evens rise and fall on the slow bands} 2490 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -400 0 0 {name=MO3 l=0.52u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 1 {name=l131 lab=vn}
 C {lab_pin.sym} 2380 -400 0 0 {name=l132 lab=vn}
 C {lab_pin.sym} 2420 -370 0 1 {name=l133 lab=vss}
 C {lab_pin.sym} 2420 -400 0 1 {name=l134 lab=vss}
-T {8 units at twice I_band} 2490 -410 0 0 0.2 0.2 {}
+T {8 units} 2490 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 -700 0 0 {name=CVP model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -730 0 1 {name=l135 lab=vp}
 C {lab_pin.sym} 2700 -670 0 1 {name=l136 lab=vdd}
