@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, ripple_figures, ripple_paths, spicebench  # noqa: E402
+from benches import measure, ripple_figures, ripple_lock, ripple_paths, spicebench  # noqa: E402
 from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------- stimulus
@@ -21,58 +21,15 @@ FREQUENCY     = 400e6
 RIPPLE_PP     = 30e-3
 RIPPLES       = (100e6, 30e6, 10e6)     # transient copies
 QUASI_STATIC  = 1e6                     # the pair of supply extremes
-STOP          = 10e-9
+STOP          = 9.2e-9                  # three strobe edges each way
+PEAK_AT       = 5.6e-9                  # ripple crest, mid-way through the strobe edges
 MAX_STEP      = 20e-12
 OUTPUT_LOAD   = 100e-15
-PROBE_PERIODS = 2.6                     # to the second fine stage edge
 BIAS_LAG_MAX  = 0.1e-3                  # bias line off its quasi-static value at 1 MHz, pk-pk
 
-COPIES = ["clean"] + [f"ripple{int(frequency / 1e6)}" for frequency in RIPPLES] + ["high", "low"]
-
-
-# ---------------------------------------------------------------- lock code
-
-def probe(setting, band):
-    """Taps, paths against the replica and fine step at one band, from the line probe's deck
-    under KLU, read on its second edge."""
-    text = spicebench.line_deck(setting, band, FREQUENCY, 0.5, PROBE_PERIODS)
-    text = text.replace(".control", ".option klu\n.control", 1)
-    run_ngspice(setting["dir"], f"probe_band{band}.sp", text)
-    names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
-    wave = measure.read_wrdata(setting["dir"] / "line.txt", names)
-    half = setting["vdd"] / 2
-    edges = {name: measure.crossings(wave["time"], wave[name], half, "rise") for name in names[1:]}
-    short = [name for name, found in edges.items() if found.size < 2]
-    if short:
-        raise BenchError(f"{', '.join(short)} at band {band} show fewer than two edges")
-    taps = np.array([edges[f"v(tap{index})"][1] - edges["v(line_in)"][1] for index in range(1, 17)])
-    offset = edges["v(zero)"][1] - edges["v(ref)"][1] - taps[0]
-    delta = (edges["v(full)"][1] - edges["v(zero)"][1]) / 31
-    return {"taps": taps, "paths": taps + offset, "delta": delta}
-
-
-def find_lock(setting):
-    """The band that the search picks at 400 MHz, the master's lock code on it, and the slave
-    code that the logic maps from it."""
-    period = 1 / FREQUENCY
-    low, high, found = 0, 7, {}
-    while low < high:
-        middle = (low + high) // 2
-        found[middle] = probe(setting, middle)
-        if found[middle]["paths"][15] > period:
-            high = middle
-        else:
-            low = middle + 1
-    band = low
-    if band not in found:
-        found[band] = probe(setting, band)
-    line = found[band]
-    coarse, fine = ripple_figures.lock_code(line["paths"], line["delta"], period)
-    tau = measure.cell_delay(line["taps"])
-    k_steps = tau / line["delta"]
-    slave_tap, slave_fine = ripple_figures.slave_code(coarse, fine, k_steps)
-    return {"band": band, "coarse": coarse, "fine": fine, "tau": tau, "delta": line["delta"],
-            "k": k_steps, "slave_tap": slave_tap, "slave_fine": slave_fine}
+# The ripple-free reference is the mean of the two quasi-static copies, edge by edge: it stood
+# within 0.4 ps of a copy at the nominal supply at tt, and saves a sixth of the run.
+COPIES = [f"ripple{int(frequency / 1e6)}" for frequency in RIPPLES] + ["high", "low"]
 
 
 # ---------------------------------------------------------------- decks
@@ -104,9 +61,12 @@ def supply(setting, copy):
     """The copy's supply: the ripple sources sit in the bench, in series with the DC supply."""
     vdd, amplitude = setting["vdd"], RIPPLE_PP / 2
     if copy.startswith("ripple"):
+        # The crest falls mid-way through the edges, so that a window shorter than the ripple
+        # period still sees the swing itself rather than only its slope.
         frequency = float(copy[6:]) * 1e6
-        return f"vdd_{copy} vdd_{copy} 0 sin({vdd} {amplitude} {frequency:g} 0 0 0)"
-    level = {"clean": vdd, "high": vdd + amplitude, "low": vdd - amplitude}[copy]
+        phase = (90 - 360 * frequency * PEAK_AT) % 360
+        return f"vdd_{copy} vdd_{copy} 0 sin({vdd} {amplitude} {frequency:g} 0 0 {phase:.3f})"
+    level = {"high": vdd + amplitude, "low": vdd - amplitude}[copy]
     return f"vdd_{copy} vdd_{copy} 0 {level}"
 
 
@@ -213,8 +173,9 @@ def figures(wave, vdd):
         worst = 0.0
         for frequency in RIPPLES:
             copy = f"ripple{int(frequency / 1e6)}"
-            swing = max(ripple_figures.sine_pp(*ripple_figures.shifts(found["clean", edge], found[copy, edge]),
-                                               frequency) for edge in ("rise", "fall"))
+            swing = max(ripple_figures.sine_pp(*ripple_figures.shifts(
+                            ripple_figures.midpoint(found["high", edge], found["low", edge]), found[copy, edge]),
+                            frequency) for edge in ("rise", "fall"))
             result[f"{reference}_{int(frequency / 1e6)}mhz_pp_ps"] = swing * 1e12
             worst = max(worst, swing)
         swing = max(ripple_figures.pair_pp(found["high", edge], found["low", edge]) for edge in ("rise", "fall"))
@@ -231,7 +192,7 @@ def main():
         setting = environment("ripple", [ripple_paths.ANALOG_TOP])
         paths_text, ports, slave_outputs = ripple_paths.cut(ripple_paths.ANALOG_TOP.read_text())
         vn, vp = bias_nodes(Path(setting["netlist"]).read_text(), paths_text)
-        lock = find_lock(setting)
+        lock = ripple_lock.find_lock(setting)
         # The bias's own operating point guides the large decks' (.nodeset, released before
         # the transient): without it the bias's npn13G2 took gmin stepping.
         operating = spicebench.bias_operating_point(setting, lock["band"])

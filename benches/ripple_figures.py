@@ -75,11 +75,20 @@ def shifts(reference, copy, tolerance=0.2e-9):
     return times[matched], values[matched] - ref_delays[nearest[matched]]
 
 
+def midpoint(high, low):
+    """The mean of two copies' delays, edge by edge, as (start times, delays)."""
+    times, change = shifts(low, high)
+    _, low_delays = shifts((times, np.zeros_like(times)), low)
+    if low_delays.size != times.size:
+        raise measure.MeasureError("the two quasi-static copies show different edges")
+    return times, low_delays + change / 2
+
+
 def sine_pp(times, changes, frequency):
     """Peak-to-peak of the sinusoid at the ripple frequency that fits the changes best.
 
-    No constant term is fitted: the changes are taken against a ripple-free copy in the same
-    run, so a window shorter than the ripple period still fixes both phases.
+    No constant term is fitted: the changes are taken against a ripple-free reference in the
+    same run, so a window shorter than the ripple period still fixes both phases.
     """
     times = np.asarray(times, dtype=float)
     changes = np.asarray(changes, dtype=float)

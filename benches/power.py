@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# power.py    Analog supply power of the segtap DLL in lock
+# ------------------------------------------------------------------
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import measure, power_split, ripple_figures, ripple_lock, ripple_paths, spicebench  # noqa: E402
+from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice  # noqa: E402
+
+# ---------------------------------------------------------------- stimulus
+
+FREQUENCY   = 400e6
+OUTPUT_LOAD = 100e-15
+MAX_STEP    = 20e-12
+SETTLE      = 5e-9           # lines filled; the window takes the first register loads in
+WINDOW      = 4 / FREQUENCY  # one logic cycle
+LONGEST_K   = 15
+WAKE        = 3              # valid samples before an update, the logic's default
+MODES       = ("compensated", "fallback")
+
+
+def wake_fraction(k=LONGEST_K, wake=WAKE):
+    """Share of logic cycles with the master on at update exponent k: wake + 2 cycles before
+    each update (refill and the detector's latency), from k = 3 on."""
+    if k < 3:
+        raise ValueError("the master is gated only from k = 3 on")
+    return (max(wake, 3) + 2) / 2 ** k
+
+
+def register_outputs(text):
+    """Output nets of the master and slave code registers, most significant first."""
+    _, body = ripple_paths.subckt_lines(text, "segtap_analog")
+    found = {}
+    for words in body:
+        if words[-1] == "code_register":
+            for prefix in ("master", "slave"):
+                if prefix in words[0]:
+                    found[prefix[0]] = words[-12:-3]
+    if set(found) != {"m", "s"}:
+        raise BenchError("the analog top lacks a master or a slave code_register")
+    return found
+
+
+# ---------------------------------------------------------------- deck
+
+def top_deck(setting, lock, bias):
+    """Both modes side by side, each a whole analog top whose block groups draw through their
+    own zero-volt meters from one supply."""
+    vdd = setting["vdd"]
+    text = ripple_paths.ANALOG_TOP.read_text()
+    split_text, ports, groups = power_split.split(text)
+    outputs = register_outputs(text)
+    words = {"m": ripple_figures.code_word(lock["coarse"], lock["fine"]),
+             "s": ripple_figures.code_word(lock["slave_tap"], lock["slave_fine"])}
+    lines = [f"segtap analog top in lock, compensated and fallback", includes(setting), split_text,
+             f"vdd vdd 0 {vdd}",
+             f"vlogic logic_supply 0 {vdd}",
+             "xlogic_high logic_high logic_supply 0 sg13g2_tiehi",
+             "xlogic_low logic_low logic_supply 0 sg13g2_tielo"]
+    meters = []
+    for mode in MODES:
+        nets = []
+        for port in ports:
+            if port == "vss":
+                nets.append("0")
+            elif port.startswith("vdd_"):
+                nets.append(f"{port}_{mode}")
+            elif port.startswith("band"):
+                nets.append("logic_high" if lock["band"] >> int(port[4:]) & 1 else "logic_low")
+            elif port == "mode":
+                nets.append("logic_high" if mode == "compensated" else "logic_low")
+            elif port == "master_on":
+                nets.append("logic_high")
+            elif port[1:7] == "_code" and port[0] in words:
+                nets.append("logic_high" if words[port[0]][8 - int(port[6:])] else "logic_low")
+            else:
+                nets.append(f"{port}_{mode}")
+        lines.append(clock_source(vdd, FREQUENCY, name=f"source_{mode}", node=f"clk_in_{mode}"))
+        lines.append(f"x{mode} {' '.join(nets)} segtap_power")
+        lines += [f"vmeter_{group}_{mode} vdd vdd_{group}_{mode} 0" for group in groups]
+        lines += [f"cdqs_{mode} dqs_out_{mode} 0 {OUTPUT_LOAD}", f"cclk_{mode} clk_out_{mode} 0 {OUTPUT_LOAD}"]
+        # reset released and both code registers holding the codes
+        lines.append(f".ic v(x{mode}.xpor.rc)={vdd}")
+        lines += [f".ic v(x{mode}.{net})={vdd * bit}" for prefix in "ms" for net, bit in zip(outputs[prefix], words[prefix])]
+        lines += [f".nodeset v(x{mode}.{node})={volts:.6g}" for node, volts in sorted(bias.items())]
+        meters += [f"i(vmeter_{group}_{mode})" for group in groups] + [f"v(dqs_out_{mode})"]
+    lines += [".option klu",
+              ".control",
+              f"tran 1p {SETTLE + WINDOW} 0 {MAX_STEP}",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata power.txt " + " ".join(meters),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", groups, ["time"] + meters
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power drawn through a meter over [start, stop]; the meter's current is positive
+    into the block."""
+    if not (time[0] <= start < stop <= time[-1] * (1 + 1e-9)):
+        raise measure.MeasureError("the power window lies outside the run")
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, current)
+    return vdd * np.trapezoid(values, points) / (stop - start)
+
+
+def figures(wave, vdd, groups):
+    """Power of each mode and group over the window, and the asleep power from the parts."""
+    time = wave["time"]
+    start, stop = SETTLE, SETTLE + WINDOW
+    result, shares = {}, {}
+    for mode in MODES:
+        edges = measure.crossings(time, wave[f"v(dqs_out_{mode})"], vdd / 2, "rise")
+        if np.sum(edges > start) < 3:
+            raise BenchError(f"the strobe shows {int(np.sum(edges > start))} edges in the {mode} window")
+        shares[mode] = {group: mean_power(time, wave[f"i(vmeter_{group}_{mode})"], vdd, start, stop)
+                        for group in groups}
+    running = sum(shares["compensated"].values())
+    gated = running - shares["compensated"]["master"]
+    share = wake_fraction()
+    result["running_mw"] = running * 1e3
+    result["asleep_mw"] = ((1 - share) * gated + share * running) * 1e3
+    result["fallback_mw"] = sum(shares["fallback"].values()) * 1e3
+    result["gated_mw"] = gated * 1e3
+    result["wake_fraction_pct"] = share * 100
+    for group in groups:
+        result[f"{group}_mw"] = shares["compensated"][group] * 1e3
+    return result
+
+
+# ---------------------------------------------------------------- run
+
+def main():
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    try:
+        setting = environment("power", [ripple_paths.ANALOG_TOP])
+        lock = ripple_lock.find_lock(setting)
+        bias = spicebench.bias_operating_point(setting, lock["band"])
+        text, groups, names = top_deck(setting, lock, bias)
+        run_ngspice(setting["dir"], "power.sp", text)
+        wave = measure.read_wrdata(setting["dir"] / "power.txt", names)
+        result = figures(wave, setting["vdd"], groups)
+    except (BenchError, measure.MeasureError, ripple_paths.PathError) as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
+           + children.ru_utime + children.ru_stime)
+    print(f"lock at band {lock['band']}: master tap {lock['coarse']} fine {lock['fine']}, "
+          f"slave tap {lock['slave_tap']} fine {lock['slave_fine']}")
+    for name, value in result.items():
+        print(measure.figure_line(name, value))
+    print(measure.figure_line("cpu_s", cpu))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
