@@ -342,16 +342,16 @@ def settle_error_pct(model_ns, transistor_ns):
 
 
 def start_error(wave, vdd, handover):
-    """Mean fb error over the logic cycle before the hand-over: the phase error that the logic
-    starts from."""
+    """Mean fb error over the logic cycle after the hand-over, which the first counted vote
+    sees: the phase error that the logic starts from."""
     half = vdd / 2
     time = wave["time"]
     period = measure.period(measure.crossings(time, wave["v(clk_out)"], half, "rise"))
     ref = measure.crossings(time, wave["v(xdut.ref)"], half, "rise")
     fb = measure.crossings(time, wave["v(xdut.fb)"], half, "rise")
-    fb = fb[(fb > handover - 4 * period) & (fb <= handover)]
+    fb = fb[(fb > handover) & (fb <= handover + 4 * period)]
     if fb.size < 2:
-        raise BenchError(f"only {fb.size} fb edges lie in the logic cycle before the hand-over")
+        raise BenchError(f"only {fb.size} fb edges lie in the logic cycle after the hand-over")
     return float(np.mean(measure.nearest(ref, fb)))
 
 

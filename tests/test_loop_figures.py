@@ -130,15 +130,15 @@ def test_k_logic_is_passed_through():
     assert "k_measured" not in figures
 
 
-def test_start_error_is_the_mean_of_the_cycle_before_hand_over():
+def test_start_error_is_the_mean_of_the_cycle_after_hand_over():
     # fb edges 6 to 9 lie in the cycle: 7, 7, 6 and 6 steps of 12 ps, plus 0.5 ps.
-    handover = 0.1e-9 + 10 * PERIOD + 0.1e-9
+    handover = 0.1e-9 + 6 * PERIOD + 0.1e-9
     assert loop.start_error(waves([0.0]), VDD, handover) == pytest.approx(78.5e-12, abs=0.2e-12)
 
 
-def test_start_error_without_edges_before_hand_over_fails():
+def test_start_error_without_edges_after_hand_over_fails():
     with pytest.raises(BenchError):
-        loop.start_error(waves([0.0]), VDD, 0.5e-9)
+        loop.start_error(waves([0.0]), VDD, (CYCLES - 2) * PERIOD)
 
 
 # ---------------------------------------------------------------- model agreement
