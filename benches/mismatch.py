@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# mismatch.py    Slave quarter error of one mismatch sample
+# ------------------------------------------------------------------
+
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import measure  # noqa: E402
+from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
+                                run_ngspice)
+
+# ---------------------------------------------------------------- operating point
+
+FREQUENCY   = 400e6
+BAND        = 3
+MASTER_TAP  = 15
+MASTER_FINE = 8
+SLAVE_TAP   = 3
+SLAVE_FINE  = 12          # K - 1 at the design K of 13
+MAX_STEP    = 20e-12
+RUN_PERIODS = 3
+
+PATHS = ("master", "slave", "replica")
+WEIGHTS = {"master": -0.25, "slave": 1.0, "replica": -0.75}
+BLOCKS = ("gate", "lead", "cells", "mux", "fine")
+LEADS = {"master": "master_lead", "slave": "slave_lead", "replica": "xreplica_line.lead"}
+
+
+def code_nodes(tap, fine):
+    """Select and fine nodes of a tap (1 to 16) and fine code, as tied in the deck."""
+    word = (tap - 1) << 5 | fine
+    return ["vdd" if word >> bit & 1 else "0" for bit in range(9)]
+
+
+def path_lines(name, tap, fine):
+    """A line cut after tap+1, with its lead cell and tap load, and one input path of the mux.
+
+    Cells beyond the selected tap and the next one only load later taps, so they are left
+    out; replica_mux holds exactly the devices and loads of the selected mux input path.
+    """
+    bits = code_nodes(tap, fine)
+    cells = [f"x{name}_lead {name}_in {name}_lead vn vp vdd 0 delay_cell",
+             f"x{name}_lead_load {name}_lead vdd 0 tap_load"]
+    previous = f"{name}_lead"
+    for index in range(1, tap + 2):
+        node = f"{name}_tap{index}"
+        cells.append(f"x{name}_cell{index} {previous} {node} vn vp vdd 0 delay_cell")
+        if index != tap:
+            cells.append(f"x{name}_load{index} {node} vdd 0 tap_load")
+        previous = node
+    cells.append(f"x{name}_mux {name}_tap{tap} {name}_o vdd 0 replica_mux")
+    sel = {0: bits[5], 1: bits[6]}
+    inputs = [f"{name}_o" if j == 2 * (sel[1] == "vdd") + (sel[0] == "vdd") else "0" for j in range(4)]
+    cells.append(f"x{name}_fine {' '.join(inputs)} {bits[5]} {bits[6]} {' '.join(bits[:5])} "
+                 f"vn vp {name}_out vdd 0 fine_stage")
+    return cells
+
+
+def deck(setting, bias):
+    vdd = setting["vdd"]
+    period = 1 / FREQUENCY
+    bits = [(BAND >> bit) & 1 for bit in range(3)]
+    lines = path_lines("master", MASTER_TAP, MASTER_FINE) + path_lines("slave", SLAVE_TAP, SLAVE_FINE)
+    probes = ["v(rclk)"] + [f"v({path}_in)" for path in PATHS] + [f"v({LEADS[path]})" for path in PATHS] \
+        + ["v(master_tap{})".format(MASTER_TAP), "v(slave_tap{})".format(SLAVE_TAP)] \
+        + [f"v({path}_o)" for path in PATHS] + [f"v({path}_out)" for path in PATHS]
+    text = f"""segtap slave error of one mismatch sample
+{includes(setting)}
+vdd vdd 0 {vdd}
+{clock_source(vdd, FREQUENCY)}
+vband0 band0 0 {bits[0] * vdd}
+vband1 band1 0 {bits[1] * vdd}
+vband2 band2 0 {bits[2] * vdd}
+vmode mode 0 {vdd}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+xreceiver clk_in rclk vdd 0 receiver
+
+* gates
+xgate_replica replica_in rclk vdd vdd 0 sg13g2_lgcp_1
+xgate_master master_in rclk vdd vdd 0 sg13g2_lgcp_1
+xgate_slave slave_in rclk vdd vdd 0 sg13g2_lgcp_1
+
+* paths
+xreplica_line replica_in replica_o vn vp vdd 0 replica_line
+xreplica_fine replica_o 0 0 0 0 0 0 0 0 0 0 vn vp replica_out vdd 0 fine_stage
+{chr(10).join(lines)}
+
+* loads as in the analog top
+xpd replica_out master_out clk_logic early vdd 0 pd
+vlogic clk_logic 0 0
+xclk_buffer replica_out clk_out vdd 0 strobe_buffer
+xmaster_dummy master_out master_copy vdd 0 strobe_buffer
+xdqs_buffer slave_out dqs_out vdd 0 strobe_buffer
+xslave_dummy slave_out slave_copy vdd 0 strobe_buffer
+cdqs dqs_out 0 100f
+cclk clk_out 0 100f
+
+* bias at its operating point
+{chr(10).join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
+.control
+tran 1p {RUN_PERIODS * period} 0 {MAX_STEP}
+set wr_singlescale
+set wr_vecnames
+wrdata mismatch.txt {' '.join(probes)}
+.endc
+.end
+"""
+    return text, ["time"] + probes
+
+
+def first_after(edges, start, name):
+    later = edges[edges > start]
+    if later.size == 0:
+        raise BenchError(f"{name} shows no edge after {start * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def shares(times):
+    """Each block's share of the slave error from the edge times of one clock edge.
+
+    times maps a path to its instants at rclk, gate out, lead out, selected tap, mux out
+    and fine out; the replica's selected tap is its lead cell.
+    """
+    result = {}
+    for block, (start, end) in zip(BLOCKS, ((0, 1), (1, 2), (2, 3), (3, 4), (4, 5))):
+        result[block] = sum(WEIGHTS[path] * (times[path][end] - times[path][start]) for path in PATHS)
+    result["total"] = sum(WEIGHTS[path] * (times[path][5] - times[path][0]) for path in PATHS)
+    return result
+
+
+def edge_times(wave, vdd, edge):
+    half = vdd / 2
+    crossings = {name: measure.crossings(wave["time"], wave[name], half, edge) for name in wave if name != "time"}
+    clock = crossings["v(rclk)"]
+    if clock.size == 0:
+        raise BenchError(f"rclk shows no {edge} edge")
+    start = float(clock[0])
+    taps = {"master": f"v(master_tap{MASTER_TAP})", "slave": f"v(slave_tap{SLAVE_TAP})",
+            "replica": f"v({LEADS['replica']})"}
+    times = {}
+    for path in PATHS:
+        chain = [start]
+        for name in (f"v({path}_in)", f"v({LEADS[path]})", taps[path], f"v({path}_o)", f"v({path}_out)"):
+            chain.append(first_after(crossings[name], chain[-1], name))
+        times[path] = chain
+    return times
+
+
+def main():
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    try:
+        setting = environment("mismatch")
+        text, names = deck(setting, bias_operating_point(setting, BAND))
+        run_ngspice(setting["dir"], "mismatch.sp", text)
+        wave = measure.read_wrdata(setting["dir"] / "mismatch.txt", names)
+        rising = shares(edge_times(wave, setting["vdd"], "rise"))
+        falling = shares(edge_times(wave, setting["vdd"], "fall"))
+    except (BenchError, measure.MeasureError) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+    figures = {"slave_error_ps": rising["total"] * 1e12, "slave_error_fall_ps": falling["total"] * 1e12}
+    for block in BLOCKS:
+        figures[f"{block}_share_ps"] = rising[block] * 1e12
+        figures[f"{block}_share_fall_ps"] = falling[block] * 1e12
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
+                        + children.ru_utime + children.ru_stime)
+    for name, value in figures.items():
+        print(measure.figure_line(name, float(value)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
