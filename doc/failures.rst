@@ -241,8 +241,7 @@ project.
    quarter errors at tt and ff (+7.3 and -12.6 ps) include its effect.
 
 11 Logic, second cut
-=============
-
+====================
 
 Each entry is a failure of the logic met in its bench on the loop model
 (``make logic-bench``, ``make logic-sweep``) or in the review of the first
@@ -258,7 +257,7 @@ cut, with its cause and fix.
    a whole step. Windows two taps apart would halve that, but the fine
    range holds them for few lock points only. Fix for the transistor loop:
    OVERRIDE carries K (bit 2, bits 8:3), and a preset with K enters lock
-   detection with no calibration (cases preset_k, lock 21 to 31 cycles
+   detection with no calibration (cases preset_k, lock 19 to 31 cycles
    after the write). The two cases stay listed misses.
 
 11.2 The preset band reached the outputs about 40 ns after reset
@@ -297,7 +296,7 @@ cut, with its cause and fix.
    INTERVAL makes the next cycle an update, and only the last 31 cycles
    before an update vote, so the tally cannot wrap. Cases F11_k15_to_k0,
    F11_k15_running and F11_k15_asleep move toward T, one step at a time.
-=======
+
 12 Loop bench from preset
 =========================
 

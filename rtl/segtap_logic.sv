@@ -100,7 +100,8 @@ module segtap_logic #(
   typedef enum logic [1:0] {
     ACQUIRE       = 2'd0,
     RELOCK_FINE   = 2'd1,
-    RELOCK_COARSE = 2'd2
+    RELOCK_COARSE = 2'd2,
+    PRESET        = 2'd3
   } path_t;
 
   // ---------------------------------------------------------------- reset release
@@ -209,6 +210,7 @@ module segtap_logic #(
   logic        dir_up;
   logic [5:0]  run;
   logic [2:0]  reversals;
+  logic [1:0]  alternations;
   logic        settled;
   logic [2:0]  count;
   logic [7:0]  code_sum;
@@ -374,6 +376,15 @@ module segtap_logic #(
   assign run_next       = !same_direction ? 6'd1 : (run == 6'd63) ? run : run + 6'd1;
   assign reversals_next = (reversal && reversals != 3'd7) ? reversals + 3'd1 : reversals;
 
+  // Reversals in a row. Three of them (codes a, a+1, a, a+1) cannot come
+  // from one wrong decision in a walk, which gives two at most.
+  logic [1:0] alternations_next;
+  logic       lock_seen;
+
+  assign alternations_next = !reversal ? 2'd0 : (alternations == 2'd3) ? 2'd3 : alternations + 2'd1;
+  assign lock_seen         = (path == PRESET) ? alternations_next == 2'd3 && reversal
+                                              : reversals_next >= LOCK_REVERSALS;
+
   // The acquisition gear after a preset doubles a step that follows one in
   // the same direction, until the first reversal, and never carries.
   logic       gear_double;
@@ -530,6 +541,7 @@ module segtap_logic #(
       dir_up       <= 1'b0;
       run          <= 6'd0;
       reversals    <= 3'd0;
+      alternations <= 2'd0;
       settled      <= 1'b0;
       count        <= 3'd0;
       code_sum     <= 8'd0;
@@ -554,23 +566,25 @@ module segtap_logic #(
 
       // tracking bookkeeping, cleared outside tracking
       if (!tracking || preset_request) begin
-        countdown <= 15'd0;
-        tally     <= 6'sd0;
-        dir_valid <= 1'b0;
-        run       <= 6'd0;
-        reversals <= 3'd0;
-        settled   <= 1'b0;
-        restarts  <= 2'd0;
+        countdown    <= 15'd0;
+        tally        <= 6'sd0;
+        dir_valid    <= 1'b0;
+        run          <= 6'd0;
+        reversals    <= 3'd0;
+        alternations <= 2'd0;
+        settled      <= 1'b0;
+        restarts     <= 2'd0;
       end else begin
         // A new interval applies at once: the update comes in the next cycle.
         countdown <= write_interval ? 15'd0 : at_update ? interval_load : countdown - 15'd1;
         tally     <= at_update ? 6'sd0 : tally_total;
         master_on <= awake_next;
         if (moved) begin
-          dir_valid <= 1'b1;
-          dir_up    <= step_up;
-          run       <= run_next;
-          reversals <= reversals_next;
+          dir_valid    <= 1'b1;
+          dir_up       <= step_up;
+          run          <= run_next;
+          reversals    <= reversals_next;
+          alternations <= alternations_next;
         end
       end
 
@@ -581,9 +595,13 @@ module segtap_logic #(
 
       end else if (preset_request) begin
         // A preset that carries K goes straight to lock detection.
-        if (preset_k_on) state <= LOCK_DETECT;
-        else             state <= CAL_FIRST;
-        path         <= ACQUIRE;
+        if (preset_k_on) begin
+          state <= LOCK_DETECT;
+          path  <= PRESET;
+        end else begin
+          state <= CAL_FIRST;
+          path  <= ACQUIRE;
+        end
         band         <= mcode[11:9];
         coarse       <= mcode[8:5];
         fine         <= mcode[4:0];
@@ -805,7 +823,7 @@ module segtap_logic #(
                 hits      <= 2'd0;
                 master_on <= 1'b1;
               end
-            end else if (state == LOCK_DETECT && reversals_next >= LOCK_REVERSALS) begin
+            end else if (state == LOCK_DETECT && lock_seen) begin
               state     <= LOCKED;
               lock      <= 1'b1;
               countdown <= 15'd0;

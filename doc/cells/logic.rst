@@ -231,10 +231,13 @@ sets it. A preset maps its own code at the edge that takes it. The mapping error
 A write of OVERRIDE with preset set and force clear loads band, C and F
 from MCODE at that edge. With the K bit set it also loads K from the same
 write, maps the slave code from the preset code at that edge, and enters
-LOCK_DETECT, so lock is declared at the fourth reversal with no
-calibration. An acquisition gear then doubles each step that follows one
-in the same direction, until the first reversal, where the fine code
-leaves room for it. Without the K bit the preset enters CAL_FIRST and
+LOCK_DETECT with no calibration. Lock is declared there at the third
+reversal in a row (codes a, a+1, a, a+1), which one wrong detector
+decision in a walk cannot give, since it makes two at most. An
+acquisition gear doubles each step that follows one in the same
+direction, until the first reversal, where the fine code leaves room for
+it. A larger gear (1, 2, 4, 8) overshoots an 8-step walk and saves no
+moves on average over walks of 4 to 16 steps. Without the K bit the preset enters CAL_FIRST and
 declares lock at the end of the second calibration window, never before K
 is set. Votes wait for the bias as in section 1.2 when the band changes,
 and never less than a wait that is still running.
@@ -326,8 +329,8 @@ Lock from reset, model                 76 to 181 (bench), 189 at most (sweep),
                                        2.49 us at 300 MHz
 Range flag from reset                  16 (800 MHz), 20 (975 MHz), 30 at most
                                        for D16/T of 1.5 to 6
-Preset with K to lock, 8 steps         21 to 29 after the write (bench and
-                                       sweep), 29 to 31 from the reset release
+Preset with K to lock, 8 steps         19 to 29 after the write (bench and
+                                       sweep), 27 to 31 from the reset release
 Preset without K to lock, 4 steps      35 and 37 (bench, K 13.5), 43 at most
                                        at tap C for K of 12 to 15.5 (sweep)
 Preset without K to lock, 8 steps      43 and 45 (bench, K 13.5), 53 at most
@@ -435,7 +438,7 @@ is a hand table from the plan's budgets and says so in its first lines.
 5.3 Results
 ~~~~~~~~~~~
 
-The results of ``make logic-bench`` (2026-12-21, 96 cases) are listed in
+The results of ``make logic-bench`` (2026-12-21, 98 cases) are listed in
 the following table.
 
 ========================= ====== ==============================================================
@@ -465,7 +468,10 @@ preset_k (5)              PASS   preset with K 4 and 8 steps from lock at three 
                                  after the write, slave error 0.02 to 0.54 steps
 preset_k_at_reset (2)     PASS   MCODE and OVERRIDE at the first two edges after reset, codes,
                                  slave code and K out after the third edge, band never 0 after
-                                 it, lock 29 and 31 cycles after the release
+                                 it, lock 27 and 31 cycles after the release
+preset_k_glitch (2)       PASS   preset with K 8 steps off, one wrong decision at each of cycles
+                                 10 to 20 after the write, lock only with the code 0.59 steps
+                                 from T at most, 37 cycles after the write at most
 preset_glitch             PASS   8 steps off with two wrong decisions in the walk, window codes
                                  within 0.8 steps of T, lock after 47 cycles, K 13.00
 preset_error (4)          PASS   -8, -4, +4 and +8 steps at tap 15, 8 reversals before lock, lock
@@ -498,7 +504,7 @@ table (9)                 PASS   band table, three corners at 300, 400 and 533 M
                                  lock in 0.57 to 2.33 us, K error 0.80 at most, slave error 0.73
                                  steps at most
 table_preset (6)          PASS   band table, preset with the band's K 8 steps from lock at
-                                 400 MHz, lock 21 to 29 cycles after the write
+                                 400 MHz, lock 19 to 29 cycles after the write
 F11_k15_to_k0             PASS   k = 15 for 5000 cycles, a 3-step period step, k = 0: first move
                                  8 cycles after the write (after a harmonic probe), toward T
 F11_k15_running           PASS   fallback (master running), k = 15, 3-step period step: first move
@@ -509,7 +515,7 @@ force                     PASS   codes held for 100 cycles, lock 122 cycles afte
 restart_mode              PASS   restart bit and mode change restart the search, fallback mode
                                  keeps the master running at k = 4
 enable                    PASS   enable 0 gives IDLE with the master off, enable 1 relocks
-sample_validity           PASS   0 of 36131 counted samples unreliable, least bias settling 7
+sample_validity           PASS   0 of 36354 counted samples unreliable, least bias settling 7
                                  cycles after a one-band step and 8 after a jump
 ========================= ====== ==============================================================
 
@@ -556,7 +562,7 @@ sweep_table           PASS   702 runs from reset on the band table, 300 to 533 M
 sweep_table_preset    PASS   1734 presets with K on the band table, up to 8 steps from lock,
                              300 to 533 MHz in 7 MHz steps, worst lock 29 cycles after the
                              write
-sweep_sample_validity PASS   0 of 2914467 counted samples unreliable
+sweep_sample_validity PASS   0 of 2913531 counted samples unreliable
 ===================== ====== =================================================================
 
 The other checks are listed in the following table.

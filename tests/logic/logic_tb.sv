@@ -467,6 +467,48 @@ module logic_tb;
                      codes_at_once, cycles, limit, !k_update_seen, slave_error_steps()));
   endtask
 
+  // One wrong detector decision in the walk after a preset with K, at each
+  // of several cycles. Lock may only be declared with the code in the two
+  // codes around the lock point.
+  task automatic case_preset_k_glitch(input int offset);
+    int  target, tap, fine_preset, write_cycle, cycles, worst_cycles;
+    real x, error_at_lock, worst_error;
+    bit  pass;
+    pass = 1'b1;
+    worst_error  = 0.0;
+    worst_cycles = 0;
+    for (int glitch = 10; glitch <= 20; glitch++) begin
+      start("typical", 400.0, 0.5, 13.5, 127 + glitch);
+      run_cycles(2);
+      target = expected_band();
+      tap = int'($floor(model.period / model.tau_table[target]));
+      x   = (model.period - real'(tap - 1) * model.tau_table[target]) /
+            (model.tau_table[target] / model.k_ratio);
+      fine_preset = int'($floor(x)) + offset;
+      write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
+      @(negedge clk);
+      reg_addr  = OVERRIDE;
+      reg_wdata = preset_with_k(54);
+      reg_we    = 1'b1;
+      write_cycle = cycle;
+      @(negedge clk);
+      reg_we = 1'b0;
+      while (!lock && cycle - write_cycle < 200) begin
+        if (cycle - write_cycle == glitch) model.flip = 1'b1;
+        @(negedge clk);
+        model.flip = 1'b0;
+      end
+      cycles = cycle - write_cycle;
+      error_at_lock = absolute(master_delay() - model.period) / delta_now();
+      if (error_at_lock > worst_error) worst_error = error_at_lock;
+      if (cycles > worst_cycles) worst_cycles = cycles;
+      if (!lock || error_at_lock >= 1.0) pass = 1'b0;
+    end
+    report(pass, {"preset_k_glitch_", signed_name(offset)},
+           $sformatf("preset with K %0d steps off, one wrong decision at each of cycles 10 to 20 after the write: worst distance from T at lock %0.2f steps (limit 1), worst lock %0d cycles after the write",
+                     offset, worst_error, worst_cycles));
+  endtask
+
   // The preset of the transistor loop: MCODE at the first edge after the
   // reset is released and OVERRIDE at the second, while the sequencer
   // still waits for its synchroniser. Band, codes, slave code and K must
@@ -1033,6 +1075,8 @@ module logic_tb;
     case_preset_k("fast", 300.0, -8, 14.8, 59, 40);
     case_preset_k_at_reset(8);
     case_preset_k_at_reset(-8);
+    case_preset_k_glitch(8);
+    case_preset_k_glitch(-8);
     case_preset_glitch();
     case_preset_error(-8);
     case_preset_error(-4);

@@ -45,7 +45,7 @@ built yet, stand in `signoff/pending`.
 | `register.load_delay_ns` | 3.92 to 5.83 | (2T to 3T at 533 MHz) | tt, ss, ff | `register`, 2026-12-20 | schematic |
 | `slave_carry.edges_per_period` | 1 to 1 | 1 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss run by hand in signoff's environment after the fix of doc/failures.rst 6.6) | schematic |
 | `slave_carry.runts` | 0 | 0 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss as above) | schematic |
-| `logic.failures` | 2 of 96 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-21 | model (the RTL closed around the behavioural loop model) |
+| `logic.failures` | 2 of 98 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-21 | model (the RTL closed around the behavioural loop model) |
 | `logic.unlisted_failures` | 0 | 0 (own row) | RTL | `make logic-bench`, 2026-12-21 | model (as above) |
 | logic sweep | 0 misses in 23,352 runs | (own) | RTL | `make logic-sweep`, 2026-12-21 | model (as above) |
 | `logic_reset.unknown_outputs` | 0 | 0 | RTL | `make logic-reset`, 2026-12-20 | model (the RTL alone, in Icarus) |
