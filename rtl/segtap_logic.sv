@@ -353,10 +353,10 @@ module segtap_logic #(
                                  countdown[4:0] <= {1'b0, wake} + 5'd2);
 
   // votes
-  // Only the last 31 cycles before an update vote, so the tally never
-  // wraps however long the interval.
   logic vote_window;
 
+  // Only the last 31 cycles before an update vote, so the tally never
+  // wraps however long the interval.
   assign vote_window = countdown[14:5] == 10'd0 && countdown[4:0] != 5'd31;
   assign vote_valid  = tracking && sample_ready && !code_moved && vote_window;
   assign tally_total = tally + (!vote_valid ? 6'sd0 : early ? 6'sd1 : -6'sd1);
@@ -550,10 +550,10 @@ module segtap_logic #(
       restarts     <= 2'd0;
       gear         <= 1'b0;
       k_quarter    <= K_RESET;
-      harmonic_code <= 9'd0;
       lock         <= 1'b0;
       out_of_range <= 1'b0;
       master_on    <= 1'b1;
+      harmonic_code <= 9'd0;
     end else begin
       if (timer != 6'd0) timer <= timer - 6'd1;
       if (state != LOCK_DETECT || reversal) gear <= 1'b0;
