@@ -10,8 +10,8 @@ detector decision ``early`` once a cycle and drives the bias band, the mode,
 the master clock gate and the master and slave codes. A code is
 ``{C-1, F}``, with C the tap (1 to 16) and F the fine code (0 to 31), so the
 master delay is ``C*tau + F*delta`` and K is ``tau/delta``. The logic is one
-SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2400 generic
-cells, of which 199 are flip-flops (``make logic-lint``, 2026-12-21).
+SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2434 generic
+cells, of which 202 are flip-flops (``make logic-lint``, 2026-12-21).
 
 The power-on reset ``rst_n`` is applied asynchronously to every flop. The
 register file is released with ``rst_n`` itself and takes writes from the
@@ -573,7 +573,7 @@ Command             Result
 make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
 make cosim-test     ``cosim_errors = 0``
 make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
-                    latch, 2400 generic cells
+                    latch, 2434 generic cells
 make logic-test     all of the above, passes with the two R5 cases as listed misses
 =================== ===========================================================================
 
