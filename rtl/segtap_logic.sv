@@ -6,7 +6,7 @@
 
 module segtap_logic #(
     // Band step of the bias to 1%, from the bias bench at the slowest corner
-    parameter int BAND_STEP_PS = 50000
+    parameter int BAND_STEP_PS = 49100
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -56,16 +56,17 @@ therefore moves at most every second cycle, and in lock its code
 alternates between the two codes on either side of the lock point.
 
 The wait after a band step follows from the parameter ``BAND_STEP_PS``, the
-time that the bias takes to settle a one-band step to 1% at the slowest
-corner (50 ns). It is counted in cycles of the fastest logic clock (7.5 ns
-at 533 MHz). Because a sample reflects the compare of the cycle before
-last, the first sample after a one-band step is taken ``STEP_WAIT =
-ceil(BAND_STEP_PS / 7.5 ns) + 1`` cycles after it (8 for 50 ns), which
-leaves the bias the whole band step, and one cycle later after a jump of
-more than one band (``JUMP_WAIT``, 9). A jump is a restart, a mode change,
-the return to band 0 after a failed re-acquisition or a harmonic probe, or
-a preset to a distant band. Line fill after reset takes the same 9
-cycles.
+time that the bias takes to settle a band step to 1% at the slowest corner.
+It is 49.1 ns, the worst of the adjacent steps and the jump from band 0 to 7
+in the bias bench at ss (``bias.band_step_ns``, 2026-12-21). The wait is
+counted in cycles of the fastest logic clock (7.5 ns at 533 MHz). Because a
+sample reflects the compare of the cycle before last, the first sample after
+a one-band step is taken ``STEP_WAIT = ceil(BAND_STEP_PS / 7.5 ns) + 1``
+cycles after it (8), which leaves the bias the whole band step, and one
+cycle later after a jump of more than one band (``JUMP_WAIT``, 9). A jump is
+a restart, a mode change, the return to band 0 after a failed re-acquisition
+or a harmonic probe, or a preset to a distant band. Line fill after reset
+takes the same 9 cycles.
 
 1.3 State machine
 ~~~~~~~~~~~~~~~~~
