@@ -54,19 +54,24 @@ The findings of the first review are listed in the following table.
      - blocking
      - Loss of lock only on a carry out of taps 9 to 16 or a run of more
        than 2K + 8 updates; re-acquisition from the current band.
-     - Logic test ``r3_period_step`` and ``r3_run_of_13``. The model's
-       period step at every corner: not built yet.
+     - Logic bench cases ``R3_step_plus100``, ``R3_step_minus100`` and
+       ``R3_step_plus165``, and ``sweep_step``. The model's period step at
+       every corner: not built yet.
    * - R4
      - A sleeping master casts votes and walks the code.
      - blocking
      - Only samples taken after the refill and the detector latency count.
-     - Logic test ``r4_compensated`` at k = 4 and k = 15.
+     - Logic bench cases ``R4_sleep_k4`` and ``R4_sleep_k15``.
    * - R5
      - Preset-and-track never measures K, so the slave is up to 30 ps late.
      - blocking
-     - Preset-and-track runs the K calibration before it declares lock.
-     - ``loop.k_logic`` beside ``loop.k_measured``; logic test
-       ``r5_preset_and_track``.
+     - Preset-and-track carries K (OVERRIDE bits 2 and 8:3) and then needs
+       no calibration. Without K it runs the K calibration before it
+       declares lock, which a noiseless detector resolves to a whole step
+       (``doc/failures.rst``, section 11.1).
+     - ``loop.k_logic`` beside ``loop.k_measured``; logic bench cases
+       ``preset_k`` and ``table_preset``, and ``R5_preset_plus4`` and
+       ``R5_preset_minus4``, listed misses.
    * - R6
      - The slave fine stage and the buffer input were left out of the
        mismatch budget.
@@ -90,7 +95,8 @@ The findings of the first review are listed in the following table.
      - A K off by one step gives up to 11 ps of slave error.
      - serious
      - K is averaged to a quarter step.
-     - Logic test ``r9_k_off_by_one``; ``loop.quarter_error_ps``.
+     - Logic bench cases ``R9_k_error_12.5``, ``R9_k_error_14.5`` and
+       ``K_resolution``; ``loop.quarter_error_ps``.
 
 3 Second reading of the plan
 ============================
@@ -223,11 +229,11 @@ following table.
      - Five cycles after a band step are 37.5 ns at 533 MHz against a
        50 ns settling budget.
      - minor
-     - The logic waits 8 cycles after a one-band step and 9 after a jump.
-     - Logic bench and sweep. The bias settles in 88 to 226 ns after a band
-       step with the real line load, so the wait is still short: open, see
-       ``doc/failures.rst`` (section 6.4). The ``loop`` bench budgets the
-       band step of its preset.
+     - The wait follows the parameter ``BAND_STEP_PS`` of the logic, set from
+       the bias bench's ``band_step_ns`` (49.1 ns at ss on the second-cut
+       bias): 8 cycles after a one-band step and 9 after a jump.
+     - Logic bench case ``sample_validity`` and the sweep, with the model's
+       bias settling taken from the same parameter; ``bias.band_step_ns``.
    * - D9
      - The 15-minute budget of the loop bench was not shown to close.
      - serious
