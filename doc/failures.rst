@@ -312,8 +312,7 @@ project.
    the second cut must span 2 to 2.6 steps of the new cell.
 
 11 Logic, second cut
-=============
-
+====================
 
 Each entry is a failure of the logic met in its bench on the loop model
 (``make logic-bench``, ``make logic-sweep``) or in the review of the first
@@ -329,7 +328,7 @@ cut, with its cause and fix.
    a whole step. Windows two taps apart would halve that, but the fine
    range holds them for few lock points only. Fix for the transistor loop:
    OVERRIDE carries K (bit 2, bits 8:3), and a preset with K enters lock
-   detection with no calibration (cases preset_k, lock 21 to 31 cycles
+   detection with no calibration (cases preset_k, lock 19 to 31 cycles
    after the write). The two cases stay listed misses.
 
 11.2 The preset band reached the outputs about 40 ns after reset

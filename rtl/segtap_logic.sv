@@ -6,7 +6,7 @@
 
 module segtap_logic #(
     // Band step of the bias to 1%, from the bias bench at the slowest corner
-    parameter int BAND_STEP_PS = 50000
+    parameter int BAND_STEP_PS = 49100
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -100,7 +100,8 @@ module segtap_logic #(
   typedef enum logic [1:0] {
     ACQUIRE       = 2'd0,
     RELOCK_FINE   = 2'd1,
-    RELOCK_COARSE = 2'd2
+    RELOCK_COARSE = 2'd2,
+    PRESET        = 2'd3
   } path_t;
 
   // ---------------------------------------------------------------- reset release
@@ -209,6 +210,7 @@ module segtap_logic #(
   logic        dir_up;
   logic [5:0]  run;
   logic [2:0]  reversals;
+  logic [1:0]  alternations;
   logic        settled;
   logic [2:0]  count;
   logic [7:0]  code_sum;
@@ -351,10 +353,10 @@ module segtap_logic #(
                                  countdown[4:0] <= {1'b0, wake} + 5'd2);
 
   // votes
-  // Only the last 31 cycles before an update vote, so the tally never
-  // wraps however long the interval.
   logic vote_window;
 
+  // Only the last 31 cycles before an update vote, so the tally never
+  // wraps however long the interval.
   assign vote_window = countdown[14:5] == 10'd0 && countdown[4:0] != 5'd31;
   assign vote_valid  = tracking && sample_ready && !code_moved && vote_window;
   assign tally_total = tally + (!vote_valid ? 6'sd0 : early ? 6'sd1 : -6'sd1);
@@ -373,6 +375,15 @@ module segtap_logic #(
   assign reversal       = moved && dir_valid && dir_up != step_up;
   assign run_next       = !same_direction ? 6'd1 : (run == 6'd63) ? run : run + 6'd1;
   assign reversals_next = (reversal && reversals != 3'd7) ? reversals + 3'd1 : reversals;
+
+  // Reversals in a row. Three of them (codes a, a+1, a, a+1) cannot come
+  // from one wrong decision in a walk, which gives two at most.
+  logic [1:0] alternations_next;
+  logic       lock_seen;
+
+  assign alternations_next = !reversal ? 2'd0 : (alternations == 2'd3) ? 2'd3 : alternations + 2'd1;
+  assign lock_seen         = (path == PRESET) ? alternations_next == 2'd3 && reversal
+                                              : reversals_next >= LOCK_REVERSALS;
 
   // The acquisition gear after a preset doubles a step that follows one in
   // the same direction, until the first reversal, and never carries.
@@ -530,6 +541,7 @@ module segtap_logic #(
       dir_up       <= 1'b0;
       run          <= 6'd0;
       reversals    <= 3'd0;
+      alternations <= 2'd0;
       settled      <= 1'b0;
       count        <= 3'd0;
       code_sum     <= 8'd0;
@@ -538,10 +550,10 @@ module segtap_logic #(
       restarts     <= 2'd0;
       gear         <= 1'b0;
       k_quarter    <= K_RESET;
-      harmonic_code <= 9'd0;
       lock         <= 1'b0;
       out_of_range <= 1'b0;
       master_on    <= 1'b1;
+      harmonic_code <= 9'd0;
     end else begin
       if (timer != 6'd0) timer <= timer - 6'd1;
       if (state != LOCK_DETECT || reversal) gear <= 1'b0;
@@ -554,23 +566,25 @@ module segtap_logic #(
 
       // tracking bookkeeping, cleared outside tracking
       if (!tracking || preset_request) begin
-        countdown <= 15'd0;
-        tally     <= 6'sd0;
-        dir_valid <= 1'b0;
-        run       <= 6'd0;
-        reversals <= 3'd0;
-        settled   <= 1'b0;
-        restarts  <= 2'd0;
+        countdown    <= 15'd0;
+        tally        <= 6'sd0;
+        dir_valid    <= 1'b0;
+        run          <= 6'd0;
+        reversals    <= 3'd0;
+        alternations <= 2'd0;
+        settled      <= 1'b0;
+        restarts     <= 2'd0;
       end else begin
         // A new interval applies at once: the update comes in the next cycle.
         countdown <= write_interval ? 15'd0 : at_update ? interval_load : countdown - 15'd1;
         tally     <= at_update ? 6'sd0 : tally_total;
         master_on <= awake_next;
         if (moved) begin
-          dir_valid <= 1'b1;
-          dir_up    <= step_up;
-          run       <= run_next;
-          reversals <= reversals_next;
+          dir_valid    <= 1'b1;
+          dir_up       <= step_up;
+          run          <= run_next;
+          reversals    <= reversals_next;
+          alternations <= alternations_next;
         end
       end
 
@@ -581,9 +595,13 @@ module segtap_logic #(
 
       end else if (preset_request) begin
         // A preset that carries K goes straight to lock detection.
-        if (preset_k_on) state <= LOCK_DETECT;
-        else             state <= CAL_FIRST;
-        path         <= ACQUIRE;
+        if (preset_k_on) begin
+          state <= LOCK_DETECT;
+          path  <= PRESET;
+        end else begin
+          state <= CAL_FIRST;
+          path  <= ACQUIRE;
+        end
         band         <= mcode[11:9];
         coarse       <= mcode[8:5];
         fine         <= mcode[4:0];
@@ -805,7 +823,7 @@ module segtap_logic #(
                 hits      <= 2'd0;
                 master_on <= 1'b1;
               end
-            end else if (state == LOCK_DETECT && reversals_next >= LOCK_REVERSALS) begin
+            end else if (state == LOCK_DETECT && lock_seen) begin
               state     <= LOCKED;
               lock      <= 1'b1;
               countdown <= 15'd0;
