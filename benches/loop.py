@@ -54,15 +54,19 @@ def find_preset(setting):
     master path measured against the replica, tap by tap, plus whole fine steps.
     """
     period = 1 / FREQUENCY
-    low, high = 0, 7
+    low, high, probed = 0, 7, {}
     while low < high:
         middle = (low + high) // 2
-        if line_delays(setting, middle, FREQUENCY)["paths"][15] > period:
+        probed[middle] = line_delays(setting, middle, FREQUENCY)
+        if probed[middle]["paths"][15] > period:
             high = middle
         else:
             low = middle + 1
     band = low
-    line = line_delays(setting, band, FREQUENCY, settle=PROBE_SETTLE)
+    if band in probed and not PROBE_SETTLE:
+        line = probed[band]
+    else:
+        line = line_delays(setting, band, FREQUENCY, settle=PROBE_SETTLE)
     paths, delta = line["paths"], line["delta"]
     if paths[15] <= period:
         raise BenchError(f"no band reaches a period of {period * 1e12:.0f} ps (tap 16 at {paths[15] * 1e12:.0f} ps)")
