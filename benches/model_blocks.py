@@ -24,6 +24,32 @@ OFFSET_SKEWS    = np.arange(-12e-12, 12.1e-12, 3e-12)
 FORCE_SKEW      = 300e-12
 
 
+def bias_presets(setting, band, mode):
+    """.ic lines for every node of the bias alone at one band and mode, from its operating
+    point. A large deck's own operating point can fail on the bias's npn13G2 at the slow and
+    fast corners, and these presets let it converge."""
+    folder = setting["dir"]
+    run_ngspice(folder, "model_bias_op.sp", f"""segtap model bias operating point
+{includes(setting)}
+vdd vdd 0 {setting['vdd']}
+{band_sources(band, mode, setting['vdd'])}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+.control
+op
+print all > model_bias_op.txt
+.endc
+.end
+""")
+    lines = []
+    for line in (folder / "model_bias_op.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and (words[0].startswith("xbias.") or words[0] in ("vn", "vp")):
+            lines.append(f".ic v({words[0]})={float(words[2]):.6g}")
+    if not any(line.startswith((".ic v(vn)", ".ic v(vp)")) for line in lines):
+        raise BenchError(f"the bias operating point at band {band}, mode {mode} lacks vn or vp")
+    return "\n".join(lines)
+
+
 def band_sources(band, mode, vdd):
     bits = [(band >> bit) & 1 for bit in range(3)]
     return "\n".join([f"vband{bit} band{bit} 0 {bits[bit] * vdd}" for bit in range(3)]
@@ -35,7 +61,7 @@ def band_sources(band, mode, vdd):
 LINE_NODES = ["line_in"] + [f"tap{index}" for index in range(1, 17)] + ["zero", "ref", "fine_zero", "fine_full"]
 
 
-def line_deck(setting, band, mode, width, stop):
+def line_deck(setting, band, mode, width, stop, presets=""):
     """One clock pulse of the given width through the receiver and gates into the master path
     (line, mux, fine stage at code 0) and the replica path (replica line, fine stage at code
     0), each fine stage loaded by the two strobe-buffer inputs that it drives in the top. A
@@ -69,6 +95,7 @@ xload_fz1 fine_zero nfz1 vdd 0 strobe_buffer
 xload_fz2 fine_zero nfz2 vdd 0 strobe_buffer
 xload_ff1 fine_full nff1 vdd 0 strobe_buffer
 xload_ff2 fine_full nff2 vdd 0 strobe_buffer
+{presets}
 .control
 tran 1p {stop} 0 {PROBE_STEP}
 set wr_singlescale
@@ -109,8 +136,10 @@ def line_state(setting, band, mode, guess):
     width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2, 1.2 * FINE_CODES * guess["step"])
     stop = PROBE_DELAY + width + guess["d16"] - guess["shrink"] + PROBE_MARGIN
     names = ["time"] + [f"v({node})" for node in LINE_NODES]
+    presets = bias_presets(setting, band, mode)
     for attempt in (1, 2):
-        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp", line_deck(setting, band, mode, width, stop))
+        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp",
+                    line_deck(setting, band, mode, width, stop, presets))
         wave = measure.read_wrdata(setting["dir"] / "model_line.txt", names)
         try:
             table = edge_table(wave, setting["vdd"])
