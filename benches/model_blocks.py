@@ -65,8 +65,8 @@ def line_deck(setting, band, mode, width, stop, presets=""):
     """One clock pulse of the given width through the receiver and gates into the master path
     (line, mux, fine stage at code 0) and the replica path (replica line, fine stage at code
     0), each fine stage loaded by the two strobe-buffer inputs that it drives in the top. A
-    cell driven from the master gate drives two more fine stages, at codes 0 and 31, for the
-    fine step."""
+    second replica line from the master gate drives two more fine stages, at codes 0 and 31,
+    for the fine step; a lone cell in its place lost the pulse on the slow bands at ss."""
     vdd = setting["vdd"]
     taps = " ".join(f"tap{index}" for index in range(1, 17))
     return f"""segtap model line probe at band {band}, mode {mode}
@@ -84,7 +84,7 @@ xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
 xfine o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
 xref_line ref_in r0 vn vp vdd 0 replica_line
 xref_fine r0 0 0 0 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
-xdrive line_in drive vn vp vdd 0 delay_cell
+xdrive line_in drive vn vp vdd 0 replica_line
 xfine_zero drive 0 0 0 0 0 0 0 0 0 0 vn vp fine_zero vdd 0 fine_stage
 xfine_full drive 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp fine_full vdd 0 fine_stage
 xload_zero1 zero nz1 vdd 0 strobe_buffer
