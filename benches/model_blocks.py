@@ -136,10 +136,18 @@ def line_state(setting, band, mode, guess):
     width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2, 1.2 * FINE_CODES * guess["step"])
     stop = PROBE_DELAY + width + guess["d16"] - guess["shrink"] + PROBE_MARGIN
     names = ["time"] + [f"v({node})" for node in LINE_NODES]
-    presets = bias_presets(setting, band, mode)
+    presets = ""
     for attempt in (1, 2):
-        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp",
-                    line_deck(setting, band, mode, width, stop, presets))
+        deck = f"model_line_{band}_{mode}.sp"
+        try:
+            run_ngspice(setting["dir"], deck, line_deck(setting, band, mode, width, stop, presets))
+        except BenchError:
+            # The presets triple the operating point's iterations, so they are only
+            # used where it fails without them.
+            if presets:
+                raise
+            presets = bias_presets(setting, band, mode)
+            run_ngspice(setting["dir"], deck, line_deck(setting, band, mode, width, stop, presets))
         wave = measure.read_wrdata(setting["dir"] / "model_line.txt", names)
         try:
             table = edge_table(wave, setting["vdd"])
