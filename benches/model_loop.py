@@ -127,11 +127,12 @@ def clock_edges(segments, stop):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(divider, stop, setup=False):
+def model_deck(divider, stop, setup=False, phase=0):
     """The behavioural loop. With setup, a set-up table (model_setup.txt) clocks the logic
     first, and hand-over to clk_logic comes on its first falling edge after done, with the
-    detector input held low until then."""
+    detector input held low until then. phase is the divider's count at the start."""
     writes = " ".join(WRITE_BITS[1:])
+    recorded = RECORDED + (["armed"] if setup else [])
     if setup:
         logic_side = f"""* set-up table, then hand-over on a falling clk_logic
 .model setup d_source input_file="model_setup.txt"
@@ -159,7 +160,7 @@ aclock [clk] clock
 {logic_side}
 
 * divider and the detector's retiming flop
-.model divider d_fdiv div_factor=4 high_cycles=2 i_count=0 rise_delay={divider:.6e} fall_delay={divider:.6e}
+.model divider d_fdiv div_factor=4 high_cycles=2 i_count={phase} rise_delay={divider:.6e} fall_delay={divider:.6e}
 adivider clk clk_logic divider
 aretime decision clk_logic null null early null flop
 
@@ -171,7 +172,7 @@ amodel [clk clk_logic logic_clock logic_early d_reset {writes}] [decision {' '.j
 rground ground 0 1k
 .control
 tran {MAX_STEP} {stop} 0 {MAX_STEP}
-eprvcd {' '.join(RECORDED)} > model_run.vcd
+eprvcd {' '.join(recorded)} > model_run.vcd
 .endc
 .end
 """
@@ -254,9 +255,10 @@ def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None,
                        hold_cycles=48):
     """The model's settle time from the loop bench's start: bias and codes at the preset from
     time 0, the logic through the loop bench's set-up table, hand-over on a falling clk_logic,
-    and the master path trimmed so that the preset lies phase_error_ps from the lock point as
-    on the transistors. Settle counts from time 0 to the first fb edge after which the fb error
-    stays within two fine steps (the preset's delta) to the end, with four edges after it."""
+    the master path trimmed so that the preset lies phase_error_ps from the lock point as on
+    the transistors, and the divider's phase that puts the hand-over nearest handover_s.
+    Settle counts from time 0 to the first fb edge after which the fb error stays within two
+    fine steps (the preset's delta) to the end, with four edges after it."""
     from benches import loop
 
     started = cpu_seconds()
@@ -274,13 +276,25 @@ def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None,
                    slave_start(state, coarse, fine), trim))
     (folder / "model_clock.txt").write_text(clock_edges([(CLOCK_START, period)], stop))
     (folder / "model_setup.txt").write_text(loop.setup_table(rows))
-    run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop, setup=True))
-    changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
-    edges = model_measure.read_edges(folder / "model_edges.txt")
+
+    # The divider's phase sets the hand-over. Each of its four phases is run, and the one
+    # whose hand-over lies nearest the transistor run's is kept.
+    best = None
+    for phase in range(4) if handover_s is not None else (0,):
+        run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop, setup=True, phase=phase))
+        changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED + ["armed"])
+        armed = model_measure.rising(changes["armed"])
+        if armed.size == 0:
+            raise BenchError("the model's clk_logic never took over from the set-up clock")
+        miss = abs(armed[0] - handover_s) if handover_s is not None else 0.0
+        if best is None or miss < best[0]:
+            best = (miss, armed[0], changes, model_measure.read_edges(folder / "model_edges.txt"))
+    _, handover, changes, edges = best
     ref, fb = edges["ref"], edges["fb"]
     settle = model_measure.settle_time(ref, fb, 0.0, 2 * delta)
     count = int(np.count_nonzero(fb <= settle)) if settle is not None else 0
     return {"settle_ns": None if settle is None else settle * 1e9, "edges": count,
             "locked": int(locked_at(changes, stop)), "delta_ps": state["step"][0] * 1e12,
             "tau_ps": state["tau"] * 1e12, "trim_ps": trim * 1e12, "phase_error_ps": phase_error_ps,
+            "handover_ns": handover * 1e9,
             "cpu_s": cpu_seconds() - started}

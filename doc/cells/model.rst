@@ -9,13 +9,17 @@ Behavioural loop model (bench ``model``)
 --------
 
 The model closes the loop of segtap in ngspice with the real logic and
-tabled paths. The clock, the divide-by-4 and the phase detector are XSPICE
-primitives (``d_source``, ``d_fdiv``, two ``d_dff``). The logic
-(``rtl/segtap_logic.sv`` through its wrapper ``rtl/segtap_cosim.sv``) and
-the path model (``model/line_model.sv``) are built by Verilator into one
-d_cosim library, ``build/model/model_top.so`` (``make model``). Two
-Verilator libraries in one ngspice run share their symbols, so the two
-parts cannot be loaded separately (section 10.1 of the failure notes).
+tabled paths. The clock and the divide-by-4 are XSPICE primitives
+(``d_source``, ``d_fdiv``), and so is the detector's retiming flop
+(``d_dff`` on ``clk_logic``). The logic (``rtl/segtap_logic.sv`` through its
+wrapper ``rtl/segtap_cosim.sv``) and the path model
+(``model/line_model.sv``, which holds the detector's sampling as well) are
+built by Verilator into one d_cosim library, ``build/model/model_top.so``
+(``make model``). Two Verilator libraries in one ngspice run share their
+symbols, so the two parts cannot be loaded separately (failure note 10.1).
+The library hands ngspice only the detector's decision and the logic's
+outputs, and writes the rising edges of ``ref``, ``fb`` and the strobe to a
+file (failure note 10.9).
 
 Every delay of the model comes from transistor runs that the bench makes at
 its own corner before the loop runs, through ``$SIGNOFF_HEADER`` and
@@ -64,12 +68,14 @@ neighbours as loads.
 =============== ============================================================ ===================================
 Deck            Circuit                                                      Result
 =============== ============================================================ ===================================
-model_line      bias, receiver, clock gates, master line, tap_mux, fine      ``P_b(C)``, ``delta_b`` on both
-                stages at codes 0 and 31, replica mux and fine stage, each   edges, every band, and band 3 in
-                output loaded by two strobe buffer inputs; one run a band    fallback mode
-model_step      bias with the idle master and slave lines and three idle     ``t_bias`` of each one-band step
-                fine stages on ``vn`` and ``vp``, bands 0 to 7 in turn,
-                160 ns each
+model_line      one clock pulse through the receiver and the clock gates     ``P_b(C)`` and ``delta_b`` on both
+                into the bias, master line, tap_mux and fine stage at code   edges at bands 0, 3 and 7, and
+                0, and the replica line and its fine stage, each fine stage  band 3 in fallback mode
+                loaded by two strobe-buffer inputs; a second replica line
+                drives a fine-stage pair at codes 0 and 31
+model_step      bias with the idle master and slave lines, the replica line  ``t_bias`` of each one-band step
+                and three idle fine stages on ``vn`` and ``vp``, bands 0 to
+                7 in turn, 160 ns each
 model_offset    detector driven through strobe buffers, fb skewed from       ``offset``
                 -12 to +12 ps in 3 ps steps after a forced opposite
                 decision
@@ -77,21 +83,29 @@ model_divider   receiver, divide-by-4, with detector and code register       del
                 loads                                                        ``clk_logic``
 =============== ============================================================ ===================================
 
-The line deck reads the first edge through the line at 400 MHz. The first
-edge after the operating point runs about 0.8% slower than the later ones,
-and the switching lines pull their bias by about 3% over 150 ns (first cut,
-typical corner). Neither is in the model, which therefore runs slightly
-fast against a line that has switched for a while. ``t_bias`` is the
-first-order constant that settles to 1% in the same time as the slower of
-``vn`` and ``vp``, so the tail of the step, which decides the band search,
-is not understated.
+The line deck times the first rising and the first falling edge of one
+pulse. The pulse is made wide enough that the line's rise-fall imbalance
+leaves it alive at tap 16 (the rising edge is the slower one, by 20 ps a
+cell on band 7 at tt) and that the fine stage at code 31 passes it.
+Bands 1, 2, 4, 5 and 6 are interpolated: each tabled delay's logarithm is a
+quadratic in the band index through bands 0, 3 and 7, which meets the
+measured bands exactly. Against all eight bands measured (first runs of the
+second cut at tt) the interpolated D16 lay within 1.5%. The first edge after
+the operating point runs about 0.8% slower than later ones, and the
+switching lines pull their bias by about 3% over 150 ns (first cut, typical
+corner). Neither is in the model, which therefore runs slightly fast
+against a line that has switched for a while. ``t_bias`` is the first-order
+constant that settles to 1% in the same time as the slower of ``vn`` and
+``vp``, so the tail of the step, which decides the band search, is not
+understated.
 
 2 Runs
 ------
 
 Each run starts from reset with the bias settled on band 0 and the clock at
-1 ns, and reads the logic's outputs, ``ref`` and ``fb`` from an event dump
-(``eprvcd``). The runs are listed in the following table.
+1 ns, and reads the logic's outputs from an event dump (``eprvcd``) and the
+path edges from the library's file. The runs are listed in the following
+table.
 
 =============== ==========================================================================
 Run             Stimulus and figures
