@@ -20,14 +20,15 @@ MEASURED_BANDS  = (0, 3, 7)
 FINE_CODES      = 31
 BANDS           = 8
 STEP_HOLD       = 160e-9
-OFFSET_SKEWS    = np.arange(-12e-12, 12.1e-12, 3e-12)
+OFFSET_SKEWS    = np.arange(-9e-12, 9.1e-12, 3e-12)
 FORCE_SKEW      = 300e-12
 
 
 def bias_presets(setting, band, mode):
-    """.ic lines for every node of the bias alone at one band and mode, from its operating
-    point. A large deck's own operating point can fail on the bias's npn13G2 at the slow and
-    fast corners, and these presets let it converge."""
+    """.nodeset lines for every node of the bias alone at one band and mode, from its
+    operating point. A large deck's own operating point can fail on the bias's npn13G2 at
+    the slow and fast corners. These hints let it converge, and faster than with no hint,
+    while .ic presets of the same nodes took twice as long."""
     folder = setting["dir"]
     run_ngspice(folder, "model_bias_op.sp", f"""segtap model bias operating point
 {includes(setting)}
@@ -44,8 +45,8 @@ print all > model_bias_op.txt
     for line in (folder / "model_bias_op.txt").read_text().splitlines():
         words = line.split()
         if len(words) == 3 and words[1] == "=" and (words[0].startswith("xbias.") or words[0] in ("vn", "vp")):
-            lines.append(f".ic v({words[0]})={float(words[2]):.6g}")
-    if not any(line.startswith((".ic v(vn)", ".ic v(vp)")) for line in lines):
+            lines.append(f".nodeset v({words[0]})={float(words[2]):.6g}")
+    if not any(line.startswith((".nodeset v(vn)", ".nodeset v(vp)")) for line in lines):
         raise BenchError(f"the bias operating point at band {band}, mode {mode} lacks vn or vp")
     return "\n".join(lines)
 
@@ -136,18 +137,10 @@ def line_state(setting, band, mode, guess):
     width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2, 1.2 * FINE_CODES * guess["step"])
     stop = PROBE_DELAY + width + guess["d16"] - guess["shrink"] + PROBE_MARGIN
     names = ["time"] + [f"v({node})" for node in LINE_NODES]
-    presets = ""
+    presets = bias_presets(setting, band, mode)
     for attempt in (1, 2):
-        deck = f"model_line_{band}_{mode}.sp"
-        try:
-            run_ngspice(setting["dir"], deck, line_deck(setting, band, mode, width, stop, presets))
-        except BenchError:
-            # The presets triple the operating point's iterations, so they are only
-            # used where it fails without them.
-            if presets:
-                raise
-            presets = bias_presets(setting, band, mode)
-            run_ngspice(setting["dir"], deck, line_deck(setting, band, mode, width, stop, presets))
+        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp",
+                    line_deck(setting, band, mode, width, stop, presets))
         wave = measure.read_wrdata(setting["dir"] / "model_line.txt", names)
         try:
             table = edge_table(wave, setting["vdd"])

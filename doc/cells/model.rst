@@ -77,7 +77,7 @@ model_step      bias with the idle master and slave lines, the replica line  ``t
                 and three idle fine stages on ``vn`` and ``vp``, bands 0 to
                 7 in turn, 160 ns each
 model_offset    detector driven through strobe buffers, fb skewed from       ``offset``
-                -12 to +12 ps in 3 ps steps after a forced opposite
+                -9 to +9 ps in 3 ps steps after a forced opposite
                 decision
 model_divider   receiver, divide-by-4, with detector and code register       delay from the received clock to
                 loads                                                        ``clk_logic``
