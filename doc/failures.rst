@@ -301,115 +301,16 @@ project.
    first cut) is left out of the model, as section 1.2 of the model's
    document says.
 
-10.8 The second-cut cell with the first-cut fine stage never locks (open)
-   Cause: with the second-cut bias and cell (branch ``core``) and the fine
-   stage of the first cut, the model's line probe at tt gives a fine step of
-   6.5 to 8.5 ps rising against a cell delay of 106 to 276 ps, so K is 16 to
-   32 steps and the fine stage spans 1.0 to 1.9 steps. The logic's K
-   calibration fails (K above 16), the logic restarts the search after 32
-   cycles, and the model cycles through CAL_FAIL with no lock at 300 and
-   400 MHz (run ``model``, typical corner, 2026-12-21). The fine stage of
-   the second cut must span 2 to 2.6 steps of the new cell.
-
-11 Logic, second cut
-====================
-
-Each entry is a failure of the logic met in its bench on the loop model
-(``make logic-bench``, ``make logic-sweep``) or in the review of the first
-cut, with its cause and fix.
-
-11.1 Calibration from a preset reads K a whole step off (open, listed)
-   The cases R5_preset_plus4 and R5_preset_minus4 preset the loop without K
-   and get K 13.00 for a tau/delta of 13.50. Traced: the first window at
-   tap 14 holds codes 16 and 17 around the lock point 16.59 and the second
-   at tap 15 codes 3 and 4 around 3.09, so K is (132 - 28)/8 = 13.00. The
-   arithmetic is exact. A noiseless detector dithers evenly between the two
-   codes around each lock point, so two windows one tap apart resolve K to
-   a whole step. Windows two taps apart would halve that, but the fine
-   range holds them for few lock points only. Fix for the transistor loop:
-   OVERRIDE carries K (bit 2, bits 8:3), and a preset with K enters lock
-   detection with no calibration (cases preset_k, lock 19 to 31 cycles
-   after the write). The two cases stay listed misses.
-
-11.2 The preset band reached the outputs about 40 ns after reset
-   Cause: register writes in the two cycles after the reset release were
-   lost behind the sequencer's synchroniser, so the loop bench wrote MCODE,
-   force and preset from the third edge, and band 0 drove the bias until
-   then (section 6.2). Fix: the register file is released by ``rst_n``
-   itself, and a preset written during the synchroniser is kept and taken
-   at the third edge. MCODE at the first edge and OVERRIDE at the second put
-   band, codes and K out after the third (case preset_k_at_reset).
-
-11.3 A clock at two or three times its rate was tracked at 2T or 3T
-   Cause: once tracking began, nothing checked the harmonic, and the carry
-   rule never fired because the code stayed in taps 9 to 16 (review finding
-   F9). Fix: a probe of 11/16 of the master delay every 1024 cycles in
-   lock, which samples early only at D = T, and a restart of the search
-   when it samples late. The six F9_jump cases end locked at D = T or with
-   the range flag after one probe.
-
-11.4 A dead detector line left the loop stopped for good
-   Cause: a detector output held for 140 cycles or more drove the code to
-   an end, the search then failed and NO_RANGE waited for a restart through
-   CTRL (review finding F10). Fix: with auto relock on, NO_RANGE and
-   CAL_FAIL start the search again after 32 cycles, and the range flag
-   clears when a band is accepted. In the ten F10_stuck cases (8 to 600
-   cycles) lock holds up to 40 cycles and returns 107 to 149 cycles after
-   recovery where it was lost.
-
-11.5 A new interval waited for the old one to run out
-   Cause: the interval counter was reloaded only at an update, so a return
-   from k = 15 to 0 acted up to 32767 cycles later (by reading the first-cut
-   RTL). The review also saw the 6-bit tally wrap with the master running
-   through a long interval (finding F11). On this RTL the bench could not
-   make the master run through one, because it is gated at k of 5 and more
-   in compensated mode and fallback mode updates every cycle. Fix: a write of
-   INTERVAL makes the next cycle an update, and only the last 31 cycles
-   before an update vote, so the tally cannot wrap. Cases F11_k15_to_k0,
-   F11_k15_running and F11_k15_asleep move toward T, one step at a time.
-
-12 Loop bench from preset
-=========================
-
-The ``loop`` bench starts at the preset band with the codes of the lock
-point plus a phase error of 100 ps. The band search, the K calibration and
-the cold start are left to the behavioural model.
-
-12.1 The logic leaves reset at band 0, which undoes any bias preset
-   Cause: a run from reset passes through band 0 before the preset write,
-   and in the first cut that band step took 150 to 250 ns to settle
-   (section 6.2). Fix: the logic is brought to its preset state by a
-   set-up table of its own (reset, the register writes and four idle
-   cycles on a 0.25 ns set-up clock) in the first 3 ns, while d_dlatch
-   models hold every analog-side output of the logic at the values that
-   a run of the logic alone through the same table gave. A d_dff on the
-   falling edge of clk_logic arms the hand-over, after which the logic
-   runs on clk_logic and the latches are transparent. Both code
-   registers start with those codes by ``.ic`` on each bit's output,
-   keeper and master node, and the bias nodes start at the operating
-   point of the preset band. The detector input of the logic is held low
-   until the hand-over, so the run of the logic alone and the loop deck
-   see the same inputs.
-
-12.2 KLU shortens the operating point
-   The loop deck runs with ``.option reltol=3e-3 abstol=1e-10 vntol=1e-4
-   klu`` and a maximum step of 50 ps. KLU took the operating point of the
-   whole deck from about 50 s to 15 s of CPU in an earlier trial and the
-   transient by about 20%. A reltol of 5e-3 moved the fb edges by up to
-   29 ps (section 6.5) and is not used.
-
-12.3 The first-cut bias drifts under switching (open)
-   Cause: the bias nodes start at the operating point of the bias alone,
-   and a switching line pulls them away with a time constant of about
-   45 ns. A line probe of band 5 at the typical corner, run by hand over
-   150 ns, gave ``vp`` 5 mV up, ``vn`` 5 mV down and D16 117 ps longer at
-   the end than after the first periods. In the ``loop`` run at the
-   typical corner on the first cut (2026-12-21, logic without a preset
-   K), the fb error rose from about 110 ps to 175 ps in the first 60 ns
-   with the code held, so the loop walked about 5 steps more than the
-   phase error. A settled probe of 150 ns costs 178 s of CPU and cannot
-   fit the budget. The stiffer bias of the second cut is expected to
-   remove most of the drift.
+10.8 The second-cut cell with the first-cut fine stage never locked
+   Cause: with the first second-cut bias and cell (branch ``core``) and the
+   fine stage of the first cut, the model's line probe at tt gave a fine
+   step of 6.5 to 8.5 ps rising against a cell delay of 106 to 276 ps, so K
+   was 16 to 32 steps and the fine stage spanned 1.0 to 1.9 steps. The
+   logic's K calibration failed (K above 16), the logic restarted the search
+   after 32 cycles, and the model cycled through CAL_FAIL with no lock at
+   300 and 400 MHz (run ``model``, typical corner, 2026-12-21). Fix: the
+   second-cut fine stage (branch ``path``), with which the model's probe
+   gives K of 11 to 15 on band 0 at the three corners.
 
 10.9 Path edges from d_cosim fell behind above 1 GHz
    Cause: d_cosim takes one output change of its library a call, and is
@@ -422,3 +323,16 @@ the cold start are left to the behavioural model.
    detector's sampling is part of the library, which hands ngspice only its
    decision (one change a period at most) and writes the path edges to a
    file (``model_edges.txt``).
+
+10.10 Pulses died in the line on the slow bands
+   Cause: in the first second-cut line (first cut of the ``core`` cell with
+   the ``path`` leaves) the rising edge ran 30 to 60 ps a cell slower than
+   the falling one on the slow bands, so a high pulse shrank along the line.
+   At tt and 400 MHz the 1.24 ns pulse was 0.25 ns wide at tap 11 of band 6
+   and gone at tap 12, and band 7 lost it before tap 8 (run ``model``,
+   2026-12-21). Fix: the cell's later cut (``vn`` fed by 7 units), after
+   which the rising edge leads by 20 ps a cell on band 7 at tt. The model's
+   probe sizes its pulse for the imbalance it finds, so a line that loses
+   the pulse at the loop's clock shows it in the probe and not as a silent
+   error.
+
