@@ -331,8 +331,9 @@ project.
    At tt and 400 MHz the 1.24 ns pulse was 0.25 ns wide at tap 11 of band 6
    and gone at tap 12, and band 7 lost it before tap 8 (run ``model``,
    2026-12-21). Fix: the cell's later cut (``vn`` fed by 7 units), after
-   which the rising edge leads by 20 ps a cell on band 7 at tt. The model's
-   probe sizes its pulse for the imbalance it finds, so a line that loses
-   the pulse at the loop's clock shows it in the probe and not as a silent
-   error.
+   which the rising edge is still the slower one, by 20 ps a cell on band 7
+   at tt, and a 1.5 ns pulse reaches tap 16 on every band. The model's probe
+   widens its pulse for the imbalance that it finds, so it measures a band
+   that would lose a short pulse too; the model then keeps the pulse, which
+   is a limit of the model noted in its document.
 

@@ -94,7 +94,9 @@ second cut at tt) the interpolated D16 lay within 1.5%. The first edge after
 the operating point runs about 0.8% slower than later ones, and the
 switching lines pull their bias by about 3% over 150 ns (first cut, typical
 corner). Neither is in the model, which therefore runs slightly fast
-against a line that has switched for a while. ``t_bias`` is the first-order
+against a line that has switched for a while. The model's taps are
+transport delays, so a pulse that the line would lose to its rise-fall
+imbalance at a short clock period is kept. ``t_bias`` is the first-order
 constant that settles to 1% in the same time as the slower of ``vn`` and
 ``vp``, so the tail of the step, which decides the band search, is not
 understated.
