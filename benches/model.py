@@ -24,6 +24,9 @@ SLEEP_RUNS    = {4: 32, 15: 1}   # update exponent k and the intervals run at ea
 JUMP_CYCLES   = 1600       # logic cycles after a clock jump, past the harmonic probe
 JUMP_CORNER   = "tt_1p20V_25C"
 CTRL_FALLBACK = 0b101      # enable, fallback mode, auto relock
+RANGE_LOW     = 100        # MHz, bisection ends beyond the lockable range
+RANGE_HIGH    = 1200
+RANGE_STEPS   = 4
 WRITE_HOLD    = 20e-9      # 1.5 logic cycles at 300 MHz
 # A run that ends near an update runs on past the harmonic probe, which
 # shows a probe code for about 5 logic cycles.
@@ -94,6 +97,33 @@ def range_runs(loop):
         changes, result = loop.cold(mhz * 1e6)
         figures[f"flag_{mhz}"] = result["range"]
     return figures
+
+
+def at_period(loop, changes, period):
+    """Whether the master ends within two fine steps of one period, not at a multiple."""
+    _, delays = loop.position(changes, 0.0, np.inf)
+    band = int(model_measure.bus(changes, ["band2", "band1", "band0"])[1][-1])
+    return abs(delays[-1] - loop.blocks["offset"] - period) <= 2 * loop.state(band)["step"][0]
+
+
+def lockable_range(loop, figures):
+    """Lowest and highest clock that the model locks from reset at D = T, by bisection on
+    the logarithm of the frequency from the range ends that lock, to RANGE_STEPS halvings."""
+    found = {}
+    for name, locked, outside in (("low", 300, RANGE_LOW), ("high", 533, RANGE_HIGH)):
+        if not figures.get(f"locked_{locked}"):
+            continue
+        inside = locked * 1e6
+        beyond = outside * 1e6
+        for _ in range(RANGE_STEPS):
+            middle = np.sqrt(inside * beyond)
+            changes, result = loop.cold(middle)
+            if result["locked"] and not result["range"] and at_period(loop, changes, 1 / middle):
+                inside = middle
+            else:
+                beyond = middle
+        found[f"range_{name}_mhz"] = inside / 1e6
+    return found
 
 
 def step_run(loop, locked_at):
@@ -192,6 +222,7 @@ def main():
         loop = Loop(setting, blocks)
         locked_at = lock_time(loop)
         figures.update(range_runs(loop))
+        figures.update(lockable_range(loop, figures))
         if locked_at is None:
             missing.append("lock_time_us and every run that starts in lock: no lock at 400 MHz from reset")
         else:

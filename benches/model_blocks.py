@@ -19,7 +19,7 @@ FALLBACK_RATIO  = 1.1
 MEASURED_BANDS  = (0, 3, 7)
 FINE_CODES      = 31
 BANDS           = 8
-STEP_HOLD       = 160e-9
+STEP_HOLD       = 120e-9
 OFFSET_SKEWS    = np.arange(-9e-12, 9.1e-12, 3e-12)
 FORCE_SKEW      = 300e-12
 

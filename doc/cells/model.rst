@@ -75,7 +75,7 @@ model_line      one clock pulse through the receiver and the clock gates     ``P
                 drives a fine-stage pair at codes 0 and 31
 model_step      bias with the idle master and slave lines, the replica line  ``t_bias`` of each one-band step
                 and three idle fine stages on ``vn`` and ``vp``, bands 0 to
-                7 in turn, 160 ns each
+                7 in turn, 120 ns each
 model_offset    detector driven through strobe buffers, fb skewed from       ``offset``
                 -9 to +9 ps in 3 ps steps after a forced opposite
                 decision
