@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, power_split, ripple_figures, ripple_lock, ripple_paths, spicebench  # noqa: E402
+from benches import measure, power_split, ripple_figures, ripple_lock, ripple_paths  # noqa: E402
 from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------- stimulus
@@ -51,22 +51,52 @@ def register_outputs(text):
 
 # ---------------------------------------------------------------- deck
 
+def bias_points(setting, band):
+    """Node voltages of a lone bias in each mode at one band, named inside the bias, for the
+    .ic presets of the large deck, and the power that the bias itself draws in each mode."""
+    vdd = setting["vdd"]
+    bits = ["vdd" if band >> bit & 1 else "0" for bit in range(3)]
+    lines = [f"segtap bias in both modes", includes(setting), f"vdd vdd 0 {vdd}"]
+    for mode in MODES:
+        lines += [f"vdd_{mode} vdd_{mode} 0 {vdd}",
+                  f"x{mode} {' '.join(bits)} {'vdd' if mode == 'compensated' else '0'} vn_{mode} vp_{mode} "
+                  f"vdd_{mode} 0 bias"]
+    lines += [".control", "op", "print all > bias_points.txt", ".endc", ".end"]
+    run_ngspice(setting["dir"], "bias_points.sp", "\n".join(lines) + "\n")
+    points = {mode: {} for mode in MODES}
+    own = {}
+    for line in (setting["dir"] / "bias_points.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            continue
+        for mode in MODES:
+            if words[0] == f"vdd_{mode}#branch":
+                own[mode] = -float(words[2]) * vdd
+            elif words[0].startswith(f"x{mode}."):
+                points[mode]["xbias." + words[0][len(mode) + 2:]] = float(words[2])
+            elif words[0] in (f"vn_{mode}", f"vp_{mode}"):
+                points[mode][words[0][:2]] = float(words[2])
+    if any(len(found) < 3 for found in points.values()) or set(own) != set(MODES):
+        raise BenchError("the lone bias's operating point lacks nodes or supply currents")
+    return points, own
+
+
 def top_deck(setting, lock, bias):
-    """Both modes side by side, each a whole analog top whose block groups draw through their
-    own zero-volt meters from one supply."""
+    """The whole analog top in compensated mode, each block group drawing through its own
+    zero-volt meter from one supply."""
     vdd = setting["vdd"]
     text = ripple_paths.ANALOG_TOP.read_text()
     split_text, ports, groups = power_split.split(text)
     outputs = register_outputs(text)
     words = {"m": ripple_figures.code_word(lock["coarse"], lock["fine"]),
              "s": ripple_figures.code_word(lock["slave_tap"], lock["slave_fine"])}
-    lines = [f"segtap analog top in lock, compensated and fallback", includes(setting), split_text,
+    lines = [f"segtap analog top in lock", includes(setting), split_text,
              f"vdd vdd 0 {vdd}",
              f"vlogic logic_supply 0 {vdd}",
              "xlogic_high logic_high logic_supply 0 sg13g2_tiehi",
              "xlogic_low logic_low logic_supply 0 sg13g2_tielo"]
     meters = []
-    for mode in MODES:
+    for mode in MODES[:1]:
         nets = []
         for port in ports:
             if port == "vss":
@@ -79,7 +109,7 @@ def top_deck(setting, lock, bias):
                 nets.append("logic_high" if mode == "compensated" else "logic_low")
             elif port == "master_on":
                 nets.append("logic_high")
-            elif port[1:7] == "_code" and port[0] in words:
+            elif port[1:6] == "_code" and port[0] in words:
                 nets.append("logic_high" if words[port[0]][8 - int(port[6:])] else "logic_low")
             else:
                 nets.append(f"{port}_{mode}")
@@ -90,7 +120,9 @@ def top_deck(setting, lock, bias):
         # reset released and both code registers holding the codes
         lines.append(f".ic v(x{mode}.xpor.rc)={vdd}")
         lines += [f".ic v(x{mode}.{net})={vdd * bit}" for prefix in "ms" for net, bit in zip(outputs[prefix], words[prefix])]
-        lines += [f".nodeset v(x{mode}.{node})={volts:.6g}" for node, volts in sorted(bias.items())]
+        # the bias preset from a lone bias: without it the operating point failed on the
+        # bias's npn13G2
+        lines += [f".ic v(x{mode}.{node})={volts:.6g}" for node, volts in sorted(bias[mode].items())]
         meters += [f"i(vmeter_{group}_{mode})" for group in groups] + [f"v(dqs_out_{mode})"]
     lines += [".option klu",
               ".control",
@@ -113,12 +145,19 @@ def mean_power(time, current, vdd, start, stop):
     return vdd * np.trapezoid(values, points) / (stop - start)
 
 
-def figures(wave, vdd, groups):
-    """Power of each mode and group over the window, and the asleep power from the parts."""
+def figures(wave, vdd, groups, own):
+    """Power of each group over the window, and the asleep and fallback power from the parts.
+
+    Gated off, the master path draws nothing but leakage, so the gated-off power is the running
+    power of every other group; the detector's fb input stage stays in it. The fallback power
+    swaps the bias's own power for its fallback power (from the lone bias): the fallback loop
+    locks the line to the same delay, so every other group draws what it draws in compensated
+    mode.
+    """
     time = wave["time"]
     start, stop = SETTLE, SETTLE + WINDOW
     result, shares = {}, {}
-    for mode in MODES:
+    for mode in MODES[:1]:
         edges = measure.crossings(time, wave[f"v(dqs_out_{mode})"], vdd / 2, "rise")
         if np.sum(edges > start) < 3:
             raise BenchError(f"the strobe shows {int(np.sum(edges > start))} edges in the {mode} window")
@@ -129,7 +168,7 @@ def figures(wave, vdd, groups):
     share = wake_fraction()
     result["running_mw"] = running * 1e3
     result["asleep_mw"] = ((1 - share) * gated + share * running) * 1e3
-    result["fallback_mw"] = sum(shares["fallback"].values()) * 1e3
+    result["fallback_mw"] = (running + own["fallback"] - own["compensated"]) * 1e3
     result["gated_mw"] = gated * 1e3
     result["wake_fraction_pct"] = share * 100
     for group in groups:
@@ -144,11 +183,13 @@ def main():
     try:
         setting = environment("power", [ripple_paths.ANALOG_TOP])
         lock = ripple_lock.find_lock(setting)
-        bias = spicebench.bias_operating_point(setting, lock["band"])
+        bias, own = bias_points(setting, lock["band"])
         text, groups, names = top_deck(setting, lock, bias)
         run_ngspice(setting["dir"], "power.sp", text)
         wave = measure.read_wrdata(setting["dir"] / "power.txt", names)
-        result = figures(wave, setting["vdd"], groups)
+        result = figures(wave, setting["vdd"], groups, own)
+        result["fallback_bias_shift_mv"] = 1e3 * max(abs(bias["fallback"][line] - bias["compensated"][line])
+                                                     for line in ("vn", "vp"))
     except (BenchError, measure.MeasureError, ripple_paths.PathError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
