@@ -24,8 +24,15 @@ module logic_tb;
   // a step is the least error where tau/delta sits midway.
   localparam real K_TOLERANCE = 0.5;
 
+  // Lock from a cold start within the specification's 3 us, in logic cycles
+  // at 400 MHz
+  localparam int COLD_START_LIMIT = 300;
+
   real duty_list      [2] = '{0.45, 0.55};
   real frequency_list [3] = '{300.0, 400.0, 533.0};
+  int  stuck_lengths  [5] = '{8, 40, 140, 300, 600};
+
+  string table_corners [3] = '{"tt_1p20V_25C", "ss_1p14V_125C", "ff_1p26V_m40C"};
 
   int cycle = 0;
 
@@ -123,7 +130,8 @@ module logic_tb;
       band_change_cycle = cycle;
       band_watched      = band;
     end
-    if ((dut.probing && dut.sample_ready) || dut.vote_valid) begin
+    if (((dut.probing && dut.sample_ready) || dut.vote_valid) &&
+        !model.stuck_high && !model.stuck_low) begin
       samples_counted++;
       if (unreliable) samples_unreliable++;
       // the compare behind the sample taken at the next edge starts one
@@ -141,11 +149,16 @@ module logic_tb;
   endfunction
 
   function automatic real delta_now();
-    return model.tau_table[band] / model.k_ratio;
+    return model.tau_table[band] / model.k_of(band);
   endfunction
 
   function automatic real master_delay();
     return model.master_delay(band, m_code);
+  endfunction
+
+  // the tracked code, which a harmonic probe leaves alone
+  function automatic real tracked_delay();
+    return model.master_delay(band, {dut.coarse, dut.fine});
   endfunction
 
   function automatic real slave_delay();
@@ -166,6 +179,13 @@ module logic_tb;
 
   function automatic real k_register();
     return real'(int'(dut.k_quarter)) / 4.0;
+  endfunction
+
+  // Words picked by a condition. A conditional operator between string
+  // literals of unequal length pads the shorter one.
+  function automatic string pick(input bit condition, input string yes, input string no);
+    if (condition) return yes;
+    return no;
   endfunction
 
   // case names carry no sign characters (plus4, minus8)
@@ -191,6 +211,7 @@ module logic_tb;
   task automatic start_with(input string corner, input real ratio, input real period,
                             input real duty, input real k_ratio, input int seed);
     set_corner(corner, ratio);
+    model.use_k_table = 1'b0;
     model.period  = period;
     model.duty    = duty;
     model.k_ratio = k_ratio;
@@ -268,15 +289,18 @@ module logic_tb;
                      value[0], value[1], value[2], value[3], value[4], value[5], value[6], value[7]));
 
     write_register(INTERVAL, 16'h00a7);
+    write_register(OVERRIDE, 16'h01b4);
     write_register(MCODE, 16'h0abc);
     write_register(SCODE, 16'h0155);
     read_register(INTERVAL, value[1]);
+    read_register(OVERRIDE, value[2]);
     read_register(MCODE, value[3]);
     read_register(SCODE, value[4]);
-    pass = value[1] == 16'h00a7 && value[3] == 16'h0abc && value[4] == 16'h0155;
+    pass = value[1] == 16'h00a7 && value[2] == 16'h01b4 && value[3] == 16'h0abc &&
+           value[4] == 16'h0155;
     report(pass, "register_fields",
-           $sformatf("INTERVAL %h MCODE %h SCODE %h after writes of 00a7 0abc 0155",
-                     value[1], value[3], value[4]));
+           $sformatf("INTERVAL %h OVERRIDE %h MCODE %h SCODE %h after writes of 00a7 01b4 0abc 0155",
+                     value[1], value[2], value[3], value[4]));
   endtask
 
   task automatic case_band_search(input string corner, input real mhz, input real duty);
@@ -353,7 +377,7 @@ module logic_tb;
     pass = lock && status[1] && absolute(master_delay() - model.period) <= 2.0 * delta_now();
     report(pass, $sformatf("relock_%0.0f", step_ps),
            $sformatf("loss of lock on %s (run %0d, limit %0d), sticky bit %0d, lock again after %0d cycles, band %0d to %0d",
-                     loss_carry ? "a carry" : "the run", loss_run, int'(dut.run_limit),
+                     pick(loss_carry, "a carry", "the run"), loss_run, int'(dut.run_limit),
                      status[1], cycles, band_before, band));
     write_register(STATUS, 16'h0002);
     read_register(STATUS, status);
@@ -397,6 +421,104 @@ module logic_tb;
            $sformatf("tap %0d fine %0d (lock point %0.2f): lock %0d cycles after the write, K ready first %0d, K %0.2f against %0.2f, slave error %0.2f steps",
                      tap - 1, fine_preset, x, cycles, k_update_seen, k_register(),
                      model.k_ratio, slave_error_steps()));
+  endtask
+
+  // OVERRIDE word of a preset that carries K, in quarter steps
+  function automatic logic [15:0] preset_with_k(input int k_quarter);
+    return 16'(16'h0006 | (k_quarter << 3));
+  endfunction
+
+  // Preset with K at tap C - 1, offset steps from the lock point, written
+  // after the search has begun. Tracking starts at the write, with no
+  // calibration, and lock must follow within a few tens of cycles.
+  task automatic case_preset_k(input string corner, input real mhz, input int offset,
+                               input real k_ratio, input int k_written, input int limit);
+    int  target, tap, fine_preset, write_cycle, cycles;
+    real x;
+    bit  codes_at_once, pass;
+    start(corner, mhz, 0.5, k_ratio, 79);
+    run_cycles(2);
+    target = expected_band();
+    tap = int'($floor(model.period / model.tau_table[target]));
+    x   = (model.period - real'(tap - 1) * model.tau_table[target]) /
+          (model.tau_table[target] / model.k_ratio);
+    fine_preset = int'($floor(x)) + offset;
+    write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = preset_with_k(k_written);
+    reg_we    = 1'b1;
+    write_cycle = cycle;
+    clear_monitors();
+    @(negedge clk);
+    reg_we = 1'b0;
+    codes_at_once = int'(band) == target && int'(m_code[8:5]) == tap - 2 &&
+                    int'(m_code[4:0]) == fine_preset && int'(dut.k_quarter) == k_written &&
+                    dut.state == 4'd7;
+    while (!lock && cycle - write_cycle < 200) @(negedge clk);
+    cycles = cycle - write_cycle;
+    run_cycles(20);
+    pass = codes_at_once && lock && cycles <= limit && !k_update_seen &&
+           int'(dut.k_quarter) == k_written && absolute(slave_error_steps()) <= 1.0 &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, $sformatf("preset_k_%s_%0.0f_%s", corner, mhz, signed_name(offset)),
+           $sformatf("band %0d tap %0d fine %0d (lock point %0.2f), K %0.2f written for %0.2f: codes and K at the write edge %0d, lock %0d cycles after the write (limit %0d), no calibration %0d, slave error %0.2f steps",
+                     target, tap - 1, fine_preset, x, real'(k_written) / 4.0, model.k_ratio,
+                     codes_at_once, cycles, limit, !k_update_seen, slave_error_steps()));
+  endtask
+
+  // The preset of the transistor loop: MCODE at the first edge after the
+  // reset is released and OVERRIDE at the second, while the sequencer
+  // still waits for its synchroniser. Band, codes, slave code and K must
+  // be on the outputs after the third edge, and never band 0 before lock.
+  task automatic case_preset_k_at_reset(input int offset);
+    int  target, tap, fine_preset, cycles, release_cycle;
+    real x;
+    bit  at_third, band_held, pass;
+    logic [8:0] slave_expected;
+    set_corner("typical", 1.2);
+    model.period  = 2500.0;
+    model.duty    = 0.5;
+    model.k_ratio = 13.5;
+    @(negedge clk);
+    rst_n  = 1'b0;
+    reg_we = 1'b0;
+    model.power_up(83);
+    repeat (3) @(negedge clk);
+    target = expected_band();
+    tap = int'($floor(model.period / model.tau_table[target]));
+    x   = (model.period - real'(tap - 1) * model.tau_table[target]) /
+          (model.tau_table[target] / model.k_ratio);
+    fine_preset = int'($floor(x)) + offset;
+    rst_n = 1'b1;
+    release_cycle = cycle;
+    reg_addr  = MCODE;
+    reg_wdata = 16'((target << 9) | ((tap - 2) << 5) | fine_preset);
+    reg_we    = 1'b1;
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = preset_with_k(54);
+    @(negedge clk);
+    reg_we = 1'b0;
+    clear_monitors();
+    @(negedge clk);
+    at_third = int'(band) == target && int'(m_code[8:5]) == tap - 2 &&
+               int'(m_code[4:0]) == fine_preset && int'(dut.k_quarter) == 54 &&
+               s_code != 9'h060;
+    band_held = 1'b1;
+    while (!lock && cycle - release_cycle < 200) begin
+      @(negedge clk);
+      if (int'(band) != target) band_held = 1'b0;
+    end
+    cycles = cycle - release_cycle;
+    run_cycles(20);
+    pass = at_third && band_held && lock && cycles <= 40 &&
+           absolute(slave_error_steps()) <= 1.0 &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, {"preset_k_at_reset_", signed_name(offset)},
+           $sformatf("band %0d tap %0d fine %0d (lock point %0.2f): codes, slave code and K out after the third edge %0d, band held %0d, lock %0d cycles after the reset (limit 40), slave error %0.2f steps",
+                     target, tap - 1, fine_preset, x, at_third, band_held, cycles,
+                     slave_error_steps()));
   endtask
 
   // Preset at tap C, as the loop bench does, offset steps from the lock
@@ -560,24 +682,30 @@ module logic_tb;
                      100.0 * real'(awake_cycles) / real'(watched_cycles)));
   endtask
 
-  // Calibration that cannot succeed
+  // Calibration that cannot succeed, tried again after each failure
   task automatic case_calibration_fails(input real k_ratio);
-    int  cycles;
+    int  cycles, failed_count, retry_count;
     bit  locked_once;
-    logic [15:0] status;
+    logic [3:0] state_before;
     bit  pass;
     start("typical", 400.0, 0.5, k_ratio, 29);
-    locked_once = 1'b0;
+    locked_once  = 1'b0;
+    failed_count = 0;
+    retry_count  = 0;
+    state_before = dut.state;
     for (cycles = 0; cycles < 2000; cycles++) begin
       @(negedge clk);
       if (lock) locked_once = 1'b1;
+      if (dut.state == STATE_CAL_FAIL && state_before != STATE_CAL_FAIL) failed_count++;
+      if (dut.state == 4'd1 && state_before == STATE_CAL_FAIL) retry_count++;
+      state_before = dut.state;
     end
-    read_register(STATUS, status);
-    pass = !locked_once && status[7:4] == STATE_CAL_FAIL && dut.k_quarter == 6'd54;
+    pass = !locked_once && failed_count >= 2 && retry_count >= 1 && dut.k_quarter == 6'd54 &&
+           !out_of_range;
     report(pass, $sformatf("calibration_fail_%0.0f", k_ratio),
-           $sformatf("fine span %0.2f coarse steps: lock seen %0d in 2000 cycles, state %0d, K register %0.2f, tap %0d fine %0d",
-                     31.0 / k_ratio, locked_once, status[7:4], k_register(),
-                     m_code[8:5] + 1, m_code[4:0]));
+           $sformatf("fine span %0.2f coarse steps: lock seen %0d in 2000 cycles, calibration failed %0d times and tried again %0d times, K register %0.2f, out_of_range %0d",
+                     31.0 / k_ratio, locked_once, failed_count, retry_count, k_register(),
+                     out_of_range));
   endtask
 
   // Force with codes from MCODE and SCODE and the loop frozen
@@ -639,9 +767,229 @@ module logic_tb;
                      status[7:4], idle_lock, idle_on, enable_cycles));
   endtask
 
+  // F10 detector output stuck while locked, then recovered
+  task automatic case_stuck(input bit high, input int length);
+    int  cycles, flag_cycles, retries;
+    bit  dropped, flagged;
+    logic [3:0] state_before;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 89);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    clear_monitors();
+    if (high) model.stuck_high = 1'b1;
+    else      model.stuck_low  = 1'b1;
+    flagged = 1'b0;
+    retries = 0;
+    state_before = dut.state;
+    repeat (length) begin
+      @(negedge clk);
+      if (out_of_range) flagged = 1'b1;
+      if (state_before == 4'd10 && dut.state == 4'd1) retries++;
+      state_before = dut.state;
+    end
+    model.stuck_high = 1'b0;
+    model.stuck_low  = 1'b0;
+    dropped = lock_drops != 0;
+    cycles = 0;
+    while ((!lock || out_of_range) && cycles < 2000) begin
+      @(negedge clk);
+      cycles++;
+      if (out_of_range) flagged = 1'b1;
+      if (state_before == 4'd10 && dut.state == 4'd1) retries++;
+      state_before = dut.state;
+    end
+    run_cycles(100);
+    pass = lock && !out_of_range && cycles <= COLD_START_LIMIT && int'(band) == expected_band() &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, $sformatf("F10_stuck_%s_%0d", pick(high, "high", "low"), length),
+           $sformatf("lock dropped %0d, range flag raised %0d, %0d retries, locked %0d cycles after recovery (limit %0d), band %0d, D-T %0.1f ps",
+                     dropped, flagged, retries, cycles, COLD_START_LIMIT, band,
+                     master_delay() - model.period));
+  endtask
+
+  // F10 a clock outside the range raises the flag, the search is tried
+  // again, and the flag clears once a band is accepted. With auto relock
+  // off the loop stays in NO_RANGE.
+  task automatic case_range_retry(input bit relock);
+    int  cycles, flag_cycles;
+    logic [15:0] status;
+    bit  pass;
+    start("slow", 800.0, 0.5, 13.5, 97);
+    if (!relock) write_register(CTRL, 16'h0003);
+    wait_lock(1500, flag_cycles);
+    run_cycles(100);
+    model.period = 2500.0;
+    cycles = 0;
+    while ((!lock || out_of_range) && cycles < 1000) begin
+      @(negedge clk);
+      cycles++;
+    end
+    read_register(STATUS, status);
+    if (relock)
+      pass = lock && !out_of_range && cycles <= COLD_START_LIMIT;
+    else
+      pass = !lock && out_of_range && status[7:4] == 4'd10 && !master_on;
+    report(pass, pick(relock, "F10_range_retry", "F10_range_hold"),
+           $sformatf("800 MHz on the slow table, flag after %0d cycles, then 400 MHz: lock %0d and flag %0d %0d cycles later, state %0d",
+                     flag_cycles, lock, out_of_range, cycles, status[7:4]));
+  endtask
+
+  // F9 clock jump to 2 or 3 times the rate while locked
+  task automatic case_clock_jump(input string corner, input real mhz, input int factor);
+    int  cycles, probes;
+    real error_steps;
+    bit  at_t, flagged, pass;
+    start(corner, mhz, 0.5, 13.5, 101);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    clear_monitors();
+    model.period = model.period / real'(factor);
+    probes = 0;
+    for (int i = 0; i < 1800; i++) begin
+      @(negedge clk);
+      if (dut.state == 4'd14 && dut.probe_done) probes++;
+    end
+    error_steps = (master_delay() - model.period) / delta_now();
+    at_t    = lock && !out_of_range && absolute(error_steps) <= 2.0;
+    flagged = out_of_range && !lock;
+    pass = at_t || flagged;
+    report(pass, $sformatf("F9_jump_%s_%0.0f_x%0d", corner, mhz, factor),
+           $sformatf("%0.0f to %0.0f MHz: %0d harmonic probes, lock drops %0d, then lock %0d with D/T %0.3f, out_of_range %0d, band %0d",
+                     mhz, mhz * factor, probes, lock_drops, lock, master_delay() / model.period,
+                     out_of_range, band));
+  endtask
+
+  // F11 interval back from k = 15 to 0 after a step in the long interval.
+  // The new interval must act at once and the first move go toward T.
+  task automatic case_interval_return();
+    int  cycles, first_move, direction;
+    real start_delay;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 103);
+    wait_lock(1500, cycles);
+    write_register(INTERVAL, 16'h003f);
+    run_cycles(5000);
+    model.period = model.period + 3.0 * delta_now();
+    run_cycles(40);
+    write_register(INTERVAL, 16'h0030);
+    start_delay = tracked_delay();
+    first_move = -1;
+    direction  = 0;
+    for (int i = 0; i < 200 && first_move < 0; i++) begin
+      @(negedge clk);
+      if (tracked_delay() != start_delay) begin
+        first_move = i + 1;
+        direction  = (tracked_delay() > start_delay) ? 1 : -1;
+      end
+    end
+    run_cycles(60);
+    pass = lock && first_move >= 0 && first_move <= 12 && direction == 1 &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, "F11_k15_to_k0",
+           $sformatf("compensated, k = 15 for 5000 cycles, +3 steps, k = 0: first move %0d cycles after the write (limit 12, a harmonic probe may come first), %s T, then D-T %0.1f ps, lock %0d",
+                     first_move, pick(direction == 1, "toward", "away from"),
+                     master_delay() - model.period, lock));
+  endtask
+
+  // F11 a step at k = 15, with the master running (fallback mode, which
+  // updates every cycle) or asleep between updates (compensated). The
+  // first move must go toward T, one step at a time, at the next update.
+  task automatic case_long_interval_step(input bit fallback);
+    int  cycles, first_move, direction, largest_tally, limit;
+    real start_delay;
+    bit  awake_all, pass;
+    start("typical", 400.0, 0.5, 13.5, 107);
+    if (fallback) write_register(CTRL, 16'h0005);
+    write_register(INTERVAL, 16'h003f);
+    wait_lock(1500, cycles);
+    clear_monitors();
+    run_cycles(40000);
+    awake_all = awake_cycles == watched_cycles;
+    model.period = model.period + 3.0 * delta_now();
+    start_delay = tracked_delay();
+    first_move = -1;
+    direction  = 0;
+    largest_tally = 0;
+    limit = fallback ? 8 : 32768 + 8;
+    for (int i = 0; i < 40000 && first_move < 0; i++) begin
+      @(negedge clk);
+      if (int'(dut.tally) > largest_tally)  largest_tally = int'(dut.tally);
+      if (-int'(dut.tally) > largest_tally) largest_tally = -int'(dut.tally);
+      if (tracked_delay() != start_delay) begin
+        first_move = i + 1;
+        direction  = (tracked_delay() > start_delay) ? 1 : -1;
+      end
+    end
+    pass = lock && first_move > 0 && first_move <= limit && direction == 1 &&
+           (tracked_delay() - start_delay) / delta_now() <= 1.01 && (!fallback || awake_all);
+    report(pass, pick(fallback, "F11_k15_running", "F11_k15_asleep"),
+           $sformatf("%s, k = 15, master awake throughout %0d, +3 steps: first move %0d cycles later (limit %0d), %s T, %0.2f steps, largest tally %0d",
+                     pick(fallback, "fallback", "compensated"), awake_all, first_move, limit,
+                     pick(direction == 1, "toward", "away from"),
+                     (tracked_delay() - start_delay) / delta_now(), largest_tally));
+  endtask
+
+  // Acquisition from reset on one corner of the band table, with each
+  // band's own K, within the specification's 3 us
+  task automatic case_table(input string corner, input real mhz);
+    int  cycles, limit;
+    real k_error, error_ps;
+    bit  pass;
+    start("typical", mhz, 0.5, 13.5, 109);
+    load_band_table(corner);
+    wait_lock(1500, cycles);
+    run_cycles(60);
+    limit    = int'($floor(3.0 * mhz / 4.0));
+    k_error  = k_register() - model.k_of(band);
+    error_ps = master_delay() - model.period;
+    pass = lock && !out_of_range && int'(band) == expected_band() && cycles <= limit &&
+           absolute(error_ps) <= 2.0 * delta_now() && absolute(k_error) < 1.0 &&
+           absolute(slave_error_steps()) <= 1.0;
+    report(pass, $sformatf("table_%s_%0.0f", corner, mhz),
+           $sformatf("band %0d (expected %0d), lock in %0d cycles (%0.2f us, limit %0d), D-T %0.1f ps, K %0.2f against %0.2f, slave error %0.2f steps",
+                     band, expected_band(), cycles, real'(cycles) * 4.0 / mhz, limit, error_ps,
+                     k_register(), model.k_of(band), slave_error_steps()));
+  endtask
+
+  // The transistor loop's start on one corner of the band table: preset
+  // with the band's K 8 steps from lock, as the loop bench writes it
+  task automatic case_table_preset(input string corner, input real mhz, input int offset);
+    int  target, tap, fine_preset, write_cycle, cycles, k_written;
+    real x;
+    bit  pass;
+    start("typical", mhz, 0.5, 13.5, 113);
+    load_band_table(corner);
+    run_cycles(2);
+    target = expected_band();
+    tap = int'($floor(model.period / model.tau_table[target]));
+    x   = (model.period - real'(tap - 1) * model.tau_table[target]) /
+          (model.tau_table[target] / model.k_of(3'(target)));
+    fine_preset = int'($floor(x)) + offset;
+    k_written   = int'($floor(4.0 * model.k_of(3'(target)) + 0.5));
+    write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = preset_with_k(k_written);
+    reg_we    = 1'b1;
+    write_cycle = cycle;
+    @(negedge clk);
+    reg_we = 1'b0;
+    while (!lock && cycle - write_cycle < 200) @(negedge clk);
+    cycles = cycle - write_cycle;
+    run_cycles(20);
+    pass = lock && cycles <= 40 && absolute(slave_error_steps()) <= 1.0 &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, $sformatf("table_preset_%s_%0.0f_%s", corner, mhz, signed_name(offset)),
+           $sformatf("band %0d tap %0d fine %0d (lock point %0.2f), K %0.2f: lock %0d cycles after the write (limit 40), slave error %0.2f steps",
+                     target, tap - 1, fine_preset, x, real'(k_written) / 4.0, cycles,
+                     slave_error_steps()));
+  endtask
+
   // Every sample that the logic counted over the whole bench
   task automatic case_sample_validity();
-    report(samples_unreliable == 0 && least_settle_step >= 7 && least_settle_jump >= 8,
+    report(samples_unreliable == 0 && least_settle_step >= model.step_settle &&
+           least_settle_jump >= model.jump_settle,
            "sample_validity",
            $sformatf("%0d of %0d counted samples unreliable, least bias settling %0d cycles after a one-band step and %0d after a jump",
                      samples_unreliable, samples_counted, least_settle_step, least_settle_jump));
@@ -678,6 +1026,13 @@ module logic_tb;
     case_preset(4);
     case_preset(-4);
     case_preset_after_step();
+    case_preset_k("typical", 400.0, 8, 13.5, 54, 40);
+    case_preset_k("typical", 400.0, -8, 13.5, 54, 40);
+    case_preset_k("typical", 400.0, 4, 13.5, 54, 40);
+    case_preset_k("slow", 533.0, 8, 12.2, 49, 40);
+    case_preset_k("fast", 300.0, -8, 14.8, 59, 40);
+    case_preset_k_at_reset(8);
+    case_preset_k_at_reset(-8);
     case_preset_glitch();
     case_preset_error(-8);
     case_preset_error(-4);
@@ -700,6 +1055,30 @@ module logic_tb;
 
     case_calibration_fails(35.0);
     case_calibration_fails(7.0);
+
+    foreach (stuck_lengths[i]) begin
+      case_stuck(1'b1, stuck_lengths[i]);
+      case_stuck(1'b0, stuck_lengths[i]);
+    end
+    case_range_retry(1'b1);
+    case_range_retry(1'b0);
+
+    case_clock_jump("typical", 300.0, 2);
+    case_clock_jump("typical", 300.0, 3);
+    case_clock_jump("typical", 400.0, 2);
+    case_clock_jump("typical", 400.0, 3);
+    case_clock_jump("slow", 533.0, 2);
+    case_clock_jump("slow", 533.0, 3);
+
+    foreach (table_corners[c]) begin
+      foreach (frequency_list[f]) case_table(table_corners[c], frequency_list[f]);
+      case_table_preset(table_corners[c], 400.0, 8);
+      case_table_preset(table_corners[c], 400.0, -8);
+    end
+
+    case_interval_return();
+    case_long_interval_step(1'b1);
+    case_long_interval_step(1'b0);
 
     case_force();
     case_restart();
