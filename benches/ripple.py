@@ -25,7 +25,8 @@ STOP          = 9.2e-9                  # three strobe edges each way
 PEAK_AT       = 5.6e-9                  # ripple crest, mid-way through the strobe edges
 MAX_STEP      = 20e-12
 OUTPUT_LOAD   = 100e-15
-BIAS_LAG_MAX  = 0.1e-3                  # bias line off its quasi-static value at 1 MHz, pk-pk
+BIAS_LAG_FLOOR = 0.1e-3                 # bias line off its quasi-static value at 1 MHz, pk-pk
+BIAS_LAG_SHARE = 0.05
 
 # The ripple-free reference is the mean of the two quasi-static copies, edge by edge: it stood
 # within 0.4 ps of a copy at the nominal supply at tt, and saves a sixth of the run.
@@ -80,7 +81,26 @@ def bias_nodes(cells_text, paths_text):
     return nets[ports.index("vn")], nets[ports.index("vp")]
 
 
-def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess):
+def stages(paths_text, slave_tap):
+    """Blocks of the strobe and replica paths as (name, input net, output net), read from the
+    cut paths by instance."""
+    nets = {line.split()[0]: line.split()[1:-1] for line in paths_text.splitlines()[1:-1]}
+    try:
+        found = [("receiver", nets["xreceiver"][0], nets["xreceiver"][1]),
+                 ("slave_gate", nets["xgate_slave"][1], nets["xgate_slave"][0]),
+                 ("slave_line", nets["xslave_line"][0], nets["xslave_line"][slave_tap]),
+                 ("slave_mux_fine", nets["xslave_line"][slave_tap], nets["xslave_fine"][-3]),
+                 ("dqs_buffer", nets["xdqs_buffer"][0], nets["xdqs_buffer"][1]),
+                 ("replica_gate", nets["xgate_ref"][1], nets["xgate_ref"][0]),
+                 ("replica_line", nets["xref_line"][0], nets["xref_line"][1]),
+                 ("replica_fine", nets["xref_line"][1], nets["xref_fine"][-3]),
+                 ("clk_buffer", nets["xclk_buffer"][0], nets["xclk_buffer"][1])]
+    except (KeyError, IndexError) as error:
+        raise BenchError(f"the cut paths lack the block {error}") from None
+    return found
+
+
+def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, inner=()):
     vdd = setting["vdd"]
     lines = [f"segtap strobe and replica paths under supply ripple", includes(setting), paths_text,
              f"vlogic logic_supply 0 {vdd}",
@@ -99,6 +119,8 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess):
                   f"cclk_{copy} clk_out_{copy} 0 {OUTPUT_LOAD}"]
         lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(guess.items())]
         probes += [f"v(clk_in_{copy})", f"v(dqs_out_{copy})", f"v(clk_out_{copy})"]
+        if copy in ("high", "low"):
+            probes += [f"v(x{copy}.{net})" for net in inner]
     lines += [".option klu",
               ".control",
               f"tran 1p {STOP} 0 {MAX_STEP}",
@@ -146,7 +168,8 @@ def operating_point(folder):
 
 
 def bias_lag(folder):
-    """Largest distance of a bias line's transfer at 1 MHz from its transfer at 1 kHz."""
+    """For each bias line, its transfer from the supply at 1 kHz and how far the transfer at
+    1 MHz lies from it."""
     try:
         table = np.loadtxt(folder / "bias_ac.txt", ndmin=2)
     except (OSError, ValueError) as error:
@@ -154,12 +177,37 @@ def bias_lag(folder):
     if table.shape[1] != 6 or table[0, 0] != 1e3 or table[-1, 0] != QUASI_STATIC:
         raise BenchError("the bias's small-signal table lacks 1 kHz or 1 MHz")
     slow, fast = table[0], table[-1]
-    starve_p = complex(fast[1] - slow[1], fast[2] - slow[2])
-    starve_n = complex(fast[4] - slow[4], fast[5] - slow[5])
-    return max(abs(starve_p), abs(starve_n))
+    lines = {}
+    for name, column in (("starve_p", 1), ("starve_n", 4)):
+        still = complex(slow[column], slow[column + 1])
+        lines[name] = (abs(still), abs(complex(fast[column], fast[column + 1]) - still))
+    return lines
+
+
+def follows(lines):
+    """True where both bias lines follow 1 MHz: each within 5% of its quasi-static transfer,
+    or moving less than the floor, so that the part of the strobe shift that the bias lines
+    carry is the quasi-static one within 5%."""
+    return all(lag * RIPPLE_PP <= BIAS_LAG_FLOOR or lag <= BIAS_LAG_SHARE * still for still, lag in lines.values())
 
 
 # ---------------------------------------------------------------- figures
+
+def slopes(wave, vdd, blocks):
+    """Quasi-static delay change of each block against the supply, in ps/mV, each edge."""
+    time = wave["time"]
+    node = {"clk_in": "clk_in_{copy}", "dqs_out": "dqs_out_{copy}", "clk_out": "clk_out_{copy}"}
+    result = {}
+    for name, start, stop in blocks:
+        for edge in ("rise", "fall"):
+            pair = [ripple_figures.delays(time, wave[f"v({node[start].format(copy=copy)})" if start in node
+                                                      else f"v(x{copy}.{start})"],
+                                          wave[f"v({node[stop].format(copy=copy)})" if stop in node
+                                               else f"v(x{copy}.{stop})"], vdd, edge) for copy in ("high", "low")]
+            _, change = ripple_figures.shifts(pair[1], pair[0])
+            result[f"slope_{name}_{edge}_ps_per_mv"] = float(np.mean(change)) * 1e12 / (RIPPLE_PP * 1e3)
+    return result
+
 
 def figures(wave, vdd):
     time = wave["time"]
@@ -199,16 +247,17 @@ def main():
         bias = {({"vn": vn, "vp": vp}.get(node, node)): volts for node, volts in operating.items()}
 
         run_ngspice(setting["dir"], "bias_ac.sp", bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp))
-        lag = bias_lag(setting["dir"]) * RIPPLE_PP
-        if lag > BIAS_LAG_MAX:
-            raise BenchError(f"a bias line lags the supply by {lag * 1e3:.3f} mV pk-pk at 1 MHz, so the "
-                             "quasi-static pair does not stand for 1 MHz")
+        # The supply's extremes stand for 1 MHz only where the bias lines follow 1 MHz.
+        lines = bias_lag(setting["dir"])
 
+        blocks = stages(paths_text, lock["slave_tap"])
+        inner = sorted({net for _, start, stop in blocks for net in (start, stop)} - {"clk_in", "dqs_out", "clk_out"})
         text, names = ripple_deck(setting, paths_text, ports, slave_outputs, lock,
-                                  operating_point(setting["dir"]))
+                                  operating_point(setting["dir"]), inner)
         run_ngspice(setting["dir"], "ripple.sp", text)
         wave = measure.read_wrdata(setting["dir"] / "ripple.txt", names)
         result = figures(wave, setting["vdd"])
+        result.update(slopes(wave, setting["vdd"], blocks))
     except (BenchError, measure.MeasureError, ripple_paths.PathError) as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
@@ -219,12 +268,23 @@ def main():
     print(f"lock at band {lock['band']}: master tap {lock['coarse']} fine {lock['fine']}, "
           f"slave tap {lock['slave_tap']} fine {lock['slave_fine']}, tau {lock['tau'] * 1e12:.1f} ps, "
           f"delta {lock['delta'] * 1e12:.2f} ps, K {lock['k']:.2f}")
-    print(measure.figure_line("added_jitter_pp_ps", result.pop("clk_out_worst_pp_ps")))
-    print(measure.figure_line("clk_in_pp_ps", result.pop("clk_in_worst_pp_ps")))
+    # The supply's extremes stand for 1 MHz only where the bias lines follow 1 MHz; elsewhere
+    # the other figures are printed for the record and the bench fails.
+    follow = follows(lines)
+    if follow:
+        print(measure.figure_line("added_jitter_pp_ps", result.pop("clk_out_worst_pp_ps")))
+        print(measure.figure_line("clk_in_pp_ps", result.pop("clk_in_worst_pp_ps")))
     for name, value in result.items():
-        print(measure.figure_line(name, value))
-    print(measure.figure_line("bias_lag_1mhz_uv", lag * 1e6))
+        if follow or not (name.endswith("_1mhz_pp_ps") or name.endswith("_worst_pp_ps")):
+            print(measure.figure_line(name, value))
+    for name, (still, lag) in lines.items():
+        print(measure.figure_line(f"{name}_per_v", still))
+        print(measure.figure_line(f"{name}_lag_1mhz_uv", lag * RIPPLE_PP * 1e6))
     print(measure.figure_line("cpu_s", cpu))
+    if not follow:
+        print("ripple: a bias line lags the supply at 1 MHz by more than 5% of its quasi-static transfer "
+              "and by more than 0.1 mV, so the pair of supply extremes does not stand for 1 MHz", file=sys.stderr)
+        return 1
     return 0
 
 

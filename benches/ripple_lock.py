@@ -26,8 +26,11 @@ def search_control(vdd, stop):
     """
     half = vdd / 2
     edges = "\n".join(f"  let {name} = -1\n  meas tran {name} when v({node})={half} rise=1"
-                      for name, node in (("t_in", "line_in"), ("t_first", "tap1"), ("t_last", "tap16"),
+                      for name, node in (("t_in", "line_in"), ("t_first", "tap1"),
                                          ("t_zero", "zero"), ("t_full", "full"), ("t_ref", "ref")))
+    # Tap 16 is measured only where it has switched, since a measure that fails is an error.
+    edges += (f"\n  let t_last = -1\n  let top = vecmax(v(tap16))\n  if top > {half}\n"
+              f"    meas tran t_last when v(tap16)={half} rise=1\n  end")
     return f""".option klu
 .control
 set wr_singlescale
