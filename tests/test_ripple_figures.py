@@ -119,3 +119,21 @@ def test_cut_fails_without_a_slave_register():
 def test_cut_fails_on_a_truncated_top():
     with pytest.raises(ripple_paths.PathError):
         ripple_paths.cut(TOP.replace(".ends segtap_analog", ""))
+
+
+def test_midpoint_is_the_mean_of_the_two_copies():
+    high = train([590e-12, 592e-12, 594e-12])
+    low = train([610e-12, 612e-12, 614e-12])
+    _, middle = ripple_figures.midpoint(high, low)
+    assert middle == pytest.approx([600e-12, 602e-12, 604e-12])
+
+
+# ---------------------------------------------------------------- bias lines
+
+def test_a_line_within_five_percent_or_under_the_floor_follows():
+    from benches import ripple
+    # 30 mV of ripple: a lag of 0.002 V/V is 60 uV, under the 0.1 mV floor
+    assert ripple.follows({"starve_p": (0.01, 0.002), "starve_n": (0.2, 0.009)})
+    # 0.009 V/V is 270 uV and 11% of 0.08: the line does not follow
+    assert not ripple.follows({"starve_p": (0.08, 0.009), "starve_n": (0.2, 0.001)})
+    assert not ripple.follows({"starve_n": (0.2, 0.001), "starve_p": (0.08, 0.009)})
