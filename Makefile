@@ -19,7 +19,7 @@ NETLISTS        := $(CELLS:%=build/netlist/%.spice)
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON     ?= python3
 
-.PHONY: all setup netlists test unit loop plots clean
+.PHONY: all setup netlists test unit loop plots tuning-plot clean
 all: netlists cosim model
 
 # ---------------------------------------------------------------- set-up
@@ -62,6 +62,15 @@ LOOP_RUN ?= build/signoff/segtap.sim.loop/spec/loop/tt_1p20V_25C
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r doc/plots/requirements.txt
 	$(PYTHON) doc/plots/lock_transient.py $(LOOP_RUN)
+
+# ---------------------------------------------------------------- tuning curves
+
+# Cell delay against band at the three corners, from the line bench's runs
+# (default: the last runs of signoff sim ... line at each corner).
+LINE_RUNS ?=
+tuning-plot:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r doc/plots/requirements.txt
+	$(PYTHON) doc/plots/tuning_curves.py $(LINE_RUNS)
 
 clean:
 	rm -rf build
