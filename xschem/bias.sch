@@ -44,7 +44,7 @@ C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1a w=1u l=58.155u model=rppd body=vss s
 C {lab_pin.sym} 0 -130 0 1 {name=l17 lab=e2}
 C {lab_pin.sym} 0 -70 0 1 {name=l18 lab=m2}
 T {PTAT in fallback} 90 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R1b w=1u l=10.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R1b w=1u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 20 0 1 {name=l19 lab=m2}
 C {lab_pin.sym} 0 80 0 1 {name=l20 lab=vss}
 T {added when compensated: current falls 3 to 4% over -40 to 125 C, as the cell's delay at fixed current} 90 40 0 0 0.2 0.2 {}
@@ -162,18 +162,18 @@ C {lab_pin.sym} 1680 -400 0 0 {name=l100 lab=band1}
 C {lab_pin.sym} 1720 -370 0 1 {name=l101 lab=d2}
 C {lab_pin.sym} 1720 -400 0 1 {name=l102 lab=vss}
 T {switch} 1790 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MD5 l=1u w=16.5u ng=33 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MD5 l=1u w=19u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -730 0 1 {name=l103 lab=vp}
 C {lab_pin.sym} 1980 -700 0 0 {name=l104 lab=nd}
 C {lab_pin.sym} 2020 -670 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 2020 -700 0 1 {name=l106 lab=vss}
 T {sets I0 with MD6} 2090 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=MD6 l=1u w=39.2u ng=78 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=MD6 l=1u w=45.1u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -580 0 1 {name=l107 lab=d3}
 C {lab_pin.sym} 1980 -550 0 0 {name=l108 lab=nd}
 C {lab_pin.sym} 2020 -520 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2020 -550 0 1 {name=l110 lab=vss}
-T {band2 segment, 2.38 of MD5} 2090 -560 0 0 0.2 0.2 {}
+T {band2 segment, 2.37 of MD5} 2090 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 1 {name=l111 lab=vp}
 C {lab_pin.sym} 1980 -400 0 0 {name=l112 lab=b2n}
