@@ -12,15 +12,42 @@ PROBE_DELAY     = 0.1e-9
 PROBE_STEP      = 50e-12
 PROBE_MARGIN    = 1e-9
 MIN_WIDTH       = 1.5e-9
-FIRST_D16       = 3e-9      # generous guess for the fastest band
+FIRST_D16       = 4.5e-9    # generous guesses for the fastest band
+FIRST_STEP      = 25e-12
 BAND_RATIO      = 1.3       # a band step in delay, with margin
 FALLBACK_RATIO  = 1.1
 MEASURED_BANDS  = (0, 3, 7)
 FINE_CODES      = 31
 BANDS           = 8
-STEP_HOLD       = 240e-9
+STEP_HOLD       = 160e-9
 OFFSET_SKEWS    = np.arange(-12e-12, 12.1e-12, 3e-12)
 FORCE_SKEW      = 300e-12
+
+
+def bias_presets(setting, band, mode):
+    """.ic lines for every node of the bias alone at one band and mode, from its operating
+    point. A large deck's own operating point can fail on the bias's npn13G2 at the slow and
+    fast corners, and these presets let it converge."""
+    folder = setting["dir"]
+    run_ngspice(folder, "model_bias_op.sp", f"""segtap model bias operating point
+{includes(setting)}
+vdd vdd 0 {setting['vdd']}
+{band_sources(band, mode, setting['vdd'])}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+.control
+op
+print all > model_bias_op.txt
+.endc
+.end
+""")
+    lines = []
+    for line in (folder / "model_bias_op.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and (words[0].startswith("xbias.") or words[0] in ("vn", "vp")):
+            lines.append(f".ic v({words[0]})={float(words[2]):.6g}")
+    if not any(line.startswith((".ic v(vn)", ".ic v(vp)")) for line in lines):
+        raise BenchError(f"the bias operating point at band {band}, mode {mode} lacks vn or vp")
+    return "\n".join(lines)
 
 
 def band_sources(band, mode, vdd):
@@ -34,7 +61,7 @@ def band_sources(band, mode, vdd):
 LINE_NODES = ["line_in"] + [f"tap{index}" for index in range(1, 17)] + ["zero", "ref", "fine_zero", "fine_full"]
 
 
-def line_deck(setting, band, mode, width, stop):
+def line_deck(setting, band, mode, width, stop, presets=""):
     """One clock pulse of the given width through the receiver and gates into the master path
     (line, mux, fine stage at code 0) and the replica path (replica line, fine stage at code
     0), each fine stage loaded by the two strobe-buffer inputs that it drives in the top. A
@@ -68,6 +95,7 @@ xload_fz1 fine_zero nfz1 vdd 0 strobe_buffer
 xload_fz2 fine_zero nfz2 vdd 0 strobe_buffer
 xload_ff1 fine_full nff1 vdd 0 strobe_buffer
 xload_ff2 fine_full nff2 vdd 0 strobe_buffer
+{presets}
 .control
 tran 1p {stop} 0 {PROBE_STEP}
 set wr_singlescale
@@ -104,11 +132,14 @@ def line_state(setting, band, mode, guess):
     line's rise-fall imbalance leaves it alive at tap 16, and the run ends once its falling
     edge can have got there, both from a guess of D16 and of the imbalance; a run that
     falls short is repeated once, longer."""
-    width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2)
+    # The fine stage at code 31 loses a pulse that is short against its own delay.
+    width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2, 1.2 * FINE_CODES * guess["step"])
     stop = PROBE_DELAY + width + guess["d16"] - guess["shrink"] + PROBE_MARGIN
     names = ["time"] + [f"v({node})" for node in LINE_NODES]
+    presets = bias_presets(setting, band, mode)
     for attempt in (1, 2):
-        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp", line_deck(setting, band, mode, width, stop))
+        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp",
+                    line_deck(setting, band, mode, width, stop, presets))
         wave = measure.read_wrdata(setting["dir"] / "model_line.txt", names)
         try:
             table = edge_table(wave, setting["vdd"])
@@ -127,15 +158,17 @@ def line_states(setting, states):
     run from the fastest, and each run is sized from the one before, scaled by the band
     ratio to the power of the band distance."""
     result = {}
-    guess, last = {"d16": FIRST_D16, "shrink": 0.0}, 0
+    guess, last = {"d16": FIRST_D16, "shrink": 0.0, "step": FIRST_STEP}, 0
     for band, mode in sorted(states, key=lambda state: (state[0], -state[1])):
         scale = BAND_RATIO ** max(band - last, 0) * (FALLBACK_RATIO if mode == 0 else 1.0)
         # The imbalance grows faster than the delay on the slow bands.
         state = line_state(setting, band, mode, {"d16": guess["d16"] * scale,
-                                                 "shrink": guess["shrink"] * scale ** 2})
+                                                 "shrink": guess["shrink"] * scale ** 2,
+                                                 "step": guess["step"] * scale})
         result[band, mode] = state
         if mode == 1:
-            guess = {"d16": state["rise"][15], "shrink": max(state["rise"][15] - state["fall"][15], 0.0)}
+            guess = {"d16": state["rise"][15], "shrink": max(state["rise"][15] - state["fall"][15], 0.0),
+                     "step": max(state["step"])}
             last = band
     return result
 
