@@ -21,12 +21,13 @@ FREQUENCY     = 400e6
 RIPPLE_PP     = 30e-3
 RIPPLES       = (100e6, 30e6, 10e6)     # transient copies
 QUASI_STATIC  = 1e6                     # the pair of supply extremes
-STOP          = 9.2e-9                  # three strobe edges each way
-PEAK_AT       = 5.6e-9                  # ripple crest, mid-way through the strobe edges
+STROBE_EDGES  = 3                       # strobe edges each way in the run
+STOP_MARGIN   = 0.5e-9                  # after the last strobe edge, buffer delay included
 MAX_STEP      = 20e-12
 OUTPUT_LOAD   = 100e-15
 BIAS_LAG_FLOOR = 0.1e-3                 # bias line off its quasi-static value at 1 MHz, pk-pk
-BIAS_LAG_SHARE = 0.05
+BIAS_IN_PHASE  = 0.05
+BIAS_WHOLE     = 0.30
 
 # The ripple-free reference is the mean of the two quasi-static copies, edge by edge: it stood
 # within 0.4 ps of a copy at the nominal supply at tt, and saves a sixth of the run.
@@ -58,14 +59,23 @@ def connections(ports, slave_outputs, lock, copy):
     return " ".join(nets)
 
 
-def supply(setting, copy):
+def timing(lock):
+    """End of the run, just after the last falling strobe edge that the figures need, and the
+    instant of the ripple's crest, mid-way through the strobe edges. The replica's first edge
+    in the line probe, which starts its clock as this deck does, places them."""
+    first = lock["replica"] + 0.25 / FREQUENCY
+    stop = first + (STROBE_EDGES - 0.5) / FREQUENCY + STOP_MARGIN
+    return stop, (first + stop) / 2
+
+
+def supply(setting, copy, crest):
     """The copy's supply: the ripple sources sit in the bench, in series with the DC supply."""
     vdd, amplitude = setting["vdd"], RIPPLE_PP / 2
     if copy.startswith("ripple"):
         # The crest falls mid-way through the edges, so that a window shorter than the ripple
         # period still sees the swing itself rather than only its slope.
         frequency = float(copy[6:]) * 1e6
-        phase = (90 - 360 * frequency * PEAK_AT) % 360
+        phase = (90 - 360 * frequency * crest) % 360
         return f"vdd_{copy} vdd_{copy} 0 sin({vdd} {amplitude} {frequency:g} 0 0 {phase:.3f})"
     level = {"high": vdd + amplitude, "low": vdd - amplitude}[copy]
     return f"vdd_{copy} vdd_{copy} 0 {level}"
@@ -102,6 +112,7 @@ def stages(paths_text, slave_tap):
 
 def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, inner=()):
     vdd = setting["vdd"]
+    stop, crest = timing(lock)
     lines = [f"segtap strobe and replica paths under supply ripple", includes(setting), paths_text,
              f"vlogic logic_supply 0 {vdd}",
              "xlogic_high logic_high logic_supply 0 sg13g2_tiehi",
@@ -110,7 +121,7 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, inner=()
              f"{0.5 / FREQUENCY - spicebench.SOURCE_EDGE} {1 / FREQUENCY})"]
     probes = []
     for copy in COPIES:
-        lines += [supply(setting, copy),
+        lines += [supply(setting, copy, crest),
                   f"rsource_{copy} clock clk_in_{copy} {spicebench.SOURCE_OHMS}",
                   f"xhigh_{copy} high_{copy} vdd_{copy} 0 sg13g2_tiehi",
                   f"xlow_{copy} low_{copy} vdd_{copy} 0 sg13g2_tielo",
@@ -123,7 +134,7 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, inner=()
             probes += [f"v(x{copy}.{net})" for net in inner]
     lines += [".option klu",
               ".control",
-              f"tran 1p {STOP} 0 {MAX_STEP}",
+              f"tran 1p {stop:.4e} 0 {MAX_STEP}",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata ripple.txt " + " ".join(probes),
               ".endc", ".end"]
@@ -144,7 +155,8 @@ def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp):
              f"cdqs dqs_out_clean 0 {OUTPUT_LOAD}",
              f"cclk clk_out_clean 0 {OUTPUT_LOAD}"]
     lines += [f".nodeset v(xclean.{node})={volts:.6g}" for node, volts in sorted(bias.items())]
-    lines += [".control",
+    lines += [".option klu",
+              ".control",
               "op",
               "print all > paths_op.txt",
               f"ac dec 1 1e3 {QUASI_STATIC:g}",
@@ -168,8 +180,8 @@ def operating_point(folder):
 
 
 def bias_lag(folder):
-    """For each bias line, its transfer from the supply at 1 kHz and how far the transfer at
-    1 MHz lies from it."""
+    """For each bias line, its transfer from the supply at 1 kHz, and the in-phase and whole
+    distance of its transfer at 1 MHz from that."""
     try:
         table = np.loadtxt(folder / "bias_ac.txt", ndmin=2)
     except (OSError, ValueError) as error:
@@ -180,15 +192,22 @@ def bias_lag(folder):
     lines = {}
     for name, column in (("starve_p", 1), ("starve_n", 4)):
         still = complex(slow[column], slow[column + 1])
-        lines[name] = (abs(still), abs(complex(fast[column], fast[column + 1]) - still))
+        change = complex(fast[column], fast[column + 1]) - still
+        lines[name] = (abs(still), abs((change * still.conjugate()).real) / max(abs(still), 1e-30), abs(change))
     return lines
 
 
 def follows(lines):
-    """True where both bias lines follow 1 MHz: each within 5% of its quasi-static transfer,
-    or moving less than the floor, so that the part of the strobe shift that the bias lines
-    carry is the quasi-static one within 5%."""
-    return all(lag * RIPPLE_PP <= BIAS_LAG_FLOOR or lag <= BIAS_LAG_SHARE * still for still, lag in lines.values())
+    """True where the pair of supply extremes stands for 1 MHz.
+
+    The strobe's swing at 1 MHz differs from the pair's by the bias lines' in-phase change to
+    first order and by their quadrature change to second order only. Each line must be within
+    5% of its 1 kHz transfer in phase and 30% in all (4.5% to second order), or move less than
+    0.1 mV pk-pk.
+    """
+    return all(whole * RIPPLE_PP <= BIAS_LAG_FLOOR
+               or (in_phase <= BIAS_IN_PHASE * still and whole <= BIAS_WHOLE * still)
+               for still, in_phase, whole in lines.values())
 
 
 # ---------------------------------------------------------------- figures
@@ -234,6 +253,14 @@ def figures(wave, vdd):
 
 # ---------------------------------------------------------------- run
 
+def cpu_seconds(started):
+    """CPU seconds of this bench and its simulations since started."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
+            + children.ru_utime + children.ru_stime)
+
+
 def main():
     started = resource.getrusage(resource.RUSAGE_SELF)
     try:
@@ -241,6 +268,7 @@ def main():
         paths_text, ports, slave_outputs = ripple_paths.cut(ripple_paths.ANALOG_TOP.read_text())
         vn, vp = bias_nodes(Path(setting["netlist"]).read_text(), paths_text)
         lock = ripple_lock.find_lock(setting)
+        searched = cpu_seconds(started)
         # The bias's own operating point guides the large decks' (.nodeset, released before
         # the transient): without it the bias's npn13G2 took gmin stepping.
         operating = spicebench.bias_operating_point(setting, lock["band"])
@@ -254,17 +282,16 @@ def main():
         inner = sorted({net for _, start, stop in blocks for net in (start, stop)} - {"clk_in", "dqs_out", "clk_out"})
         text, names = ripple_deck(setting, paths_text, ports, slave_outputs, lock,
                                   operating_point(setting["dir"]), inner)
+        before = cpu_seconds(started)
         run_ngspice(setting["dir"], "ripple.sp", text)
+        copies = cpu_seconds(started) - before
         wave = measure.read_wrdata(setting["dir"] / "ripple.txt", names)
         result = figures(wave, setting["vdd"])
         result.update(slopes(wave, setting["vdd"], blocks))
     except (BenchError, measure.MeasureError, ripple_paths.PathError) as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
-           + children.ru_utime + children.ru_stime)
+    cpu = cpu_seconds(started)
     print(f"lock at band {lock['band']}: master tap {lock['coarse']} fine {lock['fine']}, "
           f"slave tap {lock['slave_tap']} fine {lock['slave_fine']}, tau {lock['tau'] * 1e12:.1f} ps, "
           f"delta {lock['delta'] * 1e12:.2f} ps, K {lock['k']:.2f}")
@@ -277,13 +304,16 @@ def main():
     for name, value in result.items():
         if follow or not (name.endswith("_1mhz_pp_ps") or name.endswith("_worst_pp_ps")):
             print(measure.figure_line(name, value))
-    for name, (still, lag) in lines.items():
+    for name, (still, in_phase, whole) in lines.items():
         print(measure.figure_line(f"{name}_per_v", still))
-        print(measure.figure_line(f"{name}_lag_1mhz_uv", lag * RIPPLE_PP * 1e6))
+        print(measure.figure_line(f"{name}_1mhz_in_phase_pct", 100 * in_phase / still))
+        print(measure.figure_line(f"{name}_1mhz_whole_pct", 100 * whole / still))
+    print(measure.figure_line("cpu_search_s", searched))
+    print(measure.figure_line("cpu_copies_s", copies))
     print(measure.figure_line("cpu_s", cpu))
     if not follow:
-        print("ripple: a bias line lags the supply at 1 MHz by more than 5% of its quasi-static transfer "
-              "and by more than 0.1 mV, so the pair of supply extremes does not stand for 1 MHz", file=sys.stderr)
+        print("ripple: a bias line's transfer from the supply at 1 MHz lies more than 5% in phase or 30% in "
+              "all from its 1 kHz transfer, so the pair of supply extremes does not stand for 1 MHz", file=sys.stderr)
         return 1
     return 0
 

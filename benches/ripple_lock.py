@@ -112,4 +112,5 @@ def find_lock(setting):
     k_steps = tau / delta
     slave_tap, slave_fine = ripple_figures.slave_code(coarse, fine, k_steps)
     return {"band": band, "coarse": coarse, "fine": fine, "tau": tau, "delta": delta,
-            "k": k_steps, "slave_tap": slave_tap, "slave_fine": slave_fine, "d16": paths[15]}
+            "k": k_steps, "slave_tap": slave_tap, "slave_fine": slave_fine, "d16": paths[15],
+            "replica": edges["v(ref)"][0]}

@@ -130,10 +130,13 @@ def test_midpoint_is_the_mean_of_the_two_copies():
 
 # ---------------------------------------------------------------- bias lines
 
-def test_a_line_within_five_percent_or_under_the_floor_follows():
+def test_a_line_follows_on_its_in_phase_change_or_under_the_floor():
     from benches import ripple
-    # 30 mV of ripple: a lag of 0.002 V/V is 60 uV, under the 0.1 mV floor
-    assert ripple.follows({"starve_p": (0.01, 0.002), "starve_n": (0.2, 0.009)})
-    # 0.009 V/V is 270 uV and 11% of 0.08: the line does not follow
-    assert not ripple.follows({"starve_p": (0.08, 0.009), "starve_n": (0.2, 0.001)})
-    assert not ripple.follows({"starve_n": (0.2, 0.001), "starve_p": (0.08, 0.009)})
+    # 30 mV of ripple: a change of 0.002 V/V is 60 uV, under the 0.1 mV floor
+    assert ripple.follows({"starve_p": (0.01, 0.002, 0.002), "starve_n": (0.2, 0.001, 0.009)})
+    # 11% in all but 2% in phase follows; 8% in phase does not, in either order
+    assert ripple.follows({"starve_p": (0.08, 0.0018, 0.009), "starve_n": (0.2, 0.002, 0.007)})
+    assert not ripple.follows({"starve_p": (0.08, 0.0064, 0.009), "starve_n": (0.2, 0.002, 0.007)})
+    assert not ripple.follows({"starve_n": (0.2, 0.002, 0.007), "starve_p": (0.08, 0.0064, 0.009)})
+    # 40% in all is too far even with no in-phase change
+    assert not ripple.follows({"starve_p": (0.08, 0.0, 0.032)})
