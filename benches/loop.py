@@ -32,6 +32,7 @@ HOLD_CYCLES   = 2           # logic cycles held in lock, which end the run
 LOCK_BUDGET   = 24          # logic cycles from the hand-over to lock held
 SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
 PROBE_SETTLE  = 0.0         # switching time of the preset band's line probe before it reads
+K_QUARTERS    = (40, 63)    # K in quarter steps that the logic can hold
 
 COSIM = ROOT / "build/cosim/segtap_cosim.so"
 
@@ -77,7 +78,8 @@ def find_preset(setting):
     fine = lock_fine + steps if lock_fine + steps <= 31 else lock_fine - steps
     tau = measure.cell_delay(line["taps"])
     return {"band": band, "coarse": coarse, "fine": fine, "lock_fine": lock_fine, "steps": fine - lock_fine,
-            "k_quarter": int(round(4 * tau / delta)), "tau": tau, "delta": delta}
+            "k_quarter": min(max(int(round(4 * tau / delta)), K_QUARTERS[0]), K_QUARTERS[1]),
+            "tau": tau, "delta": delta}
 
 
 # ---------------------------------------------------------------- logic set-up
@@ -419,6 +421,9 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
                         + children.ru_utime + children.ru_stime)
+    if not K_QUARTERS[0] <= 4 * figures["k_measured"] <= K_QUARTERS[1]:
+        print(f"loop: tau/delta of {figures['k_measured']:.2f} lies outside the K that the logic can hold, "
+              f"so the preset carries K = {preset['k_quarter'] / 4}", file=sys.stderr)
     print(f"preset: band {preset['band']}, tap {preset['coarse']}, fine {preset['fine']} "
           f"(lock near fine {preset['lock_fine']}, {preset['steps']:+d} steps), K {preset['k_quarter'] / 4:.2f}, "
           f"tau {preset['tau'] * 1e12:.1f} ps, delta {preset['delta'] * 1e12:.2f} ps")

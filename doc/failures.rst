@@ -391,22 +391,35 @@ the cold start are left to the behavioural model.
    until the hand-over, so the run of the logic alone and the loop deck
    see the same inputs.
 
-12.2 KLU shortens the operating point
-   The loop deck runs with ``.option reltol=3e-3 abstol=1e-10 vntol=1e-4
-   klu`` and a maximum step of 50 ps. KLU took the operating point of the
-   whole deck from about 50 s to 15 s of CPU in an earlier trial and the
-   transient by about 20%. A reltol of 5e-3 moved the fb edges by up to
-   29 ps (section 6.5) and is not used.
+12.2 The logic alone read its outputs before the preset reached them
+   Cause: d_cosim hands its outputs on 1 ns after the Verilog event unless
+   told otherwise, longer than the 0.25 ns set-up cycle, so the outputs
+   read at the end of the table were those of the force write: K at its
+   reset value and the slave code at 0. Fix: ``delay`` of the d_cosim
+   model is set to 100 ps, twice the maximum step, in both decks.
 
-12.3 The first-cut bias drifts under switching (open)
+12.3 The first-cut bias drifts under switching
    Cause: the bias nodes start at the operating point of the bias alone,
    and a switching line pulls them away with a time constant of about
    45 ns. A line probe of band 5 at the typical corner, run by hand over
    150 ns, gave ``vp`` 5 mV up, ``vn`` 5 mV down and D16 117 ps longer at
    the end than after the first periods. In the ``loop`` run at the
-   typical corner on the first cut (2026-12-21, logic without a preset
-   K), the fb error rose from about 110 ps to 175 ps in the first 60 ns
-   with the code held, so the loop walked about 5 steps more than the
-   phase error. A settled probe of 150 ns costs 178 s of CPU and cannot
-   fit the budget. The stiffer bias of the second cut is expected to
-   remove most of the drift.
+   typical corner on the first cut (2026-12-21), the fb error rose from
+   117 ps after the hand-over to 146 ps at 46 ns while the code moved one
+   step, and lock was not reached in 255 ns. A settled probe of 150 ns
+   costs 178 s of CPU and cannot fit the budget. Fix: the second-cut
+   bias. With it the fb error stayed within 121 to 138 ps while the code
+   was held for 25 ns at the typical corner, so the bench presets the
+   bias at its operating point with no pre-settling under a switching
+   line.
+
+12.4 The start error is larger than the written phase error
+   The preset is the lock point of the line probe plus round(100 ps /
+   delta) fine steps. At the typical corner on the second cut the probe
+   put the lock point at fine 3 of tap 13, while the loop locked between
+   fine 0 and 1, so the logic started from 128 ps (six steps of 16 ps
+   written). The probe loads each fine stage with two strobe buffers,
+   while the loop's fb carries the detector and one dummy buffer. The
+   bench therefore prints the start error it measured over the logic
+   cycle after the hand-over (``phase_error_ps``) and gives that error to
+   the model, which trims its master path to start from it.
