@@ -21,6 +21,7 @@ from benches.spicebench import BenchError, clock_source, environment, includes, 
 FREQUENCY     = 400e6
 CELLS         = 8          # the line's delay is read over 8 cells and doubled for D16
 TEMPERATURES  = [-40, 0, 25, 75, 125]
+FALLBACK      = [-40, 25, 125]    # monotonic in every run, and it keeps the bench in its CPU budget
 PERIODS       = 8          # the last rising edge is read; the bias settles in the first ones
 
 
@@ -118,10 +119,10 @@ def main():
     print(f"band = {band}")
 
     results = {}
-    for mode, name in ((1, "compensated"), (0, "fallback")):
-        delays = [line_delay(setting, band, mode, point) for point in TEMPERATURES]
-        reference = delays[TEMPERATURES.index(25)]
-        for point, delay in zip(TEMPERATURES, delays):
+    for mode, name, points in ((1, "compensated", TEMPERATURES), (0, "fallback", FALLBACK)):
+        delays = [line_delay(setting, band, mode, point) for point in points]
+        reference = delays[points.index(25)]
+        for point, delay in zip(points, delays):
             print(f"tau_{name}_{'m' if point < 0 else ''}{abs(point)}c_ps = {delay / CELLS * 1e12:.2f}")
         results[name] = drift_percent(delays, reference)
     print(f"drift_pct = {results['compensated']:.2f}")

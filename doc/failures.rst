@@ -317,5 +317,19 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
 7.8 The band current rises with supply (open)
    Cause: MD5 has its drain on ``vp`` and MO2 its drain on ``vn``, and both
    follow ``vdd``, so their output conductance adds 60 to 90 %/V. The cell
-   delay then falls about 0.24 ps/mV a cell at ss, band 0. A cascode on
+   delay then falls about 0.22 ps/mV a cell at ss, band 0. A cascode on
    both has no headroom at band 0 on the slow corner (``vp`` at 0.31 V).
+
+7.9 The PTAT share that suits tt overcompensates ff
+   Cause: with the strongly starved cell the delay at a fixed current still
+   falls with temperature, by 4% at tt (band 4) and less at ff (band 6), so
+   a share that holds tt still makes the ff delay rise. Drift on the chosen
+   band, compensated: 33% gave 4.66% tt, 0.98% ss and 2.27% ff; 22% gave
+   0.70% tt and 4.60% ff. Fix: a share of 27% (R1b of 10.0 kohm), chosen
+   once for every corner, which gives 1.72% at tt, 0.63% at ss and 2.05%
+   at ff.
+
+7.10 The smaller PTAT share sped the slowest band at ff below 229 ps
+   Cause: the share of 27%, with the DAC output raised to restore the band
+   currents at 25 C, raised band 7 at -40 C (ff), and the falling tau fell
+   to 228.4 ps. Fix: MD5 and MD6 4% narrower.

@@ -47,7 +47,7 @@ T {PTAT in fallback} 90 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R1b w=1u l=38.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 20 0 1 {name=l19 lab=m2}
 C {lab_pin.sym} 0 80 0 1 {name=l20 lab=vss}
-T {added when compensated: current falls 3 to 4% over -40 to 125 C, as the cell's delay at fixed current} 90 40 0 0 0.2 0.2 {}
+T {added when compensated: a PTAT share of 27%, chosen for tt and ff together} 90 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=m2}
 C {lab_pin.sym} -20 200 0 0 {name=l22 lab=moden}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 720 230 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 720 200 0 1 {name=l78 lab=vss}
 T {pulls the mirror gates low} 790 190 0 0 0.2 0.2 {}
 T {Band DAC} 1400 -820 0 0 0.3 0.3 {}
-T {Segments sit 30 to 40% above powers of 1.29 because the output
+T {Segments sit 8 to 22% above powers of 1.29 because the output
 conductance of the NMOS mirror compresses every step.} 1400 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -700 0 0 {name=MD1 l=1u w=8u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -670 0 1 {name=l79 lab=nd}
@@ -162,18 +162,18 @@ C {lab_pin.sym} 1680 -400 0 0 {name=l100 lab=band1}
 C {lab_pin.sym} 1720 -370 0 1 {name=l101 lab=d2}
 C {lab_pin.sym} 1720 -400 0 1 {name=l102 lab=vss}
 T {switch} 1790 -410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MD5 l=1u w=19u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -700 0 0 {name=MD5 l=1u w=18.2u ng=38 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -730 0 1 {name=l103 lab=vp}
 C {lab_pin.sym} 1980 -700 0 0 {name=l104 lab=nd}
 C {lab_pin.sym} 2020 -670 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 2020 -700 0 1 {name=l106 lab=vss}
 T {sets I0 with MD6} 2090 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=MD6 l=1u w=45.1u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -550 0 0 {name=MD6 l=1u w=43.3u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -580 0 1 {name=l107 lab=d3}
 C {lab_pin.sym} 1980 -550 0 0 {name=l108 lab=nd}
 C {lab_pin.sym} 2020 -520 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2020 -550 0 1 {name=l110 lab=vss}
-T {band2 segment, 2.37 of MD5} 2090 -560 0 0 0.2 0.2 {}
+T {band2 segment, 2.38 of MD5} 2090 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MB2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 1 {name=l111 lab=vp}
 C {lab_pin.sym} 1980 -400 0 0 {name=l112 lab=b2n}

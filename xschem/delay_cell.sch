@@ -10,7 +10,9 @@ C {ipin.sym} -400 -240 0 0 {name=p3 lab=vn}
 C {ipin.sym} -400 -210 0 0 {name=p4 lab=vp}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
-T {delay_cell: two current-starved inverters} -400 -400 0 0 0.3 0.3 {}
+T {------------------------------------------------------------
+delay_cell.sch    Two current-starved inverters
+------------------------------------------------------------} -400 -560 0 0 0.3 0.3 {}
 T {Each stage starves on 4 bias units a side, one unit a finger, so a cell adds 8 units to vp and 8 to vn.} -400 -470 0 0 0.2 0.2 {}
 T {Short starving fingers keep the drain node small, so the delay follows the starving current.} -400 -445 0 0 0.2 0.2 {}
 T {stage 1} -20 -280 0 0 0.25 0.25 {}
@@ -37,7 +39,7 @@ C {lab_pin.sym} 20 150 0 1 {name=l19 lab=b1}
 C {lab_pin.sym} 20 210 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} -20 180 0 0 {name=l21 lab=vn}
 C {lab_pin.sym} 20 180 0 1 {name=l22 lab=vss}
-T {starving, 4 units, I_band from vn; 0.52 um halves the mismatch of the cell} 70 170 0 0 0.2 0.2 {}
+T {starving, 4 units, 7/8 I_band from vn; long NMOS fingers set the cell's mismatch} 70 170 0 0 0.2 0.2 {}
 T {stage 2} 580 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -180 0 0 {name=MPS2 l=0.2u w=4.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -210 0 1 {name=l23 lab=vdd}
@@ -50,7 +52,7 @@ C {lab_pin.sym} 620 -90 0 1 {name=l27 lab=a2}
 C {lab_pin.sym} 620 -30 0 1 {name=l28 lab=out}
 C {lab_pin.sym} 580 -60 0 0 {name=l29 lab=mid}
 C {lab_pin.sym} 620 -60 0 1 {name=l30 lab=vdd}
-T {switch, 1.25 x stage 1} 670 -70 0 0 0.2 0.2 {}
+T {switch, 1.25 x stage 1 for the tap load} 670 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l31 lab=out}
 C {lab_pin.sym} 620 90 0 1 {name=l32 lab=b2}

@@ -1,46 +1,38 @@
 .. ------------------------------------------------------------------
-.. bias.rst    PTAT and CTAT bias with band DAC
+.. bias.rst    Bias, band DAC and delay cell
 .. ------------------------------------------------------------------
 
-Bias (bias)
-===========
+Bias and delay cell (bias, delay_cell)
+======================================
 
-The bias sets the starving current of every delay-line cell. It sums a PTAT
-and a CTAT current taken from npn13G2 transistors and rppd resistors, scales
-the sum by a 3-bit band code in steps of 1.2, and hands it to the line as the
-gate voltages ``vn`` and ``vp`` of two diode-connected devices that the cells
-mirror. In compensated mode the sum falls with temperature in the ratio that
-holds a cell's delay still at the typical corner. In fallback mode it is
-constant over temperature. The cell holds 27 MOS transistors, 3 npn13G2,
-7 rppd resistors and 3 cap_cmim capacitors.
+The bias sets the starving current of every delay-line cell and fine stage.
+It sums a PTAT and a CTAT current taken from npn13G2 transistors and rppd
+resistors, scales the sum by a 3-bit band code in eight geometric steps of
+about 1.29, and hands it to the lines as the gate voltages ``vp`` and ``vn``
+of two diodes built from bias units. A bias unit is one starving finger,
+and every cell and fine stage starves on a whole number of units, so the
+current of each stage is the diode current scaled by its unit count. The
+delay cell is two current-starved inverters whose delay follows the starving
+current closely, because its starving fingers are short and leave little
+charge on the internal nodes. In compensated mode the band current falls
+slightly with temperature to cancel what is left of the cell's own
+temperature coefficient. In fallback mode the current is constant over
+temperature.
 
-Every figure below is a schematic figure. It comes from the xschem netlist
-(``make build/netlist/bias.spice``) simulated in ngspice 45 with the deck
-named beside it, using kit junction areas, the wire loads drawn in the
-schematic and no extracted parasitics. The line cells in the decks are the
-``delay_cell`` netlist as drawn when the runs were made, whose starving
-devices are 2 and 2.5 times the interface diodes.
+Every figure below is a schematic figure from the xschem netlists simulated
+in ngspice 45, with kit junction areas, the wire loads drawn in the
+schematics and no extracted parasitics. The signoff benches ``bias`` and
+``drift`` (``signoff sim signoff/segtap.toml BENCH --corner NAME``) made the
+figures of section 4 on 2026-12-21 at the three corners of the following
+table, unless a figure names another deck.
 
-The corners are listed in the following table. The last two are the
-headroom cases, with the highest VBE of the HBT model and the lowest
-resistance, which gives the most current.
-
-====== ===== ====== ====== ==============================================
-Name   MOS   VDD    Temp   rppd, cap_cmim, npn13G2
-====== ===== ====== ====== ==============================================
+====== ===== ====== ====== ==============================
+Corner MOS   VDD    Temp   rppd, cap_cmim, npn13G2
+====== ===== ====== ====== ==============================
 tt     tt    1.20 V 25 C   typ
 ss     ss    1.14 V 125 C  wcs
 ff     ff    1.26 V -40 C  bcs
-sscold ss    1.14 V -40 C  wcs
-ffhot  ff    1.14 V 125 C  bcs
-hrss   ss    1.14 V -40 C  rppd bcs, cap_cmim typ, npn13G2 wcs
-hrff   ff    1.14 V -40 C  rppd bcs, cap_cmim typ, npn13G2 wcs
-====== ===== ====== ====== ==============================================
-
-A deck is run from a folder that holds the kit's ``.spiceinit`` with
-``set num_threads=1`` appended, as ``PDK=ihp-sg13g2 ngspice -b
-<path>/benches/char/<deck>``. The corner is part of each deck's name. The
-decks that sweep temperature keep the corner's process and supply.
+====== ===== ====== ====== ==============================
 
 1 Design
 --------
@@ -50,99 +42,115 @@ decks that sweep temperature keep the corner's process and supply.
 
 MP1 and MP2 feed the collector-base nodes ``va`` and ``vb``. Node ``va``
 holds Q1 with one emitter, and ``vb`` holds Q2 with eight emitters in series
-with R1 to ground. Resistors RC from both nodes to ground carry VBE/RC. The
-amplifier MA1 to MA4 drives the mirror gate ``pg`` until ``va`` equals
-``vb``, so each branch carries Delta-VBE/R1 through its transistor and
-VBE/RC through its resistor. The sum is formed in current at the two nodes.
-VBE is divided by a resistor instead of being added to a scaled Delta-VBE,
-so no branch stacks more than one VBE and the saturation voltage of its
-PMOS. The amplifier has no room for a tail transistor and uses the resistor
-RT.
-
-MA1, the non-inverting input, sits on ``vb``. That node sees the higher
-impedance because R1 lies in series with Q2, so the negative loop through
-``vb`` outweighs the positive loop through ``va``. CPG (1.5 pF from ``pg``
-to ``vdd``) sets the dominant pole and holds the gate-source voltage of the
-mirror through supply steps.
+with R1 to ground. The resistors RC1a and RC1b from both nodes to ground
+carry VBE/RC. The amplifier MA1 to MA4 drives the mirror gate ``pg`` until
+``va`` equals ``vb``, so each branch carries Delta-VBE/R1 through its
+transistor and VBE/RC through its resistor. VBE is divided by a resistor
+instead of being added to a scaled Delta-VBE, so no branch stacks more than
+one VBE and the saturation voltage of its PMOS. The amplifier has no room
+for a tail transistor and uses the resistor RT. MA1, the non-inverting
+input, sits on ``vb``, whose impedance is the higher because R1 lies in
+series with Q2, so the negative loop outweighs the positive one. CPG
+(1.5 pF from ``pg`` to ``vdd``) sets the dominant pole.
 
 1.2 Mode switch
 ~~~~~~~~~~~~~~~
 
-The mode changes R1 and RC. The switches sit at the ground end of their
-resistors, where an NMOS has full gate drive. MS2 and MS3 connect RC2 in
-compensated mode, and MS1 shorts R1b in fallback, driven through the
-inverter MS4, MS5. In compensated mode no switch lies in series with R1,
-and MS2 and MS3 add a fraction of a percent to RC2. The core values and
-the currents per branch at 25 C (``bias_tt.sp``) are listed in the following
-table.
+The mode changes R1 only. MS1 shorts R1b in fallback mode and sits at the
+ground end, where an NMOS has full gate drive, through the inverter MS4,
+MS5. In compensated mode R1 is R1a + R1b, so the PTAT share is smaller and
+the sum falls with temperature. The two modes do not give the same current
+at 25 C, because the logic restarts the band search on a mode change. The
+core values and currents at 25 C (tt, operating point of the bias alone)
+are listed in the following table.
 
-=========== ============ ============ =========== ===========
-Mode        R1           RC           Q1 current  RC current
-=========== ============ ============ =========== ===========
-compensated 37.7 kohm    81.0 kohm    1.44 uA     8.48 uA
-fallback    15.1 kohm    113 kohm     3.59 uA     6.31 uA
-=========== ============ ============ =========== ===========
-
-R1 is R1a + R1b in compensated mode and R1a in fallback. RC is RC1 in
-parallel with RC2 in compensated mode and RC1 in fallback. Both modes give
-9.9 uA per branch at 25 C, so a mode change leaves the band current at
-25 C unchanged. The fallback values were solved for equal current at -40 C
-and 125 C and for the compensated current at 25 C.
+=========== =========== ========= ============ =========== ===========
+Mode        R1          RC        PTAT current CTAT current PTAT share
+=========== =========== ========= ============ =========== ===========
+compensated 25.1 kohm   113 kohm  2.20 uA      6.10 uA     27%
+fallback    15.1 kohm   113 kohm  3.63 uA      6.21 uA     37%
+=========== =========== ========= ============ =========== ===========
 
 1.3 Start-up
 ~~~~~~~~~~~~
 
 With no current the core sits at ``va`` = ``vb`` = 0, which the amplifier
-cannot leave. MU1, a 40 um long PMOS that passes a small fraction of the
-current of Q1, then holds node ``su`` high, and MU3 pulls ``pg`` low. Q3 is
-a copy of Q1 with its base on ``va``. It pulls ``su`` low only once Q1
-conducts more than the pull-up current, that is once the transistors
-rather than the resistors carry the core. The release therefore tracks VBE
-over temperature and process. In operation ``su`` stays below 8 mV at
-every corner, so MU3 is off.
+cannot leave. MU1, a 40 um long PMOS, then holds node ``su`` high and MU3
+pulls ``pg`` low. Q3, a copy of Q1 with its base on ``va``, pulls ``su`` low
+once Q1 conducts more than the pull-up current, so the release tracks VBE
+over temperature and process. In operation ``su`` stays below 8 mV, so MU3
+is off.
 
 1.4 Band DAC
 ~~~~~~~~~~~~
 
 Each bit switches one segment of one mirror, so the three ratios multiply
 and the steps are geometric. MD1 copies MP1 into the NMOS diode MD3 on node
-``nd``, and MD5 drains the ``vp`` diode. The segments are listed in the
-following table.
+``nd``, and MD5 drains the ``vp`` diode. A 1 on a bit lowers the current, so
+band 0 is the fastest. The segments are listed in the following table.
 
-====== =========== ========== ====== ======== ==========================
-Bit    Segment     Switch     Drawn  1.2^k    A 1 on the bit
-====== =========== ========== ====== ======== ==========================
-band0  MD2 by MD1  MB0, PMOS  1.22   1.2      removes MD2
-band1  MD4 by MD3  MB1, NMOS  1.489  1.44     adds MD4 to the diode
-band2  MD6 by MD5  MB2, NMOS  2.154  2.074    removes MD6
-====== =========== ========== ====== ======== ==========================
+====== =========== ========== ===== ========== ================
+Bit    Segment     Switch     Drawn Nominal    A 1 on the bit
+====== =========== ========== ===== ========== ================
+band0  MD2 by MD1  MB0, PMOS  1.39  1.29       removes MD2
+band1  MD4 by MD3  MB1, NMOS  1.91  1.29^2     adds MD4 to MD3
+band2  MD6 by MD5  MB2, NMOS  3.37  1.29^4     removes MD6
+====== =========== ========== ===== ========== ================
 
-The drawn ratios sit 1.5 to 4% above 1.2^k. The drain of MD5 sits at
-``vp``, above the gate voltage on ``nd``, and the high output conductance
-of the kit's NMOS, even at 2 to 4 um length, compresses every step. The
-4 um length of MD3 to MD6 keeps that error small and brings ``nd`` close
-to ``vp``. MB2 needs the complement of band2 and has its own inverter
-(MB3, MB4).
+The drawn ratios sit 8 to 22% above the nominal ones, because MD5 has its
+drain on ``vp`` (0.3 to 0.7 V) while MD3 has its drain on its gate, and the
+kit's NMOS, even at 1 um, compresses every step through its output
+conductance. The mirrors are 1 um long, not longer, so that ``nd`` settles
+in about 2 ns after a band step. MB2 needs the complement of band2 and has
+its own inverter (MB3, MB4).
 
-I0 scales with the width of MD5 and MD6. Both have a finger width of
-0.359 um, which gives 29.07 uA at band 0 (tt). To rescale I0, scale the
-widths of MD5 and MD6 by the same factor.
+1.5 Outputs and bias units
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-1.5 Outputs
-~~~~~~~~~~~
+A bias unit is one PMOS finger (w = 1.2 um, l = 0.2 um) on ``vp`` or one
+NMOS finger (w = 1 um, l = 0.52 um) on ``vn``. The ``vp`` diode MO1 is four
+PMOS units and carries I_band, so every four-unit starving PMOS carries
+I_band. MO2, seven PMOS units on ``vp``, feeds 1.75 I_band into the ``vn``
+diode MO3 of eight NMOS units, so every four-unit starving NMOS carries
+7/8 of I_band. The NMOS side is set a little weaker because at the slowest
+band it otherwise ran 17% above the PMOS side at ff and made the falling
+edges faster than the rising ones.
 
-MO1 is the ``vp`` diode and MO3 the ``vn`` diode, both of the interface
-size. MO2, a copy of MO1, feeds MO3, so both diodes carry I_band. CVP and
-CVN (0.25 pF each) tie ``vp`` to ``vdd`` and ``vn`` to ``vss``. They are
-small because a band step settles with the diode gm against the load, and
-the gates of 36 line cells already put 7.45 pF on ``vp`` and 3.33 pF on
-``vn`` (``bias_load.sp``, tt).
+The diodes are sized for a band step, not only for the mirror ratio. A
+band step settles with the gate load of every starving unit on a line
+against the transconductance of its diode. The gate load of the three
+lines and three fine stages is about 1.5 pF on ``vp`` and 3.2 pF on ``vn``
+(tt, from the unit capacitances of section 1.6), so the units are short
+(0.2 um P, to raise the transition frequency of the diode) and the ``vn``
+diode runs at 1.75 I_band. Driving ``vn`` from a copy of ``vp`` puts the two
+poles in series, which the larger ``vn`` current keeps short. CVP and CVN
+(0.1 pF each, cap_cmim) tie ``vp`` to ``vdd`` and ``vn`` to ``vss``. They are
+small because the starving gates already tie each line to its own rail, and
+any added capacitance slows the band step.
 
-1.6 Ports
+1.6 Delay cell
+~~~~~~~~~~~~~~
+
+The cell holds two equal current-starved inverters, so it is non-inverting
+and every coarse step holds one rising and one falling transition. Each
+stage starves on four units a side (MPS 4.8u/0.2u, MNS 4u/0.52u, four
+fingers each), with the starving devices at the rails and switches of
+1.0u/0.13u (P) and 0.5u/0.13u (N) in stage 1 and 1.2u/0.13u and
+0.6u/0.13u in stage 2, which drives the tap load. The first cut's starving
+devices were 16u to 20u wide at 0.5 um and carried charge on the node
+between starving device and switch that the output took at once, so a
+large part of the delay did not follow the current (about I^-0.56). The short fingers leave
+that node small. The NMOS fingers are 0.52 um long because the NMOS
+starving devices set most of the cell's mismatch (section 4.6).
+
+A cell adds eight units to each line, which is 22 fF on ``vp`` and 49 fF on
+``vn`` (tt, idle cell, AC at 1 MHz).
+
+1.7 Ports
 ~~~~~~~~~
 
-The ports are listed in the following table, in the order of the
-``.subckt`` line.
+The ports of the bias are listed in the following table, in the order of
+the ``.subckt`` line. The delay cell has ``in out vn vp vdd vss``.
 
 ====== ===== ================================================================
 Port   Dir   Function
@@ -151,11 +159,16 @@ band0  in    band code, LSB, full-swing logic
 band1  in    band code
 band2  in    band code, MSB (band 0 fastest, band 7 slowest)
 mode   in    1 compensated, 0 fallback
-vn     out   gate and drain of the NMOS diode (w=4u l=0.5u ng=2), carrying I_band
-vp     out   gate and drain of the PMOS diode (w=8u l=0.5u ng=2), carrying I_band
+vn     out   gate and drain of the NMOS diode, 8 units, 1.75 I_band
+vp     out   gate and drain of the PMOS diode, 4 units, I_band
 vdd    inout supply
 vss    inout ground
 ====== ===== ================================================================
+
+A deck that presets the bias with ``.ic`` takes every ``xbias.*`` node of an
+operating point of the bias alone (``benches/spicebench.py``,
+``bias_operating_point``). The internal nodes are ``pg va vb e2 m2 od ot su
+nd d1 d2 d3 b2n moden``.
 
 2 Devices
 ---------
@@ -163,83 +176,62 @@ vss    inout ground
 The devices and the reasons for their sizes are listed in the following
 table. All MOS are sg13_lv devices with junction areas computed by the kit.
 
-========== ================================= =========================================
+========== ================================= =============================================
 Device     Size                              Reason
-========== ================================= =========================================
+========== ================================= =============================================
 MP1, MP2   PMOS 8u/1u, 5 fingers             matching, saturated at 1.14 V and -40 C
 Q1, Q2     npn13G2, Nx 1 and 8               Delta-VBE of 55 mV at 25 C
-R1a, R1b   rppd 1u, 15.1 and 22.6 kohm       PTAT current of each mode
-RC1a, b    rppd 0.5u, 113 kohm               CTAT current in fallback
-RC2a, b    rppd 0.5u, 285 kohm               CTAT current added when compensated
+R1a, R1b   rppd 1u, 15.1 and 10.0 kohm       PTAT current of each mode
+RC1a, b    rppd 0.5u, 113 kohm               CTAT current, both modes
 MS1        NMOS 4u/0.13u                     shorts R1b in fallback
-MS2, MS3   NMOS 1u/0.13u                     connect RC2 at ground
 MS4, MS5   inverter                          complement of mode
 MA1, MA2   NMOS 2u/2u                        input pair, small gate load on ``vb``
 MA3, MA4   PMOS 4u/2u                        load near the current density of MP1
 RT         rppd 0.5u, 60 kohm                amplifier tail
 CPG        cap_cmim 1.5 pF                   dominant pole of the core loop
-MU1        PMOS 0.15u/40u                    start-up pull-up, a tenth of Q1
+MU1        PMOS 0.15u/40u                    start-up pull-up
 Q3         npn13G2, Nx 1                     releases the start-up once Q1 conducts
 MU3        NMOS 1u/0.5u                      pulls ``pg`` low at start-up
-MD1, MD2   PMOS 8u/1u (5), 1.76u/1u          copy of MP1 and band0 segment
+MD1, MD2   PMOS 8u/1u (5), 3.13u/1u (2)      copy of MP1 and band0 segment
 MB0        PMOS 1u/0.13u                     band0 switch
-MD3, MD4   NMOS 4.5u/4u (9), 2.2u/4u (4)     diode on ``nd`` and band1 segment
+MD3, MD4   NMOS 4u/1u (8), 3.65u/1u (7)      diode on ``nd`` and band1 segment
 MB1        NMOS 1u/0.13u                     band1 switch
-MD5, MD6   NMOS 4.67u/4u (13), 5.4u/4u (15)  output and band2 segment, set I0
-MB2        NMOS 2u/0.13u                     band2 switch
+MD5, MD6   NMOS 19u/1u (38), 45.1u/1u (90)   output and band2 segment, set I_band
+MB2        NMOS 4u/0.13u (2)                 band2 switch, carries up to 150 uA
 MB3, MB4   inverter                          complement of band2
-MO1, MO2   PMOS 8u/0.5u, 2 fingers           ``vp`` diode and its copy into MO3
-MO3        NMOS 4u/0.5u, 2 fingers           ``vn`` diode
-CVP, CVN   cap_cmim 0.25 pF                  ``vp`` to ``vdd``, ``vn`` to ``vss``
-========== ================================= =========================================
+MO1        PMOS 4.8u/0.2u (4)                ``vp`` diode, four units
+MO2        PMOS 8.4u/0.2u (7)                feeds the ``vn`` diode
+MO3        NMOS 8u/0.52u (8)                 ``vn`` diode, eight units
+CVP, CVN   cap_cmim 0.1 pF                   ``vp`` to ``vdd``, ``vn`` to ``vss``
+========== ================================= =============================================
 
 Finger counts are in parentheses. The schematic also holds 3 fF of wire on
 ``pg`` and 2 fF on ``nd``.
 
-3 PTAT to CTAT ratio
---------------------
+3 Temperature compensation
+--------------------------
 
-The ratio was chosen from the line cell itself. Fed with a fixed ideal band
-current through the interface diodes, a chain of ``delay_cell`` gets faster
-as it warms, so the compensating current has to fall with temperature and
-the sum is mostly CTAT. The change of cell delay from -40 C to 125 C at a
-fixed current, relative to the delay at 25 C
-(``bias_cell_tc_<corner>.sp``), is listed in the following table.
+The cell delay at a fixed starving current changes little with temperature
+(in fallback mode the delay falls by 0.4 to 4.6% from -40 C to 125 C at the bands chosen at 400 MHz, section 4.4),
+so the compensated current must fall only slightly, by 7% in the core from
+-40 C to 125 C (tt). The PTAT share was swept with the drift bench at the
+three corners on the band chosen at each. The drift at the band chosen at lock for each share
+tried is listed in the following table (``drift`` bench, compensated, in %).
 
-====== ======= ======= ======= =======
-Corner Band 0  Band 3  Band 5  Band 7
-====== ======= ======= ======= =======
-tt     -4.0%   -11.3%  -14.1%  -14.9%
-ss     -2.3%   -10.1%  -15.1%  -18.9%
-ff     -4.1%   -8.0%   -7.2%   -2.5%
-====== ======= ======= ======= =======
+============ ====== ====== ======
+PTAT share   tt     ss     ff
+============ ====== ====== ======
+33%          4.66   0.98   2.27
+30%          3.34   0.49   not run
+22%          0.70   not run 4.60
+27%, drawn   1.72   0.63   2.05
+============ ====== ====== ======
 
-The core was then set at tt so that the band current falls by about 18%
-from -40 C to 125 C, and the share of PTAT current in a core branch was
-swept around that point with bench-only ideal resistors (a resistor across
-R1b adds PTAT current, negative resistors on ``va`` and ``vb`` remove CTAT
-current, and the band current at 25 C holds). Drift is taken as the spread
-of the cell delay over -40, 0, 25, 75 and 125 C, divided by the delay at
-25 C. The bands listed are those a 400 MHz clock selects at each corner
-(the first band from band 0 whose 16 cell delays exceed T = 2.5 ns) and
-their neighbours. The sweep (``bias_ratio_<corner>.sp``, compensated mode)
-gives the drifts in the following table.
-
-============ ================== ============ ============
-PTAT share   tt, bands 3/4/5    ss, 0/1      ff, 6/7
-============ ================== ============ ============
-10.7%        1.3 / 1.5 / 1.8%   3.2 / 1.9%   14.2 / 19.1%
-14.5%, drawn 1.4 / 1.8 / 2.2%   1.5 / 0.3%   10.7 / 15.2%
-20%          3.9 / 4.5 / 4.9%   0.3 / 2.0%   6.5 / 10.2%
-30%          8.0 / 9.2 / 10.0%  2.9 / 5.4%   1.6 / 3.3%
-============ ================== ============ ============
-
-At tt the drift stays near its floor, set by the curvature of the cell's
-delay, for PTAT shares from 10.7% to 14.5%, and rises beyond. The drawn
-core takes 14.5% (1.44 uA of 9.93 uA per branch, ``bias_tt.sp``), the
-upper end of that range, because it also lowers the drift at ss and ff. No single share holds
-5% at both tt and ff, because the cell's own temperature coefficient at a
-fixed current changes with process and supply (table above).
+The 22% runs had the DAC output before its last scaling (band currents
+about 14% lower). At tt the delay falls with temperature down to a share of
+about 22%, while at ff it rises with temperature below about 29%, so no
+share gives zero drift at both. The drawn share of 27% lies between the two
+and was chosen once for all corners.
 
 4 Measured figures
 ------------------
@@ -247,140 +239,162 @@ fixed current changes with process and supply (table above).
 4.1 Band currents
 ~~~~~~~~~~~~~~~~~
 
-The band currents in the ``vn`` diode at each corner's own temperature
-(``bias_<corner>.sp``) are listed in the following table, in uA, with the
-smallest and largest step between adjacent bands.
+The band currents are those of a probe of four NMOS units (one cell stage)
+with its drain at VDD/2, compensated mode, at each corner's temperature.
+They are listed in the following table in uA, with the smallest and largest
+step between adjacent bands.
 
-====== ==== ===== ===== ===== ===== ===== ===== ===== ===== =============
-Corner Mode 0     1     2     3     4     5     6     7     Steps
-====== ==== ===== ===== ===== ===== ===== ===== ===== ===== =============
-tt     comp 29.07 24.27 20.20 16.89 13.91 11.61 9.66  8.07  1.196 - 1.214
-tt     fall 29.05 24.26 20.19 16.88 13.90 11.61 9.66  8.07  1.196 - 1.214
-ss     comp 22.08 18.38 15.24 12.69 10.55 8.77  7.27  6.05  1.201 - 1.207
-ss     fall 24.88 20.71 17.17 14.30 11.89 9.89  8.20  6.82  1.201 - 1.207
-ff     comp 37.16 31.19 26.14 21.99 17.85 14.98 12.55 10.56 1.189 - 1.232
-ff     fall 34.65 29.10 24.39 20.53 16.64 13.98 11.72 9.86  1.188 - 1.233
-====== ==== ===== ===== ===== ===== ===== ===== ===== ===== =============
+====== ===== ===== ===== ===== ===== ===== ===== ===== ===========
+Corner 0     1     2     3     4     5     6     7     Steps
+====== ===== ===== ===== ===== ===== ===== ===== ===== ===========
+tt     148.1 114.6 89.1  68.8  53.8  41.4  32.2  24.9  1.281-1.299
+ss     116.2 90.9  71.0  55.0  43.1  33.1  25.8  20.0  1.276-1.299
+ff     187.5 145.0 113.3 87.8  67.8  52.4  41.1  32.0  1.277-1.294
+====== ===== ===== ===== ===== ===== ===== ===== ===== ===========
 
-Over all seven corners and both modes the steps lie between 1.188 and
-1.234, and band 0 spans 3.52 to 3.66 times band 7. The ``vp`` diode carries
-0 to 7% less than the ``vn`` diode, because MO2 sees a larger drain
-voltage than MO1 (``vp`` lies about 0.2 V above ``vn``).
+Band 0 spans 5.81 to 5.95 times band 7.
 
-The band-0 current over temperature, at each corner's process and supply
-(``bias_<corner>.sp``), is listed in the following table, in uA.
+A probe of four PMOS units carries 13 to 21% more than the NMOS probe at
+band 0 and -3 to +2% at band 7 (the NMOS units run at 7/8 by design).
 
-====== ==== ====== ===== ===== ===== ===== ==============
-Corner Mode -40 C  0 C   25 C  75 C  125 C Change
-====== ==== ====== ===== ===== ===== ===== ==============
-tt     comp 31.14  29.89 29.07 27.36 25.64 -17.7%
-tt     fall 28.97  29.04 29.05 29.01 28.98 within 0.3%
-ss     comp 26.23  25.34 24.74 23.45 22.08 -15.8%
-ss     fall 24.31  24.55 24.66 24.81 24.88 +2.3%
-ff     comp 37.16  35.44 34.35 32.16 30.15 -18.9%
-ff     fall 34.65  34.49 34.37 34.13 34.13 -1.5%
-====== ==== ====== ===== ===== ===== ===== ==============
-
-4.2 Drift
-~~~~~~~~~
-
-The cell delay from the bias over -40 to 125 C at fixed band
-(``bias_drift_<corner>.sp``) is listed in the following table as drift in
-%. The chain holds 8 active and 28 idle cells, each active cell loaded by a
-tap-mux input inverter and 1.5 fF, and the delay is taken from cell 2 to
-cell 6 at a 200 MHz clock, averaged over both edges. The band that a
-400 MHz clock selects at 25 C is band 4 at tt (band 3 gives 16 delays of
-2497 ps, just short of T), band 0 at ss and band 6 at ff.
-
-====== ==== ====== ====== ====== ====== ======
-Corner Mode Band 0 Band 3 Band 5 Band 6 Band 7
-====== ==== ====== ====== ====== ====== ======
-tt     comp 2.73   1.45   2.18   2.38   2.03
-ss     comp 1.46   4.23   6.72   8.32   9.37
-ff     comp 5.74   4.49   7.64   10.75  15.17
-tt     fall 4.06   11.44  13.88  14.65  14.57
-ss     fall 5.02   14.31  18.30  20.54  22.08
-ff     fall 1.54   6.25   6.51   5.30   3.27
-====== ==== ====== ====== ====== ====== ======
-
-Band 4 at tt drifts 1.84% (``bias_ratio_tt.sp``). On the selected band the
-compensated drift is 1.8% at tt, 1.5% at ss and 10.8% at ff, so ff misses
-the specification's 5% limit (section 5).
-
-4.3 Start-up and settling
-~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In ``bias_<corner>.sp`` the supply, ``mode`` and the band inputs ramp from
-0 to VDD in 1 us with band 0 and compensated mode, loaded by 36 idle line
-cells. The bands then step from 1 to 7 every 300 ns with 100 ps edges, and
-a 0.2 uA current step into ``pg`` checks the core loop at the end. Settling
-is the last time the ``vn`` diode current lies outside 1% of its final
-value. The results are listed in the following table.
-
-====== ======== ========== ===================== ===============
-Corner Started  Power-up   Band steps 1 to 7     Loop overshoot
-====== ======== ========== ===================== ===============
-tt     yes      0 ns       113 to 189 ns         0.0%
-ss     yes      134 ns     131 to 226 ns         0.4%
-ff     yes      0 ns       92 to 155 ns          1.1%
-sscold yes      32 ns      97 to 179 ns          0.0%
-ffhot  yes      0 ns       129 to 208 ns         0.0%
-hrss   yes      19 ns      88 to 164 ns          0.0%
-hrff   yes      0 ns       92 to 155 ns          0.2%
-====== ======== ========== ===================== ===============
-
-Power-up settling is counted from the time VDD reaches its final value, and
-0 ns means the current was within 1% before that. Every corner meets the
-400 ns of the specification's row. No band step meets the 50 ns that the
-search allows. A band step settles with the time constant of the gate load
-(7.45 pF on ``vp``) against the diode transconductance, which falls with
-the band current, and ``vn`` follows ``vp``.
-
-4.4 Power, headroom and supply
+4.2 Cell delay and clock range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The remaining figures of ``bias_<corner>.sp`` are listed in the following
-table. Power is that of the bias alone, both diodes included and the line
-cells excluded. Headroom is the drain-source voltage of MP1 beyond its
-saturation voltage at band 0. Supply sensitivity is the change of the band
-current over 60 mV around the corner's supply, at bands 0, 3 and 7.
+The cell delay tau is 1/16 of the delay from the lead cell's output to
+tap 16 on a line of a receiver, a lead cell and 17 cells whose taps drive a
+tap mux and whose lead cell drives a replica mux, with the real bias and
+the other two lines as idle cells on ``vp`` and ``vn``, after 60 ns of
+switching. The runs are scratch decks run by hand on 2026-12-21, and they
+are listed in the following table.
 
-====== ============ ============ ============= ============= ===============
-Corner Power band 0 Power band 7 Headroom comp Headroom fall Supply
-====== ============ ============ ============= ============= ===============
-tt     0.114 mW     0.061 mW     0.35 V        0.32 V        +19 to +21 %/V
-ss     0.083 mW     0.044 mW     0.38 V        0.34 V        +20 to +21 %/V
-ff     0.150 mW     0.080 mW     0.35 V        0.33 V        +17 to +19 %/V
-sscold 0.102 mW     0.056 mW     0.23 V        0.21 V        +23 to +25 %/V
-ffhot  0.109 mW     0.059 mW     0.39 V        0.35 V        +18 to +20 %/V
-hrss   0.124 mW     0.068 mW     0.21 V        0.20 V        +23 to +24 %/V
-hrff   0.136 mW     0.073 mW     0.21 V        0.20 V        +18 to +19 %/V
-====== ============ ============ ============= ============= ===============
+========================== ======= ========= ========== ====================
+Case                       Clock   Rising    Falling    Need
+========================== ======= ========= ========== ====================
+ff, band 7 (slowest)       300 MHz 239.8 ps  233.8 ps   229 ps or more
+ss, band 0 (fastest)       533 MHz 142.9 ps  142.9 ps   about 165 ps or less
+========================== ======= ========= ========== ====================
 
-In the two headroom cases (1.14 V, -40 C, npn13G2 wcs) VBE of Q1 is 0.77 V
-compensated and 0.79 V in fallback, and MP1 keeps 0.20 V beyond saturation
-with MOS at ss and at ff. The band current rises with VDD, as the line
-needs, mostly because the drain of MD5 follows ``vp`` and the kit's NMOS has
-a high output conductance.
+The path bench ``line`` owns the row figures (D16 as master minus replica).
+
+4.3 Band steps and power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A band step is timed with one line switching at 533 MHz (a receiver, a lead
+cell and 17 cells with a tap mux) and the gate load of the other two lines,
+their lead cells and three fine stages as unit devices on ``vp`` and
+``vn``. The bias is preset at the first band, and the band changes 5 ns
+later. The settle time is the time until the probe currents, averaged over
+one clock period, stay within 1% of their final value. The search steps
+from the fastest band to the slowest, so the slowest adjacent step is 6
+to 7, and the widest jump down is 0 to 7, which a preset can ask for. A
+jump up settles faster because the diodes then run at the higher current.
+At power-up the supply ramps from 0 in 200 ns with band 0, compensated
+mode and all three lines idle, and the settle time is counted from the end
+of the ramp. The results are listed in the following table.
+
+====== ========== ========== ========== ============== ============ ======
+Corner Power-up   Step 6-7   Jump 0-7   band_step_ns   Wait cycles  CPU
+====== ========== ========== ========== ============== ============ ======
+tt     173.5 ns   30.0 ns    38.2 ns    38.2 ns        7            96 s
+ss     323.5 ns   41.1 ns    50.4 ns    50.4 ns        8            68 s
+ff     92.5 ns    23.7 ns    30.6 ns    30.6 ns        6            93 s
+====== ========== ========== ========== ============== ============ ======
+
+Every corner meets the 400 ns of the ``bias_settle`` row and the 52.5 ns of
+the ``band_step`` row. A jump up (band 7 to 0, tt, an earlier sizing of
+the same structure) took 21 ns against 53 ns for the jump down.
+
+The logic waits ceil(band_step_ns / 7.5 ns) + 1 logic cycles after a band
+step (``wait_cycles_533``), 8 cycles with the slow corner's figure. The
+slowest step is the slow corner's, where band 7 carries the least current.
+
+4.4 Drift
+~~~~~~~~~
+
+The drift bench finds the band that a 400 MHz clock selects at the corner
+(the first band whose D16 exceeds 2.5 ns, D16 taken as twice the delay of
+8 cells on a switching line with the full gate load) and sweeps that band
+over -40, 0, 25, 75 and 125 C in compensated mode and over -40, 25 and
+125 C in fallback mode, at the corner's process and supply. Drift is the
+spread of the delay divided by the delay at 25 C. The results are listed in
+the following table.
+
+====== ==== =========== ======== ============= ======
+Corner Band Compensated Fallback tau at 25 C   CPU
+====== ==== =========== ======== ============= ======
+tt     4    1.72%       4.77%    161.3 ps      113 s
+ss     2    0.63%       0.91%    164.1 ps      93 s
+ff     6    2.05%       4.49%    188.6 ps      89 s
+====== ==== =========== ======== ============= ======
+
+The tau column is the compensated delay of one cell at 25 C.
+
+4.5 Power and supply
+~~~~~~~~~~~~~~~~~~~~
+
+Power is that of the bias alone, both diodes included and the line cells
+excluded. Supply sensitivity is the change of the band current over 60 mV
+around the corner's supply. The results are listed in the following table.
+
+====== ============ ================= ============ =================
+Corner Power band 0 Power, 400 MHz    Power band 7 Supply, bands 0/3/7
+====== ============ ================= ============ =================
+tt     0.615 mW     0.235 mW (band 4) 0.121 mW     +70/+71/+75 %/V
+ss     0.471 mW     0.289 mW (band 2) 0.094 mW     +84/+74/+74 %/V
+ff     0.798 mW     0.196 mW (band 6) 0.156 mW     +62/+66/+71 %/V
+====== ============ ================= ============ =================
+
+The middle column is the power on the band that 400 MHz selects at the
+corner (section 4.4).
+
+The band current rises with supply, mostly because MD5 has its drain on
+``vp``, which follows ``vdd``, and MO2 has its drain on ``vn``, so the output
+conductance of both mirrors adds current. The strongly starved cell slows
+with supply at a fixed current, so the two partly cancel, but the current
+wins: a line at ss, band 0, 533 MHz, runs 148.3, 141.2 and 134.9 ps a cell
+at 1.11, 1.14 and 1.17 V (hand run of the drift deck with the DAC output
+4% above the drawn one, 2026-12-21), which is -0.22 ps/mV a cell. Over the
+three or four cells between the slave and the replica that is about -0.7
+to -0.9 ps/mV, above the 0.6 ps/mV that the ripple row needs (section 5).
+
+4.6 Mismatch
+~~~~~~~~~~~~
+
+Four cells with tap loads, fed by ideal currents through diodes of the bias
+units at 60 uA, were run with the kit's mismatch models (``mos_tt_mismatch``,
+400 MHz, hand-run scratch deck, 2026-12-21, the NMOS diode at 0.93 of the
+PMOS diode's current as at band 4). The sigma of the four-cell delay is
+listed in the following table.
+
+============================================ ============ ============
+Cell                                         Rising       Falling
+============================================ ============ ============
+first sizing (units 1.6u/0.26u, 0.5u/0.26u)  11.1 ps      14.4 ps
+drawn cell (NMOS units 1u/0.52u), 20 seeds   8.5 ps       7.6 ps
+============================================ ============ ============
+
+The mean four-cell delay of the drawn cell is 643 ps rising and 630 ps
+falling in that run. Section 7.7 of *segtap design failures* lists the
+other sizings tried.
+
+The NMOS starving devices set most of the mismatch. Enlarging the switches
+slowed the cell more than it reduced the sigma.
 
 5 Open items
 ------------
 
 The following items are known and not closed.
 
-* Drift at ff. With the present ``delay_cell`` no PTAT share holds 5% at
-  both tt and ff on the selected bands, because at a fixed current the
-  cell's delay falls from -40 C to 125 C by 14.9% at tt and by 2.5% at ff
-  (band 7, relative to the delay at 25 C). The drawn share gives 10.8% on
-  band 6 at ff. The specification's limit needs a cell whose temperature
-  coefficient moves less with process and supply.
-* Band-step settling. A band step settles in 88 to 226 ns against the
-  50 ns that the search allows. The diode gm is fixed by the interface, so
-  a faster step needs a smaller gate load per unit of diode current (a
-  lower starving ratio in the cells with I0 raised in proportion) or a
-  longer wait in the logic.
-* I_band spread. Band 0 is 22.1 uA at ss (125 C) and 37.2 uA at ff (-40 C)
-  against 29.1 uA at tt, that is -24% and +28%, partly by design because
-  the compensated current falls with temperature.
-* Not run: mismatch of the core and of the DAC, noise, and the bias with
-  the fine stage as part of its load.
+* Mismatch. Four cells give a sigma of 8.5 ps rising and 7.6 ps falling
+  against the 4.8 ps of the mismatch budget. A larger starving area slows
+  the band step with the same diode current, so the budget needs either
+  more diode current or a buffer that drives ``vp`` and ``vn`` from a small
+  diode.
+* Supply. The band current rises 60 to 90 %/V, so the cell delay falls
+  with supply. A cascode on MD5 and MO2 would hold it, but it has no
+  headroom at band 0 on the slow corner, where ``vp`` sits at 0.31 V.
+* Power. The bias takes 0.235 mW at tt on band 4, the band that
+  400 MHz selects, against about 0.2 mW, because both diodes carry a cell
+  stage's current so that a band step settles within the logic's wait.
+* Not run with these cells: the headroom cases (1.14 V, -40 C, npn13G2
+  wcs with rppd bcs), noise, and mismatch of the core and of the DAC.
