@@ -307,6 +307,8 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    attempt 1: NMOS units 1u/0.52u               8.5 ps       6.8 ps
    attempt 2: NMOS units 0.5u/0.52u             8.8 ps       7.2 ps
    attempt 3: attempt 1 and switches 1u/0.26u   10.7 ps      11.6 ps
+   drawn cell (PMOS units 0.2 um), 20 seeds      8.5 ps       7.6 ps
+   drawn cell, PMOS starving 4x area            8.0 ps       7.4 ps
    ============================================ ============ ============
 
    Attempt 1 is kept. Attempt 3 slowed the cell by 40% and raised the sigma

@@ -70,7 +70,7 @@ set wr_vecnames
 let vsup = 1.14
 let bandv = vector(8)
 
-* band currents at the corner temperature
+* diode currents at the corner temperature (the vn diode carries 1.75 I_band)
 foreach mode 1 0
   alter vmode dc=$mode
   if $mode = 1
@@ -86,7 +86,7 @@ foreach mode 1 0
     let ip = @n.xbias.xmo1.nsg13_lv_pmos[ids]*1e6
     let pw = (i(vload) - i(vdd))*vsup*1e3
     let bandv[b] = ib
-    echo iband_m{$mode}_b{$band}_ua = $&ib  ivp_ua = $&ip  power_mw = $&pw
+    echo ivn_diode_m{$mode}_b{$band}_ua = $&ib  ivp_diode_ua = $&ip  power_mw = $&pw
   end
   let step = bandv[0,6]/bandv[1,7]
   let smin = vecmin(step)

@@ -64,12 +64,12 @@ at 25 C, because the logic restarts the band search on a mode change. The
 core values and currents at 25 C (tt, operating point of the bias alone)
 are listed in the following table.
 
-=========== =========== ========= ============ =========== ===========
+=========== =========== ========= ============ ============ ===========
 Mode        R1          RC        PTAT current CTAT current PTAT share
-=========== =========== ========= ============ =========== ===========
-compensated 25.1 kohm   113 kohm  2.20 uA      6.10 uA     27%
-fallback    15.1 kohm   113 kohm  3.63 uA      6.21 uA     37%
-=========== =========== ========= ============ =========== ===========
+=========== =========== ========= ============ ============ ===========
+compensated 25.1 kohm   113 kohm  2.20 uA      6.10 uA      27%
+fallback    15.1 kohm   113 kohm  3.63 uA      6.21 uA      37%
+=========== =========== ========= ============ ============ ===========
 
 1.3 Start-up
 ~~~~~~~~~~~~
@@ -141,7 +141,7 @@ devices were 16u to 20u wide at 0.5 um and carried charge on the node
 between starving device and switch that the output took at once, so a
 large part of the delay did not follow the current (about I^-0.56). The short fingers leave
 that node small. The NMOS fingers are 0.52 um long because the NMOS
-starving devices set most of the cell's mismatch (section 4.6).
+starving devices set most of the cell's mismatch (section 4.7).
 
 A cell adds eight units to each line, which is 22 fF on ``vp`` and 49 fF on
 ``vn`` (tt, idle cell, AC at 1 MHz).
@@ -218,14 +218,14 @@ so the compensated current must fall only slightly, by 7% in the core from
 three corners on the band chosen at each. The drift at the band chosen at lock for each share
 tried is listed in the following table (``drift`` bench, compensated, in %).
 
-============ ====== ====== ======
-PTAT share   tt     ss     ff
-============ ====== ====== ======
-33%          4.66   0.98   2.27
-30%          3.34   0.49   not run
-22%          0.70   not run 4.60
-27%, drawn   1.72   0.63   2.05
-============ ====== ====== ======
+============ ======= ======= =======
+PTAT share   tt      ss      ff
+============ ======= ======= =======
+33%          4.66    0.98    2.27
+30%          3.34    0.49    not run
+22%          0.70    not run 4.60
+27%, drawn   1.72    0.63    2.05
+============ ======= ======= =======
 
 The 22% runs had the DAC output before its last scaling (band currents
 about 14% lower). At tt the delay falls with temperature down to a share of
@@ -322,12 +322,15 @@ the following table.
 ====== ==== =========== ======== ============= ======
 Corner Band Compensated Fallback tau at 25 C   CPU
 ====== ==== =========== ======== ============= ======
-tt     4    1.72%       4.77%    161.3 ps      113 s
+tt     4    1.72%       4.77%    161.3 ps      69 s
 ss     2    0.63%       0.91%    164.1 ps      93 s
 ff     6    2.05%       4.49%    188.6 ps      89 s
 ====== ==== =========== ======== ============= ======
 
-The tau column is the compensated delay of one cell at 25 C.
+The tau column is the compensated delay of one cell at 25 C. The ss and ff
+runs swept fallback mode over five temperatures as well, which took 113 s
+at tt. The fallback delay fell monotonically in every run, so three
+temperatures give the same figure.
 
 4.5 Power and supply
 ~~~~~~~~~~~~~~~~~~~~
@@ -357,7 +360,29 @@ at 1.11, 1.14 and 1.17 V (hand run of the drift deck with the DAC output
 three or four cells between the slave and the replica that is about -0.7
 to -0.9 ps/mV, above the 0.6 ps/mV that the ripple row needs (section 5).
 
-4.6 Mismatch
+4.6 Headroom and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The headroom cases hold the supply at 1.14 V and the temperature at -40 C
+with the highest VBE of the HBT model (wcs) and the lowest resistance (rppd
+bcs), which gives the most current. The decks ``benches/char/bias_hrss.sp``
+(MOS ss) and ``bias_hrff.sp`` (MOS ff) ramp the supply in 1 us with 36 idle
+cells as load and were run by hand on 2026-12-21. Their results at band 0
+are listed in the following table.
+
+====== ===== ============ ============== ============== ========
+Case   Mode  VBE of Q1    MP1 beyond sat MD1 beyond sat Start-up
+====== ===== ============ ============== ============== ========
+hrss   comp  0.776 V      0.214 V        0.519 V        yes
+hrss   fall  0.786 V      0.197 V        0.503 V        yes
+hrff   comp  0.777 V      0.214 V        0.630 V        yes
+hrff   fall  0.787 V      0.198 V        0.615 V        yes
+====== ===== ============ ============== ============== ========
+
+No branch stacks more than one VBE and the saturation voltage of its PMOS,
+and the start-up node ``su`` sits below 9 mV once the core runs.
+
+4.7 Mismatch
 ~~~~~~~~~~~~
 
 Four cells with tap loads, fed by ideal currents through diodes of the bias
@@ -370,8 +395,11 @@ listed in the following table.
 Cell                                         Rising       Falling
 ============================================ ============ ============
 first sizing (units 1.6u/0.26u, 0.5u/0.26u)  11.1 ps      14.4 ps
-drawn cell (NMOS units 1u/0.52u), 20 seeds   8.5 ps       7.6 ps
+drawn cell (units 1.2u/0.2u, 1u/0.52u)       8.5 ps       7.6 ps
+drawn cell, PMOS starving devices 9.6u/0.4u   8.0 ps       7.4 ps
 ============================================ ============ ============
+
+The drawn cell had 20 seeds and the others 16.
 
 The mean four-cell delay of the drawn cell is 643 ps rising and 630 ps
 falling in that run. Section 7.7 of *segtap design failures* lists the
@@ -396,5 +424,5 @@ The following items are known and not closed.
 * Power. The bias takes 0.235 mW at tt on band 4, the band that
   400 MHz selects, against about 0.2 mW, because both diodes carry a cell
   stage's current so that a band step settles within the logic's wait.
-* Not run with these cells: the headroom cases (1.14 V, -40 C, npn13G2
-  wcs with rppd bcs), noise, and mismatch of the core and of the DAC.
+* Not run with these cells: noise, mismatch of the core and of the DAC,
+  and ``bias_sscold.sp`` and ``bias_ffhot.sp``.
