@@ -505,6 +505,8 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    attempt 1: NMOS units 1u/0.52u               8.5 ps       6.8 ps
    attempt 2: NMOS units 0.5u/0.52u             8.8 ps       7.2 ps
    attempt 3: attempt 1 and switches 1u/0.26u   10.7 ps      11.6 ps
+   drawn cell (PMOS units 0.2 um), 20 seeds      8.5 ps       7.6 ps
+   drawn cell, PMOS starving 4x area            8.0 ps       7.4 ps
    ============================================ ============ ============
 
    Attempt 1 is kept. Attempt 3 slowed the cell by 40% and raised the sigma
@@ -515,9 +517,10 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
 7.8 The band current rises with supply (open)
    Cause: MD5 has its drain on ``vp`` and MO2 its drain on ``vn``, and both
    follow ``vdd``, so their output conductance adds 60 to 90 %/V. The cell
-   delay then falls about 0.24 ps/mV a cell at ss, band 0. A cascode on
+   delay then falls about 0.22 ps/mV a cell at ss, band 0. A cascode on
    both has no headroom at band 0 on the slow corner (``vp`` at 0.31 V).
-=======
+
+
 12.4 The start error is larger than the written phase error
    The preset is the lock point of the line probe plus round(100 ps /
    delta) fine steps. At the typical corner on the second cut the probe
@@ -528,3 +531,18 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    bench therefore prints the start error it measured over the logic
    cycle after the hand-over (``phase_error_ps``) and gives that error to
    the model, which trims its master path to start from it.
+=======
+
+7.9 The PTAT share that suits tt overcompensates ff
+   Cause: with the strongly starved cell the delay at a fixed current still
+   falls with temperature, by 4% at tt (band 4) and less at ff (band 6), so
+   a share that holds tt still makes the ff delay rise. Drift on the chosen
+   band, compensated: 33% gave 4.66% tt, 0.98% ss and 2.27% ff; 22% gave
+   0.70% tt and 4.60% ff. Fix: a share of 27% (R1b of 10.0 kohm), chosen
+   once for every corner, which gives 1.72% at tt, 0.63% at ss and 2.05%
+   at ff.
+
+7.10 The smaller PTAT share sped the slowest band at ff below 229 ps
+   Cause: the share of 27%, with the DAC output raised to restore the band
+   currents at 25 C, raised band 7 at -40 C (ff), and the falling tau fell
+   to 228.4 ps. Fix: MD5 and MD6 4% narrower.
