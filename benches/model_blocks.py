@@ -65,8 +65,8 @@ def line_deck(setting, band, mode, width, stop, presets=""):
     """One clock pulse of the given width through the receiver and gates into the master path
     (line, mux, fine stage at code 0) and the replica path (replica line, fine stage at code
     0), each fine stage loaded by the two strobe-buffer inputs that it drives in the top. A
-    cell driven from the master gate drives two more fine stages, at codes 0 and 31, for the
-    fine step."""
+    second replica line from the master gate drives two more fine stages, at codes 0 and 31,
+    for the fine step; a lone cell in its place lost the pulse on the slow bands at ss."""
     vdd = setting["vdd"]
     taps = " ".join(f"tap{index}" for index in range(1, 17))
     return f"""segtap model line probe at band {band}, mode {mode}
@@ -84,7 +84,7 @@ xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
 xfine o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
 xref_line ref_in r0 vn vp vdd 0 replica_line
 xref_fine r0 0 0 0 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
-xdrive line_in drive vn vp vdd 0 delay_cell
+xdrive line_in drive vn vp vdd 0 replica_line
 xfine_zero drive 0 0 0 0 0 0 0 0 0 0 vn vp fine_zero vdd 0 fine_stage
 xfine_full drive 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp fine_full vdd 0 fine_stage
 xload_zero1 zero nz1 vdd 0 strobe_buffer
@@ -136,10 +136,18 @@ def line_state(setting, band, mode, guess):
     width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2, 1.2 * FINE_CODES * guess["step"])
     stop = PROBE_DELAY + width + guess["d16"] - guess["shrink"] + PROBE_MARGIN
     names = ["time"] + [f"v({node})" for node in LINE_NODES]
-    presets = bias_presets(setting, band, mode)
+    presets = ""
     for attempt in (1, 2):
-        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp",
-                    line_deck(setting, band, mode, width, stop, presets))
+        deck = f"model_line_{band}_{mode}.sp"
+        try:
+            run_ngspice(setting["dir"], deck, line_deck(setting, band, mode, width, stop, presets))
+        except BenchError:
+            # The presets triple the operating point's iterations, so they are only
+            # used where it fails without them.
+            if presets:
+                raise
+            presets = bias_presets(setting, band, mode)
+            run_ngspice(setting["dir"], deck, line_deck(setting, band, mode, width, stop, presets))
         wave = measure.read_wrdata(setting["dir"] / "model_line.txt", names)
         try:
             table = edge_table(wave, setting["vdd"])
