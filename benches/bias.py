@@ -159,6 +159,11 @@ def main():
     steps = [(before, after, band_step(setting, before, after)) for before, after in STEPS]
 
     currents = [table[band][0] for band in range(8)]
+    # a core that never started settles at once on nothing, so the powered current must be
+    # the operating point's
+    if abs(finals[0] - currents[0]) > 0.05 * currents[0]:
+        raise BenchError(f"after power-up the band 0 current is {finals[0] * 1e6:.2f} uA, not the "
+                         f"{currents[0] * 1e6:.2f} uA of the operating point: the bias did not start")
     smallest, largest, span = band_steps(currents)
     print(f"settle_ns = {powered * 1e9:.1f}")
     print(f"powered_current_ua = {finals[0] * 1e6:.2f}")

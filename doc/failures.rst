@@ -319,8 +319,12 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
 7.8 The band current rises with supply (open)
    Cause: MD5 has its drain on ``vp`` and MO2 its drain on ``vn``, and both
    follow ``vdd``, so their output conductance adds 60 to 90 %/V. The cell
-   delay then falls about 0.22 ps/mV a cell at ss, band 0. A cascode on
-   both has no headroom at band 0 on the slow corner (``vp`` at 0.31 V).
+   delay then falls about 0.22 ps/mV a cell at ss, band 0. An operating
+   point at tt, band 2, 1.17 and 1.23 V split it: MD5 and MD6 together
+   +40 %/V, MO2 another +18 %/V on the ``vn`` side, and a starving device's
+   own drain voltage the rest. A cascode on MD5 has no headroom at band 0
+   on the slow corner (``vp`` at 0.31 V); a diode MD3 whose drain follows
+   ``vp`` would remove the largest term.
 
 7.9 The PTAT share that suits tt overcompensates ff
    Cause: with the strongly starved cell the delay at a fixed current still

@@ -323,14 +323,14 @@ the following table.
 Corner Band Compensated Fallback tau at 25 C   CPU
 ====== ==== =========== ======== ============= ======
 tt     4    1.72%       4.77%    161.3 ps      69 s
-ss     2    0.63%       0.91%    164.1 ps      93 s
-ff     6    2.05%       4.49%    188.6 ps      89 s
+ss     2    0.63%       0.91%    164.1 ps      66 s
+ff     6    2.05%       4.49%    188.6 ps      65 s
 ====== ==== =========== ======== ============= ======
 
-The tau column is the compensated delay of one cell at 25 C. The ss and ff
-runs swept fallback mode over five temperatures as well, which took 113 s
-at tt. The fallback delay fell monotonically in every run, so three
-temperatures give the same figure.
+The tau column is the compensated delay of one cell at 25 C. A sweep of
+fallback mode over all five temperatures gave the same fallback figures,
+because the fallback delay falls monotonically at every corner, and took
+113 s at tt.
 
 4.5 Power and supply
 ~~~~~~~~~~~~~~~~~~~~
