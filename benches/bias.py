@@ -25,7 +25,7 @@ POWER_WINDOW  = 700e-9     # after the ramp
 LINE_CLOCK    = 533e6
 STEPS         = [(6, 7), (0, 7)]    # slowest adjacent step and the widest jump down
 STEP_AT       = 5e-9
-STEP_END      = 80e-9
+STEP_END      = 72e-9      # a step that settles later than 57 ns fails as unmeasured
 SUPPLY_STEP   = 0.03
 
 

@@ -282,8 +282,8 @@ The path bench ``line`` owns the row figures (D16 as master minus replica).
 A band step is timed with one line switching at 533 MHz (a receiver, a lead
 cell and 17 cells with a tap mux) and the gate load of the other two lines,
 their lead cells and three fine stages as unit devices on ``vp`` and
-``vn``. The bias is preset at the first band, and the band changes 5 ns
-later. The settle time is the time until the probe currents, averaged over
+``vn``. The bias is preset at the first band, the band changes 5 ns
+later, and the run ends 67 ns after the step. The settle time is the time until the probe currents, averaged over
 one clock period, stay within 1% of their final value. The search steps
 from the fastest band to the slowest, so the slowest adjacent step is 6
 to 7, and the widest jump down is 0 to 7, which a preset can ask for. A
@@ -295,9 +295,9 @@ of the ramp. The results are listed in the following table.
 ====== ========== ========== ========== ============== ============ ======
 Corner Power-up   Step 6-7   Jump 0-7   band_step_ns   Wait cycles  CPU
 ====== ========== ========== ========== ============== ============ ======
-tt     173.5 ns   30.0 ns    38.2 ns    38.2 ns        7            96 s
-ss     323.5 ns   41.1 ns    50.4 ns    50.4 ns        8            68 s
-ff     92.5 ns    23.7 ns    30.6 ns    30.6 ns        6            93 s
+tt     173.5 ns   30.3 ns    38.4 ns    38.4 ns        7            89 s
+ss     323.5 ns   41.0 ns    49.4 ns    49.4 ns        8            67 s
+ff     92.5 ns    23.8 ns    30.7 ns    30.7 ns        6            97 s
 ====== ========== ========== ========== ============== ============ ======
 
 Every corner meets the 400 ns of the ``bias_settle`` row and the 52.5 ns of

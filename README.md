@@ -53,7 +53,7 @@ built yet, stand in `signoff/pending`.
 | receiver duty | worst 50.21% (ss cold, 533 MHz) | 45 to 55% | tt, ss, ff | `benches/char/receiver_duty.sp` by hand (doc/cells/io.rst) | schematic |
 | POR delay | 3624 ns or more | 500 ns or more | tt, ss, ff | `benches/char/por_ramp.sp` by hand (doc/cells/io.rst) | schematic |
 | `bias.settle_ns` | 173.5, 323.5, 92.5 | 400 ns | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
-| `bias.band_step_ns` | 38.2, 50.4, 30.6 (wait 7, 8, 6 cycles) | 52.5 ns (own row, finding F5) | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
+| `bias.band_step_ns` | 38.4, 49.4, 30.7 (wait 7, 8, 6 cycles) | 52.5 ns (own row, finding F5) | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
 | `drift.drift_pct` | 1.72, 0.63, 2.05 (fallback 4.77, 0.91, 4.49) | 5% | tt, ss, ff | `drift`, 2026-12-21 (doc/cells/bias.rst) | schematic |
 
 The `loop` runs of 2026-12-20 ran `benches/loop.py` in signoff's
