@@ -283,8 +283,9 @@ A band step is timed with one line switching at 533 MHz (a receiver, a lead
 cell and 17 cells with a tap mux) and the gate load of the other two lines,
 their lead cells and three fine stages as unit devices on ``vp`` and
 ``vn``. The bias is preset at the first band, the band changes 5 ns
-later, and the run ends 67 ns after the step. The settle time is the time until the probe currents, averaged over
-one clock period, stay within 1% of their final value. The search steps
+later, and the run ends 67 ns after the step. The settle time is the time
+until the probe currents, averaged over one clock period, stay within 1%
+of their final value (the mean of the last 10 ns). The search steps
 from the fastest band to the slowest, so the slowest adjacent step is 6
 to 7, and the widest jump down is 0 to 7, which a preset can ask for. A
 jump up settles faster because the diodes then run at the higher current.
