@@ -211,12 +211,13 @@ Finger counts are in parentheses. The schematic also holds 3 fF of wire on
 3 Temperature compensation
 --------------------------
 
-The cell delay at a fixed starving current changes little with temperature
-(in fallback mode the delay falls by 0.4 to 4.6% from -40 C to 125 C at the bands chosen at 400 MHz, section 4.4),
-so the compensated current must fall only slightly, by 7% in the core from
--40 C to 125 C (tt). The PTAT share was swept with the drift bench at the
-three corners on the band chosen at each. The drift at the band chosen at lock for each share
-tried is listed in the following table (``drift`` bench, compensated, in %).
+The cell delay at a nearly constant starving current changes little with
+temperature: in fallback mode it falls by 0.9 to 4.6% from -40 C to 125 C
+on the bands chosen at 400 MHz (section 4.4). The compensated current must
+therefore fall only slightly, by 7% in the core from -40 C to 125 C (tt).
+The PTAT share was swept with the drift bench at the three corners. The
+compensated drift on the band chosen at lock for each share tried is
+listed in the following table, in %.
 
 ============ ======= ======= =======
 PTAT share   tt      ss      ff
