@@ -211,12 +211,13 @@ Finger counts are in parentheses. The schematic also holds 3 fF of wire on
 3 Temperature compensation
 --------------------------
 
-The cell delay at a fixed starving current changes little with temperature
-(in fallback mode the delay falls by 0.4 to 4.6% from -40 C to 125 C at the bands chosen at 400 MHz, section 4.4),
-so the compensated current must fall only slightly, by 7% in the core from
--40 C to 125 C (tt). The PTAT share was swept with the drift bench at the
-three corners on the band chosen at each. The drift at the band chosen at lock for each share
-tried is listed in the following table (``drift`` bench, compensated, in %).
+The cell delay at a nearly constant starving current changes little with
+temperature: in fallback mode it falls by 0.9 to 4.6% from -40 C to 125 C
+on the bands chosen at 400 MHz (section 4.4). The compensated current must
+therefore fall only slightly, by 7% in the core from -40 C to 125 C (tt).
+The PTAT share was swept with the drift bench at the three corners. The
+compensated drift on the band chosen at lock for each share tried is
+listed in the following table, in %.
 
 ============ ======= ======= =======
 PTAT share   tt      ss      ff
@@ -282,9 +283,10 @@ The path bench ``line`` owns the row figures (D16 as master minus replica).
 A band step is timed with one line switching at 533 MHz (a receiver, a lead
 cell and 17 cells with a tap mux) and the gate load of the other two lines,
 their lead cells and three fine stages as unit devices on ``vp`` and
-``vn``. The bias is preset at the first band, and the band changes 5 ns
-later. The settle time is the time until the probe currents, averaged over
-one clock period, stay within 1% of their final value. The search steps
+``vn``. The bias is preset at the first band, the band changes 5 ns
+later, and the run ends 67 ns after the step. The settle time is the time
+until the probe currents, averaged over one clock period, stay within 1%
+of their final value (the mean of the last 10 ns). The search steps
 from the fastest band to the slowest, so the slowest adjacent step is 6
 to 7, and the widest jump down is 0 to 7, which a preset can ask for. A
 jump up settles faster because the diodes then run at the higher current.
@@ -295,9 +297,9 @@ of the ramp. The results are listed in the following table.
 ====== ========== ========== ========== ============== ============ ======
 Corner Power-up   Step 6-7   Jump 0-7   band_step_ns   Wait cycles  CPU
 ====== ========== ========== ========== ============== ============ ======
-tt     173.5 ns   30.0 ns    38.2 ns    38.2 ns        7            96 s
-ss     323.5 ns   41.1 ns    50.4 ns    50.4 ns        8            68 s
-ff     92.5 ns    23.7 ns    30.6 ns    30.6 ns        6            93 s
+tt     173.5 ns   30.3 ns    38.4 ns    38.4 ns        7            89 s
+ss     323.5 ns   41.0 ns    49.4 ns    49.4 ns        8            67 s
+ff     92.5 ns    23.8 ns    30.7 ns    30.7 ns        6            97 s
 ====== ========== ========== ========== ============== ============ ======
 
 Every corner meets the 400 ns of the ``bias_settle`` row and the 52.5 ns of
@@ -323,14 +325,14 @@ the following table.
 Corner Band Compensated Fallback tau at 25 C   CPU
 ====== ==== =========== ======== ============= ======
 tt     4    1.72%       4.77%    161.3 ps      69 s
-ss     2    0.63%       0.91%    164.1 ps      93 s
-ff     6    2.05%       4.49%    188.6 ps      89 s
+ss     2    0.63%       0.91%    164.1 ps      66 s
+ff     6    2.05%       4.49%    188.6 ps      65 s
 ====== ==== =========== ======== ============= ======
 
-The tau column is the compensated delay of one cell at 25 C. The ss and ff
-runs swept fallback mode over five temperatures as well, which took 113 s
-at tt. The fallback delay fell monotonically in every run, so three
-temperatures give the same figure.
+The tau column is the compensated delay of one cell at 25 C. A sweep of
+fallback mode over all five temperatures gave the same fallback figures,
+because the fallback delay falls monotonically at every corner, and took
+113 s at tt.
 
 4.5 Power and supply
 ~~~~~~~~~~~~~~~~~~~~
