@@ -223,7 +223,7 @@ C {lab_pin.sym} 2120 90 0 1 {name=l167 lab=ap1}
 C {lab_pin.sym} 2120 150 0 1 {name=l168 lab=f1}
 C {lab_pin.sym} 2080 120 0 0 {name=l169 lab=v}
 C {lab_pin.sym} 2120 120 0 1 {name=l170 lab=vdd}
-T {switch: 6 x the cell W/L at 8 x its current holds K within 4% from band 0 to 7} 2170 110 0 0 0.2 0.2 {}
+T {switch: 6 x the cell W/L at 8 x its current} 2170 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 240 0 0 {name=MN1 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 210 0 1 {name=l171 lab=f1}
 C {lab_pin.sym} 2120 270 0 1 {name=l172 lab=an1}
@@ -248,12 +248,12 @@ C {lab_pin.sym} 2120 600 0 1 {name=l184 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 720 0 0 {name=MP2 l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 690 0 1 {name=l185 lab=ap2}
 C {lab_pin.sym} 2120 750 0 1 {name=l186 lab=f2}
-C {lab_pin.sym} 2080 720 0 0 {name=l187 lab=f1}
+C {lab_pin.sym} 2080 720 0 0 {name=l187 lab=h2}
 C {lab_pin.sym} 2120 720 0 1 {name=l188 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 840 0 0 {name=MN2 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 810 0 1 {name=l189 lab=f2}
 C {lab_pin.sym} 2120 870 0 1 {name=l190 lab=an2}
-C {lab_pin.sym} 2080 840 0 0 {name=l191 lab=f1}
+C {lab_pin.sym} 2080 840 0 0 {name=l191 lab=h2}
 C {lab_pin.sym} 2120 840 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=MNS2 l=0.52u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 930 0 1 {name=l193 lab=an2}
@@ -263,215 +263,237 @@ C {lab_pin.sym} 2120 960 0 1 {name=l196 lab=vss}
 C {devices/capa.sym} 2100 1080 0 0 {name=Cwire_f2 value=2f m=1}
 C {lab_pin.sym} 2100 1050 0 1 {name=l197 lab=f2}
 C {lab_pin.sym} 2100 1110 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MPA l=0.13u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MPR1 l=0.26u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l199 lab=vdd}
-C {lab_pin.sym} 2820 30 0 1 {name=l200 lab=g}
-C {lab_pin.sym} 2780 0 0 0 {name=l201 lab=f2}
+C {lab_pin.sym} 2820 30 0 1 {name=l200 lab=h1}
+C {lab_pin.sym} 2780 0 0 0 {name=l201 lab=f1}
 C {lab_pin.sym} 2820 0 0 1 {name=l202 lab=vdd}
-T {same gates as stage 2, so f1 and f2 see equal loads} 2870 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 120 0 0 {name=MNA l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 90 0 1 {name=l203 lab=g}
+T {buffers f1, so stage 2 starts on a sharp edge whatever the code} 2870 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 120 0 0 {name=MNR1 l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 90 0 1 {name=l203 lab=h1}
 C {lab_pin.sym} 2820 150 0 1 {name=l204 lab=vss}
-C {lab_pin.sym} 2780 120 0 0 {name=l205 lab=f2}
+C {lab_pin.sym} 2780 120 0 0 {name=l205 lab=f1}
 C {lab_pin.sym} 2820 120 0 1 {name=l206 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MPB l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MPR2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 210 0 1 {name=l207 lab=vdd}
-C {lab_pin.sym} 2820 270 0 1 {name=l208 lab=out}
-C {lab_pin.sym} 2780 240 0 0 {name=l209 lab=g}
+C {lab_pin.sym} 2820 270 0 1 {name=l208 lab=h2}
+C {lab_pin.sym} 2780 240 0 0 {name=l209 lab=h1}
 C {lab_pin.sym} 2820 240 0 1 {name=l210 lab=vdd}
-T {drives two standard input stages} 2870 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 360 0 0 {name=MNB l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 330 0 1 {name=l211 lab=out}
+T {drives the stage 2 switches} 2870 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 360 0 0 {name=MNR2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 330 0 1 {name=l211 lab=h2}
 C {lab_pin.sym} 2820 390 0 1 {name=l212 lab=vss}
-C {lab_pin.sym} 2780 360 0 0 {name=l213 lab=g}
+C {lab_pin.sym} 2780 360 0 0 {name=l213 lab=h1}
 C {lab_pin.sym} 2820 360 0 1 {name=l214 lab=vss}
-C {devices/capa.sym} 2800 480 0 0 {name=Cwire_out value=3f m=1}
-C {lab_pin.sym} 2800 450 0 1 {name=l215 lab=out}
-C {lab_pin.sym} 2800 510 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 480 0 0 {name=MPA l=0.26u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 450 0 1 {name=l215 lab=vdd}
+C {lab_pin.sym} 2820 510 0 1 {name=l216 lab=g}
+C {lab_pin.sym} 2780 480 0 0 {name=l217 lab=f2}
+C {lab_pin.sym} 2820 480 0 1 {name=l218 lab=vdd}
+T {same gates as R1, so f1 and f2 see equal loads} 2870 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MNA l=0.26u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 1 {name=l219 lab=g}
+C {lab_pin.sym} 2820 630 0 1 {name=l220 lab=vss}
+C {lab_pin.sym} 2780 600 0 0 {name=l221 lab=f2}
+C {lab_pin.sym} 2820 600 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 720 0 0 {name=MPB l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 690 0 1 {name=l223 lab=vdd}
+C {lab_pin.sym} 2820 750 0 1 {name=l224 lab=out}
+C {lab_pin.sym} 2780 720 0 0 {name=l225 lab=g}
+C {lab_pin.sym} 2820 720 0 1 {name=l226 lab=vdd}
+T {drives two standard input stages} 2870 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 840 0 0 {name=MNB l=0.13u w=2.0u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 810 0 1 {name=l227 lab=out}
+C {lab_pin.sym} 2820 870 0 1 {name=l228 lab=vss}
+C {lab_pin.sym} 2780 840 0 0 {name=l229 lab=g}
+C {lab_pin.sym} 2820 840 0 1 {name=l230 lab=vss}
+C {devices/capa.sym} 2800 960 0 0 {name=Cwire_out value=3f m=1}
+C {lab_pin.sym} 2800 930 0 1 {name=l231 lab=out}
+C {lab_pin.sym} 2800 990 0 1 {name=l232 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MPF0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 -30 0 1 {name=l217 lab=vdd}
-C {lab_pin.sym} 3520 30 0 1 {name=l218 lab=fine0b}
-C {lab_pin.sym} 3480 0 0 0 {name=l219 lab=fine0}
-C {lab_pin.sym} 3520 0 0 1 {name=l220 lab=vdd}
+C {lab_pin.sym} 3520 -30 0 1 {name=l233 lab=vdd}
+C {lab_pin.sym} 3520 30 0 1 {name=l234 lab=fine0b}
+C {lab_pin.sym} 3480 0 0 0 {name=l235 lab=fine0}
+C {lab_pin.sym} 3520 0 0 1 {name=l236 lab=vdd}
 T {fine bit complement for the TG switches} 3570 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 120 0 0 {name=MNF0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 90 0 1 {name=l221 lab=fine0b}
-C {lab_pin.sym} 3520 150 0 1 {name=l222 lab=vss}
-C {lab_pin.sym} 3480 120 0 0 {name=l223 lab=fine0}
-C {lab_pin.sym} 3520 120 0 1 {name=l224 lab=vss}
+C {lab_pin.sym} 3520 90 0 1 {name=l237 lab=fine0b}
+C {lab_pin.sym} 3520 150 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 3480 120 0 0 {name=l239 lab=fine0}
+C {lab_pin.sym} 3520 120 0 1 {name=l240 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 240 0 0 {name=MPF1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 210 0 1 {name=l225 lab=vdd}
-C {lab_pin.sym} 3520 270 0 1 {name=l226 lab=fine1b}
-C {lab_pin.sym} 3480 240 0 0 {name=l227 lab=fine1}
-C {lab_pin.sym} 3520 240 0 1 {name=l228 lab=vdd}
+C {lab_pin.sym} 3520 210 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 3520 270 0 1 {name=l242 lab=fine1b}
+C {lab_pin.sym} 3480 240 0 0 {name=l243 lab=fine1}
+C {lab_pin.sym} 3520 240 0 1 {name=l244 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 360 0 0 {name=MNF1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 330 0 1 {name=l229 lab=fine1b}
-C {lab_pin.sym} 3520 390 0 1 {name=l230 lab=vss}
-C {lab_pin.sym} 3480 360 0 0 {name=l231 lab=fine1}
-C {lab_pin.sym} 3520 360 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 3520 330 0 1 {name=l245 lab=fine1b}
+C {lab_pin.sym} 3520 390 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 3480 360 0 0 {name=l247 lab=fine1}
+C {lab_pin.sym} 3520 360 0 1 {name=l248 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 480 0 0 {name=MPF2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 450 0 1 {name=l233 lab=vdd}
-C {lab_pin.sym} 3520 510 0 1 {name=l234 lab=fine2b}
-C {lab_pin.sym} 3480 480 0 0 {name=l235 lab=fine2}
-C {lab_pin.sym} 3520 480 0 1 {name=l236 lab=vdd}
+C {lab_pin.sym} 3520 450 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 3520 510 0 1 {name=l250 lab=fine2b}
+C {lab_pin.sym} 3480 480 0 0 {name=l251 lab=fine2}
+C {lab_pin.sym} 3520 480 0 1 {name=l252 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 600 0 0 {name=MNF2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 570 0 1 {name=l237 lab=fine2b}
-C {lab_pin.sym} 3520 630 0 1 {name=l238 lab=vss}
-C {lab_pin.sym} 3480 600 0 0 {name=l239 lab=fine2}
-C {lab_pin.sym} 3520 600 0 1 {name=l240 lab=vss}
+C {lab_pin.sym} 3520 570 0 1 {name=l253 lab=fine2b}
+C {lab_pin.sym} 3520 630 0 1 {name=l254 lab=vss}
+C {lab_pin.sym} 3480 600 0 0 {name=l255 lab=fine2}
+C {lab_pin.sym} 3520 600 0 1 {name=l256 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 720 0 0 {name=MPF3 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 690 0 1 {name=l241 lab=vdd}
-C {lab_pin.sym} 3520 750 0 1 {name=l242 lab=fine3b}
-C {lab_pin.sym} 3480 720 0 0 {name=l243 lab=fine3}
-C {lab_pin.sym} 3520 720 0 1 {name=l244 lab=vdd}
+C {lab_pin.sym} 3520 690 0 1 {name=l257 lab=vdd}
+C {lab_pin.sym} 3520 750 0 1 {name=l258 lab=fine3b}
+C {lab_pin.sym} 3480 720 0 0 {name=l259 lab=fine3}
+C {lab_pin.sym} 3520 720 0 1 {name=l260 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 840 0 0 {name=MNF3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 810 0 1 {name=l245 lab=fine3b}
-C {lab_pin.sym} 3520 870 0 1 {name=l246 lab=vss}
-C {lab_pin.sym} 3480 840 0 0 {name=l247 lab=fine3}
-C {lab_pin.sym} 3520 840 0 1 {name=l248 lab=vss}
+C {lab_pin.sym} 3520 810 0 1 {name=l261 lab=fine3b}
+C {lab_pin.sym} 3520 870 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 3480 840 0 0 {name=l263 lab=fine3}
+C {lab_pin.sym} 3520 840 0 1 {name=l264 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 960 0 0 {name=MPF4 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 930 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 3520 990 0 1 {name=l250 lab=fine4b}
-C {lab_pin.sym} 3480 960 0 0 {name=l251 lab=fine4}
-C {lab_pin.sym} 3520 960 0 1 {name=l252 lab=vdd}
+C {lab_pin.sym} 3520 930 0 1 {name=l265 lab=vdd}
+C {lab_pin.sym} 3520 990 0 1 {name=l266 lab=fine4b}
+C {lab_pin.sym} 3480 960 0 0 {name=l267 lab=fine4}
+C {lab_pin.sym} 3520 960 0 1 {name=l268 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1080 0 0 {name=MNF4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 1050 0 1 {name=l253 lab=fine4b}
-C {lab_pin.sym} 3520 1110 0 1 {name=l254 lab=vss}
-C {lab_pin.sym} 3480 1080 0 0 {name=l255 lab=fine4}
-C {lab_pin.sym} 3520 1080 0 1 {name=l256 lab=vss}
+C {lab_pin.sym} 3520 1050 0 1 {name=l269 lab=fine4b}
+C {lab_pin.sym} 3520 1110 0 1 {name=l270 lab=vss}
+C {lab_pin.sym} 3480 1080 0 0 {name=l271 lab=fine4}
+C {lab_pin.sym} 3520 1080 0 1 {name=l272 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNCa0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 -30 0 1 {name=l257 lab=f1}
-C {lab_pin.sym} 4220 30 0 1 {name=l258 lab=ca0}
-C {lab_pin.sym} 4180 0 0 0 {name=l259 lab=fine0}
-C {lab_pin.sym} 4220 0 0 1 {name=l260 lab=vss}
+C {lab_pin.sym} 4220 -30 0 1 {name=l273 lab=f1}
+C {lab_pin.sym} 4220 30 0 1 {name=l274 lab=ca0}
+C {lab_pin.sym} 4180 0 0 0 {name=l275 lab=fine0}
+C {lab_pin.sym} 4220 0 0 1 {name=l276 lab=vss}
 T {TG on the top plate: an open switch leaves no floating plate on f} 4270 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 120 0 0 {name=MPCa0 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 90 0 1 {name=l261 lab=ca0}
-C {lab_pin.sym} 4220 150 0 1 {name=l262 lab=f1}
-C {lab_pin.sym} 4180 120 0 0 {name=l263 lab=fine0b}
-C {lab_pin.sym} 4220 120 0 1 {name=l264 lab=vdd}
+C {lab_pin.sym} 4220 90 0 1 {name=l277 lab=ca0}
+C {lab_pin.sym} 4220 150 0 1 {name=l278 lab=f1}
+C {lab_pin.sym} 4180 120 0 0 {name=l279 lab=fine0b}
+C {lab_pin.sym} 4220 120 0 1 {name=l280 lab=vdd}
 T {1 x the bit-0 switch, fingers in pairs} 4270 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ca0 model=cap_cmim w=1.400e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 210 0 1 {name=l265 lab=ca0}
-C {lab_pin.sym} 4200 270 0 1 {name=l266 lab=vss}
-T {strip of exactly 2^bit units, perimeter included} 4240 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4200 210 0 1 {name=l281 lab=ca0}
+C {lab_pin.sym} 4200 270 0 1 {name=l282 lab=vss}
+T {strip of 2^bit units and the switch junction it lacks, perimeter included} 4240 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 360 0 0 {name=MNCa1 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 330 0 1 {name=l267 lab=f1}
-C {lab_pin.sym} 4220 390 0 1 {name=l268 lab=ca1}
-C {lab_pin.sym} 4180 360 0 0 {name=l269 lab=fine1}
-C {lab_pin.sym} 4220 360 0 1 {name=l270 lab=vss}
+C {lab_pin.sym} 4220 330 0 1 {name=l283 lab=f1}
+C {lab_pin.sym} 4220 390 0 1 {name=l284 lab=ca1}
+C {lab_pin.sym} 4180 360 0 0 {name=l285 lab=fine1}
+C {lab_pin.sym} 4220 360 0 1 {name=l286 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 480 0 0 {name=MPCa1 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 450 0 1 {name=l271 lab=ca1}
-C {lab_pin.sym} 4220 510 0 1 {name=l272 lab=f1}
-C {lab_pin.sym} 4180 480 0 0 {name=l273 lab=fine1b}
-C {lab_pin.sym} 4220 480 0 1 {name=l274 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=Ca1 model=cap_cmim w=2.851e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 570 0 1 {name=l275 lab=ca1}
-C {lab_pin.sym} 4200 630 0 1 {name=l276 lab=vss}
+C {lab_pin.sym} 4220 450 0 1 {name=l287 lab=ca1}
+C {lab_pin.sym} 4220 510 0 1 {name=l288 lab=f1}
+C {lab_pin.sym} 4180 480 0 0 {name=l289 lab=fine1b}
+C {lab_pin.sym} 4220 480 0 1 {name=l290 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=Ca1 model=cap_cmim w=2.997e-6 l=1.400e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 570 0 1 {name=l291 lab=ca1}
+C {lab_pin.sym} 4200 630 0 1 {name=l292 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 720 0 0 {name=MNCa2 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 690 0 1 {name=l277 lab=f1}
-C {lab_pin.sym} 4220 750 0 1 {name=l278 lab=ca2}
-C {lab_pin.sym} 4180 720 0 0 {name=l279 lab=fine2}
-C {lab_pin.sym} 4220 720 0 1 {name=l280 lab=vss}
+C {lab_pin.sym} 4220 690 0 1 {name=l293 lab=f1}
+C {lab_pin.sym} 4220 750 0 1 {name=l294 lab=ca2}
+C {lab_pin.sym} 4180 720 0 0 {name=l295 lab=fine2}
+C {lab_pin.sym} 4220 720 0 1 {name=l296 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 840 0 0 {name=MPCa2 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 810 0 1 {name=l281 lab=ca2}
-C {lab_pin.sym} 4220 870 0 1 {name=l282 lab=f1}
-C {lab_pin.sym} 4180 840 0 0 {name=l283 lab=fine2b}
-C {lab_pin.sym} 4220 840 0 1 {name=l284 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4200 960 0 0 {name=Ca2 model=cap_cmim w=5.754e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 930 0 1 {name=l285 lab=ca2}
-C {lab_pin.sym} 4200 990 0 1 {name=l286 lab=vss}
+C {lab_pin.sym} 4220 810 0 1 {name=l297 lab=ca2}
+C {lab_pin.sym} 4220 870 0 1 {name=l298 lab=f1}
+C {lab_pin.sym} 4180 840 0 0 {name=l299 lab=fine2b}
+C {lab_pin.sym} 4220 840 0 1 {name=l300 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4200 960 0 0 {name=Ca2 model=cap_cmim w=6.190e-6 l=1.400e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 930 0 1 {name=l301 lab=ca2}
+C {lab_pin.sym} 4200 990 0 1 {name=l302 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1080 0 0 {name=MNCa3 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1050 0 1 {name=l287 lab=f1}
-C {lab_pin.sym} 4220 1110 0 1 {name=l288 lab=ca3}
-C {lab_pin.sym} 4180 1080 0 0 {name=l289 lab=fine3}
-C {lab_pin.sym} 4220 1080 0 1 {name=l290 lab=vss}
+C {lab_pin.sym} 4220 1050 0 1 {name=l303 lab=f1}
+C {lab_pin.sym} 4220 1110 0 1 {name=l304 lab=ca3}
+C {lab_pin.sym} 4180 1080 0 0 {name=l305 lab=fine3}
+C {lab_pin.sym} 4220 1080 0 1 {name=l306 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1200 0 0 {name=MPCa3 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 1170 0 1 {name=l291 lab=ca3}
-C {lab_pin.sym} 4220 1230 0 1 {name=l292 lab=f1}
-C {lab_pin.sym} 4180 1200 0 0 {name=l293 lab=fine3b}
-C {lab_pin.sym} 4220 1200 0 1 {name=l294 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4200 1320 0 0 {name=Ca3 model=cap_cmim w=11.560e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 1290 0 1 {name=l295 lab=ca3}
-C {lab_pin.sym} 4200 1350 0 1 {name=l296 lab=vss}
+C {lab_pin.sym} 4220 1170 0 1 {name=l307 lab=ca3}
+C {lab_pin.sym} 4220 1230 0 1 {name=l308 lab=f1}
+C {lab_pin.sym} 4180 1200 0 0 {name=l309 lab=fine3b}
+C {lab_pin.sym} 4220 1200 0 1 {name=l310 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4200 1320 0 0 {name=Ca3 model=cap_cmim w=12.576e-6 l=1.400e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 1290 0 1 {name=l311 lab=ca3}
+C {lab_pin.sym} 4200 1350 0 1 {name=l312 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1440 0 0 {name=MNCa4 l=0.13u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 1410 0 1 {name=l297 lab=f1}
-C {lab_pin.sym} 4220 1470 0 1 {name=l298 lab=ca4}
-C {lab_pin.sym} 4180 1440 0 0 {name=l299 lab=fine4}
-C {lab_pin.sym} 4220 1440 0 1 {name=l300 lab=vss}
+C {lab_pin.sym} 4220 1410 0 1 {name=l313 lab=f1}
+C {lab_pin.sym} 4220 1470 0 1 {name=l314 lab=ca4}
+C {lab_pin.sym} 4180 1440 0 0 {name=l315 lab=fine4}
+C {lab_pin.sym} 4220 1440 0 1 {name=l316 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1560 0 0 {name=MPCa4 l=0.13u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 1530 0 1 {name=l301 lab=ca4}
-C {lab_pin.sym} 4220 1590 0 1 {name=l302 lab=f1}
-C {lab_pin.sym} 4180 1560 0 0 {name=l303 lab=fine4b}
-C {lab_pin.sym} 4220 1560 0 1 {name=l304 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4200 1680 0 0 {name=Ca4 model=cap_cmim w=23.171e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 1650 0 1 {name=l305 lab=ca4}
-C {lab_pin.sym} 4200 1710 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 4220 1530 0 1 {name=l317 lab=ca4}
+C {lab_pin.sym} 4220 1590 0 1 {name=l318 lab=f1}
+C {lab_pin.sym} 4180 1560 0 0 {name=l319 lab=fine4b}
+C {lab_pin.sym} 4220 1560 0 1 {name=l320 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4200 1680 0 0 {name=Ca4 model=cap_cmim w=25.348e-6 l=1.400e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 1650 0 1 {name=l321 lab=ca4}
+C {lab_pin.sym} 4200 1710 0 1 {name=l322 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=MNCb0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 -30 0 1 {name=l307 lab=f2}
-C {lab_pin.sym} 4920 30 0 1 {name=l308 lab=cb0}
-C {lab_pin.sym} 4880 0 0 0 {name=l309 lab=fine0}
-C {lab_pin.sym} 4920 0 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 4920 -30 0 1 {name=l323 lab=f2}
+C {lab_pin.sym} 4920 30 0 1 {name=l324 lab=cb0}
+C {lab_pin.sym} 4880 0 0 0 {name=l325 lab=fine0}
+C {lab_pin.sym} 4920 0 0 1 {name=l326 lab=vss}
 T {TG on the top plate: an open switch leaves no floating plate on f} 4970 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 120 0 0 {name=MPCb0 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 90 0 1 {name=l311 lab=cb0}
-C {lab_pin.sym} 4920 150 0 1 {name=l312 lab=f2}
-C {lab_pin.sym} 4880 120 0 0 {name=l313 lab=fine0b}
-C {lab_pin.sym} 4920 120 0 1 {name=l314 lab=vdd}
+C {lab_pin.sym} 4920 90 0 1 {name=l327 lab=cb0}
+C {lab_pin.sym} 4920 150 0 1 {name=l328 lab=f2}
+C {lab_pin.sym} 4880 120 0 0 {name=l329 lab=fine0b}
+C {lab_pin.sym} 4920 120 0 1 {name=l330 lab=vdd}
 T {1 x the bit-0 switch, fingers in pairs} 4970 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4900 240 0 0 {name=Cb0 model=cap_cmim w=1.400e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4900 210 0 1 {name=l315 lab=cb0}
-C {lab_pin.sym} 4900 270 0 1 {name=l316 lab=vss}
-T {strip of exactly 2^bit units, perimeter included} 4940 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4900 210 0 1 {name=l331 lab=cb0}
+C {lab_pin.sym} 4900 270 0 1 {name=l332 lab=vss}
+T {strip of 2^bit units and the switch junction it lacks, perimeter included} 4940 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 360 0 0 {name=MNCb1 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 330 0 1 {name=l317 lab=f2}
-C {lab_pin.sym} 4920 390 0 1 {name=l318 lab=cb1}
-C {lab_pin.sym} 4880 360 0 0 {name=l319 lab=fine1}
-C {lab_pin.sym} 4920 360 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 4920 330 0 1 {name=l333 lab=f2}
+C {lab_pin.sym} 4920 390 0 1 {name=l334 lab=cb1}
+C {lab_pin.sym} 4880 360 0 0 {name=l335 lab=fine1}
+C {lab_pin.sym} 4920 360 0 1 {name=l336 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 480 0 0 {name=MPCb1 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 450 0 1 {name=l321 lab=cb1}
-C {lab_pin.sym} 4920 510 0 1 {name=l322 lab=f2}
-C {lab_pin.sym} 4880 480 0 0 {name=l323 lab=fine1b}
-C {lab_pin.sym} 4920 480 0 1 {name=l324 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 600 0 0 {name=Cb1 model=cap_cmim w=2.851e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4900 570 0 1 {name=l325 lab=cb1}
-C {lab_pin.sym} 4900 630 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 4920 450 0 1 {name=l337 lab=cb1}
+C {lab_pin.sym} 4920 510 0 1 {name=l338 lab=f2}
+C {lab_pin.sym} 4880 480 0 0 {name=l339 lab=fine1b}
+C {lab_pin.sym} 4920 480 0 1 {name=l340 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4900 600 0 0 {name=Cb1 model=cap_cmim w=2.997e-6 l=1.400e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4900 570 0 1 {name=l341 lab=cb1}
+C {lab_pin.sym} 4900 630 0 1 {name=l342 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 720 0 0 {name=MNCb2 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 690 0 1 {name=l327 lab=f2}
-C {lab_pin.sym} 4920 750 0 1 {name=l328 lab=cb2}
-C {lab_pin.sym} 4880 720 0 0 {name=l329 lab=fine2}
-C {lab_pin.sym} 4920 720 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 4920 690 0 1 {name=l343 lab=f2}
+C {lab_pin.sym} 4920 750 0 1 {name=l344 lab=cb2}
+C {lab_pin.sym} 4880 720 0 0 {name=l345 lab=fine2}
+C {lab_pin.sym} 4920 720 0 1 {name=l346 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 840 0 0 {name=MPCb2 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 810 0 1 {name=l331 lab=cb2}
-C {lab_pin.sym} 4920 870 0 1 {name=l332 lab=f2}
-C {lab_pin.sym} 4880 840 0 0 {name=l333 lab=fine2b}
-C {lab_pin.sym} 4920 840 0 1 {name=l334 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 960 0 0 {name=Cb2 model=cap_cmim w=5.754e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4900 930 0 1 {name=l335 lab=cb2}
-C {lab_pin.sym} 4900 990 0 1 {name=l336 lab=vss}
+C {lab_pin.sym} 4920 810 0 1 {name=l347 lab=cb2}
+C {lab_pin.sym} 4920 870 0 1 {name=l348 lab=f2}
+C {lab_pin.sym} 4880 840 0 0 {name=l349 lab=fine2b}
+C {lab_pin.sym} 4920 840 0 1 {name=l350 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4900 960 0 0 {name=Cb2 model=cap_cmim w=6.190e-6 l=1.400e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4900 930 0 1 {name=l351 lab=cb2}
+C {lab_pin.sym} 4900 990 0 1 {name=l352 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1080 0 0 {name=MNCb3 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 1050 0 1 {name=l337 lab=f2}
-C {lab_pin.sym} 4920 1110 0 1 {name=l338 lab=cb3}
-C {lab_pin.sym} 4880 1080 0 0 {name=l339 lab=fine3}
-C {lab_pin.sym} 4920 1080 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 4920 1050 0 1 {name=l353 lab=f2}
+C {lab_pin.sym} 4920 1110 0 1 {name=l354 lab=cb3}
+C {lab_pin.sym} 4880 1080 0 0 {name=l355 lab=fine3}
+C {lab_pin.sym} 4920 1080 0 1 {name=l356 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1200 0 0 {name=MPCb3 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 1170 0 1 {name=l341 lab=cb3}
-C {lab_pin.sym} 4920 1230 0 1 {name=l342 lab=f2}
-C {lab_pin.sym} 4880 1200 0 0 {name=l343 lab=fine3b}
-C {lab_pin.sym} 4920 1200 0 1 {name=l344 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 1320 0 0 {name=Cb3 model=cap_cmim w=11.560e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4900 1290 0 1 {name=l345 lab=cb3}
-C {lab_pin.sym} 4900 1350 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} 4920 1170 0 1 {name=l357 lab=cb3}
+C {lab_pin.sym} 4920 1230 0 1 {name=l358 lab=f2}
+C {lab_pin.sym} 4880 1200 0 0 {name=l359 lab=fine3b}
+C {lab_pin.sym} 4920 1200 0 1 {name=l360 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4900 1320 0 0 {name=Cb3 model=cap_cmim w=12.576e-6 l=1.400e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4900 1290 0 1 {name=l361 lab=cb3}
+C {lab_pin.sym} 4900 1350 0 1 {name=l362 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1440 0 0 {name=MNCb4 l=0.13u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4920 1410 0 1 {name=l347 lab=f2}
-C {lab_pin.sym} 4920 1470 0 1 {name=l348 lab=cb4}
-C {lab_pin.sym} 4880 1440 0 0 {name=l349 lab=fine4}
-C {lab_pin.sym} 4920 1440 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} 4920 1410 0 1 {name=l363 lab=f2}
+C {lab_pin.sym} 4920 1470 0 1 {name=l364 lab=cb4}
+C {lab_pin.sym} 4880 1440 0 0 {name=l365 lab=fine4}
+C {lab_pin.sym} 4920 1440 0 1 {name=l366 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1560 0 0 {name=MPCb4 l=0.13u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4920 1530 0 1 {name=l351 lab=cb4}
-C {lab_pin.sym} 4920 1590 0 1 {name=l352 lab=f2}
-C {lab_pin.sym} 4880 1560 0 0 {name=l353 lab=fine4b}
-C {lab_pin.sym} 4920 1560 0 1 {name=l354 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 1680 0 0 {name=Cb4 model=cap_cmim w=23.171e-6 l=1.400e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 4900 1650 0 1 {name=l355 lab=cb4}
-C {lab_pin.sym} 4900 1710 0 1 {name=l356 lab=vss}
+C {lab_pin.sym} 4920 1530 0 1 {name=l367 lab=cb4}
+C {lab_pin.sym} 4920 1590 0 1 {name=l368 lab=f2}
+C {lab_pin.sym} 4880 1560 0 0 {name=l369 lab=fine4b}
+C {lab_pin.sym} 4920 1560 0 1 {name=l370 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4900 1680 0 0 {name=Cb4 model=cap_cmim w=25.348e-6 l=1.400e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4900 1650 0 1 {name=l371 lab=cb4}
+C {lab_pin.sym} 4900 1710 0 1 {name=l372 lab=vss}
