@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, power_split, ripple_figures, ripple_lock, ripple_paths  # noqa: E402
+from benches import measure, power_split, ripple_bias, ripple_figures, ripple_lock, ripple_paths  # noqa: E402
 from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------- stimulus
@@ -50,36 +50,6 @@ def register_outputs(text):
 
 
 # ---------------------------------------------------------------- deck
-
-def bias_points(setting, band):
-    """Node voltages of a lone bias in each mode at one band, named inside the bias, for the
-    .ic presets of the large deck, and the power that the bias itself draws in each mode."""
-    vdd = setting["vdd"]
-    bits = ["vdd" if band >> bit & 1 else "0" for bit in range(3)]
-    lines = [f"segtap bias in both modes", includes(setting), f"vdd vdd 0 {vdd}"]
-    for mode in MODES:
-        lines += [f"vdd_{mode} vdd_{mode} 0 {vdd}",
-                  f"x{mode} {' '.join(bits)} {'vdd' if mode == 'compensated' else '0'} vn_{mode} vp_{mode} "
-                  f"vdd_{mode} 0 bias"]
-    lines += [".control", "op", "print all > bias_points.txt", ".endc", ".end"]
-    run_ngspice(setting["dir"], "bias_points.sp", "\n".join(lines) + "\n")
-    points = {mode: {} for mode in MODES}
-    own = {}
-    for line in (setting["dir"] / "bias_points.txt").read_text().splitlines():
-        words = line.split()
-        if len(words) != 3 or words[1] != "=":
-            continue
-        for mode in MODES:
-            if words[0] == f"vdd_{mode}#branch":
-                own[mode] = -float(words[2]) * vdd
-            elif words[0].startswith(f"x{mode}."):
-                points[mode]["xbias." + words[0][len(mode) + 2:]] = float(words[2])
-            elif words[0] in (f"vn_{mode}", f"vp_{mode}"):
-                points[mode][words[0][:2]] = float(words[2])
-    if any(len(found) < 3 for found in points.values()) or set(own) != set(MODES):
-        raise BenchError("the lone bias's operating point lacks nodes or supply currents")
-    return points, own
-
 
 def top_deck(setting, lock, bias):
     """The whole analog top in compensated mode, each block group drawing through its own
@@ -120,8 +90,6 @@ def top_deck(setting, lock, bias):
         # reset released and both code registers holding the codes
         lines.append(f".ic v(x{mode}.xpor.rc)={vdd}")
         lines += [f".ic v(x{mode}.{net})={vdd * bit}" for prefix in "ms" for net, bit in zip(outputs[prefix], words[prefix])]
-        # the bias preset from a lone bias: without it the operating point failed on the
-        # bias's npn13G2
         lines += [f".ic v(x{mode}.{node})={volts:.6g}" for node, volts in sorted(bias[mode].items())]
         meters += [f"i(vmeter_{group}_{mode})" for group in groups] + [f"v(dqs_out_{mode})"]
     lines += [".option klu",
@@ -183,7 +151,10 @@ def main():
     try:
         setting = environment("power", [ripple_paths.ANALOG_TOP])
         lock = ripple_lock.find_lock(setting)
-        bias, own = bias_points(setting, lock["band"])
+        # the bias preset from a lone bias in each mode: without it the operating point failed
+        # on the bias's npn13G2
+        bias, own = ripple_bias.lone_bias(setting, lock["band"], {mode: (setting["vdd"], mode == "compensated")
+                                                                  for mode in MODES})
         text, groups, names = top_deck(setting, lock, bias)
         run_ngspice(setting["dir"], "power.sp", text)
         wave = measure.read_wrdata(setting["dir"] / "power.txt", names)

@@ -3,6 +3,7 @@
 # ripple.py    Strobe shift under supply ripple, in lock
 # ------------------------------------------------------------------
 
+import math
 import resource
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, ripple_figures, ripple_lock, ripple_paths, spicebench  # noqa: E402
+from benches import measure, ripple_bias, ripple_figures, ripple_lock, ripple_paths, spicebench  # noqa: E402
 from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------- stimulus
@@ -69,16 +70,18 @@ def timing(lock):
 
 
 def supply(setting, copy, crest):
-    """The copy's supply: the ripple sources sit in the bench, in series with the DC supply."""
+    """The copy's supply source and its value at the start: the ripple sources sit in the
+    bench, in series with the DC supply."""
     vdd, amplitude = setting["vdd"], RIPPLE_PP / 2
     if copy.startswith("ripple"):
         # The crest falls mid-way through the edges, so that a window shorter than the ripple
         # period still sees the swing itself rather than only its slope.
         frequency = float(copy[6:]) * 1e6
         phase = (90 - 360 * frequency * crest) % 360
-        return f"vdd_{copy} vdd_{copy} 0 sin({vdd} {amplitude} {frequency:g} 0 0 {phase:.3f})"
+        return (f"vdd_{copy} vdd_{copy} 0 sin({vdd} {amplitude} {frequency:g} 0 0 {phase:.3f})",
+                vdd + amplitude * math.sin(math.radians(phase)))
     level = {"high": vdd + amplitude, "low": vdd - amplitude}[copy]
-    return f"vdd_{copy} vdd_{copy} 0 {level}"
+    return f"vdd_{copy} vdd_{copy} 0 {level}", level
 
 
 def bias_nodes(cells_text, paths_text):
@@ -110,9 +113,13 @@ def stages(paths_text, slave_tap):
     return found
 
 
-def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, inner=()):
+def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, lines_nets, inner=()):
+    """The copies side by side. Each copy's bias is preset from a lone bias's operating point
+    at the copy's starting supply (.ic, points by copy), and every other node is guessed from
+    the small-signal run's operating point (.nodeset)."""
     vdd = setting["vdd"]
     stop, crest = timing(lock)
+    starts = {copy: supply(setting, copy, crest) for copy in COPIES}
     lines = [f"segtap strobe and replica paths under supply ripple", includes(setting), paths_text,
              f"vlogic logic_supply 0 {vdd}",
              "xlogic_high logic_high logic_supply 0 sg13g2_tiehi",
@@ -121,14 +128,17 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, inner=()
              f"{0.5 / FREQUENCY - spicebench.SOURCE_EDGE} {1 / FREQUENCY})"]
     probes = []
     for copy in COPIES:
-        lines += [supply(setting, copy, crest),
+        lines += [starts[copy][0],
                   f"rsource_{copy} clock clk_in_{copy} {spicebench.SOURCE_OHMS}",
                   f"xhigh_{copy} high_{copy} vdd_{copy} 0 sg13g2_tiehi",
                   f"xlow_{copy} low_{copy} vdd_{copy} 0 sg13g2_tielo",
                   f"x{copy} {connections(ports, slave_outputs, lock, copy)} ripple_paths",
                   f"cdqs_{copy} dqs_out_{copy} 0 {OUTPUT_LOAD}",
                   f"cclk_{copy} clk_out_{copy} 0 {OUTPUT_LOAD}"]
-        lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(guess.items())]
+        preset = {lines_nets.get(node, node): volts for node, volts in points[copy].items()}
+        lines += [f".ic v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(preset.items())]
+        lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(guess.items())
+                  if node not in preset]
         probes += [f"v(clk_in_{copy})", f"v(dqs_out_{copy})", f"v(clk_out_{copy})"]
         if copy in ("high", "low"):
             probes += [f"v(x{copy}.{net})" for net in inner]
@@ -136,6 +146,7 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, inner=()
               ".control",
               f"tran 1p {stop:.4e} 0 {MAX_STEP}",
               "set wr_singlescale", "set wr_vecnames",
+              "rusage all",
               "wrdata ripple.txt " + " ".join(probes),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", ["time"] + probes
@@ -269,10 +280,13 @@ def main():
         vn, vp = bias_nodes(Path(setting["netlist"]).read_text(), paths_text)
         lock = ripple_lock.find_lock(setting)
         searched = cpu_seconds(started)
-        # The bias's own operating point guides the large decks' (.nodeset, released before
-        # the transient): without it the bias's npn13G2 took gmin stepping.
-        operating = spicebench.bias_operating_point(setting, lock["band"])
-        bias = {({"vn": vn, "vp": vp}.get(node, node)): volts for node, volts in operating.items()}
+        # Lone biases at the nominal supply, for the small-signal run's .nodeset, and at each
+        # copy's starting supply, for its .ic.
+        _, crest = timing(lock)
+        cases = {copy: (supply(setting, copy, crest)[1], True) for copy in COPIES}
+        cases["nominal"] = (setting["vdd"], True)
+        points, _ = ripple_bias.lone_bias(setting, lock["band"], cases)
+        bias = {({"vn": vn, "vp": vp}.get(node, node)): volts for node, volts in points["nominal"].items()}
 
         run_ngspice(setting["dir"], "bias_ac.sp", bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp))
         # The supply's extremes stand for 1 MHz only where the bias lines follow 1 MHz.
@@ -281,7 +295,7 @@ def main():
         blocks = stages(paths_text, lock["slave_tap"])
         inner = sorted({net for _, start, stop in blocks for net in (start, stop)} - {"clk_in", "dqs_out", "clk_out"})
         text, names = ripple_deck(setting, paths_text, ports, slave_outputs, lock,
-                                  operating_point(setting["dir"]), inner)
+                                  operating_point(setting["dir"]), points, {"vn": vn, "vp": vp}, inner)
         before = cpu_seconds(started)
         run_ngspice(setting["dir"], "ripple.sp", text)
         copies = cpu_seconds(started) - before

@@ -49,12 +49,24 @@ def code_word(tap, fine):
 
 # ---------------------------------------------------------------- edge shifts
 
+MAX_DELAY = 5e-9
+
 def delays(time, start, stop, vdd, edge):
-    """For each start edge, the delay to the first stop edge after it (within a period's
-    worth of 4 ns), with the start times; both waveforms read at half the supply."""
+    """Delay of each stop edge after the start edge that launched it, with the start times.
+
+    The run starts from rest, so the k-th stop edge of a direction belongs to the k-th start
+    edge; at the slow corner the strobe lies more than a period after clk_in, where the next
+    edge would pick the wrong one. Both waveforms are read at half the supply.
+    """
     starts = measure.crossings(time, start, vdd / 2, edge)
     stops = measure.crossings(time, stop, vdd / 2, edge)
-    return measure.following(starts, stops, 4e-9)
+    count = min(starts.size, stops.size)
+    if count == 0:
+        raise measure.MeasureError(f"no {edge} edge to pair")
+    found = stops[:count] - starts[:count]
+    if np.any(found <= 0) or np.any(found > MAX_DELAY):
+        raise measure.MeasureError(f"{edge} edges do not pair within 0 to {MAX_DELAY * 1e9:g} ns")
+    return starts[:count], found
 
 
 def shifts(reference, copy, tolerance=0.2e-9):

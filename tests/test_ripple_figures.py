@@ -140,3 +140,27 @@ def test_a_line_follows_on_its_in_phase_change_or_under_the_floor():
     assert not ripple.follows({"starve_n": (0.2, 0.002, 0.007), "starve_p": (0.08, 0.0064, 0.009)})
     # 40% in all is too far even with no in-phase change
     assert not ripple.follows({"starve_p": (0.08, 0.0, 0.032)})
+
+
+def square_wave(rises, high=1.25e-9, stop=12e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    level = np.zeros_like(time)
+    for rise in rises:
+        level[(time >= rise) & (time < rise + high)] = 1.2
+    return time, level
+
+
+def test_delays_pair_the_kth_edges_even_beyond_a_period():
+    time, start = square_wave([0.1e-9, 2.6e-9, 5.1e-9])
+    _, stop = square_wave([2.9e-9, 5.4e-9, 7.9e-9])
+    starts, found = ripple_figures.delays(time, start, stop, 1.2, "rise")
+    assert found == pytest.approx([2.8e-9] * 3, abs=2e-12)
+    _, found = ripple_figures.delays(time, start, stop, 1.2, "fall")
+    assert found == pytest.approx([2.8e-9] * 3, abs=2e-12)
+
+
+def test_delays_fail_when_the_stop_leads():
+    time, start = square_wave([2.9e-9, 5.4e-9])
+    _, stop = square_wave([0.1e-9, 2.6e-9])
+    with pytest.raises(measure.MeasureError):
+        ripple_figures.delays(time, start, stop, 1.2, "rise")
