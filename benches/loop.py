@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import measure, registers  # noqa: E402
 from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
-                                line_delays, run_ngspice)
+                                line_deck, run_ngspice)
 
 # ---------------------------------------------------------------- stimulus
 
@@ -31,7 +31,7 @@ PROBE_CYCLES  = 4           # set-up cycles after done in the run of the logic a
 HOLD_CYCLES   = 2           # logic cycles held in lock, which end the run
 LOCK_BUDGET   = 24          # logic cycles from the hand-over to lock held
 SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
-PROBE_SETTLE  = 0.0         # switching time of the preset band's line probe before it reads
+PROBE_PERIODS = 5           # clock periods of a line probe
 K_QUARTERS    = (40, 63)    # K in quarter steps that the logic can hold
 
 COSIM = ROOT / "build/cosim/segtap_cosim.so"
@@ -47,6 +47,38 @@ PROBES = ["time", "v(clk_out)", "v(dqs_out)", "v(xdut.ref)", "v(xdut.fb)", "v(lo
 
 # ---------------------------------------------------------------- preset search
 
+def line_probe(setting, band):
+    """The line probe of spicebench at one band, read on the third edge from the end.
+
+    Where its operating point fails (on the bias npn at the slow corner, as in the loop deck),
+    the probe runs again with every bias node preset to the bias's own operating point. The
+    presets are not used first because they cost the probe about 16 s of source stepping at
+    the typical corner.
+    """
+    deck = line_deck(setting, band, FREQUENCY, 0.5, PROBE_PERIODS)
+    try:
+        run_ngspice(setting["dir"], f"line_band{band}.sp", deck)
+    except BenchError:
+        bias = bias_operating_point(setting, band)
+        presets = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))
+        if deck.count("\n.control\n") != 1:
+            raise BenchError("the line deck has no single control block to preset the bias ahead of") from None
+        run_ngspice(setting["dir"], f"line_band{band}_preset.sp",
+                    deck.replace("\n.control\n", f"\n{presets}\n.control\n"))
+    names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
+    wave = measure.read_wrdata(setting["dir"] / "line.txt", names)
+    half = setting["vdd"] / 2
+    edges = {name: measure.crossings(wave["time"], wave[name], half, "rise") for name in names[1:]}
+    read = edges["v(line_in)"].size - 3
+    short = [name for name, found in edges.items() if found.size <= max(read, 2)]
+    if read < 2 or short:
+        raise BenchError(f"{', '.join(short) or 'the line input'} at band {band} show too few edges")
+    taps = np.array([edges[f"v(tap{index})"][read] - edges["v(line_in)"][read] for index in range(1, 17)])
+    offset = edges["v(zero)"][read] - edges["v(ref)"][read] - taps[0]
+    delta = (edges["v(full)"][read] - edges["v(zero)"][read]) / 31
+    return {"taps": taps, "paths": taps + offset, "delta": delta}
+
+
 def find_preset(setting):
     """Band, tap and fine code at the lock point, as the search would find them, and the
     preset a phase error away from it.
@@ -58,16 +90,13 @@ def find_preset(setting):
     low, high, probed = 0, 7, {}
     while low < high:
         middle = (low + high) // 2
-        probed[middle] = line_delays(setting, middle, FREQUENCY)
+        probed[middle] = line_probe(setting, middle)
         if probed[middle]["paths"][15] > period:
             high = middle
         else:
             low = middle + 1
     band = low
-    if band in probed and not PROBE_SETTLE:
-        line = probed[band]
-    else:
-        line = line_delays(setting, band, FREQUENCY, settle=PROBE_SETTLE)
+    line = probed[band] if band in probed else line_probe(setting, band)
     paths, delta = line["paths"], line["delta"]
     if paths[15] <= period:
         raise BenchError(f"no band reaches a period of {period * 1e12:.0f} ps (tap 16 at {paths[15] * 1e12:.0f} ps)")
@@ -409,6 +438,7 @@ def main():
             try:
                 model = model_settle(setting, preset, writes, figures["phase_error_ps"] * 1e-12, handover)
                 figures["model_settle_ns"] = model["settle_ns"]
+                figures["model_delta_ps"] = model["delta_ps"]
                 figures["settle_error_pct"] = settle_error_pct(model["settle_ns"], figures["settle_ns"])
             except (BenchError, measure.MeasureError, ValueError) as error:
                 missing.append(f"settle_error_pct: {error}")

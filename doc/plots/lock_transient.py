@@ -23,6 +23,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="folder of a loop run (holds loop.txt)")
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--k", type=float, default=13.5, help="fine steps a tap, for the code axis")
+    parser.add_argument("--title", help="run named in the title (default: the folder's name)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots/lock_transient.png")
     args = parser.parse_args()
 
@@ -44,8 +46,8 @@ def main():
     lock_from = measure.held_from(time, wave["v(lock)"], half)
 
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
-    axes[0].step(time * 1e9, (code >> 5) + 1 + (code & 31) / 13.5, where="post", lw=0.8)
-    axes[0].set_ylabel("C + F/13.5")
+    axes[0].step(time * 1e9, (code >> 5) + 1 + (code & 31) / args.k, where="post", lw=0.8)
+    axes[0].set_ylabel(f"C + F/{args.k:g}")
     axes[1].plot(fb * 1e9, error * 1e12, ".", ms=2)
     axes[1].set_ylabel("fb - ref (ps)")
     axes[2].plot(kept * 1e9, (shift - period / 4) * 1e12, ".", ms=2, label="rising")
@@ -57,7 +59,7 @@ def main():
         axis.grid(alpha=0.3)
         if lock_from is not None:
             axis.axvline(lock_from * 1e9, color="k", lw=0.8, ls="--")
-    figure.suptitle(f"segtap closed loop, 400 MHz, {args.run.name}; made by doc/plots/lock_transient.py", fontsize=9)
+    figure.suptitle(f"segtap closed loop, 400 MHz, {args.title or args.run.name}; made by doc/plots/lock_transient.py", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
     print(f"wrote {args.out}")
