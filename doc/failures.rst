@@ -435,3 +435,20 @@ the cold start are left to the behavioural model.
    bench therefore prints the start error it measured over the logic
    cycle after the hand-over (``phase_error_ps``) and gives that error to
    the model, which trims its master path to start from it.
+
+12.5 The line probe's operating point failed at the slow corner
+   Cause: the probe deck of the preset search has no bias presets, and
+   its operating point stopped on npn13G2 Q1 of the bias at the slow
+   corner (2026-12-21, second-cut bias), as the loop deck did in section
+   6.6. Fix: a probe whose operating point fails runs again with every
+   bias node preset to the operating point of the bias alone at its band.
+   The presets cost 16 s of source stepping a probe at the typical
+   corner, so they are not used first.
+
+12.6 K outside the logic's range on a mixed cut
+   With the second-cut cell and a fine stage that had not yet followed
+   it, tau/delta came to 22 steps at the typical corner and 16.8 at the
+   slow corner, beyond the 15.75 that SLAVE holds. The bench holds the K
+   it writes to 10 to 15.75 steps and says so on its error output, and
+   prints tau/delta beside the logic's K, so a K outside the range shows
+   in ``k_measured``.
