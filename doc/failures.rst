@@ -240,11 +240,109 @@ project.
    yet traced: a fine-stage bench of the step at each code is needed. The
    quarter errors at tt and ff (+7.3 and -12.6 ps) include its effect.
 
-.. ---------------------------------------------------------------- model
+7 Bias and delay cell, second cut
+=================================
+
+The second cut was designed with hand-run scratch decks (ideal currents
+into bias-unit diodes for the cell, the bias netlist for the DAC) and then
+with the ``bias`` and ``drift`` benches, all on 2026-12-21.
+
+7.1 The first cut's cell delay did not follow the starving current
+   Cause: the starving devices were 16u to 20u wide at 0.5 um, and the node
+   between a starving device and its switch held enough charge that the
+   output took a large part of its swing from it at once. The delay went as
+   about I^-0.56, the bands spanned only 1.9 in delay, and the fixed-current
+   temperature coefficient moved with process (finding F7). Fix: starving
+   devices of short fingers in bias units (4.8u/0.2u P, 4u/0.52u N, four
+   fingers), so the charge of that node is small and the compensated
+   current needs to fall only a little with temperature.
+
+7.2 The band steps came out at 1.21 instead of 1.28
+   Cause: MD5 has its drain on ``vp`` while MD3 is a diode, and with the
+   mirrors shortened from 4 um to 1 um (for a fast ``nd``) their output
+   conductance compressed each segment ratio. The first sizing, at the
+   nominal ratios, gave steps of 1.20 to 1.29 and a span of 4.1 (tt). Fix:
+   the segments are drawn 8 to 30% above the nominal ratios, which gives
+   steps of 1.27 to 1.30 and a span of 5.8 to 6.0 at the three corners.
+
+7.3 A band step took 59 ns at tt
+   Cause: the ``vn`` diode was four units fed from a four-unit copy of
+   ``vp``, so the two poles were in series, and the NMOS units lengthened
+   to 0.52 um for mismatch (section 7.7) doubled the gate load on ``vn``.
+   The jump from band 0 to band 7
+   took 59 ns and the step from 6 to 7 took 46 ns at tt. Fix: PMOS units
+   at 0.2 um instead of 0.26 um (a higher transition frequency of the
+   ``vp`` diode), the ``vn`` diode fed at 1.75 I_band into eight units,
+   and the decoupling capacitors cut from 0.25 to 0.1 pF. The jump then
+   took 38 ns at tt and 49 ns at ss.
+
+7.4 The NMOS units lost their headroom at band 0 on the slow corner
+   Cause: NMOS units of 0.5u/0.52u put ``vn`` at 0.86 V at band 0 (ss), so
+   MO2, which feeds the ``vn`` diode, left saturation, and the band 0 step
+   fell to 1.20. Fix: NMOS units of 1u/0.52u.
+
+7.5 The slowest band's falling edges at ff missed 229 ps
+   Cause: with the ``vn`` diode fed at twice I_band the NMOS side carried
+   17% more than the PMOS side at band 7 (ff), so tau was 238 ps rising and
+   226 ps falling. Fix: MO2 of seven units instead of eight, which gives
+   246 and 240 ps.
+
+7.6 A temperature set with option temp was ignored
+   Cause: a scratch sweep that ran ``option temp=...``, ``alterparam`` and
+   ``reset`` in a control block gave equal delays at every temperature.
+   Without the ``reset``, ``option temp`` takes effect (checked on the VBE
+   of an npn13G2 and the gate voltage of a PMOS diode). Fix: the drift bench
+   sets ``option temp`` without a reset, in one deck for each temperature.
+
+7.7 Four-cell mismatch misses its budget (open)
+   Cause: the NMOS starving devices (sigma VT of 3.9 mV um over a small
+   area, at a high gm/I) set most of the cell's mismatch. The four-cell
+   sigma budget is 4.8 ps. Three attempts, 16 seeds each at 60 uA and
+   400 MHz (tt, ``mos_tt_mismatch``), rising and falling:
+
+   ============================================ ============ ============
+   Cell                                         Rising       Falling
+   ============================================ ============ ============
+   first sizing, NMOS units 0.5u/0.26u          11.1 ps      14.4 ps
+   attempt 1: NMOS units 1u/0.52u               8.5 ps       6.8 ps
+   attempt 2: NMOS units 0.5u/0.52u             8.8 ps       7.2 ps
+   attempt 3: attempt 1 and switches 1u/0.26u   10.7 ps      11.6 ps
+   drawn cell (PMOS units 0.2 um), 20 seeds      8.5 ps       7.6 ps
+   drawn cell, PMOS starving 4x area            8.0 ps       7.4 ps
+   ============================================ ============ ============
+
+   Attempt 1 is kept. Attempt 3 slowed the cell by 40% and raised the sigma
+   with it. A larger starving area slows the band step at the same diode
+   current (section 7.3), so the remaining factor needs more diode current
+   or a buffer on ``vp`` and ``vn``.
+
+7.8 The band current rises with supply (open)
+   Cause: MD5 has its drain on ``vp`` and MO2 its drain on ``vn``, and both
+   follow ``vdd``, so their output conductance adds 60 to 90 %/V. The cell
+   delay then falls about 0.22 ps/mV a cell at ss, band 0. An operating
+   point at tt, band 2, 1.17 and 1.23 V split it: MD5 and MD6 together
+   +40 %/V, MO2 another +18 %/V on the ``vn`` side, and a starving device's
+   own drain voltage the rest. A cascode on MD5 has no headroom at band 0
+   on the slow corner (``vp`` at 0.31 V); a diode MD3 whose drain follows
+   ``vp`` would remove the largest term.
+
+7.9 The PTAT share that suits tt overcompensates ff
+   Cause: with the strongly starved cell the delay at a fixed current still
+   falls with temperature, by 4% at tt (band 4) and less at ff (band 6), so
+   a share that holds tt still makes the ff delay rise. Drift on the chosen
+   band, compensated: 33% gave 4.66% tt, 0.98% ss and 2.27% ff; 22% gave
+   0.70% tt and 4.60% ff. Fix: a share of 27% (R1b of 10.0 kohm), chosen
+   once for every corner, which gives 1.72% at tt, 0.63% at ss and 2.05%
+   at ff.
+
+7.10 The smaller PTAT share sped the slowest band at ff below 229 ps
+   Cause: the share of 27%, with the DAC output raised to restore the band
+   currents at 25 C, raised band 7 at -40 C (ff), and the falling tau fell
+   to 228.4 ps. Fix: MD5 and MD6 4% narrower.
+=======
 
 10 Behavioural model
 =============
-
 
 10.1 Two Verilator libraries in one ngspice run crashed it
    Cause: the logic (``segtap_cosim.so``) and the path model were first
@@ -426,105 +524,6 @@ the cold start are left to the behavioural model.
    bias at its operating point with no pre-settling under a switching
    line.
 
-10.9 Path edges from d_cosim fell behind above 1 GHz
-   Cause: d_cosim takes one output change of its library a call, and is
-   called once a step. With ``ref``, ``fb`` and the strobe as outputs, six
-   changes a period came faster than the 100 ps steps at 1.2 GHz, so the
-   library's time fell behind ngspice's and the edges reached ngspice up to
-   a period late and out of spacing (``ref`` periods of 0.8 to 1.67 ns
-   against 0.833 ns). The detector then read a 3x clock jump as locked at
-   D = 3T, which the harmonic check catches in the fixed model. Fix: the
-   detector's sampling is part of the library, which hands ngspice only its
-   decision (one change a period at most) and writes the path edges to a
-   file (``model_edges.txt``).
-
-7 Bias and delay cell, second cut
-=================================
-
-The second cut was designed with hand-run scratch decks (ideal currents
-into bias-unit diodes for the cell, the bias netlist for the DAC) and then
-with the ``bias`` and ``drift`` benches, all on 2026-12-21.
-
-7.1 The first cut's cell delay did not follow the starving current
-   Cause: the starving devices were 16u to 20u wide at 0.5 um, and the node
-   between a starving device and its switch held enough charge that the
-   output took a large part of its swing from it at once. The delay went as
-   about I^-0.56, the bands spanned only 1.9 in delay, and the fixed-current
-   temperature coefficient moved with process (finding F7). Fix: starving
-   devices of short fingers in bias units (4.8u/0.2u P, 4u/0.52u N, four
-   fingers), so the charge of that node is small and the compensated
-   current needs to fall only a little with temperature.
-
-7.2 The band steps came out at 1.21 instead of 1.28
-   Cause: MD5 has its drain on ``vp`` while MD3 is a diode, and with the
-   mirrors shortened from 4 um to 1 um (for a fast ``nd``) their output
-   conductance compressed each segment ratio. The first sizing, at the
-   nominal ratios, gave steps of 1.20 to 1.29 and a span of 4.1 (tt). Fix:
-   the segments are drawn 8 to 30% above the nominal ratios, which gives
-   steps of 1.27 to 1.30 and a span of 5.8 to 6.0 at the three corners.
-
-7.3 A band step took 59 ns at tt
-   Cause: the ``vn`` diode was four units fed from a four-unit copy of
-   ``vp``, so the two poles were in series, and the NMOS units lengthened
-   to 0.52 um for mismatch (section 7.7) doubled the gate load on ``vn``.
-   The jump from band 0 to band 7
-   took 59 ns and the step from 6 to 7 took 46 ns at tt. Fix: PMOS units
-   at 0.2 um instead of 0.26 um (a higher transition frequency of the
-   ``vp`` diode), the ``vn`` diode fed at 1.75 I_band into eight units,
-   and the decoupling capacitors cut from 0.25 to 0.1 pF. The jump then
-   took 38 ns at tt and 49 ns at ss.
-
-7.4 The NMOS units lost their headroom at band 0 on the slow corner
-   Cause: NMOS units of 0.5u/0.52u put ``vn`` at 0.86 V at band 0 (ss), so
-   MO2, which feeds the ``vn`` diode, left saturation, and the band 0 step
-   fell to 1.20. Fix: NMOS units of 1u/0.52u.
-
-7.5 The slowest band's falling edges at ff missed 229 ps
-   Cause: with the ``vn`` diode fed at twice I_band the NMOS side carried
-   17% more than the PMOS side at band 7 (ff), so tau was 238 ps rising and
-   226 ps falling. Fix: MO2 of seven units instead of eight, which gives
-   246 and 240 ps.
-
-7.6 A temperature set with option temp was ignored
-   Cause: a scratch sweep that ran ``option temp=...``, ``alterparam`` and
-   ``reset`` in a control block gave equal delays at every temperature.
-   Without the ``reset``, ``option temp`` takes effect (checked on the VBE
-   of an npn13G2 and the gate voltage of a PMOS diode). Fix: the drift bench
-   sets ``option temp`` without a reset, in one deck for each temperature.
-
-7.7 Four-cell mismatch misses its budget (open)
-   Cause: the NMOS starving devices (sigma VT of 3.9 mV um over a small
-   area, at a high gm/I) set most of the cell's mismatch. The four-cell
-   sigma budget is 4.8 ps. Three attempts, 16 seeds each at 60 uA and
-   400 MHz (tt, ``mos_tt_mismatch``), rising and falling:
-
-   ============================================ ============ ============
-   Cell                                         Rising       Falling
-   ============================================ ============ ============
-   first sizing, NMOS units 0.5u/0.26u          11.1 ps      14.4 ps
-   attempt 1: NMOS units 1u/0.52u               8.5 ps       6.8 ps
-   attempt 2: NMOS units 0.5u/0.52u             8.8 ps       7.2 ps
-   attempt 3: attempt 1 and switches 1u/0.26u   10.7 ps      11.6 ps
-   drawn cell (PMOS units 0.2 um), 20 seeds      8.5 ps       7.6 ps
-   drawn cell, PMOS starving 4x area            8.0 ps       7.4 ps
-   ============================================ ============ ============
-
-   Attempt 1 is kept. Attempt 3 slowed the cell by 40% and raised the sigma
-   with it. A larger starving area slows the band step at the same diode
-   current (section 7.3), so the remaining factor needs more diode current
-   or a buffer on ``vp`` and ``vn``.
-
-7.8 The band current rises with supply (open)
-   Cause: MD5 has its drain on ``vp`` and MO2 its drain on ``vn``, and both
-   follow ``vdd``, so their output conductance adds 60 to 90 %/V. The cell
-   delay then falls about 0.22 ps/mV a cell at ss, band 0. An operating
-   point at tt, band 2, 1.17 and 1.23 V split it: MD5 and MD6 together
-   +40 %/V, MO2 another +18 %/V on the ``vn`` side, and a starving device's
-   own drain voltage the rest. A cascode on MD5 has no headroom at band 0
-   on the slow corner (``vp`` at 0.31 V); a diode MD3 whose drain follows
-   ``vp`` would remove the largest term.
-
-
 12.4 The start error is larger than the written phase error
    The preset is the lock point of the line probe plus round(100 ps /
    delta) fine steps. At the typical corner on the second cut the probe
@@ -535,23 +534,6 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    bench therefore prints the start error it measured over the logic
    cycle after the hand-over (``phase_error_ps``) and gives that error to
    the model, which trims its master path to start from it.
-
-
-
-7.9 The PTAT share that suits tt overcompensates ff
-   Cause: with the strongly starved cell the delay at a fixed current still
-   falls with temperature, by 4% at tt (band 4) and less at ff (band 6), so
-   a share that holds tt still makes the ff delay rise. Drift on the chosen
-   band, compensated: 33% gave 4.66% tt, 0.98% ss and 2.27% ff; 22% gave
-   0.70% tt and 4.60% ff. Fix: a share of 27% (R1b of 10.0 kohm), chosen
-   once for every corner, which gives 1.72% at tt, 0.63% at ss and 2.05%
-   at ff.
-
-7.10 The smaller PTAT share sped the slowest band at ff below 229 ps
-   Cause: the share of 27%, with the DAC output raised to restore the band
-   currents at 25 C, raised band 7 at -40 C (ff), and the falling tau fell
-   to 228.4 ps. Fix: MD5 and MD6 4% narrower.
-=======
 
 12.5 The line probe's operating point failed at the slow corner
    Cause: the probe deck of the preset search has no bias presets, and
