@@ -240,10 +240,109 @@ project.
    yet traced: a fine-stage bench of the step at each code is needed. The
    quarter errors at tt and ff (+7.3 and -12.6 ps) include its effect.
 
-.. ---------------------------------------------------------------- model
+7 Bias and delay cell, second cut
+=================================
+
+The second cut was designed with hand-run scratch decks (ideal currents
+into bias-unit diodes for the cell, the bias netlist for the DAC) and then
+with the ``bias`` and ``drift`` benches, all on 2026-12-21.
+
+7.1 The first cut's cell delay did not follow the starving current
+   Cause: the starving devices were 16u to 20u wide at 0.5 um, and the node
+   between a starving device and its switch held enough charge that the
+   output took a large part of its swing from it at once. The delay went as
+   about I^-0.56, the bands spanned only 1.9 in delay, and the fixed-current
+   temperature coefficient moved with process (finding F7). Fix: starving
+   devices of short fingers in bias units (4.8u/0.2u P, 4u/0.52u N, four
+   fingers), so the charge of that node is small and the compensated
+   current needs to fall only a little with temperature.
+
+7.2 The band steps came out at 1.21 instead of 1.28
+   Cause: MD5 has its drain on ``vp`` while MD3 is a diode, and with the
+   mirrors shortened from 4 um to 1 um (for a fast ``nd``) their output
+   conductance compressed each segment ratio. The first sizing, at the
+   nominal ratios, gave steps of 1.20 to 1.29 and a span of 4.1 (tt). Fix:
+   the segments are drawn 8 to 30% above the nominal ratios, which gives
+   steps of 1.27 to 1.30 and a span of 5.8 to 6.0 at the three corners.
+
+7.3 A band step took 59 ns at tt
+   Cause: the ``vn`` diode was four units fed from a four-unit copy of
+   ``vp``, so the two poles were in series, and the NMOS units lengthened
+   to 0.52 um for mismatch (section 7.7) doubled the gate load on ``vn``.
+   The jump from band 0 to band 7
+   took 59 ns and the step from 6 to 7 took 46 ns at tt. Fix: PMOS units
+   at 0.2 um instead of 0.26 um (a higher transition frequency of the
+   ``vp`` diode), the ``vn`` diode fed at 1.75 I_band into eight units,
+   and the decoupling capacitors cut from 0.25 to 0.1 pF. The jump then
+   took 38 ns at tt and 49 ns at ss.
+
+7.4 The NMOS units lost their headroom at band 0 on the slow corner
+   Cause: NMOS units of 0.5u/0.52u put ``vn`` at 0.86 V at band 0 (ss), so
+   MO2, which feeds the ``vn`` diode, left saturation, and the band 0 step
+   fell to 1.20. Fix: NMOS units of 1u/0.52u.
+
+7.5 The slowest band's falling edges at ff missed 229 ps
+   Cause: with the ``vn`` diode fed at twice I_band the NMOS side carried
+   17% more than the PMOS side at band 7 (ff), so tau was 238 ps rising and
+   226 ps falling. Fix: MO2 of seven units instead of eight, which gives
+   246 and 240 ps.
+
+7.6 A temperature set with option temp was ignored
+   Cause: a scratch sweep that ran ``option temp=...``, ``alterparam`` and
+   ``reset`` in a control block gave equal delays at every temperature.
+   Without the ``reset``, ``option temp`` takes effect (checked on the VBE
+   of an npn13G2 and the gate voltage of a PMOS diode). Fix: the drift bench
+   sets ``option temp`` without a reset, in one deck for each temperature.
+
+7.7 Four-cell mismatch misses its budget (open)
+   Cause: the NMOS starving devices (sigma VT of 3.9 mV um over a small
+   area, at a high gm/I) set most of the cell's mismatch. The four-cell
+   sigma budget is 4.8 ps. Three attempts, 16 seeds each at 60 uA and
+   400 MHz (tt, ``mos_tt_mismatch``), rising and falling:
+
+   ============================================ ============ ============
+   Cell                                         Rising       Falling
+   ============================================ ============ ============
+   first sizing, NMOS units 0.5u/0.26u          11.1 ps      14.4 ps
+   attempt 1: NMOS units 1u/0.52u               8.5 ps       6.8 ps
+   attempt 2: NMOS units 0.5u/0.52u             8.8 ps       7.2 ps
+   attempt 3: attempt 1 and switches 1u/0.26u   10.7 ps      11.6 ps
+   drawn cell (PMOS units 0.2 um), 20 seeds      8.5 ps       7.6 ps
+   drawn cell, PMOS starving 4x area            8.0 ps       7.4 ps
+   ============================================ ============ ============
+
+   Attempt 1 is kept. Attempt 3 slowed the cell by 40% and raised the sigma
+   with it. A larger starving area slows the band step at the same diode
+   current (section 7.3), so the remaining factor needs more diode current
+   or a buffer on ``vp`` and ``vn``.
+
+7.8 The band current rises with supply (open)
+   Cause: MD5 has its drain on ``vp`` and MO2 its drain on ``vn``, and both
+   follow ``vdd``, so their output conductance adds 60 to 90 %/V. The cell
+   delay then falls about 0.22 ps/mV a cell at ss, band 0. An operating
+   point at tt, band 2, 1.17 and 1.23 V split it: MD5 and MD6 together
+   +40 %/V, MO2 another +18 %/V on the ``vn`` side, and a starving device's
+   own drain voltage the rest. A cascode on MD5 has no headroom at band 0
+   on the slow corner (``vp`` at 0.31 V); a diode MD3 whose drain follows
+   ``vp`` would remove the largest term.
+
+7.9 The PTAT share that suits tt overcompensates ff
+   Cause: with the strongly starved cell the delay at a fixed current still
+   falls with temperature, by 4% at tt (band 4) and less at ff (band 6), so
+   a share that holds tt still makes the ff delay rise. Drift on the chosen
+   band, compensated: 33% gave 4.66% tt, 0.98% ss and 2.27% ff; 22% gave
+   0.70% tt and 4.60% ff. Fix: a share of 27% (R1b of 10.0 kohm), chosen
+   once for every corner, which gives 1.72% at tt, 0.63% at ss and 2.05%
+   at ff.
+
+7.10 The smaller PTAT share sped the slowest band at ff below 229 ps
+   Cause: the share of 27%, with the DAC output raised to restore the band
+   currents at 25 C, raised band 7 at -40 C (ff), and the falling tau fell
+   to 228.4 ps. Fix: MD5 and MD6 4% narrower.
+=======
 
 10 Behavioural model
-====================
+=============
 
 10.1 Two Verilator libraries in one ngspice run crashed it
    Cause: the logic (``segtap_cosim.so``) and the path model were first
@@ -310,7 +409,7 @@ project.
    after 32 cycles, and the model cycled through CAL_FAIL with no lock at
    300 and 400 MHz (run ``model``, typical corner, 2026-12-21). Fix: the
    second-cut fine stage (branch ``path``), with which the model's probe
-   gives K of 11 to 15 on band 0 at the three corners.
+   gives K of 12.9 to 15.0 on band 0 at the three corners.
 
 10.9 Path edges from d_cosim fell behind above 1 GHz
    Cause: d_cosim takes one output change of its library a call, and is
@@ -337,3 +436,132 @@ project.
    that would lose a short pulse too; the model then keeps the pulse, which
    is a limit of the model noted in its document.
 
+11 Logic, second cut
+====================
+
+Each entry is a failure of the logic met in its bench on the loop model
+(``make logic-bench``, ``make logic-sweep``) or in the review of the first
+cut, with its cause and fix.
+
+11.1 Calibration from a preset reads K a whole step off (open, listed)
+   The cases R5_preset_plus4 and R5_preset_minus4 preset the loop without K
+   and get K 13.00 for a tau/delta of 13.50. Traced: the first window at
+   tap 14 holds codes 16 and 17 around the lock point 16.59 and the second
+   at tap 15 codes 3 and 4 around 3.09, so K is (132 - 28)/8 = 13.00. The
+   arithmetic is exact. A noiseless detector dithers evenly between the two
+   codes around each lock point, so two windows one tap apart resolve K to
+   a whole step. Windows two taps apart would halve that, but the fine
+   range holds them for few lock points only. Fix for the transistor loop:
+   OVERRIDE carries K (bit 2, bits 8:3), and a preset with K enters lock
+   detection with no calibration (cases preset_k, lock 19 to 31 cycles
+   after the write). The two cases stay listed misses.
+
+11.2 The preset band reached the outputs about 40 ns after reset
+   Cause: register writes in the two cycles after the reset release were
+   lost behind the sequencer's synchroniser, so the loop bench wrote MCODE,
+   force and preset from the third edge, and band 0 drove the bias until
+   then (section 6.2). Fix: the register file is released by ``rst_n``
+   itself, and a preset written during the synchroniser is kept and taken
+   at the third edge. MCODE at the first edge and OVERRIDE at the second put
+   band, codes and K out after the third (case preset_k_at_reset).
+
+11.3 A clock at two or three times its rate was tracked at 2T or 3T
+   Cause: once tracking began, nothing checked the harmonic, and the carry
+   rule never fired because the code stayed in taps 9 to 16 (review finding
+   F9). Fix: a probe of 11/16 of the master delay every 1024 cycles in
+   lock, which samples early only at D = T, and a restart of the search
+   when it samples late. The six F9_jump cases end locked at D = T or with
+   the range flag after one probe.
+
+11.4 A dead detector line left the loop stopped for good
+   Cause: a detector output held for 140 cycles or more drove the code to
+   an end, the search then failed and NO_RANGE waited for a restart through
+   CTRL (review finding F10). Fix: with auto relock on, NO_RANGE and
+   CAL_FAIL start the search again after 32 cycles, and the range flag
+   clears when a band is accepted. In the ten F10_stuck cases (8 to 600
+   cycles) lock holds up to 40 cycles and returns 107 to 149 cycles after
+   recovery where it was lost.
+
+11.5 A new interval waited for the old one to run out
+   Cause: the interval counter was reloaded only at an update, so a return
+   from k = 15 to 0 acted up to 32767 cycles later (by reading the first-cut
+   RTL). The review also saw the 6-bit tally wrap with the master running
+   through a long interval (finding F11). On this RTL the bench could not
+   make the master run through one, because it is gated at k of 5 and more
+   in compensated mode and fallback mode updates every cycle. Fix: a write of
+   INTERVAL makes the next cycle an update, and only the last 31 cycles
+   before an update vote, so the tally cannot wrap. Cases F11_k15_to_k0,
+   F11_k15_running and F11_k15_asleep move toward T, one step at a time.
+
+12 Loop bench from preset
+=========================
+
+The ``loop`` bench starts at the preset band with the codes of the lock
+point plus a phase error of 100 ps. The band search, the K calibration and
+the cold start are left to the behavioural model.
+
+12.1 The logic leaves reset at band 0, which undoes any bias preset
+   Cause: a run from reset passes through band 0 before the preset write,
+   and in the first cut that band step took 150 to 250 ns to settle
+   (section 6.2). Fix: the logic is brought to its preset state by a
+   set-up table of its own (reset, the register writes and four idle
+   cycles on a 0.25 ns set-up clock) in the first 3 ns, while d_dlatch
+   models hold every analog-side output of the logic at the values that
+   a run of the logic alone through the same table gave. A d_dff on the
+   falling edge of clk_logic arms the hand-over, after which the logic
+   runs on clk_logic and the latches are transparent. Both code
+   registers start with those codes by ``.ic`` on each bit's output,
+   keeper and master node, and the bias nodes start at the operating
+   point of the preset band. The detector input of the logic is held low
+   until the hand-over, so the run of the logic alone and the loop deck
+   see the same inputs.
+
+12.2 The logic alone read its outputs before the preset reached them
+   Cause: d_cosim hands its outputs on 1 ns after the Verilog event unless
+   told otherwise, longer than the 0.25 ns set-up cycle, so the outputs
+   read at the end of the table were those of the force write: K at its
+   reset value and the slave code at 0. Fix: ``delay`` of the d_cosim
+   model is set to 100 ps, twice the maximum step, in both decks.
+
+12.3 The first-cut bias drifts under switching
+   Cause: the bias nodes start at the operating point of the bias alone,
+   and a switching line pulls them away with a time constant of about
+   45 ns. A line probe of band 5 at the typical corner, run by hand over
+   150 ns, gave ``vp`` 5 mV up, ``vn`` 5 mV down and D16 117 ps longer at
+   the end than after the first periods. In the ``loop`` run at the
+   typical corner on the first cut (2026-12-21), the fb error rose from
+   117 ps after the hand-over to 146 ps at 46 ns while the code moved one
+   step, and lock was not reached in 255 ns. A settled probe of 150 ns
+   costs 178 s of CPU and cannot fit the budget. Fix: the second-cut
+   bias. With it the fb error stayed within 121 to 138 ps while the code
+   was held for 25 ns at the typical corner, so the bench presets the
+   bias at its operating point with no pre-settling under a switching
+   line.
+
+12.4 The start error is larger than the written phase error
+   The preset is the lock point of the line probe plus round(100 ps /
+   delta) fine steps. At the typical corner on the second cut the probe
+   put the lock point at fine 3 of tap 13, while the loop locked between
+   fine 0 and 1, so the logic started from 128 ps (six steps of 16 ps
+   written). The probe loads each fine stage with two strobe buffers,
+   while the loop's fb carries the detector and one dummy buffer. The
+   bench therefore prints the start error it measured over the logic
+   cycle after the hand-over (``phase_error_ps``) and gives that error to
+   the model, which trims its master path to start from it.
+
+12.5 The line probe's operating point failed at the slow corner
+   Cause: the probe deck of the preset search has no bias presets, and
+   its operating point stopped on npn13G2 Q1 of the bias at the slow
+   corner (2026-12-21, second-cut bias), as the loop deck did in section
+   6.6. Fix: a probe whose operating point fails runs again with every
+   bias node preset to the operating point of the bias alone at its band.
+   The presets cost 16 s of source stepping a probe at the typical
+   corner, so they are not used first.
+
+12.6 K outside the logic's range on a mixed cut
+   With the second-cut cell and a fine stage that had not yet followed
+   it, tau/delta came to 22 steps at the typical corner and 16.8 at the
+   slow corner, beyond the 15.75 that SLAVE holds. The bench holds the K
+   it writes to 10 to 15.75 steps and says so on its error output, and
+   prints tau/delta beside the logic's K, so a K outside the range shows
+   in ``k_measured``.
