@@ -108,13 +108,18 @@ def at_period(loop, changes, period):
 
 def lockable_range(loop, figures):
     """Lowest and highest clock that the model locks from reset at D = T, by bisection on
-    the logarithm of the frequency from the range ends that lock, to RANGE_STEPS halvings."""
+    the logarithm of the frequency, to RANGE_STEPS halvings. Each end starts from a range
+    end that locks (300 or 533 MHz) and from the limit beyond it, or the other range end
+    where that one does not lock."""
     found = {}
-    for name, locked, outside in (("low", 300, RANGE_LOW), ("high", 533, RANGE_HIGH)):
-        if not figures.get(f"locked_{locked}"):
+    low_locks, high_locks = figures.get("locked_300") == 1, figures.get("locked_533") == 1
+    for name, inside, beyond in (("low", 300 if low_locks else 533 if high_locks else None,
+                                  RANGE_LOW if low_locks else 300),
+                                 ("high", 533 if high_locks else 300 if low_locks else None,
+                                  RANGE_HIGH if high_locks else 533)):
+        if inside is None:
             continue
-        inside = locked * 1e6
-        beyond = outside * 1e6
+        inside, beyond = inside * 1e6, beyond * 1e6
         for _ in range(RANGE_STEPS):
             middle = np.sqrt(inside * beyond)
             changes, result = loop.cold(middle)
