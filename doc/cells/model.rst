@@ -176,7 +176,7 @@ analysis.
 The planted fault ``bias_band2_switch_tied`` (``tests/faults/``) wires the
 gate of the bias's band2 switch to ``vdd``, so bands 4 to 7 repeat bands 0
 to 3. Run on a copy of the project, it turned ``locked_300`` to 0 (with the
-range flag) at tt (first second cut, 2026-12-21) and at ff (the cut of the
+range flag) at tt (core e19e8d4, path efb27c0, 2026-12-21) and at ff (the cut of the
 table), where 300 MHz needs bands 4 to 6.
 
 4 Use by the loop bench
