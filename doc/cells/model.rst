@@ -116,6 +116,9 @@ cold start      400 MHz from reset: ``lock_time_us``, from reset release to lock
 range           300 and 533 MHz: ``locked_300``, ``locked_533``, ``range_300``,
                 ``range_533`` (the flag raised at any time); 250 and 650 MHz: ``flag_250``,
                 ``flag_650`` (the flag at the end)
+lockable range  bisection on the clock (four halvings) from a range end that locks:
+                ``range_low_mhz``, ``range_high_mhz``, the lowest and highest clock
+                that ends locked at D = T
 period step     locked at 400 MHz, the period steps by +100 ps and 200 logic cycles later back:
                 ``step_longest_run`` (master moves in one direction), ``step_losses``
 sleep           locked, compensated, interval exponent k = 4 for 32 intervals and k = 15
@@ -186,7 +189,9 @@ table), where 300 MHz needs bands 4 to 6.
 settling time from the transistor run's start. The model starts with the
 bias settled on the preset band, the code registers at the preset, and the
 logic clocked through the loop bench's own set-up table with hand-over on a
-falling ``clk_logic``. The master path is trimmed so that the preset lies
-the same phase error from the lock point as on transistors. Settle is the
+falling ``clk_logic``. Of the divider's four phases the one whose hand-over
+lies nearest the transistor run's is kept. The master path is trimmed so
+that the preset lies the same phase error from the lock point as on
+transistors. Settle is the
 time to the first ``fb`` edge after which the error stays within two fine
 steps to the end, with four edges after it.
