@@ -212,13 +212,11 @@ def summary(changes, start=RESET_END):
     """Lock time from start, lock at the end, range flag at the end, and lock losses after the
     first lock."""
     rises, falls = lock_edges(changes)
-    end = max(changes["ref"][-1] if changes["ref"].size else 0.0, start)
     first = rises[rises > start]
     return {"lock_time": float(first[0] - start) if first.size else None,
             "locked": int(model_measure.level_at(changes["lock"], np.inf) == 1),
             "range": int(model_measure.level_at(changes["out_of_range"], np.inf) == 1),
-            "losses": int(np.count_nonzero(falls > first[0])) if first.size else 0,
-            "end": end}
+            "losses": int(np.count_nonzero(falls > first[0])) if first.size else 0}
 
 
 def final_state(changes):

@@ -148,15 +148,6 @@ def settle_time(ref, fb, start, tolerance, following=4):
     return float(fb[outside[-1] + 1] - start)
 
 
-def positions(coarse, fine, k):
-    """Master position in fine steps from tap codes (C-1) and fine codes: (C-1)*K + F."""
-    coarse = np.asarray(coarse, dtype=float)
-    fine = np.asarray(fine, dtype=float)
-    if k <= 0:
-        raise MeasureError("K must be positive")
-    return coarse * k + fine
-
-
 def longest_run(values):
     """Most consecutive moves of a sequence in one direction (repeats are not moves)."""
     steps = np.diff(np.asarray(values, dtype=float))

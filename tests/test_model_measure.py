@@ -128,12 +128,6 @@ def test_longest_run():
     assert model_measure.longest_run([3, 3, 3]) == 0
 
 
-def test_positions():
-    assert model_measure.positions([15, 14], [0, 13], 13.5) == pytest.approx([202.5, 202.0])
-    with pytest.raises(MeasureError):
-        model_measure.positions([1], [1], 0)
-
-
 # ---------------------------------------------------------------- edge log
 
 def test_edge_log(tmp_path):
