@@ -381,6 +381,27 @@ cut, with its cause and fix.
    before an update vote, so the tally cannot wrap. Cases F11_k15_to_k0,
    F11_k15_running and F11_k15_asleep move toward T, one step at a time.
 
+11.6 A clock jump of 1.6 to 1.78 in lock walks the master to 2T
+   The review of the second cut found that the detector reads D and D + T
+   alike, so after a jump of 1.6 to 1.78 the master samples early and
+   walks up to 2T. Confirmed on the loop model: on the fast table with
+   band 7 at 240 ps and K 13, locked at 300 MHz (tap 12, F 24.6), a jump
+   to 533 MHz walks the tracked delay to 2.007T in runs of 23 updates
+   against the limit of 34, with no carry past tap 16 and no loss of lock
+   (case S2_jump_ff_300_r178). A jump to 480 MHz ends its first run at the
+   limit, and the fine search of the relock then finds 2T again
+   (S2_jump_ff_300_r160). Probes at fixed tap offsets below the lock code
+   would pass at 2T. The RTL probe is not such a probe: it is 11/16 of the
+   lock delay ``C*K + F``, which sits at 0.69T for D = T and 1.38T for
+   D = 2T, so the first probe after the walk samples late and the search
+   starts again. The three S2_jump cases end locked at D = T (D/T 0.995
+   to 1.007), and sweep_harmonic (432 runs with jumps of 1.6, 1.78, 2 and
+   3) has no miss. No fix was needed. The probe is taken outside tracking,
+   so none of its samples votes (0 in both benches) and the slave block
+   average is cleared across it (no slave code change over the probes at
+   a steady clock in sweep_harmonic). Note that the walk to 2T is caught
+   only at the next probe, up to 1024 cycles after lock.
+
 12 Loop bench from preset
 =========================
 

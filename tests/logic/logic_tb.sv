@@ -142,6 +142,16 @@ module logic_tb;
     end
   end
 
+  // Votes and slave updates taken from a harmonic probe code. A vote at
+  // the next edge reflects the code of the cycle before this one.
+  int   probe_votes = 0;
+  logic harmonic_before = 1'b0;
+
+  always @(negedge clk) if (rst_n === 1'b1) begin
+    if (dut.vote_valid && harmonic_before) probe_votes++;
+    harmonic_before = dut.state == 4'd14;
+  end
+
   // ---------------------------------------------------------------- model access
 
   function automatic real tau_now();
@@ -902,6 +912,58 @@ module logic_tb;
                      out_of_range, band));
   endtask
 
+  // S2 clock jump of a ratio below 2 in lock, on the fast corner of the
+  // band table with band 7 at 240 ps and K 13 (lock at 300 MHz on tap 13,
+  // F near 12). The detector reads D and D + T alike, so the loop walks
+  // to 2T unless the harmonic probe catches it.
+  task automatic case_clock_ratio(input real mhz, input real ratio);
+    int  cycles, probes, failed, lock_band, lock_tap, longest_before, votes_before, run_limit;
+    int  losses_before;
+    real lock_fine, top_ratio, now_ratio, error_steps;
+    bit  at_t, flagged, pass;
+    start("typical", mhz, 0.5, 13.5, 131);
+    load_band_table("ff_1p26V_m40C");
+    model.tau_table[7] = 240.0;
+    model.k_table[7]   = 13.0;
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    lock_band = int'(band);
+    lock_tap  = int'(dut.coarse) + 1;
+    lock_fine = (model.period - real'(lock_tap) * tau_now()) / delta_now();
+    run_limit = int'(dut.run_limit);
+    clear_monitors();
+    votes_before = probe_votes;
+    model.period = model.period / ratio;
+    probes    = 0;
+    failed    = 0;
+    top_ratio = 0.0;
+    longest_before = -1;
+    losses_before  = -1;
+    for (int i = 0; i < 2400; i++) begin
+      @(negedge clk);
+      if (dut.state == 4'd14 && dut.probe_done) probes++;
+      if (dut.harmonic_failed) begin
+        failed++;
+        if (longest_before < 0) begin
+          longest_before = longest_run;
+          losses_before  = lock_drops;
+        end
+      end
+      now_ratio = tracked_delay() / model.period;
+      if (failed == 0 && dut.tracking && now_ratio > top_ratio) top_ratio = now_ratio;
+    end
+    error_steps = (master_delay() - model.period) / delta_now();
+    at_t    = lock && !out_of_range && absolute(error_steps) <= 2.0;
+    flagged = out_of_range && !lock;
+    pass = (at_t || flagged) && probe_votes == votes_before;
+    report(pass, $sformatf("S2_jump_ff_%0.0f_r%0.0f", mhz, 100.0 * ratio),
+           $sformatf("band %0d tap %0d lock point %0.1f, %0.0f to %0.0f MHz (D/T %0.3f after the jump): tracked up to D/T %0.3f with runs up to %0d (limit %0d) and %0d lock drops before the first late probe, %0d probes, %0d late, probe votes counted %0d, then lock %0d with D/T %0.3f, out_of_range %0d, band %0d",
+                     lock_band, lock_tap, lock_fine, mhz, mhz * ratio, ratio, top_ratio,
+                     longest_before, run_limit, losses_before, probes, failed,
+                     probe_votes - votes_before,
+                     lock, master_delay() / model.period, out_of_range, band));
+  endtask
+
   // F11 interval back from k = 15 to 0 after a step in the long interval.
   // The new interval must act at once and the first move go toward T.
   task automatic case_interval_return();
@@ -1031,10 +1093,11 @@ module logic_tb;
   // Every sample that the logic counted over the whole bench
   task automatic case_sample_validity();
     report(samples_unreliable == 0 && least_settle_step >= model.step_settle &&
-           least_settle_jump >= model.jump_settle,
+           least_settle_jump >= model.jump_settle && probe_votes == 0,
            "sample_validity",
-           $sformatf("%0d of %0d counted samples unreliable, least bias settling %0d cycles after a one-band step and %0d after a jump",
-                     samples_unreliable, samples_counted, least_settle_step, least_settle_jump));
+           $sformatf("%0d of %0d counted samples unreliable, least bias settling %0d cycles after a one-band step and %0d after a jump, %0d votes from harmonic probe codes",
+                     samples_unreliable, samples_counted, least_settle_step, least_settle_jump,
+                     probe_votes));
   endtask
 
   // ---------------------------------------------------------------- sequence
@@ -1113,6 +1176,9 @@ module logic_tb;
     case_clock_jump("typical", 400.0, 3);
     case_clock_jump("slow", 533.0, 2);
     case_clock_jump("slow", 533.0, 3);
+    case_clock_ratio(300.0, 533.0 / 300.0);
+    case_clock_ratio(300.0, 1.6);
+    case_clock_ratio(333.0, 1.6);
 
     foreach (table_corners[c]) begin
       foreach (frequency_list[f]) case_table(table_corners[c], frequency_list[f]);

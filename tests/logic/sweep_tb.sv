@@ -15,6 +15,7 @@ module sweep_tb;
   real   ratio_list  [2] = '{1.2, 1.25};
   real   k_list      [6] = '{12.0, 12.7, 13.5, 14.3, 15.0, 15.5};
   real   duty_list   [3] = '{0.45, 0.5, 0.55};
+  real   jump_list   [4] = '{1.6, 1.78, 2.0, 3.0};
 
   // ---------------------------------------------------------------- monitors
 
@@ -44,6 +45,15 @@ module sweep_tb;
       if (int'(dut.fine) > calibration_high) calibration_high = int'(dut.fine);
       if (dut.leave_top || dut.leave_bottom) leave_seen = 1'b1;
     end
+  end
+
+  // votes from a harmonic probe code, whose sample the next edge takes
+  int   probe_votes = 0;
+  logic harmonic_before = 1'b0;
+
+  always @(negedge clk) if (rst_n === 1'b1) begin
+    if (dut.vote_valid && harmonic_before) probe_votes++;
+    harmonic_before = dut.state == 4'd14;
   end
 
   // samples counted while the model answers at random
@@ -351,19 +361,28 @@ module sweep_tb;
   int harmonic_relocks   = 0;
   int harmonic_flags     = 0;
 
-  task automatic harmonic(input int corner, input int mhz, input int duty, input int factor);
-    int  cycles, probes;
+  int harmonic_slave_moves = 0;
+
+  task automatic harmonic(input int corner, input int mhz, input int duty, input real factor);
+    int  cycles, probes, slave_moves;
     bit  false_alarm;
+    logic [8:0] slave_before;
     start(corner, 1.2, 1.0e6 / real'(mhz), duty_list[duty], 13.5, harmonic_runs + 19);
     wait_lock(2000, cycles);
     probes = 0;
     false_alarm = 1'b0;
+    repeat (40) @(negedge clk);
+    slave_before = s_code;
+    slave_moves  = 0;
     repeat (1100) begin
       @(negedge clk);
       if (dut.harmonic_failed) false_alarm = 1'b1;
       if (dut.state == 4'd14 && dut.probe_done) probes++;
+      if (s_code != slave_before) slave_moves++;
+      slave_before = s_code;
     end
-    model.period = model.period / real'(factor);
+    harmonic_slave_moves += slave_moves;
+    model.period = model.period / factor;
     repeat (1800) @(negedge clk);
     harmonic_runs++;
     if (false_alarm || probes == 0) harmonic_false++;
@@ -372,7 +391,7 @@ module sweep_tb;
     if (false_alarm || probes == 0 || !((lock && !out_of_range && absolute(error_steps()) <= 2.0) ||
                                         (out_of_range && !lock))) begin
       harmonic_misses++;
-      $display("  harmonic %s %0d MHz duty %0.2f x%0d: %0d probes in lock, false alarm %0d, then lock %0d, D/T %0.3f, flag %0d",
+      $display("  harmonic %s %0d MHz duty %0.2f x%0.2f: %0d probes in lock, false alarm %0d, then lock %0d, D/T %0.3f, flag %0d",
                corner_name[corner], mhz, duty_list[duty], factor, probes, false_alarm, lock,
                model.master_delay(band, m_code) / model.period, out_of_range);
     end
@@ -521,11 +540,12 @@ module sweep_tb;
     for (int corner = 0; corner < 3; corner++)
       for (int mhz = 300; mhz <= 533; mhz += 13)
         for (int duty = 0; duty < 3; duty += 2)
-          for (int factor = 2; factor <= 3; factor++)
-            harmonic(corner, mhz, duty, factor);
-    report(harmonic_misses == 0, "sweep_harmonic",
-           $sformatf("%0d runs, 300 to 533 MHz, duty 45 and 55%%, a probe at D = T then a jump of 2x or 3x: %0d misses, %0d false alarms, %0d locked again at D = T, %0d flagged",
-                     harmonic_runs, harmonic_misses, harmonic_false, harmonic_relocks, harmonic_flags));
+          foreach (jump_list[factor])
+            harmonic(corner, mhz, duty, jump_list[factor]);
+    report(harmonic_misses == 0 && harmonic_slave_moves == 0 && probe_votes == 0, "sweep_harmonic",
+           $sformatf("%0d runs, 300 to 533 MHz, duty 45 and 55%%, a probe at D = T then a jump of 1.6x, 1.78x, 2x or 3x: %0d misses, %0d false alarms, %0d locked again at D = T, %0d flagged, %0d slave code changes over the probes at a steady clock, %0d votes from probe codes",
+                     harmonic_runs, harmonic_misses, harmonic_false, harmonic_relocks, harmonic_flags,
+                     harmonic_slave_moves, probe_votes));
 
     // band table
     for (int corner = 0; corner < 3; corner++)
