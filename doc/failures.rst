@@ -402,6 +402,29 @@ cut, with its cause and fix.
    a steady clock in sweep_harmonic). Note that the walk to 2T is caught
    only at the next probe, up to 1024 cycles after lock.
 
+11.7 K is measured to a whole step, not a quarter step (open, budget)
+   The review of the second cut found that a noiseless bang-bang detector
+   resolves each lock point to ``floor(x)``, so the calibrated K is off by
+   up to a step, and expected a further quarter step from a window that is
+   not a whole number of dither periods and a second rounding in the slave
+   split. The first part is confirmed (11.1, and K errors up to 0.90 in
+   sweep_slave_error over K of 13.7 to 14.4). The other two are refuted on
+   this RTL. The dither at the shortest interval has a period of four
+   updates (two at each code), and a window of eight updates from a
+   reversal holds two whole periods, so every window sum is ``8a + 4``
+   (0 of 51940 windows otherwise). The slave rounds once, ``F_s =
+   round((C*K + F)/4 - C_s*K)`` with ``C_s`` picked by one exact compare,
+   so the mapping error against a quarter of the master's four-update
+   mean in the logic's own K stays at 0.38 steps. The slave error then is
+   ``(K_measured - K)(C/4 - C_s)`` plus the rounding and a quarter of the
+   dither's half step. Measured in sweep_slave_error (6293 presets without
+   K, taps 10 to 16, lock points an eighth of a step apart) it is 0.94
+   steps at most, and in sweep_slave_drift (208 runs, the clock drifting
+   over two coarse steps after lock) 1.17 steps at tap 15, where
+   ``C/4 - C_s`` reaches 0.75. Both stay within 1.25 steps. No fix: the
+   error of K must be budgeted as under one step, not half a step. A
+   preset that carries K, as the transistor loop uses, avoids it.
+
 12 Loop bench from preset
 =========================
 

@@ -397,6 +397,117 @@ module sweep_tb;
     end
   endtask
 
+  // ---------------------------------------------------------------- slave error over crossing positions
+
+  // Presets without K at taps 10 to 16 of band 3, lock points an eighth
+  // of a step apart and K of 13.7 to 14.4, so that the first window sits
+  // at tap C and the second at C - 1. The slave error in steps is the
+  // worst over 40 cycles in lock. The mapping error compares the slave
+  // with a quarter of the master's four-update mean in the logic's own K.
+  real slave_k_list [8] = '{13.7, 13.8, 13.9, 14.0, 14.1, 14.2, 14.3, 14.4};
+
+  int  slave_runs        = 0;
+  int  slave_misses      = 0;
+  int  slave_unbalanced  = 0;
+  int  slave_windows     = 0;
+  real slave_worst       = 0.0;
+  real slave_worst_k     = 0.0;
+  real slave_worst_map   = 0.0;
+  real slave_worst_tap [17];
+  real fine_history [4];
+
+  always @(negedge clk) if (rst_n === 1'b1) begin
+    if (dut.window_done) begin
+      slave_windows++;
+      if (dut.sum_final[2:0] != 3'd4) slave_unbalanced++;
+    end
+    fine_history = '{fine_history[1], fine_history[2], fine_history[3], real'(int'(dut.fine))};
+  end
+
+  function automatic real averaged_mapping_error();
+    real k, mean;
+    k    = real'(int'(dut.k_quarter)) / 4.0;
+    mean = (fine_history[0] + fine_history[1] + fine_history[2] + fine_history[3]) / 4.0;
+    return real'(int'(s_code[8:5]) + 1) * k + real'(int'(s_code[4:0])) -
+           (real'(int'(dut.coarse) + 1) * k + mean) / 4.0;
+  endfunction
+
+  task automatic slave_crossing(input int k, input int tap, input real x);
+    int  cycles, lock_tap;
+    real tau, worst, mapping, error;
+    bit  coarse_moved;
+    start(1, 1.2, 2500.0, 0.5, slave_k_list[k], slave_runs + 23);
+    tau = model.tau_table[3];
+    model.period = real'(tap) * tau + x * tau / slave_k_list[k];
+    repeat (4) @(negedge clk);
+    preset_and_track(3, tap, int'($floor(x)), 400, cycles);
+    repeat (30) @(negedge clk);
+    lock_tap = int'(dut.coarse) + 1;
+    worst    = 0.0;
+    mapping  = 0.0;
+    coarse_moved = 1'b0;
+    repeat (40) begin
+      @(negedge clk);
+      error = slave_error_steps();
+      if (absolute(error) > absolute(worst)) worst = error;
+      if (absolute(averaged_mapping_error()) > absolute(mapping)) mapping = averaged_mapping_error();
+      if (int'(dut.coarse) + 1 != lock_tap) coarse_moved = 1'b1;
+    end
+    slave_runs++;
+    if (absolute(worst) > slave_worst) slave_worst = absolute(worst);
+    if (absolute(k_error()) > slave_worst_k) slave_worst_k = absolute(k_error());
+    if (!coarse_moved && absolute(mapping) > slave_worst_map) slave_worst_map = absolute(mapping);
+    if (absolute(worst) > slave_worst_tap[lock_tap]) slave_worst_tap[lock_tap] = absolute(worst);
+    if (!lock || absolute(worst) > 1.25 || absolute(k_error()) >= 1.0 || absolute(error_steps()) > 2.0) begin
+      slave_misses++;
+      $display("  slave K %0.1f preset tap %0d lock point %0.3f: lock %0d at tap %0d, K error %0.2f, slave error %0.2f steps, mapping %0.2f",
+               slave_k_list[k], tap, x, lock, lock_tap, k_error(), worst, mapping);
+    end
+  endtask
+
+  // The same after lock while the clock drifts by an eighth of a step
+  // every 40 cycles over two coarse steps, up from a preset at tap 14 or
+  // down from tap 16, so that the master tracks through every fine code
+  // of taps 13 to 16 and carries
+  int  drift_runs   = 0;
+  int  drift_misses = 0;
+  real drift_worst  = 0.0;
+  real drift_worst_k = 0.0;
+  real drift_worst_tap [17];
+
+  task automatic slave_drift(input int k, input real x, input real direction);
+    int  cycles, lock_tap, start_tap;
+    real tau, delta, worst, error;
+    start_tap = (direction > 0.0) ? 14 : 16;
+    start(1, 1.2, 2500.0, 0.5, slave_k_list[k], drift_runs + 29);
+    tau   = model.tau_table[3];
+    delta = tau / slave_k_list[k];
+    model.period = real'(start_tap) * tau + x * delta;
+    repeat (4) @(negedge clk);
+    preset_and_track(3, start_tap, int'($floor(x)), 400, cycles);
+    repeat (30) @(negedge clk);
+    worst = 0.0;
+    for (int i = 0; i < int'(16.0 * slave_k_list[k]); i++) begin
+      model.period = model.period + direction * delta / 8.0;
+      repeat (32) @(negedge clk);
+      lock_tap = int'(dut.coarse) + 1;
+      repeat (8) begin
+        @(negedge clk);
+        error = slave_error_steps();
+        if (absolute(error) > absolute(worst)) worst = error;
+        if (absolute(error) > drift_worst_tap[lock_tap]) drift_worst_tap[lock_tap] = absolute(error);
+      end
+    end
+    drift_runs++;
+    if (absolute(worst) > drift_worst) drift_worst = absolute(worst);
+    if (absolute(k_error()) > drift_worst_k) drift_worst_k = absolute(k_error());
+    if (!lock || absolute(worst) > 1.25) begin
+      drift_misses++;
+      $display("  slave drift K %0.1f lock point %0.3f %s: lock %0d, K error %0.2f, worst slave error %0.2f steps",
+               slave_k_list[k], x, direction > 0.0 ? "up" : "down", lock, k_error(), worst);
+    end
+  endtask
+
   // ---------------------------------------------------------------- band table
 
   // Acquisition from reset and presets that carry K on each corner of the
@@ -546,6 +657,29 @@ module sweep_tb;
            $sformatf("%0d runs, 300 to 533 MHz, duty 45 and 55%%, a probe at D = T then a jump of 1.6x, 1.78x, 2x or 3x: %0d misses, %0d false alarms, %0d locked again at D = T, %0d flagged, %0d slave code changes over the probes at a steady clock, %0d votes from probe codes",
                      harmonic_runs, harmonic_misses, harmonic_false, harmonic_relocks, harmonic_flags,
                      harmonic_slave_moves, probe_votes));
+
+    // slave error over crossing positions
+    foreach (slave_worst_tap[t]) slave_worst_tap[t] = 0.0;
+    foreach (slave_k_list[k])
+      for (int tap = 10; tap <= 16; tap++)
+        for (real x = 0.0625; x < slave_k_list[k]; x += 0.125)
+          slave_crossing(k, tap, x);
+    report(slave_misses == 0, "sweep_slave_error",
+           $sformatf("%0d presets without K, K 13.7 to 14.4, taps 10 to 16, lock points an eighth of a step apart: %0d over 1.25 steps, worst slave error %0.2f steps (lock taps 9 to 15: %0.2f %0.2f %0.2f %0.2f %0.2f %0.2f %0.2f), worst K error %0.2f, worst mapping error %0.2f, %0d of %0d windows not two whole dither periods",
+                     slave_runs, slave_misses, slave_worst, slave_worst_tap[9], slave_worst_tap[10],
+                     slave_worst_tap[11], slave_worst_tap[12], slave_worst_tap[13], slave_worst_tap[14],
+                     slave_worst_tap[15], slave_worst_k, slave_worst_map, slave_unbalanced, slave_windows));
+
+    foreach (drift_worst_tap[t]) drift_worst_tap[t] = 0.0;
+    foreach (slave_k_list[k])
+      for (real x = 0.0625; x < slave_k_list[k]; x += 1.125) begin
+        slave_drift(k, x, 1.0);
+        slave_drift(k, x, -1.0);
+      end
+    report(drift_misses == 0, "sweep_slave_drift",
+           $sformatf("%0d presets without K at tap 14 or 16, K 13.7 to 14.4, then the clock drifting over two coarse steps: %0d over 1.25 steps, worst slave error %0.2f steps (lock taps 13 to 15: %0.2f %0.2f %0.2f), worst K error %0.2f",
+                     drift_runs, drift_misses, drift_worst, drift_worst_tap[13], drift_worst_tap[14],
+                     drift_worst_tap[15], drift_worst_k));
 
     // band table
     for (int corner = 0; corner < 3; corner++)
