@@ -425,6 +425,29 @@ cut, with its cause and fix.
    error of K must be budgeted as under one step, not half a step. A
    preset that carries K, as the transistor loop uses, avoids it.
 
+11.8 A wrong decision at fine 31 in the second calibration window failed the calibration
+   The review of the second cut expected the calibration dither to span
+   three codes, so that it reached -1 at tap C for a lock point in the
+   first step and 32 at tap C - 1 for K above 15.0. Refuted on the loop
+   model: the dither holds the two codes around the lock point, and the
+   window never leaves 0 to 31 for lock points 0.0 to 0.95 at K 13.5 and
+   15.3, nor for 14.5 to 15.2 at K 15.3 (cases S4_cross, codes 0 to 17 and
+   14 to 31), nor in 153 runs a tenth of a step apart at K 15.3 in
+   sweep_k_span. Both ends are reached with no margin, though, so one
+   wrong decision steps past an end. In the first window this carries by
+   the reset K and restarts the window one tap away, which measures K
+   afresh (S4_cross_K13.5_x0.30_glitch and S4_cross_K15.3_x0.60_glitch
+   lock with K within 0.5). In the second window it failed the calibration,
+   and case S4_cross_K15.3_x15.20_glitch locked only after CAL_FAIL and a
+   new search, 280 cycles from reset (3.7 us at 300 MHz). Cause: the
+   second window took every step past an end as a failure, although its
+   lock point lies inside the range by construction. Fix: the second
+   window holds the code at the end and waits for the next reversal, at
+   most twice per calibration (the restart count of the first window),
+   and fails on a third. The case now locks after 129 cycles with no
+   calibration failure, and calibration_fail_35 and calibration_fail_7
+   still fail as before.
+
 12 Loop bench from preset
 =========================
 

@@ -745,6 +745,12 @@ module segtap_logic #(
                 settled   <= 1'b0;
                 dir_valid <= 1'b0;
                 run       <= 6'd0;
+              end else if (state == CAL_SECOND && restarts != CAL_RESTARTS) begin
+                // The second window's lock point lies inside the fine range,
+                // so a step past an end is a wrong decision. Hold the code
+                // there and wait for the next reversal.
+                restarts <= restarts + 2'd1;
+                settled  <= 1'b0;
               end else begin
                 state <= CAL_FAIL;
               end

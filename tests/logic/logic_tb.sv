@@ -675,6 +675,50 @@ module logic_tb;
                      cycles, k_register(), model.k_ratio));
   endtask
 
+  // S4 calibration with the lock point in the first step of tap 15 or
+  // near the top for K 15.3, from reset. The dither must stay within 0 to
+  // 31 in both windows. With glitch set, one wrong decision steps the code
+  // past an end: at fine 0 in the first window, which carries and restarts
+  // that window one tap down, or at fine 31 in the second window where the
+  // lock point x + K lies above 30.
+  task automatic case_crossing(input real k_ratio, input real x, input bit glitch);
+    logic [3:0] glitch_state;
+    logic [4:0] glitch_code;
+    int  cycles, restarts;
+    real tau;
+    bit  flipped, failed, pass;
+    start("typical", 400.0, 0.5, k_ratio, 137);
+    tau = model.tau_table[3];
+    model.period = 15.0 * tau + x * tau / k_ratio;
+    clear_monitors();
+    glitch_state = (x + k_ratio >= 30.0) ? 4'd6 : 4'd5;
+    glitch_code  = (x + k_ratio >= 30.0) ? 5'd31 : 5'd0;
+    flipped  = 1'b0;
+    failed   = 1'b0;
+    restarts = 0;
+    cycles   = 0;
+    while (!lock && !out_of_range && cycles < 1500) begin
+      if (glitch && !flipped && dut.state == glitch_state && dut.fine == glitch_code &&
+          dut.code_moved) begin
+        model.flip = 1'b1;
+        flipped    = 1'b1;
+      end
+      @(negedge clk);
+      model.flip = 1'b0;
+      if (dut.calibrating && (dut.leave_top || dut.leave_bottom)) restarts++;
+      if (dut.state == STATE_CAL_FAIL) failed = 1'b1;
+      cycles++;
+    end
+    run_cycles(20);
+    pass = lock && absolute(k_register() - k_ratio) < 1.0 && calibration_low >= 0 &&
+           calibration_high <= 31 && calibration_leaves == (glitch ? 1 : 0) && !failed;
+    report(pass, $sformatf("S4_cross_K%0.1f_x%0.2f%s", k_ratio, x, pick(glitch, "_glitch", "")),
+           $sformatf("lock point %0.2f at tap 15, K %0.2f: fine %0d to %0d in calibration, %0d leaves%s, calibration failed %0d, %0d side probes, lock after %0d cycles, K %0.2f, slave error %0.2f steps",
+                     x, k_ratio, calibration_low, calibration_high, calibration_leaves,
+                     pick(glitch, $sformatf(" (wrong decision given %0d)", flipped), ""),
+                     failed, calibration_probes, cycles, k_register(), slave_error_steps()));
+  endtask
+
   // R9 model K a step away from the reset value
   task automatic case_k_error(input real k_ratio);
     int  cycles;
@@ -1151,6 +1195,19 @@ module logic_tb;
     case_k_span(1.25, 0);
     case_k_span(15.25, 14);
     case_k_span(15.75, 14);
+
+    case_crossing(13.5, 0.0, 1'b0);
+    case_crossing(13.5, 0.3, 1'b0);
+    case_crossing(13.5, 0.6, 1'b0);
+    case_crossing(13.5, 0.95, 1'b0);
+    case_crossing(15.3, 0.3, 1'b0);
+    case_crossing(15.3, 0.95, 1'b0);
+    case_crossing(15.3, 14.5, 1'b0);
+    case_crossing(15.3, 14.95, 1'b0);
+    case_crossing(15.3, 15.2, 1'b0);
+    case_crossing(13.5, 0.3, 1'b1);
+    case_crossing(15.3, 0.6, 1'b1);
+    case_crossing(15.3, 15.2, 1'b1);
 
     case_k_error(12.5);
     case_k_error(14.5);

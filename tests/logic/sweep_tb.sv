@@ -617,8 +617,10 @@ module sweep_tb;
     foreach (k_list[k])
       for (real x = 0.05; x < 31.0; x += 0.25)
         k_span(k_list[k], x, 1'b1);
+    for (real x = 0.02; x < 15.3; x += 0.1)
+      k_span(15.3, x, 1'b0);
     report(span_misses == 0, "sweep_k_span",
-           $sformatf("%0d runs, lock points a quarter step apart, K 12 to 15.5: %0d misses, least distance from an end of the fine range %0d codes, worst K error %0.2f",
+           $sformatf("%0d runs, lock points a quarter step apart for K 12 to 15.5 and a tenth apart for K 15.3: %0d misses, least distance from an end of the fine range %0d codes, worst K error %0.2f",
                      span_runs, span_misses, span_margin, span_worst_k));
 
     // preset and track, 8 steps either side of the lock point
