@@ -419,9 +419,11 @@ cut, with its cause and fix.
    ``(K_measured - K)(C/4 - C_s)`` plus the rounding and a quarter of the
    dither's half step. Measured in sweep_slave_error (6293 presets without
    K, taps 10 to 16, lock points an eighth of a step apart) it is 0.94
-   steps at most, and in sweep_slave_drift (208 runs, the clock drifting
-   over two coarse steps after lock) 1.17 steps at tap 15, where
-   ``C/4 - C_s`` reaches 0.75. Both stay within 1.25 steps. No fix: the
+   steps at most, and in sweep_slave_drift (910 runs with K of 13.05 to
+   14.95 near whole steps, the clock drifting over two coarse steps after
+   lock, K errors up to 0.95) 1.21 steps at tap 15, where ``C/4 - C_s``
+   reaches 0.75. Both stay within 1.25 steps, with little margin at
+   tap 15. No fix: the
    error of K must be budgeted as under one step, not half a step. A
    preset that carries K, as the transistor loop uses, avoids it.
 
@@ -442,9 +444,9 @@ cut, with its cause and fix.
    new search, 280 cycles from reset (3.7 us at 300 MHz). Cause: the
    second window took every step past an end as a failure, although its
    lock point lies inside the range by construction. Fix: the second
-   window holds the code at the end and waits for the next reversal, at
-   most twice per calibration (the restart count of the first window),
-   and fails on a third. The case now locks after 129 cycles with no
+   window holds the code at the end and waits for the next reversal. Two
+   such events are allowed per calibration, counted together with the
+   restarts of the first window, and a third fails it. The case now locks after 129 cycles with no
    calibration failure, and calibration_fail_35 and calibration_fail_7
    still fail as before.
 

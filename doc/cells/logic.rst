@@ -10,7 +10,7 @@ detector decision ``early`` once a cycle and drives the bias band, the mode,
 the master clock gate and the master and slave codes. A code is
 ``{C-1, F}``, with C the tap (1 to 16) and F the fine code (0 to 31), so the
 master delay is ``C*tau + F*delta`` and K is ``tau/delta``. The logic is one
-SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2434 generic
+SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2440 generic
 cells, of which 202 are flip-flops (``make logic-lint``, 2026-12-21).
 
 The power-on reset ``rst_n`` is applied asynchronously to every flop. The
@@ -163,15 +163,20 @@ of 0 and 31 for F of 15.
 
 A fine code that leaves 0 to 31 in the first window, which only a preset
 far from lock or a wrong detector decision can cause, steps over by K and
-starts that window again, twice at most. The calibration fails, and the
-loop enters CAL_FAIL, when the code leaves the fine range in the second
-window, when a third restart would be needed, or when K falls outside 10 to
-16. A K of 16 is kept as 15.75, the most that SLAVE holds. K resets to 13.5.
+starts that window again. In the second window the lock point lies inside
+the range, so a step past an end can only be a wrong decision. The code is
+then held at the end and the window waits for the next reversal. Both
+windows together allow two such events. The calibration fails, and the
+loop enters CAL_FAIL, on a third, or when K falls outside 10 to 16. A K of
+16 is kept as 15.75, the most that SLAVE holds. K resets to 13.5.
 
-Note that a detector without noise resolves each lock point only to the
-nearest step, so the measured K is the integer below or above tau/delta,
-and its error stays below one step. Its effect on the strobe is
-``(K_measured - K)(C/4 - C_s)`` steps.
+At the shortest interval the dither repeats every four updates, two at
+each code, so a window of eight updates holds two whole periods and its
+sum is ``8a + 4``. Note that a detector without noise resolves each lock
+point only to ``floor(x)``, so the measured K is the integer below or above
+tau/delta, and its error stays below one step (0.95 at most in the sweep).
+Its budget must be one step, not half a step. Its effect on the strobe is
+``(K_measured - K)(C/4 - C_s)`` steps (section 1.8).
 
 1.6 Tracking and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -212,7 +217,16 @@ m with the fine code ``r*K/16 + 11F/16``, moved to tap m+1 where it
 exceeds 31. An early probe returns to tracking with a fresh interval. A
 late one drops lock, sets the sticky loss-of-lock bit and starts the band
 search from band 0 (HOLD with auto relock off). The probe leaves band and
-``s_code`` alone, so the strobe does not move.
+``s_code`` alone, so the strobe does not move. Its samples are taken
+outside tracking, so none of them votes, and the slave's block average
+starts again after it.
+
+Because the probe is a fraction of the lock delay and not a fixed tap
+offset below it, it also catches a jump of less than 2x. After a jump of
+1.6 to 1.78 the master samples early and walks to 2T, in runs that can
+stay under the loss-of-lock limit (23 updates against 34 for 300 to
+533 MHz with tau of 240 ps). The next probe then sits at 1.38T and samples
+late. Such a walk is therefore caught within one probe period.
 
 1.8 Slave mapping
 ~~~~~~~~~~~~~~~~~
@@ -224,7 +238,16 @@ quarter is ``q*K + (r*K + F)/4``, and the second term lies below 2K for K
 of 10 or more, so ``C_s`` is q or q+1 after one compare and ``F_s`` is the
 rest rounded to a step. The slave code is loaded at the end of each block,
 and a new K maps the average of the calibration window at the edge that
-sets it. A preset maps its own code at the edge that takes it. The mapping error is at most half a step.
+sets it. A preset maps its own code at the edge that takes it.
+
+``F_s`` is rounded once, from the exact quarter in the logic's own K, so
+the mapping error against a quarter of the four-update mean is at most
+half a step (0.38 in the sweep). The slave error against T/4 adds
+``(K_measured - K)(C/4 - C_s)`` and a quarter of the master's half-step
+dither. The factor ``C/4 - C_s`` lies between -0.25 and 0.75, and is 0.75
+at taps 11 and 15 with F below K. With a K error under one step the slave
+error stays within 1.4 steps. The sweep measured 1.21 steps at most, at
+tap 15 (``sweep_slave_drift``).
 
 1.9 Preset, track and force
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -439,7 +462,7 @@ is a hand table from the plan's budgets and says so in its first lines.
 5.3 Results
 ~~~~~~~~~~~
 
-The results of ``make logic-bench`` (2026-12-21, 98 cases) are listed in
+The results of ``make logic-bench`` (2026-12-21, 113 cases) are listed in
 the following table.
 
 ========================= ====== ==============================================================
@@ -483,6 +506,13 @@ K_span (3)                PASS   K 15.5, lock points 15.25, 0.25 and 1.25 at tap
 K_span_preset (2)         PASS   K 15.5, preset at tap 14 with lock points 15.25 and 15.75, side
                                  probe to tap 13 and tap 15, no leave, K 15.00, lock after 35
                                  and 33 cycles
+S4_cross (9)              PASS   lock points 0.0 to 0.95 at tap 15 for K 13.5 and 15.3, and
+                                 14.5 to 15.2 for K 15.3: calibration codes 0 to 17 and 14 to
+                                 31, no leave, lock after 121 to 127 cycles
+S4_cross glitch (3)       PASS   one wrong decision past an end: at fine 0 in the first window
+                                 (carry and restart, lock after 123 and 131 cycles) and at fine
+                                 31 in the second (code held, lock after 129 cycles), no
+                                 calibration failure, K within 0.5
 R9_k_error (2)            PASS   model K 12.5 and 14.5 measured as 13 and 14, slave error -0.09
                                  and -0.71 steps
 K_resolution (2)          PASS   worst K error 0.50 (K 13.5) and 0.80 (K 13.2) over 12 lock points
@@ -501,6 +531,10 @@ F9_jump (6)               PASS   clock jumps of 2x and 3x in lock from 300, 400 
                                  and 533 MHz (slow table), one harmonic probe each, then lock at
                                  D/T of 0.994 to 0.996 (600, 800 and 900 MHz) or the range flag
                                  (1066, 1200 and 1599 MHz)
+S2_jump (3)               PASS   fast table with band 7 at 240 ps and K 13: 300 to 533 MHz walks
+                                 to 2.007T in runs of 23 (limit 34) with no lock drop, 300 to
+                                 480 MHz to 2.003T, 333 to 533 MHz to 1.87T, then a late probe
+                                 or a loss of lock, and lock at D/T of 0.995 to 1.007
 table (9)                 PASS   band table, three corners at 300, 400 and 533 MHz, right band,
                                  lock in 0.57 to 2.33 us, K error 0.80 at most, slave error 0.73
                                  steps at most
@@ -516,8 +550,9 @@ force                     PASS   codes held for 100 cycles, lock 122 cycles afte
 restart_mode              PASS   restart bit and mode change restart the search, fallback mode
                                  keeps the master running at k = 4
 enable                    PASS   enable 0 gives IDLE with the master off, enable 1 relocks
-sample_validity           PASS   0 of 36354 counted samples unreliable, least bias settling 7
-                                 cycles after a one-band step and 8 after a jump
+sample_validity           PASS   0 of 40301 counted samples unreliable, least bias settling 7
+                                 cycles after a one-band step and 8 after a jump, 0 votes from
+                                 harmonic probe codes
 ========================= ====== ==============================================================
 
 The two R5 cases preset without K and fail on K alone, and are listed
@@ -544,26 +579,35 @@ sweep_acquire         PASS   5616 runs from reset, 3 corners with band steps of 
 sweep_fast_clock      PASS   1804 runs with D16/T of 1.5 to 6 on band 0 of the slow table,
                              band steps of 1.2 and 1.25, duty 45 and 55%. 1792 flagged within
                              30 cycles, 12 locked at D = T (D16/T up to 1.55 at 45%)
-sweep_k_span          PASS   1076 runs with lock points a quarter step apart, K 12 to 15.5,
+sweep_k_span          PASS   1229 runs with lock points a quarter step apart, K 12 to 15.5,
                              from reset and from a preset with the lock point anywhere in 0
-                             to 31. No leave, least distance from an end 0 codes, worst K
-                             error 0.70
+                             to 31, and a tenth apart for K 15.3 from reset. No leave, least
+                             distance from an end 0 codes, worst K error 0.70
 sweep_preset          PASS   11016 runs, presets without K up to 8 steps from lock at taps C
                              and C-1, every run within its cycle budget (least slack 3),
                              worst lock 43 cycles from 4 steps at tap C, 53 in all
 sweep_step            PASS   1188 runs with period steps of 100, 300 and 600 ps, relock every
                              time, no loss of lock and a longest run of 13 on 100 ps steps
-sweep_harmonic        PASS   216 runs, 3 corners, 300 to 533 MHz, duty 45 and 55%: at least
-                             one harmonic probe in lock with no false alarm, then a clock jump
-                             of 2x or 3x, after which 109 locked again at D = T and 107
-                             raised the range flag
+sweep_harmonic        PASS   432 runs, 3 corners, 300 to 533 MHz, duty 45 and 55%: at least
+                             one harmonic probe in lock with no false alarm and no slave code
+                             change, then a clock jump of 1.6x, 1.78x, 2x or 3x, after which
+                             290 locked again at D = T and 142 raised the range flag, 0 votes
+                             from probe codes
+sweep_slave_error     PASS   6293 presets without K at taps 10 to 16, K 13.7 to 14.4, lock
+                             points an eighth of a step apart: worst slave error 0.94 steps
+                             (limit 1.25), worst K error 0.90, worst mapping error 0.38, every
+                             window two whole dither periods
+sweep_slave_drift     PASS   910 presets without K, K 13.05 to 14.95 near whole steps, the
+                             clock then drifting over two coarse steps: worst slave error
+                             1.21 steps at tap 15, 0.97 at tap 14 (limit 1.25), worst K error
+                             0.95
 sweep_table           PASS   702 runs from reset on the band table, 300 to 533 MHz in 3 MHz
                              steps, duty 45, 50 and 55%, worst lock 2.41 us, worst K error
                              0.80
 sweep_table_preset    PASS   1734 presets with K on the band table, up to 8 steps from lock,
                              300 to 533 MHz in 7 MHz steps, worst lock 29 cycles after the
                              write
-sweep_sample_validity PASS   0 of 2913531 counted samples unreliable
+sweep_sample_validity PASS   0 of 7608934 counted samples unreliable
 ===================== ====== =================================================================
 
 The other checks are listed in the following table.

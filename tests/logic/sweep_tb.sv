@@ -468,26 +468,30 @@ module sweep_tb;
   // The same after lock while the clock drifts by an eighth of a step
   // every 40 cycles over two coarse steps, up from a preset at tap 14 or
   // down from tap 16, so that the master tracks through every fine code
-  // of taps 13 to 16 and carries
+  // of taps 13 to 15 and carries. The K values sit near whole steps,
+  // where the calibrated K can be most of a step off.
+  real drift_k_list [12] = '{13.05, 13.1, 13.15, 13.2, 13.85, 13.9, 13.95, 14.05, 14.1, 14.15,
+                             14.9, 14.95};
+
   int  drift_runs   = 0;
   int  drift_misses = 0;
   real drift_worst  = 0.0;
   real drift_worst_k = 0.0;
   real drift_worst_tap [17];
 
-  task automatic slave_drift(input int k, input real x, input real direction);
+  task automatic slave_drift(input real k_ratio, input real x, input real direction);
     int  cycles, lock_tap, start_tap;
     real tau, delta, worst, error;
     start_tap = (direction > 0.0) ? 14 : 16;
-    start(1, 1.2, 2500.0, 0.5, slave_k_list[k], drift_runs + 29);
+    start(1, 1.2, 2500.0, 0.5, k_ratio, drift_runs + 29);
     tau   = model.tau_table[3];
-    delta = tau / slave_k_list[k];
+    delta = tau / k_ratio;
     model.period = real'(start_tap) * tau + x * delta;
     repeat (4) @(negedge clk);
     preset_and_track(3, start_tap, int'($floor(x)), 400, cycles);
     repeat (30) @(negedge clk);
     worst = 0.0;
-    for (int i = 0; i < int'(16.0 * slave_k_list[k]); i++) begin
+    for (int i = 0; i < int'(16.0 * k_ratio); i++) begin
       model.period = model.period + direction * delta / 8.0;
       repeat (32) @(negedge clk);
       lock_tap = int'(dut.coarse) + 1;
@@ -504,7 +508,7 @@ module sweep_tb;
     if (!lock || absolute(worst) > 1.25) begin
       drift_misses++;
       $display("  slave drift K %0.1f lock point %0.3f %s: lock %0d, K error %0.2f, worst slave error %0.2f steps",
-               slave_k_list[k], x, direction > 0.0 ? "up" : "down", lock, k_error(), worst);
+               k_ratio, x, direction > 0.0 ? "up" : "down", lock, k_error(), worst);
     end
   endtask
 
@@ -673,13 +677,13 @@ module sweep_tb;
                      slave_worst_tap[15], slave_worst_k, slave_worst_map, slave_unbalanced, slave_windows));
 
     foreach (drift_worst_tap[t]) drift_worst_tap[t] = 0.0;
-    foreach (slave_k_list[k])
-      for (real x = 0.0625; x < slave_k_list[k]; x += 1.125) begin
-        slave_drift(k, x, 1.0);
-        slave_drift(k, x, -1.0);
+    foreach (drift_k_list[k])
+      for (real x = 0.0625; x < drift_k_list[k]; x += 0.37) begin
+        slave_drift(drift_k_list[k], x, 1.0);
+        slave_drift(drift_k_list[k], x, -1.0);
       end
     report(drift_misses == 0, "sweep_slave_drift",
-           $sformatf("%0d presets without K at tap 14 or 16, K 13.7 to 14.4, then the clock drifting over two coarse steps: %0d over 1.25 steps, worst slave error %0.2f steps (lock taps 13 to 15: %0.2f %0.2f %0.2f), worst K error %0.2f",
+           $sformatf("%0d presets without K at tap 14 or 16, K 13.05 to 14.95 near whole steps, then the clock drifting over two coarse steps: %0d over 1.25 steps, worst slave error %0.2f steps (lock taps 13 to 15: %0.2f %0.2f %0.2f), worst K error %0.2f",
                      drift_runs, drift_misses, drift_worst, drift_worst_tap[13], drift_worst_tap[14],
                      drift_worst_tap[15], drift_worst_k));
 
