@@ -493,6 +493,75 @@ cut, with its cause and fix.
    before an update vote, so the tally cannot wrap. Cases F11_k15_to_k0,
    F11_k15_running and F11_k15_asleep move toward T, one step at a time.
 
+11.6 A clock jump of 1.6 to 1.78 in lock walks the master to 2T
+   The review of the second cut found that the detector reads D and D + T
+   alike, so after a jump of 1.6 to 1.78 the master samples early and
+   walks up to 2T. Confirmed on the loop model: on the fast table with
+   band 7 at 240 ps and K 13, locked at 300 MHz (tap 12, F 24.6), a jump
+   to 533 MHz walks the tracked delay to 2.007T in runs of 23 updates
+   against the limit of 34, with no carry past tap 16 and no loss of lock
+   (case S2_jump_ff_300_r178). A jump to 480 MHz ends its first run at the
+   limit, and the fine search of the relock then finds 2T again
+   (S2_jump_ff_300_r160). Probes at fixed tap offsets below the lock code
+   would pass at 2T. The RTL probe is not such a probe: it is 11/16 of the
+   lock delay ``C*K + F``, which sits at 0.69T for D = T and 1.38T for
+   D = 2T, so the first probe after the walk samples late and the search
+   starts again. The three S2_jump cases end locked at D = T (D/T 0.995
+   to 1.007), and sweep_harmonic (432 runs with jumps of 1.6, 1.78, 2 and
+   3) has no miss. No fix was needed. The probe is taken outside tracking,
+   so none of its samples votes (0 in both benches) and the slave block
+   average is cleared across it (no slave code change over the probes at
+   a steady clock in sweep_harmonic). Note that the walk to 2T is caught
+   only at the next probe, up to 1024 cycles after lock.
+
+11.7 K is measured to a whole step, not a quarter step (open, budget)
+   The review of the second cut found that a noiseless bang-bang detector
+   resolves each lock point to ``floor(x)``, so the calibrated K is off by
+   up to a step, and expected a further quarter step from a window that is
+   not a whole number of dither periods and a second rounding in the slave
+   split. The first part is confirmed (11.1, and K errors up to 0.90 in
+   sweep_slave_error over K of 13.7 to 14.4). The other two are refuted on
+   this RTL. The dither at the shortest interval has a period of four
+   updates (two at each code), and a window of eight updates from a
+   reversal holds two whole periods, so every window sum is ``8a + 4``
+   (0 of 51940 windows otherwise). The slave rounds once, ``F_s =
+   round((C*K + F)/4 - C_s*K)`` with ``C_s`` picked by one exact compare,
+   so the mapping error against a quarter of the master's four-update
+   mean in the logic's own K stays at 0.38 steps. The slave error then is
+   ``(K_measured - K)(C/4 - C_s)`` plus the rounding and a quarter of the
+   dither's half step. Measured in sweep_slave_error (6293 presets without
+   K, taps 10 to 16, lock points an eighth of a step apart) it is 0.94
+   steps at most, and in sweep_slave_drift (910 runs with K of 13.05 to
+   14.95 near whole steps, the clock drifting over two coarse steps after
+   lock, K errors up to 0.95) 1.21 steps at tap 15, where ``C/4 - C_s``
+   reaches 0.75. Both stay within 1.25 steps, with little margin at
+   tap 15. No fix: the
+   error of K must be budgeted as under one step, not half a step. A
+   preset that carries K, as the transistor loop uses, avoids it.
+
+11.8 A wrong decision at fine 31 in the second calibration window failed the calibration
+   The review of the second cut expected the calibration dither to span
+   three codes, so that it reached -1 at tap C for a lock point in the
+   first step and 32 at tap C - 1 for K above 15.0. Refuted on the loop
+   model: the dither holds the two codes around the lock point, and the
+   window never leaves 0 to 31 for lock points 0.0 to 0.95 at K 13.5 and
+   15.3, nor for 14.5 to 15.2 at K 15.3 (cases S4_cross, codes 0 to 17 and
+   14 to 31), nor in 153 runs a tenth of a step apart at K 15.3 in
+   sweep_k_span. Both ends are reached with no margin, though, so one
+   wrong decision steps past an end. In the first window this carries by
+   the reset K and restarts the window one tap away, which measures K
+   afresh (S4_cross_K13.5_x0.30_glitch and S4_cross_K15.3_x0.60_glitch
+   lock with K within 0.5). In the second window it failed the calibration,
+   and case S4_cross_K15.3_x15.20_glitch locked only after CAL_FAIL and a
+   new search, 280 cycles from reset (3.7 us at 300 MHz). Cause: the
+   second window took every step past an end as a failure, although its
+   lock point lies inside the range by construction. Fix: the second
+   window holds the code at the end and waits for the next reversal. Two
+   such events are allowed per calibration, counted together with the
+   restarts of the first window, and a third fails it. The case now locks after 129 cycles with no
+   calibration failure, and calibration_fail_35 and calibration_fail_7
+   still fail as before.
+
 12 Loop bench from preset
 =========================
 
