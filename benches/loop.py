@@ -42,7 +42,8 @@ LOGIC_OUTPUTS = ["band2", "band1", "band0", "mode", "master_on"] \
     + ["lock", "out_of_range"] + [f"rdata{bit}" for bit in range(15, -1, -1)]
 HELD_OUTPUTS = LOGIC_OUTPUTS[:23]
 PROBES = ["time", "v(clk_out)", "v(dqs_out)", "v(xdut.ref)", "v(xdut.fb)", "v(lock)", "v(por_n)", "v(armed)"] \
-    + [f"v(xdut.m{name})" for name in CODE_BITS] + [f"v(rdata{bit})" for bit in range(15, -1, -1)]
+    + [f"v(xdut.m{name})" for name in CODE_BITS] + [f"v(xdut.s{name})" for name in CODE_BITS] \
+    + [f"v(rdata{bit})" for bit in range(15, -1, -1)]
 
 
 # ---------------------------------------------------------------- preset search
@@ -336,7 +337,13 @@ def quarter_shift(time, clock, strobe, half, edge, opened, period):
 def loop_figures(wave, vdd, k_logic, start, delta):
     """Figures of the closed loop from its waveforms. The fb error counts from one period
     after start, settles where it stays within SETTLE_STEPS fine steps of delta, and lock
-    holds where lock is asserted to the end and the final error is inside that band."""
+    holds where lock is asserted to the end and the final error is inside that band.
+
+    The quarter errors are read from lock to the end. The jitter is read from the settling
+    instant to the end, which holds the master's dither period where lock comes only a few
+    cycles before the run stops; the strobe edges and slave code changes in that window are
+    printed with it.
+    """
     half = vdd / 2
     time = wave["time"]
     lock_from = measure.held_from(time, wave["v(lock)"], half)
@@ -361,12 +368,28 @@ def loop_figures(wave, vdd, k_logic, start, delta):
     final = np.abs(np.mean(error[-8:])) <= SETTLE_STEPS * delta
     figures["locked"] = int(bool(final and settled))
 
-    rising = quarter_shift(time, wave["v(clk_out)"], wave["v(dqs_out)"], half, "rise", lock_from, period)
-    falling = quarter_shift(time, wave["v(clk_out)"], wave["v(dqs_out)"], half, "fall", lock_from, period)
+    clock, strobe = wave["v(clk_out)"], wave["v(dqs_out)"]
+    rising = quarter_shift(time, clock, strobe, half, "rise", lock_from, period)
+    falling = quarter_shift(time, clock, strobe, half, "fall", lock_from, period)
     figures["quarter_error_ps"] = float(np.mean(rising) * 1e12)
     figures["quarter_error_fall_ps"] = float(np.mean(falling) * 1e12)
+
+    window = min(lock_from, fb[outside[-1] + 1]) if settled else lock_from
+    rising = quarter_shift(time, clock, strobe, half, "rise", window, period)
+    falling = quarter_shift(time, clock, strobe, half, "fall", window, period)
     figures["jitter_pp_ps"] = float(max(np.ptp(rising), np.ptp(falling)) * 1e12)
+    figures["jitter_edges"] = int(rising.size)
+    slave = measure.decode([wave[f"v(xdut.s{name})"] for name in CODE_BITS], vdd)
+    figures["slave_changes"] = code_changes(time, slave, window)
     return figures, lock_from
+
+
+def code_changes(time, code, start, gap=1e-9):
+    """Changes of a decoded code after start. Bits that settle up to gap apart count as one
+    change, since the register's bits do not switch at one instant."""
+    kept = time >= start
+    moved = time[kept][1:][np.diff(code[kept]) != 0]
+    return int(np.count_nonzero(np.diff(moved) > gap) + (moved.size > 0))
 
 
 def settle_error_pct(model_ns, transistor_ns):

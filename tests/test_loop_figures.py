@@ -40,9 +40,10 @@ def walk(count, start=8):
     return [(14, 10 + max(start - index // 4, index % 2)) for index in range(count)]
 
 
-def waves(quarter, fall=0.0, lock_period=40, codes=None):
+def waves(quarter, fall=0.0, lock_period=40, codes=None, slave=((0.0, 0x62),)):
     """Waveforms of a loop: ref, fb with a known code-to-delay law, clk_out and dqs_out, whose
-    falling edge trails its rising one by fall beyond half a period."""
+    falling edge trails its rising one by fall beyond half a period, and the slave code
+    changing at the given times, its bits 50 ps apart."""
     time = np.arange(0, CYCLES * PERIOD, STEP)
     ref = 0.1e-9 + PERIOD * np.arange(1, CYCLES - 1)
     codes = walk(ref.size) if codes is None else codes
@@ -50,7 +51,11 @@ def waves(quarter, fall=0.0, lock_period=40, codes=None):
     fb = ref + law
     clk = 0.3e-9 + PERIOD * np.arange(1, CYCLES - 1)
     dqs = clk + PERIOD / 4 + np.resize(quarter, clk.size)
-    return {"time": time,
+    changes = [instant for instant, _ in slave]
+    bits = {f"v(xdut.s{name})": held(time, np.array(changes) + 50e-12 * position,
+                                     [code >> (8 - position) & 1 for _, code in slave])
+            for position, name in enumerate(loop.CODE_BITS)}
+    return {**bits, "time": time,
             "v(xdut.ref)": clock(time, ref, PERIOD / 2),
             "v(xdut.fb)": clock(time, fb, PERIOD / 2),
             "v(clk_out)": clock(time, clk, PERIOD / 2),
@@ -86,6 +91,23 @@ def test_jitter_takes_the_widest_rising_spread_in_either_order(quarter, fall):
 def test_jitter_takes_the_falling_spread_where_it_is_wider(fall):
     figures, _ = loop.loop_figures(waves([0.0, 10e-12, 0.0], fall), VDD, 13.25, 0.0, DELTA)
     assert figures["jitter_pp_ps"] == pytest.approx(40.0, abs=0.2)
+
+
+def test_jitter_window_opens_at_the_settling_instant():
+    # Settled on edge 28 (72.6 ns), lock at 100 ns: a strobe 20 ps late on edges 30 and 31
+    # falls in the jitter window but not in the quarter error's.
+    quarter = np.zeros(CYCLES - 2)
+    quarter[30:32] = 20e-12
+    figures, _ = loop.loop_figures(waves(quarter), VDD, 13.25, 0.0, DELTA)
+    assert figures["jitter_pp_ps"] == pytest.approx(20.0, abs=0.2)
+    assert figures["quarter_error_ps"] == pytest.approx(0.0, abs=0.2)
+    assert figures["jitter_edges"] == CYCLES - 2 - 28
+
+
+def test_slave_changes_in_the_window_count_once_each():
+    slave = [(0.0, 0x62), (50e-9, 0x63), (80e-9, 0x1f), (90e-9, 0x20), (120e-9, 0x1f)]
+    figures, _ = loop.loop_figures(waves([0.0], slave=slave), VDD, 13.25, 0.0, DELTA)
+    assert figures["slave_changes"] == 3
 
 
 # ---------------------------------------------------------------- settling and lock
