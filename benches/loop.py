@@ -33,6 +33,7 @@ LOCK_BUDGET   = 24          # logic cycles from the hand-over to lock held
 SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
 PROBE_PERIODS = 5           # clock periods of a line probe
 K_QUARTERS    = (40, 63)    # K in quarter steps that the logic can hold
+MIN_LOCK_FINE = 2           # lowest fine code of the lock point, so that the dither does not carry
 
 COSIM = ROOT / "build/cosim/segtap_cosim.so"
 
@@ -85,7 +86,10 @@ def find_preset(setting):
     preset a phase error away from it.
 
     The band is the first whose tap 16 lies beyond one period. The lock point comes from the
-    master path measured against the replica, tap by tap, plus whole fine steps.
+    master path measured against the replica, tap by tap, plus whole fine steps, on the last
+    tap where it lies at least MIN_LOCK_FINE steps above fine 0 and the walk from the preset
+    stays inside the tap. A lock point at fine 0 or 1 dithers across a carry, where the gear
+    turned one late vote into a two-step overshoot (slow corner, 2026-12-21).
     """
     period = 1 / FREQUENCY
     low, high, probed = 0, 7, {}
@@ -101,10 +105,12 @@ def find_preset(setting):
     paths, delta = line["paths"], line["delta"]
     if paths[15] <= period:
         raise BenchError(f"no band reaches a period of {period * 1e12:.0f} ps (tap 16 at {paths[15] * 1e12:.0f} ps)")
-    early = [index for index in range(9, 17) if paths[index - 1] <= period]
-    coarse = max(early) if early else 9
-    lock_fine = min(max(int(round((period - paths[coarse - 1]) / delta)), 0), 31)
     steps = int(round(PHASE_ERROR / delta))
+    fines = {index: int(round((period - paths[index - 1]) / delta)) for index in range(9, 17)}
+    clear = [index for index, value in fines.items() if MIN_LOCK_FINE <= value <= 31 - steps]
+    early = [index for index, value in fines.items() if value >= 0]
+    coarse = max(clear) if clear else max(early) if early else 9
+    lock_fine = min(max(fines[coarse], 0), 31)
     fine = lock_fine + steps if lock_fine + steps <= 31 else lock_fine - steps
     tau = measure.cell_delay(line["taps"])
     return {"band": band, "coarse": coarse, "fine": fine, "lock_fine": lock_fine, "steps": fine - lock_fine,
