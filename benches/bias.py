@@ -25,7 +25,7 @@ POWER_WINDOW  = 700e-9     # after the ramp
 LINE_CLOCK    = 533e6
 STEPS         = [(6, 7), (0, 7)]    # slowest adjacent step and the widest jump down
 STEP_AT       = 5e-9
-STEP_END      = 80e-9
+STEP_END      = 72e-9      # a step that settles later than 57 ns fails as unmeasured
 SUPPLY_STEP   = 0.03
 
 
@@ -159,6 +159,11 @@ def main():
     steps = [(before, after, band_step(setting, before, after)) for before, after in STEPS]
 
     currents = [table[band][0] for band in range(8)]
+    # a core that never started settles at once on nothing, so the powered current must be
+    # the operating point's
+    if abs(finals[0] - currents[0]) > 0.05 * currents[0]:
+        raise BenchError(f"after power-up the band 0 current is {finals[0] * 1e6:.2f} uA, not the "
+                         f"{currents[0] * 1e6:.2f} uA of the operating point: the bias did not start")
     smallest, largest, span = band_steps(currents)
     print(f"settle_ns = {powered * 1e9:.1f}")
     print(f"powered_current_ua = {finals[0] * 1e6:.2f}")

@@ -20,8 +20,35 @@ MEASURED_BANDS  = (0, 3, 7)
 FINE_CODES      = 31
 BANDS           = 8
 STEP_HOLD       = 160e-9
-OFFSET_SKEWS    = np.arange(-12e-12, 12.1e-12, 3e-12)
+OFFSET_SKEWS    = np.arange(-9e-12, 9.1e-12, 3e-12)
 FORCE_SKEW      = 300e-12
+
+
+def bias_presets(setting, band, mode):
+    """.nodeset lines for every node of the bias alone at one band and mode, from its
+    operating point. A large deck's own operating point can fail on the bias's npn13G2 at
+    the slow and fast corners. These hints let it converge, and faster than with no hint,
+    while .ic presets of the same nodes took twice as long."""
+    folder = setting["dir"]
+    run_ngspice(folder, "model_bias_op.sp", f"""segtap model bias operating point
+{includes(setting)}
+vdd vdd 0 {setting['vdd']}
+{band_sources(band, mode, setting['vdd'])}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+.control
+op
+print all > model_bias_op.txt
+.endc
+.end
+""")
+    lines = []
+    for line in (folder / "model_bias_op.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and (words[0].startswith("xbias.") or words[0] in ("vn", "vp")):
+            lines.append(f".nodeset v({words[0]})={float(words[2]):.6g}")
+    if not any(line.startswith((".nodeset v(vn)", ".nodeset v(vp)")) for line in lines):
+        raise BenchError(f"the bias operating point at band {band}, mode {mode} lacks vn or vp")
+    return "\n".join(lines)
 
 
 def band_sources(band, mode, vdd):
@@ -35,12 +62,12 @@ def band_sources(band, mode, vdd):
 LINE_NODES = ["line_in"] + [f"tap{index}" for index in range(1, 17)] + ["zero", "ref", "fine_zero", "fine_full"]
 
 
-def line_deck(setting, band, mode, width, stop):
+def line_deck(setting, band, mode, width, stop, presets=""):
     """One clock pulse of the given width through the receiver and gates into the master path
     (line, mux, fine stage at code 0) and the replica path (replica line, fine stage at code
     0), each fine stage loaded by the two strobe-buffer inputs that it drives in the top. A
-    cell driven from the master gate drives two more fine stages, at codes 0 and 31, for the
-    fine step."""
+    second replica line from the master gate drives two more fine stages, at codes 0 and 31,
+    for the fine step; a lone cell in its place lost the pulse on the slow bands at ss."""
     vdd = setting["vdd"]
     taps = " ".join(f"tap{index}" for index in range(1, 17))
     return f"""segtap model line probe at band {band}, mode {mode}
@@ -58,7 +85,7 @@ xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
 xfine o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
 xref_line ref_in r0 vn vp vdd 0 replica_line
 xref_fine r0 0 0 0 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
-xdrive line_in drive vn vp vdd 0 delay_cell
+xdrive line_in drive vn vp vdd 0 replica_line
 xfine_zero drive 0 0 0 0 0 0 0 0 0 0 vn vp fine_zero vdd 0 fine_stage
 xfine_full drive 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp fine_full vdd 0 fine_stage
 xload_zero1 zero nz1 vdd 0 strobe_buffer
@@ -69,6 +96,7 @@ xload_fz1 fine_zero nfz1 vdd 0 strobe_buffer
 xload_fz2 fine_zero nfz2 vdd 0 strobe_buffer
 xload_ff1 fine_full nff1 vdd 0 strobe_buffer
 xload_ff2 fine_full nff2 vdd 0 strobe_buffer
+{presets}
 .control
 tran 1p {stop} 0 {PROBE_STEP}
 set wr_singlescale
@@ -109,8 +137,10 @@ def line_state(setting, band, mode, guess):
     width = max(MIN_WIDTH, guess["shrink"] + MIN_WIDTH / 2, 1.2 * FINE_CODES * guess["step"])
     stop = PROBE_DELAY + width + guess["d16"] - guess["shrink"] + PROBE_MARGIN
     names = ["time"] + [f"v({node})" for node in LINE_NODES]
+    presets = bias_presets(setting, band, mode)
     for attempt in (1, 2):
-        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp", line_deck(setting, band, mode, width, stop))
+        run_ngspice(setting["dir"], f"model_line_{band}_{mode}.sp",
+                    line_deck(setting, band, mode, width, stop, presets))
         wave = measure.read_wrdata(setting["dir"] / "model_line.txt", names)
         try:
             table = edge_table(wave, setting["vdd"])

@@ -3,6 +3,7 @@
 # ripple.py    Strobe shift under supply ripple, in lock
 # ------------------------------------------------------------------
 
+import math
 import resource
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure, ripple_figures, ripple_lock, ripple_paths, spicebench  # noqa: E402
+from benches import measure, ripple_bias, ripple_figures, ripple_lock, ripple_paths, spicebench  # noqa: E402
 from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------- stimulus
@@ -21,11 +22,13 @@ FREQUENCY     = 400e6
 RIPPLE_PP     = 30e-3
 RIPPLES       = (100e6, 30e6, 10e6)     # transient copies
 QUASI_STATIC  = 1e6                     # the pair of supply extremes
-STOP          = 9.2e-9                  # three strobe edges each way
-PEAK_AT       = 5.6e-9                  # ripple crest, mid-way through the strobe edges
+STROBE_EDGES  = 3                       # strobe edges each way in the run
+STOP_MARGIN   = 0.5e-9                  # after the last strobe edge, buffer delay included
 MAX_STEP      = 20e-12
 OUTPUT_LOAD   = 100e-15
-BIAS_LAG_MAX  = 0.1e-3                  # bias line off its quasi-static value at 1 MHz, pk-pk
+BIAS_LAG_FLOOR = 0.1e-3                 # bias line off its quasi-static value at 1 MHz, pk-pk
+BIAS_IN_PHASE  = 0.05
+BIAS_WHOLE     = 0.30
 
 # The ripple-free reference is the mean of the two quasi-static copies, edge by edge: it stood
 # within 0.4 ps of a copy at the nominal supply at tt, and saves a sixth of the run.
@@ -57,17 +60,28 @@ def connections(ports, slave_outputs, lock, copy):
     return " ".join(nets)
 
 
-def supply(setting, copy):
-    """The copy's supply: the ripple sources sit in the bench, in series with the DC supply."""
+def timing(lock):
+    """End of the run, just after the last falling strobe edge that the figures need, and the
+    instant of the ripple's crest, mid-way through the strobe edges. The replica's first edge
+    in the line probe, which starts its clock as this deck does, places them."""
+    first = lock["replica"] + 0.25 / FREQUENCY
+    stop = first + (STROBE_EDGES - 0.5) / FREQUENCY + STOP_MARGIN
+    return stop, (first + stop) / 2
+
+
+def supply(setting, copy, crest):
+    """The copy's supply source and its value at the start: the ripple sources sit in the
+    bench, in series with the DC supply."""
     vdd, amplitude = setting["vdd"], RIPPLE_PP / 2
     if copy.startswith("ripple"):
         # The crest falls mid-way through the edges, so that a window shorter than the ripple
         # period still sees the swing itself rather than only its slope.
         frequency = float(copy[6:]) * 1e6
-        phase = (90 - 360 * frequency * PEAK_AT) % 360
-        return f"vdd_{copy} vdd_{copy} 0 sin({vdd} {amplitude} {frequency:g} 0 0 {phase:.3f})"
+        phase = (90 - 360 * frequency * crest) % 360
+        return (f"vdd_{copy} vdd_{copy} 0 sin({vdd} {amplitude} {frequency:g} 0 0 {phase:.3f})",
+                vdd + amplitude * math.sin(math.radians(phase)))
     level = {"high": vdd + amplitude, "low": vdd - amplitude}[copy]
-    return f"vdd_{copy} vdd_{copy} 0 {level}"
+    return f"vdd_{copy} vdd_{copy} 0 {level}", level
 
 
 def bias_nodes(cells_text, paths_text):
@@ -80,8 +94,32 @@ def bias_nodes(cells_text, paths_text):
     return nets[ports.index("vn")], nets[ports.index("vp")]
 
 
-def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess):
+def stages(paths_text, slave_tap):
+    """Blocks of the strobe and replica paths as (name, input net, output net), read from the
+    cut paths by instance."""
+    nets = {line.split()[0]: line.split()[1:-1] for line in paths_text.splitlines()[1:-1]}
+    try:
+        found = [("receiver", nets["xreceiver"][0], nets["xreceiver"][1]),
+                 ("slave_gate", nets["xgate_slave"][1], nets["xgate_slave"][0]),
+                 ("slave_line", nets["xslave_line"][0], nets["xslave_line"][slave_tap]),
+                 ("slave_mux_fine", nets["xslave_line"][slave_tap], nets["xslave_fine"][-3]),
+                 ("dqs_buffer", nets["xdqs_buffer"][0], nets["xdqs_buffer"][1]),
+                 ("replica_gate", nets["xgate_ref"][1], nets["xgate_ref"][0]),
+                 ("replica_line", nets["xref_line"][0], nets["xref_line"][1]),
+                 ("replica_fine", nets["xref_line"][1], nets["xref_fine"][-3]),
+                 ("clk_buffer", nets["xclk_buffer"][0], nets["xclk_buffer"][1])]
+    except (KeyError, IndexError) as error:
+        raise BenchError(f"the cut paths lack the block {error}") from None
+    return found
+
+
+def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, lines_nets, inner=()):
+    """The copies side by side. Each copy's bias is preset from a lone bias's operating point
+    at the copy's starting supply (.ic, points by copy), and every other node is guessed from
+    the small-signal run's operating point (.nodeset)."""
     vdd = setting["vdd"]
+    stop, crest = timing(lock)
+    starts = {copy: supply(setting, copy, crest) for copy in COPIES}
     lines = [f"segtap strobe and replica paths under supply ripple", includes(setting), paths_text,
              f"vlogic logic_supply 0 {vdd}",
              "xlogic_high logic_high logic_supply 0 sg13g2_tiehi",
@@ -90,19 +128,25 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess):
              f"{0.5 / FREQUENCY - spicebench.SOURCE_EDGE} {1 / FREQUENCY})"]
     probes = []
     for copy in COPIES:
-        lines += [supply(setting, copy),
+        lines += [starts[copy][0],
                   f"rsource_{copy} clock clk_in_{copy} {spicebench.SOURCE_OHMS}",
                   f"xhigh_{copy} high_{copy} vdd_{copy} 0 sg13g2_tiehi",
                   f"xlow_{copy} low_{copy} vdd_{copy} 0 sg13g2_tielo",
                   f"x{copy} {connections(ports, slave_outputs, lock, copy)} ripple_paths",
                   f"cdqs_{copy} dqs_out_{copy} 0 {OUTPUT_LOAD}",
                   f"cclk_{copy} clk_out_{copy} 0 {OUTPUT_LOAD}"]
-        lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(guess.items())]
+        preset = {lines_nets.get(node, node): volts for node, volts in points[copy].items()}
+        lines += [f".ic v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(preset.items())]
+        lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(guess.items())
+                  if node not in preset]
         probes += [f"v(clk_in_{copy})", f"v(dqs_out_{copy})", f"v(clk_out_{copy})"]
+        if copy in ("high", "low"):
+            probes += [f"v(x{copy}.{net})" for net in inner]
     lines += [".option klu",
               ".control",
-              f"tran 1p {STOP} 0 {MAX_STEP}",
+              f"tran 1p {stop:.4e} 0 {MAX_STEP}",
               "set wr_singlescale", "set wr_vecnames",
+              "rusage all",
               "wrdata ripple.txt " + " ".join(probes),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", ["time"] + probes
@@ -122,7 +166,8 @@ def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp):
              f"cdqs dqs_out_clean 0 {OUTPUT_LOAD}",
              f"cclk clk_out_clean 0 {OUTPUT_LOAD}"]
     lines += [f".nodeset v(xclean.{node})={volts:.6g}" for node, volts in sorted(bias.items())]
-    lines += [".control",
+    lines += [".option klu",
+              ".control",
               "op",
               "print all > paths_op.txt",
               f"ac dec 1 1e3 {QUASI_STATIC:g}",
@@ -146,7 +191,8 @@ def operating_point(folder):
 
 
 def bias_lag(folder):
-    """Largest distance of a bias line's transfer at 1 MHz from its transfer at 1 kHz."""
+    """For each bias line, its transfer from the supply at 1 kHz, and the in-phase and whole
+    distance of its transfer at 1 MHz from that."""
     try:
         table = np.loadtxt(folder / "bias_ac.txt", ndmin=2)
     except (OSError, ValueError) as error:
@@ -154,12 +200,44 @@ def bias_lag(folder):
     if table.shape[1] != 6 or table[0, 0] != 1e3 or table[-1, 0] != QUASI_STATIC:
         raise BenchError("the bias's small-signal table lacks 1 kHz or 1 MHz")
     slow, fast = table[0], table[-1]
-    starve_p = complex(fast[1] - slow[1], fast[2] - slow[2])
-    starve_n = complex(fast[4] - slow[4], fast[5] - slow[5])
-    return max(abs(starve_p), abs(starve_n))
+    lines = {}
+    for name, column in (("starve_p", 1), ("starve_n", 4)):
+        still = complex(slow[column], slow[column + 1])
+        change = complex(fast[column], fast[column + 1]) - still
+        lines[name] = (abs(still), abs((change * still.conjugate()).real) / max(abs(still), 1e-30), abs(change))
+    return lines
+
+
+def follows(lines):
+    """True where the pair of supply extremes stands for 1 MHz.
+
+    The strobe's swing at 1 MHz differs from the pair's by the bias lines' in-phase change to
+    first order and by their quadrature change to second order only. Each line must be within
+    5% of its 1 kHz transfer in phase and 30% in all (4.5% to second order), or move less than
+    0.1 mV pk-pk.
+    """
+    return all(whole * RIPPLE_PP <= BIAS_LAG_FLOOR
+               or (in_phase <= BIAS_IN_PHASE * still and whole <= BIAS_WHOLE * still)
+               for still, in_phase, whole in lines.values())
 
 
 # ---------------------------------------------------------------- figures
+
+def slopes(wave, vdd, blocks):
+    """Quasi-static delay change of each block against the supply, in ps/mV, each edge."""
+    time = wave["time"]
+    node = {"clk_in": "clk_in_{copy}", "dqs_out": "dqs_out_{copy}", "clk_out": "clk_out_{copy}"}
+    result = {}
+    for name, start, stop in blocks:
+        for edge in ("rise", "fall"):
+            pair = [ripple_figures.delays(time, wave[f"v({node[start].format(copy=copy)})" if start in node
+                                                      else f"v(x{copy}.{start})"],
+                                          wave[f"v({node[stop].format(copy=copy)})" if stop in node
+                                               else f"v(x{copy}.{stop})"], vdd, edge) for copy in ("high", "low")]
+            _, change = ripple_figures.shifts(pair[1], pair[0])
+            result[f"slope_{name}_{edge}_ps_per_mv"] = float(np.mean(change)) * 1e12 / (RIPPLE_PP * 1e3)
+    return result
+
 
 def figures(wave, vdd):
     time = wave["time"]
@@ -186,6 +264,14 @@ def figures(wave, vdd):
 
 # ---------------------------------------------------------------- run
 
+def cpu_seconds(started):
+    """CPU seconds of this bench and its simulations since started."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
+            + children.ru_utime + children.ru_stime)
+
+
 def main():
     started = resource.getrusage(resource.RUSAGE_SELF)
     try:
@@ -193,38 +279,56 @@ def main():
         paths_text, ports, slave_outputs = ripple_paths.cut(ripple_paths.ANALOG_TOP.read_text())
         vn, vp = bias_nodes(Path(setting["netlist"]).read_text(), paths_text)
         lock = ripple_lock.find_lock(setting)
-        # The bias's own operating point guides the large decks' (.nodeset, released before
-        # the transient): without it the bias's npn13G2 took gmin stepping.
-        operating = spicebench.bias_operating_point(setting, lock["band"])
-        bias = {({"vn": vn, "vp": vp}.get(node, node)): volts for node, volts in operating.items()}
+        searched = cpu_seconds(started)
+        # Lone biases at the nominal supply, for the small-signal run's .nodeset, and at each
+        # copy's starting supply, for its .ic.
+        _, crest = timing(lock)
+        cases = {copy: (supply(setting, copy, crest)[1], True) for copy in COPIES}
+        cases["nominal"] = (setting["vdd"], True)
+        points, _ = ripple_bias.lone_bias(setting, lock["band"], cases)
+        bias = {({"vn": vn, "vp": vp}.get(node, node)): volts for node, volts in points["nominal"].items()}
 
         run_ngspice(setting["dir"], "bias_ac.sp", bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp))
-        lag = bias_lag(setting["dir"]) * RIPPLE_PP
-        if lag > BIAS_LAG_MAX:
-            raise BenchError(f"a bias line lags the supply by {lag * 1e3:.3f} mV pk-pk at 1 MHz, so the "
-                             "quasi-static pair does not stand for 1 MHz")
+        # The supply's extremes stand for 1 MHz only where the bias lines follow 1 MHz.
+        lines = bias_lag(setting["dir"])
 
+        blocks = stages(paths_text, lock["slave_tap"])
+        inner = sorted({net for _, start, stop in blocks for net in (start, stop)} - {"clk_in", "dqs_out", "clk_out"})
         text, names = ripple_deck(setting, paths_text, ports, slave_outputs, lock,
-                                  operating_point(setting["dir"]))
+                                  operating_point(setting["dir"]), points, {"vn": vn, "vp": vp}, inner)
+        before = cpu_seconds(started)
         run_ngspice(setting["dir"], "ripple.sp", text)
+        copies = cpu_seconds(started) - before
         wave = measure.read_wrdata(setting["dir"] / "ripple.txt", names)
         result = figures(wave, setting["vdd"])
+        result.update(slopes(wave, setting["vdd"], blocks))
     except (BenchError, measure.MeasureError, ripple_paths.PathError) as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
-           + children.ru_utime + children.ru_stime)
+    cpu = cpu_seconds(started)
     print(f"lock at band {lock['band']}: master tap {lock['coarse']} fine {lock['fine']}, "
           f"slave tap {lock['slave_tap']} fine {lock['slave_fine']}, tau {lock['tau'] * 1e12:.1f} ps, "
           f"delta {lock['delta'] * 1e12:.2f} ps, K {lock['k']:.2f}")
-    print(measure.figure_line("added_jitter_pp_ps", result.pop("clk_out_worst_pp_ps")))
-    print(measure.figure_line("clk_in_pp_ps", result.pop("clk_in_worst_pp_ps")))
+    # The supply's extremes stand for 1 MHz only where the bias lines follow 1 MHz; elsewhere
+    # the other figures are printed for the record and the bench fails.
+    follow = follows(lines)
+    if follow:
+        print(measure.figure_line("added_jitter_pp_ps", result.pop("clk_out_worst_pp_ps")))
+        print(measure.figure_line("clk_in_pp_ps", result.pop("clk_in_worst_pp_ps")))
     for name, value in result.items():
-        print(measure.figure_line(name, value))
-    print(measure.figure_line("bias_lag_1mhz_uv", lag * 1e6))
+        if follow or not (name.endswith("_1mhz_pp_ps") or name.endswith("_worst_pp_ps")):
+            print(measure.figure_line(name, value))
+    for name, (still, in_phase, whole) in lines.items():
+        print(measure.figure_line(f"{name}_per_v", still))
+        print(measure.figure_line(f"{name}_1mhz_in_phase_pct", 100 * in_phase / still))
+        print(measure.figure_line(f"{name}_1mhz_whole_pct", 100 * whole / still))
+    print(measure.figure_line("cpu_search_s", searched))
+    print(measure.figure_line("cpu_copies_s", copies))
     print(measure.figure_line("cpu_s", cpu))
+    if not follow:
+        print("ripple: a bias line's transfer from the supply at 1 MHz lies more than 5% in phase or 30% in "
+              "all from its 1 kHz transfer, so the pair of supply extremes does not stand for 1 MHz", file=sys.stderr)
+        return 1
     return 0
 
 
