@@ -400,15 +400,16 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    first cut) is left out of the model, as section 1.2 of the model's
    document says.
 
-10.8 The second-cut cell with the first-cut fine stage never locks (open)
-   Cause: with the second-cut bias and cell (branch ``core``) and the fine
-   stage of the first cut, the model's line probe at tt gives a fine step of
-   6.5 to 8.5 ps rising against a cell delay of 106 to 276 ps, so K is 16 to
-   32 steps and the fine stage spans 1.0 to 1.9 steps. The logic's K
-   calibration fails (K above 16), the logic restarts the search after 32
-   cycles, and the model cycles through CAL_FAIL with no lock at 300 and
-   400 MHz (run ``model``, typical corner, 2026-12-21). The fine stage of
-   the second cut must span 2 to 2.6 steps of the new cell.
+10.8 The second-cut cell with the first-cut fine stage never locked
+   Cause: with the first second-cut bias and cell (branch ``core``) and the
+   fine stage of the first cut, the model's line probe at tt gave a fine
+   step of 6.5 to 8.5 ps rising against a cell delay of 106 to 276 ps, so K
+   was 16 to 32 steps and the fine stage spanned 1.0 to 1.9 steps. The
+   logic's K calibration failed (K above 16), the logic restarted the search
+   after 32 cycles, and the model cycled through CAL_FAIL with no lock at
+   300 and 400 MHz (run ``model``, typical corner, 2026-12-21). Fix: the
+   second-cut fine stage (branch ``path``), with which the model's probe
+   gives K of 12.9 to 15.0 on band 0 at the three corners.
 
 10.9 Path edges from d_cosim fell behind above 1 GHz
    Cause: d_cosim takes one output change of its library a call, and is
@@ -421,6 +422,19 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    detector's sampling is part of the library, which hands ngspice only its
    decision (one change a period at most) and writes the path edges to a
    file (``model_edges.txt``).
+
+10.10 Pulses died in the line on the slow bands
+   Cause: in the first second-cut line (first cut of the ``core`` cell with
+   the ``path`` leaves) the rising edge ran 30 to 60 ps a cell slower than
+   the falling one on the slow bands, so a high pulse shrank along the line.
+   At tt and 400 MHz the 1.24 ns pulse was 0.25 ns wide at tap 11 of band 6
+   and gone at tap 12, and band 7 lost it before tap 8 (run ``model``,
+   2026-12-21). Fix: the cell's later cut (``vn`` fed by 7 units), after
+   which the rising edge is still the slower one, by 20 ps a cell on band 7
+   at tt, and a 1.5 ns pulse reaches tap 16 on every band. The model's probe
+   widens its pulse for the imbalance that it finds, so it measures a band
+   that would lose a short pulse too; the model then keeps the pulse, which
+   is a limit of the model noted in its document.
 
 11 Logic, second cut
 ====================

@@ -75,7 +75,7 @@ model_line      one clock pulse through the receiver and the clock gates     ``P
                 drives a fine-stage pair at codes 0 and 31
 model_step      bias with the idle master and slave lines, the replica line  ``t_bias`` of each one-band step
                 and three idle fine stages on ``vn`` and ``vp``, bands 0 to
-                7 in turn, 160 ns each
+                7 in turn, 120 ns each
 model_offset    detector driven through strobe buffers, fb skewed from       ``offset``
                 -9 to +9 ps in 3 ps steps after a forced opposite
                 decision
@@ -94,7 +94,9 @@ second cut at tt) the interpolated D16 lay within 1.5%. The first edge after
 the operating point runs about 0.8% slower than later ones, and the
 switching lines pull their bias by about 3% over 150 ns (first cut, typical
 corner). Neither is in the model, which therefore runs slightly fast
-against a line that has switched for a while. ``t_bias`` is the first-order
+against a line that has switched for a while. The model's taps are
+transport delays, so a pulse that the line would lose to its rise-fall
+imbalance at a short clock period is kept. ``t_bias`` is the first-order
 constant that settles to 1% in the same time as the slower of ``vn`` and
 ``vp``, so the tail of the step, which decides the band search, is not
 understated.
