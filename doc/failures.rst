@@ -609,3 +609,13 @@ the cold start are left to the behavioural model.
    it writes to 10 to 15.75 steps and says so on its error output, and
    prints tau/delta beside the logic's K, so a K outside the range shows
    in ``k_measured``.
+
+12.7 A lock point at fine 0 dithered across a carry
+   Cause: at the slow corner (2026-12-21, core e19e8d4, path efb27c0) the
+   preset tap 15 had its lock point at fine 1, so the walk from fine 9
+   reached fine 0 and carried to tap 14 at fine 12. The vote taken as the
+   carry reached fb still said late, and the gear doubled it, so the
+   code overshot two steps, the fb error reached -43 ps, and the run
+   settled only at 169 ns and did not lock in 255 ns. Fix: the preset
+   takes the last tap whose lock point lies at fine 2 or above with the
+   walk inside the tap (tap 14 at fine 13 or 14 in that case).
