@@ -21,8 +21,8 @@ BANDS        = range(8)
 SLOW_BANDS   = range(4, 8)      # run at 300 MHz, where they lock
 FAST_CLOCK   = 400e6
 SLOW_CLOCK   = 300e6
-SETTLE       = 20e-9            # switching line from the band's bias operating point
-FLIGHT       = 6                # periods after the code change; an edge takes up to 2.2 through a path
+SETTLE       = {"fast": 8e-9, "slow": 12e-9}    # switching line from the bias operating point
+FLIGHT       = {"fast": 2, "slow": 3}           # periods for the read edges to pass every path
 HOLD         = 2                # periods at each fine code of the sweep; the second is read
 INL_BAND     = 3
 INL_CLOCK    = 400e6
@@ -57,14 +57,19 @@ def code_sources(changes, vdd, prefix="fine"):
 # ---------------------------------------------------------------- band deck
 
 def band_deck(setting, band, frequency, bias):
-    """Bias, receiver, master line with the tap mux at tap 16 and its fine stage at codes 0 and
-    31, and the replica path at code 0, loaded as in the analog top."""
+    """Bias, receiver, master line with the tap mux at tap 16 and its fine stage at code 0,
+    and two replica paths at codes 0 and 31, each fine stage loaded as in the analog top.
+
+    The fine step is read on the replica pair, so no code changes while the bias settles: a
+    change from 0 to 31 moved D16 by 40 ps at band 7 for about 10 ns.
+    """
     vdd = setting["vdd"]
     period = 1 / frequency
-    change = (int(SETTLE / period) + 0.3) * period
-    stop = change + FLIGHT * period
+    speed = "slow" if band in SLOW_BANDS else "fast"
+    launch = np.ceil(SETTLE[speed] / period) * period
+    stop = launch + FLIGHT[speed] * period
     taps = " ".join(TAPS)
-    probes = ["v(rclk)", "v(xline.lead)"] + [f"v({tap})" for tap in TAPS] + ["v(fb)", "v(ref)"]
+    probes = ["v(rclk)", "v(xline.lead)"] + [f"v({tap})" for tap in TAPS] + ["v(fb)", "v(ref)", "v(full)"]
     text = f"""segtap line at band {band}
 {includes(setting)}
 vdd vdd 0 {vdd}
@@ -75,25 +80,29 @@ xbias band0 band1 band2 mode vn vp vdd 0 bias
 xreceiver clk_in rclk vdd 0 receiver
 xgate_master line_in rclk vdd vdd 0 sg13g2_lgcp_1
 xgate_ref ref_in rclk vdd vdd 0 sg13g2_lgcp_1
+xgate_full full_in rclk vdd vdd 0 sg13g2_lgcp_1
 
 * master path at tap 16
 xline line_in {taps} vn vp vdd 0 delay_line
 xmux {taps} vdd vdd o0 o1 o2 o3 vdd 0 tap_mux
-{code_sources([(0, 0), (change, FINE_MAX)], vdd)}
-xfine o0 o1 o2 o3 vdd vdd fine0 fine1 fine2 fine3 fine4 vn vp fb vdd 0 fine_stage
+xfine o0 o1 o2 o3 vdd vdd 0 0 0 0 0 vn vp fb vdd 0 fine_stage
 
-* replica path
+* replica paths at codes 0 and 31
 xref_line ref_in r0 vn vp vdd 0 replica_line
 xref_fine r0 0 0 0 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
+xfull_line full_in f0 vn vp vdd 0 replica_line
+xfull_fine f0 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp full vdd 0 fine_stage
 
 * loads as in the analog top
 xpd ref fb clk_logic early vdd 0 pd
 vlogic clk_logic 0 0
 xclk_buffer ref clk_out vdd 0 strobe_buffer
 xmaster_dummy fb master_copy vdd 0 strobe_buffer
+xfull_load1 full full_copy1 vdd 0 strobe_buffer
+xfull_load2 full full_copy2 vdd 0 strobe_buffer
 cclk clk_out 0 100f
 
-{chr(10).join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
+{chr(10).join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
 * The open switch of a fine bit leaves its capacitor with no DC path, which stalled the
 * operating point in gmin stepping; 1 Tohm to ground gives it one.
 .option rshunt=1e12
@@ -105,10 +114,7 @@ wrdata band.txt {' '.join(probes)}
 .endc
 .end
 """
-    # The code-0 edge leaves rclk early enough to pass the fine stage before the change, and
-    # the code-31 edge is the second after it, so the newly connected loads have settled.
-    reads = {0: change - (FLIGHT - 2) * period, FINE_MAX: change + period}
-    return text, ["time"] + probes, reads
+    return text, ["time"] + probes, launch - 0.5 * period
 
 
 def first_after(edges, start, name):
@@ -118,31 +124,28 @@ def first_after(edges, start, name):
     return float(later[0])
 
 
-def band_delays(wave, vdd, reads):
+def band_delays(wave, vdd, read):
     """Tap delays, the path D16 against the replica, and the fine step, for each edge.
 
-    Each edge is the first one of rclk after the read instant, followed through the line and
-    both paths.
+    Each edge is the first one of rclk after the read instant, followed along the line cell by
+    cell and through every path.
     """
     result = {}
     for edge in ("rise", "fall"):
         crossings = {name: measure.crossings(wave["time"], wave[name], vdd / 2, edge)
                      for name in wave if name != "time"}
-        found = {}
-        for code, instant in reads.items():
-            clock = first_after(crossings["v(rclk)"], instant, "rclk")
-            lead = first_after(crossings["v(xline.lead)"], clock, "the lead cell")
-            taps = []
-            for tap in TAPS:
-                taps.append(first_after(crossings[f"v({tap})"], taps[-1] if taps else lead, tap))
-            ref = first_after(crossings["v(ref)"], clock, "ref")
-            fb = first_after(crossings["v(fb)"], taps[-1], "fb")
-            found[code] = {"taps": np.array(taps) - clock, "lead": lead - clock, "d16": fb - ref}
-        zero, full = found[0], found[FINE_MAX]
-        tau = measure.cell_delay(zero["taps"])
-        paths = zero["d16"] - (zero["taps"][-1] - zero["taps"])
-        result[edge] = {"tau": tau, "paths": paths, "delta": (full["d16"] - zero["d16"]) / FINE_MAX,
-                        "offset": zero["d16"] - (zero["taps"][-1] - zero["lead"])}
+        clock = first_after(crossings["v(rclk)"], read, "rclk")
+        lead = first_after(crossings["v(xline.lead)"], clock, "the lead cell")
+        taps = []
+        for tap in TAPS:
+            taps.append(first_after(crossings[f"v({tap})"], taps[-1] if taps else lead, tap))
+        ref = first_after(crossings["v(ref)"], clock, "ref")
+        full = first_after(crossings["v(full)"], clock, "full")
+        fb = first_after(crossings["v(fb)"], taps[-1], "fb")
+        taps = np.array(taps) - clock
+        d16 = fb - ref
+        result[edge] = {"tau": measure.cell_delay(taps), "paths": d16 - (taps[-1] - taps),
+                        "delta": (full - ref) / FINE_MAX, "offset": d16 - (taps[-1] - (lead - clock))}
     return result
 
 
@@ -194,7 +197,7 @@ def inl_deck(setting, bias):
     vdd = setting["vdd"]
     period = 1 / INL_CLOCK
     codes = [0] + list(range(FINE_MAX + 1))
-    stop = len(codes) * HOLD * period
+    stop = (len(codes) * HOLD + 1) * period
     # each change waits until the last slot's falling edge has left the fine stage
     changes = [((slot * HOLD + 0.45) * period, code) for slot, code in enumerate(codes)]
     text = f"""segtap fine stage at every code
@@ -211,7 +214,7 @@ xref_line ref_in r0 vn vp vdd 0 replica_line
 xfine r0 0 0 0 0 0 fine0 fine1 fine2 fine3 fine4 vn vp out vdd 0 fine_stage
 xload1 out copy1 vdd 0 strobe_buffer
 xload2 out copy2 vdd 0 strobe_buffer
-{chr(10).join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
+{chr(10).join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
 * The open switch of a fine bit leaves its capacitor with no DC path, which stalled the
 * operating point in gmin stepping; 1 Tohm to ground gives it one.
 .option rshunt=1e12
@@ -260,10 +263,10 @@ def main():
         for band in BANDS:
             frequency = SLOW_CLOCK if band in SLOW_BANDS else FAST_CLOCK
             bias = bias_operating_point(setting, band)
-            text, names, reads = band_deck(setting, band, frequency, bias)
+            text, names, read = band_deck(setting, band, frequency, bias)
             run_ngspice(setting["dir"], f"line_band{band}.sp", text)
             wave = measure.read_wrdata(setting["dir"] / "band.txt", names)
-            delays = band_delays(wave, vdd, reads)
+            delays = band_delays(wave, vdd, read)
             rising = delays["rise"]
             ranges[band] = lock_range(rising["paths"], rising["delta"])
             for edge in ("rise", "fall"):

@@ -66,7 +66,7 @@ def deck(setting, bias):
     bits = [(BAND >> bit) & 1 for bit in range(3)]
     lines = path_lines("master", MASTER_TAP, MASTER_FINE) + path_lines("slave", SLAVE_TAP, SLAVE_FINE)
     probes = ["v(rclk)"] + [f"v({path}_in)" for path in PATHS] + [f"v({LEADS[path]})" for path in PATHS] \
-        + ["v(master_tap{})".format(MASTER_TAP), "v(slave_tap{})".format(SLAVE_TAP)] \
+        + [f"v(master_tap{MASTER_TAP})", f"v(slave_tap{SLAVE_TAP})"] \
         + [f"v({path}_o)" for path in PATHS] + [f"v({path}_out)" for path in PATHS]
     text = f"""segtap slave error of one mismatch sample
 {includes(setting)}
@@ -99,8 +99,8 @@ xslave_dummy slave_out slave_copy vdd 0 strobe_buffer
 cdqs dqs_out 0 100f
 cclk clk_out 0 100f
 
-* bias at its operating point
-{chr(10).join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
+* bias near its operating point
+{chr(10).join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
 .control
 tran 1p {RUN_PERIODS * period} 0 {MAX_STEP}
 set wr_singlescale
@@ -139,13 +139,13 @@ def edge_times(wave, vdd, edge):
     if clock.size == 0:
         raise BenchError(f"rclk shows no {edge} edge")
     start = float(clock[0])
-    taps = {"master": f"v(master_tap{MASTER_TAP})", "slave": f"v(slave_tap{SLAVE_TAP})",
-            "replica": f"v({LEADS['replica']})"}
+    taps = {"master": f"v(master_tap{MASTER_TAP})", "slave": f"v(slave_tap{SLAVE_TAP})", "replica": None}
     times = {}
     for path in PATHS:
         chain = [start]
         for name in (f"v({path}_in)", f"v({LEADS[path]})", taps[path], f"v({path}_o)", f"v({path}_out)"):
-            chain.append(first_after(crossings[name], chain[-1], name))
+            # the replica has no cells, so its tap is its lead cell's output
+            chain.append(chain[-1] if name is None else first_after(crossings[name], chain[-1], name))
         times[path] = chain
     return times
 
