@@ -25,7 +25,7 @@ OUT_BITS = ["band2", "band1", "band0", "mode", "master_on"] \
     + [f"m_code{bit}" for bit in range(8, -1, -1)] + [f"s_code{bit}" for bit in range(8, -1, -1)] \
     + ["lock", "out_of_range"] + [f"rdata{bit}" for bit in range(15, -1, -1)]
 WRITE_BITS = ["d_reset", "d_we", "d_addr2", "d_addr1", "d_addr0"] + [f"d_wdata{bit}" for bit in range(15, -1, -1)]
-RECORDED = ["early", "ref", "fb", "strobe", "lock", "out_of_range", "master_on", "mode", "band2", "band1", "band0"] \
+RECORDED = ["early", "lock", "out_of_range", "master_on", "mode", "band2", "band1", "band0"] \
     + [f"m_code{bit}" for bit in range(8, -1, -1)] + [f"s_code{bit}" for bit in range(8, -1, -1)] \
     + [f"rdata{bit}" for bit in range(7, -1, -1)]
 STATES = ["IDLE", "FILL", "BAND_SEARCH", "COARSE", "FINE", "CAL_FIRST", "CAL_SECOND", "LOCK_DETECT",
@@ -34,12 +34,12 @@ STATES = ["IDLE", "FILL", "BAND_SEARCH", "COARSE", "FINE", "CAL_FIRST", "CAL_SEC
 
 # ---------------------------------------------------------------- blocks
 
-def measure_blocks(setting, bands=range(model_blocks.BANDS), fallback=True):
-    """Every block measurement that the model tables, at the corner of setting."""
-    bands = sorted(set(bands))
-    states = [(band, 1) for band in bands]
+def measure_blocks(setting, bands=model_blocks.MEASURED_BANDS, fallback=True):
+    """Every block measurement that the model tables, at the corner of setting: the line at
+    the given bands (compensated) and, with fallback, at the fallback band in both modes."""
+    states = [(band, 1) for band in sorted(set(bands))]
     if fallback:
-        if FALLBACK not in bands:
+        if (FALLBACK, 1) not in states:
             states.append((FALLBACK, 1))
         states.append((FALLBACK, 0))
     blocks, spent = {}, {}
@@ -54,17 +54,28 @@ def measure_blocks(setting, bands=range(model_blocks.BANDS), fallback=True):
     return blocks
 
 
+def band_state(blocks, band):
+    """Compensated delays of a band: measured, else interpolated between the measured bands,
+    else (one band measured) that band's."""
+    lines = blocks["lines"]
+    measured = [other for other, mode in lines if mode == 1]
+    if band in measured:
+        return lines[band, 1]
+    if len(measured) >= 2:
+        return model_blocks.interpolated(lines, band)
+    return lines[measured[0], 1]
+
+
 def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
     """The model's table: detector offset (with any trim of the master path), replica
     latency, start state and the codes that the registers start with, then for each
     state (mode * 8 + band) the tap delays on both edges, the fine steps and the time
-    constant of a step into it, all in ns. Bands that were not measured take the nearest
-    measured one; the fallback mode takes the compensated delays scaled by the ratio of the
-    two modes at the fallback band."""
+    constant of a step into it, all in ns. The fallback mode takes the compensated delays
+    scaled by the ratio of the two modes at the fallback band, or the compensated ones where
+    it was not measured."""
     lines, steps = blocks["lines"], blocks["steps"]
     if min(steps.values()) <= 0:
         raise BenchError("a band step time constant is not positive")
-    measured = sorted(band for band, mode in lines if mode == 1)
     if (FALLBACK, 0) in lines:
         ratio = lines[FALLBACK, 0]["tau"] / lines[FALLBACK, 1]["tau"]
     else:
@@ -72,8 +83,7 @@ def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
     rows = [f"{(blocks['offset'] - trim) * 1e9:.6f} {LATENCY * 1e9:.6f} {start_state} {master} {slave}"]
     for mode in (0, 1):
         for band in range(model_blocks.BANDS):
-            nearest = min(measured, key=lambda other: abs(other - band))
-            state = lines[nearest, 1]
+            state = band_state(blocks, band)
             scale = 1.0 if mode == 1 else ratio
             constant = steps[max(band, 1)]
             values = list(state["rise"] * scale) + list(state["fall"] * scale) \
@@ -117,11 +127,12 @@ def clock_edges(segments, stop):
     return "\n".join(lines) + "\n"
 
 
-def model_deck(divider, stop, setup=False):
+def model_deck(divider, stop, setup=False, phase=0):
     """The behavioural loop. With setup, a set-up table (model_setup.txt) clocks the logic
     first, and hand-over to clk_logic comes on its first falling edge after done, with the
-    detector input held low until then."""
+    detector input held low until then. phase is the divider's count at the start."""
     writes = " ".join(WRITE_BITS[1:])
+    recorded = RECORDED + (["armed"] if setup else [])
     if setup:
         logic_side = f"""* set-up table, then hand-over on a falling clk_logic
 .model setup d_source input_file="model_setup.txt"
@@ -148,21 +159,20 @@ aclock [clk] clock
 + rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY} ic=0
 {logic_side}
 
-* divider and detector
-.model divider d_fdiv div_factor=4 high_cycles=2 i_count=0 rise_delay={divider:.6e} fall_delay={divider:.6e}
+* divider and the detector's retiming flop
+.model divider d_fdiv div_factor=4 high_cycles=2 i_count={phase} rise_delay={divider:.6e} fall_delay={divider:.6e}
 adivider clk clk_logic divider
-asense fb ref null null decision null flop
 aretime decision clk_logic null null early null flop
 
-* logic and tabled paths
+* logic, tabled paths and the detector's sense amplifier
 .model model d_cosim simulation="{LIBRARY}" delay={COSIM_DELAY}
-amodel [clk clk_logic logic_clock logic_early d_reset {writes}] [ref fb strobe {' '.join(OUT_BITS)}] model
+amodel [clk clk_logic logic_clock logic_early d_reset {writes}] [decision {' '.join(OUT_BITS)}] model
 
 * ngspice needs one analog node
 rground ground 0 1k
 .control
 tran {MAX_STEP} {stop} 0 {MAX_STEP}
-eprvcd {' '.join(RECORDED)} > model_run.vcd
+eprvcd {' '.join(recorded)} > model_run.vcd
 .endc
 .end
 """
@@ -170,13 +180,15 @@ eprvcd {' '.join(RECORDED)} > model_run.vcd
 
 def run(setting, blocks, segments, writes, stop, start_state=8):
     """One run of the model from reset, with register writes at their times; returns the
-    recorded nodes' changes."""
+    recorded nodes' changes and the rising edges of ref, fb and strobe (as ref, fb, strobe)."""
     folder = setting["dir"]
     (folder / "model_table.txt").write_text(table_text(blocks, start_state))
     (folder / "model_clock.txt").write_text(clock_edges(segments, stop))
     (folder / "model_writes.txt").write_text(writes_table(writes, RESET_END))
     run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop))
-    return model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
+    changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
+    changes.update(model_measure.read_edges(folder / "model_edges.txt"))
+    return changes
 
 
 # ---------------------------------------------------------------- readings
@@ -200,7 +212,7 @@ def summary(changes, start=RESET_END):
     """Lock time from start, lock at the end, range flag at the end, and lock losses after the
     first lock."""
     rises, falls = lock_edges(changes)
-    end = max(changes["ref"][0][-1] if changes["ref"][0].size else 0.0, start)
+    end = max(changes["ref"][-1] if changes["ref"].size else 0.0, start)
     first = rises[rises > start]
     return {"lock_time": float(first[0] - start) if first.size else None,
             "locked": int(model_measure.level_at(changes["lock"], np.inf) == 1),
@@ -243,9 +255,10 @@ def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None,
                        hold_cycles=48):
     """The model's settle time from the loop bench's start: bias and codes at the preset from
     time 0, the logic through the loop bench's set-up table, hand-over on a falling clk_logic,
-    and the master path trimmed so that the preset lies phase_error_ps from the lock point as
-    on the transistors. Settle counts from time 0 to the first fb edge after which the fb error
-    stays within two fine steps (the preset's delta) to the end, with four edges after it."""
+    the master path trimmed so that the preset lies phase_error_ps from the lock point as on
+    the transistors, and the divider's phase that puts the hand-over nearest handover_s.
+    Settle counts from time 0 to the first fb edge after which the fb error stays within two
+    fine steps (the preset's delta) to the end, with four edges after it."""
     from benches import loop
 
     started = cpu_seconds()
@@ -263,12 +276,25 @@ def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None,
                    slave_start(state, coarse, fine), trim))
     (folder / "model_clock.txt").write_text(clock_edges([(CLOCK_START, period)], stop))
     (folder / "model_setup.txt").write_text(loop.setup_table(rows))
-    run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop, setup=True))
-    changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED)
-    ref, fb = model_measure.rising(changes["ref"]), model_measure.rising(changes["fb"])
+
+    # The divider's phase sets the hand-over. Each of its four phases is run, and the one
+    # whose hand-over lies nearest the transistor run's is kept.
+    best = None
+    for phase in range(4) if handover_s is not None else (0,):
+        run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop, setup=True, phase=phase))
+        changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED + ["armed"])
+        armed = model_measure.rising(changes["armed"])
+        if armed.size == 0:
+            raise BenchError("the model's clk_logic never took over from the set-up clock")
+        miss = abs(armed[0] - handover_s) if handover_s is not None else 0.0
+        if best is None or miss < best[0]:
+            best = (miss, armed[0], changes, model_measure.read_edges(folder / "model_edges.txt"))
+    _, handover, changes, edges = best
+    ref, fb = edges["ref"], edges["fb"]
     settle = model_measure.settle_time(ref, fb, 0.0, 2 * delta)
-    edges = int(np.count_nonzero(fb <= settle)) if settle is not None else 0
-    return {"settle_ns": None if settle is None else settle * 1e9, "edges": edges,
+    count = int(np.count_nonzero(fb <= settle)) if settle is not None else 0
+    return {"settle_ns": None if settle is None else settle * 1e9, "edges": count,
             "locked": int(locked_at(changes, stop)), "delta_ps": state["step"][0] * 1e12,
             "tau_ps": state["tau"] * 1e12, "trim_ps": trim * 1e12, "phase_error_ps": phase_error_ps,
+            "handover_ns": handover * 1e9,
             "cpu_s": cpu_seconds() - started}
