@@ -137,8 +137,11 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, 
                   f"cclk_{copy} clk_out_{copy} 0 {OUTPUT_LOAD}"]
         preset = {lines_nets.get(node, node): volts for node, volts in points[copy].items()}
         lines += [f".ic v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(preset.items())]
-        lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(guess.items())
+        inner_nodes, outer_nodes = guess
+        lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(inner_nodes.items())
                   if node not in preset]
+        lines += [f".nodeset v({node.format(copy=copy)})={volts:.6g}" for node, volts in sorted(outer_nodes.items())
+                  if ("{copy}" in node or copy == COPIES[0]) and not node.startswith(("vdd_", "clk_in_"))]
         probes += [f"v(clk_in_{copy})", f"v(dqs_out_{copy})", f"v(clk_out_{copy})"]
         if copy in ("high", "low"):
             probes += [f"v(x{copy}.{net})" for net in inner]
@@ -179,15 +182,21 @@ def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp):
 
 
 def operating_point(folder):
-    """Node voltages inside the one copy of the small-signal run, by their name in the copy."""
-    found = {}
+    """Node voltages of the small-signal run at the nominal supply: inside its one copy (by
+    their name in the copy), the copy's own nets (with {copy} for the copy's suffix), and the
+    nets that every copy shares."""
+    inner, outer = {}, {}
     for line in (folder / "paths_op.txt").read_text().splitlines():
         words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0].startswith("xclean."):
-            found[words[0][len("xclean."):]] = float(words[2])
-    if not found:
+        if len(words) != 3 or words[1] != "=" or "#" in words[0]:
+            continue
+        if words[0].startswith("xclean."):
+            inner[words[0][len("xclean."):]] = float(words[2])
+        else:
+            outer[words[0].replace("_clean", "_{copy}")] = float(words[2])
+    if not inner or not outer:
         raise BenchError("the small-signal run printed no operating point")
-    return found
+    return inner, outer
 
 
 def bias_lag(folder):

@@ -242,6 +242,70 @@ project.
 
 .. ---------------------------------------------------------------- model
 
+9 Ripple and power benches
+==========================
+
+The ripple bench (``benches/ripple.py``) cuts the strobe and replica paths out
+of the analog top and runs five copies of them side by side, each on its own
+supply. The power bench (``benches/power.py``) runs the whole analog top with a
+zero-volt meter on the supply of each block group. The entries below were met
+while both were built on the first cut and rerun on the second.
+
+9.1 One run a ripple frequency missed the CPU budget
+   Cause: 45 ns of the strobe and replica paths took 64 CPU s at tt, and a
+   ripple-free run beside a rippled run for each frequency would have taken
+   over 300 s against 120 s. Fix: the copies share one run of about 9 ns,
+   every strobe edge is compared with the ripple-free reference of the same
+   run, which shares its time steps, and the swing at each frequency is the
+   sine at that frequency that fits the changes. The reference is the mean
+   of the two copies at the supply's extremes, which stood within 0.4 ps of
+   a copy at the nominal supply (first cut, tt), and saves a sixth copy.
+
+9.2 A 40 ps time step let the solver's noise into the 10 MHz figure
+   Cause: with a 40 ps maximum step the 10 MHz figure read 31.0 ps against
+   17.2 ps at 20 ps (first cut, tt), because a window of 9 ns holds under a
+   tenth of a 10 MHz period and the fit magnifies the noise of each edge.
+   Fix: the 20 ps step of the loop bench.
+
+9.3 A window at the ripple's zero crossing saw its slope only
+   Cause: the ripple sources started at their zero crossing, so the 10 and
+   30 MHz copies swept a short stretch of the sine around zero and the fit
+   rested on the slope, which moved the 10 MHz figure by 3 ps with the choice
+   of reference. Fix: each ripple's crest falls mid-way through the strobe
+   edges. The four frequencies then agreed within 2.5 ps (first cut, tt).
+
+9.4 A measure that finds no edge stopped the band search
+   Cause: on a slow band tap 16 had not switched by the end of the probe,
+   and ngspice reports the failed measure as an error. Fix: tap 16 is
+   measured only where its waveform has crossed half the supply, and a band
+   whose tap 16 has not switched counts as later than one period.
+
+9.5 The small-signal run's operating point took 29 CPU s
+   Cause: dynamic and true gmin stepping failed on the paths and source
+   stepping finished the job, 4072 iterations without KLU. Fix: KLU, with
+   which dynamic gmin stepping converged in 922 iterations (7 s at tt).
+
+9.6 At the slow corner the strobe lies more than a period after clk_in
+   Cause: each clk_in edge was paired with the next strobe edge, which at ss
+   is the one launched a period earlier, so the figures against clk_in read
+   2.8 to 8.2 ns. Fix: the run starts from rest, so the k-th strobe edge of a
+   direction is paired with the k-th clock edge.
+
+9.7 The power bench's code inputs floated
+   Cause: a slice one character short left ``m_code`` and ``s_code``
+   unconnected, so the registers loaded 0.7 V, the first result (1.47 mW) was
+   wrong and a later run stalled for 10 minutes. An earlier deck also lacked
+   its sleep source, so ``master_on`` floated in the window meant to be
+   gated off. Fix: the codes come from tie cells on the logic's supply at the
+   registers' inputs, and the gated-off power is the running power less the
+   master path's own meter, read in the same window (1.364 mW and 0.993 mW,
+   first cut, tt).
+
+9.8 The operating point of the power bench failed on the bias npn13G2
+   Cause: .nodeset from a lone bias did not carry the bias of the whole top
+   to a solution (as in 6.6). Fix: .ic from a lone bias in each mode, which
+   the ripple bench also uses for each copy's bias at its starting supply.
+
 10 Behavioural model
 ====================
 
