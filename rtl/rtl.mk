@@ -27,9 +27,11 @@ logic-lint:
 # Both benches read the list of known misses when they run. A failing case
 # on the list still counts in failures, but only unlisted_failures and
 # listed_passes decide logic-test.
+# The bench is compiled without optimisation, which halves its build and
+# costs about 10 s of run time. The sweep runs long enough to need it.
 build/logic/obj/logic_tb: tests/logic/logic_tb.sv $(LOGIC_MODEL) $(LOGIC_RTL)
 	@mkdir -p build/logic
-	$(VERILATE) --top-module logic_tb -Mdir build/logic/obj -o logic_tb \
+	$(VERILATE) -MAKEFLAGS 'OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0' --top-module logic_tb -Mdir build/logic/obj -o logic_tb \
 	    tests/logic/logic_tb.sv tests/logic/loop_model.sv $(LOGIC_RTL) \
 	    > build/logic/verilator.log 2>&1 || { tail -20 build/logic/verilator.log; exit 1; }
 
