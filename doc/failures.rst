@@ -419,11 +419,11 @@ cut, with its cause and fix.
    ``(K_measured - K)(C/4 - C_s)`` plus the rounding and a quarter of the
    dither's half step. Measured in sweep_slave_error (6293 presets without
    K, taps 10 to 16, lock points an eighth of a step apart) it is 0.94
-   steps at most, and in sweep_slave_drift (910 runs with K of 13.05 to
-   14.95 near whole steps, the clock drifting over two coarse steps after
-   lock, K errors up to 0.95) 1.21 steps at tap 15, where ``C/4 - C_s``
-   reaches 0.75. Both stay within 1.25 steps, with little margin at
-   tap 15. No fix: the
+   steps at most, and in sweep_slave_drift (1464 runs with K within 0.05
+   of whole steps from 13.01 to 14.99, the clock drifting over two coarse
+   steps after lock, K errors up to 0.98) 1.23 steps at tap 15, where
+   ``C/4 - C_s`` reaches 0.75. Both stay within 1.25 steps, with little
+   margin at taps 11 and 15. No fix: the
    error of K must be budgeted as under one step, not half a step. A
    preset that carries K, as the transistor loop uses, avoids it.
 

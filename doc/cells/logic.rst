@@ -174,7 +174,7 @@ At the shortest interval the dither repeats every four updates, two at
 each code, so a window of eight updates holds two whole periods and its
 sum is ``8a + 4``. Note that a detector without noise resolves each lock
 point only to ``floor(x)``, so the measured K is the integer below or above
-tau/delta, and its error stays below one step (0.95 at most in the sweep).
+tau/delta, and its error stays below one step (0.98 at most in the sweep).
 Its budget must be one step, not half a step. Its effect on the strobe is
 ``(K_measured - K)(C/4 - C_s)`` steps (section 1.8).
 
@@ -245,9 +245,9 @@ the mapping error against a quarter of the four-update mean is at most
 half a step (0.38 in the sweep). The slave error against T/4 adds
 ``(K_measured - K)(C/4 - C_s)`` and a quarter of the master's half-step
 dither. The factor ``C/4 - C_s`` lies between -0.25 and 0.75, and is 0.75
-at taps 11 and 15 with F below K. With a K error under one step the slave
-error stays within 1.4 steps. The sweep measured 1.21 steps at most, at
-tap 15 (``sweep_slave_drift``).
+at taps 11 and 15 with F below K. With a K error under one step the three
+terms add to less than 1.375 steps, but they do not all align, and the
+sweep measured 1.23 steps at most, at tap 15 (``sweep_slave_drift``).
 
 1.9 Preset, track and force
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -597,10 +597,10 @@ sweep_slave_error     PASS   6293 presets without K at taps 10 to 16, K 13.7 to 
                              points an eighth of a step apart: worst slave error 0.94 steps
                              (limit 1.25), worst K error 0.90, worst mapping error 0.38, every
                              window two whole dither periods
-sweep_slave_drift     PASS   910 presets without K, K 13.05 to 14.95 near whole steps, the
-                             clock then drifting over two coarse steps: worst slave error
-                             1.21 steps at tap 15, 0.97 at tap 14 (limit 1.25), worst K error
-                             0.95
+sweep_slave_drift     PASS   1464 presets without K, K 13.01 to 14.99 within 0.05 of whole
+                             steps, the clock then drifting over two coarse steps: worst
+                             slave error 1.23 steps at tap 15, 0.98 at tap 14 (limit 1.25),
+                             worst K error 0.98
 sweep_table           PASS   702 runs from reset on the band table, 300 to 533 MHz in 3 MHz
                              steps, duty 45, 50 and 55%, worst lock 2.41 us, worst K error
                              0.80

@@ -470,8 +470,8 @@ module sweep_tb;
   // down from tap 16, so that the master tracks through every fine code
   // of taps 13 to 15 and carries. The K values sit near whole steps,
   // where the calibrated K can be most of a step off.
-  real drift_k_list [12] = '{13.05, 13.1, 13.15, 13.2, 13.85, 13.9, 13.95, 14.05, 14.1, 14.15,
-                             14.9, 14.95};
+  real drift_k_list [12] = '{13.01, 13.02, 13.05, 13.95, 13.98, 13.99, 14.01, 14.02, 14.05, 14.95,
+                             14.98, 14.99};
 
   int  drift_runs   = 0;
   int  drift_misses = 0;
@@ -678,12 +678,12 @@ module sweep_tb;
 
     foreach (drift_worst_tap[t]) drift_worst_tap[t] = 0.0;
     foreach (drift_k_list[k])
-      for (real x = 0.0625; x < drift_k_list[k]; x += 0.37) begin
+      for (real x = 0.0625; x < drift_k_list[k]; x += 0.23) begin
         slave_drift(drift_k_list[k], x, 1.0);
         slave_drift(drift_k_list[k], x, -1.0);
       end
     report(drift_misses == 0, "sweep_slave_drift",
-           $sformatf("%0d presets without K at tap 14 or 16, K 13.05 to 14.95 near whole steps, then the clock drifting over two coarse steps: %0d over 1.25 steps, worst slave error %0.2f steps (lock taps 13 to 15: %0.2f %0.2f %0.2f), worst K error %0.2f",
+           $sformatf("%0d presets without K at tap 14 or 16, K 13.01 to 14.99 within 0.05 of whole steps, then the clock drifting over two coarse steps: %0d over 1.25 steps, worst slave error %0.2f steps (lock taps 13 to 15: %0.2f %0.2f %0.2f), worst K error %0.2f",
                      drift_runs, drift_misses, drift_worst, drift_worst_tap[13], drift_worst_tap[14],
                      drift_worst_tap[15], drift_worst_k));
 
