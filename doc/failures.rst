@@ -425,6 +425,10 @@ cut, with its cause and fix.
    ``C/4 - C_s`` reaches 0.75. Both stay within 1.25 steps, with little
    margin at taps 11 and 15. No fix: the
    error of K must be budgeted as under one step, not half a step. A
+   carry rule that keeps the master off taps 11 and 15 with F below K
+   would cap ``C/4 - C_s`` at 0.5, but for K above about 14.5 the code one
+   tap down runs past 31 and the two carries chase each other, so it was
+   not built. A
    preset that carries K, as the transistor loop uses, avoids it.
 
 11.8 A wrong decision at fine 31 in the second calibration window failed the calibration
