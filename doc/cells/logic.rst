@@ -619,7 +619,7 @@ make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
 make cosim-test     ``cosim_errors = 0``
 make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
                     latch, 2440 generic cells
-make logic-test     all of the above, passes with the two R5 cases as listed misses, 101 CPU s
+make logic-test     all of the above, passes with the two R5 cases as listed misses, 127 CPU s
                     from a clean build directory (builds included)
 =================== ===========================================================================
 
