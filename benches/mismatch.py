@@ -102,6 +102,8 @@ cclk clk_out 0 100f
 * bias near its operating point
 {chr(10).join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
 .control
+* the master's first rising edge is the last one read
+stop when v(master_out) > {0.9 * vdd}
 tran 1p {RUN_PERIODS * period} 0 {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
@@ -158,14 +160,12 @@ def main():
         run_ngspice(setting["dir"], "mismatch.sp", text)
         wave = measure.read_wrdata(setting["dir"] / "mismatch.txt", names)
         rising = shares(edge_times(wave, setting["vdd"], "rise"))
-        falling = shares(edge_times(wave, setting["vdd"], "fall"))
     except (BenchError, measure.MeasureError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
-    figures = {"slave_error_ps": rising["total"] * 1e12, "slave_error_fall_ps": falling["total"] * 1e12}
+    figures = {"slave_error_ps": rising["total"] * 1e12}
     for block in BLOCKS:
         figures[f"{block}_share_ps"] = rising[block] * 1e12
-        figures[f"{block}_share_fall_ps"] = falling[block] * 1e12
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime

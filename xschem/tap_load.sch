@@ -8,13 +8,13 @@ C {ipin.sym} -900 -900 0 0 {name=p1 lab=in}
 C {iopin.sym} -900 -870 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -900 -840 0 0 {name=p3 lab=vss}
 T {tap_load: the load of one tap input of tap_mux} -900 -1100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPT l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPT l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=tb}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 20 0 0 1 {name=l7 lab=vdd}
 T {copy of the tap inverter} 70 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNT l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MNT l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=l8 lab=tb}
 C {lab_pin.sym} 20 150 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} -20 120 0 0 {name=l10 lab=in}

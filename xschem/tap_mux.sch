@@ -174,164 +174,164 @@ C {lab_pin.sym} 720 90 0 1 {name=l133 lab=e3b}
 C {lab_pin.sym} 720 150 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 680 120 0 0 {name=l135 lab=e3}
 C {lab_pin.sym} 720 120 0 1 {name=l136 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPT1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MPT1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l137 lab=vdd}
 C {lab_pin.sym} 1420 30 0 1 {name=l138 lab=tb1}
 C {lab_pin.sym} 1380 0 0 0 {name=l139 lab=tap1}
 C {lab_pin.sym} 1420 0 0 1 {name=l140 lab=vdd}
-T {about 3 fF a tap, so the cell keeps its balance} 1470 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=MNT1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 2 fF a tap: the fastest band at ss holds D16 under 1.5T at 533 MHz} 1470 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=MNT1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 90 0 1 {name=l141 lab=tb1}
 C {lab_pin.sym} 1420 150 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 1380 120 0 0 {name=l143 lab=tap1}
 C {lab_pin.sym} 1420 120 0 1 {name=l144 lab=vss}
-T {minimum L: at a fixed gate area it drives the TG four times harder than 0.26u} 1470 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=MPT2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum L for drive} 1470 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 240 0 0 {name=MPT2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 210 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1420 270 0 1 {name=l146 lab=tb2}
 C {lab_pin.sym} 1380 240 0 0 {name=l147 lab=tap2}
 C {lab_pin.sym} 1420 240 0 1 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=MNT2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=MNT2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l149 lab=tb2}
 C {lab_pin.sym} 1420 390 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 1380 360 0 0 {name=l151 lab=tap2}
 C {lab_pin.sym} 1420 360 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=MPT3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 480 0 0 {name=MPT3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 450 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 1420 510 0 1 {name=l154 lab=tb3}
 C {lab_pin.sym} 1380 480 0 0 {name=l155 lab=tap3}
 C {lab_pin.sym} 1420 480 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MNT3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MNT3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l157 lab=tb3}
 C {lab_pin.sym} 1420 630 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 1380 600 0 0 {name=l159 lab=tap3}
 C {lab_pin.sym} 1420 600 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 720 0 0 {name=MPT4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 720 0 0 {name=MPT4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 690 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 1420 750 0 1 {name=l162 lab=tb4}
 C {lab_pin.sym} 1380 720 0 0 {name=l163 lab=tap4}
 C {lab_pin.sym} 1420 720 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 840 0 0 {name=MNT4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 840 0 0 {name=MNT4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 810 0 1 {name=l165 lab=tb4}
 C {lab_pin.sym} 1420 870 0 1 {name=l166 lab=vss}
 C {lab_pin.sym} 1380 840 0 0 {name=l167 lab=tap4}
 C {lab_pin.sym} 1420 840 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 960 0 0 {name=MPT5 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 960 0 0 {name=MPT5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 930 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 1420 990 0 1 {name=l170 lab=tb5}
 C {lab_pin.sym} 1380 960 0 0 {name=l171 lab=tap5}
 C {lab_pin.sym} 1420 960 0 1 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1080 0 0 {name=MNT5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1080 0 0 {name=MNT5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1050 0 1 {name=l173 lab=tb5}
 C {lab_pin.sym} 1420 1110 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 1380 1080 0 0 {name=l175 lab=tap5}
 C {lab_pin.sym} 1420 1080 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MPT6 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MPT6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 1420 1230 0 1 {name=l178 lab=tb6}
 C {lab_pin.sym} 1380 1200 0 0 {name=l179 lab=tap6}
 C {lab_pin.sym} 1420 1200 0 1 {name=l180 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1320 0 0 {name=MNT6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1320 0 0 {name=MNT6 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1290 0 1 {name=l181 lab=tb6}
 C {lab_pin.sym} 1420 1350 0 1 {name=l182 lab=vss}
 C {lab_pin.sym} 1380 1320 0 0 {name=l183 lab=tap6}
 C {lab_pin.sym} 1420 1320 0 1 {name=l184 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1440 0 0 {name=MPT7 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1440 0 0 {name=MPT7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1410 0 1 {name=l185 lab=vdd}
 C {lab_pin.sym} 1420 1470 0 1 {name=l186 lab=tb7}
 C {lab_pin.sym} 1380 1440 0 0 {name=l187 lab=tap7}
 C {lab_pin.sym} 1420 1440 0 1 {name=l188 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1560 0 0 {name=MNT7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1560 0 0 {name=MNT7 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1530 0 1 {name=l189 lab=tb7}
 C {lab_pin.sym} 1420 1590 0 1 {name=l190 lab=vss}
 C {lab_pin.sym} 1380 1560 0 0 {name=l191 lab=tap7}
 C {lab_pin.sym} 1420 1560 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1680 0 0 {name=MPT8 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1680 0 0 {name=MPT8 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1650 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} 1420 1710 0 1 {name=l194 lab=tb8}
 C {lab_pin.sym} 1380 1680 0 0 {name=l195 lab=tap8}
 C {lab_pin.sym} 1420 1680 0 1 {name=l196 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MNT8 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MNT8 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 1 {name=l197 lab=tb8}
 C {lab_pin.sym} 1420 1830 0 1 {name=l198 lab=vss}
 C {lab_pin.sym} 1380 1800 0 0 {name=l199 lab=tap8}
 C {lab_pin.sym} 1420 1800 0 1 {name=l200 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1920 0 0 {name=MPT9 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1920 0 0 {name=MPT9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1890 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 1420 1950 0 1 {name=l202 lab=tb9}
 C {lab_pin.sym} 1380 1920 0 0 {name=l203 lab=tap9}
 C {lab_pin.sym} 1420 1920 0 1 {name=l204 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2040 0 0 {name=MNT9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2040 0 0 {name=MNT9 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2010 0 1 {name=l205 lab=tb9}
 C {lab_pin.sym} 1420 2070 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 1380 2040 0 0 {name=l207 lab=tap9}
 C {lab_pin.sym} 1420 2040 0 1 {name=l208 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2160 0 0 {name=MPT10 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2160 0 0 {name=MPT10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2130 0 1 {name=l209 lab=vdd}
 C {lab_pin.sym} 1420 2190 0 1 {name=l210 lab=tb10}
 C {lab_pin.sym} 1380 2160 0 0 {name=l211 lab=tap10}
 C {lab_pin.sym} 1420 2160 0 1 {name=l212 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2280 0 0 {name=MNT10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2280 0 0 {name=MNT10 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2250 0 1 {name=l213 lab=tb10}
 C {lab_pin.sym} 1420 2310 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 1380 2280 0 0 {name=l215 lab=tap10}
 C {lab_pin.sym} 1420 2280 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2400 0 0 {name=MPT11 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2400 0 0 {name=MPT11 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2370 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} 1420 2430 0 1 {name=l218 lab=tb11}
 C {lab_pin.sym} 1380 2400 0 0 {name=l219 lab=tap11}
 C {lab_pin.sym} 1420 2400 0 1 {name=l220 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2520 0 0 {name=MNT11 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2520 0 0 {name=MNT11 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2490 0 1 {name=l221 lab=tb11}
 C {lab_pin.sym} 1420 2550 0 1 {name=l222 lab=vss}
 C {lab_pin.sym} 1380 2520 0 0 {name=l223 lab=tap11}
 C {lab_pin.sym} 1420 2520 0 1 {name=l224 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2640 0 0 {name=MPT12 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2640 0 0 {name=MPT12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2610 0 1 {name=l225 lab=vdd}
 C {lab_pin.sym} 1420 2670 0 1 {name=l226 lab=tb12}
 C {lab_pin.sym} 1380 2640 0 0 {name=l227 lab=tap12}
 C {lab_pin.sym} 1420 2640 0 1 {name=l228 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2760 0 0 {name=MNT12 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2760 0 0 {name=MNT12 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2730 0 1 {name=l229 lab=tb12}
 C {lab_pin.sym} 1420 2790 0 1 {name=l230 lab=vss}
 C {lab_pin.sym} 1380 2760 0 0 {name=l231 lab=tap12}
 C {lab_pin.sym} 1420 2760 0 1 {name=l232 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2880 0 0 {name=MPT13 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2880 0 0 {name=MPT13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2850 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 1420 2910 0 1 {name=l234 lab=tb13}
 C {lab_pin.sym} 1380 2880 0 0 {name=l235 lab=tap13}
 C {lab_pin.sym} 1420 2880 0 1 {name=l236 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3000 0 0 {name=MNT13 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3000 0 0 {name=MNT13 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2970 0 1 {name=l237 lab=tb13}
 C {lab_pin.sym} 1420 3030 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 1380 3000 0 0 {name=l239 lab=tap13}
 C {lab_pin.sym} 1420 3000 0 1 {name=l240 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPT14 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPT14 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l241 lab=vdd}
 C {lab_pin.sym} 2120 30 0 1 {name=l242 lab=tb14}
 C {lab_pin.sym} 2080 0 0 0 {name=l243 lab=tap14}
 C {lab_pin.sym} 2120 0 0 1 {name=l244 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 120 0 0 {name=MNT14 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 120 0 0 {name=MNT14 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 90 0 1 {name=l245 lab=tb14}
 C {lab_pin.sym} 2120 150 0 1 {name=l246 lab=vss}
 C {lab_pin.sym} 2080 120 0 0 {name=l247 lab=tap14}
 C {lab_pin.sym} 2120 120 0 1 {name=l248 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 240 0 0 {name=MPT15 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 240 0 0 {name=MPT15 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 210 0 1 {name=l249 lab=vdd}
 C {lab_pin.sym} 2120 270 0 1 {name=l250 lab=tb15}
 C {lab_pin.sym} 2080 240 0 0 {name=l251 lab=tap15}
 C {lab_pin.sym} 2120 240 0 1 {name=l252 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 360 0 0 {name=MNT15 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 360 0 0 {name=MNT15 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 1 {name=l253 lab=tb15}
 C {lab_pin.sym} 2120 390 0 1 {name=l254 lab=vss}
 C {lab_pin.sym} 2080 360 0 0 {name=l255 lab=tap15}
 C {lab_pin.sym} 2120 360 0 1 {name=l256 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 480 0 0 {name=MPT16 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 480 0 0 {name=MPT16 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 450 0 1 {name=l257 lab=vdd}
 C {lab_pin.sym} 2120 510 0 1 {name=l258 lab=tb16}
 C {lab_pin.sym} 2080 480 0 0 {name=l259 lab=tap16}
 C {lab_pin.sym} 2120 480 0 1 {name=l260 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MNT16 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=MNT16 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l261 lab=tb16}
 C {lab_pin.sym} 2120 630 0 1 {name=l262 lab=vss}
 C {lab_pin.sym} 2080 600 0 0 {name=l263 lab=tap16}
