@@ -373,7 +373,7 @@ C {lab_pin.sym} 4220 150 0 1 {name=l278 lab=f1}
 C {lab_pin.sym} 4180 120 0 0 {name=l279 lab=fine0b}
 C {lab_pin.sym} 4220 120 0 1 {name=l280 lab=vdd}
 T {1 x the bit-0 switch, fingers in pairs} 4270 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ca0 model=cap_cmim w=1.420e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ca0 model=cap_cmim w=1.290e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 210 0 1 {name=l281 lab=ca0}
 C {lab_pin.sym} 4200 270 0 1 {name=l282 lab=vss}
 T {strip of 2^bit units and the switch junction it lacks, perimeter included} 4240 230 0 0 0.2 0.2 {}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 4220 450 0 1 {name=l287 lab=ca1}
 C {lab_pin.sym} 4220 510 0 1 {name=l288 lab=f1}
 C {lab_pin.sym} 4180 480 0 0 {name=l289 lab=fine1b}
 C {lab_pin.sym} 4220 480 0 1 {name=l290 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=Ca1 model=cap_cmim w=3.039e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=Ca1 model=cap_cmim w=2.765e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 570 0 1 {name=l291 lab=ca1}
 C {lab_pin.sym} 4200 630 0 1 {name=l292 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 720 0 0 {name=MNCa2 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -400,7 +400,7 @@ C {lab_pin.sym} 4220 810 0 1 {name=l297 lab=ca2}
 C {lab_pin.sym} 4220 870 0 1 {name=l298 lab=f1}
 C {lab_pin.sym} 4180 840 0 0 {name=l299 lab=fine2b}
 C {lab_pin.sym} 4220 840 0 1 {name=l300 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4200 960 0 0 {name=Ca2 model=cap_cmim w=6.276e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 960 0 0 {name=Ca2 model=cap_cmim w=5.716e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 930 0 1 {name=l301 lab=ca2}
 C {lab_pin.sym} 4200 990 0 1 {name=l302 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1080 0 0 {name=MNCa3 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -413,7 +413,7 @@ C {lab_pin.sym} 4220 1170 0 1 {name=l307 lab=ca3}
 C {lab_pin.sym} 4220 1230 0 1 {name=l308 lab=f1}
 C {lab_pin.sym} 4180 1200 0 0 {name=l309 lab=fine3b}
 C {lab_pin.sym} 4220 1200 0 1 {name=l310 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4200 1320 0 0 {name=Ca3 model=cap_cmim w=12.750e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 1320 0 0 {name=Ca3 model=cap_cmim w=11.617e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1290 0 1 {name=l311 lab=ca3}
 C {lab_pin.sym} 4200 1350 0 1 {name=l312 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1440 0 0 {name=MNCa4 l=0.13u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -426,7 +426,7 @@ C {lab_pin.sym} 4220 1530 0 1 {name=l317 lab=ca4}
 C {lab_pin.sym} 4220 1590 0 1 {name=l318 lab=f1}
 C {lab_pin.sym} 4180 1560 0 0 {name=l319 lab=fine4b}
 C {lab_pin.sym} 4220 1560 0 1 {name=l320 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4200 1680 0 0 {name=Ca4 model=cap_cmim w=25.698e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 1680 0 0 {name=Ca4 model=cap_cmim w=23.420e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1650 0 1 {name=l321 lab=ca4}
 C {lab_pin.sym} 4200 1710 0 1 {name=l322 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=MNCb0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -441,7 +441,7 @@ C {lab_pin.sym} 4920 150 0 1 {name=l328 lab=f2}
 C {lab_pin.sym} 4880 120 0 0 {name=l329 lab=fine0b}
 C {lab_pin.sym} 4920 120 0 1 {name=l330 lab=vdd}
 T {1 x the bit-0 switch, fingers in pairs} 4970 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4900 240 0 0 {name=Cb0 model=cap_cmim w=1.420e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 240 0 0 {name=Cb0 model=cap_cmim w=1.290e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 210 0 1 {name=l331 lab=cb0}
 C {lab_pin.sym} 4900 270 0 1 {name=l332 lab=vss}
 T {strip of 2^bit units and the switch junction it lacks, perimeter included} 4940 230 0 0 0.2 0.2 {}
@@ -455,7 +455,7 @@ C {lab_pin.sym} 4920 450 0 1 {name=l337 lab=cb1}
 C {lab_pin.sym} 4920 510 0 1 {name=l338 lab=f2}
 C {lab_pin.sym} 4880 480 0 0 {name=l339 lab=fine1b}
 C {lab_pin.sym} 4920 480 0 1 {name=l340 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 600 0 0 {name=Cb1 model=cap_cmim w=3.039e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 600 0 0 {name=Cb1 model=cap_cmim w=2.765e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 570 0 1 {name=l341 lab=cb1}
 C {lab_pin.sym} 4900 630 0 1 {name=l342 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 720 0 0 {name=MNCb2 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -468,7 +468,7 @@ C {lab_pin.sym} 4920 810 0 1 {name=l347 lab=cb2}
 C {lab_pin.sym} 4920 870 0 1 {name=l348 lab=f2}
 C {lab_pin.sym} 4880 840 0 0 {name=l349 lab=fine2b}
 C {lab_pin.sym} 4920 840 0 1 {name=l350 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 960 0 0 {name=Cb2 model=cap_cmim w=6.276e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 960 0 0 {name=Cb2 model=cap_cmim w=5.716e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 930 0 1 {name=l351 lab=cb2}
 C {lab_pin.sym} 4900 990 0 1 {name=l352 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1080 0 0 {name=MNCb3 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -481,7 +481,7 @@ C {lab_pin.sym} 4920 1170 0 1 {name=l357 lab=cb3}
 C {lab_pin.sym} 4920 1230 0 1 {name=l358 lab=f2}
 C {lab_pin.sym} 4880 1200 0 0 {name=l359 lab=fine3b}
 C {lab_pin.sym} 4920 1200 0 1 {name=l360 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 1320 0 0 {name=Cb3 model=cap_cmim w=12.750e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 1320 0 0 {name=Cb3 model=cap_cmim w=11.617e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 1290 0 1 {name=l361 lab=cb3}
 C {lab_pin.sym} 4900 1350 0 1 {name=l362 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1440 0 0 {name=MNCb4 l=0.13u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -494,6 +494,6 @@ C {lab_pin.sym} 4920 1530 0 1 {name=l367 lab=cb4}
 C {lab_pin.sym} 4920 1590 0 1 {name=l368 lab=f2}
 C {lab_pin.sym} 4880 1560 0 0 {name=l369 lab=fine4b}
 C {lab_pin.sym} 4920 1560 0 1 {name=l370 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 1680 0 0 {name=Cb4 model=cap_cmim w=25.698e-6 l=1.420e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 1680 0 0 {name=Cb4 model=cap_cmim w=23.420e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 1650 0 1 {name=l371 lab=cb4}
 C {lab_pin.sym} 4900 1710 0 1 {name=l372 lab=vss}
