@@ -11,15 +11,16 @@ from benches.spicebench import ROOT, BenchError, run_ngspice
 
 LIBRARY = ROOT / "build/model/model_top.so"
 
-LATENCY     = 1e-9      # replica path in the model; every master tap lags it by its table delay
+LATENCY     = 1e-9      # replica path; every master tap lags it by its table delay
 FLOP_DELAY  = 1e-12
+MAX_STEP    = 100e-12
+RESET_END   = 10e-9
+CLOCK_START = 1e-9      # a d_source edge before about 1 ns is lost
+FALLBACK    = 3         # band at which the fallback mode is measured
+
 # d_cosim hands an output on exactly this long after the Verilog event only
 # while ngspice's step is shorter, so it is twice the longest step.
 COSIM_DELAY = 200e-12
-MAX_STEP    = 100e-12
-RESET_END   = 10e-9
-CLOCK_START = 1e-9    # a d_source edge before about 1 ns is lost
-FALLBACK    = 3         # band at which the fallback mode is measured
 
 OUT_BITS = ["band2", "band1", "band0", "mode", "master_on"] \
     + [f"m_code{bit}" for bit in range(8, -1, -1)] + [f"s_code{bit}" for bit in range(8, -1, -1)] \
@@ -180,7 +181,7 @@ eprvcd {' '.join(recorded)} > model_run.vcd
 
 def run(setting, blocks, segments, writes, stop, start_state=8):
     """One run of the model from reset, with register writes at their times; returns the
-    recorded nodes' changes and the rising edges of ref, fb and strobe (as ref, fb, strobe)."""
+    recorded nodes' changes and the rising edges of ref and fb (as ref and fb)."""
     folder = setting["dir"]
     (folder / "model_table.txt").write_text(table_text(blocks, start_state))
     (folder / "model_clock.txt").write_text(clock_edges(segments, stop))

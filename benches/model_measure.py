@@ -57,8 +57,8 @@ def read_vcd(path, names):
 
 
 def read_edges(path):
-    """Rising edges of ref, fb and strobe from the model's edge log: lines of a letter (r, f,
-    s) and a time in ns, in time order."""
+    """Rising edges of ref, fb and the strobe from the model's edge log: lines of a letter
+    (r, f or s) and a time in ns, in time order."""
     names = {"r": "ref", "f": "fb", "s": "strobe"}
     found = {name: [] for name in names.values()}
     try:

@@ -141,7 +141,6 @@ module line_model (
   // The master taps carry the detector's offset, so the detector itself
   // samples fb at the ref edge.
   logic [TAPS-1:0] master_tap = '0;
-  logic [TAPS-1:0] slave_tap  = '0;
 
   // One delayed assignment for each tap and edge, since Verilator keeps
   // no index of a delayed assignment made in a loop.
@@ -155,16 +154,21 @@ module line_model (
       advance_bias();
       master_tap[tap] <= #(latency - pd_offset + tap_delay(tap, 1'b0)) 1'b0;
     end
+  end
 
-    always @(posedge clk) begin
-      advance_bias();
-      slave_tap[tap] <= #(latency + tap_delay(tap, 1'b1)) 1'b1;
-    end
+  // The slave line carries only its selected tap. Its code loads on a
+  // falling strobe, after both taps of a carry have fallen, so no edge in
+  // flight sees the change.
+  logic slave_mux = 1'b0;
 
-    always @(negedge clk) begin
-      advance_bias();
-      slave_tap[tap] <= #(latency + tap_delay(tap, 1'b0)) 1'b0;
-    end
+  always @(posedge clk) begin
+    advance_bias();
+    slave_mux <= #(latency + tap_delay(int'(slave_code[8:5]), 1'b1)) 1'b1;
+  end
+
+  always @(negedge clk) begin
+    advance_bias();
+    slave_mux <= #(latency + tap_delay(int'(slave_code[8:5]), 1'b0)) 1'b0;
   end
 
   // ---------------------------------------------------------------- code registers
@@ -189,10 +193,9 @@ module line_model (
 
   // ---------------------------------------------------------------- mux and fine stage
 
-  logic master_mux, slave_mux;
+  logic master_mux;
 
   assign master_mux = master_tap[master_code[8:5]];
-  assign slave_mux  = slave_tap[slave_code[8:5]];
 
   always @(posedge master_mux) begin
     advance_bias();
@@ -219,7 +222,7 @@ module line_model (
   // The detector's sense amplifier samples fb at the ref edge, here, and
   // only its decision goes back to ngspice. d_cosim hands on one output
   // change a step, so the paths' own edges, several a period, would fall
-  // behind ngspice; they are written to a file instead.
+  // behind ngspice; ref and fb are written to a file instead.
   int edges;
 
   initial begin
@@ -233,7 +236,5 @@ module line_model (
   end
 
   always @(posedge fb) $fwrite(edges, "f %.6f\n", $realtime);
-
-  always @(posedge strobe) $fwrite(edges, "s %.6f\n", $realtime);
 
 endmodule

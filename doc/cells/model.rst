@@ -18,8 +18,8 @@ built by Verilator into one d_cosim library, ``build/model/model_top.so``
 (``make model``). Two Verilator libraries in one ngspice run share their
 symbols, so the two parts cannot be loaded separately (failure note 10.1).
 The library hands ngspice only the detector's decision and the logic's
-outputs, and writes the rising edges of ``ref``, ``fb`` and the strobe to a
-file (failure note 10.9).
+outputs, and writes the rising edges of ``ref`` and ``fb`` to a file
+(failure note 10.9).
 
 Every delay of the model comes from transistor runs that the bench makes at
 its own corner before the loop runs, through ``$SIGNOFF_HEADER`` and
@@ -38,12 +38,13 @@ where ``P_b(C)`` is the measured master path at tap C and fine code 0
 against the replica path on band b (it holds ``C * tau`` and the mux and
 fine-stage difference of the two paths), ``delta_b`` the fine step and
 ``offset`` the detector's decision offset. Rising and falling edges have
-their own tables. The model keeps all 16 taps as delayed copies of the
-gated clock, so a code change while an edge is in the line acts as in the
-mux. The slave path is the same table with the slave code and gives the
-strobe, whose edges clock the two code registers as in the analog top
-(load on the second strobe edge after the first that sees ``clk_logic``
-high, the master on the rising and the slave on the falling edge).
+their own tables. The model keeps all 16 master taps as delayed copies of
+the gated clock, so a code change while an edge is in the line acts as in
+the mux. The slave path is the same table at the slave's selected tap and
+code and gives the strobe, whose edges clock the two code registers as in
+the analog top (load on the second strobe edge after the first that sees
+``clk_logic`` high, the master on the rising and the slave on the falling
+edge).
 
 A band or mode change moves every delay as a first-order step. With
 ``tau_b`` standing for any tabled delay,
@@ -106,7 +107,7 @@ understated.
 
 Each run starts from reset with the bias settled on band 0 and the clock at
 1 ns, and reads the logic's outputs from an event dump (``eprvcd``) and the
-path edges from the library's file. The runs are listed in the following
+``ref`` and ``fb`` edges from the library's file. The runs are listed in the following
 table.
 
 =============== ==========================================================================
