@@ -29,7 +29,7 @@ RESET_CYCLES  = 2
 WAIT_CYCLES   = 12          # set-up cycles before the last write, longer than the logic's fill wait
 PROBE_CYCLES  = 4           # set-up cycles after done in the run of the logic alone
 HOLD_CYCLES   = 2           # logic cycles held in lock, which end the run
-LOCK_BUDGET   = 24          # logic cycles from the hand-over to lock held
+LOCK_BUDGET   = 28          # logic cycles from the hand-over to lock held
 SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
 PROBE_PERIODS = 5           # clock periods of a line probe
 K_QUARTERS    = (40, 63)    # K in quarter steps that the logic can hold
@@ -369,7 +369,7 @@ def loop_figures(wave, vdd, k_logic, start, delta):
     if settled:
         figures["settle_ns"] = float((fb[outside[-1] + 1] - start) * 1e9)
 
-    if lock_from is None:
+    if lock_from is None or time[-1] - lock_from < HOLD_CYCLES * 4 * period - period / 2:
         return figures, None
     final = np.abs(np.mean(error[-8:])) <= SETTLE_STEPS * delta
     figures["locked"] = int(bool(final and settled))

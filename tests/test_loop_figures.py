@@ -146,6 +146,12 @@ def test_no_lock_gives_no_quarter_error():
     assert "quarter_error_ps" not in figures and "quarter_error_fall_ps" not in figures
 
 
+def test_lock_held_for_less_than_the_hold_is_no_lock():
+    figures, lock_from = loop.loop_figures(waves([0.0], lock_period=CYCLES - 4), VDD, 13.25, 0.0, DELTA)
+    assert figures["locked"] == 0 and lock_from is None
+    assert "settle_ns" in figures and "quarter_error_ps" not in figures
+
+
 def test_k_logic_is_passed_through():
     figures, _ = loop.loop_figures(waves([0.0]), VDD, 13.25, 0.0, DELTA)
     assert figures["k_logic"] == 13.25
