@@ -619,3 +619,23 @@ the cold start are left to the behavioural model.
    settled only at 169 ns and did not lock in 255 ns. Fix: the preset
    takes the last tap whose lock point lies at fine 2 or above with the
    walk inside the tap (tap 14 at fine 13 or 14 in that case).
+
+12.8 Solver options of the loop deck
+   The loop deck runs with ``.option reltol=3e-3 abstol=1e-10 vntol=1e-4
+   klu`` and a maximum step of 50 ps. Its operating point with KLU, the
+   bias and both code registers preset, took about 28 s of CPU at the
+   typical corner and about 3 s of CPU went to each simulated nanosecond
+   (2026-12-21). A run of the same deck without KLU was not made here.
+   A reltol of 5e-3 moved the fb edges by up to 29 ps in the first cut
+   (section 6.5) and is not used.
+
+12.9 The walk from a 100 ps error costs most of the CPU budget (open)
+   The logic moves the code once every two logic cycles, because the
+   vote after a move still sees the old code, and the gear gives steps
+   of 1, 2, 2, 2 and so on. With the fine stage of path efb27c0 (delta
+   11.9 ps at tt) the 100 ps preset was 8 steps and lock came at 181 ns;
+   with the fine stage after it (about 9 ps) the preset is 11 steps, lock
+   came at 241 ns at the typical corner, and the run needs about 260 ns
+   plus about 190 s of probes, operating point and model, which is more
+   than 900 s. The lock budget is 28 logic cycles so that a lock within
+   it is held for the two cycles that end the run.
