@@ -334,3 +334,193 @@ below; the reviewer's delays are estimates from the plan, not simulations.
      - Documented as the input stage of each path in the branch's
        datasheet.
      - No test needed.
+
+6 Review of the first cut
+=========================
+
+The first cut that closed the loop at 400 MHz was reviewed by a fresh
+reviewer who ran short decks on its cells at the three corners, beside a
+line probe of every band and a robustness run of the logic against its own
+loop model. The findings and the second cut's answer to each are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Band 7 reaches only about 385 to 407 MHz at ff (tau 150.5 ps), so
+       300 MHz finds no band; the bands spanned 1.9 in delay against a
+       process and supply spread of 1.9.
+     - blocking
+     - Band currents span about 5.9 in steps of 1.28 to 1.30; the logic's
+       band tables come from the line bench (``make band-tables``).
+     - ``line.f_low_mhz`` and ``line.f_high_mhz`` at every corner;
+       ``model_lock_300``, ``model_range_300``, ``model_lock_533`` and
+       ``model_range_533`` at every corner.
+   * - F2
+     - Slave mismatch about 29 ps sigma (87 ps 3 sigma) from near-minimum
+       mux and fine-stage devices.
+     - blocking
+     - Tap inverters, mux and fine stage resized for mismatch, the fine
+       stage's switches scaled with their capacitors.
+     - ``mismatch.slave_error_ps`` (30 samples) with each block's share.
+   * - F3
+     - Supply ripple moves the strobe about 2.4 ps/mV against ``clk_in``.
+     - serious
+     - The ripple row is taken against ``clk_out``; bias lines decoupled
+       to their own rails.
+     - ``ripple.added_jitter_pp_ps`` at 1, 10, 30 and 100 MHz at every
+       corner, with the figure against ``clk_in`` printed.
+   * - F4
+     - The falling strobe edge is 22 to 55 ps later than the rising one.
+     - serious
+     - Edge-symmetric fine stage of two inverting starved stages, each
+       with half the switched load.
+     - ``loop.quarter_error_fall_ps`` (own row ``quarter_error_fall``);
+       the line bench's fine step on both edges (``fine_inl``).
+   * - F5
+     - A band step settles in 150 to 200 ns while the logic waits 7 to 9
+       cycles.
+     - serious
+     - Stiffer bias lines (band step 49.4 ns at ss); the logic's wait
+       follows the bias bench through ``BAND_STEP_PS``.
+     - ``bias.band_step_ns`` (own row ``band_step``, 52.5 ns); logic case
+       ``sample_validity`` and the planted fault
+       ``logic_band_wait_short``; the model's cold start
+       (``lock_time``, ``model_lock_300``, ``model_lock_533``).
+   * - F6
+     - The strobe sits 45 ps late at ss, and K reads up to 2.2 steps low.
+     - blocking
+     - A lead cell in every path and a replica of lead cell and one mux
+       input; a fine stage with the same step at every code.
+     - ``loop.quarter_error_ps`` at every corner, ``line.path_offset_ps``
+       and ``line.fine_inl_lsb`` (own rows), ``loop.k_logic`` beside
+       ``loop.k_measured``.
+   * - F7
+     - Compensated drift at ff reaches 10.8% on the band chosen at lock.
+     - blocking
+     - A strongly starved cell whose delay follows the starving current,
+       PTAT share 27% chosen once at typical.
+     - ``drift.drift_pct`` and ``drift.drift_fallback_pct`` at every
+       corner.
+   * - F8
+     - The loop bench takes 40 to 65 CPU minutes a corner.
+     - serious
+     - The loop starts from preset codes with K and the bias at the preset
+       band; cold start, search and calibration moved to the model.
+     - ``loop.cpu_s`` (own row ``loop_cpu``, 900 s) and the CPU total of
+       the last whole CI run in the README.
+   * - F9
+     - A clock jump to 2x or 3x while locked is tracked at 2T or 3T with
+       lock held.
+     - blocking
+     - A harmonic probe at 11/16 of the lock delay in tracking drops lock
+       and restarts the search.
+     - Logic cases ``F9_jump_*``, ``S2_jump_ff_*`` and the sweep
+       ``sweep_harmonic``; model rows ``model_jump_2x`` and
+       ``model_jump_3x``.
+   * - F10
+     - A dead detector line leaves the logic parked in its no-range state.
+     - serious
+     - With auto relock on, a no-range or failed-calibration state retries
+       after 32 cycles and the flag clears on success.
+     - Logic cases ``F10_stuck_*``, ``F10_range_retry`` and
+       ``F10_range_hold``.
+   * - F11
+     - At k = 15 with the master running the vote tally wraps, and a new
+       interval waits for the old one.
+     - serious
+     - Only the last 31 cycles before an update vote; an INTERVAL write
+       applies in the next cycle.
+     - Logic cases ``F11_k15_running``, ``F11_k15_asleep`` and
+       ``F11_k15_to_k0``; model rows ``model_sleep_k4`` and
+       ``model_sleep_k15``.
+
+7 Review of the second cut
+==========================
+
+The second cut (lead cells, replica mux, one-level tap mux, edge-symmetric
+fine stage, the wider band DAC and the logic's preset with K, harmonic probe,
+retry and vote window) was reviewed by a fresh reviewer given only the
+specification, the plan and the list of changes. The reviewer worked its
+cases by calculation from the plan's figures and ran no circuit. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Without a time reference the line locks from about 163 MHz at ss
+       and up to about 1.04 GHz at ff, so the flag cannot rise at 250 MHz
+       at tt and ss, nor at 650 MHz at tt and ff.
+     - serious
+     - None in the circuit: the flag marks the line's lockable range at
+       each corner, as the plan states. The model prints its own lockable
+       range at each corner beside the flag rows, which stay in
+       ``signoff/pending`` with that analysis.
+     - ``model_flag_250`` and ``model_flag_650`` (pending where not met);
+       ``model.range_low_mhz`` and ``model.range_high_mhz`` printed.
+   * - S2
+     - A harmonic probe at a fixed code offset cannot tell D = T from
+       D = 2T; a jump of 1.6 to 1.78 inside the range walks to 2T.
+     - blocking as written
+     - Refuted for the design: the probe is at 11/16 of the lock delay
+       C·K + F, which samples early at D = T and late at D = 2T. A walk
+       to 2T is caught at the next probe, up to 1024 cycles later.
+     - Logic cases ``S2_jump_ff_300_r178``, ``S2_jump_ff_300_r160``,
+       ``S2_jump_ff_333_r160`` and ``sweep_harmonic`` (1.6, 1.78, 2 and
+       3 times).
+   * - S3
+     - A noiseless detector resolves K to a whole step only; the window
+       and a double rounding of the slave split would add more.
+     - serious
+     - Partly confirmed: K is off by up to 0.98 steps; the window holds
+       two whole dither periods and the slave rounds once (at most 0.38
+       steps). The quarter-error budget carries the K error as under one
+       step (up to about 10 ps at taps 11 and 15).
+     - Logic sweeps ``sweep_slave_error`` (worst 0.94 steps) and
+       ``sweep_slave_drift`` (worst 1.23 steps, limit 1.25); the listed
+       misses ``R5_preset_plus4`` and ``R5_preset_minus4``.
+   * - S4
+     - The calibration dither could leave the fine range near F = 0 or at
+       K above 15.
+     - serious
+     - Refuted as stated (the dither holds the two codes around the lock
+       point), but one wrong decision at an end of the second window
+       failed the calibration; the window now holds the code at the end
+       and waits for the next reversal, twice at most.
+     - Logic cases ``S4_cross_K*`` (nine lock points at K 13.5 and 15.3,
+       one with a glitch) and the sweep ``sweep_k_span``.
+   * - S5
+     - The loop bench stopped 2 logic cycles after lock, shorter than the
+       master's dither period, so the jitter window could miss the slave's
+       code toggle.
+     - serious
+     - ``jitter_pp_ps`` is read from the settling instant to the end
+       (about 36 strobe edges at tt), with the edge count and the slave
+       code changes printed beside it.
+     - ``loop.jitter_pp_ps``, ``loop.jitter_edges`` and
+       ``loop.slave_changes`` at every corner.
+   * - S6
+     - The mismatch budget left out the lead cells and the gates.
+     - minor
+     - The mismatch bench prints each path's share, lead cells and gates
+       included.
+     - ``mismatch.slave_error_ps`` and its printed shares.
+   * - S7
+     - The power bench may not fit its two CPU minutes.
+     - minor
+     - The bench prints its CPU time.
+     - ``power.cpu_s`` at every corner.
