@@ -10,8 +10,9 @@ UNIT_P_LENGTH = 0.2
 UNIT_N_LENGTH = 0.52
 CELL_UNITS    = 8          # two stages of 4 units on each line
 LINE_CELLS    = 18         # lead cell, 16 cells and the dummy
-LINES         = 3
-FINE_UNITS    = 2 * 16     # two starved stages of 16 units in each fine stage
+TOP_CELLS     = 2 * LINE_CELLS + 2    # master and slave lines, replica line of two cells
+FINE_STAGES   = 3
+FINE_UNITS    = 2 * 32     # two starved stages of 32 units in each fine stage
 PROBE_UNITS   = 4          # one cell stage
 LOGIC_CYCLE   = 4 / 533e6
 
@@ -31,14 +32,14 @@ def unit_devices(name, units):
 
 
 def bias_load(full):
-    """Gate load of the idle lines and the fine stages on vp and vn.
+    """Gate load of the idle cells and the fine stages on vp and vn, as in the analog top.
 
-    With full, all three lines are idle (power-up); otherwise one line is built with its taps
-    by line_with_taps and the other two are lumped here.
+    With full, every cell is idle (power-up); otherwise one line is built with its taps by
+    line_with_taps and the rest is lumped here.
     """
-    lines = LINES if full else LINES - 1
-    return (unit_devices("lines", lines * LINE_CELLS * CELL_UNITS) + "\n"
-            + unit_devices("fine", LINES * FINE_UNITS))
+    cells = TOP_CELLS if full else TOP_CELLS - LINE_CELLS
+    return (unit_devices("lines", cells * CELL_UNITS) + "\n"
+            + unit_devices("fine", FINE_STAGES * FINE_UNITS))
 
 
 def probes(supply, level):
@@ -52,14 +53,11 @@ def probes(supply, level):
 
 
 def line_with_taps(prefix="", clock="clk_in"):
-    """Receiver, lead cell and 17 cells, taps 1 to 16 loaded by a tap mux.
-
-    The lead cell's replica-mux input is left out: it changes no starving current and would
-    add a whole mux to the bench's CPU time.
-    """
+    """Receiver, lead cell with its tap load and 17 cells, taps 1 to 16 on a tap mux."""
     tap = [f"{prefix}t{index}" for index in range(18)]
     rows = [f"x{prefix}receiver {clock} {prefix}rclk vdd 0 receiver",
-            f"x{prefix}lead {prefix}rclk {tap[0]} vn vp vdd 0 delay_cell"]
+            f"x{prefix}lead {prefix}rclk {tap[0]} vn vp vdd 0 delay_cell",
+            f"x{prefix}lead_load {tap[0]} vdd 0 tap_load"]
     for index in range(1, 18):
         rows.append(f"x{prefix}cell{index} {tap[index - 1]} {tap[index]} vn vp vdd 0 delay_cell")
     rows.append(f"x{prefix}mux {' '.join(tap[1:17])} 0 0 {prefix}m0 {prefix}m1 {prefix}m2 {prefix}m3 vdd 0 tap_mux")
@@ -67,8 +65,10 @@ def line_with_taps(prefix="", clock="clk_in"):
 
 
 def short_line(cells, clock="clk_in"):
-    """Receiver, lead cell and a number of cells plus a dummy, the taps on one tap mux."""
-    rows = [f"xreceiver {clock} rclk vdd 0 receiver", "xlead rclk t0 vn vp vdd 0 delay_cell"]
+    """Receiver, lead cell with its tap load and a number of cells plus a dummy, the taps on one
+    tap mux."""
+    rows = [f"xreceiver {clock} rclk vdd 0 receiver", "xlead rclk t0 vn vp vdd 0 delay_cell",
+            "xlead_load t0 vdd 0 tap_load"]
     for index in range(1, cells + 2):
         rows.append(f"xcell{index} t{index - 1} t{index} vn vp vdd 0 delay_cell")
     inputs = [f"t{index}" for index in range(1, cells + 1)] + ["0"] * (16 - cells)
@@ -79,5 +79,5 @@ def short_line(cells, clock="clk_in"):
 def short_line_load(cells):
     """Gate load of everything on the bias lines that short_line leaves out."""
     built = cells + 2
-    return (unit_devices("lines", (LINES * LINE_CELLS - built) * CELL_UNITS) + "\n"
-            + unit_devices("fine", LINES * FINE_UNITS))
+    return (unit_devices("lines", (TOP_CELLS - built) * CELL_UNITS) + "\n"
+            + unit_devices("fine", FINE_STAGES * FINE_UNITS))
