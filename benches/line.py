@@ -18,11 +18,10 @@ from benches.spicebench import (BenchError, bias_operating_point, clock_source, 
 # ---------------------------------------------------------------- settings
 
 BANDS        = range(8)
-SLOW_BANDS   = range(4, 8)      # run at 300 MHz, where they lock
-FAST_CLOCK   = 400e6
-SLOW_CLOCK   = 300e6
-SETTLE       = {"fast": 8e-9, "slow": 12e-9}    # switching line from the bias operating point
-FLIGHT       = {"fast": 2, "slow": 3}           # periods for the read edges to pass every path
+# Each band runs near the clocks it locks, so its fine nodes settle within half a period.
+CLOCKS       = {0: 400e6, 1: 400e6, 2: 400e6, 3: 400e6, 4: 300e6, 5: 300e6, 6: 200e6, 7: 200e6}
+SETTLE       = {400e6: 8e-9, 300e6: 12e-9, 200e6: 12e-9}   # switching line from the bias operating point
+FLIGHT       = {400e6: 2, 300e6: 3, 200e6: 2}               # periods for the read edges to pass every path
 HOLD         = 2                # periods at each fine code of the sweep; the second is read
 INL_BAND     = 3
 INL_CLOCK    = 400e6
@@ -65,9 +64,8 @@ def band_deck(setting, band, frequency, bias):
     """
     vdd = setting["vdd"]
     period = 1 / frequency
-    speed = "slow" if band in SLOW_BANDS else "fast"
-    launch = np.ceil(SETTLE[speed] / period) * period
-    stop = launch + FLIGHT[speed] * period
+    launch = np.ceil(SETTLE[frequency] / period) * period
+    stop = launch + FLIGHT[frequency] * period
     taps = " ".join(TAPS)
     probes = ["v(rclk)", "v(xline.lead)"] + [f"v({tap})" for tap in TAPS] + ["v(fb)", "v(ref)", "v(full)"]
     text = f"""segtap line at band {band}
@@ -261,7 +259,7 @@ def main():
         setting = environment("line")
         vdd = setting["vdd"]
         for band in BANDS:
-            frequency = SLOW_CLOCK if band in SLOW_BANDS else FAST_CLOCK
+            frequency = CLOCKS[band]
             bias = bias_operating_point(setting, band)
             text, names, read = band_deck(setting, band, frequency, bias)
             run_ngspice(setting["dir"], f"line_band{band}.sp", text)
