@@ -10,9 +10,9 @@ from benches.spicebench import SOURCE_EDGE, SOURCE_OHMS, BenchError, clock_sourc
 PROBE_FREQUENCY = 400e6     # detector and divider decks
 PROBE_DELAY     = 0.1e-9
 PROBE_STEP      = 50e-12
-PROBE_MARGIN    = 1e-9
+PROBE_MARGIN    = 0.6e-9
 MIN_WIDTH       = 1.5e-9
-FIRST_D16       = 4.5e-9    # generous guesses for the fastest band
+FIRST_D16       = 3.5e-9    # generous guesses for the fastest band
 FIRST_STEP      = 25e-12
 BAND_RATIO      = 1.3       # a band step in delay, with margin
 FALLBACK_RATIO  = 1.1
