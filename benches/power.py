@@ -24,6 +24,7 @@ SETTLE      = 5e-9           # lines filled; the window takes the first register
 WINDOW      = 4 / FREQUENCY  # one logic cycle
 LONGEST_K   = 15
 WAKE        = 3              # valid samples before an update, the logic's default
+METER_OHMS  = 0.1            # a group's supply sags under 1 mV at its peak current
 MODES       = ("compensated", "fallback")
 
 
@@ -50,6 +51,24 @@ def register_outputs(text):
 
 
 # ---------------------------------------------------------------- deck
+
+def register_presets(copy, outputs, words, vdd):
+    """.ic lines that hold both code registers at the codes: each flop's output, keeper and
+    master node, the load-enable flops at 0. Their latches are dynamic while the clock stands,
+    and without the presets the operating point failed both gmin steppings."""
+    lines = []
+    for prefix, register in (("m", "xmaster_register"), ("s", "xslave_register")):
+        flops = [(f"xb{8 - position}", net, bit) for position, (net, bit) in enumerate(zip(outputs[prefix], words[prefix]))]
+        for flop, net, bit in flops:
+            lines += [f".ic v({copy}.{net})={vdd * bit}",
+                      f".ic v({copy}.{register}.{flop}.hold)={vdd * (1 - bit)}",
+                      f".ic v({copy}.{register}.{flop}.m)={vdd * (1 - bit)}"]
+        for flop, net in (("xsample", "sampled"), ("xdelay1", "delayed1"), ("xdelay2", "delayed2")):
+            lines += [f".ic v({copy}.{register}.{net})=0",
+                      f".ic v({copy}.{register}.{flop}.hold)={vdd}",
+                      f".ic v({copy}.{register}.{flop}.m)={vdd}"]
+    return lines
+
 
 def top_deck(setting, lock, bias):
     """The whole analog top in compensated mode, each block group drawing through its own
@@ -85,13 +104,15 @@ def top_deck(setting, lock, bias):
                 nets.append(f"{port}_{mode}")
         lines.append(clock_source(vdd, FREQUENCY, name=f"source_{mode}", node=f"clk_in_{mode}"))
         lines.append(f"x{mode} {' '.join(nets)} segtap_power")
-        lines += [f"vmeter_{group}_{mode} vdd vdd_{group}_{mode} 0" for group in groups]
+        # Small resistors meter the groups: zero-volt sources in their place slowed KLU's
+        # transient to about 28 Newton iterations a time point.
+        lines += [f"rmeter_{group}_{mode} vdd vdd_{group}_{mode} {METER_OHMS}" for group in groups]
         lines += [f"cdqs_{mode} dqs_out_{mode} 0 {OUTPUT_LOAD}", f"cclk_{mode} clk_out_{mode} 0 {OUTPUT_LOAD}"]
         # reset released and both code registers holding the codes
         lines.append(f".ic v(x{mode}.xpor.rc)={vdd}")
-        lines += [f".ic v(x{mode}.{net})={vdd * bit}" for prefix in "ms" for net, bit in zip(outputs[prefix], words[prefix])]
+        lines += register_presets(f"x{mode}", outputs, words, vdd)
         lines += [f".ic v(x{mode}.{node})={volts:.6g}" for node, volts in sorted(bias[mode].items())]
-        meters += [f"i(vmeter_{group}_{mode})" for group in groups] + [f"v(dqs_out_{mode})"]
+        meters += [f"v(vdd_{group}_{mode})" for group in groups] + [f"v(dqs_out_{mode})", "i(vdd)"]
     lines += [".option klu",
               ".control",
               f"tran 1p {SETTLE + WINDOW} 0 {MAX_STEP}",
@@ -116,8 +137,9 @@ def mean_power(time, current, vdd, start, stop):
 def figures(wave, vdd, groups, own):
     """Power of each group over the window, and the asleep and fallback power from the parts.
 
-    Gated off, the master path draws nothing but leakage, so the gated-off power is the running
-    power of every other group; the detector's fb input stage stays in it. The fallback power
+    The total is the supply source's; each group's share is read across its meter. Gated off,
+    the master path draws nothing but leakage, so the gated-off power is the running power less
+    the master path's share; the detector's fb input stage stays in it. The fallback power
     swaps the bias's own power for its fallback power (from the lone bias): the fallback loop
     locks the line to the same delay, so every other group draws what it draws in compensated
     mode.
@@ -129,9 +151,9 @@ def figures(wave, vdd, groups, own):
         edges = measure.crossings(time, wave[f"v(dqs_out_{mode})"], vdd / 2, "rise")
         if np.sum(edges > start) < 3:
             raise BenchError(f"the strobe shows {int(np.sum(edges > start))} edges in the {mode} window")
-        shares[mode] = {group: mean_power(time, wave[f"i(vmeter_{group}_{mode})"], vdd, start, stop)
+        shares[mode] = {group: mean_power(time, (vdd - wave[f"v(vdd_{group}_{mode})"]) / METER_OHMS, vdd, start, stop)
                         for group in groups}
-    running = sum(shares["compensated"].values())
+    running = mean_power(time, -wave["i(vdd)"], vdd, start, stop)
     gated = running - shares["compensated"]["master"]
     share = wake_fraction()
     result["running_mw"] = running * 1e3

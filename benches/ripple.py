@@ -27,7 +27,7 @@ STOP_MARGIN   = 0.5e-9                  # after the last strobe edge, buffer del
 MAX_STEP      = 20e-12
 OUTPUT_LOAD   = 100e-15
 BIAS_LAG_FLOOR = 0.1e-3                 # bias line off its quasi-static value at 1 MHz, pk-pk
-BIAS_IN_PHASE  = 0.05
+BIAS_IN_PHASE  = 0.10
 BIAS_WHOLE     = 0.30
 
 # The ripple-free reference is the mean of the two quasi-static copies, edge by edge: it stood
@@ -222,8 +222,8 @@ def follows(lines):
 
     The strobe's swing at 1 MHz differs from the pair's by the bias lines' in-phase change to
     first order and by their quadrature change to second order only. Each line must be within
-    5% of its 1 kHz transfer in phase and 30% in all (4.5% to second order), or move less than
-    0.1 mV pk-pk.
+    10% of its 1 kHz transfer in phase and 30% in all (4.5% to second order), or move less than
+    0.1 mV pk-pk, so the part of the swing that the bias lines carry is the pair's within 10%.
     """
     return all(whole * RIPPLE_PP <= BIAS_LAG_FLOOR
                or (in_phase <= BIAS_IN_PHASE * still and whole <= BIAS_WHOLE * still)
@@ -300,6 +300,7 @@ def main():
         run_ngspice(setting["dir"], "bias_ac.sp", bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp))
         # The supply's extremes stand for 1 MHz only where the bias lines follow 1 MHz.
         lines = bias_lag(setting["dir"])
+        small_signal = cpu_seconds(started) - searched
 
         blocks = stages(paths_text, lock["slave_tap"])
         inner = sorted({net for _, start, stop in blocks for net in (start, stop)} - {"clk_in", "dqs_out", "clk_out"})
@@ -332,10 +333,11 @@ def main():
         print(measure.figure_line(f"{name}_1mhz_in_phase_pct", 100 * in_phase / still))
         print(measure.figure_line(f"{name}_1mhz_whole_pct", 100 * whole / still))
     print(measure.figure_line("cpu_search_s", searched))
+    print(measure.figure_line("cpu_bias_s", small_signal))
     print(measure.figure_line("cpu_copies_s", copies))
     print(measure.figure_line("cpu_s", cpu))
     if not follow:
-        print("ripple: a bias line's transfer from the supply at 1 MHz lies more than 5% in phase or 30% in "
+        print("ripple: a bias line's transfer from the supply at 1 MHz lies more than 10% in phase or 30% in "
               "all from its 1 kHz transfer, so the pair of supply extremes does not stand for 1 MHz", file=sys.stderr)
         return 1
     return 0

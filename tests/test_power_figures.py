@@ -38,7 +38,8 @@ def wave(groups, currents, strobe_edges=6):
     time = np.linspace(0, power.SETTLE + power.WINDOW, 4001)
     result = {"time": time}
     for group, current in zip(groups, currents):
-        result[f"i(vmeter_{group}_compensated)"] = np.full_like(time, current)
+        result[f"v(vdd_{group}_compensated)"] = np.full_like(time, VDD - current * power.METER_OHMS)
+    result["i(vdd)"] = np.full_like(time, -sum(currents))
     period = 2.5e-9
     result["v(dqs_out_compensated)"] = VDD * ((time % period) > period / 2) * (time < strobe_edges * period)
     return result
