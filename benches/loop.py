@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import measure, registers  # noqa: E402
 from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
-                                line_delays, run_ngspice)
+                                line_deck, run_ngspice)
 
 # ---------------------------------------------------------------- stimulus
 
@@ -31,7 +31,9 @@ PROBE_CYCLES  = 4           # set-up cycles after done in the run of the logic a
 HOLD_CYCLES   = 2           # logic cycles held in lock, which end the run
 LOCK_BUDGET   = 24          # logic cycles from the hand-over to lock held
 SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
-PROBE_SETTLE  = 0.0         # switching time of the preset band's line probe before it reads
+PROBE_PERIODS = 5           # clock periods of a line probe
+K_QUARTERS    = (40, 63)    # K in quarter steps that the logic can hold
+MIN_LOCK_FINE = 2           # lowest fine code of the lock point, so that the dither does not carry
 
 COSIM = ROOT / "build/cosim/segtap_cosim.so"
 
@@ -41,39 +43,79 @@ LOGIC_OUTPUTS = ["band2", "band1", "band0", "mode", "master_on"] \
     + ["lock", "out_of_range"] + [f"rdata{bit}" for bit in range(15, -1, -1)]
 HELD_OUTPUTS = LOGIC_OUTPUTS[:23]
 PROBES = ["time", "v(clk_out)", "v(dqs_out)", "v(xdut.ref)", "v(xdut.fb)", "v(lock)", "v(por_n)", "v(armed)"] \
-    + [f"v(xdut.m{name})" for name in CODE_BITS] + [f"v(rdata{bit})" for bit in range(15, -1, -1)]
+    + [f"v(xdut.m{name})" for name in CODE_BITS] + [f"v(xdut.s{name})" for name in CODE_BITS] \
+    + [f"v(rdata{bit})" for bit in range(15, -1, -1)]
 
 
 # ---------------------------------------------------------------- preset search
+
+def line_probe(setting, band):
+    """The line probe of spicebench at one band, read on the third edge from the end.
+
+    Where its operating point fails (on the bias npn at the slow corner, as in the loop deck),
+    the probe runs again with every bias node preset to the bias's own operating point. The
+    presets are not used first because they cost the probe about 16 s of source stepping at
+    the typical corner.
+    """
+    deck = line_deck(setting, band, FREQUENCY, 0.5, PROBE_PERIODS)
+    try:
+        run_ngspice(setting["dir"], f"line_band{band}.sp", deck)
+    except BenchError:
+        bias = bias_operating_point(setting, band)
+        presets = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))
+        if deck.count("\n.control\n") != 1:
+            raise BenchError("the line deck has no single control block to preset the bias ahead of") from None
+        run_ngspice(setting["dir"], f"line_band{band}_preset.sp",
+                    deck.replace("\n.control\n", f"\n{presets}\n.control\n"))
+    names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
+    wave = measure.read_wrdata(setting["dir"] / "line.txt", names)
+    half = setting["vdd"] / 2
+    edges = {name: measure.crossings(wave["time"], wave[name], half, "rise") for name in names[1:]}
+    read = edges["v(line_in)"].size - 3
+    short = [name for name, found in edges.items() if found.size <= max(read, 2)]
+    if read < 2 or short:
+        raise BenchError(f"{', '.join(short) or 'the line input'} at band {band} show too few edges")
+    taps = np.array([edges[f"v(tap{index})"][read] - edges["v(line_in)"][read] for index in range(1, 17)])
+    offset = edges["v(zero)"][read] - edges["v(ref)"][read] - taps[0]
+    delta = (edges["v(full)"][read] - edges["v(zero)"][read]) / 31
+    return {"taps": taps, "paths": taps + offset, "delta": delta}
+
 
 def find_preset(setting):
     """Band, tap and fine code at the lock point, as the search would find them, and the
     preset a phase error away from it.
 
     The band is the first whose tap 16 lies beyond one period. The lock point comes from the
-    master path measured against the replica, tap by tap, plus whole fine steps.
+    master path measured against the replica, tap by tap, plus whole fine steps, on the last
+    tap where it lies at least MIN_LOCK_FINE steps above fine 0 and the walk from the preset
+    stays inside the tap. A lock point at fine 0 or 1 dithers across a carry, where the gear
+    turned one late vote into a two-step overshoot (slow corner, 2026-12-21).
     """
     period = 1 / FREQUENCY
-    low, high = 0, 7
+    low, high, probed = 0, 7, {}
     while low < high:
         middle = (low + high) // 2
-        if line_delays(setting, middle, FREQUENCY)["paths"][15] > period:
+        probed[middle] = line_probe(setting, middle)
+        if probed[middle]["paths"][15] > period:
             high = middle
         else:
             low = middle + 1
     band = low
-    line = line_delays(setting, band, FREQUENCY, settle=PROBE_SETTLE)
+    line = probed[band] if band in probed else line_probe(setting, band)
     paths, delta = line["paths"], line["delta"]
     if paths[15] <= period:
         raise BenchError(f"no band reaches a period of {period * 1e12:.0f} ps (tap 16 at {paths[15] * 1e12:.0f} ps)")
-    early = [index for index in range(9, 17) if paths[index - 1] <= period]
-    coarse = max(early) if early else 9
-    lock_fine = min(max(int(round((period - paths[coarse - 1]) / delta)), 0), 31)
     steps = int(round(PHASE_ERROR / delta))
+    fines = {index: int(round((period - paths[index - 1]) / delta)) for index in range(9, 17)}
+    clear = [index for index, value in fines.items() if MIN_LOCK_FINE <= value <= 31 - steps]
+    early = [index for index, value in fines.items() if value >= 0]
+    coarse = max(clear) if clear else max(early) if early else 9
+    lock_fine = min(max(fines[coarse], 0), 31)
     fine = lock_fine + steps if lock_fine + steps <= 31 else lock_fine - steps
     tau = measure.cell_delay(line["taps"])
     return {"band": band, "coarse": coarse, "fine": fine, "lock_fine": lock_fine, "steps": fine - lock_fine,
-            "k_quarter": int(round(4 * tau / delta)), "tau": tau, "delta": delta}
+            "k_quarter": min(max(int(round(4 * tau / delta)), K_QUARTERS[0]), K_QUARTERS[1]),
+            "tau": tau, "delta": delta}
 
 
 # ---------------------------------------------------------------- logic set-up
@@ -301,7 +343,13 @@ def quarter_shift(time, clock, strobe, half, edge, opened, period):
 def loop_figures(wave, vdd, k_logic, start, delta):
     """Figures of the closed loop from its waveforms. The fb error counts from one period
     after start, settles where it stays within SETTLE_STEPS fine steps of delta, and lock
-    holds where lock is asserted to the end and the final error is inside that band."""
+    holds where lock is asserted to the end and the final error is inside that band.
+
+    The quarter errors are read from lock to the end. The jitter is read from the settling
+    instant to the end, which holds the master's dither period where lock comes only a few
+    cycles before the run stops; the strobe edges and slave code changes in that window are
+    printed with it.
+    """
     half = vdd / 2
     time = wave["time"]
     lock_from = measure.held_from(time, wave["v(lock)"], half)
@@ -326,12 +374,28 @@ def loop_figures(wave, vdd, k_logic, start, delta):
     final = np.abs(np.mean(error[-8:])) <= SETTLE_STEPS * delta
     figures["locked"] = int(bool(final and settled))
 
-    rising = quarter_shift(time, wave["v(clk_out)"], wave["v(dqs_out)"], half, "rise", lock_from, period)
-    falling = quarter_shift(time, wave["v(clk_out)"], wave["v(dqs_out)"], half, "fall", lock_from, period)
+    clock, strobe = wave["v(clk_out)"], wave["v(dqs_out)"]
+    rising = quarter_shift(time, clock, strobe, half, "rise", lock_from, period)
+    falling = quarter_shift(time, clock, strobe, half, "fall", lock_from, period)
     figures["quarter_error_ps"] = float(np.mean(rising) * 1e12)
     figures["quarter_error_fall_ps"] = float(np.mean(falling) * 1e12)
+
+    window = min(lock_from, fb[outside[-1] + 1]) if settled else lock_from
+    rising = quarter_shift(time, clock, strobe, half, "rise", window, period)
+    falling = quarter_shift(time, clock, strobe, half, "fall", window, period)
     figures["jitter_pp_ps"] = float(max(np.ptp(rising), np.ptp(falling)) * 1e12)
+    figures["jitter_edges"] = int(rising.size)
+    slave = measure.decode([wave[f"v(xdut.s{name})"] for name in CODE_BITS], vdd)
+    figures["slave_changes"] = code_changes(time, slave, window)
     return figures, lock_from
+
+
+def code_changes(time, code, start, gap=1e-9):
+    """Changes of a decoded code after start. Bits that settle up to gap apart count as one
+    change, since the register's bits do not switch at one instant."""
+    kept = time >= start
+    moved = time[kept][1:][np.diff(code[kept]) != 0]
+    return int(np.count_nonzero(np.diff(moved) > gap) + (moved.size > 0))
 
 
 def settle_error_pct(model_ns, transistor_ns):
@@ -403,6 +467,7 @@ def main():
             try:
                 model = model_settle(setting, preset, writes, figures["phase_error_ps"] * 1e-12, handover)
                 figures["model_settle_ns"] = model["settle_ns"]
+                figures["model_delta_ps"] = model["delta_ps"]
                 figures["settle_error_pct"] = settle_error_pct(model["settle_ns"], figures["settle_ns"])
             except (BenchError, measure.MeasureError, ValueError) as error:
                 missing.append(f"settle_error_pct: {error}")
@@ -415,6 +480,9 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
                         + children.ru_utime + children.ru_stime)
+    if not K_QUARTERS[0] <= 4 * figures["k_measured"] <= K_QUARTERS[1]:
+        print(f"loop: tau/delta of {figures['k_measured']:.2f} lies outside the K that the logic can hold, "
+              f"so the preset carries K = {preset['k_quarter'] / 4}", file=sys.stderr)
     print(f"preset: band {preset['band']}, tap {preset['coarse']}, fine {preset['fine']} "
           f"(lock near fine {preset['lock_fine']}, {preset['steps']:+d} steps), K {preset['k_quarter'] / 4:.2f}, "
           f"tau {preset['tau'] * 1e12:.1f} ps, delta {preset['delta'] * 1e12:.2f} ps")

@@ -240,7 +240,106 @@ project.
    yet traced: a fine-stage bench of the step at each code is needed. The
    quarter errors at tt and ff (+7.3 and -12.6 ps) include its effect.
 
-.. ---------------------------------------------------------------- model
+7 Bias and delay cell, second cut
+=================================
+
+The second cut was designed with hand-run scratch decks (ideal currents
+into bias-unit diodes for the cell, the bias netlist for the DAC) and then
+with the ``bias`` and ``drift`` benches, all on 2026-12-21.
+
+7.1 The first cut's cell delay did not follow the starving current
+   Cause: the starving devices were 16u to 20u wide at 0.5 um, and the node
+   between a starving device and its switch held enough charge that the
+   output took a large part of its swing from it at once. The delay went as
+   about I^-0.56, the bands spanned only 1.9 in delay, and the fixed-current
+   temperature coefficient moved with process (finding F7). Fix: starving
+   devices of short fingers in bias units (4.8u/0.2u P, 4u/0.52u N, four
+   fingers), so the charge of that node is small and the compensated
+   current needs to fall only a little with temperature.
+
+7.2 The band steps came out at 1.21 instead of 1.28
+   Cause: MD5 has its drain on ``vp`` while MD3 is a diode, and with the
+   mirrors shortened from 4 um to 1 um (for a fast ``nd``) their output
+   conductance compressed each segment ratio. The first sizing, at the
+   nominal ratios, gave steps of 1.20 to 1.29 and a span of 4.1 (tt). Fix:
+   the segments are drawn 8 to 30% above the nominal ratios, which gives
+   steps of 1.27 to 1.30 and a span of 5.8 to 6.0 at the three corners.
+
+7.3 A band step took 59 ns at tt
+   Cause: the ``vn`` diode was four units fed from a four-unit copy of
+   ``vp``, so the two poles were in series, and the NMOS units lengthened
+   to 0.52 um for mismatch (section 7.7) doubled the gate load on ``vn``.
+   The jump from band 0 to band 7
+   took 59 ns and the step from 6 to 7 took 46 ns at tt. Fix: PMOS units
+   at 0.2 um instead of 0.26 um (a higher transition frequency of the
+   ``vp`` diode), the ``vn`` diode fed at 1.75 I_band into eight units,
+   and the decoupling capacitors cut from 0.25 to 0.1 pF. The jump then
+   took 38 ns at tt and 49 ns at ss.
+
+7.4 The NMOS units lost their headroom at band 0 on the slow corner
+   Cause: NMOS units of 0.5u/0.52u put ``vn`` at 0.86 V at band 0 (ss), so
+   MO2, which feeds the ``vn`` diode, left saturation, and the band 0 step
+   fell to 1.20. Fix: NMOS units of 1u/0.52u.
+
+7.5 The slowest band's falling edges at ff missed 229 ps
+   Cause: with the ``vn`` diode fed at twice I_band the NMOS side carried
+   17% more than the PMOS side at band 7 (ff), so tau was 238 ps rising and
+   226 ps falling. Fix: MO2 of seven units instead of eight, which gives
+   246 and 240 ps.
+
+7.6 A temperature set with option temp was ignored
+   Cause: a scratch sweep that ran ``option temp=...``, ``alterparam`` and
+   ``reset`` in a control block gave equal delays at every temperature.
+   Without the ``reset``, ``option temp`` takes effect (checked on the VBE
+   of an npn13G2 and the gate voltage of a PMOS diode). Fix: the drift bench
+   sets ``option temp`` without a reset, in one deck for each temperature.
+
+7.7 Four-cell mismatch misses its budget (open)
+   Cause: the NMOS starving devices (sigma VT of 3.9 mV um over a small
+   area, at a high gm/I) set most of the cell's mismatch. The four-cell
+   sigma budget is 4.8 ps. Three attempts, 16 seeds each at 60 uA and
+   400 MHz (tt, ``mos_tt_mismatch``), rising and falling:
+
+   ============================================ ============ ============
+   Cell                                         Rising       Falling
+   ============================================ ============ ============
+   first sizing, NMOS units 0.5u/0.26u          11.1 ps      14.4 ps
+   attempt 1: NMOS units 1u/0.52u               8.5 ps       6.8 ps
+   attempt 2: NMOS units 0.5u/0.52u             8.8 ps       7.2 ps
+   attempt 3: attempt 1 and switches 1u/0.26u   10.7 ps      11.6 ps
+   drawn cell (PMOS units 0.2 um), 20 seeds      8.5 ps       7.6 ps
+   drawn cell, PMOS starving 4x area            8.0 ps       7.4 ps
+   ============================================ ============ ============
+
+   Attempt 1 is kept. Attempt 3 slowed the cell by 40% and raised the sigma
+   with it. A larger starving area slows the band step at the same diode
+   current (section 7.3), so the remaining factor needs more diode current
+   or a buffer on ``vp`` and ``vn``.
+
+7.8 The band current rises with supply (open)
+   Cause: MD5 has its drain on ``vp`` and MO2 its drain on ``vn``, and both
+   follow ``vdd``, so their output conductance adds 60 to 90 %/V. The cell
+   delay then falls about 0.22 ps/mV a cell at ss, band 0. An operating
+   point at tt, band 2, 1.17 and 1.23 V split it: MD5 and MD6 together
+   +40 %/V, MO2 another +18 %/V on the ``vn`` side, and a starving device's
+   own drain voltage the rest. A cascode on MD5 has no headroom at band 0
+   on the slow corner (``vp`` at 0.31 V); a diode MD3 whose drain follows
+   ``vp`` would remove the largest term.
+
+7.9 The PTAT share that suits tt overcompensates ff
+   Cause: with the strongly starved cell the delay at a fixed current still
+   falls with temperature, by 4% at tt (band 4) and less at ff (band 6), so
+   a share that holds tt still makes the ff delay rise. Drift on the chosen
+   band, compensated: 33% gave 4.66% tt, 0.98% ss and 2.27% ff; 22% gave
+   0.70% tt and 4.60% ff. Fix: a share of 27% (R1b of 10.0 kohm), chosen
+   once for every corner, which gives 1.72% at tt, 0.63% at ss and 2.05%
+   at ff.
+
+7.10 The smaller PTAT share sped the slowest band at ff below 229 ps
+   Cause: the share of 27%, with the DAC output raised to restore the band
+   currents at 25 C, raised band 7 at -40 C (ff), and the falling tau fell
+   to 228.4 ps. Fix: MD5 and MD6 4% narrower.
+=======
 
 9 Ripple and power benches
 ==========================
@@ -307,7 +406,7 @@ while both were built on the first cut and rerun on the second.
    the ripple bench also uses for each copy's bias at its starting supply.
 
 10 Behavioural model
-====================
+=============
 
 10.1 Two Verilator libraries in one ngspice run crashed it
    Cause: the logic (``segtap_cosim.so``) and the path model were first
@@ -365,19 +464,44 @@ while both were built on the first cut and rerun on the second.
    first cut) is left out of the model, as section 1.2 of the model's
    document says.
 
-10.8 The second-cut cell with the first-cut fine stage never locks (open)
-   Cause: with the second-cut bias and cell (branch ``core``) and the fine
-   stage of the first cut, the model's line probe at tt gives a fine step of
-   6.5 to 8.5 ps rising against a cell delay of 106 to 276 ps, so K is 16 to
-   32 steps and the fine stage spans 1.0 to 1.9 steps. The logic's K
-   calibration fails (K above 16), the logic restarts the search after 32
-   cycles, and the model cycles through CAL_FAIL with no lock at 300 and
-   400 MHz (run ``model``, typical corner, 2026-12-21). The fine stage of
-   the second cut must span 2 to 2.6 steps of the new cell.
+10.8 The second-cut cell with the first-cut fine stage never locked
+   Cause: with the first second-cut bias and cell (branch ``core``) and the
+   fine stage of the first cut, the model's line probe at tt gave a fine
+   step of 6.5 to 8.5 ps rising against a cell delay of 106 to 276 ps, so K
+   was 16 to 32 steps and the fine stage spanned 1.0 to 1.9 steps. The
+   logic's K calibration failed (K above 16), the logic restarted the search
+   after 32 cycles, and the model cycled through CAL_FAIL with no lock at
+   300 and 400 MHz (run ``model``, typical corner, 2026-12-21). Fix: the
+   second-cut fine stage (branch ``path``), with which the model's probe
+   gives K of 12.9 to 15.0 on band 0 at the three corners.
+
+10.9 Path edges from d_cosim fell behind above 1 GHz
+   Cause: d_cosim takes one output change of its library a call, and is
+   called once a step. With ``ref``, ``fb`` and the strobe as outputs, six
+   changes a period came faster than the 100 ps steps at 1.2 GHz, so the
+   library's time fell behind ngspice's and the edges reached ngspice up to
+   a period late and out of spacing (``ref`` periods of 0.8 to 1.67 ns
+   against 0.833 ns). The detector then read a 3x clock jump as locked at
+   D = 3T, which the harmonic check catches in the fixed model. Fix: the
+   detector's sampling is part of the library, which hands ngspice only its
+   decision (one change a period at most) and writes the path edges to a
+   file (``model_edges.txt``).
+
+10.10 Pulses died in the line on the slow bands
+   Cause: in the first second-cut line (first cut of the ``core`` cell with
+   the ``path`` leaves) the rising edge ran 30 to 60 ps a cell slower than
+   the falling one on the slow bands, so a high pulse shrank along the line.
+   At tt and 400 MHz the 1.24 ns pulse was 0.25 ns wide at tap 11 of band 6
+   and gone at tap 12, and band 7 lost it before tap 8 (run ``model``,
+   2026-12-21). Fix: the cell's later cut (``vn`` fed by 7 units), after
+   which the rising edge is still the slower one, by 20 ps a cell on band 7
+   at tt, and a 1.5 ns pulse reaches tap 16 on every band. The model's probe
+   widens its pulse for the imbalance that it finds, so it measures a band
+   that would lose a short pulse too; the model then keeps the pulse, which
+   is a limit of the model noted in its document.
 
 11 Logic, second cut
-=============
-
+====================
 
 Each entry is a failure of the logic met in its bench on the loop model
 (``make logic-bench``, ``make logic-sweep``) or in the review of the first
@@ -393,7 +517,7 @@ cut, with its cause and fix.
    a whole step. Windows two taps apart would halve that, but the fine
    range holds them for few lock points only. Fix for the transistor loop:
    OVERRIDE carries K (bit 2, bits 8:3), and a preset with K enters lock
-   detection with no calibration (cases preset_k, lock 21 to 31 cycles
+   detection with no calibration (cases preset_k, lock 19 to 31 cycles
    after the write). The two cases stay listed misses.
 
 11.2 The preset band reached the outputs about 40 ns after reset
@@ -433,6 +557,79 @@ cut, with its cause and fix.
    before an update vote, so the tally cannot wrap. Cases F11_k15_to_k0,
    F11_k15_running and F11_k15_asleep move toward T, one step at a time.
 
+11.6 A clock jump of 1.6 to 1.78 in lock walks the master to 2T
+   The review of the second cut found that the detector reads D and D + T
+   alike, so after a jump of 1.6 to 1.78 the master samples early and
+   walks up to 2T. Confirmed on the loop model: on the fast table with
+   band 7 at 240 ps and K 13, locked at 300 MHz (tap 12, F 24.6), a jump
+   to 533 MHz walks the tracked delay to 2.007T in runs of 23 updates
+   against the limit of 34, with no carry past tap 16 and no loss of lock
+   (case S2_jump_ff_300_r178). A jump to 480 MHz ends its first run at the
+   limit, and the fine search of the relock then finds 2T again
+   (S2_jump_ff_300_r160). Probes at fixed tap offsets below the lock code
+   would pass at 2T. The RTL probe is not such a probe: it is 11/16 of the
+   lock delay ``C*K + F``, which sits at 0.69T for D = T and 1.38T for
+   D = 2T, so the first probe after the walk samples late and the search
+   starts again. The three S2_jump cases end locked at D = T (D/T 0.995
+   to 1.007), and sweep_harmonic (432 runs with jumps of 1.6, 1.78, 2 and
+   3) has no miss. No fix was needed. The probe is taken outside tracking,
+   so none of its samples votes (0 in both benches) and the slave block
+   average is cleared across it (no slave code change over the probes at
+   a steady clock in sweep_harmonic). Note that the walk to 2T is caught
+   only at the next probe, up to 1024 cycles after lock.
+
+11.7 K is measured to a whole step, not a quarter step (open, budget)
+   The review of the second cut found that a noiseless bang-bang detector
+   resolves each lock point to ``floor(x)``, so the calibrated K is off by
+   up to a step, and expected a further quarter step from a window that is
+   not a whole number of dither periods and a second rounding in the slave
+   split. The first part is confirmed (11.1, and K errors up to 0.90 in
+   sweep_slave_error over K of 13.7 to 14.4). The other two are refuted on
+   this RTL. The dither at the shortest interval has a period of four
+   updates (two at each code), and a window of eight updates from a
+   reversal holds two whole periods, so every window sum is ``8a + 4``
+   (0 of 51940 windows otherwise). The slave rounds once, ``F_s =
+   round((C*K + F)/4 - C_s*K)`` with ``C_s`` picked by one exact compare,
+   so the mapping error against a quarter of the master's four-update
+   mean in the logic's own K stays at 0.38 steps. The slave error then is
+   ``(K_measured - K)(C/4 - C_s)`` plus the rounding and a quarter of the
+   dither's half step. Measured in sweep_slave_error (6293 presets without
+   K, taps 10 to 16, lock points an eighth of a step apart) it is 0.94
+   steps at most, and in sweep_slave_drift (1464 runs with K within 0.05
+   of whole steps from 13.01 to 14.99, the clock drifting over two coarse
+   steps after lock, K errors up to 0.98) 1.23 steps at tap 15, where
+   ``C/4 - C_s`` reaches 0.75. Both stay within 1.25 steps, with little
+   margin at taps 11 and 15. No fix: the
+   error of K must be budgeted as under one step, not half a step. A
+   carry rule that keeps the master off taps 11 and 15 with F below K
+   would cap ``C/4 - C_s`` at 0.5, but for K above about 14.5 the code one
+   tap down runs past 31 and the two carries chase each other, so it was
+   not built. A
+   preset that carries K, as the transistor loop uses, avoids it.
+
+11.8 A wrong decision at fine 31 in the second calibration window failed the calibration
+   The review of the second cut expected the calibration dither to span
+   three codes, so that it reached -1 at tap C for a lock point in the
+   first step and 32 at tap C - 1 for K above 15.0. Refuted on the loop
+   model: the dither holds the two codes around the lock point, and the
+   window never leaves 0 to 31 for lock points 0.0 to 0.95 at K 13.5 and
+   15.3, nor for 14.5 to 15.2 at K 15.3 (cases S4_cross, codes 0 to 17 and
+   14 to 31), nor in 153 runs a tenth of a step apart at K 15.3 in
+   sweep_k_span. Both ends are reached with no margin, though, so one
+   wrong decision steps past an end. In the first window this carries by
+   the reset K and restarts the window one tap away, which measures K
+   afresh (S4_cross_K13.5_x0.30_glitch and S4_cross_K15.3_x0.60_glitch
+   lock with K within 0.5). In the second window it failed the calibration,
+   and case S4_cross_K15.3_x15.20_glitch locked only after CAL_FAIL and a
+   new search, 280 cycles from reset (3.7 us at 300 MHz). Cause: the
+   second window took every step past an end as a failure, although its
+   lock point lies inside the range by construction. Fix: the second
+   window holds the code at the end and waits for the next reversal. Two
+   such events are allowed per calibration, counted together with the
+   restarts of the first window, and a third fails it. The case now locks after 129 cycles with no
+   calibration failure, and calibration_fail_35 and calibration_fail_7
+   still fail as before.
+
 12 Loop bench from preset
 =========================
 
@@ -456,22 +653,62 @@ the cold start are left to the behavioural model.
    until the hand-over, so the run of the logic alone and the loop deck
    see the same inputs.
 
-12.2 KLU shortens the operating point
-   The loop deck runs with ``.option reltol=3e-3 abstol=1e-10 vntol=1e-4
-   klu`` and a maximum step of 50 ps. KLU took the operating point of the
-   whole deck from about 50 s to 15 s of CPU in an earlier trial and the
-   transient by about 20%. A reltol of 5e-3 moved the fb edges by up to
-   29 ps (section 6.5) and is not used.
+12.2 The logic alone read its outputs before the preset reached them
+   Cause: d_cosim hands its outputs on 1 ns after the Verilog event unless
+   told otherwise, longer than the 0.25 ns set-up cycle, so the outputs
+   read at the end of the table were those of the force write: K at its
+   reset value and the slave code at 0. Fix: ``delay`` of the d_cosim
+   model is set to 100 ps, twice the maximum step, in both decks.
 
-12.3 The first-cut bias drifts under switching (open)
+12.3 The first-cut bias drifts under switching
    Cause: the bias nodes start at the operating point of the bias alone,
    and a switching line pulls them away with a time constant of about
    45 ns. A line probe of band 5 at the typical corner, run by hand over
    150 ns, gave ``vp`` 5 mV up, ``vn`` 5 mV down and D16 117 ps longer at
    the end than after the first periods. In the ``loop`` run at the
-   typical corner on the first cut (2026-12-21, logic without a preset
-   K), the fb error rose from about 110 ps to 175 ps in the first 60 ns
-   with the code held, so the loop walked about 5 steps more than the
-   phase error. A settled probe of 150 ns costs 178 s of CPU and cannot
-   fit the budget. The stiffer bias of the second cut is expected to
-   remove most of the drift.
+   typical corner on the first cut (2026-12-21), the fb error rose from
+   117 ps after the hand-over to 146 ps at 46 ns while the code moved one
+   step, and lock was not reached in 255 ns. A settled probe of 150 ns
+   costs 178 s of CPU and cannot fit the budget. Fix: the second-cut
+   bias. With it the fb error stayed within 121 to 138 ps while the code
+   was held for 25 ns at the typical corner, so the bench presets the
+   bias at its operating point with no pre-settling under a switching
+   line.
+
+12.4 The start error is larger than the written phase error
+   The preset is the lock point of the line probe plus round(100 ps /
+   delta) fine steps. At the typical corner on the second cut the probe
+   put the lock point at fine 3 of tap 13, while the loop locked between
+   fine 0 and 1, so the logic started from 128 ps (six steps of 16 ps
+   written). The probe loads each fine stage with two strobe buffers,
+   while the loop's fb carries the detector and one dummy buffer. The
+   bench therefore prints the start error it measured over the logic
+   cycle after the hand-over (``phase_error_ps``) and gives that error to
+   the model, which trims its master path to start from it.
+
+12.5 The line probe's operating point failed at the slow corner
+   Cause: the probe deck of the preset search has no bias presets, and
+   its operating point stopped on npn13G2 Q1 of the bias at the slow
+   corner (2026-12-21, second-cut bias), as the loop deck did in section
+   6.6. Fix: a probe whose operating point fails runs again with every
+   bias node preset to the operating point of the bias alone at its band.
+   The presets cost 16 s of source stepping a probe at the typical
+   corner, so they are not used first.
+
+12.6 K outside the logic's range on a mixed cut
+   With the second-cut cell and a fine stage that had not yet followed
+   it, tau/delta came to 22 steps at the typical corner and 16.8 at the
+   slow corner, beyond the 15.75 that SLAVE holds. The bench holds the K
+   it writes to 10 to 15.75 steps and says so on its error output, and
+   prints tau/delta beside the logic's K, so a K outside the range shows
+   in ``k_measured``.
+
+12.7 A lock point at fine 0 dithered across a carry
+   Cause: at the slow corner (2026-12-21, core e19e8d4, path efb27c0) the
+   preset tap 15 had its lock point at fine 1, so the walk from fine 9
+   reached fine 0 and carried to tap 14 at fine 12. The vote taken as the
+   carry reached fb still said late, and the gear doubled it, so the
+   code overshot two steps, the fb error reached -43 ps, and the run
+   settled only at 169 ns and did not lock in 255 ns. Fix: the preset
+   takes the last tap whose lock point lies at fine 2 or above with the
+   walk inside the tap (tap 14 at fine 13 or 14 in that case).

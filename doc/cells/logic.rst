@@ -10,8 +10,8 @@ detector decision ``early`` once a cycle and drives the bias band, the mode,
 the master clock gate and the master and slave codes. A code is
 ``{C-1, F}``, with C the tap (1 to 16) and F the fine code (0 to 31), so the
 master delay is ``C*tau + F*delta`` and K is ``tau/delta``. The logic is one
-SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2400 generic
-cells, of which 199 are flip-flops (``make logic-lint``, 2026-12-21).
+SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2440 generic
+cells, of which 202 are flip-flops (``make logic-lint``, 2026-12-21).
 
 The power-on reset ``rst_n`` is applied asynchronously to every flop. The
 register file is released with ``rst_n`` itself and takes writes from the
@@ -56,16 +56,17 @@ therefore moves at most every second cycle, and in lock its code
 alternates between the two codes on either side of the lock point.
 
 The wait after a band step follows from the parameter ``BAND_STEP_PS``, the
-time that the bias takes to settle a one-band step to 1% at the slowest
-corner (50 ns). It is counted in cycles of the fastest logic clock (7.5 ns
-at 533 MHz). Because a sample reflects the compare of the cycle before
-last, the first sample after a one-band step is taken ``STEP_WAIT =
-ceil(BAND_STEP_PS / 7.5 ns) + 1`` cycles after it (8 for 50 ns), which
-leaves the bias the whole band step, and one cycle later after a jump of
-more than one band (``JUMP_WAIT``, 9). A jump is a restart, a mode change,
-the return to band 0 after a failed re-acquisition or a harmonic probe, or
-a preset to a distant band. Line fill after reset takes the same 9
-cycles.
+time that the bias takes to settle a band step to 1% at the slowest corner.
+It is 49.1 ns, the worst of the adjacent steps and the jump from band 0 to 7
+in the bias bench at ss (``bias.band_step_ns``, 2026-12-21). The wait is
+counted in cycles of the fastest logic clock (7.5 ns at 533 MHz). Because a
+sample reflects the compare of the cycle before last, the first sample after
+a one-band step is taken ``STEP_WAIT = ceil(BAND_STEP_PS / 7.5 ns) + 1``
+cycles after it (8), which leaves the bias the whole band step, and one
+cycle later after a jump of more than one band (``JUMP_WAIT``, 9). A jump is
+a restart, a mode change, the return to band 0 after a failed re-acquisition
+or a harmonic probe, or a preset to a distant band. Line fill after reset
+takes the same 9 cycles.
 
 1.3 State machine
 ~~~~~~~~~~~~~~~~~
@@ -162,15 +163,20 @@ of 0 and 31 for F of 15.
 
 A fine code that leaves 0 to 31 in the first window, which only a preset
 far from lock or a wrong detector decision can cause, steps over by K and
-starts that window again, twice at most. The calibration fails, and the
-loop enters CAL_FAIL, when the code leaves the fine range in the second
-window, when a third restart would be needed, or when K falls outside 10 to
-16. A K of 16 is kept as 15.75, the most that SLAVE holds. K resets to 13.5.
+starts that window again. In the second window the lock point lies inside
+the range, so a step past an end can only be a wrong decision. The code is
+then held at the end and the window waits for the next reversal. Both
+windows together allow two such events. The calibration fails, and the
+loop enters CAL_FAIL, on a third, or when K falls outside 10 to 16. A K of
+16 is kept as 15.75, the most that SLAVE holds. K resets to 13.5.
 
-Note that a detector without noise resolves each lock point only to the
-nearest step, so the measured K is the integer below or above tau/delta,
-and its error stays below one step. Its effect on the strobe is
-``(K_measured - K)(C/4 - C_s)`` steps.
+At the shortest interval the dither repeats every four updates, two at
+each code, so a window of eight updates holds two whole periods and its
+sum is ``8a + 4``. Note that a detector without noise resolves each lock
+point only to ``floor(x)``, so the measured K is the integer below or above
+tau/delta, and its error stays below one step (0.98 at most in the sweep).
+Its budget must be one step, not half a step. Its effect on the strobe is
+``(K_measured - K)(C/4 - C_s)`` steps (section 1.8).
 
 1.6 Tracking and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -211,7 +217,16 @@ m with the fine code ``r*K/16 + 11F/16``, moved to tap m+1 where it
 exceeds 31. An early probe returns to tracking with a fresh interval. A
 late one drops lock, sets the sticky loss-of-lock bit and starts the band
 search from band 0 (HOLD with auto relock off). The probe leaves band and
-``s_code`` alone, so the strobe does not move.
+``s_code`` alone, so the strobe does not move. Its samples are taken
+outside tracking, so none of them votes, and the slave's block average
+starts again after it.
+
+Because the probe is a fraction of the lock delay and not a fixed tap
+offset below it, it also catches a jump of less than 2x. After a jump of
+1.6 to 1.78 the master samples early and walks to 2T, in runs that can
+stay under the loss-of-lock limit (23 updates against 34 for 300 to
+533 MHz with tau of 240 ps). The next probe then sits at 1.38T and samples
+late. Such a walk is therefore caught within one probe period.
 
 1.8 Slave mapping
 ~~~~~~~~~~~~~~~~~
@@ -223,7 +238,16 @@ quarter is ``q*K + (r*K + F)/4``, and the second term lies below 2K for K
 of 10 or more, so ``C_s`` is q or q+1 after one compare and ``F_s`` is the
 rest rounded to a step. The slave code is loaded at the end of each block,
 and a new K maps the average of the calibration window at the edge that
-sets it. A preset maps its own code at the edge that takes it. The mapping error is at most half a step.
+sets it. A preset maps its own code at the edge that takes it.
+
+``F_s`` is rounded once, from the exact quarter in the logic's own K, so
+the mapping error against a quarter of the four-update mean is at most
+half a step (0.38 in the sweep). The slave error against T/4 adds
+``(K_measured - K)(C/4 - C_s)`` and a quarter of the master's half-step
+dither. The factor ``C/4 - C_s`` lies between -0.25 and 0.75, and is 0.75
+at taps 11 and 15 with F below K. With a K error under one step the three
+terms add to less than 1.375 steps, but they do not all align, and the
+sweep measured 1.23 steps at most, at tap 15 (``sweep_slave_drift``).
 
 1.9 Preset, track and force
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -231,10 +255,13 @@ sets it. A preset maps its own code at the edge that takes it. The mapping error
 A write of OVERRIDE with preset set and force clear loads band, C and F
 from MCODE at that edge. With the K bit set it also loads K from the same
 write, maps the slave code from the preset code at that edge, and enters
-LOCK_DETECT, so lock is declared at the fourth reversal with no
-calibration. An acquisition gear then doubles each step that follows one
-in the same direction, until the first reversal, where the fine code
-leaves room for it. Without the K bit the preset enters CAL_FIRST and
+LOCK_DETECT with no calibration. Lock is declared there at the third
+reversal in a row (codes a, a+1, a, a+1), which one wrong detector
+decision in a walk cannot give, since it makes two at most. An
+acquisition gear doubles each step that follows one in the same
+direction, until the first reversal, where the fine code leaves room for
+it. A larger gear (1, 2, 4, 8) overshoots an 8-step walk and saves no
+moves on average over walks of 4 to 16 steps. Without the K bit the preset enters CAL_FIRST and
 declares lock at the end of the second calibration window, never before K
 is set. Votes wait for the bias as in section 1.2 when the band changes,
 and never less than a wait that is still running.
@@ -326,8 +353,8 @@ Lock from reset, model                 76 to 181 (bench), 189 at most (sweep),
                                        2.49 us at 300 MHz
 Range flag from reset                  16 (800 MHz), 20 (975 MHz), 30 at most
                                        for D16/T of 1.5 to 6
-Preset with K to lock, 8 steps         21 to 29 after the write (bench and
-                                       sweep), 29 to 31 from the reset release
+Preset with K to lock, 8 steps         19 to 29 after the write (bench and
+                                       sweep), 27 to 31 from the reset release
 Preset without K to lock, 4 steps      35 and 37 (bench, K 13.5), 43 at most
                                        at tap C for K of 12 to 15.5 (sweep)
 Preset without K to lock, 8 steps      43 and 45 (bench, K 13.5), 53 at most
@@ -435,7 +462,7 @@ is a hand table from the plan's budgets and says so in its first lines.
 5.3 Results
 ~~~~~~~~~~~
 
-The results of ``make logic-bench`` (2026-12-21, 96 cases) are listed in
+The results of ``make logic-bench`` (2026-12-21, 113 cases) are listed in
 the following table.
 
 ========================= ====== ==============================================================
@@ -465,7 +492,10 @@ preset_k (5)              PASS   preset with K 4 and 8 steps from lock at three 
                                  after the write, slave error 0.02 to 0.54 steps
 preset_k_at_reset (2)     PASS   MCODE and OVERRIDE at the first two edges after reset, codes,
                                  slave code and K out after the third edge, band never 0 after
-                                 it, lock 29 and 31 cycles after the release
+                                 it, lock 27 and 31 cycles after the release
+preset_k_glitch (2)       PASS   preset with K 8 steps off, one wrong decision at each of cycles
+                                 10 to 20 after the write, lock only with the code 0.59 steps
+                                 from T at most, 37 cycles after the write at most
 preset_glitch             PASS   8 steps off with two wrong decisions in the walk, window codes
                                  within 0.8 steps of T, lock after 47 cycles, K 13.00
 preset_error (4)          PASS   -8, -4, +4 and +8 steps at tap 15, 8 reversals before lock, lock
@@ -476,6 +506,13 @@ K_span (3)                PASS   K 15.5, lock points 15.25, 0.25 and 1.25 at tap
 K_span_preset (2)         PASS   K 15.5, preset at tap 14 with lock points 15.25 and 15.75, side
                                  probe to tap 13 and tap 15, no leave, K 15.00, lock after 35
                                  and 33 cycles
+S4_cross (9)              PASS   lock points 0.0 to 0.95 at tap 15 for K 13.5 and 15.3, and
+                                 14.5 to 15.2 for K 15.3: calibration codes 0 to 17 and 14 to
+                                 31, no leave, lock after 121 to 127 cycles
+S4_cross glitch (3)       PASS   one wrong decision past an end: at fine 0 in the first window
+                                 (carry and restart, lock after 123 and 131 cycles) and at fine
+                                 31 in the second (code held, lock after 129 cycles), no
+                                 calibration failure, K within 0.5
 R9_k_error (2)            PASS   model K 12.5 and 14.5 measured as 13 and 14, slave error -0.09
                                  and -0.71 steps
 K_resolution (2)          PASS   worst K error 0.50 (K 13.5) and 0.80 (K 13.2) over 12 lock points
@@ -494,11 +531,15 @@ F9_jump (6)               PASS   clock jumps of 2x and 3x in lock from 300, 400 
                                  and 533 MHz (slow table), one harmonic probe each, then lock at
                                  D/T of 0.994 to 0.996 (600, 800 and 900 MHz) or the range flag
                                  (1066, 1200 and 1599 MHz)
+S2_jump (3)               PASS   fast table with band 7 at 240 ps and K 13: 300 to 533 MHz walks
+                                 to 2.007T in runs of 23 (limit 34) with no lock drop, 300 to
+                                 480 MHz to 2.003T, 333 to 533 MHz to 1.87T, then a late probe
+                                 or a loss of lock, and lock at D/T of 0.995 to 1.007
 table (9)                 PASS   band table, three corners at 300, 400 and 533 MHz, right band,
                                  lock in 0.57 to 2.33 us, K error 0.80 at most, slave error 0.73
                                  steps at most
 table_preset (6)          PASS   band table, preset with the band's K 8 steps from lock at
-                                 400 MHz, lock 21 to 29 cycles after the write
+                                 400 MHz, lock 19 to 29 cycles after the write
 F11_k15_to_k0             PASS   k = 15 for 5000 cycles, a 3-step period step, k = 0: first move
                                  8 cycles after the write (after a harmonic probe), toward T
 F11_k15_running           PASS   fallback (master running), k = 15, 3-step period step: first move
@@ -509,8 +550,9 @@ force                     PASS   codes held for 100 cycles, lock 122 cycles afte
 restart_mode              PASS   restart bit and mode change restart the search, fallback mode
                                  keeps the master running at k = 4
 enable                    PASS   enable 0 gives IDLE with the master off, enable 1 relocks
-sample_validity           PASS   0 of 36131 counted samples unreliable, least bias settling 7
-                                 cycles after a one-band step and 8 after a jump
+sample_validity           PASS   0 of 40301 counted samples unreliable, least bias settling 7
+                                 cycles after a one-band step and 8 after a jump, 0 votes from
+                                 harmonic probe codes
 ========================= ====== ==============================================================
 
 The two R5 cases preset without K and fail on K alone, and are listed
@@ -537,26 +579,35 @@ sweep_acquire         PASS   5616 runs from reset, 3 corners with band steps of 
 sweep_fast_clock      PASS   1804 runs with D16/T of 1.5 to 6 on band 0 of the slow table,
                              band steps of 1.2 and 1.25, duty 45 and 55%. 1792 flagged within
                              30 cycles, 12 locked at D = T (D16/T up to 1.55 at 45%)
-sweep_k_span          PASS   1076 runs with lock points a quarter step apart, K 12 to 15.5,
+sweep_k_span          PASS   1229 runs with lock points a quarter step apart, K 12 to 15.5,
                              from reset and from a preset with the lock point anywhere in 0
-                             to 31. No leave, least distance from an end 0 codes, worst K
-                             error 0.70
+                             to 31, and a tenth apart for K 15.3 from reset. No leave, least
+                             distance from an end 0 codes, worst K error 0.70
 sweep_preset          PASS   11016 runs, presets without K up to 8 steps from lock at taps C
                              and C-1, every run within its cycle budget (least slack 3),
                              worst lock 43 cycles from 4 steps at tap C, 53 in all
 sweep_step            PASS   1188 runs with period steps of 100, 300 and 600 ps, relock every
                              time, no loss of lock and a longest run of 13 on 100 ps steps
-sweep_harmonic        PASS   216 runs, 3 corners, 300 to 533 MHz, duty 45 and 55%: at least
-                             one harmonic probe in lock with no false alarm, then a clock jump
-                             of 2x or 3x, after which 109 locked again at D = T and 107
-                             raised the range flag
+sweep_harmonic        PASS   432 runs, 3 corners, 300 to 533 MHz, duty 45 and 55%: at least
+                             one harmonic probe in lock with no false alarm and no slave code
+                             change, then a clock jump of 1.6x, 1.78x, 2x or 3x, after which
+                             290 locked again at D = T and 142 raised the range flag, 0 votes
+                             from probe codes
+sweep_slave_error     PASS   6293 presets without K at taps 10 to 16, K 13.7 to 14.4, lock
+                             points an eighth of a step apart: worst slave error 0.94 steps
+                             (limit 1.25), worst K error 0.90, worst mapping error 0.38, every
+                             window two whole dither periods
+sweep_slave_drift     PASS   1464 presets without K, K 13.01 to 14.99 within 0.05 of whole
+                             steps, the clock then drifting over two coarse steps: worst
+                             slave error 1.23 steps at tap 15, 0.98 at tap 14 (limit 1.25),
+                             worst K error 0.98
 sweep_table           PASS   702 runs from reset on the band table, 300 to 533 MHz in 3 MHz
                              steps, duty 45, 50 and 55%, worst lock 2.41 us, worst K error
                              0.80
 sweep_table_preset    PASS   1734 presets with K on the band table, up to 8 steps from lock,
                              300 to 533 MHz in 7 MHz steps, worst lock 29 cycles after the
                              write
-sweep_sample_validity PASS   0 of 2914467 counted samples unreliable
+sweep_sample_validity PASS   0 of 7608934 counted samples unreliable
 ===================== ====== =================================================================
 
 The other checks are listed in the following table.
@@ -567,8 +618,9 @@ Command             Result
 make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
 make cosim-test     ``cosim_errors = 0``
 make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
-                    latch, 2400 generic cells
-make logic-test     all of the above, passes with the two R5 cases as listed misses
+                    latch, 2440 generic cells
+make logic-test     all of the above, passes with the two R5 cases as listed misses, 101 CPU s
+                    from a clean build directory (builds included)
 =================== ===========================================================================
 
 5.4 Planted fault

@@ -9,13 +9,17 @@ Behavioural loop model (bench ``model``)
 --------
 
 The model closes the loop of segtap in ngspice with the real logic and
-tabled paths. The clock, the divide-by-4 and the phase detector are XSPICE
-primitives (``d_source``, ``d_fdiv``, two ``d_dff``). The logic
-(``rtl/segtap_logic.sv`` through its wrapper ``rtl/segtap_cosim.sv``) and
-the path model (``model/line_model.sv``) are built by Verilator into one
-d_cosim library, ``build/model/model_top.so`` (``make model``). Two
-Verilator libraries in one ngspice run share their symbols, so the two
-parts cannot be loaded separately (section 10.1 of the failure notes).
+tabled paths. The clock and the divide-by-4 are XSPICE primitives
+(``d_source``, ``d_fdiv``), and so is the detector's retiming flop
+(``d_dff`` on ``clk_logic``). The logic (``rtl/segtap_logic.sv`` through its
+wrapper ``rtl/segtap_cosim.sv``) and the path model
+(``model/line_model.sv``, which holds the detector's sampling as well) are
+built by Verilator into one d_cosim library, ``build/model/model_top.so``
+(``make model``). Two Verilator libraries in one ngspice run share their
+symbols, so the two parts cannot be loaded separately (failure note 10.1).
+The library hands ngspice only the detector's decision and the logic's
+outputs, and writes the rising edges of ``ref``, ``fb`` and the strobe to a
+file (failure note 10.9).
 
 Every delay of the model comes from transistor runs that the bench makes at
 its own corner before the loop runs, through ``$SIGNOFF_HEADER`` and
@@ -64,34 +68,46 @@ neighbours as loads.
 =============== ============================================================ ===================================
 Deck            Circuit                                                      Result
 =============== ============================================================ ===================================
-model_line      bias, receiver, clock gates, master line, tap_mux, fine      ``P_b(C)``, ``delta_b`` on both
-                stages at codes 0 and 31, replica mux and fine stage, each   edges, every band, and band 3 in
-                output loaded by two strobe buffer inputs; one run a band    fallback mode
-model_step      bias with the idle master and slave lines and three idle     ``t_bias`` of each one-band step
-                fine stages on ``vn`` and ``vp``, bands 0 to 7 in turn,
-                240 ns each
+model_line      one clock pulse through the receiver and the clock gates     ``P_b(C)`` and ``delta_b`` on both
+                into the bias, master line, tap_mux and fine stage at code   edges at bands 0, 3 and 7, and
+                0, and the replica line and its fine stage, each fine stage  band 3 in fallback mode
+                loaded by two strobe-buffer inputs; a second replica line
+                drives a fine-stage pair at codes 0 and 31
+model_step      bias with the idle master and slave lines, the replica line  ``t_bias`` of each one-band step
+                and three idle fine stages on ``vn`` and ``vp``, bands 0 to
+                7 in turn, 120 ns each
 model_offset    detector driven through strobe buffers, fb skewed from       ``offset``
-                -12 to +12 ps in 3 ps steps after a forced opposite
+                -9 to +9 ps in 3 ps steps after a forced opposite
                 decision
 model_divider   receiver, divide-by-4, with detector and code register       delay from the received clock to
                 loads                                                        ``clk_logic``
 =============== ============================================================ ===================================
 
-The line deck reads the first edge through the line at 400 MHz. The first
-edge after the operating point runs about 0.8% slower than the later ones,
-and the switching lines pull their bias by about 3% over 150 ns (first cut,
-typical corner). Neither is in the model, which therefore runs slightly
-fast against a line that has switched for a while. ``t_bias`` is the
-first-order constant that settles to 1% in the same time as the slower of
-``vn`` and ``vp``, so the tail of the step, which decides the band search,
-is not understated.
+The line deck times the first rising and the first falling edge of one
+pulse. The pulse is made wide enough that the line's rise-fall imbalance
+leaves it alive at tap 16 (the rising edge is the slower one, by 20 ps a
+cell on band 7 at tt) and that the fine stage at code 31 passes it.
+Bands 1, 2, 4, 5 and 6 are interpolated: each tabled delay's logarithm is a
+quadratic in the band index through bands 0, 3 and 7, which meets the
+measured bands exactly. Against all eight bands measured (first runs of the
+second cut at tt) the interpolated D16 lay within 1.5%. The first edge after
+the operating point runs about 0.8% slower than later ones, and the
+switching lines pull their bias by about 3% over 150 ns (first cut, typical
+corner). Neither is in the model, which therefore runs slightly fast
+against a line that has switched for a while. The model's taps are
+transport delays, so a pulse that the line would lose to its rise-fall
+imbalance at a short clock period is kept. ``t_bias`` is the first-order
+constant that settles to 1% in the same time as the slower of ``vn`` and
+``vp``, so the tail of the step, which decides the band search, is not
+understated.
 
 2 Runs
 ------
 
 Each run starts from reset with the bias settled on band 0 and the clock at
-1 ns, and reads the logic's outputs, ``ref`` and ``fb`` from an event dump
-(``eprvcd``). The runs are listed in the following table.
+1 ns, and reads the logic's outputs from an event dump (``eprvcd``) and the
+path edges from the library's file. The runs are listed in the following
+table.
 
 =============== ==========================================================================
 Run             Stimulus and figures
@@ -100,6 +116,9 @@ cold start      400 MHz from reset: ``lock_time_us``, from reset release to lock
 range           300 and 533 MHz: ``locked_300``, ``locked_533``, ``range_300``,
                 ``range_533`` (the flag raised at any time); 250 and 650 MHz: ``flag_250``,
                 ``flag_650`` (the flag at the end)
+lockable range  bisection on the clock (four halvings) from a range end that locks:
+                ``range_low_mhz``, ``range_high_mhz``, the lowest and highest clock
+                that ends locked at D = T
 period step     locked at 400 MHz, the period steps by +100 ps and 200 logic cycles later back:
                 ``step_longest_run`` (master moves in one direction), ``step_losses``
 sleep           locked, compensated, interval exponent k = 4 for 32 intervals and k = 15
@@ -114,14 +133,65 @@ clock jump      typical corner only, locked at 400 MHz, the clock jumps to 2x an
 The k = 15 case covers one interval of 32768 logic cycles, which takes
 about 27 CPU s. Thirty-two intervals would take about 15 CPU minutes.
 
-3 Use by the loop bench
+3 Results
+---------
+
+The second cut as merged on 2026-12-21 at 13:08 (bias and cell of branch
+``core``, paths of branch ``path`` at 34ca4b7, logic of branch ``logic``)
+gives the figures of the following table, from ``signoff sim
+signoff/segtap.toml model`` at each corner on 2026-12-21. Every figure is a
+model figure, with delays tabled from the schematics.
+
+======================== ============== ============== ============== ================
+Figure                   tt             ss             ff             Limit
+======================== ============== ============== ============== ================
+``lock_time_us``         1.131          0.771          1.371          3 or less
+``locked_300``           1              1              1              1
+``lock_time_300_us``     1.778          1.485          2.151
+``locked_533``           1              **0**          1              1
+``range_533``            0              **1**          0              0
+``lock_time_533_us``     0.599                         0.869
+``flag_250``             **0**          **0**          **0**          1
+``flag_650``             **0**          1              **0**          1
+``range_low_mhz``        161.7          141.0          198.7
+``range_high_mhz``       686.9          514.2          620.6
+``step_longest_run``     11             9              10             28 or less
+``step_losses``          0              0              0              0
+``sleep_k4_steps``       1              1              1              1 or less
+``sleep_k15_steps``      1              1              1              1 or less
+``sleep_k15_losses``     0              0              0              0
+``mode_locked``          1              1              1              1
+``mode_relock_us``       1.24           0.77           1.33           3 or less
+``jump2_ok``             1                                            1
+``jump3_ok``             1                                            1
+``cpu_s``                148.7          127.5          170.9          240 or less
+======================== ============== ============== ============== ================
+
+The fastest band at ss has a D16 of 2870 ps, beyond 1.5T at 533 MHz, so the
+logic raises the range flag there; the model's lockable range at ss ends at
+514 MHz. The range flags at 250 and 650 MHz cannot rise where the line
+locks those clocks: without a time reference the flag marks the line's
+lockable range, which the ``range_low_mhz`` and ``range_high_mhz`` figures
+give. Both clock jumps end with the range flag (D - T of -445 ps and -29 ps
+at the final code). These rows stand in ``signoff/pending`` with their
+analysis.
+
+The planted fault ``bias_band2_switch_tied`` (``tests/faults/``) wires the
+gate of the bias's band2 switch to ``vdd``, so bands 4 to 7 repeat bands 0
+to 3. Run on a copy of the project, it turned ``locked_300`` to 0 (with the
+range flag) at tt (core e19e8d4, path efb27c0, 2026-12-21) and at ff (the cut of the
+table), where 300 MHz needs bands 4 to 6.
+
+4 Use by the loop bench
 -----------------------
 
 ``benches.model_loop.settle_from_preset`` gives the loop bench the model's
 settling time from the transistor run's start. The model starts with the
 bias settled on the preset band, the code registers at the preset, and the
 logic clocked through the loop bench's own set-up table with hand-over on a
-falling ``clk_logic``. The master path is trimmed so that the preset lies
-the same phase error from the lock point as on transistors. Settle is the
+falling ``clk_logic``. Of the divider's four phases the one whose hand-over
+lies nearest the transistor run's is kept. The master path is trimmed so
+that the preset lies the same phase error from the lock point as on
+transistors. Settle is the
 time to the first ``fb`` edge after which the error stays within two fine
 steps to the end, with four edges after it.

@@ -45,7 +45,7 @@ built yet, stand in `signoff/pending`.
 | `register.load_delay_ns` | 3.92 to 5.83 | (2T to 3T at 533 MHz) | tt, ss, ff | `register`, 2026-12-20 | schematic |
 | `slave_carry.edges_per_period` | 1 to 1 | 1 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss run by hand in signoff's environment after the fix of doc/failures.rst 6.6) | schematic |
 | `slave_carry.runts` | 0 | 0 | tt, ss, ff | `slave_carry`, 2026-12-20 (ss as above) | schematic |
-| `logic.failures` | 2 of 96 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-21 | model (the RTL closed around the behavioural loop model) |
+| `logic.failures` | 2 of 98 cases (both listed misses) | 0 | RTL | `make logic-bench`, 2026-12-21 | model (the RTL closed around the behavioural loop model) |
 | `logic.unlisted_failures` | 0 | 0 (own row) | RTL | `make logic-bench`, 2026-12-21 | model (as above) |
 | logic sweep | 0 misses in 23,352 runs | (own) | RTL | `make logic-sweep`, 2026-12-21 | model (as above) |
 | `logic_reset.unknown_outputs` | 0 | 0 | RTL | `make logic-reset`, 2026-12-20 | model (the RTL alone, in Icarus) |
@@ -53,9 +53,18 @@ built yet, stand in `signoff/pending`.
 | div4 miscounts | 0 at 300 and 533 MHz | 0 | tt, ss, ff | `benches/char/div4_count.sp` by hand (doc/cells/clocking.rst) | schematic |
 | receiver duty | worst 50.21% (ss cold, 533 MHz) | 45 to 55% | tt, ss, ff | `benches/char/receiver_duty.sp` by hand (doc/cells/io.rst) | schematic |
 | POR delay | 3624 ns or more | 500 ns or more | tt, ss, ff | `benches/char/por_ramp.sp` by hand (doc/cells/io.rst) | schematic |
-| bias power-up settling | 0 to 134 ns | 400 ns | tt, ss, ff | `benches/char/bias_<corner>.sp` by hand (doc/cells/bias.rst) | schematic |
-| bias band-step settling | 88 to 226 ns, not met | 50 ns (plan) | tt, ss, ff | `benches/char/bias_<corner>.sp` by hand (doc/cells/bias.rst) | schematic |
-| compensated drift of the bias | 1.8% tt, 1.5% ss, 10.8% ff (ff not met) | 5% | tt, ss, ff | `benches/char/bias_drift_<corner>.sp` by hand (doc/cells/bias.rst) | schematic |
+| `bias.settle_ns` | 173.5, 323.5, 92.5 | 400 ns | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
+| `bias.band_step_ns` | 38.4, 49.4, 30.7 (wait 7, 8, 6 cycles) | 52.5 ns (own row, finding F5) | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
+| `drift.drift_pct` | 1.72, 0.63, 2.05 (fallback 4.77, 0.91, 4.49) | 5% | tt, ss, ff | `drift`, 2026-12-21 (doc/cells/bias.rst) | schematic |
+| `model.lock_time_us` | 1.131, 0.771, 1.371 | 3 us | tt, ss, ff | `model`, 2026-12-21 (doc/cells/model.rst) | model |
+| `model.locked_300`, `model.locked_533` | 1, 1, 1 and 1, **0 (not met)**, 1 | 1 (own rows, finding F1) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.flag_250`, `model.flag_650` | **0, 0, 0** and **0**, 1, **0** (not met, see pending) | 1 (own rows) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.range_low_mhz` to `range_high_mhz` | 162 to 687, 141 to 514, 199 to 621 MHz | (printed) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.step_losses`, `step_longest_run` | 0, 0, 0 and 11, 9, 10 | 0 and 28 (own rows, finding R3) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.sleep_k4_steps`, `sleep_k15_steps` | 1, 1, 1 and 1, 1, 1 (k = 15 over one interval) | 1 step (own rows, finding R4) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.mode_relock_us` | 1.24, 0.77, 1.33 | 3 us (own row) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.jump2_ok`, `jump3_ok` | 1, 1 (range flag) | 1 (own rows, finding F9) | tt | `model`, 2026-12-21 | model |
+| `model.cpu_s` | 148.7, 127.5, 170.9 | 240 s (own row) | tt, ss, ff | `model`, 2026-12-21 | model |
 
 The `loop` runs of 2026-12-20 ran `benches/loop.py` in signoff's
 environment for each corner (its header and cell netlist), with the code of
