@@ -137,8 +137,8 @@ about 27 CPU s. Thirty-two intervals would take about 15 CPU minutes.
 3 Results
 ---------
 
-The second cut as merged on 2026-12-21 at 13:08 (bias and cell of branch
-``core``, paths of branch ``path`` at 34ca4b7, logic of branch ``logic``)
+The second cut as merged on 2026-12-21 at 13:40 (bias and cell of branch
+``core``, paths of branch ``path`` at 02859e0, logic of branch ``logic``)
 gives the figures of the following table, from ``signoff sim
 signoff/segtap.toml model`` at each corner on 2026-12-21. Every figure is a
 model figure, with delays tabled from the schematics.
@@ -146,42 +146,45 @@ model figure, with delays tabled from the schematics.
 ======================== ============== ============== ============== ================
 Figure                   tt             ss             ff             Limit
 ======================== ============== ============== ============== ================
-``lock_time_us``         1.131          0.771          1.371          3 or less
+``lock_time_us``         1.331          1.001          1.441          3 or less
 ``locked_300``           1              1              1              1
-``lock_time_300_us``     1.778          1.485          2.151
-``locked_533``           1              **0**          1              1
-``range_533``            0              **1**          0              0
-``lock_time_533_us``     0.599                         0.869
+``lock_time_300_us``     1.951          1.778          2.325
+``locked_533``           1              1              1              1
+``range_533``            0              0              0              0
+``lock_time_533_us``     0.757          0.599          0.922
 ``flag_250``             **0**          **0**          **0**          1
 ``flag_650``             **0**          1              **0**          1
-``range_low_mhz``        161.7          141.0          198.7
-``range_high_mhz``       686.9          514.2          620.6
-``step_longest_run``     11             9              10             28 or less
+``range_low_mhz``        212.8          173.2          244.2
+``range_high_mhz``       799.7          589.9          1031
+``step_longest_run``     9              8              9              28 or less
 ``step_losses``          0              0              0              0
 ``sleep_k4_steps``       1              1              1              1 or less
 ``sleep_k15_steps``      1              1              1              1 or less
 ``sleep_k15_losses``     0              0              0              0
 ``mode_locked``          1              1              1              1
-``mode_relock_us``       1.24           0.77           1.33           3 or less
+``mode_relock_us``       1.33           1.11           1.44           3 or less
 ``jump2_ok``             1                                            1
 ``jump3_ok``             1                                            1
-``cpu_s``                148.7          127.5          170.9          240 or less
+``cpu_s``                129.0          133.2          112.3          240 or less
 ======================== ============== ============== ============== ================
 
-The fastest band at ss has a D16 of 2870 ps, beyond 1.5T at 533 MHz, so the
-logic raises the range flag there; the model's lockable range at ss ends at
-514 MHz. The range flags at 250 and 650 MHz cannot rise where the line
-locks those clocks: without a time reference the flag marks the line's
-lockable range, which the ``range_low_mhz`` and ``range_high_mhz`` figures
-give. Both clock jumps end with the range flag (D - T of -445 ps and -29 ps
-at the final code). These rows stand in ``signoff/pending`` with their
-analysis.
+The tabled line gives D16 of 1855, 2497 and 1424 ps on band 0 and 5015,
+6055 and 4115 ps on band 7 at tt, ss and ff, with K = tau/delta of 13.3,
+12.3 and 15.6 on band 0. The range flags at 250 and 650 MHz cannot rise
+where the line locks those clocks: without a time reference the flag marks
+the line's lockable range, which ``range_low_mhz`` and ``range_high_mhz``
+give. These two rows stand in ``signoff/pending`` with that analysis. After
+a jump to 2x the loop locks again at D = T (8 ps from the period at the
+final code), since the line reaches 800 MHz at tt; after a jump to 3x it
+ends with the range flag. The CPU figures were taken on a shared machine
+and vary by about a third with its load (the same tt run gave 129 to
+189 s).
 
 The planted fault ``bias_band2_switch_tied`` (``tests/faults/``) wires the
 gate of the bias's band2 switch to ``vdd``, so bands 4 to 7 repeat bands 0
-to 3. Run on a copy of the project, it turned ``locked_300`` to 0 (with the
-range flag) at tt (core e19e8d4, path efb27c0, 2026-12-21) and at ff (the cut of the
-table), where 300 MHz needs bands 4 to 6.
+to 3. Run on a copy of the project it turned ``locked_300`` to 0, with the
+range flag, at tt (core e19e8d4, path efb27c0) and at ff (the cut of the
+table), where 300 MHz needs bands 4 to 7.
 
 4 Use by the loop bench
 -----------------------

@@ -56,15 +56,15 @@ built yet, stand in `signoff/pending`.
 | `bias.settle_ns` | 173.5, 323.5, 92.5 | 400 ns | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
 | `bias.band_step_ns` | 38.4, 49.4, 30.7 (wait 7, 8, 6 cycles) | 52.5 ns (own row, finding F5) | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
 | `drift.drift_pct` | 1.72, 0.63, 2.05 (fallback 4.77, 0.91, 4.49) | 5% | tt, ss, ff | `drift`, 2026-12-21 (doc/cells/bias.rst) | schematic |
-| `model.lock_time_us` | 1.131, 0.771, 1.371 | 3 us | tt, ss, ff | `model`, 2026-12-21 (doc/cells/model.rst) | model |
-| `model.locked_300`, `model.locked_533` | 1, 1, 1 and 1, **0 (not met)**, 1 | 1 (own rows, finding F1) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.lock_time_us` | 1.331, 1.001, 1.441 | 3 us | tt, ss, ff | `model`, 2026-12-21 (doc/cells/model.rst) | model |
+| `model.locked_300`, `model.locked_533` | 1, 1, 1 and 1, 1, 1 | 1 (own rows, finding F1) | tt, ss, ff | `model`, 2026-12-21 | model |
 | `model.flag_250`, `model.flag_650` | **0, 0, 0** and **0**, 1, **0** (not met, see pending) | 1 (own rows) | tt, ss, ff | `model`, 2026-12-21 | model |
-| `model.range_low_mhz` to `range_high_mhz` | 162 to 687, 141 to 514, 199 to 621 MHz | (printed) | tt, ss, ff | `model`, 2026-12-21 | model |
-| `model.step_losses`, `step_longest_run` | 0, 0, 0 and 11, 9, 10 | 0 and 28 (own rows, finding R3) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.range_low_mhz` to `range_high_mhz` | 213 to 800, 173 to 590, 244 to 1031 MHz | (printed) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.step_losses`, `step_longest_run` | 0, 0, 0 and 9, 8, 9 | 0 and 28 (own rows, finding R3) | tt, ss, ff | `model`, 2026-12-21 | model |
 | `model.sleep_k4_steps`, `sleep_k15_steps` | 1, 1, 1 and 1, 1, 1 (k = 15 over one interval) | 1 step (own rows, finding R4) | tt, ss, ff | `model`, 2026-12-21 | model |
-| `model.mode_relock_us` | 1.24, 0.77, 1.33 | 3 us (own row) | tt, ss, ff | `model`, 2026-12-21 | model |
-| `model.jump2_ok`, `jump3_ok` | 1, 1 (range flag) | 1 (own rows, finding F9) | tt | `model`, 2026-12-21 | model |
-| `model.cpu_s` | 148.7, 127.5, 170.9 | 240 s (own row) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.mode_relock_us` | 1.33, 1.11, 1.44 | 3 us (own row) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `model.jump2_ok`, `jump3_ok` | 1 (locked again at D = T), 1 (range flag) | 1 (own rows, finding F9) | tt | `model`, 2026-12-21 | model |
+| `model.cpu_s` | 129.0, 133.2, 112.3 | 240 s (own row) | tt, ss, ff | `model`, 2026-12-21 | model |
 
 The `loop` runs of 2026-12-20 ran `benches/loop.py` in signoff's
 environment for each corner (its header and cell netlist), with the code of
