@@ -177,14 +177,14 @@ give. These two rows stand in ``signoff/pending`` with that analysis. After
 a jump to 2x the loop locks again at D = T (8 ps from the period at the
 final code), since the line reaches 800 MHz at tt; after a jump to 3x it
 ends with the range flag. The CPU figures were taken on a shared machine
-and vary by about a third with its load (the same tt run gave 129 to
-189 s).
+and vary by about a third with its load (runs of this bench at tt on
+2026-12-21 took 96 to 189 s).
 
 The planted fault ``bias_band2_switch_tied`` (``tests/faults/``) wires the
 gate of the bias's band2 switch to ``vdd``, so bands 4 to 7 repeat bands 0
 to 3. Run on a copy of the project it turned ``locked_300`` to 0, with the
 range flag, at tt (core e19e8d4, path efb27c0) and at ff (the cut of the
-table), where 300 MHz needs bands 4 to 7.
+table), where 300 MHz needs one of bands 4 to 7.
 
 4 Use by the loop bench
 -----------------------
