@@ -339,6 +339,21 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    Cause: the share of 27%, with the DAC output raised to restore the band
    currents at 25 C, raised band 7 at -40 C (ff), and the falling tau fell
    to 228.4 ps. Fix: MD5 and MD6 4% narrower.
+
+7.11 The fastest band at ss missed 533 MHz with the path's tap loads
+   Cause: the path's tap inverters (1.6u/0.8u at 0.13 um on every cell
+   output, on the lead cells and in the replica mux) and fine stages of 32
+   units made the cells about 25% slower than in the scratch decks. In the
+   line bench's band deck (400 MHz, 2026-12-21) band 0 at ss gave D16 of
+   2832 ps against 2814 ps, 1.5 T at 533 MHz. A DAC output 30% wider for
+   every band (MD5 and MD6, probe currents 21 to 26% higher) brought it
+   only to 2700 ps, because at ss band 0 the cell's switches and the tap
+   load set most of the delay, not the starving current. Fix: tap inverters of 0.8u/0.4u at 0.13 um (path),
+   which give 2449 ps (1.31 T) at ss band 0 and keep tau of 258 ps at ff
+   band 7 (falling edge), with the band table unchanged. The bias and drift
+   benches now load the bias with the cells and fine stages of the analog
+   top.
+
 =======
 
 9 Ripple and power benches

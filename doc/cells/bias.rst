@@ -118,9 +118,10 @@ edges faster than the rising ones.
 
 The diodes are sized for a band step, not only for the mirror ratio. A
 band step settles with the gate load of every starving unit on a line
-against the transconductance of its diode. The gate load of the three
-lines and three fine stages is about 1.5 pF on ``vp`` and 3.2 pF on ``vn``
-(tt, from the unit capacitances of section 1.6), so the units are short
+against the transconductance of its diode. The gate load of the master
+and slave lines, the replica line and the three fine stages (496 units a
+side) is about 1.4 pF on ``vp`` and 3.0 pF on ``vn`` (tt, from the unit
+capacitances of section 1.6), so the units are short
 (0.2 um P, to raise the transition frequency of the diode) and the ``vn``
 diode runs at 1.75 I_band. Driving ``vn`` from a copy of ``vp`` puts the two
 poles in series, which the larger ``vn`` current keeps short. CVP and CVN
@@ -196,7 +197,7 @@ MD1, MD2   PMOS 8u/1u (5), 3.13u/1u (2)      copy of MP1 and band0 segment
 MB0        PMOS 1u/0.13u                     band0 switch
 MD3, MD4   NMOS 4u/1u (8), 3.65u/1u (7)      diode on ``nd`` and band1 segment
 MB1        NMOS 1u/0.13u                     band1 switch
-MD5, MD6   NMOS 19u/1u (38), 45.1u/1u (90)   output and band2 segment, set I_band
+MD5, MD6   NMOS 18.2u/1u (38), 43.3u/1u (90) output and band2 segment, set I_band
 MB2        NMOS 4u/0.13u (2)                 band2 switch, carries up to 150 uA
 MB3, MB4   inverter                          complement of band2
 MO1        PMOS 4.8u/0.2u (4)                ``vp`` diode, four units
@@ -228,8 +229,10 @@ PTAT share   tt      ss      ff
 27%, drawn   1.72    0.63    2.05
 ============ ======= ======= =======
 
-The 22% runs had the DAC output before its last scaling (band currents
-about 14% lower). At tt the delay falls with temperature down to a share of
+The sweep ran with the bias benches' earlier load (three lines of 18
+cells and fine stages of 16 units a side), so its bands differ from those
+of section 4.4. The 22% runs had the DAC output before its last scaling
+(band currents about 14% lower). At tt the delay falls with temperature down to a share of
 about 22%, while at ff it rises with temperature below about 29%, so no
 share gives zero drift at both. The drawn share of 27% lies between the two
 and was chosen once for all corners.
@@ -261,29 +264,53 @@ band 0 and -3 to +2% at band 7 (the NMOS units run at 7/8 by design).
 4.2 Cell delay and clock range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cell delay tau is 1/16 of the delay from the lead cell's output to
-tap 16 on a line of a receiver, a lead cell and 17 cells whose taps drive a
-tap mux and whose lead cell drives a replica mux, with the real bias and
-the other two lines as idle cells on ``vp`` and ``vn``, after 60 ns of
-switching. The runs are scratch decks run by hand on 2026-12-21, and they
-are listed in the following table.
+The ends of the band table are set by the path's loads. The path bench
+``line`` runs every band on the master path at tap 16 and fine code 0
+against the replica path, with the bias at its operating point and the
+loads of the analog top (tap inverters of 0.8u/0.4u at 0.13 um, fine
+stages of 32 units a side). Its tau is 1/16 of the delay from the lead
+cell's output to tap 16, and D16 is the master path's delay minus the
+replica path's. Its figures at the two corners that set the ends
+(``signoff sim signoff/segtap.toml line``, 2026-12-21, rising edges) are
+listed in the following table.
 
-========================== ======= ========= ========== ====================
-Case                       Clock   Rising    Falling    Need
-========================== ======= ========= ========== ====================
-ff, band 7 (slowest)       300 MHz 239.8 ps  233.8 ps   229 ps or more
-ss, band 0 (fastest)       533 MHz 142.9 ps  142.9 ps   about 165 ps or less
-========================== ======= ========= ========== ====================
+====== ============= ============== ============= ============== =========== ==========
+Corner tau, band 0   D16, band 0    tau, band 7   D16, band 7    f_high      f_low
+====== ============= ============== ============= ============== =========== ==========
+ss     152.6 ps      2449 ps        380.3 ps      6111 ps        612.5 MHz   163.6 MHz
+ff     84.2 ps       1350 ps        263.3 ps      4231 ps        1111 MHz    236.4 MHz
+====== ============= ============== ============= ============== =========== ==========
 
-The path bench ``line`` owns the row figures (D16 as master minus replica).
+The bench reads the first edges after 8 ns (bands 0 to 3) or 12 ns (bands
+4 to 7) of switching. The same deck run by hand for one band with 60 ns
+of switching (scratch runs, 2026-12-21) gives the figures of the
+following table against what the loop needs.
+
+========================== ======= ================= ================= =======================
+Case                       Clock   tau, rise/fall    D16, rise/fall    Need
+========================== ======= ================= ================= =======================
+ss, band 0 (fastest)       533 MHz 152.7/153.1 ps    2449/2453 ps      D16 of 2626 ps or less
+ff, band 7 (slowest)       300 MHz 263.8/258.7 ps    4240/4139 ps      tau of 229 ps or more
+========================== ======= ================= ================= =======================
+
+Band 0 at ss reaches 533 MHz with D16 of 1.31 T, inside the detector's
+window of 1.5 T, and band 7 at ff keeps its falling tau 13% above what
+300 MHz needs. The 60 ns runs lie within 0.5% of the bench's figures.
+
+At ss band 0 the starving current is a weak lever. With the earlier tap
+inverters (1.6u/0.8u) the band deck gave D16 of 2832 ps, and a DAC output
+30% wider for every band (MD5 and MD6), which raised the probe currents
+by 21% (NMOS) and 26% (PMOS), gave 2700 ps, only 4.7% less. There the
+cell's switches and the tap load set most of the delay, so the band
+currents were left as drawn (section 7.11 of *segtap design failures*).
 
 4.3 Band steps and power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A band step is timed with one line switching at 533 MHz (a receiver, a lead
-cell and 17 cells with a tap mux) and the gate load of the other two lines,
-their lead cells and three fine stages as unit devices on ``vp`` and
-``vn``. The bias is preset at the first band, the band changes 5 ns
+cell with its tap load and 17 cells with a tap mux) and the gate load of
+the other line, the replica line and the three fine stages as unit devices
+on ``vp`` and ``vn``, as the analog top holds them. The bias is preset at the first band, the band changes 5 ns
 later, and the run ends 67 ns after the step. The settle time is the time
 until the probe currents, averaged over one clock period, stay within 1%
 of their final value (the mean of the last 10 ns). The search steps
@@ -291,15 +318,15 @@ from the fastest band to the slowest, so the slowest adjacent step is 6
 to 7, and the widest jump down is 0 to 7, which a preset can ask for. A
 jump up settles faster because the diodes then run at the higher current.
 At power-up the supply ramps from 0 in 200 ns with band 0, compensated
-mode and all three lines idle, and the settle time is counted from the end
+mode and every cell and fine stage idle, and the settle time is counted from the end
 of the ramp. The results are listed in the following table.
 
 ====== ========== ========== ========== ============== ============ ======
 Corner Power-up   Step 6-7   Jump 0-7   band_step_ns   Wait cycles  CPU
 ====== ========== ========== ========== ============== ============ ======
-tt     173.5 ns   30.3 ns    38.4 ns    38.4 ns        7            89 s
-ss     323.5 ns   41.0 ns    49.4 ns    49.4 ns        8            67 s
-ff     92.5 ns    23.8 ns    30.7 ns    30.7 ns        6            97 s
+tt     173.5 ns   29.1 ns    36.6 ns    36.6 ns        6            100 s
+ss     323.5 ns   39.6 ns    47.7 ns    47.7 ns        8            98 s
+ff     91.5 ns    22.9 ns    29.3 ns    29.3 ns        5            103 s
 ====== ========== ========== ========== ============== ============ ======
 
 Every corner meets the 400 ns of the ``bias_settle`` row and the 52.5 ns of
@@ -324,15 +351,16 @@ the following table.
 ====== ==== =========== ======== ============= ======
 Corner Band Compensated Fallback tau at 25 C   CPU
 ====== ==== =========== ======== ============= ======
-tt     4    1.72%       4.77%    161.3 ps      69 s
-ss     2    0.63%       0.91%    164.1 ps      66 s
-ff     6    2.05%       4.49%    188.6 ps      65 s
+tt     4    1.80%       5.07%    175.6 ps      95 s
+ss     1    2.28%       1.07%    160.9 ps      102 s
+ff     5    1.92%       3.71%    169.8 ps      100 s
 ====== ==== =========== ======== ============= ======
 
-The tau column is the compensated delay of one cell at 25 C. A sweep of
-fallback mode over all five temperatures gave the same fallback figures,
-because the fallback delay falls monotonically at every corner, and took
-113 s at tt.
+The tau column is the compensated delay of one cell at 25 C. Fallback
+mode is swept at three temperatures to keep the bench within its CPU
+budget. Its delay was monotonic in temperature in every run (it falls at
+tt and ff and rises at ss), and an earlier sweep over all five
+temperatures gave the same fallback figures as the three-point sweep.
 
 4.5 Power and supply
 ~~~~~~~~~~~~~~~~~~~~
@@ -345,8 +373,8 @@ around the corner's supply. The results are listed in the following table.
 Corner Power band 0 Power, 400 MHz    Power band 7 Supply, bands 0/3/7
 ====== ============ ================= ============ =================
 tt     0.615 mW     0.235 mW (band 4) 0.121 mW     +70/+71/+75 %/V
-ss     0.471 mW     0.289 mW (band 2) 0.094 mW     +84/+74/+74 %/V
-ff     0.798 mW     0.196 mW (band 6) 0.156 mW     +62/+66/+71 %/V
+ss     0.471 mW     0.365 mW (band 1) 0.094 mW     +84/+74/+74 %/V
+ff     0.798 mW     0.236 mW (band 5) 0.156 mW     +62/+66/+71 %/V
 ====== ============ ================= ============ =================
 
 The middle column is the power on the band that 400 MHz selects at the

@@ -53,9 +53,9 @@ built yet, stand in `signoff/pending`.
 | div4 miscounts | 0 at 300 and 533 MHz | 0 | tt, ss, ff | `benches/char/div4_count.sp` by hand (doc/cells/clocking.rst) | schematic |
 | receiver duty | worst 50.21% (ss cold, 533 MHz) | 45 to 55% | tt, ss, ff | `benches/char/receiver_duty.sp` by hand (doc/cells/io.rst) | schematic |
 | POR delay | 3624 ns or more | 500 ns or more | tt, ss, ff | `benches/char/por_ramp.sp` by hand (doc/cells/io.rst) | schematic |
-| `bias.settle_ns` | 173.5, 323.5, 92.5 | 400 ns | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
-| `bias.band_step_ns` | 38.4, 49.4, 30.7 (wait 7, 8, 6 cycles) | 52.5 ns (own row, finding F5) | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
-| `drift.drift_pct` | 1.72, 0.63, 2.05 (fallback 4.77, 0.91, 4.49) | 5% | tt, ss, ff | `drift`, 2026-12-21 (doc/cells/bias.rst) | schematic |
+| `bias.settle_ns` | 173.5, 323.5, 91.5 | 400 ns | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
+| `bias.band_step_ns` | 36.6, 47.7, 29.3 (wait 6, 8, 5 cycles) | 52.5 ns (own row, finding F5) | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
+| `drift.drift_pct` | 1.80, 2.28, 1.92 (fallback 5.07, 1.07, 3.71) | 5% | tt, ss, ff | `drift`, 2026-12-21 (doc/cells/bias.rst) | schematic |
 | `model.lock_time_us` | 1.131, 0.771, 1.371 | 3 us | tt, ss, ff | `model`, 2026-12-21 (doc/cells/model.rst) | model |
 | `model.locked_300`, `model.locked_533` | 1, 1, 1 and 1, **0 (not met)**, 1 | 1 (own rows, finding F1) | tt, ss, ff | `model`, 2026-12-21 | model |
 | `model.flag_250`, `model.flag_650` | **0, 0, 0** and **0**, 1, **0** (not met, see pending) | 1 (own rows) | tt, ss, ff | `model`, 2026-12-21 | model |
