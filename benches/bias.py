@@ -34,7 +34,7 @@ SUPPLY_STEP   = 0.03
 def power_up(setting):
     vdd = setting["vdd"]
     end = RAMP + POWER_WINDOW
-    text = f"""segtap bias power-up with the gate load of three lines
+    text = f"""segtap bias power-up with the gate load of the analog top
 {includes(setting)}
 vdd vdd 0 pwl(0 0 {RAMP} {vdd})
 vband0 band0 0 0
