@@ -10,7 +10,7 @@ from benches import measure, ripple_figures, spicebench
 from benches.spicebench import BenchError, run_ngspice
 
 FREQUENCY     = 400e6
-PROBE_PERIODS = 1.6         # to tap 16's first edge at the band that locks
+PROBE_PERIODS = 1.4         # to tap 16's first edge at the band that locks
 BANDS         = 8
 
 PROBES = ["v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]

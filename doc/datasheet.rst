@@ -94,3 +94,4 @@ is from the schematics (no layout is drawn yet) and says so.
 .. include:: cells/clocking.rst
 .. include:: cells/io.rst
 .. include:: cells/logic.rst
+.. include:: cells/top.rst
