@@ -354,7 +354,6 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    benches now load the bias with the cells and fine stages of the analog
    top.
 
-=======
 
 9 Ripple and power benches
 ==========================
