@@ -339,6 +339,92 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    Cause: the share of 27%, with the DAC output raised to restore the band
    currents at 25 C, raised band 7 at -40 C (ff), and the falling tau fell
    to 228.4 ps. Fix: MD5 and MD6 4% narrower.
+
+.. ---------------------------------------------------------------- signal paths
+
+8 Signal paths, second cut
+==========================
+
+8.1 A 10 fF tap input slowed the lines and broke the cell's balance
+   Cause: the first second-cut mux had long-channel tap inverters (1.2u/0.26u
+   N, 2.4u/0.26u P, about 10 fF) for mismatch. On the first-cut cell tau
+   rose from 142 to 273 ps at band 3 (tt), and on the second-cut cell, whose
+   two stages carry equal currents, the extra load on stage 2 made the
+   rising edge 30 to 60 ps a cell slower than the falling one at the slow
+   bands, so the clock pulse died along the line (the model bench's line
+   probe, 2026-12-21).
+   Fix: a tap inverter of about 2 fF (section 8.2).
+
+8.2 A tap inverter at 0.8u/0.13u put the fastest band at ss beyond 533 MHz
+   Cause: the same gate area at minimum length (0.8u/0.13u N, 1.6u/0.13u P)
+   drives the mux harder but has twice the overlap capacitance. Band 0 at
+   ss reached D16 of 2870 ps (model bench), beyond 1.5T = 2814 ps at
+   533 MHz, so the search flags the clock as too fast. Fix: 0.4u/0.13u N,
+   0.8u/0.13u P, which gives D16 of 2449 ps at ss (line bench).
+
+8.3 The top bits of the fine stage were light
+   Cause: the switch of bit k has 2^(k+1) fingers, so its drain grows
+   exactly with the bit, but the two outer source diffusions do not. The
+   switched junction of the large bits fell short of their share, and the
+   step from code 15 to 16 was 21.3 ps against 29 to 31 ps elsewhere (band
+   7, tt, fine stage on a fixed bias). Fix: each MIM strip is widened by
+   0.10 unit for every unit above one; the steps are then 29 to 32 ps.
+
+8.4 A fine-code change moved the bias for about 10 ns
+   Cause: the switched load changes how long the starving devices' drains
+   sit away from the rails, and through their gate-drain capacitance the
+   level of ``vn`` and ``vp``. A change from code 0 to 31 on the master
+   moved D16 by 40 ps at band 7 (tt), recovering over about 10 ns, and a
+   deck in which one fine stage stepped through every code two periods
+   apart read a bowed INL of -1.09 LSB (steps 21 to 29 ps); the same stage
+   on a fixed bias read 0.14 and 0.34 LSB. Fix in the line bench: the
+   fine step is read on two replica paths at codes 0 and 31, with no code
+   change, and the INL deck keeps the bias of the whole deck. Open for the
+   design: the effect is real in the loop, where the master's code moves
+   one step at a time.
+
+8.5 The band decks spent 17 s in the operating point
+   Cause: with every bias node forced by ``.ic``, the transient's operating
+   point failed in dynamic and true gmin stepping and ended in source
+   stepping (1882 iterations), and the open fine bits' capacitors had no DC
+   path. Fix: ``.nodeset`` on the bias nodes and 1 Tohm to ground
+   (``rshunt``), which gives the same delays within 0.1 ps in 2.5 s.
+
+8.6 The line bench misses its CPU budget of 240 s (open)
+   Attempt 1: one deck a band with the master's fine code changed from 0
+   to 31 after 20 ns: 417 s at tt, and it read the fine step during the
+   disturbance of section 8.4. Attempt 2: the fine step on a replica pair,
+   12 ns of settling: 403 s at tt. Attempt 3: ``.nodeset`` (section 8.5),
+   8 ns of settling at 400 MHz and 12 ns at 300 and 200 MHz, the read
+   edges only:
+   369 s at tt, 440 s at ss and 385 s at ff (line bench, 2026-12-21). A
+   maximum step of 40 ps instead of 20 ps saved 20% but moved
+   D16 by 22 ps and the path offset by 3.6 ps, so it was not taken. About
+   90% of the time is device evaluation of the 700 transistors of a band
+   deck, and each band needs its own settling.
+
+8.7 The slave mismatch is above 8.33 ps (open)
+   Attempt 1 (first-cut cell, 10 fF tap inverters, 8 samples, tt): slave
+   error 23 ps sigma, mux and fine stage 11 ps, cells 17 ps. Attempt 2
+   (second-cut cell, 3 fF tap inverters at 0.26u, 12 samples): 11.5 ps, of
+   which mux 7.1, fine 5.3 and cells 6.1 ps. Attempt 3 (tap inverters and
+   mux output inverters at minimum length, buffered stage 2, 12 samples):
+   9.5 ps, of which cells 7.5, fine 7.5, mux 4.6, gate 2.8 and lead 2.1 ps.
+   Attempt 4, the design as it stands (tap inverters at 0.4u/0.13u for the
+   clock range, section 8.2, 30 samples at tt): 14.4 ps, of which cells 7.8,
+   mux 8.8, fine 5.5, gate 2.8 and lead 2.6 ps. The cells' share alone is
+   near the limit (bias datasheet, section 4.7), and the fine stage's share comes mostly from its starving
+   and switch devices on the slow nodes. The mismatch bench also takes
+   about 13 CPU s a sample against the 4 s that 30 samples in 120 s
+   allow.
+
+8.8 The zero-code offset of the master path is above 5 ps (open)
+   The master path at fine 0, less its 16 cells, is 10.6 ps (tt), 5.3 ps
+   (ss) and 13.0 ps (ff) longer than the replica (line bench, 2026-12-21). The lead cells see equal loads by
+   construction, so the difference lies in the mux and fine stage inputs:
+   the master's fine stage has three mux outputs switching on its other
+   inputs and the replica's has them tied low, and the two fine outputs
+   drive different detector inputs. Not yet traced.
 =======
 
 10 Behavioural model

@@ -3,7 +3,7 @@
 .. ------------------------------------------------------------------
 
 Signal paths (delay_line, replica_line, tap_mux, tap_load, replica_mux, fine_stage)
-==================================================================================
+===================================================================================
 
 Each of the three paths starts with the kit clock gate (``sg13g2_lgcp_1``)
 and one lead cell, a ``delay_cell`` on the shared bias. The master and slave
@@ -74,7 +74,7 @@ restores the edge for the fine stage. ``replica_mux`` holds one such path
 with the three deselected gates on its node. The tap inverter is the
 smallest device that the slow tap edge meets. Its gate area sets the tap
 load, and a larger one slowed the fastest band at ss past the 533 MHz
-limit (section 6.2), so it is drawn at minimum length, which gives the most
+limit (design failures, section 8.2), so it is drawn at minimum length, which gives the most
 drive for its area.
 
 1.4 Fine stage
@@ -111,7 +111,7 @@ Cell         Transistors MIM Wire loads
 tap_mux      100         0   24
 tap_load     4           0   1
 replica_mux  12          0   3
-fine_stage   74          10  4
+fine_stage   82          10  4
 ============ =========== === ==========
 
 2 Line bench
@@ -126,7 +126,9 @@ stage at code 0, and two replica paths with their fine stages at codes 0
 and 31, each fine stage loaded by a detector input and a strobe buffer as
 in the analog top. The bias starts from its operating point at that band
 (``.nodeset``), and the line switches for 8 ns (bands 0 to 3, 400 MHz) or
-12 ns (bands 4 to 7, 300 MHz) before the read edge leaves the receiver.
+12 ns (bands 4 and 5 at 300 MHz, bands 6 and 7 at 200 MHz) before the read
+edge leaves the receiver. Each band runs near the clocks it locks, so its
+fine nodes settle within half a period.
 The read edge is followed cell by cell along the line and through every
 path, on both edges. The fine step is read on the replica pair, so no code
 changes during the read.
@@ -150,16 +152,18 @@ at fine 0. Taps 9 to 16 with the fine range cover that interval, because
 D9 lies below D10 and D16 + 31 delta above D16. The clock range and the
 overlap follow from these intervals.
 
-================== ===============================================================
-Figure             Definition
-================== ===============================================================
-``f_low_mhz``      1 / (longest D16 of any band)
-``f_high_mhz``     1 / (shortest lower bound of any band)
-``band_overlap_pct`` least, over adjacent bands, of the period range both lock, as a share of the narrower band's range (negative for a gap)
-``fine_span_steps`` least 31 delta / tau over bands and both edges
-``fine_inl_lsb``   largest INL over codes 0 to 31, both edges, band 3
-``path_offset_ps`` D16 less the 16 cells from the lead cell's output to tap 16, largest of the bands and edges
-================== ===============================================================
+====================== =======================================================================
+Figure                 Definition
+====================== =======================================================================
+``f_low_mhz``          1 / (longest D16 of any band)
+``f_high_mhz``         1 / (shortest lower bound of any band)
+``band_overlap_pct``   least period range that two adjacent bands both lock, as a share of the
+                       narrower band's range (negative for a gap)
+``fine_span_steps``    least 31 delta / tau over the bands and both edges
+``fine_inl_lsb``       largest INL over codes 0 to 31, both edges, band 3
+``path_offset_ps``     D16 less the 16 cells from the lead cell's output to tap 16, largest of
+                       the bands and edges
+====================== =======================================================================
 
 The INL deck holds the bias, a replica path and one fine stage whose code
 steps through 0 to 31, two clock periods a code at 400 MHz, with each code
@@ -213,17 +217,111 @@ Slave error, sigma                  about 29 ps          review F2
 4.2 Second cut
 ~~~~~~~~~~~~~~
 
-LINE_TABLE
+The band figures of the second cut are listed in the following table, from
+the line bench at the three corners on 2026-12-21, on the final second-cut
+bias and cell. tau and D16 are in ps, and delta is the rising and falling fine step
+in ps.
+
+====== ===== ===== ===== =========== ===== ===== ===== =========== ===== ===== ===== ===========
+Corner tt                            ss                            ff
+------ ----------------------------- ----------------------------- -----------------------------
+Band   tau   D16   K     delta       tau   D16   K     delta       tau   D16   K     delta
+====== ===== ===== ===== =========== ===== ===== ===== =========== ===== ===== ===== ===========
+0      112.4 1802  13.51 8.32/8.09   152.6 2449  12.59 12.12/11.82 84.2  1350  14.48 5.81/5.75
+1      121.5 1949  13.67 8.89/8.70   163.2 2618  12.80 12.75/12.48 92.1  1477  14.65 6.29/6.19
+2      133.9 2150  13.71 9.77/9.64   177.3 2844  12.96 13.68/13.44 102.8 1649  14.57 7.06/7.08
+3      152.3 2444  13.45 11.32/11.33 197.3 3165  12.98 15.20/15.04 118.6 1903  13.96 8.49/8.53
+4      176.5 2833  12.82 13.76/13.79 223.4 3585  12.75 17.51/17.46 140.8 2260  13.16 10.70/10.65
+5      212.6 3404  12.16 17.48/17.50 263.0 4218  12.03 21.87/21.88 171.1 2751  12.49 13.69/13.60
+6      257.1 4134  11.59 22.18/22.07 314.6 5038  11.45 27.48/27.60 209.3 3356  12.25 17.08/16.95
+7      320.0 5112  11.36 28.18/28.22 382.9 6145  10.87 35.22/34.89 263.1 4227  12.08 21.78/21.51
+====== ===== ===== ===== =========== ===== ===== ===== =========== ===== ===== ===== ===========
+
+K lies between 10.9 and 14.7, and the rising and falling fine steps agree
+within 3% at every band and corner. The figures against their rows are
+listed in the following table.
+
+===================== ======= ======= ======= ============ ======
+Figure                tt      ss      ff      Limit        Met
+===================== ======= ======= ======= ============ ======
+``f_low_mhz``         195.6   162.7   236.6   300 at most  yes
+``f_high_mhz``        832.4   612.5   1111    533 at least yes
+``band_overlap_pct``  52.7    56.1    48.1    10 at least  yes
+``fine_span_steps``   2.242   2.356   2.114   2.0 at least yes
+``fine_inl_lsb``      0.22    0.30    0.33    0.5 at most  yes
+``path_offset_ps``    10.6    5.3     13.0    -5 to 5      no
+``cpu_s``             369     440     385     240 at most  no
+===================== ======= ======= ======= ============ ======
+
+The INL is 0.17, 0.30 and 0.24 LSB on rising edges and 0.22, 0.23 and
+0.33 LSB on falling edges (tt, ss, ff).
 
 4.3 Mismatch
 ~~~~~~~~~~~~
 
-MISMATCH_TABLE
+The mismatch figures are listed in the following table, as sigma over 30
+samples (seeds 1 to 30) of the mismatch bench at tt on 2026-12-21, and
+beside them the last sample set of the third sizing attempt (tap inverters
+of 0.8u/0.13u N, 12 samples). The shares add up to the error in every
+sample.
+
+======================= ============== ================== ==========
+Share, sigma in ps      Second cut, tt Tap inverter 0.8u  Budget
+======================= ============== ================== ==========
+Gates                   2.79           2.78
+Lead cells              2.61           2.05
+Cells                   7.76           7.52               5.4
+Mux                     8.83           4.59               3.8 with
+Fine stage              5.54           7.48               the mux
+Slave error             14.40          9.49               8.33
+======================= ============== ================== ==========
+
+MISMATCH_SS
+
+The budget of the cells holds the four slave cells (4.8 ps) and the
+master's share (2.4 ps), and that of the mux and fine stage three blocks of
+3 ps with the weights 1, 3/4 and 1/4. The smaller tap inverter that range_high
+needs at ss (design failures, section 8.2) nearly doubled the mux share, so
+the tap load trades the clock range against the slave mismatch. The mismatch
+bench takes about 13 CPU s a sample (390 s for 30 samples a corner).
 
 5 Open items
 ------------
 
-OPEN_ITEMS
+5.1 Slave mismatch
+~~~~~~~~~~~~~~~~~~
+
+The slave error is 14.4 ps sigma at tt against 8.33 ps. The cells' share
+(7.8 ps) is near the limit by itself, and the mux share comes from the
+tap inverter that sees the slow tap edge. A larger tap inverter moves the
+fastest band at ss towards the 533 MHz limit and the balance of the cell,
+so the next step is a cell whose stage 2 is sized for a larger tap load.
+
+5.2 Path offset
+~~~~~~~~~~~~~~~
+
+The master path at fine 0, less its 16 cells, differs from the replica by
+10.6 ps at tt, 5.3 ps at ss and 13.0 ps at ff against 5 ps. The lead cells
+see equal loads by construction. The master's fine stage has three
+switching mux outputs on its other inputs, where the replica's are tied
+low, and the two fine outputs drive the two inputs of the detector. The
+share of each is not traced yet.
+
+5.3 CPU time
+~~~~~~~~~~~~
+
+The line bench takes 369 to 440 CPU s a corner against 240 s, and the
+mismatch bench about 13 s a sample against 4 s (design failures, sections
+8.6 and 8.7).
+
+5.4 Bias disturbance by the fine code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fine-code change from 0 to 31 moves D16 by about 40 ps at band 7 (tt)
+for about 10 ns, through the starving devices' gate-drain capacitance on
+``vn`` and ``vp`` (design failures, section 8.4). In lock the code moves
+one step at a time, so the effect is a fraction of a step, but the K
+calibration sees it over 13 codes.
 
 6 Testbenches
 -------------
