@@ -17,7 +17,9 @@ are described in the bias datasheet (section 1.6).
 Every figure below comes from the xschem netlists in ngspice 45 with kit
 junction areas and the wire loads drawn in the schematics, at the corners
 of the following table. The line and mismatch figures are from the command
-benches ``line`` and ``mismatch`` on 2026-12-21.
+benches ``line`` and ``mismatch`` on 2026-12-21, run by hand with corner and
+sample headers of the same kit libraries as signoff writes, not through
+``signoff sim``.
 
 ====== ===== ====== ====== =====================
 Corner MOS   VDD    Temp   rppd, cap_cmim, npn
