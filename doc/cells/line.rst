@@ -280,7 +280,8 @@ Slave error             14.40          9.49               8.33
 
 At ss the same bench gave 21.4 ps over 30 samples, of which gates 3.5,
 lead cells 3.8, cells 10.4, mux 13.4 and fine stage 7.2 ps (15.8 CPU s a
-sample).
+sample), and at ff 9.96 ps, of which gates 1.4, lead cells 2.0, cells 5.9,
+mux 6.0 and fine stage 4.3 ps (12.5 CPU s a sample).
 
 The budget of the cells holds the four slave cells (4.8 ps) and the
 master's share (2.4 ps), and that of the mux and fine stage three blocks of
