@@ -405,6 +405,39 @@ while both were built on the first cut and rerun on the second.
    to a solution (as in 6.6). Fix: .ic from a lone bias in each mode, which
    the ripple bench also uses for each copy's bias at its starting supply.
 
+9.9 Zero-volt meters slowed KLU's transient sevenfold
+   Cause: with a zero-volt source in series with each block group's supply,
+   KLU needed about 28 Newton iterations a time point after the first
+   nanosecond of the whole top (second cut, tt), and a 15 ns run did not
+   finish in 10 minutes; without KLU the transient was normal but the
+   operating point took about 100 s. Fix: a 0.1 ohm meter for each group,
+   whose drop gives the group's share, and the total from the supply source.
+
+9.10 The second cut's bias lines do not follow 1 MHz in phase
+   Cause: with the 0.1 pF decoupling of the bias lines, the transfer from the
+   supply to ``vdd - vp`` at 1 MHz lies 11 to 15% from its 1 kHz value, nearly
+   all in quadrature, so the first rule (5% in all) refused the pair of
+   supply extremes for 1 MHz at every corner. Fix: the strobe's swing depends
+   on the in-phase change to first order and on the quadrature change to
+   second order, so the rule asks 10% in phase and 30% in all (2 to 5% in
+   phase was read at the three corners).
+
+9.11 The copies' operating point took gmin stepping at the slow and fast corners (open)
+   Cause: five copies of the paths, guessed from one copy's operating point,
+   still needed dynamic gmin stepping at ss (about 80 s of CPU against 68 s
+   of transient). A start from the guessed voltages without an operating
+   point (uic) was tried twice: with the models' internal nodes left out the
+   copies started 100 ps apart, and with them the bias's npn13G2 stopped the
+   first time point. The bench stays on the operating point, and its CPU
+   misses 120 s where the gmin stepping comes.
+
+9.12 The strobe moves 28.8 ps pk-pk against clk_out at the slow corner (open)
+   Cause: at ss the strobe path's starved delay beyond the replica's (three
+   cells and ten fine steps) moves about 0.9 ps/mV with the supply, because
+   the bias lines follow the supply by 0.08 (``vdd - vp``) and 0.12 (``vn``)
+   V/V. Not fixed in this cut: the slopes of each block are in the analog top
+   document, and the bias's supply rejection is the lever.
+
 10 Behavioural model
 =============
 

@@ -81,3 +81,107 @@ run of one copy), and the bench fails otherwise. ``added_jitter_pp_ps`` is
 the worst of the four swings of ``dqs_out`` against ``clk_out``, the replica
 output that the PHY captures with. The swings against ``clk_in`` are printed
 beside them. The extremes also give each block's quasi-static slope.
+
+The run ends half a nanosecond after the third falling strobe edge, placed
+from the replica's first edge in the band search. Each copy's bias starts
+from the operating point of a lone bias at that copy's starting supply
+(.ic), and every other node is guessed from the operating point of the
+small-signal run (.nodeset). The maximum step is 20 ps.
+
+2.2 Results
+~~~~~~~~~~~
+
+The lock code and the swings of each corner are listed in the following
+table. Codes are tap/fine, the swings of ``dqs_out`` against ``clk_out`` are
+pk-pk for 30 mV pk-pk of ripple, the column clk_in holds the worst swing
+against ``clk_in``, and "in phase" is the larger of the two bias lines'
+in-phase change at 1 MHz.
+
+====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
+Corner Band Master Slave 1 MHz 10 MHz 30 MHz 100 MHz clk_in  In phase CPU
+                         (ps)  (ps)   (ps)   (ps)    (ps)    (%)      (s)
+====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
+tt     4    14/5   3/8   13.6  13.7   14.1   17.5    70.5    2.1      107
+ss     1    15/4   3/10  27.2  27.3   27.2   28.8    114.5   4.7      200
+ff     5    15/0   3/10  7.7   7.8    7.9    11.1    43.0    0.8      143
+====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
+
+``added_jitter_pp_ps`` is 17.5 ps at tt and 11.1 ps at ff, within the 25 ps
+row, and 28.8 ps at ss, which misses it. The swing hardly changes with the
+ripple's frequency, so it is the supply sensitivity of the paths at DC: the
+bias lines follow the supply by 0.04 to 0.12 V/V, and the strobe path holds
+three cells and the slave's fine steps more starved delay than the replica
+path. The swing against ``clk_in`` is three to four times larger and cancels
+in ``clk_out``. The CPU time misses its 120 s at ss, where the operating
+point of the five copies takes gmin stepping, and at ff, where the search and
+the copies ran slower on a loaded machine than in an earlier ff run (99 s).
+
+2.3 Block slopes
+~~~~~~~~~~~~~~~~
+
+The quasi-static slope of each block, from the pair of supply extremes, is
+listed in the following table in ps/mV, rising edge then falling edge. The
+slave line runs from the gate's output to the slave's tap through the lead
+cell, and the replica line through the lead cell and the replica mux.
+
+================ =========== =========== ===========
+Block            tt          ss          ff
+================ =========== =========== ===========
+receiver         -0.02/-0.13 -0.04/-0.16 -0.01/-0.12
+slave gate       -0.14/-0.08 -0.20/-0.16 -0.08/-0.14
+slave line       -0.56/-0.47 -0.94/-0.86 -0.37/-0.13
+tap mux, fine    -1.08/-1.15 -1.88/-1.85 -0.59/-0.71
+dqs buffer       -0.45/-0.52 -0.68/-0.79 -0.27/-0.33
+replica gate     -0.14/-0.08 -0.20/-0.16 -0.08/-0.14
+replica line     -0.54/-0.52 -0.93/-0.79 -0.34/-0.20
+replica fine     -0.64/-0.65 -1.00/-1.02 -0.38/-0.40
+clk buffer       -0.45/-0.52 -0.71/-0.79 -0.26/-0.32
+================ =========== =========== ===========
+
+The strobe side less the replica side is about -0.5 ps/mV at tt and
+-0.9 ps/mV at ss, nearly all from the tap mux and fine stage at the slave's
+code against the replica's fine stage at code 0.
+
+3 Power
+-------
+
+3.1 Bench
+~~~~~~~~~
+
+``benches/power.py`` runs the whole analog top in compensated mode at
+400 MHz from preset codes, with the lock code of the same band search as
+the ripple bench. Tie cells on the logic's supply drive ``m_code``,
+``s_code``, the band, the mode and ``master_on``, in place of the logic,
+and the code registers load them once a logic cycle. Both registers' flops,
+the power-on reset and the bias are preset (.ic) so that the run starts in
+lock. Each block group draws from ``vdd`` through its own 0.1 ohm meter, and
+the total comes from the supply source. The mean power is taken over one
+logic cycle (4T) from 5 ns on, which takes in the registers' first loads.
+
+The running power is ``running_mw``. With the master asleep, its path draws
+only leakage, so the gated-off power is the running power less the master
+path's share, with the detector's fb input stage left in. At the longest
+interval (k = 15) the master wakes for wake + 2 = 5 logic cycles of 32768,
+and ``asleep_mw`` is the gated-off power plus that share of the running
+power. ``fallback_mw`` is the running power with the bias's own power
+replaced by its power in fallback mode, from a lone bias in both modes at
+the same band. The fallback loop locks the lines to the same delay, so the
+other groups draw what they draw in compensated mode. It is printed with
+``fallback_bias_shift_mv``, the distance between the two modes' bias lines.
+
+3.2 Results
+~~~~~~~~~~~
+
+POWER_RESULTS
+
+4 Runs
+------
+
+Every figure above is a schematic figure of ``signoff sim
+signoff/segtap.toml ripple --corner <corner>`` and ``... power --corner
+<corner>`` on 2026-12-21, on the second-cut leaves of branches core
+(3bf9cba) and path (79f0c8f) merged into branch benches. No run was made
+with extracted parasitics. The rows that gate these figures are
+``supply_jitter`` (25 ps at every corner), ``power`` (2.4 mW at tt),
+``power_asleep`` (1.6 mW at tt, stretch) and the project's own
+``ripple_cpu`` and ``power_cpu`` (120 s a corner).
