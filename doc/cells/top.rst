@@ -172,7 +172,42 @@ other groups draw what they draw in compensated mode. It is printed with
 3.2 Results
 ~~~~~~~~~~~
 
-POWER_RESULTS
+The power of each corner is listed in the following table, in mW. The rows
+apply at tt, and ss and ff are printed beside it.
+
+====== ==== ======= ========= ====== ======== ============= =====
+Corner Band Running Gated off Asleep Fallback Bias shift    CPU
+                                              (mV)          (s)
+====== ==== ======= ========= ====== ======== ============= =====
+tt     4    1.832   1.348     1.348  1.869    19.8          109
+ss     1    1.791   1.363     1.363  1.865    40.3          91
+ff     5    2.052   1.519     1.519  2.079    12.9          120
+====== ==== ======= ========= ====== ======== ============= =====
+
+At tt the running power of 1.832 mW meets the 2.4 mW row and the asleep
+power of 1.348 mW meets the 1.6 mW stretch row. The wake share at k = 15
+(0.015%) adds under 0.1 uW to the gated-off power. The fallback figure
+assumes that the fallback loop locks at the same band: the two modes' bias
+lines lie 13 to 40 mV apart at the same band, so the fallback loop would
+pick another band and the figure is an estimate.
+
+The share of each block group at tt is listed in the following table.
+
+============================================= ======== =====
+Group                                         Power    Share
+                                              (mW)     (%)
+============================================= ======== =====
+slave path (gate, line, tap mux, fine, dummy) 0.502    27.4
+master path (as the slave's)                  0.485    26.5
+buffers (dqs_out and clk_out)                 0.269    14.7
+bias                                          0.235    12.8
+replica path (gate, lead, replica mux, fine)  0.177    9.7
+code registers and their clock cells          0.093    5.1
+receiver                                      0.041    2.2
+detector                                      0.023    1.3
+divider                                       0.008    0.4
+power-on reset                                0.000    0.0
+============================================= ======== =====
 
 4 Runs
 ------

@@ -65,6 +65,13 @@ built yet, stand in `signoff/pending`.
 | `model.mode_relock_us` | 1.24, 0.77, 1.33 | 3 us (own row) | tt, ss, ff | `model`, 2026-12-21 | model |
 | `model.jump2_ok`, `jump3_ok` | 1, 1 (range flag) | 1 (own rows, finding F9) | tt | `model`, 2026-12-21 | model |
 | `model.cpu_s` | 148.7, 127.5, 170.9 | 240 s (own row) | tt, ss, ff | `model`, 2026-12-21 | model |
+| `ripple.added_jitter_pp_ps` | 17.5, **28.8 (not met)**, 11.1 | 25 ps | tt, ss, ff | `ripple`, 2026-12-21 (doc/cells/top.rst) | schematic |
+| `ripple.clk_in_pp_ps` | 70.5, 114.5, 43.0 | (printed, finding F3) | tt, ss, ff | `ripple`, 2026-12-21 | schematic |
+| `ripple.cpu_s` | 107, **200, 143 (not met)** | 120 s (own row) | tt, ss, ff | `ripple`, 2026-12-21 | schematic |
+| `power.running_mw` | 1.832 (ss 1.791, ff 2.052 printed) | 2.4 mW | tt | `power`, 2026-12-21 (doc/cells/top.rst) | schematic |
+| `power.asleep_mw` | 1.348 | 1.6 mW (stretch) | tt | `power`, 2026-12-21 | schematic |
+| `power.fallback_mw` | 1.869 (estimate, doc/cells/top.rst) | (printed) | tt | `power`, 2026-12-21 | schematic |
+| `power.cpu_s` | 109, 91, 120 | 120 s (own row) | tt, ss, ff | `power`, 2026-12-21 | schematic |
 
 The `loop` runs of 2026-12-20 ran `benches/loop.py` in signoff's
 environment for each corner (its header and cell netlist), with the code of
