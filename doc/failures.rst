@@ -415,12 +415,12 @@ while both were built on the first cut and rerun on the second.
 
 9.10 The second cut's bias lines do not follow 1 MHz in phase
    Cause: with the 0.1 pF decoupling of the bias lines, the transfer from the
-   supply to ``vdd - vp`` at 1 MHz lies 11 to 15% from its 1 kHz value, nearly
+   supply to ``vdd - vp`` at 1 MHz lies 8 to 15% from its 1 kHz value, nearly
    all in quadrature, so the first rule (5% in all) refused the pair of
    supply extremes for 1 MHz at every corner. Fix: the strobe's swing depends
    on the in-phase change to first order and on the quadrature change to
-   second order, so the rule asks 10% in phase and 30% in all (2 to 5% in
-   phase was read at the three corners).
+   second order, so the rule asks 10% in phase and 30% in all (0.8 to 4.7%
+   in phase was read at the three corners).
 
 9.11 The copies' operating point took gmin stepping at the slow and fast corners (open)
    Cause: five copies of the paths, guessed from one copy's operating point,
