@@ -33,7 +33,7 @@ LOCK_BUDGET   = 28          # logic cycles from the hand-over to lock held
 SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
 PROBE_PERIODS = 5           # clock periods of a line probe
 K_QUARTERS    = (40, 63)    # K in quarter steps that the logic can hold
-MIN_LOCK_FINE = 2           # lowest fine code of the lock point, so that the dither does not carry
+MIN_LOCK_FINE = 6           # lowest predicted lock fine code, so that the dither does not carry
 
 COSIM = ROOT / "build/cosim/segtap_cosim.so"
 
@@ -89,7 +89,8 @@ def find_preset(setting):
     master path measured against the replica, tap by tap, plus whole fine steps, on the last
     tap where it lies at least MIN_LOCK_FINE steps above fine 0 and the walk from the preset
     stays inside the tap. A lock point at fine 0 or 1 dithers across a carry, where the gear
-    turned one late vote into a two-step overshoot (slow corner, 2026-12-21).
+    turned one late vote into a two-step overshoot, and the loop locks about two steps below
+    the probe's lock point.
     """
     period = 1 / FREQUENCY
     low, high, probed = 0, 7, {}

@@ -629,13 +629,29 @@ the cold start are left to the behavioural model.
    A reltol of 5e-3 moved the fb edges by up to 29 ps in the first cut
    (section 6.5) and is not used.
 
-12.9 The walk from a 100 ps error costs most of the CPU budget (open)
+12.9 The walk from a 100 ps error costs more than the CPU budget (open)
    The logic moves the code once every two logic cycles, because the
    vote after a move still sees the old code, and the gear gives steps
    of 1, 2, 2, 2 and so on. With the fine stage of path efb27c0 (delta
-   11.9 ps at tt) the 100 ps preset was 8 steps and lock came at 181 ns;
-   with the fine stage after it (about 9 ps) the preset is 11 steps, lock
-   came at 241 ns at the typical corner, and the run needs about 260 ns
-   plus about 190 s of probes, operating point and model, which is more
-   than 900 s. The lock budget is 28 logic cycles so that a lock within
-   it is held for the two cycles that end the run.
+   11.9 ps at tt) the preset was 8 steps and lock came at 181 ns (732 s).
+   On main after path 34ca4b7 the probe gave delta 10.7 ps and a preset
+   of 9 steps, but one step near the lock point moves fb by only about
+   8.5 ps and one fb edge in every four (the same phase of clk_logic in
+   each cycle) lands 8 to 28 ps later than the other three. The walk was
+   11.5 steps, lock came at 241 ns and the run took 1172 s at the
+   typical corner, of which about 200 s was the model's settling run.
+   The same two effects make the transistors settle later than the
+   model (166.0 against 89.5 ns at tt). The lock budget is 28 logic
+   cycles so that a lock within it is held for the two cycles that end
+   the run.
+
+12.10 The probe puts the lock point about two steps too high (open)
+   The lock point that the line probe predicts lay 2 to 2.5 fine steps
+   above the one the loop found (fine 13 against 10.5 at tt, fine 2
+   against 0 at ss, main after path 34ca4b7, 2026-12-21). At the slow
+   corner the walk therefore reached fine 0 again and carried to tap 13,
+   the gear overshot two steps, and lock came at 288 ns, after the
+   budget, so the run shows no lock held (settle 263.8 ns, 1072 s). The
+   lowest lock fine of the preset was raised from 2 to 6 after that run
+   to absorb the probe's offset; the three corners have not been run
+   with it.
