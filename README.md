@@ -34,12 +34,15 @@ built yet, stand in `signoff/pending`.
 
 | Figure | Value | Limit | Corner | Run | Kind |
 |---|---|---|---|---|---|
-| `loop.locked` | 1, 1, 1 (lock from 622, 422 and 662 ns) | 1 | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
-| `loop.quarter_error_ps` | +7.3, **+45.1 (not met)**, -12.6 | -35 to 35 ps | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
-| `loop.jitter_pp_ps` | 1.6, 3.0, 5.9 | 45 ps | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
-| `loop.k_logic` | 11, 13, 12 | (finding R5) | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
-| `loop.k_measured` | 13.18, 12.91, 14.18 | (finding R5) | tt, ss, ff | the same runs' settled line probe (tau/delta) | schematic |
-| `loop.cpu_s` | **3220, 2395, 3932 (not met)** | 900 s (own row, finding R7) | tt, ss, ff | `loop` runs of 2026-12-20 | schematic |
+| `loop.locked` | 1, **0 (lock at 288 ns, after the budget)**, ff not in yet | 1 | tt, ss, ff | `loop` runs of 2026-12-21 | schematic |
+| `loop.settle_ns` | 166.0, 263.8 | (own figure) | tt, ss | `loop` runs of 2026-12-21 | schematic |
+| `loop.settle_error_pct` | **-46.1, -66.1 (not met)** | -20 to 20% | tt, ss | `loop` runs of 2026-12-21 (model settle 89.5 ns at both) | model against schematic |
+| `loop.quarter_error_ps` | -14.3, not measured (no lock held) | -35 to 35 ps | tt, ss | `loop` runs of 2026-12-21 | schematic |
+| `loop.quarter_error_fall_ps` | -12.1, not measured | -35 to 35 ps (own row, finding F4) | tt, ss | `loop` runs of 2026-12-21 | schematic |
+| `loop.jitter_pp_ps` | 18.1 (38 edges, 1 slave change), not measured | 45 ps | tt, ss | `loop` runs of 2026-12-21 | schematic |
+| `loop.k_logic` | 14.75, 13.5 | (finding R5) | tt, ss | `loop` runs of 2026-12-21 (K written with the preset) | schematic |
+| `loop.k_measured` | 14.83, 13.48 | (finding R5) | tt, ss | the same runs' line probe (tau/delta) | schematic |
+| `loop.cpu_s` | **1172, 1072 (not met)** | 900 s (own row, finding R7) | tt, ss | `loop` runs of 2026-12-21 | schematic |
 | `register.loads_per_cycle` | 1 to 1 | 1 a logic cycle | tt, ss, ff | `register`, 2026-12-20 | schematic |
 | `register.mixed_loads` | 0 | 0 | tt, ss, ff | `register`, 2026-12-20 | schematic |
 | `register.load_delay_ns` | 3.92 to 5.83 | (2T to 3T at 533 MHz) | tt, ss, ff | `register`, 2026-12-20 | schematic |
@@ -57,19 +60,14 @@ built yet, stand in `signoff/pending`.
 | `bias.band_step_ns` | 38.4, 49.4, 30.7 (wait 7, 8, 6 cycles) | 52.5 ns (own row, finding F5) | tt, ss, ff | `bias`, 2026-12-21 (doc/cells/bias.rst) | schematic |
 | `drift.drift_pct` | 1.72, 0.63, 2.05 (fallback 4.77, 0.91, 4.49) | 5% | tt, ss, ff | `drift`, 2026-12-21 (doc/cells/bias.rst) | schematic |
 
-The `loop` runs of 2026-12-20 ran `benches/loop.py` in signoff's
-environment for each corner (its header and cell netlist), with the code of
-this commit but for the definition of `k_measured`, which those runs
-printed as a fit of the closed loop's own fb error (10.94 at tt); the
-figure above is the settled probe's tau/delta of the same runs, as the
-bench now prints it. The runs of the `register` and `slave_carry` benches
-are `signoff sim` runs of 2026-12-20. `doc/plots/lock_transient.png`,
+The `loop` runs of 2026-12-21 are `signoff sim` runs of `benches/loop.py` on
+main after path 34ca4b7, with the lowest preset lock fine at 2 (now 6, not
+yet run). The bench starts at the preset band with the codes of the lock
+point plus 100 ps and the K of its line probe, and stops two logic cycles
+after lock (doc/failures.rst, section 12). `doc/plots/lock_transient.png`,
 made by `doc/plots/lock_transient.py` (`make plots`), shows the typical
-run from reset to lock. The clean-clone `.ci/run` of 2026-12-20 (`make
-test`, `signoff run` whole) repeated every `loop` figure above, printed
-`k_measured` as in this table, and took 3213, 2139 and 3828 s of CPU for
-the three corners; its verdict was SIGNOFF OPEN, with every failing row on
-the pending list.
+run from the preset to lock. The first-cut figures of 2026-12-20 came from
+runs from reset and are superseded.
 
 ## Sign-off
 
