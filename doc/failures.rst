@@ -548,8 +548,10 @@ the cold start are left to the behavioural model.
    Cause: a run from reset passes through band 0 before the preset write,
    and in the first cut that band step took 150 to 250 ns to settle
    (section 6.2). Fix: the logic is brought to its preset state by a
-   set-up table of its own (reset, the register writes and four idle
-   cycles on a 0.25 ns set-up clock) in the first 3 ns, while d_dlatch
+   set-up table of its own on a 0.25 ns set-up clock in the first 5 ns
+   (reset, MCODE, a force write that moves the band and carries K, twelve
+   idle cycles in which the reset's fill wait runs out, and the preset
+   write with K, so that tracking starts with no bias wait), while d_dlatch
    models hold every analog-side output of the logic at the values that
    a run of the logic alone through the same table gave. A d_dff on the
    falling edge of clk_logic arms the hand-over, after which the logic
