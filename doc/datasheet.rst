@@ -12,27 +12,33 @@ segtap DLL, datasheet
 segtap places the DQS strobe of an LPDDR PHY a quarter cycle after the
 clock, from 300 to 533 MHz, in IHP SG13G2 at 1.2 V. The received clock
 feeds three paths, each headed by the same kit clock gate
-(``sg13g2_lgcp_1``). The master path is a line of 16 current-starved delay
-cells, a 16:1 tap mux and a fine stage of five binary switched MIM loads.
-The reference path is a zero-code copy of the mux and the fine stage. A
-sense-amplifier phase detector compares the two, and the logic moves the
-master code until the master path is one clock period longer than the
-reference. The slave path, a matched line, mux and fine stage, is set to a
-quarter of the master code and drives the strobe buffer, so ``dqs_out``
-trails ``clk_out`` (the reference through a copy of the strobe buffer) by
-T/4.
+(``sg13g2_lgcp_1``) and one lead cell, so that every mux input is driven by
+a delay cell. The master path is a line of 16 current-starved delay cells,
+a one-level 16:1 tap mux with decoded selects and a fine stage of five
+binary switched MIM loads. The reference path is the lead cell into a
+replica of one mux input and a fine stage at code 0. A sense-amplifier
+phase detector compares the two, and the logic moves the master code until
+the master path is one clock period longer than the reference. The slave
+path, a matched line, mux and fine stage, is set to a quarter of the master
+code and drives the strobe buffer, so ``dqs_out`` trails ``clk_out`` (the
+reference through a copy of the strobe buffer) by T/4.
 
 The starving current comes from a bias that sums PTAT and CTAT currents
 from npn13G2 cores. The ratio is chosen at the typical corner so that the
 cell delay holds still over temperature, which lets the master line sleep
 between updates (compensated mode). In fallback mode the current is
 constant over temperature and the master runs continuously. A 3-bit band
-DAC scales the current in geometric steps of 1.2.
+DAC scales the current in eight geometric steps of about 1.29, a span of
+about 5.9, and a band step settles within the logic's wait of 8 cycles at
+533 MHz.
 
 The master delay is ``D = C*tau + F*delta`` for tap C (1 to 16) and fine
-code F (0 to 31). The fine stage spans more than two coarse steps (K =
-tau/delta of 12 to 15), which lets the logic measure K and map the slave
-code ``N_s = round((C*K + F)/4)`` without trim.
+code F (0 to 31). The fine stage is edge-symmetric (two inverting starved
+stages, each with half the switched load) and spans more than two coarse
+steps (K = tau/delta of 11 to 15 over bands and corners), which lets the
+logic measure K and map the slave code ``N_s = round((C*K + F)/4)``
+without trim. A preset written through the OVERRIDE register can carry K,
+so the loop goes from the preset straight to tracking.
 
 1.1 Code registers
 ------------------
@@ -54,7 +60,7 @@ inverter of 1.2/0.8 um and 2.4/0.8 um): the master drives the detector and a
 dummy strobe buffer, the slave the strobe buffer and a dummy that stands in
 for a detector input, and the reference the detector and the ``clk_out``
 buffer. A 17th, dummy cell ends each line so that tap 16 carries the load
-of every other tap.
+of every other tap, and the lead cell carries a tap load of its own.
 
 2 Ports
 =======
@@ -95,3 +101,4 @@ is from the schematics (no layout is drawn yet) and says so.
 .. include:: cells/io.rst
 .. include:: cells/logic.rst
 .. include:: cells/top.rst
+.. include:: cells/model.rst

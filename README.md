@@ -12,11 +12,11 @@ quarter of the master code, drives the strobe.
 ## Block diagram
 
 ```
-clk_in ─ receiver ─┬─ gate(on) ─ replica mux+fine (code 0) ──┬──────── PD ref
-                   │                                         └─ buffer ─ clk_out
-                   ├─ gate(master_on) ─ master line(16) ─ mux ─ fine ─── PD fb
-                   ├─ gate(on) ─ slave line(16) ─ mux ─ fine ─┬─ strobe buffer ─ dqs_out (100 fF)
-                   │                                          └─ dummy buffer ─ register clocks
+clk_in ─ receiver ─┬─ gate(on) ─ lead cell ─ replica mux ─ fine (code 0) ──┬──────── PD ref
+                   │                                                       └─ buffer ─ clk_out
+                   ├─ gate(master_on) ─ lead cell ─ master line(16) ─ mux ─ fine ─── PD fb
+                   ├─ gate(on) ─ lead cell ─ slave line(16) ─ mux ─ fine ─┬─ strobe buffer ─ dqs_out (100 fF)
+                   │                                                      └─ dummy buffer ─ register clocks
                    └─ div4 ─ clk_logic
 bias (PTAT+CTAT, band DAC, mode) ─ vn, vp ─ all cells      PD ─ retime ─ logic ─ codes
 POR ─ logic reset                                          codes ─ code registers ─ muxes
@@ -97,23 +97,31 @@ part of the specification that is not built yet, stands with its reason in
 
 ## Commands
 
-Both commands do all the set-up on a fresh machine (Python packages, the
-xschem netlists and the co-simulation library) before they run.
+Every command does its own set-up on a fresh machine (Python packages, the
+xschem netlists, the co-simulation libraries). The first three are the fast
+path while working; the last two are the long ones.
 
-| Command | What it does |
-|---|---|
-| `make loop` | runs the closed loop on transistors at the typical corner |
-| `make test` | runs the unit and logic tests and `signoff run` on each configuration in `signoff/` (the command that `.ci/run` calls) |
+| Command | What it does | Time |
+|---|---|---|
+| `make` | xschem netlists, the logic's d_cosim library and the model's library | about a minute |
+| `make unit` | unit tests of the measurement code | seconds after `make` |
+| `make logic-test` | logic bench, sweep and reset test of the RTL | about 2 CPU minutes |
+| `make loop` | the closed loop on transistors at the typical corner | about 15 to 20 CPU minutes |
+| `make test` | unit and logic tests, then `signoff run` on each configuration in `signoff/` (the command that `.ci/run` calls) | see the last CI run below |
+
+One bench at one corner runs with `signoff sim signoff/segtap.toml BENCH
+--corner NAME` (corners `tt_1p20V_25C`, `ss_1p14V_125C`, `ff_1p26V_m40C`).
+`make band-tables` rewrites the logic benches' band table,
+`tests/cases/band_tables.txt`, and `make tuning-plot` redraws
+`doc/plots/tuning_curves.png`, both from the line bench's runs at the three
+corners (run `signoff sim signoff/segtap.toml line --corner NAME` for each
+first). `make plots` draws the lock transient from a `make loop` run.
 
 The tools come with the machine: ngspice 45, xschem, Verilator, Icarus
 Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `make cosim`
 builds the d_cosim library with `ngspice vlnggen` from a copy of the
 installed Verilator shim with a 64-bit bit mask (the installed one loses
-output bits above 31). `make band-tables` rewrites the logic benches' band
-table, `tests/cases/band_tables.txt`, from the line bench's runs at the
-three corners (`signoff sim signoff/segtap.toml line --corner NAME` for
-each); until the line bench prints the band figures the table is a hand
-table.
+output bits above 31).
 
 ## Layout of the repository
 
