@@ -34,15 +34,15 @@ built yet, stand in `signoff/pending`.
 
 | Figure | Value | Limit | Corner | Run | Kind |
 |---|---|---|---|---|---|
-| `loop.locked` | 1, **0 (lock at 288 ns, after the budget)**, ff not in yet | 1 | tt, ss, ff | `loop` runs of 2026-12-21 | schematic |
-| `loop.settle_ns` | 166.0, 263.8 | (own figure) | tt, ss | `loop` runs of 2026-12-21 | schematic |
-| `loop.settle_error_pct` | **-46.1, -66.1 (not met)** | -20 to 20% | tt, ss | `loop` runs of 2026-12-21 (model settle 89.5 ns at both) | model against schematic |
-| `loop.quarter_error_ps` | -14.3, not measured (no lock held) | -35 to 35 ps | tt, ss | `loop` runs of 2026-12-21 | schematic |
-| `loop.quarter_error_fall_ps` | -12.1, not measured | -35 to 35 ps (own row, finding F4) | tt, ss | `loop` runs of 2026-12-21 | schematic |
-| `loop.jitter_pp_ps` | 18.1 (38 edges, 1 slave change), not measured | 45 ps | tt, ss | `loop` runs of 2026-12-21 | schematic |
-| `loop.k_logic` | 14.75, 13.5 | (finding R5) | tt, ss | `loop` runs of 2026-12-21 (K written with the preset) | schematic |
-| `loop.k_measured` | 14.83, 13.48 | (finding R5) | tt, ss | the same runs' line probe (tau/delta) | schematic |
-| `loop.cpu_s` | **1172, 1072 (not met)** | 900 s (own row, finding R7) | tt, ss | `loop` runs of 2026-12-21 | schematic |
+| `loop.locked` | 1, **0 (lock at 288 ns, after the budget)**, 1 | 1 | tt, ss, ff | `loop` runs of 2026-12-21 | schematic |
+| `loop.settle_ns` | 166.0, 263.8, 125.9 | (own figure) | tt, ss, ff | `loop` runs of 2026-12-21 | schematic |
+| `loop.settle_error_pct` | **-46.1, -66.1 (not met)**, -13.0 | -20 to 20% | tt, ss, ff | `loop` runs of 2026-12-21 (model settle 89.5, 89.5, 109.5 ns) | model against schematic |
+| `loop.quarter_error_ps` | -14.3, not measured (no lock held), -19.0 | -35 to 35 ps | tt, ss, ff | `loop` runs of 2026-12-21 | schematic |
+| `loop.quarter_error_fall_ps` | -12.1, not measured, -17.8 | -35 to 35 ps (own row, finding F4) | tt, ss, ff | `loop` runs of 2026-12-21 | schematic |
+| `loop.jitter_pp_ps` | 18.1 (38 edges, 1 slave change), not measured, 22.6 (54 edges, 1 change) | 45 ps | tt, ss, ff | `loop` runs of 2026-12-21 | schematic |
+| `loop.k_logic` | 14.75, 13.5, 14.75 | (finding R5) | tt, ss, ff | `loop` runs of 2026-12-21 (K written with the preset) | schematic |
+| `loop.k_measured` | 14.83, 13.48, 14.86 | (finding R5) | tt, ss, ff | the same runs' line probe (tau/delta) | schematic |
+| `loop.cpu_s` | **1172, 1072, 1274 (not met)** | 900 s (own row, finding R7) | tt, ss, ff | `loop` runs of 2026-12-21 | schematic |
 | `register.loads_per_cycle` | 1 to 1 | 1 a logic cycle | tt, ss, ff | `register`, 2026-12-20 | schematic |
 | `register.mixed_loads` | 0 | 0 | tt, ss, ff | `register`, 2026-12-20 | schematic |
 | `register.load_delay_ns` | 3.92 to 5.83 | (2T to 3T at 533 MHz) | tt, ss, ff | `register`, 2026-12-20 | schematic |
