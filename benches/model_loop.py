@@ -17,6 +17,7 @@ MAX_STEP    = 100e-12
 RESET_END   = 10e-9
 CLOCK_START = 1e-9      # a d_source edge before about 1 ns is lost
 FALLBACK    = 3         # band at which the fallback mode is measured
+FROZEN_BIAS = 1.0       # s, bias constant of a run with no band step
 
 # d_cosim hands an output on exactly this long after the Verilog event only
 # while ngspice's step is shorter, so it is twice the longest step.
@@ -35,19 +36,23 @@ STATES = ["IDLE", "FILL", "BAND_SEARCH", "COARSE", "FINE", "CAL_FIRST", "CAL_SEC
 
 # ---------------------------------------------------------------- blocks
 
-def measure_blocks(setting, bands=model_blocks.MEASURED_BANDS, fallback=True):
+def measure_blocks(setting, bands=model_blocks.MEASURED_BANDS, fallback=True, steps=True):
     """Every block measurement that the model tables, at the corner of setting: the line at
-    the given bands (compensated) and, with fallback, at the fallback band in both modes."""
+    the given bands (compensated), with fallback at the fallback band in both modes, and with
+    steps the bias constant of a band step."""
     states = [(band, 1) for band in sorted(set(bands))]
     if fallback:
         if (FALLBACK, 1) not in states:
             states.append((FALLBACK, 1))
         states.append((FALLBACK, 0))
+    measurements = [("lines", lambda: model_blocks.line_states(setting, states)),
+                    ("steps", lambda: model_blocks.band_steps(setting)),
+                    ("offset", lambda: model_blocks.detector_offset(setting)),
+                    ("divider", lambda: model_blocks.divider_delay(setting))]
     blocks, spent = {}, {}
-    for name, measurement in (("lines", lambda: model_blocks.line_states(setting, states)),
-                              ("steps", lambda: model_blocks.band_steps(setting)),
-                              ("offset", lambda: model_blocks.detector_offset(setting)),
-                              ("divider", lambda: model_blocks.divider_delay(setting))):
+    for name, measurement in measurements:
+        if name == "steps" and not steps:
+            continue
         before = cpu_seconds()
         blocks[name] = measurement()
         spent[name] = cpu_seconds() - before
@@ -73,8 +78,9 @@ def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
     state (mode * 8 + band) the tap delays on both edges, the fine steps and the time
     constant of a step into it, all in ns. The fallback mode takes the compensated delays
     scaled by the ratio of the two modes at the fallback band, or the compensated ones where
-    it was not measured."""
-    lines, steps = blocks["lines"], blocks["steps"]
+    it was not measured. Without measured band steps every state takes FROZEN_BIAS."""
+    lines = blocks["lines"]
+    steps = blocks.get("steps") or {band: FROZEN_BIAS for band in range(1, model_blocks.BANDS)}
     if min(steps.values()) <= 0:
         raise BenchError("a band step time constant is not positive")
     if (FALLBACK, 0) in lines:
@@ -262,7 +268,10 @@ def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None,
 
     started = cpu_seconds()
     band, coarse, fine = preset["band"], preset["coarse"], preset["fine"]
-    blocks = measure_blocks(setting, bands=[band], fallback=False)
+    # The run starts on the preset band and the bias never steps, so the band-step deck is
+    # left out. The table then freezes the bias (FROZEN_BIAS) and check_band makes any band
+    # or mode change after the set-up an error.
+    blocks = measure_blocks(setting, bands=[band], fallback=False, steps=False)
     state = blocks["lines"][band, 1]
     period = 1 / frequency
     trim = phase_error_ps * 1e-12 - (master_delay(state, coarse, fine) - blocks["offset"] - period)
@@ -276,24 +285,50 @@ def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None,
     (folder / "model_clock.txt").write_text(clock_edges([(CLOCK_START, period)], stop))
     (folder / "model_setup.txt").write_text(loop.setup_table(rows))
 
-    # The divider's phase sets the hand-over. Each of its four phases is run, and the one
-    # whose hand-over lies nearest the transistor run's is kept.
-    best = None
-    for phase in range(4) if handover_s is not None else (0,):
-        run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop, setup=True, phase=phase))
-        changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED + ["armed"])
-        armed = model_measure.rising(changes["armed"])
-        if armed.size == 0:
-            raise BenchError("the model's clk_logic never took over from the set-up clock")
-        miss = abs(armed[0] - handover_s) if handover_s is not None else 0.0
-        if best is None or miss < best[0]:
-            best = (miss, armed[0], changes, model_measure.read_edges(folder / "model_edges.txt"))
-    _, handover, changes, edges = best
+    # The divider's phase sets the hand-over. Short runs up to just past the set-up find each
+    # phase's hand-over, and only the phase nearest the transistor run's is run in full.
+    phases = range(4) if handover_s is not None else (0,)
+    probe_stop = end + 6 * 4 * period
+    if len(phases) > 1:
+        probes = {phase: handover_of(folder, blocks, probe_stop, phase) for phase in phases}
+        phase = min(phases, key=lambda phase: abs(probes[phase] - handover_s))
+    else:
+        probes, phase = {}, phases[0]
+    run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop, setup=True, phase=phase))
+    changes = model_measure.read_vcd(folder / "model_run.vcd", RECORDED + ["armed"])
+    handover = first_armed(changes)
+    if phase in probes and abs(handover - probes[phase]) > FLOP_DELAY:
+        raise BenchError(f"the model's hand-over moved from {probes[phase] * 1e9:.3f} ns in its short run "
+                         f"to {handover * 1e9:.3f} ns in the full run")
+    check_band(changes, band, handover)
+    edges = model_measure.read_edges(folder / "model_edges.txt")
     ref, fb = edges["ref"], edges["fb"]
     settle = model_measure.settle_time(ref, fb, 0.0, 2 * delta)
     count = int(np.count_nonzero(fb <= settle)) if settle is not None else 0
     return {"settle_ns": None if settle is None else settle * 1e9, "edges": count,
             "locked": int(locked_at(changes, stop)), "delta_ps": state["step"][0] * 1e12,
             "tau_ps": state["tau"] * 1e12, "trim_ps": trim * 1e12, "phase_error_ps": phase_error_ps,
-            "handover_ns": handover * 1e9,
+            "handover_ns": handover * 1e9, "phase": phase,
             "cpu_s": cpu_seconds() - started}
+
+
+def first_armed(changes):
+    armed = model_measure.rising(changes["armed"])
+    if armed.size == 0:
+        raise BenchError("the model's clk_logic never took over from the set-up clock")
+    return float(armed[0])
+
+
+def handover_of(folder, blocks, stop, phase):
+    """Hand-over instant of a short set-up run with the divider at the given phase."""
+    run_ngspice(folder, "model_run.sp", model_deck(blocks["divider"], stop, setup=True, phase=phase))
+    return first_armed(model_measure.read_vcd(folder / "model_run.vcd", RECORDED + ["armed"]))
+
+
+def check_band(changes, band, after):
+    """The band and mode from after to the end must stay at band and the compensated mode."""
+    for name, level in [("mode", 1)] + [(f"band{bit}", band >> bit & 1) for bit in (2, 1, 0)]:
+        times, levels = changes[name]
+        if model_measure.level_at(changes[name], after) != level or np.any(levels[times > after] != level):
+            raise BenchError(f"the model's {name} left the preset band during the settle run; "
+                             "its bias has no measured band-step constant")

@@ -630,6 +630,20 @@ while both were built on the first cut and rerun on the second.
    that would lose a short pulse too; the model then keeps the pulse, which
    is a limit of the model noted in its document.
 
+10.11 The model's settle time for the loop bench cost too much CPU
+   Cause: ``settle_from_preset`` measured the band-step constant (a
+   transistor deck of its own) although the loop run starts on the preset
+   band and never steps it, and ran the whole behavioural loop once for each
+   of the divider's four phases to find the hand-over. The loop bench
+   counted about 200 CPU s for the call, which left it above its CPU row.
+   Fix: the call leaves the band-step deck out and freezes the bias in the
+   model's table, and a band or mode change after the hand-over stops the
+   call with an error. Short runs up to just past the set-up find each
+   phase's hand-over, and only the nearest phase is run in full. Called on
+   its own at tt (band 2, tap 14, fine 12, K 14.75, 100 ps phase error,
+   2026-12-21) the call took 37.2 CPU s before and 20.8 CPU s after, with
+   the same settle time of 109.5 ns (43 fb edges) and the same hand-over.
+
 11 Logic, second cut
 ====================
 

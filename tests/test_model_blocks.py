@@ -185,3 +185,40 @@ def test_table_text_layout():
     assert float(compensated[15]) == pytest.approx(1.6)
     assert float(fallback[15]) == pytest.approx(1.6 * 1.2)
     assert float(compensated[-1]) == pytest.approx(50.0)
+
+
+def test_table_text_freezes_the_bias_without_band_steps():
+    state = {"rise": np.arange(1, 17) * 100e-12, "fall": np.arange(1, 17) * 110e-12,
+             "step": (7e-12, 8e-12), "tau": 100e-12}
+    rows = model_loop.table_text({"lines": {(2, 1): state}, "offset": 0.0}, start_state=10).splitlines()
+    assert {float(row.split()[-1]) for row in rows[1:]} == {model_loop.FROZEN_BIAS * 1e9}
+
+
+def band_changes(band, mode=1, moved_at=None, moved_to=0):
+    """Recorded band and mode bits: reset band 0, the preset band at 5 ns, optionally another later."""
+    changes = {}
+    for name, bit in (("band2", 2), ("band1", 1), ("band0", 0)):
+        times, levels = [0.0, 5e-9], [0, band >> bit & 1]
+        if moved_at is not None:
+            times.append(moved_at)
+            levels.append(moved_to >> bit & 1)
+        changes[name] = (np.array(times), np.array(levels))
+    changes["mode"] = (np.array([0.0]), np.array([mode]))
+    return changes
+
+
+def test_check_band_takes_a_set_up_excursion():
+    model_loop.check_band(band_changes(2), 2, 20e-9)
+
+
+def test_check_band_refuses_a_band_or_mode_change():
+    with pytest.raises(BenchError):
+        model_loop.check_band(band_changes(2, moved_at=60e-9, moved_to=3), 2, 20e-9)
+    with pytest.raises(BenchError):
+        model_loop.check_band(band_changes(2, moved_at=60e-9, moved_to=6), 2, 20e-9)
+    with pytest.raises(BenchError):
+        model_loop.check_band(band_changes(2, mode=0), 2, 20e-9)
+    with pytest.raises(BenchError):
+        model_loop.check_band(band_changes(3), 2, 20e-9)
+    with pytest.raises(KeyError):
+        model_loop.check_band({}, 2, 20e-9)

@@ -193,9 +193,18 @@ table), where 300 MHz needs one of bands 4 to 7.
 settling time from the transistor run's start. The model starts with the
 bias settled on the preset band, the code registers at the preset, and the
 logic clocked through the loop bench's own set-up table with hand-over on a
-falling ``clk_logic``. Of the divider's four phases the one whose hand-over
-lies nearest the transistor run's is kept. The master path is trimmed so
+falling ``clk_logic``. Short runs up to just past the set-up give the
+hand-over of each of the divider's four phases, and the phase nearest the
+transistor run's hand-over is run in full. The master path is trimmed so
 that the preset lies the same phase error from the lock point as on
 transistors. Settle is the
 time to the first ``fb`` edge after which the error stays within two fine
 steps to the end, with four edges after it.
+
+Only the preset band's line, the detector offset and the divider delay are
+measured for this run. The band never changes in it, so the band-step deck
+is left out and the table holds the bias where it starts (a constant of
+1 s). A band or mode change after the hand-over stops the call with an
+error. At tt the call takes 20.8 CPU s (37.2 s with the band-step deck and
+four full runs) and gives the same settle time, 109.5 ns for band 2, tap
+14, fine 12, K 14.75 and a 100 ps phase error (2026-12-21).
