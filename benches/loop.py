@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import measure, registers  # noqa: E402
 from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
-                                line_deck, run_ngspice)
+                                line_delays, run_ngspice)
 
 # ---------------------------------------------------------------- stimulus
 
@@ -31,7 +31,6 @@ PROBE_CYCLES  = 4           # set-up cycles after done in the run of the logic a
 HOLD_CYCLES   = 2           # logic cycles held in lock, which end the run
 LOCK_BUDGET   = 28          # logic cycles from the hand-over to lock held
 SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
-PROBE_PERIODS = 5           # clock periods of a line probe
 K_QUARTERS    = (40, 63)    # K in quarter steps that the logic can hold
 MIN_LOCK_FINE = 6           # lowest predicted lock fine code, so that the dither does not carry
 
@@ -50,35 +49,8 @@ PROBES = ["time", "v(clk_out)", "v(dqs_out)", "v(xdut.ref)", "v(xdut.fb)", "v(lo
 # ---------------------------------------------------------------- preset search
 
 def line_probe(setting, band):
-    """The line probe of spicebench at one band, read on the third edge from the end.
-
-    Where its operating point fails (on the bias npn at the slow corner, as in the loop deck),
-    the probe runs again with every bias node preset to the bias's own operating point. The
-    presets are not used first because they cost the probe about 16 s of source stepping at
-    the typical corner.
-    """
-    deck = line_deck(setting, band, FREQUENCY, 0.5, PROBE_PERIODS)
-    try:
-        run_ngspice(setting["dir"], f"line_band{band}.sp", deck)
-    except BenchError:
-        bias = bias_operating_point(setting, band)
-        presets = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))
-        if deck.count("\n.control\n") != 1:
-            raise BenchError("the line deck has no single control block to preset the bias ahead of") from None
-        run_ngspice(setting["dir"], f"line_band{band}_preset.sp",
-                    deck.replace("\n.control\n", f"\n{presets}\n.control\n"))
-    names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
-    wave = measure.read_wrdata(setting["dir"] / "line.txt", names)
-    half = setting["vdd"] / 2
-    edges = {name: measure.crossings(wave["time"], wave[name], half, "rise") for name in names[1:]}
-    read = edges["v(line_in)"].size - 3
-    short = [name for name, found in edges.items() if found.size <= max(read, 2)]
-    if read < 2 or short:
-        raise BenchError(f"{', '.join(short) or 'the line input'} at band {band} show too few edges")
-    taps = np.array([edges[f"v(tap{index})"][read] - edges["v(line_in)"][read] for index in range(1, 17)])
-    offset = edges["v(zero)"][read] - edges["v(ref)"][read] - taps[0]
-    delta = (edges["v(full)"][read] - edges["v(zero)"][read]) / 31
-    return {"taps": taps, "paths": taps + offset, "delta": delta}
+    """The line probe of spicebench at one band, read on the third edge from the end."""
+    return line_delays(setting, band, FREQUENCY, 0.5)
 
 
 def find_preset(setting):

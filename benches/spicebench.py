@@ -130,10 +130,22 @@ def line_delays(setting, band, frequency, duty=0.5, settle=0.0):
     from their operating point with no clock (vp rose 12 mV and the master line slowed by 3.4%
     over 150 ns at band 5, typical corner), so a preset taken at the operating point is
     several fine steps off; a settled probe takes the delays where the loop will find them.
+
+    Where the deck's operating point fails (on the bias npn at the slow corner), it runs again
+    with every bias node preset to the bias's own operating point. The presets are not used
+    first because they cost about 16 s of source stepping at the typical corner.
     """
     folder = setting["dir"]
     periods = 5 + int(round(settle * frequency))
-    run_ngspice(folder, f"line_band{band}.sp", line_deck(setting, band, frequency, duty, periods))
+    deck = line_deck(setting, band, frequency, duty, periods)
+    try:
+        run_ngspice(folder, f"line_band{band}.sp", deck)
+    except BenchError:
+        bias = bias_operating_point(setting, band)
+        presets = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))
+        if deck.count("\n.control\n") != 1:
+            raise BenchError("the line deck has no single control block to preset the bias ahead of") from None
+        run_ngspice(folder, f"line_band{band}_preset.sp", deck.replace("\n.control\n", f"\n{presets}\n.control\n"))
     names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
     wave = measure.read_wrdata(folder / "line.txt", names)
     half = setting["vdd"] / 2
