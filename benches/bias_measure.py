@@ -20,12 +20,7 @@ def period_average(time, values, period, step=10e-12):
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise MeasureError("time and values must be equal one-dimensional arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError("a waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise strictly")
+    measure.check_waveform(time, values)
     if period <= 0 or step <= 0:
         raise MeasureError("the period and the grid step must be positive")
     grid = np.arange(time[0], time[-1] + step / 2, step)

@@ -291,12 +291,7 @@ def main():
     except (BenchError, measure.MeasureError) as error:
         print(f"line: {error}", file=sys.stderr)
         return 1
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
-                        + children.ru_utime + children.ru_stime)
-    for name, value in figures.items():
-        print(measure.figure_line(name, float(value)))
+    measure.print_figures(figures, started)
     return 0
 
 

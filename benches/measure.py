@@ -4,6 +4,7 @@
 
 import math
 import re
+import resource
 
 import numpy as np
 
@@ -41,18 +42,24 @@ def read_wrdata(path, names):
 
 # ---------------------------------------------------------------- edges
 
-def crossings(time, values, level, edge):
-    """Times at which values cross level in the given direction (rise or fall), interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if edge not in ("rise", "fall"):
-        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+def check_waveform(time, values):
+    """Refuse a waveform that a measurement can't read: unequal or short arrays, a value that
+    is not finite, or time that does not rise."""
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
         raise MeasureError("time and values must be equal one-dimensional arrays of two points or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
         raise MeasureError("a waveform holds a value that is not finite")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time must rise strictly")
+
+
+def crossings(time, values, level, edge):
+    """Times at which values cross level in the given direction (rise or fall), interpolated."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    check_waveform(time, values)
     above = values > level
     if edge == "rise":
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -152,3 +159,13 @@ def figure_line(name, value, digits=4):
     if isinstance(value, float) and not math.isfinite(value):
         raise MeasureError(f"figure {name} is not finite")
     return f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}"
+
+
+def print_figures(figures, started):
+    """Print each figure, with the CPU time of this process since started and of every child."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
+                        + children.ru_utime + children.ru_stime)
+    for name, value in figures.items():
+        print(figure_line(name, float(value)))

@@ -166,12 +166,7 @@ def main():
     figures = {"slave_error_ps": rising["total"] * 1e12}
     for block in BLOCKS:
         figures[f"{block}_share_ps"] = rising[block] * 1e12
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
-                        + children.ru_utime + children.ru_stime)
-    for name, value in figures.items():
-        print(measure.figure_line(name, float(value)))
+    measure.print_figures(figures, started)
     return 0
 
 

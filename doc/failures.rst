@@ -438,6 +438,15 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    inputs and the replica's has them tied low, and the two fine outputs
    drive different detector inputs. Not yet traced.
 
+8.9 The slave carry's line probe failed its operating point at ss
+   Cause: the whole CI run of 2026-12-21 (commit 562ec70) stopped the
+   ``slave_carry`` bench at the slow corner with "timestep too small" in
+   the operating point of its band-5 line probe, the failure that the loop
+   bench had met on the bias npn at ss and retried in its own copy of the
+   probe. Fix: the retry with every bias node preset to the bias's own
+   operating point moved into the shared probe
+   (``spicebench.line_delays``), which both benches now call.
+
 9 Ripple and power benches
 ==========================
 

@@ -153,3 +153,20 @@ def test_figure_line_refuses_nan():
     assert measure.figure_line("locked", 1) == "locked = 1"
     with pytest.raises(measure.MeasureError):
         measure.figure_line("jitter_pp_ps", math.nan)
+
+
+def test_print_figures_adds_cpu_and_prints_in_order(capsys):
+    import resource
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    measure.print_figures({"b_ps": 2.5, "a_ps": 10}, started)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["b_ps", "a_ps", "cpu_s"]
+    assert float(lines[0].split(" = ")[1]) == 2.5
+    assert float(lines[2].split(" = ")[1]) >= 0
+
+
+def test_print_figures_refuses_a_value_that_is_not_a_number():
+    import resource
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    with pytest.raises(ValueError):
+        measure.print_figures({"slave_error_ps": "garbled"}, started)
