@@ -28,7 +28,8 @@ Every figure below is from the schematics or the model (no layout is drawn
 yet), at the corners of the locked limits: typical (tt, 1.2 V, 25 C), slow
 (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). "CI" is the whole
 `.ci/run` of 2026-12-21 on a clean clone with an empty HOME, at commit
-562ec70, which ran every bench below through `signoff run`. Figures in bold
+6be0f9a, which ran every bench below through `signoff run`; the run before
+it, at commit 562ec70, gave the same figures but for the CPU times. Figures in bold
 miss their limit and stand in `signoff/pending` with their reasons.
 
 | Figure | tt | ss | ff | Limit | Run | Kind |
@@ -40,14 +41,14 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `loop.settle_ns`, model's | 148.6, 69.5 | 168.9, 69.5 | 168.4, 89.5 | (printed) | CI | schematic, model |
 | `loop.settle_error_pct` | **-53.2** | **-58.8** | **-46.9** | -20 to 20% (not met) | CI | model against schematic |
 | `loop.k_logic`, `k_measured` | 13, 12.91 | 12, 12.12 | 12.75, 12.83 | (finding F6) | CI | schematic |
-| `loop.cpu_s` | 891 | 797 | **1151** | 900 s (own row, not met at ff) | CI | schematic |
+| `loop.cpu_s` | **947** | 872 | **1204** | 900 s (own row, not met at tt and ff) | CI | schematic |
 | `line.f_low_mhz` | 195.6 | 162.7 | 236.6 | 300 MHz at most | CI | schematic |
 | `line.f_high_mhz` | 832 | 612 | 1111 | 533 MHz at least | CI | schematic |
 | `line.band_overlap_pct` | 52.7 | 56.1 | 48.1 | 10% at least | CI | schematic |
 | `line.fine_span_steps` | 2.24 | 2.36 | 2.11 | 2 at least | CI | schematic |
 | `line.fine_inl_lsb` (both edges) | 0.22 | 0.30 | 0.33 | 0.5 LSB (own row, finding F6) | CI | schematic |
 | `line.path_offset_ps` | **10.6** | **5.3** | **13.1** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
-| `line.cpu_s` | **318** | **385** | **338** | 240 s (own row, not met) | CI | schematic |
+| `line.cpu_s` | **323** | **410** | **351** | 240 s (own row, not met) | CI | schematic |
 | `mismatch.slave_error_ps` (sigma, 30 samples) | **14.4** | 21.4 | 9.96 | 8.33 ps (not met) | CI at tt; ss and ff run by hand with signoff's sample headers, 2026-12-21 | schematic |
 | `drift.drift_pct` (band at 400 MHz) | 1.80 (band 4) | 2.28 (band 1) | 1.92 (band 5) | 5% | CI | schematic |
 | `drift.drift_fallback_pct` | 5.07 | 1.07 | 3.71 | (printed) | CI | schematic |
@@ -55,7 +56,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `bias.band_step_ns` (wait in cycles at 533 MHz) | 36.6 (6) | 47.7 (8) | 29.3 (5) | 52.5 ns (own row, finding F5) | CI | schematic |
 | `ripple.added_jitter_pp_ps` (dqs_out against clk_out) | 17.5 | **28.8** | 11.1 | 25 ps (not met at ss) | CI | schematic |
 | `ripple.clk_in_pp_ps` (dqs_out against clk_in) | 70.6 | 114.5 | 43.0 | (printed, finding F3) | CI | schematic |
-| `ripple.cpu_s` | 100.6 | **176.8** | 101.7 | 120 s (own row, not met at ss) | CI | schematic |
+| `ripple.cpu_s` | 112.8 | **178.5** | **133.1** | 120 s (own row, not met at ss and ff) | CI | schematic |
 | `power.running_mw` | 1.832 | 1.791 | 2.052 | 2.4 mW at tt | CI | schematic |
 | `power.asleep_mw` | 1.348 | 1.363 | 1.519 | 1.6 mW at tt (stretch) | CI | schematic |
 | `power.fallback_mw` | 1.869 | 1.865 | 2.079 | (printed; an estimate, doc/cells/top.rst) | CI | schematic |
@@ -67,18 +68,16 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `model.sleep_k4_steps`, `sleep_k15_steps` | 1, 1 | 1, 1 | 1, 1 | 1 step (own rows, finding R4; k = 15 over one interval) | CI | model |
 | `model.mode_relock_us` | 1.33 | 1.11 | 1.44 | 3 us (own row) | CI | model |
 | `model.jump2_ok`, `jump3_ok` | 1, 1 |  |  | 1 (own rows, finding F9) | CI | model |
-| `model.cpu_s` | 85.5 | 89.9 | 99.2 | 240 s (own row) | CI | model |
+| `model.cpu_s` | 131.0 | 127.9 | 131.5 | 240 s (own row) | CI | model |
 | `register.loads_per_cycle`, `mixed_loads` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
-| `slave_carry.edges_per_period_max`, `runts` | 1, 0 | see below | 1, 0 | 1 and 0 (own rows) | CI | schematic |
+| `slave_carry.edges_per_period_max`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses, see pending) | CI | model (the RTL around its loop model) |
 | `reset.unknown_outputs` | 0 |  |  | 0 | CI | model (the RTL in Icarus) |
 
-That CI run took 1444 s of wall time on 8 cores and 7508 s (125 minutes) of
-CPU, and its verdict was SIGNOFF FAIL for one reason outside the pending
-list: `slave_carry` could not find the operating point of its line probe at
-ss, which the probe now retries with the bias preset, as the loop bench's
-did (doc/failures.rst 8.9). The figures of `slave_carry` at ss and the
-verdict of the run after that fix are given in section "Last CI run" below.
+The run at commit 562ec70 stopped `slave_carry` at ss, whose line probe
+could not find its operating point; the probe now retries with the bias
+preset, as the loop bench's did (doc/failures.rst 8.9), and the run at
+6be0f9a gave its figures at ss.
 
 The loop bench starts at the preset band with the bias at its operating
 point, the codes of the lock point plus about 100 ps and the K of its line
@@ -91,6 +90,13 @@ corners from `signoff sim` runs of the line bench on commit 4a3f206, whose
 figures equal the CI run's.
 
 ### Last CI run
+
+The whole `.ci/run` at commit 6be0f9a (2026-12-21, clean clone, empty
+HOME) took 1443 s of wall time on 8 cores and 8434 s (141 minutes) of CPU,
+within the 150 CPU minutes that a 2-core machine needs to finish in CI's
+120 minutes. Its verdict was SIGNOFF OPEN (exit 0): every failing row is on
+the pending list, and both planted faults were caught. The run before it
+took 1444 s and 7508 s of CPU without the slave carry at ss.
 
 ## Sign-off
 
