@@ -91,12 +91,17 @@ figures equal the CI run's.
 
 ### Last CI run
 
-The whole `.ci/run` at commit 6be0f9a (2026-12-21, clean clone, empty
-HOME) took 1443 s of wall time on 8 cores and 8434 s (141 minutes) of CPU,
-within the 150 CPU minutes that a 2-core machine needs to finish in CI's
-120 minutes. Its verdict was SIGNOFF OPEN (exit 0): every failing row is on
-the pending list, and both planted faults were caught. The run before it
-took 1444 s and 7508 s of CPU without the slave carry at ss.
+The last whole `.ci/run` ran at commit 58f203d (2026-12-21, clean clone,
+empty HOME), which differs from 6be0f9a only in this README and the
+reasons in `signoff/pending`. It took 1264 s of wall time on 8 cores and
+7172 s (120 minutes) of CPU, and its verdict was SIGNOFF OPEN (exit 0):
+every failing row is on the pending list, and both planted faults were
+caught. It repeated every figure of the table above but for the CPU times,
+which move with the machine's load: `loop.cpu_s` 799, 699 and 1051 s,
+`line.cpu_s` 276, 325 and 295 s, `ripple.cpu_s` 102, 152 and 116 s and
+`model.cpu_s` 111, 102 and 104 s (tt, ss, ff). The run at 6be0f9a took
+1443 s and 8434 s (141 minutes) of CPU, within the 150 CPU minutes that a
+2-core machine needs to finish in CI's 120 minutes.
 
 ## Sign-off
 
