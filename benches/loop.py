@@ -199,11 +199,11 @@ def word(bits, prefix, width):
 
 def register_presets(setting, held):
     """.ic lines that load both code registers with the logic's set-up codes: each bit's
-    output and keeper, and its master node at the inverse."""
+    output and slave node, and its keeper and master node at the inverse."""
     analog = (ROOT / "spice/segtap_analog.spice").read_text().splitlines()
     flop = Path(setting["netlist"]).read_text()
-    if ".subckt code_flop d clk q vdd vss" not in flop or " hold " not in flop or " m " not in flop:
-        raise BenchError("code_flop has no q, hold and m nodes to preset")
+    if ".subckt code_flop d clk q vdd vss" not in flop or any(f" {node} " not in flop for node in ("s", "hold", "m")):
+        raise BenchError("code_flop has no q, s, hold and m nodes to preset")
     lines = []
     for register, prefix in (("xmaster_register", "m_code"), ("xslave_register", "s_code")):
         start = [index for index, line in enumerate(analog) if line.split()[:1] == [register]]
@@ -220,6 +220,7 @@ def register_presets(setting, held):
             level = held[f"{prefix}{bit}"] * setting["vdd"]
             inverse = setting["vdd"] - level
             lines += [f".ic v(xdut.{net})={level}",
+                      f".ic v(xdut.{register}.xb{bit}.s)={level}",
                       f".ic v(xdut.{register}.xb{bit}.hold)={inverse}",
                       f".ic v(xdut.{register}.xb{bit}.m)={inverse}"]
     return "\n".join(lines)

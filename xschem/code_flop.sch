@@ -51,19 +51,19 @@ C {lab_pin.sym} 820 -210 0 1 {name=l25 lab=s1}
 C {lab_pin.sym} 780 -240 0 0 {name=l26 lab=m}
 C {lab_pin.sym} 820 -270 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 820 -240 0 1 {name=l28 lab=vdd}
-T {slave sized for 10 fF} 880 -250 0 0 0.2 0.2 {}
+T {slave drives s and the keeper} 880 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -120 0 0 {name=MP5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -90 0 1 {name=l29 lab=q}
+C {lab_pin.sym} 820 -90 0 1 {name=l29 lab=s}
 C {lab_pin.sym} 780 -120 0 0 {name=l30 lab=clkb}
 C {lab_pin.sym} 820 -150 0 1 {name=l31 lab=s1}
 C {lab_pin.sym} 820 -120 0 1 {name=l32 lab=vdd}
-T {clocked, next to the output} 880 -130 0 0 0.2 0.2 {}
+T {clocked, next to s} 880 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=q}
+C {lab_pin.sym} 820 -30 0 1 {name=l33 lab=s}
 C {lab_pin.sym} 780 0 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} 820 30 0 1 {name=l35 lab=s2}
 C {lab_pin.sym} 820 0 0 1 {name=l36 lab=vss}
-T {clocked, next to the output} 880 -10 0 0 0.2 0.2 {}
+T {clocked, next to s} 880 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=MN5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 90 0 1 {name=l37 lab=s2}
 C {lab_pin.sym} 780 120 0 0 {name=l38 lab=m}
@@ -75,25 +75,37 @@ C {lab_pin.sym} 0 270 0 1 {name=l41 lab=clkb}
 C {lab_pin.sym} 0 330 0 1 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=MP6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -210 0 1 {name=l43 lab=hold}
-C {lab_pin.sym} 1180 -240 0 0 {name=l44 lab=q}
+C {lab_pin.sym} 1180 -240 0 0 {name=l44 lab=s}
 C {lab_pin.sym} 1220 -270 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1220 -240 0 1 {name=l46 lab=vdd}
-T {keeper sense} 1280 -250 0 0 0.2 0.2 {}
+T {keeper sense, drives the output stage} 1280 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MN6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 1 {name=l47 lab=hold}
-C {lab_pin.sym} 1180 -120 0 0 {name=l48 lab=q}
+C {lab_pin.sym} 1180 -120 0 0 {name=l48 lab=s}
 C {lab_pin.sym} 1220 -90 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1220 -120 0 1 {name=l50 lab=vss}
-T {keeper sense} 1280 -130 0 0 0.2 0.2 {}
+T {keeper sense, drives the output stage} 1280 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l51 lab=q}
+C {lab_pin.sym} 1220 30 0 1 {name=l51 lab=s}
 C {lab_pin.sym} 1180 0 0 0 {name=l52 lab=hold}
 C {lab_pin.sym} 1220 -30 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l54 lab=vdd}
-T {weak keeper: q floats while the gated clock is low, and the mux selects couple into it} 1280 -10 0 0 0.2 0.2 {}
+T {weak keeper on s, which only the output stage loads} 1280 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MN7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 90 0 1 {name=l55 lab=q}
+C {lab_pin.sym} 1220 90 0 1 {name=l55 lab=s}
 C {lab_pin.sym} 1180 120 0 0 {name=l56 lab=hold}
 C {lab_pin.sym} 1220 150 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1220 120 0 1 {name=l58 lab=vss}
 T {weak keeper, overpowered by the slave stack} 1280 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -120 0 0 {name=MPO l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -90 0 1 {name=l59 lab=q}
+C {lab_pin.sym} 1580 -120 0 0 {name=l60 lab=hold}
+C {lab_pin.sym} 1620 -150 0 1 {name=l61 lab=vdd}
+C {lab_pin.sym} 1620 -120 0 1 {name=l62 lab=vdd}
+T {static output: a q held only by the keeper rode 80 mV on the fine stage's switching} 1680 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNO l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l63 lab=q}
+C {lab_pin.sym} 1580 0 0 0 {name=l64 lab=hold}
+C {lab_pin.sym} 1620 30 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=l66 lab=vss}
+T {drives the fine and mux selects} 1680 -10 0 0 0.2 0.2 {}
