@@ -26,6 +26,7 @@ MAX_STEP      = 30e-12
 COSIM_DELAY   = 60e-12      # d_cosim's own output delay, twice the maximum step
 SETUP_PERIOD  = 0.25e-9     # set-up clock of the logic, ahead of clk_logic
 RESET_CYCLES  = 2
+BIAS_SETTLE   = 10e-9       # lines switch on the preset codes before the set-up table starts
 WAIT_CYCLES   = 12          # set-up cycles before the last write, longer than the logic's fill wait
 PROBE_CYCLES  = 4           # set-up cycles after done in the run of the logic alone
 HOLD_CYCLES   = 2           # logic cycles held in lock, which end the run
@@ -99,6 +100,10 @@ def setup_rows(writes, extra=0):
     wait that the logic starts at reset run out, so that tracking starts with no wait at the
     hand-over. extra adds idle clock cycles after done, for the run of the logic alone.
 
+    The table starts after BIAS_SETTLE with reset held. The bias starts at the operating point
+    of the bias alone, and the switching lines pull it to theirs within about 15 ns (the fb
+    error rose by 20 ps at tt and 45 ps at ff), so the logic starts from a settled phase error.
+
     Columns: reset (active low), set-up clock, done, reg_we, reg_addr[2:0], reg_wdata[15:0].
     Data change at the start of a cycle and the clock rises in its middle.
     """
@@ -109,14 +114,14 @@ def setup_rows(writes, extra=0):
     cycles = [(0, False, 0, 0)] * RESET_CYCLES + [idle] * 2 \
         + [(1, True, address, word) for address, word in writes[:-1]] + [idle] * WAIT_CYCLES \
         + [(1, True, *writes[-1])]
-    rows = []
+    rows = [(0.0, [0] * 23)] if BIAS_SETTLE > 0 else []
     for index, (reset, enable, address, word) in enumerate(cycles):
         bits = [reset, 0, 0, int(enable)] + [address >> bit & 1 for bit in (2, 1, 0)] \
             + [word >> bit & 1 for bit in range(15, -1, -1)]
-        start = index * SETUP_PERIOD
+        start = BIAS_SETTLE + index * SETUP_PERIOD
         rows.append((start, bits))
         rows.append((start + SETUP_PERIOD / 2, bits[:1] + [1] + bits[2:]))
-    end = len(cycles) * SETUP_PERIOD
+    end = BIAS_SETTLE + len(cycles) * SETUP_PERIOD
     done = [1, 0, 1, 0] + [slave >> bit & 1 for bit in (2, 1, 0)] + [0] * 16
     rows.append((end, done))
     for index in range(extra):
@@ -431,7 +436,7 @@ def main():
         if handover is None:
             raise BenchError("clk_logic never took over from the set-up clock")
         slave = int(measure.decode([wave[f"v(rdata{bit})"][-1:] for bit in range(15, -1, -1)], vdd)[0])
-        figures, _ = loop_figures(wave, vdd, registers.k_from_slave(slave), 0.0, preset["delta"])
+        figures, _ = loop_figures(wave, vdd, registers.k_from_slave(slave), handover, preset["delta"])
         figures["k_measured"] = preset["tau"] / preset["delta"]
         figures["tau_ps"] = preset["tau"] * 1e12
         figures["delta_ps"] = preset["delta"] * 1e12

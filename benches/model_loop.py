@@ -262,8 +262,8 @@ def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None,
     time 0, the logic through the loop bench's set-up table, hand-over on a falling clk_logic,
     the master path trimmed so that the preset lies phase_error_ps from the lock point as on
     the transistors, and the divider's phase that puts the hand-over nearest handover_s.
-    Settle counts from time 0 to the first fb edge after which the fb error stays within two
-    fine steps (the preset's delta) to the end, with four edges after it."""
+    Settle counts from the hand-over to the first fb edge after which the fb error stays within
+    two fine steps (the preset's delta) to the end, with four edges after it."""
     from benches import loop
 
     started = cpu_seconds()
@@ -303,7 +303,7 @@ def settle_from_preset(setting, preset, writes, phase_error_ps, handover_s=None,
     check_band(changes, band, handover)
     edges = model_measure.read_edges(folder / "model_edges.txt")
     ref, fb = edges["ref"], edges["fb"]
-    settle = model_measure.settle_time(ref, fb, 0.0, 2 * delta)
+    settle = model_measure.settle_time(ref, fb, handover, 2 * delta)
     count = int(np.count_nonzero(fb <= settle)) if settle is not None else 0
     return {"settle_ns": None if settle is None else settle * 1e9, "edges": count,
             "locked": int(locked_at(changes, stop)), "delta_ps": state["step"][0] * 1e12,

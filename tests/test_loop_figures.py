@@ -205,6 +205,14 @@ def test_the_last_write_follows_the_wait_and_ends_the_table():
     assert written[-1] == edges[-1] == pytest.approx(end - loop.SETUP_PERIOD / 2)
 
 
+def test_the_table_waits_in_reset_for_the_bias():
+    rows, end = loop.setup_rows([(3, 0xbb2), (2, 1), (2, 2)])
+    before = [bits for time, bits in rows if time < loop.BIAS_SETTLE]
+    assert loop.BIAS_SETTLE > 0 and rows[0][0] == 0.0
+    assert before and all(bits[0] == 0 and bits[1] == 0 and bits[3] == 0 for bits in before)
+    assert end > loop.BIAS_SETTLE
+
+
 def test_extra_cycles_clock_after_done():
     rows, end = loop.setup_rows([(2, 2)], extra=3)
     after = [bits for time, bits in rows if time > end and bits[1]]
