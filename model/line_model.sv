@@ -173,15 +173,15 @@ module line_model (
 
   // ---------------------------------------------------------------- code registers
 
-  // Each register samples clk_logic with the strobe and loads on the
-  // second edge after the first that sees it high: the master on the
-  // strobe's rising edge, the slave on its falling edge.
+  // Each register samples clk_logic with its own path's output and loads
+  // on the second edge after the first that sees it high: the master on
+  // fb's rising edge, the slave on the strobe's falling edge.
   logic [8:0] master_code;
   logic [8:0] slave_code;
   logic [2:0] master_pipe;
   logic [2:0] slave_pipe;
 
-  always @(posedge strobe) begin
+  always @(posedge fb) begin
     if (master_pipe[1] && !master_pipe[2]) master_code <= m_code;
     master_pipe <= {master_pipe[1:0], clk_logic};
   end

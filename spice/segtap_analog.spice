@@ -56,16 +56,17 @@ xslave_fine   s_o0 s_o1 s_o2 s_o3  ssel0 ssel1  sfine0 sfine1 sfine2 sfine3 sfin
 xpd             ref fb clk_logic pd_early  vdd vss  pd
 xclk_buffer     ref     clk_out    vdd vss  strobe_buffer
 xdqs_buffer     strobe  dqs_out    vdd vss  strobe_buffer
-xmaster_dummy   fb      nc_master  vdd vss  strobe_buffer
+xmaster_dummy   fb      fb_copy  vdd vss  strobe_buffer
 xslave_dummy    strobe  strobe_copy  vdd vss  strobe_buffer
 
 * ---------------------------------------------------------------- code registers
-* Both registers are clocked from the slave's dummy buffer, so their load
-* instants follow the strobe. The master loads on the strobe's rising
-* edge, away from the fb edge that the detector samples. The slave loads
-* on the strobe's falling edge, when the taps on both sides of a carry are
-* low and the fine stage is settled.
-xmclk_buffer   master_clk  strobe_copy  vdd vss  sg13g2_buf_1
+* Each register is clocked from its own path's dummy buffer. The master
+* loads on fb's rising edge, about 1.1 ns later at ss, so the new code is
+* in place before the next fb edge enters the mux. Clocked from the strobe
+* it loaded a quarter period later, while the sampled fb edge was in the
+* fine stage. The slave loads on the strobe's falling edge, after both taps
+* of a carry have fallen.
+xmclk_buffer   master_clk  fb_copy  vdd vss  sg13g2_buf_1
 xsclk_invert   slave_clk   strobe_copy  vdd vss  sg13g2_inv_1
 
 xmaster_register  master_clk clk_logic
