@@ -903,3 +903,93 @@ the cold start are left to the behavioural model.
    lowest lock fine of the preset was raised from 2 to 6 after that run
    to absorb the probe's offset; the three corners have not been run
    with it.
+
+12.11 One fb edge in four landed 15 to 30 ps late
+   Cause: the code flop drove its output only while the gated register
+   clock was high, once a logic cycle, and held it otherwise with a
+   keeper of 0.15/0.5 um. The fine stage's switching coupled into the
+   select lines through the switch gates every period, and in an
+   open-loop deck of the analog top at fixed codes (band 4, typical
+   corner, clocks running) ``mfine1`` moved between 1.13 and 1.29 V. Each
+   load drove the lines back to the rails, so the fb edge after a load
+   came 6 to 8 ps later than the other three in that deck, and 15 to
+   30 ps later in the loop run (typical corner, main 97cfa72,
+   2026-12-21). The strobe showed the same pattern through the slave
+   register (25 to 33 ps). The detector is read once a logic cycle, and
+   in that run the logic walked two steps past the point where three
+   edges in four were already centred (fine 14 to 12). The same
+   coupling made the step from fine 16 to 14 only 7 ps. Fix: the flop
+   drives ``q`` from a static inverter (1.2/0.6 um) on the keeper's
+   sense node, and the slave stage and keeper move to an internal node.
+   The open-loop deck then shows no pattern in the fb edges, and the
+   loop's steps from fine 23 to 12 came to 11.5 to 15 ps (mean 14.0 ps
+   against 13.67 ps from the line probe).
+
+12.12 A 50 ps maximum step scattered the fb edges by 4 ps
+   In the open-loop deck above (static flop, 40 ns), the fb error of
+   successive edges at fixed codes read 11.8 to 19.7 ps with a 50 ps
+   maximum step, 5.5 to 9.3 ps with 30 ps and 2.9 to 6.8 ps with 20 ps,
+   smooth within 1 ps at 30 and 20 ps. A cubic fit through the points
+   around each crossing gave the same scatter, so it comes from the
+   solution and not from the crossing's interpolation. In the whole
+   loop deck most steps are already set by events and the truncation
+   error: 30 ps gave 12024 points against 11390 at 50 ps for the same
+   run at the typical corner, and 839 against 821 CPU s, within the
+   machine's load. The loop deck now runs with a 30 ps maximum step and
+   a d_cosim output delay of 60 ps, twice the step.
+
+12.13 The transistors' start error grew after the hand-over
+   Cause: the bias starts at the operating point of the bias alone, and
+   the switching lines pull it to their own within about 15 ns. The fb
+   error rose from 117 to 136 ps in the first 20 ns at the typical
+   corner and from 101 to 148 ps at the fast corner (none at the slow
+   corner), while the start error given to the model is read over the
+   logic cycle after the hand-over (119 and 123 ps). The model therefore
+   walked one or two moves fewer: settle 89.5 against 108.6 ns at tt
+   (-17.6%) and 109.5 against 158.4 ns at ff (-30.9%), both with the
+   static flop (2026-12-21). Fix: the set-up table starts after 10 ns
+   with the logic in reset and the codes held, so the bias settles
+   under the switching lines before the hand-over, and both settle times
+   count from the hand-over instead of time 0. The typical corner then
+   gave 103.3 ns on transistors and 103.4 ns in the model (+0.1%), at
+   897 CPU s.
+
+12.14 The master code loaded while the sampled fb edge was in the fine stage
+   Cause: the master register was clocked from the strobe's dummy
+   buffer and loaded about 1.13 ns after the strobe's rising edge at the
+   slow corner (552 ps to ``master_clk``, 580 ps more to the fine bits),
+   which is 1.75 ns after the fb edge. The next fb edge enters the fine
+   stage about 0.72 ns before it reaches fb, so the load fell on its way
+   through. In an open-loop deck at the slow corner (band 1, fine 16 to
+   14) that edge read -2.0 ps between the old 11.8 and the new -8.4 ps.
+   The logic votes on exactly that edge, the first after each move, and
+   in the loop at the slow corner it walked from fine 14 (-11.6 ps) on
+   to 12 (-37.9 ps), where the model turned back (settle 148.9 against
+   89.5 ns, -39.9%, 2026-12-21). Fix: the master register is clocked from
+   fb's own dummy buffer and loads 1.13 ns after the fb edge, about
+   0.65 ns before the next edge enters the mux at 400 MHz on the slow
+   corner; the same deck then read -10.1 ps on that edge. At 533 MHz on
+   the slow corner the estimated margin is 35 ps. The model loads its
+   master code on fb as well.
+
+12.15 A slave carry delays one strobe edge by 155 to 185 ps (open)
+   The rising strobe edge that sat 135 ps late near 127 ns in the
+   earlier lock plot (typical corner, a slave carry during the walk) is
+   real and comes from the slave register. The
+   register loads about 680 ps after the strobe's falling edge at the
+   typical corner (336 ps through the dummy strobe buffer, 50 ps in the
+   inverter and 293 ps through the gate and flop), while both taps of a
+   carry are low and the fine stage idle for only about 570 ps after that
+   edge at 400 MHz. In an open-loop deck at the typical corner (slave tap
+   4 fine 1 to tap 3 fine 14) the select line fell 100 ps after tap 3
+   had risen and before tap 4 rose, so the fine stage's input rose only
+   as the selection changed, and the rising strobe edge came 183 ps late
+   (155 ps with the static flop of section 12.11). The window shrinks by
+   half the period change, to about 260 ps at 533 MHz, so no register of
+   this form clocked from the strobe meets it. Carries of the slave code
+   come once in K master codes, and the row ``strobe_jitter`` reads the
+   dither in lock, where no carry fell in the runs of section 12.16. The
+   fix belongs to the register timing of segtap architecture, section 6:
+   a slave load within about 200 ps of the strobe's falling edge, or
+   a carry split into a select change while both taps are low and a
+   fine change while the stage is idle.
