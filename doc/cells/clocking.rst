@@ -222,16 +222,16 @@ column holds the larger value of the two frequencies.
 3.1 Design
 ~~~~~~~~~~
 
-The flop is a C2MOS master-slave pair with a local clock inverter, ten
-transistors in all (budget 12). The master is transparent while ``clk`` is
-low and the slave while it is high. In both clocked inverters the clocked
-devices sit next to the output, so a change of ``d`` while the master is
-closed does not couple onto the held node. While ``d`` equals ``q`` the
-slave only restores ``q`` at each edge, so ``q`` shows no runt, and a change
-of ``d`` made before the setup time moves ``q`` once, monotonically. While
-``clk`` is low ``q`` is held on its own capacitance. With ``d`` equal to
-``q`` the leakage of the slave pulls ``q`` towards its value, so only a
-change of ``d`` during a long clock-low time can disturb it.
+The flop is a C2MOS master-slave pair with a local clock inverter and a
+static output stage, fourteen transistors in all. The master is transparent
+while ``clk`` is low and the slave while it is high. In both clocked
+inverters the clocked devices sit next to the output, so a change of ``d``
+while the master is closed does not couple onto the held node. The slave
+drives an internal node ``s``, held between clock pulses by a weak keeper,
+and ``q`` is driven from the keeper's sense node by a static inverter. An
+earlier version drove ``q`` from the slave itself, so the mux and fine
+selects floated between the register's loads, once a logic cycle, and rode
+up to 80 mV on the fine stage's switching (failure notes, section 12.11).
 
 3.2 Ports and devices
 ~~~~~~~~~~~~~~~~~~~~~
@@ -249,8 +249,10 @@ vss    inout ground
 ====== ===== ==============================================================
 
 The master uses PMOS 0.6 and NMOS 0.3 um, the slave PMOS 1.2 and NMOS 0.6
-um for the 10 fF on ``q``, and the clock inverter PMOS 0.6 and NMOS 0.3 um.
-The clock pin draws the charge of 3.3 fF (``code_flop_clock_load.sp``, tt).
+um, the clock inverter PMOS 0.6 and NMOS 0.3 um, the keeper's sense
+inverter PMOS 0.3 and NMOS 0.15 um and the output inverter PMOS 1.2 and
+NMOS 0.6 um for the 10 fF on ``q``. The clock pin draws the charge of
+3.3 fF (``code_flop_clock_load.sp``, tt).
 
 3.3 Timing
 ~~~~~~~~~~
@@ -274,7 +276,11 @@ ff     120         110         45         106        -57        9
 ====== =========== =========== ========== ========== ========== ==========
 
 Rise and fall name the edge of ``q``. A negative hold means that ``d`` may
-already change before the edge.
+already change before the edge. The table and section 3.4 were measured on
+the flop without its output stage and have not been run again. The stage
+adds two inverter delays to clock-to-q. In the analog top at the slow
+corner the register took 580 ps from its clock input, through the clock
+gate, to the fine bits (open-loop deck, 2026-12-21).
 
 3.4 Runts and retention
 ~~~~~~~~~~~~~~~~~~~~~~~
