@@ -41,10 +41,10 @@ fine-stage difference of the two paths), ``delta_b`` the fine step and
 their own tables. The model keeps all 16 master taps as delayed copies of
 the gated clock, so a code change while an edge is in the line acts as in
 the mux. The slave path is the same table at the slave's selected tap and
-code and gives the strobe, whose edges clock the two code registers as in
-the analog top (load on the second strobe edge after the first that sees
-``clk_logic`` high, the master on the rising and the slave on the falling
-edge).
+code and gives the strobe. The code registers are clocked as in the analog
+top and load on the second edge after the first that sees ``clk_logic``
+high, the master on the rising edge of ``fb`` and the slave on the falling
+edge of the strobe.
 
 A band or mode change moves every delay as a first-order step. With
 ``tau_b`` standing for any tabled delay,
@@ -197,9 +197,11 @@ falling ``clk_logic``. Short runs up to just past the set-up give the
 hand-over of each of the divider's four phases, and the phase nearest the
 transistor run's hand-over is run in full. The master path is trimmed so
 that the preset lies the same phase error from the lock point as on
-transistors. Settle is the
-time to the first ``fb`` edge after which the error stays within two fine
-steps to the end, with four edges after it.
+transistors. Settle is the time from the model's own hand-over to the
+first ``fb`` edge after which the error stays within two fine steps to the
+end, with four edges after it. The loop bench reads its transistor run the
+same way from its hand-over, which comes after 10 ns in which the bias
+settles under the switching lines.
 
 Only the preset band's line, the detector offset and the divider delay are
 measured for this run. The band never changes in it, so the band-step deck
