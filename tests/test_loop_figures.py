@@ -249,3 +249,33 @@ def test_a_garbled_waveform_file_fails(tmp_path):
     path.write_text(" ".join(loop.PROBES) + "\n" + " ".join(["1e-9"] * (len(loop.PROBES) - 1)) + " x\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, loop.PROBES)
+
+
+# ---------------------------------------------------------------- register presets
+
+FLOP = ".subckt code_flop d clk q vdd vss\nXMP5 s clkb s1 vdd\nXMP6 hold s vdd vdd\nXMP3 m clk m1 vdd\n.ends\n"
+
+
+def register_codes(master, slave):
+    bits = {f"m_code{bit}": master >> bit & 1 for bit in range(9)}
+    bits.update({f"s_code{bit}": slave >> bit & 1 for bit in range(9)})
+    return bits
+
+
+def test_register_presets_load_output_and_slave_node_at_the_code(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLOP)
+    text = loop.register_presets({"netlist": str(netlist), "vdd": VDD}, register_codes(0x1A5, 0x04A))
+    assert ".ic v(xdut.msel3)=1.2" in text and ".ic v(xdut.mfine1)=0.0" in text
+    assert ".ic v(xdut.xmaster_register.xb8.s)=1.2" in text
+    assert ".ic v(xdut.xmaster_register.xb8.hold)=0.0" in text
+    assert ".ic v(xdut.xslave_register.xb1.s)=1.2" in text
+    assert ".ic v(xdut.xslave_register.xb0.m)=1.2" in text
+    assert text.count(".ic") == 2 * 9 * 4
+
+
+def test_register_presets_need_the_slave_node(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FLOP.replace(" s ", " q "))
+    with pytest.raises(BenchError):
+        loop.register_presets({"netlist": str(netlist), "vdd": VDD}, register_codes(0, 0))
