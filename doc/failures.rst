@@ -354,6 +354,53 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    benches now load the bias with the cells and fine stages of the analog
    top.
 
+7.12 The strobe's supply slope at the slow corner is mostly the paths' own (open)
+   The bias lines were taken out of the question first. Scratch decks
+   (2026-12-21) ran the ripple bench's cut paths with the bias replaced by
+   ideal lines, at the lock codes of the ``ripple`` bench at each corner, and
+   gave ``vdd - vp`` and ``vn`` a set supply coefficient: zero (lines held),
+   the bias's own (from the bench's small-signal run) or a negative one. The
+   quasi-static slope of ``dqs_out`` against ``clk_out`` is listed in the
+   following table in ps/mV, rising edge then falling edge.
+
+   ====== ==== ============= ========================== ============= =============
+   Corner Band Lines held    Bias's own coefficient     -0.1 V/V      -0.3 V/V
+   ====== ==== ============= ========================== ============= =============
+   ss     1    -0.78/-0.81   -0.86/-0.90 (0.080/0.119)  not run       -0.55/-0.56
+   tt     4    -0.26/-0.24   -0.39/-0.42 (0.038/0.054)  +0.06/+0.12   +0.72/+0.84
+   ff     5    -0.03/+0.03   -0.17/-0.22 (0.031/0.043)  +0.44/+0.51   +1.37/+1.48
+   ====== ==== ============= ========================== ============= =============
+
+   The bias's own coefficients (``vdd - vp`` then ``vn``, V/V) are in
+   parentheses. At ss the bias lines carry a tenth of the slope. Every
+   block of both paths, the gates and buffers included, runs 0.13 to
+   0.17 %/mV faster with supply when its starving gates are held, because
+   at ss band 1 the cells' switches and tap loads set most of the delay, as
+   the line bench found at band 0 (section 7.11). The same decks give the
+   slope's sensitivity to both lines together: 0.8 ps/mV per V/V at ss, 3.2
+   at tt and 4.7 at ff, so a coefficient that turns ss around turns ff over.
+
+   Three bias targets were run with the lines following the supply at once
+   (ideal, 30 mV pk-pk at 100 MHz and the pair of extremes, same decks):
+
+   ============================================ ======= ======= =======
+   Lines                                        ss      tt      ff
+   ============================================ ======= ======= =======
+   bias as drawn (``ripple`` bench)             28.8 ps 17.5 ps 11.1 ps
+   attempt 1: held                              27.0 ps 15.3 ps 9.5 ps
+   attempt 2: -0.1 V/V                          25.8 ps 15.3 ps 18.7 ps
+   attempt 3: -0.3 V/V at ss, -0.2 V/V tt, ff   23.9 ps 21.6 ps 31.2 ps
+   ============================================ ======= ======= =======
+
+   Attempt 1 is the best that a cascoded DAC and a ``vn`` diode fed at a
+   matched drain voltage could give, and it misses at ss. Attempt 3 meets
+   ss and misses ff. No single supply coefficient of the lines meets 25 ps
+   at ss and ff together (ss needs about -0.15 V/V or less, ff about
+   -0.13 V/V or more), so the bias was left as drawn. The fix lies in the
+   paths: cells whose delay follows the starving current at ss band 1 as it
+   does at tt and ff (stronger switches), after which holding the lines
+   (attempt 1) would leave little.
+
 8 Signal paths, second cut
 ==========================
 
