@@ -113,10 +113,14 @@ def stages(paths_text, slave_tap):
     return found
 
 
-def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, lines_nets, inner=()):
+def ripple_deck(setting, paths_text, ports, slave_outputs, lock, points, lines_nets, inner=()):
     """The copies side by side. Each copy's bias is preset from a lone bias's operating point
-    at the copy's starting supply (.ic, points by copy), and every other node is guessed from
-    the small-signal run's operating point (.nodeset)."""
+    at the copy's starting supply (.ic, points by copy).
+
+    No other node is guessed. At ss the guesses from the small-signal run's operating point,
+    and even the copies' own converged voltages, sent the operating point into gmin stepping
+    at a cost of 56 CPU s, against 13 s without them.
+    """
     vdd = setting["vdd"]
     stop, crest = timing(lock)
     starts = {copy: supply(setting, copy, crest) for copy in COPIES}
@@ -137,11 +141,6 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, 
                   f"cclk_{copy} clk_out_{copy} 0 {OUTPUT_LOAD}"]
         preset = {lines_nets.get(node, node): volts for node, volts in points[copy].items()}
         lines += [f".ic v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(preset.items())]
-        inner_nodes, outer_nodes = guess
-        lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(inner_nodes.items())
-                  if node not in preset]
-        lines += [f".nodeset v({node.format(copy=copy)})={volts:.6g}" for node, volts in sorted(outer_nodes.items())
-                  if ("{copy}" in node or copy == COPIES[0]) and not node.startswith(("vdd_", "clk_in_"))]
         probes += [f"v(clk_in_{copy})", f"v(dqs_out_{copy})", f"v(clk_out_{copy})"]
         if copy in ("high", "low"):
             probes += [f"v(x{copy}.{net})" for net in inner]
@@ -171,32 +170,12 @@ def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp):
     lines += [f".nodeset v(xclean.{node})={volts:.6g}" for node, volts in sorted(bias.items())]
     lines += [".option klu",
               ".control",
-              "op",
-              "print all > paths_op.txt",
               f"ac dec 1 1e3 {QUASI_STATIC:g}",
               "let starve_p = 1 - v(xclean.%s)" % vp,
               "let starve_n = v(xclean.%s)" % vn,
               "wrdata bias_ac.txt starve_p starve_n",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def operating_point(folder):
-    """Node voltages of the small-signal run at the nominal supply: inside its one copy (by
-    their name in the copy), the copy's own nets (with {copy} for the copy's suffix), and the
-    nets that every copy shares."""
-    inner, outer = {}, {}
-    for line in (folder / "paths_op.txt").read_text().splitlines():
-        words = line.split()
-        if len(words) != 3 or words[1] != "=" or "#" in words[0]:
-            continue
-        if words[0].startswith("xclean."):
-            inner[words[0][len("xclean."):]] = float(words[2])
-        else:
-            outer[words[0].replace("_clean", "_{copy}")] = float(words[2])
-    if not inner or not outer:
-        raise BenchError("the small-signal run printed no operating point")
-    return inner, outer
 
 
 def bias_lag(folder):
@@ -305,7 +284,7 @@ def main():
         blocks = stages(paths_text, lock["slave_tap"])
         inner = sorted({net for _, start, stop in blocks for net in (start, stop)} - {"clk_in", "dqs_out", "clk_out"})
         text, names = ripple_deck(setting, paths_text, ports, slave_outputs, lock,
-                                  operating_point(setting["dir"]), points, {"vn": vn, "vp": vp}, inner)
+                                  points, {"vn": vn, "vp": vp}, inner)
         before = cpu_seconds(started)
         run_ngspice(setting["dir"], "ripple.sp", text)
         copies = cpu_seconds(started) - before

@@ -386,9 +386,12 @@ conductance of both mirrors adds current. The strongly starved cell slows
 with supply at a fixed current, so the two partly cancel, but the current
 wins: a line at ss, band 0, 533 MHz, runs 148.3, 141.2 and 134.9 ps a cell
 at 1.11, 1.14 and 1.17 V (hand run of the drift deck with the DAC output
-4% above the drawn one, 2026-12-21), which is -0.22 ps/mV a cell. Over the
-three or four cells between the slave and the replica that is about -0.7
-to -0.9 ps/mV, above the 0.6 ps/mV that the ripple row needs (section 5).
+4% above the drawn one, 2026-12-21), which is -0.22 ps/mV a cell. Most of
+that is the cell's own, not the current's. With ``vdd - vp`` and ``vn``
+held, the strobe's slope against ``clk_out`` at ss is still -0.78 ps/mV
+rising and -0.81 ps/mV falling, against -0.86 and -0.90 ps/mV with the bias
+as drawn, because at ss band 1 the cells' switches set most of the delay
+(section 2.4 of the analog top document).
 
 4.6 Headroom and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -450,7 +453,11 @@ The following items are known and not closed.
   diode.
 * Supply. The band current rises 60 to 90 %/V, so the cell delay falls
   with supply. A cascode on MD5 and MO2 would hold it, but it has no
-  headroom at band 0 on the slow corner, where ``vp`` sits at 0.31 V.
+  headroom at band 0 on the slow corner, where ``vp`` sits at 0.31 V. Held
+  lines would still leave 27.0 ps at ss against the 25 ps of the ripple
+  row, and no supply coefficient of the lines meets ss and ff together
+  (section 7.12 of *segtap design failures*), so the remaining fix lies
+  in the cells.
 * Power. The bias takes 0.235 mW at tt on band 4, the band that
   400 MHz selects, against about 0.2 mW, because both diodes carry a cell
   stage's current so that a band step settles within the logic's wait.

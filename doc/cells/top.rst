@@ -85,8 +85,9 @@ beside them. The extremes also give each block's quasi-static slope.
 The run ends half a nanosecond after the third falling strobe edge, placed
 from the replica's first edge in the band search. Each copy's bias starts
 from the operating point of a lone bias at that copy's starting supply
-(.ic), and every other node is guessed from the operating point of the
-small-signal run (.nodeset). The maximum step is 20 ps.
+(.ic), and no other node is guessed, because guesses from the small-signal
+run sent the copies' operating point into a slow gmin stepping at ss. The
+maximum step is 20 ps.
 
 2.2 Results
 ~~~~~~~~~~~
@@ -141,6 +142,32 @@ clk buffer       -0.45/-0.52 -0.71/-0.79 -0.26/-0.32
 The strobe side less the replica side is about -0.5 ps/mV at tt and
 -0.9 ps/mV at ss, nearly all from the tap mux and fine stage at the slave's
 code against the replica's fine stage at code 0.
+
+2.4 Share of the bias lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Scratch decks of the bench's cut paths, with the bias replaced by ideal
+lines at the bench's lock codes (2026-12-21), split the quasi-static slope
+of ``dqs_out`` against ``clk_out`` into the paths' own part (``vdd - vp`` and
+``vn`` held) and the part that the bias lines add. The slopes and the
+sensitivity of the slope to both lines moving together are listed in the
+following table, rising edge then falling edge.
+
+====== ============= ============= =================
+Corner Lines held    Bias as drawn Line sensitivity
+       (ps/mV)       (ps/mV)       (ps/mV per V/V)
+====== ============= ============= =================
+ss     -0.78/-0.81   -0.86/-0.90   0.8
+tt     -0.26/-0.24   -0.39/-0.42   3.2
+ff     -0.03/+0.03   -0.17/-0.22   4.7
+====== ============= ============= =================
+
+At ss the paths' own slope holds nine tenths of the figure, and even held
+lines leave 27.0 ps at 100 MHz. A bias whose lines fall with supply far
+enough to meet ss (about -0.15 V/V) puts ff beyond 25 ps, because the ff
+cells follow the starving current six times as strongly. The bias was
+therefore left as drawn. Section 7.12 of *segtap design failures* lists
+the targets that were run.
 
 3 Power
 -------
