@@ -113,13 +113,14 @@ def stages(paths_text, slave_tap):
     return found
 
 
-def ripple_deck(setting, paths_text, ports, slave_outputs, lock, points, lines_nets, inner=()):
+def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, lines_nets, inner=()):
     """The copies side by side. Each copy's bias is preset from a lone bias's operating point
-    at the copy's starting supply (.ic, points by copy).
+    at the copy's starting supply (.ic, points by copy), and every other node is guessed from
+    the small-signal run's operating point (.nodeset) where guess holds it.
 
-    No other node is guessed. At ss the guesses from the small-signal run's operating point,
-    and even the copies' own converged voltages, sent the operating point into gmin stepping
-    at a cost of 56 CPU s, against 13 s without them.
+    Without a guess (None) the copies start from no node voltages at all. Where the direct
+    attempt fails anyway (ss), guesses made each stepping iteration dearer: 56 CPU s with
+    them against 13 s without.
     """
     vdd = setting["vdd"]
     stop, crest = timing(lock)
@@ -141,6 +142,12 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, points, lines_n
                   f"cclk_{copy} clk_out_{copy} 0 {OUTPUT_LOAD}"]
         preset = {lines_nets.get(node, node): volts for node, volts in points[copy].items()}
         lines += [f".ic v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(preset.items())]
+        if guess is not None:
+            inner_nodes, outer_nodes = guess
+            lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(inner_nodes.items())
+                      if node not in preset]
+            lines += [f".nodeset v({node.format(copy=copy)})={volts:.6g}" for node, volts in sorted(outer_nodes.items())
+                      if ("{copy}" in node or copy == COPIES[0]) and not node.startswith(("vdd_", "clk_in_"))]
         probes += [f"v(clk_in_{copy})", f"v(dqs_out_{copy})", f"v(clk_out_{copy})"]
         if copy in ("high", "low"):
             probes += [f"v(x{copy}.{net})" for net in inner]
@@ -154,8 +161,9 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, points, lines_n
     return "\n".join(lines) + "\n", ["time"] + probes
 
 
-def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp):
-    """Small-signal transfer from the supply to both bias lines, with the paths as their load."""
+def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp, guessing):
+    """Small-signal transfer from the supply to both bias lines, with the paths as their load,
+    and its operating point for the copies' guesses where guessing."""
     lines = [f"segtap bias lines against the supply", includes(setting), paths_text,
              f"vlogic logic_supply 0 {setting['vdd']}",
              "xlogic_high logic_high logic_supply 0 sg13g2_tiehi",
@@ -169,13 +177,33 @@ def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp):
              f"cclk clk_out_clean 0 {OUTPUT_LOAD}"]
     lines += [f".nodeset v(xclean.{node})={volts:.6g}" for node, volts in sorted(bias.items())]
     lines += [".option klu",
-              ".control",
-              f"ac dec 1 1e3 {QUASI_STATIC:g}",
+              ".control"]
+    if guessing:
+        lines += ["op", "print all > paths_op.txt"]
+    lines += [f"ac dec 1 1e3 {QUASI_STATIC:g}",
               "let starve_p = 1 - v(xclean.%s)" % vp,
               "let starve_n = v(xclean.%s)" % vn,
               "wrdata bias_ac.txt starve_p starve_n",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def operating_point(folder):
+    """Node voltages of the small-signal run at the nominal supply: inside its one copy (by
+    their name in the copy), the copy's own nets (with {copy} for the copy's suffix), and the
+    nets that every copy shares."""
+    inner, outer = {}, {}
+    for line in (folder / "paths_op.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or "#" in words[0]:
+            continue
+        if words[0].startswith("xclean."):
+            inner[words[0][len("xclean."):]] = float(words[2])
+        else:
+            outer[words[0].replace("_clean", "_{copy}")] = float(words[2])
+    if not inner or not outer:
+        raise BenchError("the small-signal run printed no operating point")
+    return inner, outer
 
 
 def bias_lag(folder):
@@ -276,7 +304,10 @@ def main():
         points, _ = ripple_bias.lone_bias(setting, lock["band"], cases)
         bias = {({"vn": vn, "vp": vp}.get(node, node)): volts for node, volts in points["nominal"].items()}
 
-        run_ngspice(setting["dir"], "bias_ac.sp", bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp))
+        # Guesses pay only where the operating point converges without stepping.
+        guessing = ripple_bias.direct_start(setting, lock["band"], points["nominal"])
+        run_ngspice(setting["dir"], "bias_ac.sp",
+                    bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp, guessing))
         # The supply's extremes stand for 1 MHz only where the bias lines follow 1 MHz.
         lines = bias_lag(setting["dir"])
         small_signal = cpu_seconds(started) - searched
@@ -284,6 +315,7 @@ def main():
         blocks = stages(paths_text, lock["slave_tap"])
         inner = sorted({net for _, start, stop in blocks for net in (start, stop)} - {"clk_in", "dqs_out", "clk_out"})
         text, names = ripple_deck(setting, paths_text, ports, slave_outputs, lock,
+                                  operating_point(setting["dir"]) if guessing else None,
                                   points, {"vn": vn, "vp": vp}, inner)
         before = cpu_seconds(started)
         run_ngspice(setting["dir"], "ripple.sp", text)
@@ -311,6 +343,7 @@ def main():
         print(measure.figure_line(f"{name}_per_v", still))
         print(measure.figure_line(f"{name}_1mhz_in_phase_pct", 100 * in_phase / still))
         print(measure.figure_line(f"{name}_1mhz_whole_pct", 100 * whole / still))
+    print(measure.figure_line("guessed", int(guessing)))
     print(measure.figure_line("cpu_search_s", searched))
     print(measure.figure_line("cpu_bias_s", small_signal))
     print(measure.figure_line("cpu_copies_s", copies))

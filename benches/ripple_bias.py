@@ -37,3 +37,26 @@ def lone_bias(setting, band, cases):
             or set(power) != set(cases):
         raise BenchError("the lone biases' operating point lacks nodes or supply currents")
     return points, power
+
+
+def direct_start(setting, band, point):
+    """True where a lone bias preset by .ic at the nominal supply starts a transient without
+    gmin or source stepping.
+
+    At ss its rppd models stop the direct attempt (singular matrix on m2), and the copies'
+    operating point then steps whatever it is given; there, node guesses only make every
+    stepping iteration dearer.
+    """
+    bits = ["vdd_lone" if band >> bit & 1 else "0" for bit in range(3)]
+    lines = ["segtap lone bias, direct start", includes(setting),
+             f"vdd_lone vdd_lone 0 {setting['vdd']}",
+             f"xlone {' '.join(bits)} vdd_lone vn_lone vp_lone vdd_lone 0 bias"]
+    for node, volts in sorted(point.items()):
+        net = f"{node}_lone" if node in ("vn", "vp") else "xlone." + node[len("xbias."):]
+        lines.append(f".ic v({net})={volts:.6g}")
+    lines += [".option klu gminsteps=0 srcsteps=0", ".control", "tran 1p 2p", ".endc", ".end"]
+    try:
+        run_ngspice(setting["dir"], "direct_start.sp", "\n".join(lines) + "\n")
+    except BenchError:
+        return False
+    return True

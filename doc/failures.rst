@@ -591,6 +591,27 @@ while both were built on the first cut and rerun on the second.
    V/V. Not fixed in this cut: the slopes of each block are in the analog top
    document, and the bias's supply rejection is the lever.
 
+9.13 Node guesses made the copies' operating point four times dearer at ss
+   Cause: at ss the copies' operating point fails its direct attempt
+   whatever the starting voltages, and gmin stepping with ``.nodeset`` in
+   place costs several times as much an iteration as without. Hand runs of
+   the bench's ss deck (2026-12-21, figures equal to the last digit in
+   every run) took 350 iterations and 56 CPU s with the guesses of the
+   small-signal run, the same with the copies' own converged voltages as
+   guesses, and 247 iterations and 13 s without guesses. At tt and ff the
+   guesses let the direct attempt converge in 8 and 15 iterations, against
+   437 and 345 iterations of gmin stepping without them. A lone bias preset
+   by ``.ic`` shows the same split: its transient starts without stepping
+   at tt and ff and fails at ss (singular matrix on ``m2``, a NaN in the
+   rppd models' temperature limiting). Fix: a lone-bias start of that kind
+   decides whether the copies get the guesses, and the small-signal run
+   computes its operating point twice only where they do. Tried and
+   dropped, at ss: ``noopiter`` with the guesses (249 iterations, 21 s),
+   ``itl1=25`` (no change), ``rshunt`` of 1 Tohm (346 iterations),
+   ``gminfactor=100`` (498 iterations), guesses on the nodes at a rail only
+   (350 iterations) and source stepping (102 iterations at ss, but 440 at
+   tt).
+
 10 Behavioural model
 ====================
 

@@ -85,9 +85,11 @@ beside them. The extremes also give each block's quasi-static slope.
 The run ends half a nanosecond after the third falling strobe edge, placed
 from the replica's first edge in the band search. Each copy's bias starts
 from the operating point of a lone bias at that copy's starting supply
-(.ic), and no other node is guessed, because guesses from the small-signal
-run sent the copies' operating point into a slow gmin stepping at ss. The
-maximum step is 20 ps.
+(.ic). Every other node is guessed from the operating point of the
+small-signal run (.nodeset) only where a lone bias, preset in the same way,
+starts a transient without gmin or source stepping (``guessed`` = 1). At ss
+it does not, the copies' operating point steps whatever it is given, and
+there the guesses made each iteration dearer. The maximum step is 20 ps.
 
 2.2 Results
 ~~~~~~~~~~~
