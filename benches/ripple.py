@@ -193,7 +193,11 @@ def operating_point(folder):
     their name in the copy), the copy's own nets (with {copy} for the copy's suffix), and the
     nets that every copy shares."""
     inner, outer = {}, {}
-    for line in (folder / "paths_op.txt").read_text().splitlines():
+    try:
+        text = (folder / "paths_op.txt").read_text()
+    except OSError as error:
+        raise BenchError(f"the small-signal run left no operating point: {error}") from None
+    for line in text.splitlines():
         words = line.split()
         if len(words) != 3 or words[1] != "=" or "#" in words[0]:
             continue

@@ -164,3 +164,27 @@ def test_delays_fail_when_the_stop_leads():
     _, stop = square_wave([0.1e-9, 2.6e-9])
     with pytest.raises(measure.MeasureError):
         ripple_figures.delays(time, start, stop, 1.2, "rise")
+
+
+# ---------------------------------------------------------------- guesses
+
+def test_operating_point_splits_the_copy_from_its_nets(tmp_path):
+    from benches import ripple
+    (tmp_path / "paths_op.txt").write_text(
+        "xclean.xbias.pg = 6.5e-01\n"
+        "dqs_out_clean = 1.0e-03\n"
+        "logic_high = 1.2\n"
+        "n.xclean.xref_line.xm1.nsg13_lv_nmos#noi = 0.4\n"
+        "vdd_clean#branch = -1e-3\n")
+    inner, outer = ripple.operating_point(tmp_path)
+    assert inner == {"xbias.pg": 0.65}
+    assert outer == {"dqs_out_{copy}": 1.0e-3, "logic_high": 1.2}
+
+
+def test_operating_point_fails_on_a_missing_or_empty_print(tmp_path):
+    from benches import ripple
+    with pytest.raises(ripple.BenchError):
+        ripple.operating_point(tmp_path)
+    (tmp_path / "paths_op.txt").write_text("no operating point here\n")
+    with pytest.raises(ripple.BenchError):
+        ripple.operating_point(tmp_path)
