@@ -104,9 +104,9 @@ in-phase change at 1 MHz.
 Corner Band Master Slave 1 MHz 10 MHz 30 MHz 100 MHz clk_in  In phase CPU
                          (ps)  (ps)   (ps)   (ps)    (ps)    (%)      (s)
 ====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
-tt     4    14/5   3/8   13.6  13.7   14.1   17.5    70.5    2.1      107
-ss     1    15/4   3/10  27.2  27.3   27.2   28.8    114.5   4.7      200
-ff     5    15/0   3/10  7.7   7.8    7.9    11.1    43.0    0.8      143
+tt     4    14/5   3/8   13.6  13.7   14.1   17.5    70.5    2.1      106
+ss     1    15/4   3/10  27.2  27.3   27.2   28.8    114.5   4.7      124
+ff     5    15/0   3/10  7.7   7.8    7.9    11.1    43.0    0.8      114
 ====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
 
 ``added_jitter_pp_ps`` is 17.5 ps at tt and 11.1 ps at ff, within the 25 ps
@@ -116,8 +116,9 @@ bias lines follow the supply by 0.04 to 0.12 V/V, and the strobe path holds
 three cells and the slave's fine steps more starved delay than the replica
 path. The swing against ``clk_in`` is three to four times larger and cancels
 in ``clk_out``. The CPU time misses its 120 s at ss, where the operating
-point of the five copies takes gmin stepping, and at ff, where the search and
-the copies ran slower on a loaded machine than in an earlier ff run (99 s).
+point of the five copies takes gmin stepping. All three runs shared the
+machine at a load average of 7 to 8 on 8 cores, which moves the CPU time of
+the band search alone between 21 and 34 s.
 
 2.3 Block slopes
 ~~~~~~~~~~~~~~~~
@@ -244,7 +245,9 @@ power-on reset                                0.000    0.0
 Every figure above is a schematic figure of ``signoff sim
 signoff/segtap.toml ripple --corner <corner>`` and ``... power --corner
 <corner>`` on 2026-12-21, on the second-cut leaves of branches core
-(3bf9cba) and path (79f0c8f) merged into branch benches. No run was made
+(3bf9cba) and path (79f0c8f). The ripple runs were repeated on branch psrr
+(from main at 97cfa72) with the same figures, and their CPU times are in
+the table of section 2.2. No run was made
 with extracted parasitics. The rows that gate these figures are
 ``supply_jitter`` (25 ps at every corner), ``power`` (2.4 mW at tt),
 ``power_asleep`` (1.6 mW at tt, stretch) and the project's own
