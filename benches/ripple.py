@@ -151,7 +151,8 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, 
         probes += [f"v(clk_in_{copy})", f"v(dqs_out_{copy})", f"v(clk_out_{copy})"]
         if copy in ("high", "low"):
             probes += [f"v(x{copy}.{net})" for net in inner]
-    lines += [".option klu",
+    # Without guesses, source stepping took 102 iterations at ss against 247 of gmin stepping.
+    lines += [".option klu" + (" gminsteps=0" if guess is None else ""),
               ".control",
               f"tran 1p {stop:.4e} 0 {MAX_STEP}",
               "set wr_singlescale", "set wr_vecnames",
