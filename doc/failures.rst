@@ -604,13 +604,16 @@ while both were built on the first cut and rerun on the second.
    by ``.ic`` shows the same split: its transient starts without stepping
    at tt and ff and fails at ss (singular matrix on ``m2``, a NaN in the
    rppd models' temperature limiting). Fix: a lone-bias start of that kind
-   decides whether the copies get the guesses, and the small-signal run
-   computes its operating point twice only where they do. Tried and
-   dropped, at ss: ``noopiter`` with the guesses (249 iterations, 21 s),
-   ``itl1=25`` (no change), ``rshunt`` of 1 Tohm (346 iterations),
-   ``gminfactor=100`` (498 iterations), guesses on the nodes at a rail only
-   (350 iterations) and source stepping (102 iterations at ss, but 440 at
-   tt).
+   decides whether the copies get the guesses (tt, ff), and where they do
+   not (ss) the copies start by source stepping, which took 102 iterations
+   against 247 of gmin stepping. The small-signal run computes its
+   operating point twice only where the guesses are used. The bench then
+   took 105.6 s at ss, 105.7 s at tt and 114.2 s at ff (2026-12-21, load
+   average 7 to 8 on 8 cores). Tried and dropped, at ss: ``noopiter`` with
+   the guesses (249 iterations, 21 s), ``itl1=25`` (no change), ``rshunt``
+   of 1 Tohm (346 iterations), ``gminfactor=100`` (498 iterations) and
+   guesses on the nodes at a rail only (350 iterations); source stepping
+   from no guesses took 440 iterations at tt, so it serves ss alone.
 
 10 Behavioural model
 ====================

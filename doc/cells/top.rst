@@ -89,7 +89,8 @@ from the operating point of a lone bias at that copy's starting supply
 small-signal run (.nodeset) only where a lone bias, preset in the same way,
 starts a transient without gmin or source stepping (``guessed`` = 1). At ss
 it does not, the copies' operating point steps whatever it is given, and
-there the guesses made each iteration dearer. The maximum step is 20 ps.
+there the guesses made each iteration dearer, so the copies start by source
+stepping from no guesses. The maximum step is 20 ps.
 
 2.2 Results
 ~~~~~~~~~~~
@@ -105,7 +106,7 @@ Corner Band Master Slave 1 MHz 10 MHz 30 MHz 100 MHz clk_in  In phase CPU
                          (ps)  (ps)   (ps)   (ps)    (ps)    (%)      (s)
 ====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
 tt     4    14/5   3/8   13.6  13.7   14.1   17.5    70.5    2.1      106
-ss     1    15/4   3/10  27.2  27.3   27.2   28.8    114.5   4.7      124
+ss     1    15/4   3/10  27.2  27.3   27.2   28.8    114.5   4.7      106
 ff     5    15/0   3/10  7.7   7.8    7.9    11.1    43.0    0.8      114
 ====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
 
@@ -115,10 +116,10 @@ ripple's frequency, so it is the supply sensitivity of the paths at DC: the
 bias lines follow the supply by 0.04 to 0.12 V/V, and the strobe path holds
 three cells and the slave's fine steps more starved delay than the replica
 path. The swing against ``clk_in`` is three to four times larger and cancels
-in ``clk_out``. The CPU time misses its 120 s at ss, where the operating
-point of the five copies takes gmin stepping. All three runs shared the
-machine at a load average of 7 to 8 on 8 cores, which moves the CPU time of
-the band search alone between 21 and 34 s.
+in ``clk_out``. The CPU time meets its 120 s at every corner with little
+margin. All three runs shared the machine at a load average of 7 to 8 on
+8 cores, which moves the CPU time of the band search alone between 21 and
+34 s.
 
 2.3 Block slopes
 ~~~~~~~~~~~~~~~~
