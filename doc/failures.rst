@@ -390,16 +390,25 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    attempt 1: held                              27.0 ps 15.3 ps 9.5 ps
    attempt 2: -0.1 V/V                          25.8 ps 15.3 ps 18.7 ps
    attempt 3: -0.3 V/V at ss, -0.2 V/V tt, ff   23.9 ps 21.6 ps 31.2 ps
+   attempt 4: -2 times the bias's own           24.7 ps 15.3 ps 14.0 ps
+   attempt 5: -3 times the bias's own           24.0 ps 18.0 ps 18.9 ps
    ============================================ ======= ======= =======
 
    Attempt 1 is the best that a cascoded DAC and a ``vn`` diode fed at a
    matched drain voltage could give, and it misses at ss. Attempt 3 meets
    ss and misses ff. No single supply coefficient of the lines meets 25 ps
    at ss and ff together (ss needs about -0.15 V/V or less, ff about
-   -0.13 V/V or more), so the bias was left as drawn. The fix lies in the
-   paths: cells whose delay follows the starving current at ss band 1 as it
-   does at tt and ff (stronger switches), after which holding the lines
-   (attempt 1) would leave little.
+   -0.13 V/V or more). Attempts 4 and 5 scale each corner's coefficient
+   with the bias's own (0.080/0.119 V/V at ss, 0.038/0.054 at tt,
+   0.031/0.043 at ff), which is largest where the mirrors' output
+   conductance is, and meet all three corners, ss with 0.3 and 1.0 ps of
+   margin. A circuit for them, a current proportional to the DAC mirrors'
+   own drain-voltage term subtracted two to three times over, was not built
+   in this cut, because the band tables, the line bench and the loop's
+   preset would all have to be run again on it, so the bias was left as
+   drawn. The other fix lies in the paths: cells whose delay follows the
+   starving current at ss band 1 as it does at tt and ff (stronger
+   switches), after which holding the lines (attempt 1) would leave little.
 
 8 Signal paths, second cut
 ==========================

@@ -167,11 +167,13 @@ ff     -0.03/+0.03   -0.17/-0.22   4.7
 ====== ============= ============= =================
 
 At ss the paths' own slope holds nine tenths of the figure, and even held
-lines leave 27.0 ps at 100 MHz. A bias whose lines fall with supply far
-enough to meet ss (about -0.15 V/V) puts ff beyond 25 ps, because the ff
-cells follow the starving current six times as strongly. The bias was
-therefore left as drawn. Section 7.12 of *segtap design failures* lists
-the targets that were run.
+lines leave 27.0 ps at 100 MHz. A bias whose lines fall with supply by the
+same amount at every corner and far enough to meet ss (about -0.15 V/V)
+puts ff beyond 25 ps, because the ff cells follow the starving current six
+times as strongly. Lines that fall by two to three times the bias's own
+coefficient at each corner meet all three in ideal decks (ss 24.7 and
+24.0 ps). The bias was left as drawn in this cut. Section 7.12 of *segtap
+design failures* lists the targets that were run.
 
 3 Power
 -------
