@@ -43,7 +43,7 @@ def direct_start(setting, band, point):
     """True where a lone bias preset by .ic at the nominal supply starts a transient without
     gmin or source stepping.
 
-    At ss its rppd models stop the direct attempt (singular matrix on m2), and the copies'
+    At ss its npn13G2 stops the direct attempt (singular matrix on m2), and the copies'
     operating point then steps whatever it is given; there, node guesses only make every
     stepping iteration dearer.
     """

@@ -611,8 +611,8 @@ while both were built on the first cut and rerun on the second.
    guesses let the direct attempt converge in 8 and 15 iterations, against
    437 and 345 iterations of gmin stepping without them. A lone bias preset
    by ``.ic`` shows the same split: its transient starts without stepping
-   at tt and ff and fails at ss (singular matrix on ``m2``, a NaN in the
-   rppd models' temperature limiting). Fix: a lone-bias start of that kind
+   at tt and ff and fails at ss (a NaN in the npn13G2's temperature
+   limiting, then a singular matrix on ``m2``). Fix: a lone-bias start of that kind
    decides whether the copies get the guesses (tt, ff), and where they do
    not (ss) the copies start by source stepping, which took 102 iterations
    against 247 of gmin stepping. The small-signal run computes its
