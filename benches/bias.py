@@ -3,7 +3,6 @@
 # bias.py    Power-up, band table and band steps of the bias
 # ------------------------------------------------------------------
 
-import resource
 import sys
 from pathlib import Path
 
@@ -15,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 from benches import measure  # noqa: E402
 from benches.bias_measure import band_steps, period_average, settle_time, wait_cycles  # noqa: E402
 from benches.bias_load import LOGIC_CYCLE, band_sources, bias_load, line_with_taps, probes  # noqa: E402
-from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
-                                run_ngspice)
+from benches.spicebench import (BenchError, bias_block, bias_operating_point, bench_main, clock_source,  # noqa: E402
+                                environment, includes, presets, run_ngspice, transient)
 
 # ---------------------------------------------------------------- stimulus
 
@@ -44,13 +43,7 @@ emode mode 0 vdd 0 1
 xbias band0 band1 band2 mode vn vp vdd 0 bias
 {bias_load(full=True)}
 {probes("vdd", vdd / 2)}
-.control
-tran 0.2n {end} 0 1n
-set wr_singlescale
-set wr_vecnames
-wrdata power_up.txt i(vprobe_n) i(vprobe_p) v(vdd)
-.endc
-.end
+{transient(0.2e-9, end, 1e-9, "power_up.txt", ["i(vprobe_n)", "i(vprobe_p)", "v(vdd)"])}
 """
     run_ngspice(setting["dir"], "bias_power_up.sp", text)
     wave = measure.read_wrdata(setting["dir"] / "power_up.txt", ["time", "i(vprobe_n)", "i(vprobe_p)"])
@@ -64,6 +57,13 @@ wrdata power_up.txt i(vprobe_n) i(vprobe_p) v(vdd)
 
 # ---------------------------------------------------------------- band table
 
+def supply_alters(band, supply):
+    """Supply, probe drains and the band and mode inputs moved together to one supply."""
+    return [f"alter vdd dc = {supply}", f"alter vdd_probe dc = {supply}", f"alter vprobe_p dc = {supply / 2}",
+            f"alter vprobe_n dc = {supply / 2}", *band_sources(band, supply, alter=True),
+            f"alter vmode dc = {supply}"]
+
+
 def band_table(setting):
     vdd = setting["vdd"]
     lines = []
@@ -72,18 +72,14 @@ def band_table(setting):
                   f"echo BAND {band} $&i(vprobe_n) $&i(vprobe_p) $&i(vdd)"]
         if band in (0, 3, 7):
             for supply in (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP):
-                lines += [f"alter vdd dc = {supply}", f"alter vdd_probe dc = {supply}", f"alter vprobe_p dc = {supply / 2}",
-                          f"alter vprobe_n dc = {supply / 2}", "op",
+                lines += [*supply_alters(band, supply), "op",
                           f"echo SUPPLY {band} {supply} $&i(vprobe_n) $&i(vprobe_p)"]
-            lines += [f"alter vdd dc = {vdd}", f"alter vdd_probe dc = {vdd}", f"alter vprobe_p dc = {vdd / 2}",
-                      f"alter vprobe_n dc = {vdd / 2}"]
+            lines += supply_alters(band, vdd)
     control = "\n".join(lines)
     text = f"""segtap bias band table
 {includes(setting)}
 vdd vdd 0 {vdd}
-{chr(10).join(band_sources(0, vdd))}
-vmode mode 0 {vdd}
-xbias band0 band1 band2 mode vn vp vdd 0 bias
+{bias_block(vdd, 0)}
 {probes("vdd_probe", vdd / 2)}
 vdd_probe vdd_probe 0 {vdd}
 .control
@@ -116,8 +112,6 @@ vdd_probe vdd_probe 0 {vdd}
 def band_step(setting, before, after):
     """Settle time of one band step, from a preset at the first band, with one line switching."""
     vdd = setting["vdd"]
-    preset = bias_operating_point(setting, before)
-    presets = "\n".join(f".ic v({name})={value}" for name, value in preset.items())
     sources = []
     for bit in range(3):
         old, new = ((before >> bit) & 1) * vdd, ((after >> bit) & 1) * vdd
@@ -128,18 +122,12 @@ vdd vdd 0 {vdd}
 {chr(10).join(sources)}
 vmode mode 0 {vdd}
 xbias band0 band1 band2 mode vn vp vdd 0 bias
-{presets}
+{presets(bias_operating_point(setting, before))}
 {clock_source(vdd, LINE_CLOCK)}
 {line_with_taps()}
 {bias_load(full=False)}
 {probes("vdd", vdd / 2)}
-.control
-tran 5p {STEP_END} 0 20p
-set wr_singlescale
-set wr_vecnames
-wrdata band_step.txt i(vprobe_n) i(vprobe_p)
-.endc
-.end
+{transient(5e-12, STEP_END, 20e-12, "band_step.txt", ["i(vprobe_n)", "i(vprobe_p)"])}
 """
     run_ngspice(setting["dir"], f"bias_step_{before}_{after}.sp", text)
     wave = measure.read_wrdata(setting["dir"] / "band_step.txt", ["time", "i(vprobe_n)", "i(vprobe_p)"])
@@ -158,42 +146,28 @@ def main():
     table, slopes = band_table(setting)
     steps = [(before, after, band_step(setting, before, after)) for before, after in STEPS]
 
-    currents = [table[band][0] for band in range(8)]
     # a core that never started settles at once on nothing, so the powered current must be
     # the operating point's
+    currents = [table[band][0] for band in range(8)]
     if abs(finals[0] - currents[0]) > 0.05 * currents[0]:
         raise BenchError(f"after power-up the band 0 current is {finals[0] * 1e6:.2f} uA, not the "
                          f"{currents[0] * 1e6:.2f} uA of the operating point: the bias did not start")
     smallest, largest, span = band_steps(currents)
-    print(f"settle_ns = {powered * 1e9:.1f}")
-    print(f"powered_current_ua = {finals[0] * 1e6:.2f}")
-    for band in range(8):
-        print(f"band{band}_ua = {currents[band] * 1e6:.2f}")
-    for band in range(8):
-        print(f"band{band}_vp_ua = {table[band][1] * 1e6:.2f}")
-    print(f"band_step_min = {smallest:.3f}")
-    print(f"band_step_max = {largest:.3f}")
-    print(f"band_span = {span:.2f}")
-    for band in range(8):
-        print(f"power_band{band}_uw = {(table[band][2] * setting['vdd']) * 1e6:.1f}")
-    for band, slope in zip((0, 3, 7), slopes):
-        print(f"supply_slope_band{band}_pct_per_v = {slope:.1f}")
+
+    figures = {"settle_ns": powered * 1e9, "powered_current_ua": finals[0] * 1e6}
+    figures.update({f"band{band}_ua": currents[band] * 1e6 for band in range(8)})
+    figures.update({f"band{band}_vp_ua": table[band][1] * 1e6 for band in range(8)})
+    figures.update({"band_step_min": smallest, "band_step_max": largest, "band_span": span})
+    figures.update({f"power_band{band}_uw": table[band][2] * setting["vdd"] * 1e6 for band in range(8)})
+    figures.update({f"supply_slope_band{band}_pct_per_v": slope for band, slope in zip((0, 3, 7), slopes)})
+    figures.update({f"step_{before}_to_{after}_ns": took * 1e9 for before, after, took in steps})
     adjacent = max(took for before, after, took in steps if abs(after - before) == 1)
     jump = max(took for before, after, took in steps if abs(after - before) > 1)
-    for before, after, took in steps:
-        print(f"step_{before}_to_{after}_ns = {took * 1e9:.1f}")
     worst = max(adjacent, jump)
-    print(f"band_step_adjacent_ns = {adjacent * 1e9:.1f}")
-    print(f"band_step_jump_ns = {jump * 1e9:.1f}")
-    print(f"band_step_ns = {worst * 1e9:.1f}")
-    print(f"wait_cycles_533 = {wait_cycles(worst, LOGIC_CYCLE)}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    figures.update({"band_step_adjacent_ns": adjacent * 1e9, "band_step_jump_ns": jump * 1e9,
+                    "band_step_ns": worst * 1e9, "wait_cycles_533": wait_cycles(worst, LOGIC_CYCLE)})
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError) as error:
-        print(f"bias bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench_main("bias", main))

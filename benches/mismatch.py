@@ -3,15 +3,15 @@
 # mismatch.py    Slave quarter error of one mismatch sample
 # ------------------------------------------------------------------
 
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
-from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
-                                run_ngspice)
+from benches.registers import mcode  # noqa: E402
+from benches.spicebench import (BenchError, bench_main, bias_block, bias_operating_point, clock_source,  # noqa: E402
+                                environment, includes, presets, run_ngspice, transient)
 
 # ---------------------------------------------------------------- operating point
 
@@ -32,7 +32,7 @@ LEADS = {"master": "master_lead", "slave": "slave_lead", "replica": "xreplica_li
 
 def code_nodes(tap, fine):
     """Select and fine nodes of a tap (1 to 16) and fine code, as tied in the deck."""
-    word = (tap - 1) << 5 | fine
+    word = mcode(0, tap, fine)
     return ["vdd" if word >> bit & 1 else "0" for bit in range(9)]
 
 
@@ -63,7 +63,6 @@ def path_lines(name, tap, fine):
 def deck(setting, bias):
     vdd = setting["vdd"]
     period = 1 / FREQUENCY
-    bits = [(BAND >> bit) & 1 for bit in range(3)]
     lines = path_lines("master", MASTER_TAP, MASTER_FINE) + path_lines("slave", SLAVE_TAP, SLAVE_FINE)
     probes = ["v(rclk)"] + [f"v({path}_in)" for path in PATHS] + [f"v({LEADS[path]})" for path in PATHS] \
         + [f"v(master_tap{MASTER_TAP})", f"v(slave_tap{SLAVE_TAP})"] \
@@ -72,11 +71,7 @@ def deck(setting, bias):
 {includes(setting)}
 vdd vdd 0 {vdd}
 {clock_source(vdd, FREQUENCY)}
-vband0 band0 0 {bits[0] * vdd}
-vband1 band1 0 {bits[1] * vdd}
-vband2 band2 0 {bits[2] * vdd}
-vmode mode 0 {vdd}
-xbias band0 band1 band2 mode vn vp vdd 0 bias
+{bias_block(vdd, BAND)}
 xreceiver clk_in rclk vdd 0 receiver
 
 * gates
@@ -100,16 +95,9 @@ cdqs dqs_out 0 100f
 cclk clk_out 0 100f
 
 * bias near its operating point
-{chr(10).join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
-.control
+{presets(bias, ".nodeset")}
 * the master's first rising edge is the last one read
-stop when v(master_out) > {0.9 * vdd}
-tran 1p {RUN_PERIODS * period} 0 {MAX_STEP}
-set wr_singlescale
-set wr_vecnames
-wrdata mismatch.txt {' '.join(probes)}
-.endc
-.end
+{transient(1e-12, RUN_PERIODS * period, MAX_STEP, "mismatch.txt", probes, [f"stop when v(master_out) > {0.9 * vdd}"])}
 """
     return text, ["time"] + probes
 
@@ -153,22 +141,15 @@ def edge_times(wave, vdd, edge):
 
 
 def main():
-    started = resource.getrusage(resource.RUSAGE_SELF)
-    try:
-        setting = environment("mismatch")
-        text, names = deck(setting, bias_operating_point(setting, BAND))
-        run_ngspice(setting["dir"], "mismatch.sp", text)
-        wave = measure.read_wrdata(setting["dir"] / "mismatch.txt", names)
-        rising = shares(edge_times(wave, setting["vdd"], "rise"))
-    except (BenchError, measure.MeasureError) as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        return 1
+    setting = environment("mismatch")
+    text, names = deck(setting, bias_operating_point(setting, BAND))
+    run_ngspice(setting["dir"], "mismatch.sp", text)
+    wave = measure.read_wrdata(setting["dir"] / "mismatch.txt", names)
+    rising = shares(edge_times(wave, setting["vdd"], "rise"))
     figures = {"slave_error_ps": rising["total"] * 1e12}
-    for block in BLOCKS:
-        figures[f"{block}_share_ps"] = rising[block] * 1e12
-    measure.print_figures(figures, started)
-    return 0
+    figures.update({f"{block}_share_ps": rising[block] * 1e12 for block in BLOCKS})
+    return figures
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("mismatch", main))

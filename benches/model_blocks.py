@@ -5,7 +5,9 @@
 import numpy as np
 
 from benches import measure
-from benches.spicebench import SOURCE_EDGE, SOURCE_OHMS, BenchError, clock_source, includes, run_ngspice
+from benches.spicebench import (MUX_OUTPUTS, SOURCE_EDGE, SOURCE_OHMS, BenchError, bias_block, bias_operating_point,
+                                clock_source, fine_stage, gated_line, includes, presets, run_ngspice, strobe_loads,
+                                transient)
 
 PROBE_FREQUENCY = 400e6     # detector and divider decks
 PROBE_DELAY     = 0.1e-9
@@ -29,32 +31,7 @@ def bias_presets(setting, band, mode):
     operating point. A large deck's own operating point can fail on the bias's npn13G2 at
     the slow and fast corners. These hints let it converge, and faster than with no hint,
     while .ic presets of the same nodes took twice as long."""
-    folder = setting["dir"]
-    run_ngspice(folder, "model_bias_op.sp", f"""segtap model bias operating point
-{includes(setting)}
-vdd vdd 0 {setting['vdd']}
-{band_sources(band, mode, setting['vdd'])}
-xbias band0 band1 band2 mode vn vp vdd 0 bias
-.control
-op
-print all > model_bias_op.txt
-.endc
-.end
-""")
-    lines = []
-    for line in (folder / "model_bias_op.txt").read_text().splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and (words[0].startswith("xbias.") or words[0] in ("vn", "vp")):
-            lines.append(f".nodeset v({words[0]})={float(words[2]):.6g}")
-    if not any(line.startswith((".nodeset v(vn)", ".nodeset v(vp)")) for line in lines):
-        raise BenchError(f"the bias operating point at band {band}, mode {mode} lacks vn or vp")
-    return "\n".join(lines)
-
-
-def band_sources(band, mode, vdd):
-    bits = [(band >> bit) & 1 for bit in range(3)]
-    return "\n".join([f"vband{bit} band{bit} 0 {bits[bit] * vdd}" for bit in range(3)]
-                     + [f"vmode mode 0 {mode * vdd}"])
+    return presets(bias_operating_point(setting, band, mode, prefix="model_"), ".nodeset")
 
 
 # ---------------------------------------------------------------- line by band
@@ -62,48 +39,32 @@ def band_sources(band, mode, vdd):
 LINE_NODES = ["line_in"] + [f"tap{index}" for index in range(1, 17)] + ["zero", "ref", "fine_zero", "fine_full"]
 
 
-def line_deck(setting, band, mode, width, stop, presets=""):
+def line_deck(setting, band, mode, width, stop, nodesets=""):
     """One clock pulse of the given width through the receiver and gates into the master path
     (line, mux, fine stage at code 0) and the replica path (replica line, fine stage at code
     0), each fine stage loaded by the two strobe-buffer inputs that it drives in the top. A
     second replica line from the master gate drives two more fine stages, at codes 0 and 31,
     for the fine step; a lone cell in its place lost the pulse on the slow bands at ss."""
     vdd = setting["vdd"]
-    taps = " ".join(f"tap{index}" for index in range(1, 17))
     return f"""segtap model line probe at band {band}, mode {mode}
 {includes(setting)}
 vdd vdd 0 {vdd}
 vclock_source source 0 pulse(0 {vdd} {PROBE_DELAY} {SOURCE_EDGE} {SOURCE_EDGE} {width} 1)
 rsource_source source clk_in {SOURCE_OHMS}
-{band_sources(band, mode, vdd)}
-xbias band0 band1 band2 mode vn vp vdd 0 bias
-xreceiver clk_in rclk vdd 0 receiver
-xgate line_in rclk vdd vdd 0 sg13g2_lgcp_1
-xgate_ref ref_in rclk vdd vdd 0 sg13g2_lgcp_1
-xline line_in {taps} vn vp vdd 0 delay_line
-xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
-xfine o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
+{bias_block(vdd, band, mode)}
+{gated_line()}
+{fine_stage("fine", MUX_OUTPUTS, "zero")}
 xref_line ref_in r0 vn vp vdd 0 replica_line
-xref_fine r0 0 0 0 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
+{fine_stage("ref_fine", "r0 0 0 0", "ref")}
 xdrive line_in drive vn vp vdd 0 replica_line
-xfine_zero drive 0 0 0 0 0 0 0 0 0 0 vn vp fine_zero vdd 0 fine_stage
-xfine_full drive 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp fine_full vdd 0 fine_stage
-xload_zero1 zero nz1 vdd 0 strobe_buffer
-xload_zero2 zero nz2 vdd 0 strobe_buffer
-xload_ref1 ref nr1 vdd 0 strobe_buffer
-xload_ref2 ref nr2 vdd 0 strobe_buffer
-xload_fz1 fine_zero nfz1 vdd 0 strobe_buffer
-xload_fz2 fine_zero nfz2 vdd 0 strobe_buffer
-xload_ff1 fine_full nff1 vdd 0 strobe_buffer
-xload_ff2 fine_full nff2 vdd 0 strobe_buffer
-{presets}
-.control
-tran 1p {stop} 0 {PROBE_STEP}
-set wr_singlescale
-set wr_vecnames
-wrdata model_line.txt {' '.join(f'v({node})' for node in LINE_NODES)}
-.endc
-.end
+{fine_stage("fine_zero", "drive 0 0 0", "fine_zero")}
+{fine_stage("fine_full", "drive 0 0 0", "fine_full", fine=31)}
+{strobe_loads("zero", "zero")}
+{strobe_loads("ref", "ref")}
+{strobe_loads("fine_zero", "fz")}
+{strobe_loads("fine_full", "ff")}
+{nodesets}
+{transient(1e-12, stop, PROBE_STEP, "model_line.txt", [f"v({node})" for node in LINE_NODES])}
 """
 
 

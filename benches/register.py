@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
-from benches.spicebench import BenchError, environment, includes, run_ngspice  # noqa: E402
+from benches.spicebench import BenchError, bench_main, environment, includes, run_ngspice  # noqa: E402
 
 # ---------------------------------------------------------------- stimulus
 
@@ -83,20 +83,13 @@ def figures(wave, vdd, logic):
 
 
 def main():
-    try:
-        setting = environment("register")
-        text, logic = deck(setting)
-        run_ngspice(setting["dir"], "register.sp", text)
-        names = ["time", "v(clk_logic)", "v(xregister.gclk)"] + [f"v(q{bit})" for bit in range(8, -1, -1)]
-        wave = measure.read_wrdata(setting["dir"] / "register.txt", names)
-        result = figures(wave, setting["vdd"], logic)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"register: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(measure.figure_line(name, value))
-    return 0
+    setting = environment("register")
+    text, logic = deck(setting)
+    run_ngspice(setting["dir"], "register.sp", text)
+    names = ["time", "v(clk_logic)", "v(xregister.gclk)"] + [f"v(q{bit})" for bit in range(8, -1, -1)]
+    wave = measure.read_wrdata(setting["dir"] / "register.txt", names)
+    return figures(wave, setting["vdd"], logic)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("register", main))

@@ -11,8 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
-from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
-                                line_delays, run_ngspice)
+from benches.registers import mcode  # noqa: E402
+from benches.spicebench import (BenchError, bench_main, bias_block, bias_operating_point, clock_source,  # noqa: E402
+                                environment, includes, line_delays, presets, run_ngspice, transient)
 
 # ---------------------------------------------------------------- stimulus
 
@@ -49,7 +50,7 @@ def pick_band(setting):
 
 def code_bits(coarse, fine):
     """s_code bits 8 to 0 of a tap (1 to 16) and fine code."""
-    word = (coarse - 1) << 5 | fine
+    word = mcode(0, coarse, fine)
     return [word >> bit & 1 for bit in range(8, -1, -1)]
 
 
@@ -63,17 +64,13 @@ def deck(setting, band, k_steps, bias):
         node = {(0, 0): "0", (1, 1): "vdd", (0, 1): "toggle", (1, 0): "toggle_b"}[(low, high)]
         drive.append(node)
     stop = (6 + TOGGLES * HOLD_CYCLES) * 4 * period
-    bits = [(band >> bit) & 1 for bit in range(3)]
+    probes = ["v(clk_in)", "v(dqs_out)", "v(ssel0)", "v(ssel1)", "v(sfine0)"]
     taps = " ".join(f"stap{index}" for index in range(1, 17))
     return f"""segtap slave path across the carry between taps 3 and 4
 {includes(setting)}
 vdd vdd 0 {vdd}
 {clock_source(vdd, FREQUENCY, DUTY)}
-vband0 band0 0 {bits[0] * vdd}
-vband1 band1 0 {bits[1] * vdd}
-vband2 band2 0 {bits[2] * vdd}
-vmode mode 0 {vdd}
-xbias band0 band1 band2 mode vn vp vdd 0 bias
+{bias_block(vdd, band)}
 xreceiver clk_in rclk vdd 0 receiver
 xdivider rclk clk_logic vdd 0 div4
 xgate slave_in rclk vdd vdd 0 sg13g2_lgcp_1
@@ -101,15 +98,9 @@ aout [d_toggle d_toggle_b] [toggle toggle_b] to_analog
 
 * the bias at its operating point: without it the operating point failed on an npn13G2
 * of the bias at the slow corner
-{chr(10).join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
-.control
-tran 1p {stop} 0 {MAX_STEP}
-set wr_singlescale
-set wr_vecnames
-wrdata carry.txt v(clk_in) v(dqs_out) v(ssel0) v(ssel1) v(sfine0)
-.endc
-.end
-""", period
+{presets(bias)}
+{transient(1e-12, stop, MAX_STEP, "carry.txt", probes)}
+""", ["time", *probes], period
 
 
 def figures(wave, vdd, period):
@@ -134,22 +125,14 @@ def figures(wave, vdd, period):
 
 
 def main():
-    try:
-        setting = environment("slave_carry")
-        band, tau, k_steps = pick_band(setting)
-        text, period = deck(setting, band, k_steps, bias_operating_point(setting, band))
-        run_ngspice(setting["dir"], "carry.sp", text)
-        names = ["time", "v(clk_in)", "v(dqs_out)", "v(ssel0)", "v(ssel1)", "v(sfine0)"]
-        wave = measure.read_wrdata(setting["dir"] / "carry.txt", names)
-        result = figures(wave, setting["vdd"], period)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"slave_carry: {error}", file=sys.stderr)
-        return 1
-    print(f"band {band}, tau {tau * 1e12:.1f} ps, T/tau {period / tau:.2f}, K {k_steps:.2f}")
-    for name, value in result.items():
-        print(measure.figure_line(name, value))
-    return 0
+    setting = environment("slave_carry")
+    band, tau, k_steps = pick_band(setting)
+    text, names, period = deck(setting, band, k_steps, bias_operating_point(setting, band))
+    run_ngspice(setting["dir"], "carry.sp", text)
+    wave = measure.read_wrdata(setting["dir"] / "carry.txt", names)
+    return {"band": band, "tau_ps": tau * 1e12, "period_over_tau": period / tau, "k_steps": k_steps,
+            **figures(wave, setting["vdd"], period)}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("slave_carry", main))

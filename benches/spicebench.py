@@ -3,7 +3,9 @@
 # ------------------------------------------------------------------
 
 import os
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -73,6 +75,61 @@ def run_ngspice(folder, deck_name, text):
     return lines
 
 
+# ---------------------------------------------------------------- deck parts
+
+MUX_OUTPUTS = "o0 o1 o2 o3"
+
+
+def bias_block(vdd, band, mode=1):
+    """Band and mode inputs at the rails, and the bias."""
+    levels = [((band >> bit) & 1) * vdd for bit in range(3)]
+    return "\n".join([f"vband{bit} band{bit} 0 {level}" for bit, level in enumerate(levels)]
+                     + [f"vmode mode 0 {mode * vdd}", "xbias band0 band1 band2 mode vn vp vdd 0 bias"])
+
+
+def gated_line():
+    """Receiver, the master and replica gates, and the master line on its tap mux (tap 1)."""
+    taps = " ".join(f"tap{index}" for index in range(1, 17))
+    return "\n".join(["xreceiver clk_in rclk vdd 0 receiver",
+                      "xgate line_in rclk vdd vdd 0 sg13g2_lgcp_1",
+                      "xgate_ref ref_in rclk vdd vdd 0 sg13g2_lgcp_1",
+                      f"xline line_in {taps} vn vp vdd 0 delay_line",
+                      f"xmux {taps} 0 0 {MUX_OUTPUTS} vdd 0 tap_mux"])
+
+
+def fine_stage(name, inputs, out, fine=0):
+    """A fine stage on input 0 of its last mux level at one fine code."""
+    bits = " ".join("vdd" if fine >> bit & 1 else "0" for bit in range(5))
+    return f"x{name} {inputs} 0 0 {bits} vn vp {out} vdd 0 fine_stage"
+
+
+def strobe_loads(node, tag):
+    """The two strobe-buffer inputs that a fine stage drives in the analog top."""
+    return "\n".join(f"xload_{tag}{index} {node} n{tag}{index} vdd 0 strobe_buffer" for index in (1, 2))
+
+
+def transient(step, stop, max_step, file, vectors, before=()):
+    """Control block that runs one transient and writes the vectors by name."""
+    lines = [".control", *before, f"tran {step} {stop} 0 {max_step}", "set wr_singlescale",
+             "set wr_vecnames", f"wrdata {file} {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- bench entry
+
+def bench_main(name, body):
+    """Run a bench's body and print its figures with the CPU time; a bench that can't produce
+    them prints why and returns a non-zero status."""
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    try:
+        figures = body()
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    measure.print_figures(figures, started)
+    return 0
+
+
 # ---------------------------------------------------------------- line probe
 
 def line_deck(setting, band, frequency, duty, periods):
@@ -81,44 +138,24 @@ def line_deck(setting, band, frequency, duty, periods):
     Each mux drives two fine stages, at fine 0 and 31, so the master and the replica paths
     carry the same load and their difference is the loop's.
     """
-    period = 1 / frequency
-    bits = [(band >> bit) & 1 for bit in range(3)]
-    taps = " ".join(f"tap{index}" for index in range(1, 17))
-    probes = " ".join(f"v(tap{index})" for index in range(1, 17))
+    vdd = setting["vdd"]
+    probes = ["v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
     return f"""segtap line at one band
 {includes(setting)}
-vdd vdd 0 {setting['vdd']}
-{clock_source(setting['vdd'], frequency, duty)}
-vband0 band0 0 {bits[0] * setting['vdd']}
-vband1 band1 0 {bits[1] * setting['vdd']}
-vband2 band2 0 {bits[2] * setting['vdd']}
-vmode mode 0 {setting['vdd']}
-xbias band0 band1 band2 mode vn vp vdd 0 bias
-xreceiver clk_in rclk vdd 0 receiver
-xgate line_in rclk vdd vdd 0 sg13g2_lgcp_1
-xgate_ref ref_in rclk vdd vdd 0 sg13g2_lgcp_1
-xline line_in {taps} vn vp vdd 0 delay_line
-xmux {taps} 0 0 o0 o1 o2 o3 vdd 0 tap_mux
-xfine_zero o0 o1 o2 o3 0 0 0 0 0 0 0 vn vp zero vdd 0 fine_stage
-xfine_full o0 o1 o2 o3 0 0 vdd vdd vdd vdd vdd vn vp full vdd 0 fine_stage
+vdd vdd 0 {vdd}
+{clock_source(vdd, frequency, duty)}
+{bias_block(vdd, band)}
+{gated_line()}
+{fine_stage("fine_zero", MUX_OUTPUTS, "zero")}
+{fine_stage("fine_full", MUX_OUTPUTS, "full", fine=31)}
 xref_line ref_in r0 vn vp vdd 0 replica_line
-xref_fine r0 0 0 0 0 0 0 0 0 0 0 vn vp ref vdd 0 fine_stage
-xref_twin r0 0 0 0 0 0 vdd vdd vdd vdd vdd vn vp twin vdd 0 fine_stage
-xload_zero1 zero nz1 vdd 0 strobe_buffer
-xload_zero2 zero nz2 vdd 0 strobe_buffer
-xload_full1 full nf1 vdd 0 strobe_buffer
-xload_full2 full nf2 vdd 0 strobe_buffer
-xload_ref1 ref nr1 vdd 0 strobe_buffer
-xload_ref2 ref nr2 vdd 0 strobe_buffer
-xload_twin1 twin nt1 vdd 0 strobe_buffer
-xload_twin2 twin nt2 vdd 0 strobe_buffer
-.control
-tran 1p {periods * period} 0 {LINE_STEP}
-set wr_singlescale
-set wr_vecnames
-wrdata line.txt v(line_in) {probes} v(zero) v(full) v(ref)
-.endc
-.end
+{fine_stage("ref_fine", "r0 0 0 0", "ref")}
+{fine_stage("ref_twin", "r0 0 0 0", "twin", fine=31)}
+{strobe_loads("zero", "zero")}
+{strobe_loads("full", "full")}
+{strobe_loads("ref", "ref")}
+{strobe_loads("twin", "twin")}
+{transient(1e-12, periods / frequency, LINE_STEP, "line.txt", probes)}
 """
 
 
@@ -141,11 +178,10 @@ def line_delays(setting, band, frequency, duty=0.5, settle=0.0):
     try:
         run_ngspice(folder, f"line_band{band}.sp", deck)
     except BenchError:
-        bias = bias_operating_point(setting, band)
-        presets = "\n".join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))
+        bias = presets(bias_operating_point(setting, band))
         if deck.count("\n.control\n") != 1:
             raise BenchError("the line deck has no single control block to preset the bias ahead of") from None
-        run_ngspice(folder, f"line_band{band}_preset.sp", deck.replace("\n.control\n", f"\n{presets}\n.control\n"))
+        run_ngspice(folder, f"line_band{band}_preset.sp", deck.replace("\n.control\n", f"\n{bias}\n.control\n"))
     names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
     wave = measure.read_wrdata(folder / "line.txt", names)
     half = setting["vdd"] / 2
@@ -162,30 +198,44 @@ def line_delays(setting, band, frequency, duty=0.5, settle=0.0):
 
 # ---------------------------------------------------------------- bias operating point
 
-def bias_operating_point(setting, band):
-    """Node voltages of the bias alone at one band and compensated mode, by name inside the
-    bias (vn and vp by their port names), for .ic presets of a larger deck."""
-    bits = [(band >> bit) & 1 for bit in range(3)]
+def bias_operating_point(setting, band, mode=1, temperature=None, prefix=""):
+    """Node voltages of the bias alone at one band and mode, by name inside the bias (vn and
+    vp by their port names), for .ic or .nodeset presets of a larger deck. Without a
+    temperature the corner's own is taken; prefix keeps one bench's files apart."""
+    name = f"{prefix}bias_band{band}" + ("" if mode else "_fallback")
+    if temperature is not None:
+        name += f"_{temperature:g}c"
     folder = setting["dir"]
-    run_ngspice(folder, f"bias_band{band}.sp", f"""segtap bias operating point at one band
+    control = [] if temperature is None else [f"option temp={temperature}"]
+    run_ngspice(folder, f"{name}.sp", f"""segtap bias operating point at one band
 {includes(setting)}
 vdd vdd 0 {setting['vdd']}
-vband0 band0 0 {bits[0] * setting['vdd']}
-vband1 band1 0 {bits[1] * setting['vdd']}
-vband2 band2 0 {bits[2] * setting['vdd']}
-vmode mode 0 {setting['vdd']}
-xbias band0 band1 band2 mode vn vp vdd 0 bias
+{bias_block(setting['vdd'], band, mode)}
 .control
-op
-print all > bias_op.txt
+{chr(10).join(control + ["op", f"print all > {name}.txt"])}
 .endc
 .end
 """)
+    try:
+        operating = operating_point_nodes((folder / f"{name}.txt").read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"the bias operating point at band {band} can't be read: {error}") from None
+    if "vn" not in operating or "vp" not in operating:
+        where = "" if temperature is None else f", {temperature:g} C"
+        raise BenchError(f"the bias operating point at band {band}, mode {mode}{where} lacks vn or vp")
+    return operating
+
+
+def operating_point_nodes(text):
+    """The bias's node voltages from ngspice's 'print all' of an operating point."""
     operating = {}
-    for line in (folder / "bias_op.txt").read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[1] == "=" and (words[0].startswith("xbias.") or words[0] in ("vn", "vp")):
             operating[words[0]] = float(words[2])
-    if "vn" not in operating or "vp" not in operating:
-        raise BenchError(f"the bias operating point at band {band} lacks vn or vp")
     return operating
+
+
+def presets(operating, card=".ic"):
+    """Preset lines (.ic or .nodeset) from an operating point."""
+    return "\n".join(f"{card} v({node})={volts:.6g}" for node, volts in sorted(operating.items()))

@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------
+# test_bench_parts.py    Shared deck parts and bench entry
+# ------------------------------------------------------------------
+
+import resource
+
+import pytest
+
+from benches import measure, spicebench
+from benches.spicebench import BenchError
+
+VDD = 1.2
+
+PRINT_ALL = """vdd = 1.200000e+00
+vn = 4.369067e-01
+vp = 6.306949e-01
+xbias.pg = 7.063834e-01
+xbias.xq1.t = 1.727351e-02
+vdd#branch = -2.1e-04
+"""
+
+
+# ---------------------------------------------------------------- deck parts
+
+def test_bias_block_ties_each_band_bit_and_the_mode():
+    rows = spicebench.bias_block(VDD, 5, mode=0).splitlines()
+    assert rows[:3] == ["vband0 band0 0 1.2", "vband1 band1 0 0.0", "vband2 band2 0 1.2"]
+    assert rows[3] == "vmode mode 0 0.0"
+    assert rows[4] == "xbias band0 band1 band2 mode vn vp vdd 0 bias"
+    assert spicebench.bias_block(VDD, 6).splitlines()[:4] == [
+        "vband0 band0 0 0.0", "vband1 band1 0 1.2", "vband2 band2 0 1.2", "vmode mode 0 1.2"]
+
+
+def test_fine_stage_takes_the_least_significant_bit_first():
+    line = spicebench.fine_stage("fine", "o0 o1 o2 o3", "out", fine=1)
+    assert line == "xfine o0 o1 o2 o3 0 0 vdd 0 0 0 0 vn vp out vdd 0 fine_stage"
+    assert spicebench.fine_stage("f", "r0 0 0 0", "ref", fine=31).split()[7:12] == ["vdd"] * 5
+    assert spicebench.fine_stage("f", "r0 0 0 0", "ref").split()[5:12] == ["0"] * 7
+
+
+def test_strobe_loads_are_two_buffers_on_the_node():
+    rows = spicebench.strobe_loads("zero", "zero").splitlines()
+    assert rows == ["xload_zero1 zero nzero1 vdd 0 strobe_buffer", "xload_zero2 zero nzero2 vdd 0 strobe_buffer"]
+
+
+def test_transient_writes_the_vectors_after_the_run():
+    rows = spicebench.transient(1e-12, 8e-9, 20e-12, "out.txt", ["v(a)", "i(vb)"], ["option temp=125"]).splitlines()
+    assert rows == [".control", "option temp=125", "tran 1e-12 8e-09 0 2e-11", "set wr_singlescale",
+                    "set wr_vecnames", "wrdata out.txt v(a) i(vb)", ".endc", ".end"]
+
+
+# ---------------------------------------------------------------- bias operating point
+
+def test_operating_point_keeps_the_bias_nodes_only():
+    nodes = spicebench.operating_point_nodes(PRINT_ALL)
+    assert nodes == {"vn": pytest.approx(0.4369067), "vp": pytest.approx(0.6306949),
+                     "xbias.pg": pytest.approx(0.7063834), "xbias.xq1.t": pytest.approx(0.01727351)}
+
+
+def test_presets_are_sorted_lines_of_one_card():
+    lines = spicebench.presets({"vp": 0.63069486802, "vn": 0.43690667748}, ".nodeset").splitlines()
+    assert lines == [".nodeset v(vn)=0.436907", ".nodeset v(vp)=0.630695"]
+
+
+def fake_run(text):
+    def run(folder, deck_name, deck):
+        assert "xbias band0 band1 band2 mode vn vp vdd 0 bias" in deck
+        if text is not None:
+            (folder / deck_name.replace(".sp", ".txt")).write_text(text)
+    return run
+
+
+@pytest.mark.parametrize("text", [None, "vn = 0.43\n", "vn = 0.43\nvp = garbled\n"])
+def test_a_missing_or_garbled_operating_point_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(spicebench, "run_ngspice", fake_run(text))
+    setting = {"dir": tmp_path, "header": "h", "netlist": "n", "vdd": VDD}
+    with pytest.raises(BenchError):
+        spicebench.bias_operating_point(setting, 3)
+
+
+def test_operating_point_at_a_temperature_is_run_there(tmp_path, monkeypatch):
+    decks = {}
+
+    def run(folder, deck_name, deck):
+        decks[deck_name] = deck
+        (folder / deck_name.replace(".sp", ".txt")).write_text(PRINT_ALL)
+
+    monkeypatch.setattr(spicebench, "run_ngspice", run)
+    setting = {"dir": tmp_path, "header": "h", "netlist": "n", "vdd": VDD}
+    spicebench.bias_operating_point(setting, 2, mode=0, temperature=-40.0, prefix="drift_")
+    assert list(decks) == ["drift_bias_band2_fallback_-40c.sp"]
+    deck = decks["drift_bias_band2_fallback_-40c.sp"]
+    assert "option temp=-40.0" in deck.split(".control")[1]
+    assert "vmode mode 0 0.0" in deck
+
+
+# ---------------------------------------------------------------- bench entry
+
+def test_bench_main_prints_the_figures_and_the_cpu_time(capsys):
+    assert spicebench.bench_main("demo", lambda: {"band": 3, "drift_pct": 1.8042}) == 0
+    rows = capsys.readouterr().out.splitlines()
+    assert rows[:2] == ["band = 3", "drift_pct = 1.804"]
+    assert rows[2].startswith("cpu_s = ")
+
+
+@pytest.mark.parametrize("error", [BenchError("no edge"), measure.MeasureError("garbled")])
+def test_bench_main_fails_with_the_reason(capsys, error):
+    def body():
+        raise error
+
+    assert spicebench.bench_main("demo", body) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert str(error) in captured.err
+
+
+def test_bench_main_counts_its_own_cpu_time(capsys):
+    def busy():
+        started = resource.getrusage(resource.RUSAGE_SELF)
+        total = 0
+        while resource.getrusage(resource.RUSAGE_SELF).ru_utime - started.ru_utime < 0.2:
+            total += 1
+        return {"count": 1}
+
+    spicebench.bench_main("demo", busy)
+    cpu = float(capsys.readouterr().out.splitlines()[-1].split("=")[1])
+    assert 0.15 < cpu < 5
