@@ -112,6 +112,8 @@ def decode(bits, vdd):
     """Integer codes from bit waveforms, most significant first, read at half the supply."""
     if not bits:
         raise MeasureError("no bits to decode")
+    if len({np.shape(bit) for bit in bits}) != 1:
+        raise MeasureError("the bit waveforms differ in length")
     code = np.zeros(np.asarray(bits[0]).shape, dtype=int)
     for bit in bits:
         code = code * 2 + (np.asarray(bit) > vdd / 2)

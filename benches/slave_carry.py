@@ -23,6 +23,7 @@ TOGGLES     = 6           # code changes, alternately up and down
 HOLD_CYCLES = 2           # logic cycles between code changes
 LAUNCH      = 0.5e-9      # code launch after the clk_logic edge
 RUNT        = 0.3         # a pulse narrower than this share of T is a runt
+MIN_CARRIES = TOGGLES - 1   # in the window of TOGGLES code changes
 MAX_STEP    = 25e-12
 
 
@@ -119,6 +120,8 @@ def figures(wave, vdd, period):
     pulses = np.diff(edges)
     select = measure.decode([wave["v(ssel1)"], wave["v(ssel0)"]], vdd)
     carries = int(np.sum(np.diff(select[time > start]) != 0))
+    if carries < MIN_CARRIES:
+        raise BenchError(f"the slave code crossed the carry {carries} times in the window, not {MIN_CARRIES} or more")
     return {"edges_per_period_min": min(counts), "edges_per_period_max": max(counts),
             "narrowest_pulse_ps": float(pulses.min() * 1e12),
             "runts": int(np.sum(pulses < RUNT * period)), "carries": carries}

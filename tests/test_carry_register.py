@@ -1,0 +1,150 @@
+# ------------------------------------------------------------------
+# test_carry_register.py    Known-answer tests of slave_carry and register
+# ------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import measure, mismatch, register, slave_carry
+from benches.spicebench import BenchError
+
+VDD = 1.2
+EDGE = 20e-12
+STEP = 5e-12
+
+
+def logic_wave(time, edges, start_high=False):
+    """A rail-to-rail waveform that toggles at each edge time, with linear edges."""
+    level = np.full_like(time, VDD if start_high else 0.0)
+    high = start_high
+    for at in edges:
+        ramp = np.clip((time - at) / EDGE + 0.5, 0.0, 1.0)
+        level = np.where(time >= at - EDGE / 2, VDD * (1 - ramp) if high else VDD * ramp, level)
+        high = not high
+    return level
+
+
+# ---------------------------------------------------------------- slave carry
+
+PERIOD = 1 / slave_carry.FREQUENCY
+RUN = (6 + slave_carry.TOGGLES * slave_carry.HOLD_CYCLES) * 4 * PERIOD
+
+
+def carry_wave(strobe_edges, select_edges):
+    time = np.arange(0.0, RUN, STEP)
+    clock = sorted([k * PERIOD for k in range(1, 72)] + [k * PERIOD + PERIOD / 2 for k in range(1, 72)])
+    return {"time": time, "v(clk_in)": logic_wave(time, clock), "v(dqs_out)": logic_wave(time, strobe_edges),
+            "v(ssel0)": logic_wave(time, select_edges), "v(ssel1)": np.full_like(time, VDD),
+            "v(sfine0)": np.zeros_like(time)}
+
+
+def clean_strobe(delay=0.3):
+    return sorted([k * PERIOD + delay * PERIOD for k in range(1, 72)]
+                  + [k * PERIOD + (delay + 0.5) * PERIOD for k in range(1, 72)])
+
+
+CARRIES = [k * 8 * PERIOD + 0.9 * PERIOD for k in range(1, 9)]
+
+
+def test_a_clean_strobe_has_one_edge_a_period_and_no_runt():
+    result = slave_carry.figures(carry_wave(clean_strobe(), CARRIES), VDD, PERIOD)
+    assert result["edges_per_period_min"] == 1
+    assert result["edges_per_period_max"] == 1
+    assert result["runts"] == 0
+    assert result["narrowest_pulse_ps"] == pytest.approx(0.5 * PERIOD * 1e12, rel=0.01)
+    # select changes after the window opens, 48 periods before the end
+    assert result["carries"] == sum(at > RUN - 48 * PERIOD for at in CARRIES)
+
+
+def test_a_glitch_is_a_second_edge_and_a_runt():
+    # a pulse of 0.1T in the low phase, 0.05T after the strobe falls
+    glitch = 50 * PERIOD + 0.85 * PERIOD
+    edges = sorted(clean_strobe() + [glitch, glitch + 0.1 * PERIOD])
+    result = slave_carry.figures(carry_wave(edges, CARRIES), VDD, PERIOD)
+    assert result["edges_per_period_max"] == 2
+    assert result["edges_per_period_min"] == 1
+    assert result["runts"] == 2
+    assert result["narrowest_pulse_ps"] == pytest.approx(0.05 * PERIOD * 1e12, rel=0.05)
+
+
+def test_a_swallowed_pulse_leaves_a_period_without_an_edge():
+    edges = [at for at in clean_strobe() if not 50 * PERIOD < at < 51 * PERIOD]
+    result = slave_carry.figures(carry_wave(edges, CARRIES), VDD, PERIOD)
+    assert result["edges_per_period_min"] == 0
+    assert result["edges_per_period_max"] == 1
+    assert result["runts"] == 0
+
+
+def test_a_run_without_carries_fails():
+    with pytest.raises(BenchError):
+        slave_carry.figures(carry_wave(clean_strobe(), []), VDD, PERIOD)
+
+
+def test_a_dead_strobe_fails():
+    with pytest.raises(BenchError):
+        slave_carry.figures(carry_wave([], CARRIES), VDD, PERIOD)
+
+
+def test_code_bits_are_most_significant_first():
+    assert slave_carry.code_bits(4, 0) == [0, 0, 1, 1, 0, 0, 0, 0, 0]
+    assert slave_carry.code_bits(3, 12) == [0, 0, 1, 0, 0, 1, 1, 0, 0]
+    assert mismatch.code_nodes(4, 0)[5:] == ["vdd", "vdd", "0", "0"]
+    with pytest.raises(ValueError):
+        slave_carry.code_bits(3, 32)
+
+
+# ---------------------------------------------------------------- register
+
+LOGIC = 4 / register.FREQUENCY + 1 / (register.FREQUENCY * register.CYCLES)
+
+
+def register_wave(loads, flips=None, late=None):
+    """clk_logic rising at LOGIC / 2 + k LOGIC, gated loads at the given times, and q taking
+    the word of the cycle (0, 511, 0, ...) at each load; late bits 3 to 0 lag by late."""
+    cycles = 12
+    time = np.arange(0.0, (cycles + 1) * LOGIC, STEP)
+    logic_edges = sorted([LOGIC / 2 + k * LOGIC for k in range(cycles)] + [k * LOGIC for k in range(1, cycles + 1)])
+    gclk = sorted(loads + [at + 0.3e-9 for at in loads])
+    wave = {"time": time, "v(clk_logic)": logic_wave(time, logic_edges), "v(xregister.gclk)": logic_wave(time, gclk)}
+    flips = loads if flips is None else flips
+    for bit in range(8, -1, -1):
+        edges = flips if late is None or bit > 3 else [at + late for at in flips]
+        wave[f"v(q{bit})"] = logic_wave(time, edges)
+    return wave
+
+
+LOADS = [LOGIC / 2 + k * LOGIC + 2.5e-9 for k in range(12)]
+
+
+def test_one_clean_load_every_cycle():
+    result = register.figures(register_wave(LOADS), VDD, LOGIC)
+    assert result["loads_per_cycle_min"] == 1
+    assert result["loads_per_cycle_max"] == 1
+    assert result["mixed_loads"] == 0
+    assert result["load_delay_min_ns"] == pytest.approx(2.5, abs=0.02)
+    assert result["load_delay_max_ns"] == pytest.approx(2.5, abs=0.02)
+
+
+def test_a_double_load_and_a_missed_cycle_are_counted():
+    loads = LOADS[:5] + [LOADS[5], LOADS[5] + 1e-9] + LOADS[7:]
+    result = register.figures(register_wave(loads, flips=LOADS[:5] + [LOADS[5], LOADS[5] + 1e-9] + LOADS[7:]),
+                              VDD, LOGIC)
+    assert result["loads_per_cycle_max"] == 2
+    assert result["loads_per_cycle_min"] == 0
+
+
+def test_a_load_that_catches_the_late_bits_in_transit_is_mixed():
+    result = register.figures(register_wave(LOADS, late=1.0e-9), VDD, LOGIC)
+    assert result["mixed_loads"] == len(LOADS)
+
+
+def test_a_register_that_never_loads_fails():
+    with pytest.raises(BenchError):
+        register.figures(register_wave([]), VDD, LOGIC)
+
+
+def test_a_garbled_register_wave_fails():
+    wave = register_wave(LOADS)
+    wave["v(q0)"] = wave["v(q0)"][:-1]
+    with pytest.raises(measure.MeasureError):
+        register.figures(wave, VDD, LOGIC)
