@@ -22,10 +22,15 @@ from benches.spicebench import (BenchError, bias_block, bias_operating_point, be
 RAMP          = 200e-9     # supply ramp at power-up
 POWER_WINDOW  = 700e-9     # after the ramp
 LINE_CLOCK    = 533e6
-STEPS         = [(6, 7), (0, 7)]    # slowest adjacent step and the widest jump down
+JUMP          = (0, 7)     # the widest jump down
 STEP_AT       = 5e-9
 STEP_END      = 72e-9      # a step that settles later than 57 ns fails as unmeasured
 SUPPLY_STEP   = 0.03
+SCREEN_HOLD   = 80e-9      # each band of the screen; a change must settle 10 ns before the next
+MODE_HOLD     = 200e-9     # each mode of the screen, which settles far slower
+# Every adjacent step of the search, the return to band 0, and a mode change each way at both
+# ends of the table, as (band, compensated) states from band 0 compensated.
+SCREEN_STATES = [(band, 1) for band in range(1, 8)] + [(0, 1), (0, 0), (0, 1), (7, 1), (7, 0), (7, 1)]
 
 
 # ---------------------------------------------------------------- power-up
@@ -107,6 +112,70 @@ vdd_probe vdd_probe 0 {vdd}
     return table, slopes
 
 
+# ---------------------------------------------------------------- screen of every band and mode change
+
+def screen_changes():
+    """Each change of the screen as (before, after, start, end)."""
+    states = [(0, 1)] + SCREEN_STATES
+    changes, start = [], STEP_AT
+    for before, after in zip(states[:-1], states[1:]):
+        end = start + (SCREEN_HOLD if before[1] == after[1] else MODE_HOLD)
+        changes.append((before, after, start, end))
+        start = end
+    return changes
+
+
+def screen_sources(vdd):
+    """PWL band and mode inputs through SCREEN_STATES."""
+    states = [(0, 1)] + SCREEN_STATES
+    sources = []
+    for name, level in [(f"vband{bit} band{bit}", lambda state, bit=bit: state[0] >> bit & 1) for bit in range(3)] \
+            + [("vmode mode", lambda state: state[1])]:
+        points = [f"0 {level(states[0]) * vdd}"]
+        for before, after, at, _ in screen_changes():
+            if level(before) != level(after):
+                points.append(f"{at:.6e} {level(before) * vdd} {at + 100e-12:.6e} {level(after) * vdd}")
+        sources.append(f"{name} 0 pwl({' '.join(points)})")
+    return "\n".join(sources)
+
+
+def screen(setting):
+    """Settle time of each change of SCREEN_STATES with every cell idle, the slower of the
+    probe currents, by (before, after) state.
+
+    With no line switching the run is short enough to take every change in one deck, so it
+    ranks the changes; the slowest adjacent step is then run under a switching line.
+    """
+    vdd = setting["vdd"]
+    stop = screen_changes()[-1][3] + 1e-9
+    text = f"""segtap bias through every band step and mode change, cells idle
+{includes(setting)}
+vdd vdd 0 {vdd}
+{screen_sources(vdd)}
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+{presets(bias_operating_point(setting, 0))}
+{bias_load(full=True)}
+{probes("vdd", vdd / 2)}
+{transient(0.1e-9, stop, 0.5e-9, "screen.txt", ["i(vprobe_n)", "i(vprobe_p)"])}
+"""
+    run_ngspice(setting["dir"], "bias_screen.sp", text)
+    wave = measure.read_wrdata(setting["dir"] / "screen.txt", ["time", "i(vprobe_n)", "i(vprobe_p)"])
+    took = {}
+    for before, after, start, end in screen_changes():
+        took[before, after] = max(settle_time(wave["time"], np.abs(wave[name]), start, end)[0]
+                                  for name in ("i(vprobe_n)", "i(vprobe_p)"))
+    return took
+
+
+def slowest_adjacent(took):
+    """The adjacent compensated step (band b to b + 1) that settles last in the screen."""
+    adjacent = [(before[0], after[0]) for before, after in took
+                if after[0] == before[0] + 1 and before[1] == after[1] == 1]
+    if not adjacent:
+        raise BenchError("the screen holds no adjacent band step")
+    return max(adjacent, key=lambda step: took[(step[0], 1), (step[1], 1)])
+
+
 # ---------------------------------------------------------------- band steps under a switching line
 
 def band_step(setting, before, after):
@@ -140,11 +209,24 @@ xbias band0 band1 band2 mode vn vp vdd 0 bias
 
 # ---------------------------------------------------------------- main
 
+def screen_figures(took):
+    """Screen figures by change: band steps as idle_step_A_to_B_ns, mode changes as
+    idle_mode_bandB_to_fallback_ns and idle_mode_bandB_to_compensated_ns."""
+    figures = {}
+    for (before, after), seconds in took.items():
+        if before[1] == after[1]:
+            figures[f"idle_step_{before[0]}_to_{after[0]}_ns"] = seconds * 1e9
+        else:
+            figures[f"idle_mode_band{after[0]}_to_{'compensated' if after[1] else 'fallback'}_ns"] = seconds * 1e9
+    return figures
+
+
 def main():
     setting = environment("bias")
     powered, finals = power_up(setting)
     table, slopes = band_table(setting)
-    steps = [(before, after, band_step(setting, before, after)) for before, after in STEPS]
+    screened = screen(setting)
+    steps = [(before, after, band_step(setting, before, after)) for before, after in (slowest_adjacent(screened), JUMP)]
 
     # a core that never started settles at once on nothing, so the powered current must be
     # the operating point's
@@ -161,6 +243,8 @@ def main():
     figures.update({f"power_band{band}_uw": table[band][2] * setting["vdd"] * 1e6 for band in range(8)})
     figures.update({f"supply_slope_band{band}_pct_per_v": slope for band, slope in zip((0, 3, 7), slopes)})
     figures.update({f"step_{before}_to_{after}_ns": took * 1e9 for before, after, took in steps})
+    figures.update(screen_figures(screened))
+    figures["mode_change_ns"] = max(took for (before, after), took in screened.items() if before[1] != after[1]) * 1e9
     adjacent = max(took for before, after, took in steps if abs(after - before) == 1)
     jump = max(took for before, after, took in steps if abs(after - before) > 1)
     worst = max(adjacent, jump)

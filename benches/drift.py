@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -29,7 +31,7 @@ MEASURED = {}
 
 
 def line_delay(setting, band, mode, temperature):
-    """Delay of CELLS cells on a switching line, both edges averaged, in seconds."""
+    """Delay of CELLS cells on a switching line, rising and falling, in seconds."""
     key = (band, mode, float(temperature))
     if key not in MEASURED:
         MEASURED[key] = measure_line(setting, band, mode, float(temperature))
@@ -55,7 +57,7 @@ vdd vdd 0 {vdd}
     taps = [wave[name] for name in names]
     rising = chain_delay(wave["time"], taps, vdd / 2, "rise")
     falling = chain_delay(wave["time"], taps, vdd / 2, "fall")
-    return (rising + falling) / 2
+    return rising, falling
 
 
 # ---------------------------------------------------------------- main
@@ -71,21 +73,30 @@ def main():
 
     def d16(band):
         if band not in probed:
-            probed[band] = 16 / CELLS * line_delay(setting, band, 1, temperature)
+            probed[band] = 16 / CELLS * sum(line_delay(setting, band, 1, temperature)) / 2
         return probed[band]
 
     band = locked_band(d16, period)
     figures = {f"d16_band{probe}_ps": probed[probe] * 1e12 for probe in sorted(probed)}
     figures["band"] = band
 
+    # the row holds the mean of both edges; each edge's own drift is printed beside it
     drift = {}
     for mode, name, points in ((1, "compensated", TEMPERATURES), (0, "fallback", FALLBACK)):
-        delays = [line_delay(setting, band, mode, point) for point in points]
+        edges = np.array([line_delay(setting, band, mode, point) for point in points])
+        delays = edges.mean(axis=1)
         for point, delay in zip(points, delays):
             figures[f"tau_{name}_{'m' if point < 0 else ''}{abs(point)}c_ps"] = delay / CELLS * 1e12
-        drift[name] = drift_percent(delays, delays[points.index(25)])
+        reference = points.index(25)
+        drift[name] = drift_percent(delays, delays[reference])
+        for column, edge in enumerate(("rise", "fall")):
+            drift[name, edge] = drift_percent(edges[:, column], edges[reference, column])
     figures["drift_pct"] = drift["compensated"]
     figures["drift_fallback_pct"] = drift["fallback"]
+    figures["drift_rise_pct"] = drift["compensated", "rise"]
+    figures["drift_fall_pct"] = drift["compensated", "fall"]
+    figures["drift_fallback_rise_pct"] = drift["fallback", "rise"]
+    figures["drift_fallback_fall_pct"] = drift["fallback", "fall"]
     return figures
 
 

@@ -125,3 +125,65 @@ def test_bench_main_counts_its_own_cpu_time(capsys):
     spicebench.bench_main("demo", busy)
     cpu = float(capsys.readouterr().out.splitlines()[-1].split("=")[1])
     assert 0.15 < cpu < 5
+
+
+# ---------------------------------------------------------------- bias screen and drift
+
+def test_screen_sources_walk_the_states():
+    from benches import bias
+    rows = bias.screen_sources(VDD).splitlines()
+    assert [row.split()[0] for row in rows] == ["vband0", "vband1", "vband2", "vmode"]
+    # band 2 is set for bands 4 to 7 and again for the jump back to 7
+    band2 = rows[2].split("pwl(")[1].rstrip(")").split()
+    assert band2[:2] == ["0", "0.0"]
+    assert float(band2[2]) == pytest.approx(bias.STEP_AT + 3 * bias.SCREEN_HOLD)
+    assert float(band2[5]) == 1.2
+    mode = rows[3].split("pwl(")[1].rstrip(")").split()
+    assert mode[:2] == ["0", "1.2"]
+    assert float(mode[2]) == pytest.approx(bias.STEP_AT + 8 * bias.SCREEN_HOLD)
+    assert float(mode[5]) == 0.0
+    assert float(mode[6]) == pytest.approx(bias.STEP_AT + 8 * bias.SCREEN_HOLD + bias.MODE_HOLD)
+    assert bias.screen_changes()[-1][3] == pytest.approx(bias.STEP_AT + 9 * bias.SCREEN_HOLD + 4 * bias.MODE_HOLD)
+
+
+@pytest.mark.parametrize("slow", [(2, 3), (6, 7)])
+def test_slowest_adjacent_step_in_either_place(slow):
+    from benches import bias
+    took = {((band, 1), (band + 1, 1)): 20e-9 for band in range(7)}
+    took[(slow[0], 1), (slow[1], 1)] = 31e-9
+    took[(7, 1), (0, 1)] = 60e-9
+    took[(0, 1), (0, 0)] = 70e-9
+    assert bias.slowest_adjacent(took) == slow
+
+
+def fake_drift(monkeypatch, delays):
+    from benches import drift
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    monkeypatch.setattr(drift, "environment", lambda bench: {"vdd": VDD})
+    monkeypatch.setattr(drift, "line_delay", lambda setting, band, mode, temperature: delays(band, mode, temperature))
+    return drift.main()
+
+
+def test_drift_of_each_edge_beside_their_mean(monkeypatch):
+    def delays(band, mode, temperature):
+        base = 8 * (120e-12 + 20e-12 * band)
+        slope = 0.04 * (temperature - 25) / 165
+        return base * (1 + slope), base * (1 - slope)
+
+    figures = fake_drift(monkeypatch, delays)
+    assert figures["band"] == 2
+    assert figures["drift_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["drift_rise_pct"] == pytest.approx(4.0)
+    assert figures["drift_fall_pct"] == pytest.approx(4.0)
+    assert figures["tau_compensated_25c_ps"] == pytest.approx(160.0)
+
+
+def test_drift_is_read_against_25_c(monkeypatch):
+    def delays(band, mode, temperature):
+        base = 8 * (120e-12 + 20e-12 * band) * (1.05 if mode == 0 and temperature == 125 else 1.0)
+        return base, base
+
+    figures = fake_drift(monkeypatch, delays)
+    assert figures["drift_pct"] == pytest.approx(0.0)
+    assert figures["drift_fallback_pct"] == pytest.approx(5.0)
+    assert figures["drift_fallback_fall_pct"] == pytest.approx(5.0)
