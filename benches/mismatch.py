@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
-from benches.registers import mcode  # noqa: E402
+from benches.registers import code_bits  # noqa: E402
 from benches.spicebench import (BenchError, bench_main, bias_block, bias_operating_point, clock_source,  # noqa: E402
                                 environment, includes, presets, run_ngspice, transient)
 
@@ -32,8 +32,7 @@ LEADS = {"master": "master_lead", "slave": "slave_lead", "replica": "xreplica_li
 
 def code_nodes(tap, fine):
     """Select and fine nodes of a tap (1 to 16) and fine code, as tied in the deck."""
-    word = mcode(0, tap, fine)
-    return ["vdd" if word >> bit & 1 else "0" for bit in range(9)]
+    return ["vdd" if bit else "0" for bit in reversed(code_bits(tap, fine))]
 
 
 def path_lines(name, tap, fine):

@@ -16,12 +16,12 @@ from benches.spicebench import BenchError, bench_main, environment, includes, ru
 # ---------------------------------------------------------------- stimulus
 
 FREQUENCY    = 533e6        # register clock, the fastest input clock
-CYCLES       = 40           # logic cycles; clk_logic drifts through one input period
+CYCLES       = 24           # logic cycles; clk_logic drifts through one input period, 78 ps a cycle
 EDGE         = 50e-12
 EARLY_OUTPUT = 0.3e-9       # fastest logic output after clk_logic (bits 8 to 4)
 LATE_OUTPUT  = 3.3e-9       # slowest logic output, 2T less margin (bits 3 to 0)
 SETTLE       = 0.3e-9       # after a load, before q is read
-MAX_STEP     = 25e-12
+MAX_STEP     = 37.5e-12     # 50 steps a period
 
 
 def pwl(times, levels, vdd):
@@ -55,7 +55,14 @@ def deck(setting):
              f"vlate late 0 pwl({late})",
              "xregister clk clk_logic early early early early early late late late late",
              "+ q8 q7 q6 q5 q4 q3 q2 q1 q0 vdd 0 code_register"]
-    lines += [f"cload{bit} q{bit} 0 10f" for bit in range(9)]
+    # The next stage as in the analog top, its taps switching: a plain capacitor on q once
+    # hid outputs that floated between loads while the clock through the mux's transmission
+    # gates pulled them. vn and vp sit at the rails, since the selects see the same gates at
+    # any bias.
+    taps = " ".join(["taps"] * 16)
+    lines += ["xtaps taps clock_source vdd 0 sg13g2_buf_4",
+              f"xmux {taps} q7 q8 o0 o1 o2 o3 vdd 0 tap_mux",
+              "xfine o0 o1 o2 o3 q5 q6 q0 q1 q2 q3 q4 vdd 0 fine_out vdd 0 fine_stage"]
     lines += [".control",
               f"tran 1p {stop} 0 {MAX_STEP}",
               "set wr_singlescale", "set wr_vecnames",
@@ -65,7 +72,8 @@ def deck(setting):
 
 
 def figures(wave, vdd, logic):
-    """Loads per logic cycle, their delay, and loads that caught a mixed code."""
+    """Loads per logic cycle, their delay, loads that caught a mixed code, and the furthest
+    that an output strays from its rail between loads."""
     time = wave["time"]
     half = vdd / 2
     logic_edges = measure.crossings(time, wave["v(clk_logic)"], half, "rise")
@@ -77,9 +85,16 @@ def figures(wave, vdd, logic):
     reads = loads[loads + SETTLE < time[-1]] + SETTLE
     code = measure.sample(time, measure.decode([wave[f"v(q{bit})"] for bit in range(8, -1, -1)], vdd), reads)
     mixed = int(np.sum((code != 0) & (code != 511)))
+    between = np.zeros(time.shape, dtype=bool)
+    for start, end in zip(loads[:-1] + SETTLE, loads[1:]):
+        between |= (time >= start) & (time < end)
+    if not np.any(between):
+        raise BenchError("no time lies between two settled loads")
+    stray = max(float(np.max(np.minimum(np.abs(wave[f"v(q{bit})"]), np.abs(vdd - wave[f"v(q{bit})"]))[between]))
+                for bit in range(9))
     return {"loads_per_cycle_min": min(counts), "loads_per_cycle_max": max(counts),
             "load_delay_min_ns": float(delay.min() * 1e9), "load_delay_max_ns": float(delay.max() * 1e9),
-            "mixed_loads": mixed}
+            "mixed_loads": mixed, "stray_mv": stray * 1e3}
 
 
 def main():

@@ -18,6 +18,12 @@ def mcode(band, coarse, fine):
     return band << 9 | (coarse - 1) << 5 | fine
 
 
+def code_bits(coarse, fine):
+    """Code bits 8 to 0 (select, then fine) of a tap C (1 to 16) and fine code."""
+    word = mcode(0, coarse, fine)
+    return [word >> bit & 1 for bit in range(8, -1, -1)]
+
+
 def k_from_slave(word):
     """K in steps from the SLAVE register."""
     return (word >> 10) / 4

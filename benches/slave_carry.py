@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
-from benches.registers import mcode  # noqa: E402
+from benches.registers import code_bits  # noqa: E402
 from benches.spicebench import (BenchError, bench_main, bias_block, bias_operating_point, clock_source,  # noqa: E402
                                 environment, includes, line_delays, presets, run_ngspice, transient)
 
@@ -20,7 +20,8 @@ from benches.spicebench import (BenchError, bench_main, bias_block, bias_operati
 FREQUENCY   = 300e6       # the carry between taps 3 and 4 falls at T = 16 tau
 DUTY        = 0.55        # the widest duty that the receiver may pass
 TOGGLES     = 6           # code changes, alternately up and down
-HOLD_CYCLES = 2           # logic cycles between code changes
+HOLD_CYCLES = 2           # logic cycles between code changes, as fast as the logic moves it
+FILL_CYCLES = 6           # logic cycles before the window: bias, line and registers settle
 LAUNCH      = 0.5e-9      # code launch after the clk_logic edge
 RUNT        = 0.3         # a pulse narrower than this share of T is a runt
 MIN_CARRIES = TOGGLES - 1   # in the window of TOGGLES code changes
@@ -49,12 +50,6 @@ def pick_band(setting):
     return band, tau, tau / delta
 
 
-def code_bits(coarse, fine):
-    """s_code bits 8 to 0 of a tap (1 to 16) and fine code."""
-    word = mcode(0, coarse, fine)
-    return [word >> bit & 1 for bit in range(8, -1, -1)]
-
-
 def deck(setting, band, k_steps, bias):
     vdd = setting["vdd"]
     period = 1 / FREQUENCY
@@ -64,7 +59,7 @@ def deck(setting, band, k_steps, bias):
     for bit, (low, high) in zip(range(8, -1, -1), zip(below, above)):
         node = {(0, 0): "0", (1, 1): "vdd", (0, 1): "toggle", (1, 0): "toggle_b"}[(low, high)]
         drive.append(node)
-    stop = (6 + TOGGLES * HOLD_CYCLES) * 4 * period
+    stop = (FILL_CYCLES + TOGGLES * HOLD_CYCLES) * 4 * period
     probes = ["v(clk_in)", "v(dqs_out)", "v(ssel0)", "v(ssel1)", "v(sfine0)"]
     taps = " ".join(f"stap{index}" for index in range(1, 17))
     return f"""segtap slave path across the carry between taps 3 and 4

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches import measure, mismatch, register, slave_carry
+from benches import measure, mismatch, register, registers, slave_carry
 from benches.spicebench import BenchError
 
 VDD = 1.2
@@ -27,23 +27,26 @@ def logic_wave(time, edges, start_high=False):
 # ---------------------------------------------------------------- slave carry
 
 PERIOD = 1 / slave_carry.FREQUENCY
-RUN = (6 + slave_carry.TOGGLES * slave_carry.HOLD_CYCLES) * 4 * PERIOD
+CHANGE = slave_carry.HOLD_CYCLES * 4 * PERIOD
+RUN = (slave_carry.FILL_CYCLES + slave_carry.TOGGLES * slave_carry.HOLD_CYCLES) * 4 * PERIOD
+PERIODS = int(round(RUN / PERIOD))
 
 
 def carry_wave(strobe_edges, select_edges):
     time = np.arange(0.0, RUN, STEP)
-    clock = sorted([k * PERIOD for k in range(1, 72)] + [k * PERIOD + PERIOD / 2 for k in range(1, 72)])
+    clock = sorted([k * PERIOD for k in range(1, PERIODS)] + [k * PERIOD + PERIOD / 2 for k in range(1, PERIODS)])
     return {"time": time, "v(clk_in)": logic_wave(time, clock), "v(dqs_out)": logic_wave(time, strobe_edges),
             "v(ssel0)": logic_wave(time, select_edges), "v(ssel1)": np.full_like(time, VDD),
             "v(sfine0)": np.zeros_like(time)}
 
 
 def clean_strobe(delay=0.3):
-    return sorted([k * PERIOD + delay * PERIOD for k in range(1, 72)]
-                  + [k * PERIOD + (delay + 0.5) * PERIOD for k in range(1, 72)])
+    return sorted([k * PERIOD + delay * PERIOD for k in range(1, PERIODS)]
+                  + [k * PERIOD + (delay + 0.5) * PERIOD for k in range(1, PERIODS)])
 
 
-CARRIES = [k * 8 * PERIOD + 0.9 * PERIOD for k in range(1, 9)]
+CARRIES = [k * CHANGE + 0.9 * PERIOD for k in range(1, int(round(RUN / CHANGE)))]
+WINDOW = slave_carry.TOGGLES * CHANGE
 
 
 def test_a_clean_strobe_has_one_edge_a_period_and_no_runt():
@@ -52,13 +55,13 @@ def test_a_clean_strobe_has_one_edge_a_period_and_no_runt():
     assert result["edges_per_period_max"] == 1
     assert result["runts"] == 0
     assert result["narrowest_pulse_ps"] == pytest.approx(0.5 * PERIOD * 1e12, rel=0.01)
-    # select changes after the window opens, 48 periods before the end
-    assert result["carries"] == sum(at > RUN - 48 * PERIOD for at in CARRIES)
+    # select changes after the window opens
+    assert result["carries"] == sum(at > RUN - WINDOW for at in CARRIES)
 
 
 def test_a_glitch_is_a_second_edge_and_a_runt():
     # a pulse of 0.1T in the low phase, 0.05T after the strobe falls
-    glitch = 50 * PERIOD + 0.85 * PERIOD
+    glitch = (PERIODS - 6) * PERIOD + 0.85 * PERIOD
     edges = sorted(clean_strobe() + [glitch, glitch + 0.1 * PERIOD])
     result = slave_carry.figures(carry_wave(edges, CARRIES), VDD, PERIOD)
     assert result["edges_per_period_max"] == 2
@@ -68,7 +71,7 @@ def test_a_glitch_is_a_second_edge_and_a_runt():
 
 
 def test_a_swallowed_pulse_leaves_a_period_without_an_edge():
-    edges = [at for at in clean_strobe() if not 50 * PERIOD < at < 51 * PERIOD]
+    edges = [at for at in clean_strobe() if not (PERIODS - 6) * PERIOD < at < (PERIODS - 5) * PERIOD]
     result = slave_carry.figures(carry_wave(edges, CARRIES), VDD, PERIOD)
     assert result["edges_per_period_min"] == 0
     assert result["edges_per_period_max"] == 1
@@ -86,11 +89,11 @@ def test_a_dead_strobe_fails():
 
 
 def test_code_bits_are_most_significant_first():
-    assert slave_carry.code_bits(4, 0) == [0, 0, 1, 1, 0, 0, 0, 0, 0]
-    assert slave_carry.code_bits(3, 12) == [0, 0, 1, 0, 0, 1, 1, 0, 0]
+    assert registers.code_bits(4, 0) == [0, 0, 1, 1, 0, 0, 0, 0, 0]
+    assert registers.code_bits(3, 12) == [0, 0, 1, 0, 0, 1, 1, 0, 0]
     assert mismatch.code_nodes(4, 0)[5:] == ["vdd", "vdd", "0", "0"]
     with pytest.raises(ValueError):
-        slave_carry.code_bits(3, 32)
+        registers.code_bits(3, 32)
 
 
 # ---------------------------------------------------------------- register
@@ -106,7 +109,7 @@ def register_wave(loads, flips=None, late=None):
     logic_edges = sorted([LOGIC / 2 + k * LOGIC for k in range(cycles)] + [k * LOGIC for k in range(1, cycles + 1)])
     gclk = sorted(loads + [at + 0.3e-9 for at in loads])
     wave = {"time": time, "v(clk_logic)": logic_wave(time, logic_edges), "v(xregister.gclk)": logic_wave(time, gclk)}
-    flips = loads if flips is None else flips
+    flips = [at + 50e-12 for at in loads] if flips is None else flips
     for bit in range(8, -1, -1):
         edges = flips if late is None or bit > 3 else [at + late for at in flips]
         wave[f"v(q{bit})"] = logic_wave(time, edges)
@@ -131,6 +134,17 @@ def test_a_double_load_and_a_missed_cycle_are_counted():
                               VDD, LOGIC)
     assert result["loads_per_cycle_max"] == 2
     assert result["loads_per_cycle_min"] == 0
+
+
+def test_an_output_that_strays_between_loads_is_measured():
+    wave = register_wave(LOADS)
+    assert register.figures(wave, VDD, LOGIC)["stray_mv"] == pytest.approx(0.0, abs=1e-9)
+    # q3 pulled 150 mV off its rail mid-way between loads 4 and 5
+    middle = (wave["time"] > LOADS[4] + 3e-9) & (wave["time"] < LOADS[4] + 3.5e-9)
+    level = wave["v(q3)"][middle][0]
+    wave["v(q3)"] = np.where(middle, level + (0.15 if level < VDD / 2 else -0.15), wave["v(q3)"])
+    assert register.figures(wave, VDD, LOGIC)["stray_mv"] == pytest.approx(150.0)
+    assert register.figures(wave, VDD, LOGIC)["mixed_loads"] == 0
 
 
 def test_a_load_that_catches_the_late_bits_in_transit_is_mixed():
