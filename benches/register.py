@@ -20,7 +20,10 @@ CYCLES       = 24           # logic cycles; clk_logic drifts through one input p
 EDGE         = 50e-12
 EARLY_OUTPUT = 0.3e-9       # fastest logic output after clk_logic (bits 8 to 4)
 LATE_OUTPUT  = 3.3e-9       # slowest logic output, 2T less margin (bits 3 to 0)
-SETTLE       = 0.3e-9       # after a load, before q is read
+# A load's code is read just before half a period at 533 MHz, when the tap edge that it
+# selects can first pass the mux. Fine bit 4, which drives the largest switches, crosses
+# mid-rail 0.3 to 0.5 ns after its load at ss.
+SETTLE       = 0.9e-9
 MAX_STEP     = 37.5e-12     # 50 steps a period
 
 
