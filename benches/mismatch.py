@@ -44,7 +44,7 @@ def path_lines(name, tap, fine):
     """
     bits = code_nodes(tap, fine)
     cells = [f"x{name}_lead {name}_in {name}_lead vn vp vdd 0 delay_cell",
-             f"x{name}_lead_load {name}_lead vdd 0 tap_load"]
+             f"x{name}_lead_load {name}_lead {name}_lead_copy vdd 0 replica_mux"]
     previous = f"{name}_lead"
     for index in range(1, tap + 2):
         node = f"{name}_tap{index}"

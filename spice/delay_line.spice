@@ -3,13 +3,15 @@
 * ------------------------------------------------------------------
 
 * ---------------------------------------------------------------- line
-* The lead cell gives cell 1 a cell-driven edge, as every later cell has,
-* and carries a tap's load. Cell 17 is a dummy, so tap 16 carries the same
-* load as every other tap.
+* The lead cell gives cell 1 a cell-driven edge, as every later cell has.
+* It carries a replica mux, as the replica's lead cell does, so the two
+* lead cells are equal and the master differs from the replica by its
+* cells alone. Cell 17 is a dummy, so tap 16 carries the same load as
+* every other tap.
 .subckt delay_line in tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8
 + tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vn vp vdd vss
 xlead       in     lead   vn vp vdd vss delay_cell
-xlead_load  lead   vdd vss tap_load
+xlead_load  lead   lead_copy  vdd vss replica_mux
 x1    lead   tap1   vn vp vdd vss delay_cell
 x2    tap1   tap2   vn vp vdd vss delay_cell
 x3    tap2   tap3   vn vp vdd vss delay_cell
