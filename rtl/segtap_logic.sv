@@ -6,7 +6,9 @@
 
 module segtap_logic #(
     // Band step of the bias to 1%, from the bias bench at the slowest corner
-    parameter int BAND_STEP_PS = 49100
+    parameter int BAND_STEP_PS   = 49100,
+    // Mode change of the bias to 1%, bias.mode_change_ns at ss, the worst corner
+    parameter int MODE_CHANGE_PS = 165300
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -60,6 +62,14 @@ module segtap_logic #(
   localparam logic [5:0] STEP_WAIT  = 6'(STEP_CYCLES + 1);
   localparam logic [5:0] JUMP_WAIT  = 6'(STEP_CYCLES + 2);
   localparam logic [5:0] FILL_WAIT  = 6'(STEP_CYCLES + 1);
+
+  // A mode change gets the band step's treatment from its own figure. Its
+  // wait runs beside the sequencer, so that no sample counts until the bias
+  // has settled, whatever path the sequencer takes after the write.
+  localparam int MODE_CYCLES = (MODE_CHANGE_PS + LOGIC_CYCLE_PS - 1) / LOGIC_CYCLE_PS;
+  localparam int MODE_BITS   = $clog2(MODE_CYCLES + 2);
+
+  localparam logic [MODE_BITS-1:0] MODE_WAIT = MODE_BITS'(MODE_CYCLES + 1);
 
   localparam logic [2:0] LOCK_REVERSALS = 3'd4;
   localparam logic [1:0] CAL_RESTARTS   = 2'd2;
@@ -168,6 +178,19 @@ module segtap_logic #(
   logic preset_pending, preset_request;
 
   assign start_restart = write_ctrl && (reg_wdata[3] || reg_wdata[1] != ctrl_mode);
+
+  // mode wait
+  logic                 mode_change;
+  logic [MODE_BITS-1:0] mode_timer;
+
+  assign mode_change = write_ctrl && reg_wdata[1] != ctrl_mode;
+
+  // Kept with the registers, so that a mode written while the sequencer
+  // waits for its synchroniser, idles or is forced is waited for as well.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                mode_timer <= '0;
+    else if (mode_change)      mode_timer <= MODE_WAIT;
+    else if (mode_timer != '0) mode_timer <= mode_timer - 1'b1;
   assign start_preset  = write_override && reg_wdata[1] && !reg_wdata[0];
 
   // reset_n is read as data here, to clear the request at the sequencer's
@@ -236,7 +259,7 @@ module segtap_logic #(
   logic line_ready, sample_ready;
 
   assign line_ready   = on_d1 && on_d2;
-  assign sample_ready = timer == 6'd0 && line_ready;
+  assign sample_ready = timer == 6'd0 && mode_timer == '0 && line_ready;
 
   // ---------------------------------------------------------------- probes
 

@@ -81,5 +81,6 @@
     model.duty      = 0.5;
     model.step_settle = (dut.BAND_STEP_PS + 7499) / 7500;
     model.jump_settle = model.step_settle + 1;
+    model.mode_settle = (dut.MODE_CHANGE_PS + 7499) / 7500;
     model.power_up(1);
   endtask

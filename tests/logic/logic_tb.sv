@@ -142,6 +142,20 @@ module logic_tb;
     end
   end
 
+  // The first sample counted after a marked write edge, the bias settling
+  // behind it and whether the model answered at random
+  int mark_cycle = -1;
+  int first_settle;
+  bit first_seen;
+  bit first_unreliable;
+
+  always @(negedge clk) if (rst_n === 1'b1 && mark_cycle >= 0 && !first_seen)
+    if ((dut.probing && dut.sample_ready) || dut.vote_valid) begin
+      first_seen       = 1'b1;
+      first_settle     = cycle - 1 - mark_cycle;
+      first_unreliable = unreliable;
+    end
+
   // Votes and slave updates taken from a harmonic probe code. A vote at
   // the next edge reflects the code of the cycle before this one.
   int   probe_votes = 0;
@@ -863,6 +877,110 @@ module logic_tb;
                      status[7:4], idle_lock, idle_on, enable_cycles));
   endtask
 
+  // A register write whose edge the first-sample monitor counts from
+  task automatic marked_write(input logic [2:0] address, input logic [15:0] data);
+    mark_cycle = -1;
+    first_seen = 1'b0;
+    write_register(address, data);
+    mark_cycle = cycle;
+  endtask
+
+  task automatic wait_first_sample(input int limit);
+    for (int i = 0; i < limit && !first_seen; i++) @(negedge clk);
+  endtask
+
+  // Mode change in lock, each way. The first probe after it must read a
+  // bias that has had its whole mode change.
+  task automatic case_mode_wait(input bit to_fallback);
+    int cycles, unreliable_before;
+    bit pass;
+    start("typical", 400.0, 0.5, 13.5, 139);
+    if (!to_fallback) write_register(CTRL, 16'h0005);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    unreliable_before = samples_unreliable;
+    marked_write(CTRL, to_fallback ? 16'h0005 : 16'h0007);
+    wait_first_sample(200);
+    wait_lock(1500, cycles);
+    run_cycles(40);
+    pass = first_seen && !first_unreliable && first_settle >= model.mode_settle &&
+           samples_unreliable == unreliable_before && lock && mode == !to_fallback &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, pick(to_fallback, "mode_wait_to_fallback", "mode_wait_to_compensated"),
+           $sformatf("first probe %0d cycles of bias after the write (mode change %0d), model answer %s, %0d unreliable samples to lock, lock in %0d cycles",
+                     first_settle, model.mode_settle, pick(first_unreliable, "random", "settled"),
+                     samples_unreliable - unreliable_before, cycles));
+  endtask
+
+  // Mode changes that the sequencer does not restart on at once: with
+  // enable cleared in the same write (idle), under force, and followed by
+  // a preset with K within the mode wait
+  task automatic case_mode_wait_path(input int path);
+    int  cycles, unreliable_before, target, tap, fine_preset;
+    real x;
+    string name;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 149 + path);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    unreliable_before = samples_unreliable;
+    case (path)
+      0: begin
+        name = "mode_wait_idle";
+        marked_write(CTRL, 16'h0004);
+        run_cycles(2);
+        write_register(CTRL, 16'h0005);
+      end
+      1: begin
+        name = "mode_wait_forced";
+        write_register(OVERRIDE, 16'h0001);
+        marked_write(CTRL, 16'h0005);
+        run_cycles(2);
+        write_register(OVERRIDE, 16'h0000);
+      end
+      default: begin
+        name   = "mode_wait_preset";
+        target = expected_band();
+        tap    = int'($floor(model.period / model.tau_table[target]));
+        x      = (model.period - real'(tap - 1) * model.tau_table[target]) /
+                 (model.tau_table[target] / model.k_ratio);
+        fine_preset = int'($floor(x)) + 4;
+        marked_write(CTRL, 16'h0005);
+        write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
+        write_register(OVERRIDE, preset_with_k(54));
+      end
+    endcase
+    wait_first_sample(200);
+    wait_lock(1500, cycles);
+    run_cycles(40);
+    pass = first_seen && !first_unreliable && first_settle >= model.mode_settle &&
+           samples_unreliable == unreliable_before && lock && !mode &&
+           absolute(master_delay() - model.period) <= 2.0 * delta_now();
+    report(pass, name,
+           $sformatf("first sample %0d cycles of bias after the mode write (mode change %0d), model answer %s, %0d unreliable samples to lock, lock %0d cycles after the last write",
+                     first_settle, model.mode_settle, pick(first_unreliable, "random", "settled"),
+                     samples_unreliable - unreliable_before, cycles));
+  endtask
+
+  // The same mode change with the mode wait held at 0, so that only the
+  // fill wait of a restart remains. Its first probe must read a bias still
+  // on its way. Run after sample_validity, whose count it would spoil.
+  task automatic case_mode_wait_fill_alone();
+    int cycles;
+    bit pass;
+    start("typical", 400.0, 0.5, 13.5, 139);
+    wait_lock(1500, cycles);
+    run_cycles(50);
+    force dut.mode_timer = '0;
+    marked_write(CTRL, 16'h0005);
+    wait_first_sample(200);
+    release dut.mode_timer;
+    pass = first_seen && first_unreliable && first_settle < model.mode_settle;
+    report(pass, "mode_wait_fill_alone",
+           $sformatf("mode wait held at 0: first probe %0d cycles of bias after the write (mode change %0d), model answer %s",
+                     first_settle, model.mode_settle, pick(first_unreliable, "random", "settled")));
+  endtask
+
   // F10 detector output stuck while locked, then recovered
   task automatic case_stuck(input bit high, input int length);
     int  cycles, flag_cycles, retries;
@@ -1250,7 +1368,14 @@ module logic_tb;
     case_force();
     case_restart();
 
+    case_mode_wait(1'b1);
+    case_mode_wait(1'b0);
+    case_mode_wait_path(0);
+    case_mode_wait_path(1);
+    case_mode_wait_path(2);
+
     case_sample_validity();
+    case_mode_wait_fill_alone();
 
     summarize();
     $finish;

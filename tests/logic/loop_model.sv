@@ -31,10 +31,12 @@ module loop_model (
   logic stuck_low  = 1'b0;
 
   // Cycles that the bias takes to settle after a one-band step, its band
-  // step in cycles of 533 MHz / 4, and one more after a larger jump or a
-  // mode change. Set by the testbench.
+  // step in cycles of 533 MHz / 4, one more after a larger jump, and its
+  // own mode change in those cycles after a change of mode. Set by the
+  // testbench.
   int step_settle = 7;
   int jump_settle = 8;
+  int mode_settle = 23;
 
   // ---------------------------------------------------------------- line
 
@@ -67,16 +69,21 @@ module loop_model (
   int          band_age;
   int          band_age_now;
   int          settle;
+  int          fresh;
   int          step;
   logic [15:0] noise;
 
   // Each edge retimes the decision of the cycle that just ended. A stopped
-  // master leaves fb low, and a settling bias gives a random answer.
+  // master leaves fb low, and a settling bias gives a random answer. A
+  // change that comes before the last one has settled keeps what is left
+  // of that one's settling.
   always @(posedge clk) begin
     if (band != band_before || mode != mode_before) begin
+      step  = int'(band) - int'(band_before);
+      fresh = (mode != mode_before) ? mode_settle :
+              (step != 1 && step != -1) ? jump_settle : step_settle;
+      settle       = (fresh > settle - band_age) ? fresh : settle - band_age;
       band_age_now = 1;
-      step   = int'(band) - int'(band_before);
-      settle = (mode != mode_before || (step != 1 && step != -1)) ? jump_settle : step_settle;
     end else begin
       band_age_now = (band_age < 1000) ? band_age + 1 : band_age;
     end
