@@ -229,6 +229,57 @@ def band_steps(setting):
     return constants
 
 
+# ---------------------------------------------------------------- bias mode change
+
+MODE_AT   = 2e-9
+MODE_HOLD = 400e-9      # the bias bench's slowest mode change is 165 ns to 1% (ss)
+
+
+def mode_deck(setting):
+    """The bias on band 0 with the loads of step_deck, changed from compensated to fallback
+    mode at MODE_AT and held MODE_HOLD."""
+    vdd = setting["vdd"]
+    idle = " ".join(["0"] * 16)
+    return f"""segtap model mode change of the bias
+{includes(setting)}
+vdd vdd 0 {vdd}
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vmode mode 0 pwl(0 {vdd} {MODE_AT:.6e} {vdd} {MODE_AT + 50e-12:.6e} 0)
+xbias band0 band1 band2 mode vn vp vdd 0 bias
+xmaster 0 {idle} vn vp vdd 0 delay_line
+xslave 0 {idle} vn vp vdd 0 delay_line
+xreplica 0 ref_idle vn vp vdd 0 replica_line
+xfine_master 0 0 0 0 0 0 0 0 0 0 0 vn vp fm vdd 0 fine_stage
+xfine_ref 0 0 0 0 0 0 0 0 0 0 0 vn vp fr vdd 0 fine_stage
+xfine_slave 0 0 0 0 0 0 0 0 0 0 0 vn vp fs vdd 0 fine_stage
+.control
+tran 0.1n {MODE_AT + MODE_HOLD} 0 1n
+set wr_singlescale
+set wr_vecnames
+wrdata model_mode.txt v(vn) v(vp)
+.endc
+.end
+"""
+
+
+def mode_constant(wave):
+    """Time constant of the change to fallback, the slower of vn and vp."""
+    return max(step_constant(wave["time"], wave[node], MODE_AT, MODE_AT + MODE_HOLD)
+               for node in ("v(vn)", "v(vp)"))
+
+
+def mode_step(setting):
+    """Time constant of a change from compensated to fallback mode on band 0, which a
+    restart to fallback mode enters."""
+    run_ngspice(setting["dir"], "model_mode.sp", mode_deck(setting))
+    wave = measure.read_wrdata(setting["dir"] / "model_mode.txt", ["time", "v(vn)", "v(vp)"])
+    constant = mode_constant(wave)
+    print(f"mode change to fallback on band 0: time constant {constant * 1e9:.1f} ns")
+    return constant
+
+
 # ---------------------------------------------------------------- detector offset
 
 def offset_deck(setting, frequency=PROBE_FREQUENCY):

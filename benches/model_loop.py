@@ -39,7 +39,7 @@ STATES = ["IDLE", "FILL", "BAND_SEARCH", "COARSE", "FINE", "CAL_FIRST", "CAL_SEC
 def measure_blocks(setting, bands=model_blocks.MEASURED_BANDS, fallback=True, steps=True):
     """Every block measurement that the model tables, at the corner of setting: the line at
     the given bands (compensated), with fallback at the fallback band in both modes, and with
-    steps the bias constant of a band step."""
+    steps the bias constants of a band step and of a change to fallback mode."""
     states = [(band, 1) for band in sorted(set(bands))]
     if fallback:
         if (FALLBACK, 1) not in states:
@@ -47,11 +47,12 @@ def measure_blocks(setting, bands=model_blocks.MEASURED_BANDS, fallback=True, st
         states.append((FALLBACK, 0))
     measurements = [("lines", lambda: model_blocks.line_states(setting, states)),
                     ("steps", lambda: model_blocks.band_steps(setting)),
+                    ("mode_step", lambda: model_blocks.mode_step(setting)),
                     ("offset", lambda: model_blocks.detector_offset(setting)),
                     ("divider", lambda: model_blocks.divider_delay(setting))]
     blocks, spent = {}, {}
     for name, measurement in measurements:
-        if name == "steps" and not steps:
+        if name in ("steps", "mode_step") and not steps:
             continue
         before = cpu_seconds()
         blocks[name] = measurement()
@@ -78,7 +79,11 @@ def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
     state (mode * 8 + band) the tap delays on both edges, the fine steps and the time
     constant of a step into it, all in ns. The fallback mode takes the compensated delays
     scaled by the ratio of the two modes at the fallback band, or the compensated ones where
-    it was not measured. Without measured band steps every state takes FROZEN_BIAS."""
+    it was not measured. Without measured band steps every state takes FROZEN_BIAS.
+
+    A restart to fallback mode enters band 0 of that mode, so that state takes the measured
+    change to fallback where there is one. Every other state is entered by band steps in the
+    model's runs (band 0 compensated by the jumps back to it), so they keep the band step."""
     lines = blocks["lines"]
     steps = blocks.get("steps") or {band: FROZEN_BIAS for band in range(1, model_blocks.BANDS)}
     if min(steps.values()) <= 0:
@@ -93,6 +98,8 @@ def table_text(blocks, start_state=8, master=0x1E0, slave=0x060, trim=0.0):
             state = band_state(blocks, band)
             scale = 1.0 if mode == 1 else ratio
             constant = steps[max(band, 1)]
+            if mode == 0 and band == 0 and "mode_step" in blocks:
+                constant = blocks["mode_step"]
             values = list(state["rise"] * scale) + list(state["fall"] * scale) \
                 + [state["step"][0] * scale, state["step"][1] * scale, constant]
             rows.append(" ".join(f"{value * 1e9:.6f}" for value in values))
