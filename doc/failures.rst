@@ -830,6 +830,45 @@ cut, with its cause and fix.
    calibration failure, and calibration_fail_35 and calibration_fail_7
    still fail as before.
 
+11.9 The first probe after a mode change read a bias still on its way
+   The bias bench settles a change between compensated and fallback mode
+   to 1% in 76 to 109 ns at tt, 147 to 165 ns at ss and 39 to 59 ns at ff
+   (``bias.mode_change_ns`` 108.6, 165.3 and 59.1 ns, 2026-12-21). The
+   restart that a mode change starts waited only the fill wait, which at
+   533 MHz leaves the bias 8 cycles (60 ns) before the compare behind the
+   first probe. A mode written while the sequencer was idle or forced got
+   the fill wait of the later restart, counted from that restart, and one
+   followed by a preset got only the preset's band wait. The loop model gave
+   a mode change the settling of a band jump (8 cycles), so the logic bench
+   could not see it. Fix: the parameter ``MODE_CHANGE_PS`` (165300) sets
+   ``MODE_WAIT`` as ``BAND_STEP_PS`` sets ``STEP_WAIT`` (24 cycles, 23 for
+   the bias). Every write that changes the mode starts it beside the
+   register file, and no sample counts until it has run out. The loop
+   model now settles a mode change in 23 cycles. The cases mode_wait
+   (both ways in lock, with enable cleared, under force and before a
+   preset) read the first sample after 23 cycles with a settled answer.
+   With the wait held at 0 the first probe came after 8 cycles with a
+   random answer (mode_wait_fill_alone). A restart to fallback in lock now
+   relocks 15 cycles later in the logic bench (136 against 121 cycles at
+   400 MHz), and in ``signoff sim ... model`` at tt (2026-12-21)
+   ``model.mode_relock_us`` went from 1.33 to 1.48 us against 3 us. The
+   loop bench's set-up table writes no mode, so its timing is unchanged
+   (same outputs every cycle in Icarus with the logic before and after).
+
+11.10 The model settled a mode change as fast as a band step
+   The model's table holds one bias time constant for a step into each
+   band and mode, and took it from the band steps alone. Band 0 of
+   fallback mode, which a restart to fallback enters, therefore settled
+   with the band 0 to 1 step (8.4 ns at tt), while the mode change on band
+   0 settles with 40.0 ns in the same loads (model bench at tt,
+   2026-12-21). Fix: the model's block measurements include a short bias
+   deck with the change to fallback on band 0 (``model_blocks.mode_step``,
+   7.4 CPU s at tt), and that state takes its constant. Every other state
+   keeps the band step, because the model's runs enter it by band steps,
+   and band 0 of compensated mode also by the jumps back to band 0. A
+   change back to compensated mode is therefore still tabled with a band
+   step, and no run of the model makes one.
+
 12 Loop bench from preset
 =========================
 

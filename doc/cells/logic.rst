@@ -10,8 +10,8 @@ detector decision ``early`` once a cycle and drives the bias band, the mode,
 the master clock gate and the master and slave codes. A code is
 ``{C-1, F}``, with C the tap (1 to 16) and F the fine code (0 to 31), so the
 master delay is ``C*tau + F*delta`` and K is ``tau/delta``. The logic is one
-SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2440 generic
-cells, of which 202 are flip-flops (``make logic-lint``, 2026-12-21).
+SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2499 generic
+cells, of which 207 are flip-flops (``make logic-lint``, 2026-12-21).
 
 The power-on reset ``rst_n`` is applied asynchronously to every flop. The
 register file is released with ``rst_n`` itself and takes writes from the
@@ -64,9 +64,29 @@ sample reflects the compare of the cycle before last, the first sample after
 a one-band step is taken ``STEP_WAIT = ceil(BAND_STEP_PS / 7.5 ns) + 1``
 cycles after it (8), which leaves the bias the whole band step, and one
 cycle later after a jump of more than one band (``JUMP_WAIT``, 9). A jump is
-a restart, a mode change, the return to band 0 after a failed re-acquisition
-or a harmonic probe, or a preset to a distant band. Line fill after reset
-takes the same 9 cycles.
+a restart, the return to band 0 after a failed re-acquisition or a harmonic
+probe, or a preset to a distant band. Line fill after reset takes the same
+9 cycles.
+
+A change between compensated and fallback mode settles far more slowly
+than a band step, and has a wait of its own. It follows from the parameter
+``MODE_CHANGE_PS``, the time that the bias takes to settle a mode change to
+1%. It is 165.3 ns, the worst change over the three corners in the bias
+bench, which is at ss (``bias.mode_change_ns`` 108.6, 165.3 and 59.1 ns at
+tt, ss and ff, changes each way on bands 0 and 7, 2026-12-21). It is
+counted in the same way as the band step, so ``MODE_WAIT =
+ceil(MODE_CHANGE_PS / 7.5 ns) + 1`` cycles (24) leave the bias 23 cycles
+(172.5 ns at 533 MHz) before the compare behind the first counted sample.
+
+Every write of CTRL that changes the mode starts ``MODE_WAIT``, whatever
+the sequencer does at that edge, and no sample counts as a probe or a vote
+until it has run out. The mode wait is kept with the registers, so a mode
+written while the sequencer waits for its synchroniser, is idle or is
+forced, or one followed at once by a preset, is waited for as well. The
+restart that a mode change starts leaves FILL after the fill wait, and
+BAND_SEARCH then holds its first probe until the mode wait has run out,
+so the first sample counts 25 cycles after the write. Reset, the restart
+bit, enable and the release of force keep their own waits.
 
 1.3 State machine
 ~~~~~~~~~~~~~~~~~
@@ -78,8 +98,9 @@ table.
 Code State        Action and exit
 ==== ============ ===============================================================
 0    IDLE         CTRL enable is 0. Codes held, ``master_on`` low.
-1    FILL         Line fill and bias wait after reset, restart or a mode change.
-2    BAND_SEARCH  Probes each band from 0 to 7 (section 1.4).
+1    FILL         Line fill and bias wait after reset or a restart.
+2    BAND_SEARCH  Probes each band from 0 to 7 (section 1.4). After a mode
+                  change the first probe waits for ``MODE_WAIT``.
 3    COARSE       Binary search over taps 9 to 16 at fine 0.
 4    FINE         Successive approximation of F at tap C.
 5    CAL_FIRST    Tracks at tap C and averages a window of eight updates.
@@ -224,7 +245,7 @@ starts again after it.
 Because the probe is a fraction of the lock delay and not a fixed tap
 offset below it, it also catches a jump of less than 2x. After a jump of
 1.6 to 1.78 the master samples early and walks to 2T, in runs that can
-stay under the loss-of-lock limit (23 updates against 34 for 300 to
+stay under the loss-of-lock limit (26 updates against 34 for 300 to
 533 MHz with tau of 240 ps). The next probe then sits at 1.38T and samples
 late. Such a walk is therefore caught within one probe period.
 
@@ -301,7 +322,8 @@ a write of 1 and reads 0, and W1C a bit that a write of 1 clears.
 Register   Bits    Access Field
 ========== ======= ====== ================================================================
 CTRL       0       RW     enable. 0 holds the loop in IDLE, 1 again restarts the search
-CTRL       1       RW     mode, 1 compensated, 0 fallback. A change restarts the search
+CTRL       1       RW     mode, 1 compensated, 0 fallback. A change restarts the search,
+                          and no sample counts for ``MODE_WAIT`` (24) cycles after it
 CTRL       2       RW     auto relock after loss of lock
 CTRL       3       W1     restart the search
 INTERVAL   3:0     RW     k, update interval ``2^k`` cycles in lock, compensated mode
@@ -340,7 +362,9 @@ table, with the figures of ``make logic-bench`` and ``make logic-sweep``
 Step                                   Cycles
 ====================================== ===========================================
 Reset release to the sequencer         2
-Line fill after reset or mode change   9 to the first sample
+Line fill after reset or a restart     9 to the first sample
+Mode change (24 for the bias, 1)       25 to the first sample
+Mode change in lock to lock again      111 (bench, typical table at 400 MHz)
 Probe (apply, unreliable sample, 3)    4
 Band step (8 for the bias, 3)          11 to decide tap 16
 Band accepted (taps 16, 10, 4, 3)      4 probes, 16
@@ -423,9 +447,12 @@ The bench ``tests/logic/logic_tb.sv`` closes the loop around a behavioural
 model (``tests/logic/loop_model.sv``) of the line, the sampling detector with
 its two-cycle latency, band settling and master refill. The model gives a
 random answer for a sample right after a code change, for a stopped master,
-and after a band step for ``ceil(BAND_STEP_PS / 7.5 ns)`` cycles (7), or one
-more after a larger band jump or a mode change. It takes the band step from
-the logic's parameter but not the logic's own wait, and it marks each such
+after a band step for ``ceil(BAND_STEP_PS / 7.5 ns)`` cycles (7), one more
+after a larger band jump, and after a mode change for
+``ceil(MODE_CHANGE_PS / 7.5 ns)`` cycles (23). A change that comes before the
+last one has settled keeps what is left of that one's settling. The model
+takes the band step and the mode change from the logic's parameters but not
+the logic's own waits, and it marks each such
 sample, and the bench counts every one that the logic uses. The bench can
 also invert single detector decisions and hold the detector output high or
 low. Most cases use geometric band tables in steps of 1.2, where band 0 is
@@ -462,7 +489,7 @@ is a hand table from the plan's budgets and says so in its first lines.
 5.3 Results
 ~~~~~~~~~~~
 
-The results of ``make logic-bench`` (2026-12-21, 113 cases) are listed in
+The results of ``make logic-bench`` (2026-12-21, 119 cases) are listed in
 the following table.
 
 ========================= ====== ==============================================================
@@ -532,14 +559,15 @@ F9_jump (6)               PASS   clock jumps of 2x and 3x in lock from 300, 400 
                                  D/T of 0.994 to 0.996 (600, 800 and 900 MHz) or the range flag
                                  (1066, 1200 and 1599 MHz)
 S2_jump (3)               PASS   fast table with band 7 at 240 ps and K 13: 300 to 533 MHz walks
-                                 to 2.007T in runs of 23 (limit 34) with no lock drop, 300 to
-                                 480 MHz to 2.003T, 333 to 533 MHz to 1.87T, then a late probe
-                                 or a loss of lock, and lock at D/T of 0.995 to 1.007
+                                 to 2.003T in runs of 26 (limit 34) with no lock drop until a
+                                 late probe, 300 to 480 MHz and 333 to 533 MHz track up to 1.85T
+                                 and 1.89T with no late probe, then lock at D/T of 0.999 to
+                                 1.006
 table (9)                 PASS   band table, three corners at 300, 400 and 533 MHz, right band,
-                                 lock in 0.57 to 2.33 us, K error 0.80 at most, slave error 0.73
+                                 lock in 0.57 to 2.21 us, K error 0.82 at most, slave error 0.85
                                  steps at most
 table_preset (6)          PASS   band table, preset with the band's K 8 steps from lock at
-                                 400 MHz, lock 19 to 29 cycles after the write
+                                 400 MHz, lock 24 to 29 cycles after the write
 F11_k15_to_k0             PASS   k = 15 for 5000 cycles, a 3-step period step, k = 0: first move
                                  8 cycles after the write (after a harmonic probe), toward T
 F11_k15_running           PASS   fallback (master running), k = 15, 3-step period step: first move
@@ -547,12 +575,22 @@ F11_k15_running           PASS   fallback (master running), k = 15, 3-step perio
 F11_k15_asleep            PASS   compensated, k = 15, 3-step period step: first move at the next
                                  update, toward T, one step, tally at most 2
 force                     PASS   codes held for 100 cycles, lock 122 cycles after release
-restart_mode              PASS   restart bit and mode change restart the search, fallback mode
-                                 keeps the master running at k = 4
+restart_mode              PASS   restart bit and mode change restart the search (lock in 121
+                                 and 136 cycles), fallback mode keeps the master running at k = 4
 enable                    PASS   enable 0 gives IDLE with the master off, enable 1 relocks
-sample_validity           PASS   0 of 40301 counted samples unreliable, least bias settling 7
+mode_wait (2)             PASS   mode change in lock to fallback and back: first probe after 23
+                                 cycles of bias (the model's mode change is 23), settled answer,
+                                 no unreliable sample to lock, lock in 111 cycles
+mode_wait paths (3)       PASS   mode written with enable cleared then enable set, under force
+                                 then force released, and followed at once by a preset with K:
+                                 first sample after 23 cycles of bias, settled answer, lock 111,
+                                 111 and 14 cycles after the last write
+sample_validity           PASS   0 of 42082 counted samples unreliable, least bias settling 7
                                  cycles after a one-band step and 8 after a jump, 0 votes from
                                  harmonic probe codes
+mode_wait_fill_alone      PASS   the same mode change with the mode wait held at 0 in the bench:
+                                 first probe after 8 cycles of bias, random answer, so the fill
+                                 wait alone reads a bias still on its way
 ========================= ====== ==============================================================
 
 The two R5 cases preset without K and fail on K alone, and are listed
@@ -602,12 +640,12 @@ sweep_slave_drift     PASS   1464 presets without K, K 13.01 to 14.99 within 0.0
                              slave error 1.23 steps at tap 15, 0.98 at tap 14 (limit 1.25),
                              worst K error 0.98
 sweep_table           PASS   702 runs from reset on the band table, 300 to 533 MHz in 3 MHz
-                             steps, duty 45, 50 and 55%, worst lock 2.41 us, worst K error
-                             0.80
+                             steps, duty 45, 50 and 55%, worst lock 2.24 us, worst K error
+                             0.91
 sweep_table_preset    PASS   1734 presets with K on the band table, up to 8 steps from lock,
                              300 to 533 MHz in 7 MHz steps, worst lock 29 cycles after the
                              write
-sweep_sample_validity PASS   0 of 7608934 counted samples unreliable
+sweep_sample_validity PASS   0 of 10159513 counted samples unreliable
 ===================== ====== =================================================================
 
 The other checks are listed in the following table.
@@ -618,19 +656,33 @@ Command             Result
 make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
 make cosim-test     ``cosim_errors = 0``
 make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
-                    latch, 2440 generic cells
+                    latch, 2499 generic cells
 make logic-test     all of the above, passes with the two R5 cases as listed misses, 127 CPU s
                     from a clean build directory (builds included)
 =================== ===========================================================================
 
-5.4 Planted fault
-~~~~~~~~~~~~~~~~~
+5.4 Planted faults
+~~~~~~~~~~~~~~~~~~
 
-The ``[[fault]]`` of the logic, ``tests/faults/logic_band_wait_short.patch``,
-drops the pipeline cycle from ``STEP_WAIT``, so the first sample after a
-one-band step sees a bias one cycle short of its band step. In a patched
-copy, ``make logic-bench`` fails ``sample_validity`` (373 of 36167 counted
-samples unreliable, least settling 6 cycles) and prints
-``unlisted_failures = 1``, which fails the row ``logic_unlisted``. The
-sign-off fault check itself was not run here, because it reruns the whole
-specification on a clean copy first.
+The logic has two ``[[fault]]`` entries, each of which fails the row
+``logic_unlisted``. They are listed in the following table with what
+``make logic-bench`` printed on a patched copy (2026-12-21).
+
+================================ ==============================================================
+Patch (tests/faults)             Result on a patched copy
+================================ ==============================================================
+logic_band_wait_short.patch      ``STEP_WAIT`` loses the pipeline cycle, so the first sample
+                                 after a one-band step sees a bias one cycle short.
+                                 ``sample_validity`` fails (466 of 42115 counted samples
+                                 unreliable, least settling 6 cycles), and so do the four
+                                 mode_wait cases that search after the change.
+                                 ``unlisted_failures = 5``
+logic_mode_wait_missing.patch    samples no longer wait for ``MODE_WAIT``. The five mode_wait
+                                 cases fail (first sample after 8 to 13 cycles of bias, random
+                                 answers), and so do ``restart_mode``, ``F11_k15_running`` and
+                                 ``sample_validity`` (67 of 41728 counted samples unreliable).
+                                 ``unlisted_failures = 8``
+================================ ==============================================================
+
+The sign-off fault check itself was not run here, because it reruns the
+whole specification on a clean copy first.
