@@ -86,7 +86,9 @@ forced, or one followed at once by a preset, is waited for as well. The
 restart that a mode change starts leaves FILL after the fill wait, and
 BAND_SEARCH then holds its first probe until the mode wait has run out,
 so the first sample counts 25 cycles after the write. Reset, the restart
-bit, enable and the release of force keep their own waits.
+bit, enable and the release of force keep their own waits. The row
+``mode_change`` holds ``bias.mode_change_ns`` to the 172.5 ns that the
+wait leaves the bias.
 
 1.3 State machine
 ~~~~~~~~~~~~~~~~~
@@ -657,7 +659,7 @@ make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
 make cosim-test     ``cosim_errors = 0``
 make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
                     latch, 2499 generic cells
-make logic-test     all of the above, passes with the two R5 cases as listed misses, 127 CPU s
+make logic-test     all of the above, passes with the two R5 cases as listed misses, 98 CPU s
                     from a clean build directory (builds included)
 =================== ===========================================================================
 
