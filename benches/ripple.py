@@ -116,7 +116,12 @@ def stages(paths_text, slave_tap):
 def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, lines_nets, inner=()):
     """The copies side by side. Each copy's bias is preset from a lone bias's operating point
     at the copy's starting supply (.ic, points by copy), and every other node is guessed from
-    the small-signal run's operating point (.nodeset)."""
+    the small-signal run's operating point (.nodeset) where guess holds it.
+
+    Without a guess (None) the copies start from no node voltages at all. Where the direct
+    attempt fails anyway (ss), guesses made each stepping iteration dearer: 56 CPU s with
+    them against 13 s without.
+    """
     vdd = setting["vdd"]
     stop, crest = timing(lock)
     starts = {copy: supply(setting, copy, crest) for copy in COPIES}
@@ -137,15 +142,17 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, 
                   f"cclk_{copy} clk_out_{copy} 0 {OUTPUT_LOAD}"]
         preset = {lines_nets.get(node, node): volts for node, volts in points[copy].items()}
         lines += [f".ic v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(preset.items())]
-        inner_nodes, outer_nodes = guess
-        lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(inner_nodes.items())
-                  if node not in preset]
-        lines += [f".nodeset v({node.format(copy=copy)})={volts:.6g}" for node, volts in sorted(outer_nodes.items())
-                  if ("{copy}" in node or copy == COPIES[0]) and not node.startswith(("vdd_", "clk_in_"))]
+        if guess is not None:
+            inner_nodes, outer_nodes = guess
+            lines += [f".nodeset v(x{copy}.{node})={volts:.6g}" for node, volts in sorted(inner_nodes.items())
+                      if node not in preset]
+            lines += [f".nodeset v({node.format(copy=copy)})={volts:.6g}" for node, volts in sorted(outer_nodes.items())
+                      if ("{copy}" in node or copy == COPIES[0]) and not node.startswith(("vdd_", "clk_in_"))]
         probes += [f"v(clk_in_{copy})", f"v(dqs_out_{copy})", f"v(clk_out_{copy})"]
         if copy in ("high", "low"):
             probes += [f"v(x{copy}.{net})" for net in inner]
-    lines += [".option klu",
+    # Without guesses, source stepping took 102 iterations at ss against 247 of gmin stepping.
+    lines += [".option klu" + (" gminsteps=0" if guess is None else ""),
               ".control",
               f"tran 1p {stop:.4e} 0 {MAX_STEP}",
               "set wr_singlescale", "set wr_vecnames",
@@ -155,8 +162,9 @@ def ripple_deck(setting, paths_text, ports, slave_outputs, lock, guess, points, 
     return "\n".join(lines) + "\n", ["time"] + probes
 
 
-def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp):
-    """Small-signal transfer from the supply to both bias lines, with the paths as their load."""
+def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp, guessing):
+    """Small-signal transfer from the supply to both bias lines, with the paths as their load,
+    and its operating point for the copies' guesses where guessing."""
     lines = [f"segtap bias lines against the supply", includes(setting), paths_text,
              f"vlogic logic_supply 0 {setting['vdd']}",
              "xlogic_high logic_high logic_supply 0 sg13g2_tiehi",
@@ -170,10 +178,10 @@ def bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp):
              f"cclk clk_out_clean 0 {OUTPUT_LOAD}"]
     lines += [f".nodeset v(xclean.{node})={volts:.6g}" for node, volts in sorted(bias.items())]
     lines += [".option klu",
-              ".control",
-              "op",
-              "print all > paths_op.txt",
-              f"ac dec 1 1e3 {QUASI_STATIC:g}",
+              ".control"]
+    if guessing:
+        lines += ["op", "print all > paths_op.txt"]
+    lines += [f"ac dec 1 1e3 {QUASI_STATIC:g}",
               "let starve_p = 1 - v(xclean.%s)" % vp,
               "let starve_n = v(xclean.%s)" % vn,
               "wrdata bias_ac.txt starve_p starve_n",
@@ -186,7 +194,11 @@ def operating_point(folder):
     their name in the copy), the copy's own nets (with {copy} for the copy's suffix), and the
     nets that every copy shares."""
     inner, outer = {}, {}
-    for line in (folder / "paths_op.txt").read_text().splitlines():
+    try:
+        text = (folder / "paths_op.txt").read_text()
+    except OSError as error:
+        raise BenchError(f"the small-signal run left no operating point: {error}") from None
+    for line in text.splitlines():
         words = line.split()
         if len(words) != 3 or words[1] != "=" or "#" in words[0]:
             continue
@@ -297,7 +309,10 @@ def main():
         points, _ = ripple_bias.lone_bias(setting, lock["band"], cases)
         bias = {({"vn": vn, "vp": vp}.get(node, node)): volts for node, volts in points["nominal"].items()}
 
-        run_ngspice(setting["dir"], "bias_ac.sp", bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp))
+        # Guesses pay only where the operating point converges without stepping.
+        guessing = ripple_bias.direct_start(setting, lock["band"], points["nominal"])
+        run_ngspice(setting["dir"], "bias_ac.sp",
+                    bias_deck(setting, paths_text, ports, slave_outputs, lock, bias, vn, vp, guessing))
         # The supply's extremes stand for 1 MHz only where the bias lines follow 1 MHz.
         lines = bias_lag(setting["dir"])
         small_signal = cpu_seconds(started) - searched
@@ -305,7 +320,8 @@ def main():
         blocks = stages(paths_text, lock["slave_tap"])
         inner = sorted({net for _, start, stop in blocks for net in (start, stop)} - {"clk_in", "dqs_out", "clk_out"})
         text, names = ripple_deck(setting, paths_text, ports, slave_outputs, lock,
-                                  operating_point(setting["dir"]), points, {"vn": vn, "vp": vp}, inner)
+                                  operating_point(setting["dir"]) if guessing else None,
+                                  points, {"vn": vn, "vp": vp}, inner)
         before = cpu_seconds(started)
         run_ngspice(setting["dir"], "ripple.sp", text)
         copies = cpu_seconds(started) - before
@@ -332,6 +348,7 @@ def main():
         print(measure.figure_line(f"{name}_per_v", still))
         print(measure.figure_line(f"{name}_1mhz_in_phase_pct", 100 * in_phase / still))
         print(measure.figure_line(f"{name}_1mhz_whole_pct", 100 * whole / still))
+    print(measure.figure_line("guessed", int(guessing)))
     print(measure.figure_line("cpu_search_s", searched))
     print(measure.figure_line("cpu_bias_s", small_signal))
     print(measure.figure_line("cpu_copies_s", copies))

@@ -11,17 +11,20 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
-from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
-                                line_delays, run_ngspice)
+from benches.registers import code_bits  # noqa: E402
+from benches.spicebench import (BenchError, bench_main, bias_block, bias_operating_point, clock_source,  # noqa: E402
+                                environment, includes, line_delays, presets, run_ngspice, transient)
 
 # ---------------------------------------------------------------- stimulus
 
 FREQUENCY   = 300e6       # the carry between taps 3 and 4 falls at T = 16 tau
 DUTY        = 0.55        # the widest duty that the receiver may pass
 TOGGLES     = 6           # code changes, alternately up and down
-HOLD_CYCLES = 2           # logic cycles between code changes
+HOLD_CYCLES = 2           # logic cycles between code changes, as fast as the logic moves it
+FILL_CYCLES = 6           # logic cycles before the window: bias, line and registers settle
 LAUNCH      = 0.5e-9      # code launch after the clk_logic edge
 RUNT        = 0.3         # a pulse narrower than this share of T is a runt
+MIN_CARRIES = TOGGLES - 1   # in the window of TOGGLES code changes
 MAX_STEP    = 25e-12
 
 
@@ -47,12 +50,6 @@ def pick_band(setting):
     return band, tau, tau / delta
 
 
-def code_bits(coarse, fine):
-    """s_code bits 8 to 0 of a tap (1 to 16) and fine code."""
-    word = (coarse - 1) << 5 | fine
-    return [word >> bit & 1 for bit in range(8, -1, -1)]
-
-
 def deck(setting, band, k_steps, bias):
     vdd = setting["vdd"]
     period = 1 / FREQUENCY
@@ -62,18 +59,14 @@ def deck(setting, band, k_steps, bias):
     for bit, (low, high) in zip(range(8, -1, -1), zip(below, above)):
         node = {(0, 0): "0", (1, 1): "vdd", (0, 1): "toggle", (1, 0): "toggle_b"}[(low, high)]
         drive.append(node)
-    stop = (6 + TOGGLES * HOLD_CYCLES) * 4 * period
-    bits = [(band >> bit) & 1 for bit in range(3)]
+    stop = (FILL_CYCLES + TOGGLES * HOLD_CYCLES) * 4 * period
+    probes = ["v(clk_in)", "v(dqs_out)", "v(ssel0)", "v(ssel1)", "v(sfine0)"]
     taps = " ".join(f"stap{index}" for index in range(1, 17))
     return f"""segtap slave path across the carry between taps 3 and 4
 {includes(setting)}
 vdd vdd 0 {vdd}
 {clock_source(vdd, FREQUENCY, DUTY)}
-vband0 band0 0 {bits[0] * vdd}
-vband1 band1 0 {bits[1] * vdd}
-vband2 band2 0 {bits[2] * vdd}
-vmode mode 0 {vdd}
-xbias band0 band1 band2 mode vn vp vdd 0 bias
+{bias_block(vdd, band)}
 xreceiver clk_in rclk vdd 0 receiver
 xdivider rclk clk_logic vdd 0 div4
 xgate slave_in rclk vdd vdd 0 sg13g2_lgcp_1
@@ -101,15 +94,9 @@ aout [d_toggle d_toggle_b] [toggle toggle_b] to_analog
 
 * the bias at its operating point: without it the operating point failed on an npn13G2
 * of the bias at the slow corner
-{chr(10).join(f".ic v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
-.control
-tran 1p {stop} 0 {MAX_STEP}
-set wr_singlescale
-set wr_vecnames
-wrdata carry.txt v(clk_in) v(dqs_out) v(ssel0) v(ssel1) v(sfine0)
-.endc
-.end
-""", period
+{presets(bias)}
+{transient(1e-12, stop, MAX_STEP, "carry.txt", probes)}
+""", ["time", *probes], period
 
 
 def figures(wave, vdd, period):
@@ -128,28 +115,22 @@ def figures(wave, vdd, period):
     pulses = np.diff(edges)
     select = measure.decode([wave["v(ssel1)"], wave["v(ssel0)"]], vdd)
     carries = int(np.sum(np.diff(select[time > start]) != 0))
+    if carries < MIN_CARRIES:
+        raise BenchError(f"the slave code crossed the carry {carries} times in the window, not {MIN_CARRIES} or more")
     return {"edges_per_period_min": min(counts), "edges_per_period_max": max(counts),
             "narrowest_pulse_ps": float(pulses.min() * 1e12),
             "runts": int(np.sum(pulses < RUNT * period)), "carries": carries}
 
 
 def main():
-    try:
-        setting = environment("slave_carry")
-        band, tau, k_steps = pick_band(setting)
-        text, period = deck(setting, band, k_steps, bias_operating_point(setting, band))
-        run_ngspice(setting["dir"], "carry.sp", text)
-        names = ["time", "v(clk_in)", "v(dqs_out)", "v(ssel0)", "v(ssel1)", "v(sfine0)"]
-        wave = measure.read_wrdata(setting["dir"] / "carry.txt", names)
-        result = figures(wave, setting["vdd"], period)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"slave_carry: {error}", file=sys.stderr)
-        return 1
-    print(f"band {band}, tau {tau * 1e12:.1f} ps, T/tau {period / tau:.2f}, K {k_steps:.2f}")
-    for name, value in result.items():
-        print(measure.figure_line(name, value))
-    return 0
+    setting = environment("slave_carry")
+    band, tau, k_steps = pick_band(setting)
+    text, names, period = deck(setting, band, k_steps, bias_operating_point(setting, band))
+    run_ngspice(setting["dir"], "carry.sp", text)
+    wave = measure.read_wrdata(setting["dir"] / "carry.txt", names)
+    return {"band": band, "tau_ps": tau * 1e12, "period_over_tau": period / tau, "k_steps": k_steps,
+            **figures(wave, setting["vdd"], period)}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench_main("slave_carry", main))

@@ -354,6 +354,62 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    benches now load the bias with the cells and fine stages of the analog
    top.
 
+7.12 The strobe's supply slope at the slow corner is mostly the paths' own (open)
+   The bias lines were taken out of the question first. Scratch decks
+   (2026-12-21) ran the ripple bench's cut paths with the bias replaced by
+   ideal lines, at the lock codes of the ``ripple`` bench at each corner, and
+   gave ``vdd - vp`` and ``vn`` a set supply coefficient: zero (lines held),
+   the bias's own (from the bench's small-signal run) or a negative one. The
+   quasi-static slope of ``dqs_out`` against ``clk_out`` is listed in the
+   following table in ps/mV, rising edge then falling edge.
+
+   ====== ==== ============= ========================== ============= =============
+   Corner Band Lines held    Bias's own coefficient     -0.1 V/V      -0.3 V/V
+   ====== ==== ============= ========================== ============= =============
+   ss     1    -0.78/-0.81   -0.86/-0.90 (0.080/0.119)  not run       -0.55/-0.56
+   tt     4    -0.26/-0.24   -0.39/-0.42 (0.038/0.054)  +0.06/+0.12   +0.72/+0.84
+   ff     5    -0.03/+0.03   -0.17/-0.22 (0.031/0.043)  +0.44/+0.51   +1.37/+1.48
+   ====== ==== ============= ========================== ============= =============
+
+   The bias's own coefficients (``vdd - vp`` then ``vn``, V/V) are in
+   parentheses. At ss the bias lines carry a tenth of the slope. Every
+   block of both paths, the gates and buffers included, runs 0.13 to
+   0.17 %/mV faster with supply when its starving gates are held, because
+   at ss band 1 the cells' switches and tap loads set most of the delay, as
+   the line bench found at band 0 (section 7.11). The same decks give the
+   slope's sensitivity to both lines together: 0.8 ps/mV per V/V at ss, 3.2
+   at tt and 4.7 at ff, so a coefficient that turns ss around turns ff over.
+
+   Three bias targets were run with the lines following the supply at once
+   (ideal, 30 mV pk-pk at 100 MHz and the pair of extremes, same decks):
+
+   ============================================ ======= ======= =======
+   Lines                                        ss      tt      ff
+   ============================================ ======= ======= =======
+   bias as drawn (``ripple`` bench)             28.8 ps 17.5 ps 11.1 ps
+   attempt 1: held                              27.0 ps 15.3 ps 9.5 ps
+   attempt 2: -0.1 V/V                          25.8 ps 15.3 ps 18.7 ps
+   attempt 3: -0.3 V/V at ss, -0.2 V/V tt, ff   23.9 ps 21.6 ps 31.2 ps
+   attempt 4: -2 times the bias's own           24.7 ps 15.3 ps 14.0 ps
+   attempt 5: -3 times the bias's own           24.0 ps 18.0 ps 18.9 ps
+   ============================================ ======= ======= =======
+
+   Attempt 1 is the best that a cascoded DAC and a ``vn`` diode fed at a
+   matched drain voltage could give, and it misses at ss. Attempt 3 meets
+   ss and misses ff. No single supply coefficient of the lines meets 25 ps
+   at ss and ff together (ss needs about -0.15 V/V or less, ff about
+   -0.13 V/V or more). Attempts 4 and 5 scale each corner's coefficient
+   with the bias's own (0.080/0.119 V/V at ss, 0.038/0.054 at tt,
+   0.031/0.043 at ff), which is largest where the mirrors' output
+   conductance is, and meet all three corners, ss with 0.3 and 1.0 ps of
+   margin. A circuit for them, a current proportional to the DAC mirrors'
+   own drain-voltage term subtracted two to three times over, was not built
+   in this cut, because the band tables, the line bench and the loop's
+   preset would all have to be run again on it, so the bias was left as
+   drawn. The other fix lies in the paths: cells whose delay follows the
+   starving current at ss band 1 as it does at tt and ff (stronger
+   switches), after which holding the lines (attempt 1) would leave little.
+
 8 Signal paths, second cut
 ==========================
 
@@ -543,6 +599,30 @@ while both were built on the first cut and rerun on the second.
    the bias lines follow the supply by 0.08 (``vdd - vp``) and 0.12 (``vn``)
    V/V. Not fixed in this cut: the slopes of each block are in the analog top
    document, and the bias's supply rejection is the lever.
+
+9.13 Node guesses made the copies' operating point four times dearer at ss
+   Cause: at ss the copies' operating point fails its direct attempt
+   whatever the starting voltages, and gmin stepping with ``.nodeset`` in
+   place costs several times as much an iteration as without. Hand runs of
+   the bench's ss deck (2026-12-21, figures equal to the last digit in
+   every run) took 350 iterations and 56 CPU s with the guesses of the
+   small-signal run, the same with the copies' own converged voltages as
+   guesses, and 247 iterations and 13 s without guesses. At tt and ff the
+   guesses let the direct attempt converge in 8 and 15 iterations, against
+   437 and 345 iterations of gmin stepping without them. A lone bias preset
+   by ``.ic`` shows the same split: its transient starts without stepping
+   at tt and ff and fails at ss (a NaN in the npn13G2's temperature
+   limiting, then a singular matrix on ``m2``). Fix: a lone-bias start of that kind
+   decides whether the copies get the guesses (tt, ff), and where they do
+   not (ss) the copies start by source stepping, which took 102 iterations
+   against 247 of gmin stepping. The small-signal run computes its
+   operating point twice only where the guesses are used. The bench then
+   took 105.6 s at ss, 105.7 s at tt and 114.2 s at ff (2026-12-21, load
+   average 7 to 8 on 8 cores). Tried and dropped, at ss: ``noopiter`` with
+   the guesses (249 iterations, 21 s), ``itl1=25`` (no change), ``rshunt``
+   of 1 Tohm (346 iterations), ``gminfactor=100`` (498 iterations) and
+   guesses on the nodes at a rail only (350 iterations); source stepping
+   from no guesses took 440 iterations at tt, so it serves ss alone.
 
 10 Behavioural model
 ====================
@@ -782,6 +862,45 @@ cut, with its cause and fix.
    restarts of the first window, and a third fails it. The case now locks after 129 cycles with no
    calibration failure, and calibration_fail_35 and calibration_fail_7
    still fail as before.
+
+11.9 The first probe after a mode change read a bias still on its way
+   The bias bench settles a change between compensated and fallback mode
+   to 1% in 76 to 109 ns at tt, 147 to 165 ns at ss and 39 to 59 ns at ff
+   (``bias.mode_change_ns`` 108.6, 165.3 and 59.1 ns, 2026-12-21). The
+   restart that a mode change starts waited only the fill wait, which at
+   533 MHz leaves the bias 8 cycles (60 ns) before the compare behind the
+   first probe. A mode written while the sequencer was idle or forced got
+   the fill wait of the later restart, counted from that restart, and one
+   followed by a preset got only the preset's band wait. The loop model gave
+   a mode change the settling of a band jump (8 cycles), so the logic bench
+   could not see it. Fix: the parameter ``MODE_CHANGE_PS`` (165300) sets
+   ``MODE_WAIT`` as ``BAND_STEP_PS`` sets ``STEP_WAIT`` (24 cycles, 23 for
+   the bias). Every write that changes the mode starts it beside the
+   register file, and no sample counts until it has run out. The loop
+   model now settles a mode change in 23 cycles. The cases mode_wait
+   (both ways in lock, with enable cleared, under force and before a
+   preset) read the first sample after 23 cycles with a settled answer.
+   With the wait held at 0 the first probe came after 8 cycles with a
+   random answer (mode_wait_fill_alone). A restart to fallback in lock now
+   relocks 15 cycles later in the logic bench (136 against 121 cycles at
+   400 MHz), and in ``signoff sim ... model`` at tt (2026-12-21)
+   ``model.mode_relock_us`` went from 1.33 to 1.48 us against 3 us. The
+   loop bench's set-up table writes no mode, so its timing is unchanged
+   (same outputs every cycle in Icarus with the logic before and after).
+
+11.10 The model settled a mode change as fast as a band step
+   The model's table holds one bias time constant for a step into each
+   band and mode, and took it from the band steps alone. Band 0 of
+   fallback mode, which a restart to fallback enters, therefore settled
+   with the band 0 to 1 step (8.4 ns at tt), while the mode change on band
+   0 settles with 40.0 ns in the same loads (model bench at tt,
+   2026-12-21). Fix: the model's block measurements include a short bias
+   deck with the change to fallback on band 0 (``model_blocks.mode_step``,
+   7.4 CPU s at tt), and that state takes its constant. Every other state
+   keeps the band step, because the model's runs enter it by band steps,
+   and band 0 of compensated mode also by the jumps back to band 0. A
+   change back to compensated mode is therefore still tabled with a band
+   step, and no run of the model makes one.
 
 12 Loop bench from preset
 =========================

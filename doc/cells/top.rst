@@ -85,8 +85,12 @@ beside them. The extremes also give each block's quasi-static slope.
 The run ends half a nanosecond after the third falling strobe edge, placed
 from the replica's first edge in the band search. Each copy's bias starts
 from the operating point of a lone bias at that copy's starting supply
-(.ic), and every other node is guessed from the operating point of the
-small-signal run (.nodeset). The maximum step is 20 ps.
+(.ic). Every other node is guessed from the operating point of the
+small-signal run (.nodeset) only where a lone bias, preset in the same way,
+starts a transient without gmin or source stepping (``guessed`` = 1). At ss
+it does not, the copies' operating point steps whatever it is given, and
+there the guesses made each iteration dearer, so the copies start by source
+stepping from no guesses. The maximum step is 20 ps.
 
 2.2 Results
 ~~~~~~~~~~~
@@ -101,9 +105,9 @@ in-phase change at 1 MHz.
 Corner Band Master Slave 1 MHz 10 MHz 30 MHz 100 MHz clk_in  In phase CPU
                          (ps)  (ps)   (ps)   (ps)    (ps)    (%)      (s)
 ====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
-tt     4    14/5   3/8   13.6  13.7   14.1   17.5    70.5    2.1      107
-ss     1    15/4   3/10  27.2  27.3   27.2   28.8    114.5   4.7      200
-ff     5    15/0   3/10  7.7   7.8    7.9    11.1    43.0    0.8      143
+tt     4    14/5   3/8   13.6  13.7   14.1   17.5    70.5    2.1      106
+ss     1    15/4   3/10  27.2  27.3   27.2   28.8    114.5   4.7      106
+ff     5    15/0   3/10  7.7   7.8    7.9    11.1    43.0    0.8      114
 ====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
 
 ``added_jitter_pp_ps`` is 17.5 ps at tt and 11.1 ps at ff, within the 25 ps
@@ -112,9 +116,10 @@ ripple's frequency, so it is the supply sensitivity of the paths at DC: the
 bias lines follow the supply by 0.04 to 0.12 V/V, and the strobe path holds
 three cells and the slave's fine steps more starved delay than the replica
 path. The swing against ``clk_in`` is three to four times larger and cancels
-in ``clk_out``. The CPU time misses its 120 s at ss, where the operating
-point of the five copies takes gmin stepping, and at ff, where the search and
-the copies ran slower on a loaded machine than in an earlier ff run (99 s).
+in ``clk_out``. The CPU time meets its 120 s at every corner with little
+margin. All three runs shared the machine at a load average of 7 to 8 on
+8 cores, which moves the CPU time of the band search alone between 21 and
+34 s.
 
 2.3 Block slopes
 ~~~~~~~~~~~~~~~~
@@ -141,6 +146,34 @@ clk buffer       -0.45/-0.52 -0.71/-0.79 -0.26/-0.32
 The strobe side less the replica side is about -0.5 ps/mV at tt and
 -0.9 ps/mV at ss, nearly all from the tap mux and fine stage at the slave's
 code against the replica's fine stage at code 0.
+
+2.4 Share of the bias lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Scratch decks of the bench's cut paths, with the bias replaced by ideal
+lines at the bench's lock codes (2026-12-21), split the quasi-static slope
+of ``dqs_out`` against ``clk_out`` into the paths' own part (``vdd - vp`` and
+``vn`` held) and the part that the bias lines add. The slopes and the
+sensitivity of the slope to both lines moving together are listed in the
+following table, rising edge then falling edge.
+
+====== ============= ============= =================
+Corner Lines held    Bias as drawn Line sensitivity
+       (ps/mV)       (ps/mV)       (ps/mV per V/V)
+====== ============= ============= =================
+ss     -0.78/-0.81   -0.86/-0.90   0.8
+tt     -0.26/-0.24   -0.39/-0.42   3.2
+ff     -0.03/+0.03   -0.17/-0.22   4.7
+====== ============= ============= =================
+
+At ss the paths' own slope holds nine tenths of the figure, and even held
+lines leave 27.0 ps at 100 MHz. A bias whose lines fall with supply by the
+same amount at every corner and far enough to meet ss (about -0.15 V/V)
+puts ff beyond 25 ps, because the ff cells follow the starving current six
+times as strongly. Lines that fall by two to three times the bias's own
+coefficient at each corner meet all three in ideal decks (ss 24.7 and
+24.0 ps). The bias was left as drawn in this cut. Section 7.12 of *segtap
+design failures* lists the targets that were run.
 
 3 Power
 -------
@@ -215,7 +248,9 @@ power-on reset                                0.000    0.0
 Every figure above is a schematic figure of ``signoff sim
 signoff/segtap.toml ripple --corner <corner>`` and ``... power --corner
 <corner>`` on 2026-12-21, on the second-cut leaves of branches core
-(3bf9cba) and path (79f0c8f) merged into branch benches. No run was made
+(3bf9cba) and path (79f0c8f). The ripple runs were repeated on branch psrr
+(from main at 97cfa72) with the same figures, and their CPU times are in
+the table of section 2.2. No run was made
 with extracted parasitics. The rows that gate these figures are
 ``supply_jitter`` (25 ps at every corner), ``power`` (2.4 mW at tt),
 ``power_asleep`` (1.6 mW at tt, stretch) and the project's own
