@@ -617,8 +617,9 @@ while both were built on the first cut and rerun on the second.
    not (ss) the copies start by source stepping, which took 102 iterations
    against 247 of gmin stepping. The small-signal run computes its
    operating point twice only where the guesses are used. The bench then
-   took 105.6 s at ss, 105.7 s at tt and 114.2 s at ff (2026-12-21, load
-   average 7 to 8 on 8 cores). Tried and dropped, at ss: ``noopiter`` with
+   took 105.6 s at ss, 105.7 and 117.1 s at tt and 114.2 and 130.0 s at ff
+   in two runs (2026-12-21, load average 5 to 8 on 8 cores), so ff still
+   misses its 120 s on a loaded machine (section 9.11 stays open). Tried and dropped, at ss: ``noopiter`` with
    the guesses (249 iterations, 21 s), ``itl1=25`` (no change), ``rshunt``
    of 1 Tohm (346 iterations), ``gminfactor=100`` (498 iterations) and
    guesses on the nodes at a rail only (350 iterations); source stepping

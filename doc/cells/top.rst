@@ -101,25 +101,25 @@ pk-pk for 30 mV pk-pk of ripple, the column clk_in holds the worst swing
 against ``clk_in``, and "in phase" is the larger of the two bias lines'
 in-phase change at 1 MHz.
 
-====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
+====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =======
 Corner Band Master Slave 1 MHz 10 MHz 30 MHz 100 MHz clk_in  In phase CPU
                          (ps)  (ps)   (ps)   (ps)    (ps)    (%)      (s)
-====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
-tt     4    14/5   3/8   13.6  13.7   14.1   17.5    70.5    2.1      106
+====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =======
+tt     4    14/5   3/8   13.6  13.7   14.1   17.5    70.5    2.1      106-117
 ss     1    15/4   3/10  27.2  27.3   27.2   28.8    114.5   4.7      106
-ff     5    15/0   3/10  7.7   7.8    7.9    11.1    43.0    0.8      114
-====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =====
+ff     5    15/0   3/10  7.7   7.8    7.9    11.1    43.0    0.8      114-130
+====== ==== ====== ===== ===== ====== ====== ======= ======= ======== =======
 
 ``added_jitter_pp_ps`` is 17.5 ps at tt and 11.1 ps at ff, within the 25 ps
 row, and 28.8 ps at ss, which misses it. The swing hardly changes with the
-ripple's frequency, so it is the supply sensitivity of the paths at DC: the
-bias lines follow the supply by 0.04 to 0.12 V/V, and the strobe path holds
-three cells and the slave's fine steps more starved delay than the replica
-path. The swing against ``clk_in`` is three to four times larger and cancels
-in ``clk_out``. The CPU time meets its 120 s at every corner with little
-margin. All three runs shared the machine at a load average of 7 to 8 on
-8 cores, which moves the CPU time of the band search alone between 21 and
-34 s.
+ripple's frequency, so it is the supply sensitivity of the paths at DC. The
+strobe path holds three cells and the slave's fine steps more delay than the
+replica path, and at ss that delay falls with supply mostly by itself, not
+through the bias lines (section 2.4). The swing against ``clk_in`` is three to four times larger and cancels
+in ``clk_out``. The CPU column holds two runs where they differ. The runs
+shared the machine at a load average of 5 to 8 on 8 cores, which moves the
+CPU time of the band search alone between 21 and 34 s, so ff met the 120 s
+of the ``ripple_cpu`` row in one run and missed it in the other.
 
 2.3 Block slopes
 ~~~~~~~~~~~~~~~~
