@@ -372,7 +372,9 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    ====== ==== ============= ========================== ============= =============
 
    The bias's own coefficients (``vdd - vp`` then ``vn``, V/V) are in
-   parentheses. At ss the bias lines carry a tenth of the slope. Every
+   parentheses. At ss the bias lines carry a tenth of the slope, shared
+   about equally: ``vdd - vp`` alone at its own coefficient gives
+   -0.82/-0.83 ps/mV and ``vn`` alone -0.82/-0.88 ps/mV. Every
    block of both paths, the gates and buffers included, runs 0.13 to
    0.17 %/mV faster with supply when its starving gates are held, because
    at ss band 1 the cells' switches and tap loads set most of the delay, as
