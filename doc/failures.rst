@@ -382,7 +382,7 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    slope's sensitivity to both lines together: 0.8 ps/mV per V/V at ss, 3.2
    at tt and 4.7 at ff, so a coefficient that turns ss around turns ff over.
 
-   Three bias targets were run with the lines following the supply at once
+   Five bias targets were run with the lines following the supply at once
    (ideal, 30 mV pk-pk at 100 MHz and the pair of extremes, same decks):
 
    ============================================ ======= ======= =======
