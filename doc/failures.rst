@@ -372,7 +372,9 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    ====== ==== ============= ========================== ============= =============
 
    The bias's own coefficients (``vdd - vp`` then ``vn``, V/V) are in
-   parentheses. At ss the bias lines carry a tenth of the slope. Every
+   parentheses. At ss the bias lines carry a tenth of the slope, shared
+   about equally: ``vdd - vp`` alone at its own coefficient gives
+   -0.82/-0.83 ps/mV and ``vn`` alone -0.82/-0.88 ps/mV. Every
    block of both paths, the gates and buffers included, runs 0.13 to
    0.17 %/mV faster with supply when its starving gates are held, because
    at ss band 1 the cells' switches and tap loads set most of the delay, as
@@ -380,7 +382,7 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    slope's sensitivity to both lines together: 0.8 ps/mV per V/V at ss, 3.2
    at tt and 4.7 at ff, so a coefficient that turns ss around turns ff over.
 
-   Three bias targets were run with the lines following the supply at once
+   Five bias targets were run with the lines following the supply at once
    (ideal, 30 mV pk-pk at 100 MHz and the pair of extremes, same decks):
 
    ============================================ ======= ======= =======
@@ -617,8 +619,9 @@ while both were built on the first cut and rerun on the second.
    not (ss) the copies start by source stepping, which took 102 iterations
    against 247 of gmin stepping. The small-signal run computes its
    operating point twice only where the guesses are used. The bench then
-   took 105.6 s at ss, 105.7 s at tt and 114.2 s at ff (2026-12-21, load
-   average 7 to 8 on 8 cores). Tried and dropped, at ss: ``noopiter`` with
+   took 105.6 s at ss, 105.7 and 117.1 s at tt and 114.2 and 130.0 s at ff
+   in two runs (2026-12-21, load average 5 to 8 on 8 cores), so ff still
+   misses its 120 s on a loaded machine (section 9.11 stays open). Tried and dropped, at ss: ``noopiter`` with
    the guesses (249 iterations, 21 s), ``itl1=25`` (no change), ``rshunt``
    of 1 Tohm (346 iterations), ``gminfactor=100`` (498 iterations) and
    guesses on the nodes at a rail only (350 iterations); source stepping
