@@ -436,7 +436,7 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    construction, so the difference lies in the mux and fine stage inputs:
    the master's fine stage has three mux outputs switching on its other
    inputs and the replica's has them tied low, and the two fine outputs
-   drive different detector inputs. Not yet traced.
+   drive different detector inputs. Traced in sections 8.10 to 8.12.
 
 8.9 The slave carry's line probe failed its operating point at ss
    Cause: the whole CI run of 2026-12-21 (commit 562ec70) stopped the
@@ -446,6 +446,80 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    probe. Fix: the retry with every bias node preset to the bias's own
    operating point moved into the shared probe
    (``spicebench.line_delays``), which both benches now call.
+
+8.10 The path offset comes from bias ripple at the master's edge (open)
+   Cause: scratch copies of the line bench's band deck with probes on
+   every node of both paths (lead cell, tap inverter, mux node, mux output,
+   fine stage input, both starved stages, output) showed that the master's
+   other mux inputs and the detector loads take no share. With the
+   master's fine inputs 0 to 2 tied low the offset at band 6 (tt) was
+   10.57 ps against 10.59 ps, and both fine outputs drive one detector
+   input and one strobe buffer. With ``vn`` and ``vp`` held by ideal
+   sources (an experiment only) it fell to 2.74 ps. Each fine stage starves
+   on 64 bias units, and its edges put 11 mV (``vn``) and 14 mV (``vp``)
+   peak to peak on the lines at band 6. The master's tap 16 and fine stage
+   switch D16 after the replica's, at another phase of that ripple. The
+   ripple moved the starved stages of the fine stage by up to 5 ps, and
+   the slope of tap 16, and with it the tap inverter, by up to 5 ps. The
+   bench clocks each band away from its lock point, and the slave edge
+   sits at T/4 in the loop, so the phase difference is real. The attempts
+   on the ripple are listed in section 8.12.
+
+8.11 The replica mux had its gate tied to the rails
+   Cause: the channel charge of the selected transmission gate bounces
+   its enable line, which the tap mux drives from a NOR2. The replica's
+   gate was tied to the rails and did not bounce. With ideal bias lines
+   the tap inverter, mux node and mux output of the master were 1.3, -1.9
+   and 0.9 ps slower than the replica's at band 6 (tt), and 0.6, -0.2 and
+   0.15 ps with the master's enables tied to the rails. The lead cells
+   differed as well: the master's lead carried a ``tap_load`` (deselected
+   gate) and the replica's a selected path, whose tap inverter has less
+   Miller charge, so the replica's lead edge was 20 ps sharper and 0.2 to
+   1.4 ps earlier. Fix: ``replica_mux`` drives its gate through a copy of
+   the tap mux decoder and carries the gates of the other three taps on
+   its enable, and the line's lead cell carries a ``replica_mux`` in place
+   of ``tap_load``. With ideal bias lines the offset at band 6 (tt) is then
+   1.69 ps, and the lead cells agree within 0.03 ps.
+
+8.12 Attempts on the bias ripple
+   The attempts are listed in the following table, from the scratch decks
+   of section 8.10 (worst band of those run, rising / falling edge) and the
+   line bench (worst band and edge), 2026-12-21. A filter is a rppd
+   resistor in each bias line of a fine stage, in front of its starving
+   gates, and a MIM behind it to the line's rail. Line decoupling is MIM
+   from ``vn`` to ``vss`` and from ``vp`` to ``vdd``.
+
+   ======================================= =============== ================= ====
+   Attempt                                 Deck, band      Offset, ps        Kept
+   ======================================= =============== ================= ====
+   none (section 8.10)                     scratch, tt 6   10.59 / 7.79      no
+   filter 2 kohm, 0.5 pF                   scratch, tt 6   6.50 / 5.37       no
+   2 pF line decoupling                    scratch, tt 6   5.60 / 4.71       no
+   8.11, filter 2 kohm, 0.5 pF             scratch, ff 7   6.86 / 5.11       no
+   8.11, 2 pF line decoupling              scratch, ff 7   7.05 / 7.29       no
+   8.11, 4 pF line decoupling              scratch, ff 7   3.44 / 3.85       no
+   8.11, filter 2 kohm, 0.5 pF, 1 pF line  line bench, ss  4.90              no
+   8.11, filter 2 kohm, 0.5 pF, 2 pF line  line bench      2.38 tt, 3.67 ss, no
+                                                           1.77 ff
+   8.11, filter 9.5 kohm, no capacitor     line bench      4.76 tt, 6.46 ff  no
+   8.11 alone                              line bench      see below         yes
+   ======================================= =============== ================= ====
+
+   The filter alone leaves the ripple that the cells put on the lines,
+   which still moves the slope of tap 16, and the decoupling alone leaves
+   the fine stages' own kicks. Together (2 pF on each line, 0.66 pF in each
+   of three fine stages, and the filters) they met the row at every
+   corner, with the ripple at band 7 (ss) down to 2.5 mV (``vn``) and
+   2.1 mV (``vp``). They were not kept because the bias settles through
+   every capacitor on its lines: a copy of the bias bench's 6 to 7 band
+   step at ss (scratch deck) settled in 39.6 ns as drawn, 54.4 ns with the
+   filters, 55.6 ns with the line decoupling and not within 67 ns with
+   both, against the band_step row's 52.5 ns. The filter without a
+   capacitor adds no load, but each fine stage then takes its own kick
+   back on its starving gates, and the fine step at the slow bands fell by
+   up to 20% (tt band 7 28.2 to 22.5 ps, fine span 1.93 at ff). A stiffer
+   bias line needs a lower output impedance of the bias, not more
+   capacitance on it.
 
 9 Ripple and power benches
 ==========================

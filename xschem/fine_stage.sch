@@ -215,7 +215,7 @@ T {estimated wire, four TGs} 1440 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPS1 l=0.2u w=38.4u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l163 lab=vdd}
 C {lab_pin.sym} 2120 30 0 1 {name=l164 lab=ap1}
-C {lab_pin.sym} 2080 0 0 0 {name=l165 lab=vpf}
+C {lab_pin.sym} 2080 0 0 0 {name=l165 lab=vp}
 C {lab_pin.sym} 2120 0 0 1 {name=l166 lab=vdd}
 T {starving, 32 bias units, 8 x I_band} 2170 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 120 0 0 {name=MP1 l=0.13u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -233,7 +233,7 @@ T {switch} 2170 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 360 0 0 {name=MNS1 l=0.52u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 330 0 1 {name=l175 lab=an1}
 C {lab_pin.sym} 2120 390 0 1 {name=l176 lab=vss}
-C {lab_pin.sym} 2080 360 0 0 {name=l177 lab=vnf}
+C {lab_pin.sym} 2080 360 0 0 {name=l177 lab=vn}
 C {lab_pin.sym} 2120 360 0 1 {name=l178 lab=vss}
 T {starving, 32 bias units, 8 x I_band} 2170 350 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2100 480 0 0 {name=Cwire_f1 value=2f m=1}
@@ -243,7 +243,7 @@ T {estimated wire} 2140 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 600 0 0 {name=MPS2 l=0.2u w=38.4u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 2120 630 0 1 {name=l182 lab=ap2}
-C {lab_pin.sym} 2080 600 0 0 {name=l183 lab=vpf}
+C {lab_pin.sym} 2080 600 0 0 {name=l183 lab=vp}
 C {lab_pin.sym} 2120 600 0 1 {name=l184 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 720 0 0 {name=MP2 l=0.13u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 690 0 1 {name=l185 lab=ap2}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 2120 840 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=MNS2 l=0.52u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 930 0 1 {name=l193 lab=an2}
 C {lab_pin.sym} 2120 990 0 1 {name=l194 lab=vss}
-C {lab_pin.sym} 2080 960 0 0 {name=l195 lab=vnf}
+C {lab_pin.sym} 2080 960 0 0 {name=l195 lab=vn}
 C {lab_pin.sym} 2120 960 0 1 {name=l196 lab=vss}
 C {devices/capa.sym} 2100 1080 0 0 {name=Cwire_f2 value=2f m=1}
 C {lab_pin.sym} 2100 1050 0 1 {name=l197 lab=f2}
@@ -497,26 +497,3 @@ C {lab_pin.sym} 4920 1560 0 1 {name=l370 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 4900 1680 0 0 {name=Cb4 model=cap_cmim w=23.420e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 1650 0 1 {name=l371 lab=cb4}
 C {lab_pin.sym} 4900 1710 0 1 {name=l372 lab=vss}
-T {bias filter} 5600 -120 0 0 0.3 0.3 {}
-T {The starving gates sit behind RN and RP, so ripple that other stages put on the lines never reaches them and their own kicks stay local.} 5600 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 0 0 0 {name=CLN model=cap_cmim w=20.9u l=20.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 5600 -30 0 1 {name=l373 lab=vn}
-C {lab_pin.sym} 5600 30 0 1 {name=l374 lab=vss}
-T {line side, 0.66 pF, with the other two stages 2 pF on each line} 5690 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 120 0 0 {name=CLP model=cap_cmim w=20.9u l=20.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 5600 90 0 1 {name=l375 lab=vp}
-C {lab_pin.sym} 5600 150 0 1 {name=l376 lab=vdd}
-C {sg13g2_pr/rppd.sym} 5600 240 0 0 {name=RN w=0.5u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5600 210 0 1 {name=l377 lab=vn}
-C {lab_pin.sym} 5600 270 0 1 {name=l378 lab=vnf}
-T {2 kohm, no DC current} 5690 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5600 360 0 0 {name=RP w=0.5u l=3.7u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5600 330 0 1 {name=l379 lab=vp}
-C {lab_pin.sym} 5600 390 0 1 {name=l380 lab=vpf}
-C {sg13g2_pr/cap_cmim.sym} 5600 480 0 0 {name=CFN model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 5600 450 0 1 {name=l381 lab=vnf}
-C {lab_pin.sym} 5600 510 0 1 {name=l382 lab=vss}
-T {0.5 pF, 1 ns with RN} 5690 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 600 0 0 {name=CFP model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
-C {lab_pin.sym} 5600 570 0 1 {name=l383 lab=vpf}
-C {lab_pin.sym} 5600 630 0 1 {name=l384 lab=vdd}

@@ -9,17 +9,18 @@ Each of the three paths starts with the kit clock gate (``sg13g2_lgcp_1``)
 and one lead cell, a ``delay_cell`` on the shared bias. The master and slave
 paths continue with 16 cells, the tap mux and the fine stage. The replica
 path is the lead cell into ``replica_mux``, a copy of one input path of the
-tap mux with its loads, followed by a fine stage at code 0. Every mux input
+tap mux with its loads and its select decoder, followed by a fine stage at
+code 0. Every mux input
 is therefore driven by a cell, and the master at tap C differs from the
 replica by exactly C cells and its fine code. The delay cell and the bias
 are described in the bias datasheet (section 1.6).
 
 Every figure below comes from the xschem netlists in ngspice 45 with kit
 junction areas and the wire loads drawn in the schematics, at the corners
-of the following table. The line and mismatch figures are from the command
-benches ``line`` and ``mismatch`` on 2026-12-21, run by hand with corner and
-sample headers of the same kit libraries as signoff writes, not through
-``signoff sim``.
+of the following table. The line figures are from the command bench
+``line`` through ``signoff sim`` on 2026-12-21. The mismatch figures of the
+second cut are from ``benches/mismatch.py`` run one sample at a time with
+the sample headers that ``signoff sim`` writes (seeds 1 to 60).
 
 ====== ===== ====== ====== =====================
 Corner MOS   VDD    Temp   rppd, cap_cmim, npn
@@ -36,8 +37,9 @@ ff     ff    1.26 V -40 C  bcs
 ~~~~~~~~~~~~~~~~~~~~~
 
 ``delay_line`` (``spice/delay_line.spice``) is the lead cell, 16 cells and
-a dummy cell after tap 16. The lead cell's output carries ``tap_load``, a
-copy of one tap input of the mux, so it is loaded as every tap is.
+a dummy cell after tap 16. The lead cell's output carries a
+``replica_mux`` with its output open, so the lead cells of the lines and of
+the replica carry exactly the same load.
 ``replica_line`` is a lead cell whose output drives ``replica_mux`` and a
 dummy cell, as a tap drives its mux input and the next cell. The analog top
 feeds the replica's output to input 0 of its fine stage with the selects
@@ -73,7 +75,11 @@ whatever the select, so every cell of a line carries the same load. The
 inverter outputs pass one level of transmission gates, enabled by a 2-to-4
 decoder of ``sel3`` and ``sel2``, onto four nodes, and an inverter on each
 restores the edge for the fine stage. ``replica_mux`` holds one such path
-with the three deselected gates on its node. The tap inverter is the
+with the three deselected gates on its node, and drives its gate through a
+copy of the decoder whose enable also carries the gates of the other three
+taps. The selected gate's channel charge bounces its enable by a few ps of
+delay, so a replica gate tied to the rails would be faster than the
+master's (design failures, section 8.11). The tap inverter is the
 smallest device that the slow tap edge meets. Its gate area sets the tap
 load, and a larger one slowed the fastest band at ss past the 533 MHz
 limit (design failures, section 8.2), so it is drawn at minimum length, which gives the most
@@ -112,7 +118,7 @@ Cell         Transistors MIM Wire loads
 ============ =========== === ==========
 tap_mux      100         0   24
 tap_load     4           0   1
-replica_mux  12          0   3
+replica_mux  24          0   3
 fine_stage   82          10  4
 ============ =========== === ==========
 
@@ -220,66 +226,76 @@ Slave error, sigma                  about 29 ps          review F2
 ~~~~~~~~~~~~~~
 
 The band figures of the second cut are listed in the following table, from
-the line bench at the three corners on 2026-12-21, on the final second-cut
-bias and cell. tau and D16 are in ps, and delta is the rising and falling fine step
-in ps.
+the line bench at the three corners on 2026-12-21, with the decoded replica
+mux and the lead cells loaded by it. tau and D16 are in ps, and delta is the
+rising and falling fine step in ps.
 
 ====== ===== ===== ===== =========== ===== ===== ===== =========== ===== ===== ===== ===========
 Corner tt                            ss                            ff
 ------ ----------------------------- ----------------------------- -----------------------------
 Band   tau   D16   K     delta       tau   D16   K     delta       tau   D16   K     delta
 ====== ===== ===== ===== =========== ===== ===== ===== =========== ===== ===== ===== ===========
-0      112.4 1802  13.51 8.32/8.09   152.6 2449  12.59 12.12/11.82 84.2  1350  14.48 5.81/5.75
-1      121.5 1949  13.67 8.89/8.70   163.2 2618  12.80 12.75/12.48 92.1  1477  14.65 6.29/6.19
-2      133.9 2150  13.71 9.77/9.64   177.3 2844  12.96 13.68/13.44 102.8 1649  14.57 7.06/7.08
-3      152.3 2444  13.45 11.32/11.33 197.3 3165  12.98 15.20/15.04 118.6 1903  13.96 8.49/8.53
-4      176.5 2833  12.82 13.76/13.79 223.4 3585  12.75 17.51/17.46 140.8 2260  13.16 10.70/10.65
-5      212.6 3404  12.16 17.48/17.50 263.0 4218  12.03 21.87/21.88 171.1 2751  12.49 13.69/13.60
-6      257.1 4134  11.59 22.18/22.07 314.6 5038  11.45 27.48/27.60 209.3 3356  12.25 17.08/16.95
-7      320.0 5112  11.36 28.18/28.22 382.9 6145  10.87 35.22/34.89 263.1 4227  12.08 21.78/21.51
+0      112.4 1799  13.51 8.32/8.09   152.6 2445  12.59 12.12/11.82 84.2  1349  14.48 5.81/5.75
+1      121.5 1947  13.67 8.89/8.70   163.2 2614  12.80 12.74/12.48 92.1  1475  14.64 6.29/6.19
+2      133.9 2146  13.71 9.77/9.63   177.3 2840  12.96 13.68/13.43 102.8 1647  14.56 7.06/7.05
+3      152.3 2441  13.45 11.33/11.32 197.3 3161  12.97 15.21/15.04 118.5 1899  13.96 8.49/8.53
+4      176.5 2828  12.83 13.76/13.79 223.4 3580  12.75 17.51/17.46 140.8 2256  13.17 10.69/10.65
+5      212.6 3400  12.16 17.48/17.51 263.0 4212  12.03 21.86/21.87 171.1 2746  12.50 13.69/13.59
+6      257.1 4127  11.59 22.19/22.07 314.5 5032  11.44 27.49/27.61 209.2 3349  12.25 17.08/16.95
+7      320.0 5104  11.35 28.20/28.24 382.9 6136  10.88 35.20/34.88 263.1 4220  12.09 21.77/21.55
 ====== ===== ===== ===== =========== ===== ===== ===== =========== ===== ===== ===== ===========
 
-K lies between 10.9 and 14.7, and the rising and falling fine steps agree
+K lies between 10.9 and 14.6, and the rising and falling fine steps agree
 within 3% at every band and corner. The figures against their rows are
 listed in the following table.
 
 ===================== ======= ======= ======= ============ ======
 Figure                tt      ss      ff      Limit        Met
 ===================== ======= ======= ======= ============ ======
-``f_low_mhz``         195.6   162.7   236.6   300 at most  yes
-``f_high_mhz``        832.4   612.5   1111    533 at least yes
-``band_overlap_pct``  52.7    56.1    48.1    10 at least  yes
-``fine_span_steps``   2.242   2.356   2.114   2.0 at least yes
+``f_low_mhz``         195.9   163.0   237.0   300 at most  yes
+``f_high_mhz``        833.8   613.4   1112.0  533 at least yes
+``band_overlap_pct``  52.7    56.1    48.0    10 at least  yes
+``fine_span_steps``   2.241   2.356   2.113   2.0 at least yes
 ``fine_inl_lsb``      0.22    0.30    0.33    0.5 at most  yes
-``path_offset_ps``    10.6    5.3     13.0    -5 to 5      no
-``cpu_s``             369     440     385     240 at most  no
+``path_offset_ps``    9.21    -5.17   12.34   -5 to 5      no
+``cpu_s``             CPUTT     CPUSS     CPUFF     240 at most  no
 ===================== ======= ======= ======= ============ ======
 
 The INL is 0.17, 0.30 and 0.24 LSB on rising edges and 0.22, 0.23 and
-0.33 LSB on falling edges (tt, ss, ff).
+0.33 LSB on falling edges (tt, ss, ff). Before the decoded replica mux and
+the lead load the path offset was 10.6 ps (tt), 5.3 ps (ss) and 13.0 ps
+(ff). The CPU times were taken with other simulations on the machine, which
+moves them by up to a quarter.
 
 4.3 Mismatch
 ~~~~~~~~~~~~
 
-The mismatch figures are listed in the following table, as sigma over 30
-samples (seeds 1 to 30) of the mismatch bench at tt on 2026-12-21, and
-beside them the last sample set of the third sizing attempt (tap inverters
-of 0.8u/0.13u N, 12 samples). The shares add up to the error in every
-sample.
+The mismatch figures are listed in the following table, as sigma over the
+samples of the mismatch bench at tt on 2026-12-21: the second cut with the
+decoded replica mux over seeds 1 to 30, 31 to 60 and both, the same cut
+before that change over seeds 1 to 30, and the last sample set of the third
+sizing attempt (tap inverters of 0.8u/0.13u N, 12 samples). The shares add
+up to the error in every sample.
 
-======================= ============== ================== ==========
-Share, sigma in ps      Second cut, tt Tap inverter 0.8u  Budget
-======================= ============== ================== ==========
-Gates                   2.79           2.78
-Lead cells              2.61           2.05
-Cells                   7.76           7.52               5.4
-Mux                     8.83           4.59               3.8 with
-Fine stage              5.54           7.48               the mux
-Slave error             14.40          9.49               8.33
-======================= ============== ================== ==========
+=================== ======= ======= ======= ======== ================= ========
+Share, sigma in ps  1-30    31-60   1-60    Before   Tap inverter 0.8u Budget
+=================== ======= ======= ======= ======== ================= ========
+Gates               2.78    2.03    2.45    2.79     2.78
+Lead cells          2.60    3.03    2.80    2.61     2.05
+Cells               6.23    7.22    6.71    7.76     7.52              5.4
+Mux                 9.41    7.47    8.53    8.83     4.59              3.8 with
+Fine stage          5.76    5.62    5.65    5.54     7.48              the mux
+Slave error         13.70   11.67   12.62   14.40    9.49              8.33
+=================== ======= ======= ======= ======== ================= ========
 
-At ss the same bench gave 21.4 ps over 30 samples, of which gates 3.5,
-lead cells 3.8, cells 10.4, mux 13.4 and fine stage 7.2 ps (15.8 CPU s a
+The devices added to ``replica_mux`` change the order in which a sample
+draws its parameters, so the columns before and after are different sample
+sets of the same signal-path devices. Two sets of 30 seeds of one design
+differ by 1.9 ps in the mux share, and the 60 samples put the mux and fine
+stage shares at 8.5 and 5.7 ps against 8.8 and 5.5 ps before.
+
+Before the change the same bench gave 21.4 ps at ss over 30 samples, of
+which gates 3.5, lead cells 3.8, cells 10.4, mux 13.4 and fine stage 7.2 ps (15.8 CPU s a
 sample), and at ff 9.96 ps, of which gates 1.4, lead cells 2.0, cells 5.9,
 mux 6.0 and fine stage 4.3 ps (12.5 CPU s a sample).
 
@@ -296,8 +312,8 @@ bench takes about 13 CPU s a sample (390 s for 30 samples a corner).
 5.1 Slave mismatch
 ~~~~~~~~~~~~~~~~~~
 
-The slave error is 14.4 ps sigma at tt against 8.33 ps. The cells' share
-(7.8 ps) is near the limit by itself, and the mux share comes from the
+The slave error is 12.6 ps sigma at tt over 60 samples against 8.33 ps.
+The cells' share (6.7 ps) is near the limit by itself, and the mux share comes from the
 tap inverter that sees the slow tap edge. A larger tap inverter moves the
 fastest band at ss towards the 533 MHz limit and the balance of the cell,
 so the next step is a cell whose stage 2 is sized for a larger tap load.
@@ -306,11 +322,13 @@ so the next step is a cell whose stage 2 is sized for a larger tap load.
 ~~~~~~~~~~~~~~~
 
 The master path at fine 0, less its 16 cells, differs from the replica by
-10.6 ps at tt, 5.3 ps at ss and 13.0 ps at ff against 5 ps. The lead cells
-see equal loads by construction. The master's fine stage has three
-switching mux outputs on its other inputs, where the replica's are tied
-low, and the two fine outputs drive the two inputs of the detector. The
-share of each is not traced yet.
+up to 12.3 ps (ff) against 5 ps. The mux and detector take under 1.7 ps of
+it with ideal bias lines. The rest is the ripple that the fine stages and
+cells put on ``vn`` and ``vp``, which the master meets D16 after the
+replica (design failures, sections 8.10 to 8.12). Filters and 2 pF of
+decoupling on each line met the row at every corner but slowed the bias's
+band step at ss past its limit, so the row waits for a bias with a lower
+output impedance.
 
 5.3 CPU time
 ~~~~~~~~~~~~
