@@ -21,7 +21,7 @@ BANDS        = range(8)
 # Each band runs near the clocks it locks, so its fine nodes settle within half a period.
 CLOCKS       = {0: 400e6, 1: 400e6, 2: 400e6, 3: 400e6, 4: 300e6, 5: 300e6, 6: 200e6, 7: 200e6}
 SETTLE       = {400e6: 8e-9, 300e6: 12e-9, 200e6: 12e-9}   # switching line from the bias operating point
-FLIGHT       = {400e6: 2, 300e6: 3, 200e6: 2}               # periods for the read edges to pass every path
+FLIGHT       = {400e6: 2, 300e6: 2, 200e6: 1.6}             # periods for the read edges to pass every path
 HOLD         = 2                # periods at each fine code of the sweep; the second is read
 INL_BAND     = 3
 INL_CLOCK    = 400e6
@@ -102,8 +102,10 @@ cclk clk_out 0 100f
 
 {chr(10).join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(bias.items()))}
 * The open switch of a fine bit leaves its capacitor with no DC path, which stalled the
-* operating point in gmin stepping; 1 Tohm to ground gives it one.
-.option rshunt=1e12
+* operating point in gmin stepping; 1 Tohm to ground gives it one. At ss both gmin stepping
+* methods still fail after about 1500 iterations and source stepping converges, so the deck
+* goes straight to source stepping.
+.option rshunt=1e12 gminsteps=0
 .control
 tran 1p {stop} 0 {MAX_STEP}
 set wr_singlescale

@@ -413,7 +413,17 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    maximum step of 40 ps instead of 20 ps saved 20% but moved
    D16 by 22 ps and the path offset by 3.6 ps, so it was not taken. About
    90% of the time is device evaluation of the 700 transistors of a band
-   deck, and each band needs its own settling.
+   deck, and each band needs its own settling. Attempt 4: the read edges
+   pass every path within 2 periods at 300 MHz and 1.6 periods at 200 MHz
+   (3 and 2 before), and the band decks skip gmin stepping, which at ss
+   failed in both methods after about 1500 iterations before source
+   stepping converged. A copy of the ss band-7 deck took 4626 iterations
+   against 6542 (38.5 to 29.2 CPU s), with every figure equal to the last
+   digit, and at tt band 3 source stepping costs 150 iterations more than
+   gmin stepping (4056 against 3907). The line bench then took 335 s (tt,
+   was 360 s), 305 s (ss, was 358 s) and 351 s (ff, was 363 s), every
+   figure unchanged (line bench, 2026-12-21, with other simulations on the
+   machine). Kept, still above 240 s.
 
 8.7 The slave mismatch is above 8.33 ps (open)
    Attempt 1 (first-cut cell, 10 fF tap inverters, 8 samples, tt): slave

@@ -258,7 +258,7 @@ Figure                tt      ss      ff      Limit        Met
 ``fine_span_steps``   2.241   2.356   2.113   2.0 at least yes
 ``fine_inl_lsb``      0.22    0.30    0.33    0.5 at most  yes
 ``path_offset_ps``    9.21    -5.17   12.34   -5 to 5      no
-``cpu_s``             CPUTT     CPUSS     CPUFF     240 at most  no
+``cpu_s``             335     305     351     240 at most  no
 ===================== ======= ======= ======= ============ ======
 
 The INL is 0.17, 0.30 and 0.24 LSB on rising edges and 0.22, 0.23 and
@@ -333,8 +333,8 @@ output impedance.
 5.3 CPU time
 ~~~~~~~~~~~~
 
-The line bench takes 369 to 440 CPU s a corner against 240 s, and the
-mismatch bench about 13 s a sample against 4 s (design failures, sections
+The line bench takes 305 to 351 CPU s a corner against 240 s, and the
+mismatch bench about 12 s a sample against 4 s (design failures, sections
 8.6 and 8.7).
 
 5.4 Bias disturbance by the fine code
