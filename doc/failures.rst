@@ -471,9 +471,13 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    switch D16 after the replica's, at another phase of that ripple. The
    ripple moved the starved stages of the fine stage by up to 5 ps, and
    the slope of tap 16, and with it the tap inverter, by up to 5 ps. The
-   bench clocks each band away from its lock point, and the slave edge
-   sits at T/4 in the loop, so the phase difference is real. The attempts
-   on the ripple are listed in section 8.12.
+   bench clocks each band away from its lock point. At a clock of 1/D16
+   (242.3 MHz, band 6, tt, with the fix of section 8.11), where the
+   master's rising edge meets the next replica edge as in lock, the rising
+   offset was 2.3 ps, and the falling one, whose edge lands 37 ps from its
+   replica edge, 6.5 ps. The slave edge sits at T/4 in the loop, so the
+   phase difference is real there. The attempts on the ripple are listed
+   in section 8.12.
 
 8.11 The replica mux had its gate tied to the rails
    Cause: the channel charge of the selected transmission gate bounces
