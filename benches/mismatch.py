@@ -37,7 +37,7 @@ def code_nodes(tap, fine):
 
 
 def path_lines(name, tap, fine):
-    """A line cut after tap+1, with its lead cell and tap load, and one input path of the mux.
+    """A line cut after tap+1, with its lead cell and its load, and one input path of the mux.
 
     Cells beyond the selected tap and the next one only load later taps, so they are left
     out; replica_mux holds exactly the devices and loads of the selected mux input path.
