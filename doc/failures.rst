@@ -516,7 +516,8 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    8.11, filter 2 kohm, 0.5 pF, 2 pF line  line bench      2.38 tt, 3.67 ss, no
                                                            1.77 ff
    8.11, filter 9.5 kohm, no capacitor     line bench      4.76 tt, 6.46 ff  no
-   8.11 alone                              line bench      see below         yes
+   8.11 alone                              line bench      9.21 tt, -5.17    yes
+                                                           ss, 12.34 ff
    ======================================= =============== ================= ====
 
    The filter alone leaves the ripple that the cells put on the lines,
