@@ -232,7 +232,7 @@ def band_steps(setting):
 # ---------------------------------------------------------------- bias mode change
 
 MODE_AT   = 2e-9
-MODE_HOLD = 400e-9      # the bias bench's slowest mode change is 165 ns to 1% (ss)
+MODE_HOLD = 800e-9      # the change settles to 1% of its step in about 400 ns at ss
 
 
 def mode_deck(setting):

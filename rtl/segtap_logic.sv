@@ -7,8 +7,8 @@
 module segtap_logic #(
     // Band step of the bias to 1%, from the bias bench at the slowest corner
     parameter int BAND_STEP_PS   = 49100,
-    // Mode change of the bias to 1%, bias.mode_change_ns at ss, the worst corner
-    parameter int MODE_CHANGE_PS = 165300
+    // Mode change of the bias to 1%, worst of the bias bench's screen at ss with 1.5 us a mode
+    parameter int MODE_CHANGE_PS = 261800
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -10,8 +10,8 @@ detector decision ``early`` once a cycle and drives the bias band, the mode,
 the master clock gate and the master and slave codes. A code is
 ``{C-1, F}``, with C the tap (1 to 16) and F the fine code (0 to 31), so the
 master delay is ``C*tau + F*delta`` and K is ``tau/delta``. The logic is one
-SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2499 generic
-cells, of which 207 are flip-flops (``make logic-lint``, 2026-12-21).
+SystemVerilog file, ``rtl/segtap_logic.sv``. Yosys maps it to 2471 generic
+cells, of which 208 are flip-flops (``make logic-lint``, 2026-12-21).
 
 The power-on reset ``rst_n`` is applied asynchronously to every flop. The
 register file is released with ``rst_n`` itself and takes writes from the
@@ -71,12 +71,16 @@ probe, or a preset to a distant band. Line fill after reset takes the same
 A change between compensated and fallback mode settles far more slowly
 than a band step, and has a wait of its own. It follows from the parameter
 ``MODE_CHANGE_PS``, the time that the bias takes to settle a mode change to
-1%. It is 165.3 ns, the worst change over the three corners in the bias
-bench, which is at ss (``bias.mode_change_ns`` 108.6, 165.3 and 59.1 ns at
-tt, ss and ff, changes each way on bands 0 and 7, 2026-12-21). It is
-counted in the same way as the band step, so ``MODE_WAIT =
-ceil(MODE_CHANGE_PS / 7.5 ns) + 1`` cycles (24) leave the bias 23 cycles
-(172.5 ns at 533 MHz) before the compare behind the first counted sample.
+1%. It is 261.8 ns, the worst change of the bias bench's screen (each way
+on bands 0 and 7, cells idle), which is band 7 to fallback at ss. That
+figure comes from the bench's own screen run by hand with each mode held
+1.5 us (2026-12-21), because the bench holds each mode for 200 ns, which
+ends before the change has settled at ss, and ``bias.mode_change_ns`` then
+reads 165.3 ns (section 11.11 of *segtap design failures*). Held 0.8 us
+at tt and ff, the screen gives 111.6 and 59.1 ns. The wait is counted in
+the same way as the band step, so ``MODE_WAIT = ceil(MODE_CHANGE_PS /
+7.5 ns) + 1`` cycles (36) leave the bias 35 cycles (262.5 ns at 533 MHz)
+before the compare behind the first counted sample.
 
 Every write of CTRL that changes the mode starts ``MODE_WAIT``, whatever
 the sequencer does at that edge, and no sample counts as a probe or a vote
@@ -85,9 +89,9 @@ written while the sequencer waits for its synchroniser, is idle or is
 forced, or one followed at once by a preset, is waited for as well. The
 restart that a mode change starts leaves FILL after the fill wait, and
 BAND_SEARCH then holds its first probe until the mode wait has run out,
-so the first sample counts 25 cycles after the write. Reset, the restart
+so the first sample counts 37 cycles after the write. Reset, the restart
 bit, enable and the release of force keep their own waits. The row
-``mode_change`` holds ``bias.mode_change_ns`` to the 172.5 ns that the
+``mode_change`` holds ``bias.mode_change_ns`` to the 262.5 ns that the
 wait leaves the bias.
 
 1.3 State machine
@@ -325,7 +329,7 @@ Register   Bits    Access Field
 ========== ======= ====== ================================================================
 CTRL       0       RW     enable. 0 holds the loop in IDLE, 1 again restarts the search
 CTRL       1       RW     mode, 1 compensated, 0 fallback. A change restarts the search,
-                          and no sample counts for ``MODE_WAIT`` (24) cycles after it
+                          and no sample counts for ``MODE_WAIT`` (36) cycles after it
 CTRL       2       RW     auto relock after loss of lock
 CTRL       3       W1     restart the search
 INTERVAL   3:0     RW     k, update interval ``2^k`` cycles in lock, compensated mode
@@ -365,8 +369,8 @@ Step                                   Cycles
 ====================================== ===========================================
 Reset release to the sequencer         2
 Line fill after reset or a restart     9 to the first sample
-Mode change (24 for the bias, 1)       25 to the first sample
-Mode change in lock to lock again      111 (bench, typical table at 400 MHz)
+Mode change (35 for the bias, 1)       37 to the first sample
+Mode change in lock to lock again      148 (bench, typical table at 400 MHz)
 Probe (apply, unreliable sample, 3)    4
 Band step (8 for the bias, 3)          11 to decide tap 16
 Band accepted (taps 16, 10, 4, 3)      4 probes, 16
@@ -451,7 +455,7 @@ its two-cycle latency, band settling and master refill. The model gives a
 random answer for a sample right after a code change, for a stopped master,
 after a band step for ``ceil(BAND_STEP_PS / 7.5 ns)`` cycles (7), one more
 after a larger band jump, and after a mode change for
-``ceil(MODE_CHANGE_PS / 7.5 ns)`` cycles (23). A change that comes before the
+``ceil(MODE_CHANGE_PS / 7.5 ns)`` cycles (35). A change that comes before the
 last one has settled keeps what is left of that one's settling. The model
 takes the band step and the mode change from the logic's parameters but not
 the logic's own waits, and it marks each such
@@ -578,15 +582,15 @@ F11_k15_asleep            PASS   compensated, k = 15, 3-step period step: first 
                                  update, toward T, one step, tally at most 2
 force                     PASS   codes held for 100 cycles, lock 122 cycles after release
 restart_mode              PASS   restart bit and mode change restart the search (lock in 121
-                                 and 136 cycles), fallback mode keeps the master running at k = 4
+                                 and 148 cycles), fallback mode keeps the master running at k = 4
 enable                    PASS   enable 0 gives IDLE with the master off, enable 1 relocks
-mode_wait (2)             PASS   mode change in lock to fallback and back: first probe after 23
-                                 cycles of bias (the model's mode change is 23), settled answer,
-                                 no unreliable sample to lock, lock in 111 cycles
+mode_wait (2)             PASS   mode change in lock to fallback and back: first probe after 35
+                                 cycles of bias (the model's mode change is 35), settled answer,
+                                 no unreliable sample to lock, lock 148 cycles after the write
 mode_wait paths (3)       PASS   mode written with enable cleared then enable set, under force
                                  then force released, and followed at once by a preset with K:
-                                 first sample after 23 cycles of bias, settled answer, lock 111,
-                                 111 and 14 cycles after the last write
+                                 first sample after 35 cycles of bias, settled answer, lock 148,
+                                 148 and 51 cycles after the mode write
 sample_validity           PASS   0 of 42082 counted samples unreliable, least bias settling 7
                                  cycles after a one-band step and 8 after a jump, 0 votes from
                                  harmonic probe codes
@@ -658,7 +662,7 @@ Command             Result
 make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
 make cosim-test     ``cosim_errors = 0``
 make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
-                    latch, 2499 generic cells
+                    latch, 2471 generic cells
 make logic-test     all of the above, passes with the two R5 cases as listed misses, 98 CPU s
                     from a clean build directory (builds included)
 =================== ===========================================================================
@@ -681,9 +685,10 @@ logic_band_wait_short.patch      ``STEP_WAIT`` loses the pipeline cycle, so the 
                                  ``unlisted_failures = 5``
 logic_mode_wait_missing.patch    samples no longer wait for ``MODE_WAIT``. The five mode_wait
                                  cases fail (first sample after 8 to 13 cycles of bias, random
-                                 answers), and so do ``restart_mode``, ``F11_k15_running`` and
-                                 ``sample_validity`` (67 of 41728 counted samples unreliable).
-                                 ``unlisted_failures = 8``
+                                 answers, and in lock the range flag on band 0 16 and 24 cycles
+                                 after the write), and so do ``restart_mode``,
+                                 ``F11_k15_running`` and ``sample_validity`` (81 of 41594
+                                 counted samples unreliable). ``unlisted_failures = 8``
 ================================ ==============================================================
 
 The sign-off fault check itself was not run here, because it reruns the

@@ -902,12 +902,13 @@ module logic_tb;
     marked_write(CTRL, to_fallback ? 16'h0005 : 16'h0007);
     wait_first_sample(200);
     wait_lock(1500, cycles);
+    cycles = cycle - mark_cycle;
     run_cycles(40);
     pass = first_seen && !first_unreliable && first_settle >= model.mode_settle &&
            samples_unreliable == unreliable_before && lock && mode == !to_fallback &&
            absolute(master_delay() - model.period) <= 2.0 * delta_now();
     report(pass, pick(to_fallback, "mode_wait_to_fallback", "mode_wait_to_compensated"),
-           $sformatf("first probe %0d cycles of bias after the write (mode change %0d), model answer %s, %0d unreliable samples to lock, lock in %0d cycles",
+           $sformatf("first probe %0d cycles of bias after the write (mode change %0d), model answer %s, %0d unreliable samples to lock, lock %0d cycles after the write",
                      first_settle, model.mode_settle, pick(first_unreliable, "random", "settled"),
                      samples_unreliable - unreliable_before, cycles));
   endtask
@@ -952,12 +953,13 @@ module logic_tb;
     endcase
     wait_first_sample(200);
     wait_lock(1500, cycles);
+    cycles = cycle - mark_cycle;
     run_cycles(40);
     pass = first_seen && !first_unreliable && first_settle >= model.mode_settle &&
            samples_unreliable == unreliable_before && lock && !mode &&
            absolute(master_delay() - model.period) <= 2.0 * delta_now();
     report(pass, name,
-           $sformatf("first sample %0d cycles of bias after the mode write (mode change %0d), model answer %s, %0d unreliable samples to lock, lock %0d cycles after the last write",
+           $sformatf("first sample %0d cycles of bias after the mode write (mode change %0d), model answer %s, %0d unreliable samples to lock, lock %0d cycles after the mode write",
                      first_settle, model.mode_settle, pick(first_unreliable, "random", "settled"),
                      samples_unreliable - unreliable_before, cycles));
   endtask
