@@ -831,45 +831,64 @@ cut, with its cause and fix.
    still fail as before.
 
 11.9 The first probe after a mode change read a bias still on its way
-   The bias bench settles a change between compensated and fallback mode
-   to 1% in 76 to 109 ns at tt, 147 to 165 ns at ss and 39 to 59 ns at ff
-   (``bias.mode_change_ns`` 108.6, 165.3 and 59.1 ns, 2026-12-21). The
-   restart that a mode change starts waited only the fill wait, which at
-   533 MHz leaves the bias 8 cycles (60 ns) before the compare behind the
-   first probe. A mode written while the sequencer was idle or forced got
-   the fill wait of the later restart, counted from that restart, and one
-   followed by a preset got only the preset's band wait. The loop model gave
-   a mode change the settling of a band jump (8 cycles), so the logic bench
-   could not see it. Fix: the parameter ``MODE_CHANGE_PS`` (165300) sets
-   ``MODE_WAIT`` as ``BAND_STEP_PS`` sets ``STEP_WAIT`` (24 cycles, 23 for
-   the bias). Every write that changes the mode starts it beside the
-   register file, and no sample counts until it has run out. The loop
-   model now settles a mode change in 23 cycles. The cases mode_wait
-   (both ways in lock, with enable cleared, under force and before a
-   preset) read the first sample after 23 cycles with a settled answer.
-   With the wait held at 0 the first probe came after 8 cycles with a
-   random answer (mode_wait_fill_alone). A restart to fallback in lock now
-   relocks 15 cycles later in the logic bench (136 against 121 cycles at
-   400 MHz), and in ``signoff sim ... model`` at tt (2026-12-21)
-   ``model.mode_relock_us`` went from 1.33 to 1.48 us against 3 us. The
+   The bias settles a change between compensated and fallback mode to 1%
+   in up to 111.6 ns at tt, 261.8 ns at ss and 59.1 ns at ff (section
+   11.11). The restart that a mode change starts waited only the fill
+   wait, which at 533 MHz leaves the bias 8 cycles (60 ns) before the
+   compare behind the first probe. A mode written while the sequencer was
+   idle or forced got the fill wait of the later restart, counted from that
+   restart, and one followed by a preset got only the preset's band wait.
+   The loop model gave a mode change the settling of a band jump (8
+   cycles), so the logic bench could not see it. Fix: the parameter
+   ``MODE_CHANGE_PS`` (261800) sets ``MODE_WAIT`` as ``BAND_STEP_PS`` sets
+   ``STEP_WAIT`` (36 cycles, 35 for the bias). Every write that changes
+   the mode starts it beside the register file, and no sample counts until
+   it has run out. The loop model now settles a mode change in 35 cycles.
+   The mode_wait cases (both ways in lock, with enable cleared, under force
+   and before a preset) read the first sample after 35 cycles with a
+   settled answer. With the wait held at 0 the first probe came after 8
+   cycles with a random answer (mode_wait_fill_alone), and on a patched
+   copy without the wait the random probes raised the range flag on band 0
+   16 and 24 cycles after a mode change in lock. A restart to fallback in
+   lock now relocks 27 cycles later in the logic bench (148 against 121
+   cycles at 400 MHz), and in ``signoff sim ... model`` at tt (2026-12-21)
+   ``model.mode_relock_us`` went from 1.33 to 1.60 us against 3 us. The
    loop bench's set-up table writes no mode, so its timing is unchanged
-   (same outputs every cycle in Icarus with the logic before and after).
+   (same outputs every cycle in Icarus with the logic before and after,
+   through the table and 200000 cycles of random writes that keep the
+   mode).
 
 11.10 The model settled a mode change as fast as a band step
    The model's table holds one bias time constant for a step into each
    band and mode, and took it from the band steps alone. Band 0 of
    fallback mode, which a restart to fallback enters, therefore settled
    with the band 0 to 1 step (8.4 ns at tt), while the mode change on band
-   0 settles with 40.0 ns in the same loads (model bench at tt,
+   0 settles with 40.1 ns in the same loads (model bench at tt,
    2026-12-21). Fix: the model's block measurements include a short bias
    deck with the change to fallback on band 0 (``model_blocks.mode_step``,
-   7.4 CPU s at tt), and that state takes its constant. Every other state
-   keeps the band step, because the model's runs enter it by band steps,
-   and band 0 of compensated mode also by the jumps back to band 0. A
-   change back to compensated mode is therefore still tabled with a band
-   step, and no run of the model makes one.
+   13.1 CPU s at tt), and that state takes its constant. The deck holds the
+   change for 800 ns, because at ss it settles to 1% of its step only
+   after about 400 ns (85.8 ns constant, 22.1 ns at ff, the deck run by
+   hand). Every other state keeps the band step, because the model's runs
+   enter it by band steps, and band 0 of compensated mode also by the
+   jumps back to band 0. A change back to compensated mode is therefore
+   still tabled with a band step, and no run of the model makes one.
 
-12 Loop bench from preset
+11.11 The bias bench reads the mode change short at ss (open, bias bench)
+   ``bias.mode_change_ns`` holds each mode for 200 ns and takes the final
+   value from the last 10 ns. At ss the change is still moving then, so the
+   bench reads 147 to 165 ns (165.3 ns worst). The bench's own screen run
+   by hand at ss with each mode held 0.8 and 1.5 us gave 249.8 and 261.8
+   ns to fallback (bands 0 and 7) and 191.8 and 198.3 ns back, the same to
+   0.5 ns for both holds. Held 0.8 us, tt gave 106.2 to 111.6 ns (the bench
+   108.6) and ff 38.9 to 59.1 ns (the bench 59.1). A restart's combined
+   change from band 7 or 4 compensated to band 0 fallback took 245.4 and
+   249.2 ns at ss. ``MODE_CHANGE_PS`` takes the settled 261.8 ns. The row
+   ``mode_change`` (262.5 ns) passes on the short reading too, so it
+   guards the wait only once the bias bench holds each mode long enough
+   (about 600 ns) to settle at ss. That change belongs to the bias bench.
+
+12 Loop bench from preset12 Loop bench from preset
 =========================
 
 The ``loop`` bench starts at the preset band with the codes of the lock
