@@ -885,8 +885,8 @@ cut, with its cause and fix.
    change from band 7 or 4 compensated to band 0 fallback took 245.4 and
    249.2 ns at ss. ``MODE_CHANGE_PS`` takes the settled 261.8 ns. The row
    ``mode_change`` (262.5 ns) passes on the short reading too, so it
-   guards the wait only once the bias bench holds each mode long enough
-   (about 600 ns) to settle at ss. That change belongs to the bias bench.
+   guards the wait only once the bias bench holds each mode long enough to
+   settle at ss (0.8 us did). That change belongs to the bias bench.
 
 12 Loop bench from preset12 Loop bench from preset
 =========================
