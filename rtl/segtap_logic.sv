@@ -178,6 +178,7 @@ module segtap_logic #(
   logic preset_pending, preset_request;
 
   assign start_restart = write_ctrl && (reg_wdata[3] || reg_wdata[1] != ctrl_mode);
+  assign start_preset  = write_override && reg_wdata[1] && !reg_wdata[0];
 
   // mode wait
   logic                 mode_change;
@@ -191,7 +192,6 @@ module segtap_logic #(
     if (!rst_n)                mode_timer <= '0;
     else if (mode_change)      mode_timer <= MODE_WAIT;
     else if (mode_timer != '0) mode_timer <= mode_timer - 1'b1;
-  assign start_preset  = write_override && reg_wdata[1] && !reg_wdata[0];
 
   // reset_n is read as data here, to clear the request at the sequencer's
   // first edge, which takes it.

@@ -36,7 +36,7 @@ module loop_model (
   // testbench.
   int step_settle = 7;
   int jump_settle = 8;
-  int mode_settle = 23;
+  int mode_settle = 35;
 
   // ---------------------------------------------------------------- line
 
