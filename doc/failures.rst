@@ -888,7 +888,7 @@ cut, with its cause and fix.
    guards the wait only once the bias bench holds each mode long enough to
    settle at ss (0.8 us did). That change belongs to the bias bench.
 
-12 Loop bench from preset12 Loop bench from preset
+12 Loop bench from preset
 =========================
 
 The ``loop`` bench starts at the preset band with the codes of the lock
