@@ -53,11 +53,11 @@ def probes(supply, level):
 
 
 def line_with_taps(prefix="", clock="clk_in"):
-    """Receiver, lead cell with its tap load and 17 cells, taps 1 to 16 on a tap mux."""
+    """Receiver, lead cell with its replica mux load and 17 cells, taps 1 to 16 on a tap mux."""
     tap = [f"{prefix}t{index}" for index in range(18)]
     rows = [f"x{prefix}receiver {clock} {prefix}rclk vdd 0 receiver",
             f"x{prefix}lead {prefix}rclk {tap[0]} vn vp vdd 0 delay_cell",
-            f"x{prefix}lead_load {tap[0]} vdd 0 tap_load"]
+            f"x{prefix}lead_load {tap[0]} {prefix}lead_copy vdd 0 replica_mux"]
     for index in range(1, 18):
         rows.append(f"x{prefix}cell{index} {tap[index - 1]} {tap[index]} vn vp vdd 0 delay_cell")
     rows.append(f"x{prefix}mux {' '.join(tap[1:17])} 0 0 {prefix}m0 {prefix}m1 {prefix}m2 {prefix}m3 vdd 0 tap_mux")
@@ -65,10 +65,10 @@ def line_with_taps(prefix="", clock="clk_in"):
 
 
 def short_line(cells, clock="clk_in"):
-    """Receiver, lead cell with its tap load and a number of cells plus a dummy, the taps on one
+    """Receiver, lead cell with its replica mux load and a number of cells plus a dummy, the taps on one
     tap mux."""
     rows = [f"xreceiver {clock} rclk vdd 0 receiver", "xlead rclk t0 vn vp vdd 0 delay_cell",
-            "xlead_load t0 vdd 0 tap_load"]
+            "xlead_load t0 lead_copy vdd 0 replica_mux"]
     for index in range(1, cells + 2):
         rows.append(f"xcell{index} t{index - 1} t{index} vn vp vdd 0 delay_cell")
     inputs = [f"t{index}" for index in range(1, cells + 1)] + ["0"] * (16 - cells)
