@@ -993,3 +993,45 @@ the cold start are left to the behavioural model.
    a slave load within about 200 ps of the strobe's falling edge, or
    a carry split into a select change while both taps are low and a
    fine change while the stage is idle.
+
+12.16 Agreement and CPU time after the fixes (open at ff)
+   The ``loop`` bench was run at the three corners after each step below
+   (2026-12-21, each corner with two other runs of its kind on the
+   machine). Settle times count from time 0 in the first three rows and
+   from each run's hand-over in the last two. The rows are given in the
+   following table as settle on transistors, settle in the model,
+   ``settle_error_pct`` and ``cpu_s``.
+
+   ======================================= ========================= ========================= =========================
+   Run                                     tt                        ss                        ff
+   ======================================= ========================= ========================= =========================
+   main 97cfa72                            148.6, 69.5, -53.2%, 787  not run                   not run
+   static flop (12.11)                     108.6, 89.5, -17.6%, 821  not run                   not run
+   and 30 ps step (12.12)                  108.6, 89.5, -17.6%, 839  148.9, 89.5, -39.9%, 807  158.4, 109.5, -30.9%, 1219
+   and bias settling (12.13)               103.3, 103.4, +0.1%, 897  not run                   not run
+   and master clocked from fb (12.14)      103.3, 103.4, +0.1%, 891  83.5, 83.4, -0.2%, 638    158.1, 123.4, -22.0%, 1180
+   ======================================= ========================= ========================= =========================
+
+   In the last runs the loop locked at every corner with quarter errors
+   of 2.4, 3.0 and -1.0 ps (rising) and -4.9, -3.3 and -10.4 ps
+   (falling), and a strobe jitter of 29.3, 13.8 and 15.5 ps (tt, ss, ff).
+   The start errors were 128.8, 97.9 and 145.4 ps, because the probe's
+   lock point lies 2.5 and 3.5 fine steps above the loop's at tt and ff.
+
+   At ff the two runs make the same moves at the same instants, and both
+   overshoot by the gear's two steps from fine 6 to 4 before they dither
+   between 5 and 6. There the transistors' fb error read -27.0 ps against
+   a band of two fine steps of 26.6 ps, and the model's -26.1 ps, so the
+   transistors settled two moves later. The loop's step from fine 6 to 4
+   is 15.2 ps against the model's 13.19 ps, which is the mean of codes 0
+   to 31. The next attempt is to table the fine stage's delay at several
+   codes in the model's own line deck, so that its steps follow the
+   curve. ``model_agreement`` stays listed for ff after three attempts
+   (the last three rows).
+
+   ``loop_cpu`` misses at ff after three attempts (the last three rows,
+   1219, 1180 s) and at tt lies within 1% of the limit. At ff the run
+   holds 265 ns at about 4.3 CPU s a simulated nanosecond against 3.5 s
+   at tt, and the preset starts 11 fine steps from lock. A preset closer
+   to 100 ps (a probe settled under the switching lines) would save about
+   two moves, 40 ns, which is not enough alone.
