@@ -1026,11 +1026,13 @@ the cold start are left to the behavioural model.
    is 15.2 ps against the model's 13.19 ps, which is the mean of codes 0
    to 31. The next attempt is to table the fine stage's delay at several
    codes in the model's own line deck, so that its steps follow the
-   curve. ``model_agreement`` stays listed for ff after three attempts
-   (the last three rows).
+   curve. ``model_agreement`` stays listed for ff after three attempts:
+   the whole CI run at commit 6be0f9a (-46.9%) and the third and last
+   rows of the table.
 
-   ``loop_cpu`` misses at ff after three attempts (the last three rows,
-   1219, 1180 s) and at tt lies within 1% of the limit. At ff the run
+   ``loop_cpu`` misses at ff after three attempts (1204 s in the whole CI
+   run at commit 6be0f9a, 1219 and 1180 s in the table) and at tt lies
+   within 1% of the limit. At ff the run
    holds 265 ns at about 4.3 CPU s a simulated nanosecond against 3.5 s
    at tt, and the preset starts 11 fine steps from lock. A preset closer
    to 100 ps (a probe settled under the switching lines) would save about
