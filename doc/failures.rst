@@ -1020,13 +1020,18 @@ the cold start are left to the behavioural model.
 
    At ff the two runs make the same moves at the same instants, and both
    overshoot by the gear's two steps from fine 6 to 4 before they dither
-   between 5 and 6. There the transistors' fb error read -27.0 ps against
-   a band of two fine steps of 26.6 ps, and the model's -26.1 ps, so the
-   transistors settled two moves later. The loop's step from fine 6 to 4
-   is 15.2 ps against the model's 13.19 ps, which is the mean of codes 0
-   to 31. The next attempt is to table the fine stage's delay at several
-   codes in the model's own line deck, so that its steps follow the
-   curve. ``model_agreement`` stays listed for ff after three attempts:
+   between 5 and 6. The mean errors at fine 6 and 4 were 2.1 and -25.2 ps
+   on transistors (13.7 ps a step) and 0.3 and -26.1 ps in the model
+   (13.19 ps a step), but the transistors' edges scatter by about 3 ps
+   around their mean, partly as one edge in four about 5 ps early, and
+   one edge at fine 4 read -27.0 ps against a band of two fine steps of
+   26.6 ps. The transistors therefore settled two moves later. The
+   overshoot ends near two fine steps from the lock point by the gear's
+   rule, so the figure at ff turns on about 1 ps. A fine-code curve in
+   the model would not remove it: an open-loop deck at ff, band 5, with
+   one fine stage a code on its own replica line gave steps of 11.1 to
+   13.5 ps rising with the code. The residual pattern at ff was not
+   traced. ``model_agreement`` stays listed for ff after three attempts:
    the whole CI run at commit 6be0f9a (-46.9%) and the third and last
    rows of the table.
 
