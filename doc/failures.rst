@@ -1017,6 +1017,11 @@ the cold start are left to the behavioural model.
    (falling), and a strobe jitter of 29.3, 13.8 and 15.5 ps (tt, ss, ff).
    The start errors were 128.8, 97.9 and 145.4 ps, because the probe's
    lock point lies 2.5 and 3.5 fine steps above the loop's at tt and ff.
+   The mean fine step of the walk came to 14.0, 12.4 and 13.7 ps, against
+   13.67, 13.49 and 13.32 ps from the probe and 13.29, 13.33 and 13.19 ps
+   in the model. No walk crossed a carry. Near the lock point every run
+   made the gear's two-step overshoot and walked back one step a move,
+   as the logic's rule gives, in the model at the same instants.
 
    At ff the two runs make the same moves at the same instants, and both
    overshoot by the gear's two steps from fine 6 to 4 before they dither
