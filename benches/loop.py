@@ -206,8 +206,10 @@ def register_presets(setting, held):
     """.ic lines that load both code registers with the logic's set-up codes: each bit's
     output and slave node, and its keeper and master node at the inverse."""
     analog = (ROOT / "spice/segtap_analog.spice").read_text().splitlines()
-    flop = Path(setting["netlist"]).read_text()
-    if ".subckt code_flop d clk q vdd vss" not in flop or any(f" {node} " not in flop for node in ("s", "hold", "m")):
+    netlist = Path(setting["netlist"]).read_text()
+    header = ".subckt code_flop d clk q vdd vss"
+    flop = netlist[netlist.find(header):].split(".ends")[0] if header in netlist else ""
+    if not flop or any(f" {node} " not in flop for node in ("s", "hold", "m")):
         raise BenchError("code_flop has no q, s, hold and m nodes to preset")
     lines = []
     for register, prefix in (("xmaster_register", "m_code"), ("xslave_register", "s_code")):

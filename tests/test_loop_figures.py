@@ -276,6 +276,6 @@ def test_register_presets_load_output_and_slave_node_at_the_code(tmp_path):
 
 def test_register_presets_need_the_slave_node(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(FLOP.replace(" s ", " q "))
+    netlist.write_text(FLOP.replace(" s ", " q ") + ".subckt other a s b\n.ends\n")
     with pytest.raises(BenchError):
         loop.register_presets({"netlist": str(netlist), "vdd": VDD}, register_codes(0, 0))
