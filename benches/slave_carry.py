@@ -94,8 +94,12 @@ aout [d_toggle d_toggle_b] [toggle toggle_b] to_analog
 
 * the bias at its operating point: without it the operating point failed on an npn13G2
 * of the bias at the slow corner
+
+* The stand-in's XSPICE devices would cut trtol to 1 for the whole deck. Its default of 7
+* (xtrtol) moved the strobe edges by 4.4 ps in a hand run at ff, where the deck then took
+* 253 CPU s and the whole bench had taken 586 s.
 {presets(bias)}
-{transient(1e-12, stop, MAX_STEP, "carry.txt", probes)}
+{transient(1e-12, stop, MAX_STEP, "carry.txt", probes, ["set xtrtol=7"])}
 """, ["time", *probes], period
 
 
