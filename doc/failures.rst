@@ -1223,3 +1223,57 @@ the cold start are left to the behavioural model.
    a slave load within about 200 ps of the strobe's falling edge, or
    a carry split into a select change while both taps are low and a
    fine change while the stage is idle.
+
+12.16 Agreement and CPU time after the fixes (open at ff)
+   The ``loop`` bench was run at the three corners after each step below
+   (2026-12-21, each corner with two other runs of its kind on the
+   machine). Settle times count from time 0 in the first three rows and
+   from each run's hand-over in the last two. The rows are given in the
+   following table as settle on transistors, settle in the model,
+   ``settle_error_pct`` and ``cpu_s``.
+
+   ======================================= ========================= ========================= =========================
+   Run                                     tt                        ss                        ff
+   ======================================= ========================= ========================= =========================
+   main 97cfa72                            148.6, 69.5, -53.2%, 787  not run                   not run
+   static flop (12.11)                     108.6, 89.5, -17.6%, 821  not run                   not run
+   and 30 ps step (12.12)                  108.6, 89.5, -17.6%, 839  148.9, 89.5, -39.9%, 807  158.4, 109.5, -30.9%, 1219
+   and bias settling (12.13)               103.3, 103.4, +0.1%, 897  not run                   not run
+   and master clocked from fb (12.14)      103.3, 103.4, +0.1%, 891  83.5, 83.4, -0.2%, 638    158.1, 123.4, -22.0%, 1180
+   ======================================= ========================= ========================= =========================
+
+   In the last runs the loop locked at every corner with quarter errors
+   of 2.4, 3.0 and -1.0 ps (rising) and -4.9, -3.3 and -10.4 ps
+   (falling), and a strobe jitter of 29.3, 13.8 and 15.5 ps (tt, ss, ff).
+   The start errors were 128.8, 97.9 and 145.4 ps, because the probe's
+   lock point lies 2.5 and 3.5 fine steps above the loop's at tt and ff.
+   The mean fine step of the walk came to 14.0, 12.4 and 13.7 ps, against
+   13.67, 13.49 and 13.32 ps from the probe and 13.29, 13.33 and 13.19 ps
+   in the model. No walk crossed a carry. Near the lock point every run
+   made the gear's two-step overshoot and walked back one step a move,
+   as the logic's rule gives, in the model at the same instants.
+
+   At ff the two runs make the same moves at the same instants, and both
+   overshoot by the gear's two steps from fine 6 to 4 before they dither
+   between 5 and 6. The mean errors at fine 6 and 4 were 2.1 and -25.2 ps
+   on transistors (13.7 ps a step) and 0.3 and -26.1 ps in the model
+   (13.19 ps a step), but the transistors' edges scatter by about 3 ps
+   around their mean, partly as one edge in four about 5 ps early, and
+   one edge at fine 4 read -27.0 ps against a band of two fine steps of
+   26.6 ps. The transistors therefore settled two moves later. The
+   overshoot ends near two fine steps from the lock point by the gear's
+   rule, so the figure at ff turns on about 1 ps. A fine-code curve in
+   the model would not remove it: an open-loop deck at ff, band 5, with
+   one fine stage a code on its own replica line gave steps of 11.1 to
+   13.5 ps rising with the code. The residual pattern at ff was not
+   traced. ``model_agreement`` stays listed for ff after three attempts:
+   the whole CI run at commit 6be0f9a (-46.9%) and the third and last
+   rows of the table.
+
+   ``loop_cpu`` misses at ff after three attempts (1204 s in the whole CI
+   run at commit 6be0f9a, 1219 and 1180 s in the table) and at tt lies
+   within 1% of the limit. At ff the run
+   holds 265 ns at about 4.3 CPU s a simulated nanosecond against 3.5 s
+   at tt, and the preset starts 11 fine steps from lock. A preset closer
+   to 100 ps (a probe settled under the switching lines) would save about
+   two moves, 40 ns, which is not enough alone.
