@@ -412,6 +412,57 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    starving current at ss band 1 as it does at tt and ff (stronger
    switches), after which holding the lines (attempt 1) would leave little.
 
+7.13 Stronger switches did not cut the cell's own supply slope at ss (open)
+   Cause: at the lock the strobe's delay beyond the replica is fixed (three
+   cells and ten fine steps at a tau of about 164 ps), so the slope falls
+   only if the switches' share of that delay falls. Wider switches load the
+   stage before them as well, so the cell slows, the band search takes the
+   next faster band (1.28 times the current) at the same tau, and most of
+   the gain is lost. Three attempts on the cell alone, with the bias as
+   drawn, were run through ``signoff sim ... ripple`` at ss on 2026-12-21
+   (the cell as drawn on the same commit for reference):
+
+   ========================================= ======== ====== ============= ========= =========
+   Cell                                      Ripple   Lock   Slave line    Band 0    Band 3
+                                             (ps)     band   (ps/mV)       D16 probe tap 1
+   ========================================= ======== ====== ============= ========= =========
+   as drawn                                  27.07    1      -0.94/-0.87   2440 ps   358 ps
+   attempt 1: switches at the rails          stopped  none   not run       not run   1672 ps
+   attempt 2: switches 1.5 times as wide     25.94    0      -0.91/-0.84   2649 ps   431 ps
+   attempt 3: switches twice as wide         26.31    0      -0.92/-0.86   2921 ps   515 ps
+   ========================================= ======== ====== ============= ========= =========
+
+   The probe columns come from the ripple bench's line probe (tap 16 path
+   at band 0, and ``tap1`` less ``line_in`` at band 3). The reference gives
+   27.07 ps at 1 and 10 MHz and 26.3 ps at 30 and 100 MHz (tt 13.3 ps at
+   band 4, ff 8.4 ps at band 5, same bench and date), below the 28.8 ps of
+   section 9.12, which was run on an earlier commit.
+
+   Attempt 1 moved every switch to the rail and put the starving device on
+   the output, sizes unchanged. A conducting starving device then hangs its
+   channel (4u/0.52u NMOS, 4.8u/0.2u PMOS) on the output, and a cell at
+   band 3 took about 840 ps against 180 ps. The line probe lost the full-code fine path
+   within its 3.5 ns window and the bench stopped. Not kept.
+
+   Attempt 2 (1.5u/0.75u in stage 1, 1.8u/0.9u in stage 2) met the CPU
+   budget (103.5 s) and came closest, locking at band 0 with the same
+   slave code (tap 3, fine 10). The slave line's slope fell by about 3%.
+   The line bench at ss stopped with "fb shows no edge after 14.22 ns" at
+   band 3 (114 CPU s), because band 3 ran about 20% slower and its path no
+   longer passes within the band deck's two periods at 400 MHz. Not kept.
+
+   Attempt 3 (2.0u/1.0u, 2.4u/1.2u) reached 24.1 ps at 1 and 10 MHz but
+   26.3 ps at 100 MHz. Band 0 at ss is 20% slower, so the master locks at
+   tap 13 (tau 182.8 ps), and the line bench was not run. Not kept.
+
+   Starving devices wider at the same length were not tried. Such a device
+   mirrors its bias units, so at the same gate voltage it has the same
+   overdrive and Vdsat and only carries more current, which would move
+   every band faster with band 7 at ff already near its 229 ps limit. The
+   cell was left as drawn. A lower slope needs a lower switch time
+   constant against the cell's own load, or a share taken out of the ten
+   fine steps and the bias lines (section 7.12), not a larger cell.
+
 8 Signal paths, second cut
 ==========================
 
