@@ -441,8 +441,9 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    Attempt 1 moved every switch to the rail and put the starving device on
    the output, sizes unchanged. A conducting starving device then hangs its
    channel (4u/0.52u NMOS, 4.8u/0.2u PMOS) on the output, and a cell at
-   band 3 took about 840 ps against 180 ps. The line probe lost the full-code fine path
-   within its 3.5 ns window and the bench stopped. Not kept.
+   band 3 took about 840 ps against 180 ps. The line probe lost the
+   full-code fine path within its 3.5 ns window and the bench stopped. Not
+   kept.
 
    Attempt 2 (1.5u/0.75u in stage 1, 1.8u/0.9u in stage 2) met the CPU
    budget (103.5 s) and came closest, locking at band 0 with the same
