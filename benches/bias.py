@@ -27,7 +27,7 @@ STEP_AT       = 5e-9
 STEP_END      = 72e-9      # a step that settles later than 57 ns fails as unmeasured
 SUPPLY_STEP   = 0.03
 SCREEN_HOLD   = 80e-9      # each band of the screen; a change must settle 10 ns before the next
-MODE_HOLD     = 300e-9     # each mode of the screen, which settles far slower (165 ns at ss)
+MODE_HOLD     = 800e-9     # each mode of the screen; a mode change takes about 260 ns to 1% at ss
 # Every adjacent step of the search, the return to band 0, and a mode change each way at both
 # ends of the table, as (band, compensated) states from band 0 compensated.
 SCREEN_STATES = [(band, 1) for band in range(1, 8)] + [(0, 1), (0, 0), (0, 1), (7, 1), (7, 0), (7, 1)]
