@@ -47,6 +47,28 @@ module reset_tb;
     unknown_outputs += count;
   endtask
 
+  // Output pins at every clock edge from reset on, so an X between the
+  // checks above is counted too
+  logic watching = 1'b0;
+  int   unknown_edges = 0;
+
+  function automatic int unknown_pins();
+    int count;
+    count = 0;
+    for (int i = 0; i < 3; i++) if (band[i] !== 1'b0 && band[i] !== 1'b1) count++;
+    for (int i = 0; i < 9; i++) begin
+      if (m_code[i] !== 1'b0 && m_code[i] !== 1'b1) count++;
+      if (s_code[i] !== 1'b0 && s_code[i] !== 1'b1) count++;
+    end
+    if (mode !== 1'b0 && mode !== 1'b1) count++;
+    if (master_on !== 1'b0 && master_on !== 1'b1) count++;
+    if (lock !== 1'b0 && lock !== 1'b1) count++;
+    if (out_of_range !== 1'b0 && out_of_range !== 1'b1) count++;
+    return count;
+  endfunction
+
+  always @(clk) if (watching) #1 unknown_edges += unknown_pins();
+
   initial begin
     // Inputs are left unknown until reset is asserted, as at power-up.
     clk       = 1'bx;
@@ -64,6 +86,7 @@ module reset_tb;
     clk       = 1'b0;
     #4;
     check("reset asserted");
+    watching = 1'b1;
 
     repeat (3) begin
       #5 clk = 1'b1;
@@ -91,6 +114,8 @@ module reset_tb;
     end
     check("running");
 
+    $display("%-24s unknown bits %0d", "at every clock edge", unknown_edges);
+    unknown_outputs += unknown_edges;
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end
