@@ -268,8 +268,8 @@ The ends of the band table are set by the path's loads. The path bench
 ``line`` runs every band on the master path at tap 16 and fine code 0
 against the replica path, with the bias at its operating point and the
 loads of the analog top (tap inverters of 0.8u/0.4u at 0.13 um, fine
-stages of 32 units a side). Its tau is 1/16 of the delay from the lead
-cell's output to tap 16, and D16 is the master path's delay minus the
+stages of 32 units a side). Its tau is the mean step from tap 4 to tap 16
+(taps 1 to 3 see the gate's sharper edge), and D16 is the master path's delay minus the
 replica path's. Its figures at the two corners that set the ends
 (``signoff sim signoff/segtap.toml line``, 2026-12-21, rising edges) are
 listed in the following table.
@@ -313,11 +313,16 @@ the other line, the replica line and the three fine stages as unit devices
 on ``vp`` and ``vn``, as the analog top holds them. The bias is preset at the first band, the band changes 5 ns
 later, and the run ends 67 ns after the step. The settle time is the time
 until the probe currents, averaged over one clock period, stay within 1%
-of their final value (the mean of the last 10 ns). The search steps
-from the fastest band to the slowest, so the slowest adjacent step is 6
-to 7, and the widest jump down is 0 to 7, which a preset can ask for. A
-jump up settles faster because the diodes then run at the higher current.
-At power-up the supply ramps from 0 in 200 ns with band 0, compensated
+of their final value (the mean of the last 10 ns). The step that a switching
+line is run on is picked by a screen first: with every cell idle, the bias
+takes each adjacent step from band 0 to band 7, the return from 7 to 0, the
+jump from 0 to 7 and the two mode changes at bands 0 and 7, and the adjacent
+step that settles last in the screen (3 to 4 at ss, 5 to 6 at tt and ff) is
+then run under the switching line with the jump from 0 to 7, which a preset
+can ask for. A jump up settles faster than the jump down, because the
+diodes then run at the higher current (24.4 against 45.6 ns idle at ss).
+Each mode of the screen is held 800 ns, because a mode change settles far
+slower than a band step. At power-up the supply ramps from 0 in 200 ns with band 0, compensated
 mode and every cell and fine stage idle, and the settle time is counted from the end
 of the ramp. The results are listed in the following table.
 
@@ -330,8 +335,7 @@ ff     91.5 ns    22.9 ns    29.3 ns    29.3 ns        5            103 s
 ====== ========== ========== ========== ============== ============ ======
 
 Every corner meets the 400 ns of the ``bias_settle`` row and the 52.5 ns of
-the ``band_step`` row. A jump up (band 7 to 0, tt, an earlier sizing of
-the same structure) took 21 ns against 53 ns for the jump down.
+the ``band_step`` row.
 
 The logic waits ceil(band_step_ns / 7.5 ns) + 1 logic cycles after a band
 step (``wait_cycles_533``), 8 cycles with the slow corner's figure. The
