@@ -524,3 +524,114 @@ findings are listed in the following table.
      - minor
      - The bench prints its CPU time.
      - ``power.cpu_s`` at every corner.
+
+8 Review of the third set of changes
+====================================
+
+The changes made after the second cut (static output of the code flop,
+master register clocked from fb's dummy buffer, decoded replica mux and a
+replica mux on every lead cell, the logic's wait after a mode change, the
+supply-rejection study and the loop bench's settings) were reviewed by a
+fresh reviewer given only the specification, the plan and the list of
+changes. The reviewer worked its cases by calculation from the figures of
+that list and ran no circuit. The list of changes named the slave carry
+as tap k fine 0 to tap k-1 fine 31 in error (the carry lands at fine K-1,
+as the ``slave_carry`` bench and the deck of design failure 12.15 run it),
+which finding T8 rests on. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The slave register loads about 680 ps after the strobe's falling
+       edge at tt, while the taps of a carry are low and the fine stage
+       idle for about 570 ps at 400 MHz (445 ps at 55% duty) and 260 ps
+       at 533 MHz, so a carry delays one rising strobe edge by 155 to
+       185 ps. Drift or a period step can put a carry in lock.
+     - serious
+     - Open. Keep the slave fine code away from the ends in lock, and take
+       the load trigger from the slave line ahead of the strobe, or hold
+       the new selects until the taps and the fine output are low.
+     - Not built yet: ``slave_carry_window`` and ``slave_carry_533`` in
+       ``signoff/pending``; the ``slave_carry`` bench runs 300 MHz only.
+   * - T2
+     - At ss band 1 the strobe moves 0.86 to 0.90 ps/mV with the supply,
+       0.78 to 0.81 ps/mV with ideal held bias lines, so no bias change
+       alone meets 25 ps for 30 mV.
+     - serious
+     - Open. A cell whose starving device sets most of tau at the fast
+       bands, or a supply feed-forward in the bias nulled at ss. Three
+       cell attempts (wider switches, switch at the rail) missed.
+     - ``ripple.added_jitter_pp_ps`` at every corner; ``supply_jitter``
+       in ``signoff/pending`` with the attempts of design failures 7.12
+       and 7.13.
+   * - T3
+     - The master register loads 1.13 ns after fb at ss; at 533 MHz the
+       margin to the next sampled edge is estimated at 26 to 35 ps, and a
+       carry down moves that edge tau earlier, so the first edge after a
+       carry can be late and cast one wrong vote.
+     - moderate
+     - Open. Shorten the master clock chain, or discard the first vote
+       after a carry.
+     - Not built yet: ``master_carry_533`` in ``signoff/pending``.
+   * - T4
+     - The path offset misses 5 ps (9.2, -5.2 and 12.3 ps) because of the
+       ripple on the shared bias lines; when the master sleeps, that
+       ripple changes and the slave's delay may move at each wake.
+     - moderate
+     - Open. A bias with a lower output impedance or a final mirror leg
+       and decoupling for each path.
+     - ``line.path_offset_ps`` (``path_offset`` in ``signoff/pending``);
+       the strobe with the master awake and asleep is not built yet
+       (``sleep_strobe_shift`` in ``signoff/pending``).
+   * - T5
+     - Lock from reset at 300 MHz on the fast corner, counted from the
+       plan's probe sequence, takes 220 logic cycles (2.93 us), close to
+       3 us.
+     - moderate
+     - Refuted by the model, which runs the logic itself: 2.33 us at ff
+       (1.95 us tt, 1.78 us ss).
+     - ``model.lock_time_300_us`` at every corner.
+   * - T6
+     - The mode wait of 36 cycles leaves 3% over the slowest mode change
+       (261.3 ns at ss), taken at the three corners only. A reset that
+       returns the mode register to compensated mode while the bias is in
+       fallback gets only the fill wait. The model tables the change into
+       fallback only.
+     - moderate
+     - Partly open. The wait follows the bias bench as the band-step wait
+       does, one cycle above the figure; the crossings belong to the
+       crossing runs. The mode wait after a reset is not built yet.
+     - ``mode_change`` row (``bias.mode_change_ns``) at every corner;
+       ``mode_wait_reset`` in ``signoff/pending``.
+   * - T7
+     - The loop bench's 10 ns pre-settle, its 30 ps maximum step and the
+       settle count from the hand-over may skew its figures.
+     - moderate
+     - Partly refuted: the bias is preset at the operating point of its
+       band and no band step falls in the run, so the pre-settle covers
+       only the drift under the switching lines (design failure 12.13);
+       30 ps held the fb edges to about 1 ps of a 50 ps run's scatter of
+       4 ps (12.12). A run at 5 ps was not made.
+     - ``loop`` bench figures; design failures 12.12 and 12.13.
+   * - T8
+     - A carry to fine 31 would move the strobe by 17.5 fine steps.
+     - minor
+     - Not a fault: the slave maps to fine 0 to K-1 and a carry lands at
+       fine K-1 (the list of changes was wrong).
+     - ``slave_carry`` bench (tap 3 fine K-1 to tap 4 fine 0).
+   * - T9
+     - At 300 and 400 MHz ss a master load lands while fb's falling edge
+       is in the mux and fine stage.
+     - minor
+     - Not a fault for the loop: the detector decides on the rising edges
+       of ref and fb, and the master register is clocked from fb's rising
+       edge. The falling fb edge drives only the dummy buffer.
+     - ``pd`` cell (decision at the rising edge of ``ref``); ``loop``
+       bench.
