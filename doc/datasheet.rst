@@ -60,7 +60,8 @@ inverter of 1.2/0.8 um and 2.4/0.8 um): the master drives the detector and a
 dummy strobe buffer, the slave the strobe buffer and a dummy that stands in
 for a detector input, and the reference the detector and the ``clk_out``
 buffer. A 17th, dummy cell ends each line so that tap 16 carries the load
-of every other tap, and the lead cell carries a tap load of its own.
+of every other tap, and every lead cell carries a replica mux, as the
+replica's lead cell does.
 
 2 Ports
 =======
@@ -75,7 +76,7 @@ clk_in        in    clock input, driven through 200 ohm with 150 ps edges
 dqs_out       out   strobe, T/4 after ``clk_out``, drives 100 fF
 clk_out       out   reference clock through a copy of the strobe buffer
 clk_logic     out   the received clock divided by 4, clock of the logic
-por_n         out   power-on reset, low for at least 500 ns after VDD
+por_n         out   power-on reset, low for at least 500 ns after VDD (1)
 pd_early      out   detector decision retimed to ``clk_logic``
 band2..band0  in    band of the bias, 0 fastest
 mode          in    1 compensated, 0 fallback
@@ -84,6 +85,11 @@ m_code8..0    in    master code ``{C-1, F}``
 s_code8..0    in    slave code ``{C_s-1, F_s}``
 vdd, vss      --    1.2 V supply
 ============= ===== ===========================================================
+
+(1) The logic's reset is ``por_n``. A reset of the logic from elsewhere must
+stay low for at least 300 ns, because it returns the mode register to
+compensated mode and the bias takes up to 261 ns to follow (``mode_change``
+row), while the search after reset waits only its fill time.
 
 3 Results
 =========

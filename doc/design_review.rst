@@ -605,11 +605,15 @@ which finding T8 rests on. The findings are listed in the following table.
        fallback gets only the fill wait. The model tables the change into
        fallback only.
      - moderate
-     - Partly open. The wait follows the bias bench as the band-step wait
-       does, one cycle above the figure; the crossings belong to the
-       crossing runs. The mode wait after a reset is not built yet.
-     - ``mode_change`` row (``bias.mode_change_ns``) at every corner;
-       ``mode_wait_reset`` in ``signoff/pending``.
+     - The wait follows the bias bench as the band-step wait does, one
+       cycle above the figure; the crossings belong to the crossing runs.
+       The logic's reset is ``por_n``, low for microseconds after the
+       supply, so the bias settles its mode inside the reset; the
+       datasheet asks any other reset to stay low for 300 ns. The
+       model's constant for the return to compensated mode is the band
+       step's, which is faster than the bias bench's worst change.
+     - ``mode_change`` row (``bias.mode_change_ns``, both directions) at
+       every corner; ``por_delay`` (pending, hand run 3624 ns).
    * - T7
      - The loop bench's 10 ns pre-settle, its 30 ps maximum step and the
        settle count from the hand-over may skew its figures.
