@@ -25,33 +25,6 @@ module reset_tb;
 
   int unknown_outputs = 0;
 
-  // Counts every output bit that is X or Z, once for each register address.
-  task automatic check(input string when);
-    int count;
-    count = 0;
-    for (int address = 0; address < 8; address++) begin
-      reg_addr = 3'(address);
-      #1;
-      for (int i = 0; i < 16; i++) if (reg_rdata[i] !== 1'b0 && reg_rdata[i] !== 1'b1) count++;
-    end
-    for (int i = 0; i < 3; i++) if (band[i] !== 1'b0 && band[i] !== 1'b1) count++;
-    for (int i = 0; i < 9; i++) begin
-      if (m_code[i] !== 1'b0 && m_code[i] !== 1'b1) count++;
-      if (s_code[i] !== 1'b0 && s_code[i] !== 1'b1) count++;
-    end
-    if (mode !== 1'b0 && mode !== 1'b1) count++;
-    if (master_on !== 1'b0 && master_on !== 1'b1) count++;
-    if (lock !== 1'b0 && lock !== 1'b1) count++;
-    if (out_of_range !== 1'b0 && out_of_range !== 1'b1) count++;
-    $display("%-24s unknown bits %0d", when, count);
-    unknown_outputs += count;
-  endtask
-
-  // Output pins at every clock edge from reset on, so an X between the
-  // checks above is counted too
-  logic watching = 1'b0;
-  int   unknown_edges = 0;
-
   function automatic int unknown_pins();
     int count;
     count = 0;
@@ -66,6 +39,25 @@ module reset_tb;
     if (out_of_range !== 1'b0 && out_of_range !== 1'b1) count++;
     return count;
   endfunction
+
+  // Counts every output bit that is X or Z, once for each register address.
+  task automatic check(input string when);
+    int count;
+    count = 0;
+    for (int address = 0; address < 8; address++) begin
+      reg_addr = 3'(address);
+      #1;
+      for (int i = 0; i < 16; i++) if (reg_rdata[i] !== 1'b0 && reg_rdata[i] !== 1'b1) count++;
+    end
+    count += unknown_pins();
+    $display("%-24s unknown bits %0d", when, count);
+    unknown_outputs += count;
+  endtask
+
+  // Output pins at every clock edge from reset on, so an X between the
+  // checks is counted too
+  logic watching = 1'b0;
+  int   unknown_edges = 0;
 
   always @(clk) if (watching) #1 unknown_edges += unknown_pins();
 
