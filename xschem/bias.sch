@@ -228,6 +228,8 @@ T {dominant pole, stops ringing} 1090 -560 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2700 -400 0 0 {name=Cwire_pg value=3f}
 C {lab_pin.sym} 2700 -430 0 1 {name=l141 lab=pg}
 C {lab_pin.sym} 2700 -370 0 1 {name=l142 lab=vss}
+T {estimated wire, pg to three mirror gates} 2790 -410 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2700 -250 0 0 {name=Cwire_nd value=2f}
 C {lab_pin.sym} 2700 -280 0 1 {name=l143 lab=nd}
 C {lab_pin.sym} 2700 -220 0 1 {name=l144 lab=vss}
+T {estimated wire, nd to four mirror gates} 2790 -260 0 0 0.2 0.2 {}
