@@ -73,6 +73,7 @@ T {slave data} 880 110 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 300 0 0 {name=Cwire_clkb value=0.5f}
 C {lab_pin.sym} 0 270 0 1 {name=l41 lab=clkb}
 C {lab_pin.sym} 0 330 0 1 {name=l42 lab=vss}
+T {clkb to two clocked gates} 90 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=MP6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -210 0 1 {name=l43 lab=hold}
 C {lab_pin.sym} 1180 -240 0 0 {name=l44 lab=s}
