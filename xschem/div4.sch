@@ -143,3 +143,4 @@ T {feedback across the cell} 1020 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 300 0 0 {name=Cwire_out value=1f}
 C {lab_pin.sym} 1200 270 0 1 {name=l85 lab=out}
 C {lab_pin.sym} 1200 330 0 1 {name=l86 lab=vss}
+T {out to flop B, two gates} 1290 290 0 0 0.2 0.2 {}
