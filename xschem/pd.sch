@@ -227,6 +227,7 @@ T {equal on refb and fbb} -180 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} -100 300 0 0 {name=Cwire_fbb value=1f}
 C {lab_pin.sym} -100 270 0 1 {name=l99 lab=fbb}
 C {lab_pin.sym} -100 330 0 1 {name=l100 lab=vss}
+T {as Cwire_refb: equal input loads} -10 290 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 400 0 0 {name=Cwire_q value=1f}
 C {lab_pin.sym} 1500 370 0 1 {name=l101 lab=q}
 C {lab_pin.sym} 1500 430 0 1 {name=l102 lab=vss}
