@@ -20,6 +20,7 @@ C {lab_pin.sym} 20 90 0 1 {name=l9 lab=tb}
 C {lab_pin.sym} 20 150 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -20 120 0 0 {name=l11 lab=in}
 C {lab_pin.sym} 20 120 0 1 {name=l12 lab=vss}
+T {as MNT1 of tap_mux, so the lead cell carries a tap's load} 70 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l13 lab=x}
 C {lab_pin.sym} 20 270 0 1 {name=l14 lab=tb}
@@ -31,6 +32,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l17 lab=tb}
 C {lab_pin.sym} 20 390 0 1 {name=l18 lab=x}
 C {lab_pin.sym} -20 360 0 0 {name=l19 lab=eb}
 C {lab_pin.sym} 20 360 0 1 {name=l20 lab=vdd}
+T {as MPA1 of tap_mux: a master path differs by its cells and fine code} 70 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=MND1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l21 lab=x}
 C {lab_pin.sym} 20 510 0 1 {name=l22 lab=vss}
@@ -42,11 +44,13 @@ C {lab_pin.sym} 20 570 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 20 630 0 1 {name=l26 lab=x}
 C {lab_pin.sym} -20 600 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l28 lab=vdd}
+T {as MPA2 of tap_mux, held off} 70 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MND2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l29 lab=x}
 C {lab_pin.sym} 20 750 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} -20 720 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 20 720 0 1 {name=l32 lab=vss}
+T {MND2 to MPD3: the other two deselected TGs, as MND1 and MPD1} 70 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=MPD2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 20 870 0 1 {name=l34 lab=x}
@@ -73,6 +77,7 @@ C {lab_pin.sym} 20 1290 0 1 {name=l49 lab=out}
 C {lab_pin.sym} 20 1350 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} -20 1320 0 0 {name=l51 lab=x}
 C {lab_pin.sym} 20 1320 0 1 {name=l52 lab=vss}
+T {as MNO0 of tap_mux, into the fine stage's input 0} 70 1310 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1440 0 0 {name=Cwire_tb value=1f m=1}
 C {lab_pin.sym} 0 1410 0 1 {name=l53 lab=tb}
 C {lab_pin.sym} 0 1470 0 1 {name=l54 lab=vss}
@@ -80,9 +85,11 @@ T {estimated wire} 40 1430 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1560 0 0 {name=Cwire_x value=3f m=1}
 C {lab_pin.sym} 0 1530 0 1 {name=l55 lab=x}
 C {lab_pin.sym} 0 1590 0 1 {name=l56 lab=vss}
+T {as Cwire_x0 of tap_mux, four TGs} 90 1550 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1680 0 0 {name=Cwire_out value=3f m=1}
 C {lab_pin.sym} 0 1650 0 1 {name=l57 lab=out}
 C {lab_pin.sym} 0 1710 0 1 {name=l58 lab=vss}
+T {as Cwire_out0 of tap_mux} 90 1670 0 0 0.2 0.2 {}
 T {The selected TG is driven as in tap_mux, because its own channel charge bounces the enable line by a few ps of delay.} 600 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPDa l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l59 lab=vdd}
