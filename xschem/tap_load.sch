@@ -19,6 +19,7 @@ C {lab_pin.sym} 20 90 0 1 {name=l8 lab=tb}
 C {lab_pin.sym} 20 150 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} -20 120 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 20 120 0 1 {name=l11 lab=vss}
+T {as MNT1 of tap_mux, so the tap carries its mux load} 70 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=MNA l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 210 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 20 270 0 1 {name=l13 lab=tb}
@@ -30,6 +31,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l16 lab=tb}
 C {lab_pin.sym} 20 390 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} -20 360 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 20 360 0 1 {name=l19 lab=vdd}
+T {as MPA1 of tap_mux, held off} 70 350 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 480 0 0 {name=Cwire_tb value=1f m=1}
 C {lab_pin.sym} 0 450 0 1 {name=l20 lab=tb}
 C {lab_pin.sym} 0 510 0 1 {name=l21 lab=vss}
