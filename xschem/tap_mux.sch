@@ -47,6 +47,7 @@ C {lab_pin.sym} 20 210 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 20 270 0 1 {name=l34 lab=sel2b}
 C {lab_pin.sym} -20 240 0 0 {name=l35 lab=sel2}
 C {lab_pin.sym} 20 240 0 1 {name=l36 lab=vdd}
+T {MPIsel2, MNIsel2: sel2 complement, as sel3} 70 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MNIsel2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l37 lab=sel2b}
 C {lab_pin.sym} 20 390 0 1 {name=l38 lab=vss}
@@ -63,6 +64,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l45 lab=em0}
 C {lab_pin.sym} 20 630 0 1 {name=l46 lab=e0}
 C {lab_pin.sym} -20 600 0 0 {name=l47 lab=sel2}
 C {lab_pin.sym} 20 600 0 1 {name=l48 lab=vdd}
+T {MPD0b to MND0b: rest of the NOR2, sized as the select inverters} 70 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MND0a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l49 lab=e0}
 C {lab_pin.sym} 20 750 0 1 {name=l50 lab=vss}
@@ -84,11 +86,13 @@ C {lab_pin.sym} 20 1050 0 1 {name=l61 lab=e0b}
 C {lab_pin.sym} 20 1110 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} -20 1080 0 0 {name=l63 lab=e0}
 C {lab_pin.sym} 20 1080 0 1 {name=l64 lab=vss}
+T {as the select inverters} 70 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPD1a l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=l66 lab=em1}
 C {lab_pin.sym} -20 1200 0 0 {name=l67 lab=sel3}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
+T {decoders 1 to 3 (MPD1a to MNE3): as decoder 0} 70 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MPD1b l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l69 lab=em1}
 C {lab_pin.sym} 20 1350 0 1 {name=l70 lab=e1}
@@ -169,6 +173,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 720 30 0 1 {name=l130 lab=e3b}
 C {lab_pin.sym} 680 0 0 0 {name=l131 lab=e3}
 C {lab_pin.sym} 720 0 0 1 {name=l132 lab=vdd}
+T {MPE3, MNE3: enable 3 complement, as decoder 0} 770 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MNE3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l133 lab=e3b}
 C {lab_pin.sym} 720 150 0 1 {name=l134 lab=vss}
@@ -191,6 +196,7 @@ C {lab_pin.sym} 1420 210 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 1420 270 0 1 {name=l146 lab=tb2}
 C {lab_pin.sym} 1380 240 0 0 {name=l147 lab=tap2}
 C {lab_pin.sym} 1420 240 0 1 {name=l148 lab=vdd}
+T {tap inverters 2 to 16: as tap 1, so every cell carries the same load} 1470 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 360 0 0 {name=MNT2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l149 lab=tb2}
 C {lab_pin.sym} 1420 390 0 1 {name=l150 lab=vss}
@@ -311,6 +317,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l241 lab=vdd}
 C {lab_pin.sym} 2120 30 0 1 {name=l242 lab=tb14}
 C {lab_pin.sym} 2080 0 0 0 {name=l243 lab=tap14}
 C {lab_pin.sym} 2120 0 0 1 {name=l244 lab=vdd}
+T {taps 14 to 16: as tap 1} 2170 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 120 0 0 {name=MNT14 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 90 0 1 {name=l245 lab=tb14}
 C {lab_pin.sym} 2120 150 0 1 {name=l246 lab=vss}
@@ -347,11 +354,13 @@ C {lab_pin.sym} 2820 90 0 1 {name=l269 lab=tb1}
 C {lab_pin.sym} 2820 150 0 1 {name=l270 lab=x0}
 C {lab_pin.sym} 2780 120 0 0 {name=l271 lab=e0b}
 C {lab_pin.sym} 2820 120 0 1 {name=l272 lab=vdd}
+T {P twice N for equal edges} 2870 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 240 0 0 {name=MNA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 210 0 1 {name=l273 lab=x1}
 C {lab_pin.sym} 2820 270 0 1 {name=l274 lab=tb2}
 C {lab_pin.sym} 2780 240 0 0 {name=l275 lab=e0}
 C {lab_pin.sym} 2820 240 0 1 {name=l276 lab=vss}
+T {TGs of taps 2 to 16 (MNA2 to MPA16): as tap 1} 2870 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 360 0 0 {name=MPA2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 330 0 1 {name=l277 lab=tb2}
 C {lab_pin.sym} 2820 390 0 1 {name=l278 lab=x1}
@@ -472,6 +481,7 @@ C {lab_pin.sym} 3520 -30 0 1 {name=l369 lab=x1}
 C {lab_pin.sym} 3520 30 0 1 {name=l370 lab=tb14}
 C {lab_pin.sym} 3480 0 0 0 {name=l371 lab=e3}
 C {lab_pin.sym} 3520 0 0 1 {name=l372 lab=vss}
+T {TGs of taps 14 to 16: as tap 1} 3570 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 120 0 0 {name=MPA14 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 90 0 1 {name=l373 lab=tb14}
 C {lab_pin.sym} 3520 150 0 1 {name=l374 lab=x1}
@@ -514,6 +524,7 @@ C {lab_pin.sym} 4220 210 0 1 {name=l401 lab=vdd}
 C {lab_pin.sym} 4220 270 0 1 {name=l402 lab=out1}
 C {lab_pin.sym} 4180 240 0 0 {name=l403 lab=x1}
 C {lab_pin.sym} 4220 240 0 1 {name=l404 lab=vdd}
+T {output inverters 1 to 3 (MPO1 to MNO3): as output 0} 4270 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 360 0 0 {name=MNO1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 330 0 1 {name=l405 lab=out1}
 C {lab_pin.sym} 4220 390 0 1 {name=l406 lab=vss}
@@ -546,6 +557,7 @@ T {estimated wire} 4240 950 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4200 1080 0 0 {name=Cwire_tb2 value=1f m=1}
 C {lab_pin.sym} 4200 1050 0 1 {name=l427 lab=tb2}
 C {lab_pin.sym} 4200 1110 0 1 {name=l428 lab=vss}
+T {Cwire_tb2 to Cwire_tb16: as tb1} 4290 1070 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4200 1200 0 0 {name=Cwire_tb3 value=1f m=1}
 C {lab_pin.sym} 4200 1170 0 1 {name=l429 lab=tb3}
 C {lab_pin.sym} 4200 1230 0 1 {name=l430 lab=vss}
@@ -595,9 +607,11 @@ T {estimated wire, four TGs} 4240 2870 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4200 3000 0 0 {name=Cwire_out0 value=3f m=1}
 C {lab_pin.sym} 4200 2970 0 1 {name=l459 lab=out0}
 C {lab_pin.sym} 4200 3030 0 1 {name=l460 lab=vss}
+T {estimated wire, run to the fine stage} 4290 2990 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4900 0 0 0 {name=Cwire_x1 value=3f m=1}
 C {lab_pin.sym} 4900 -30 0 1 {name=l461 lab=x1}
 C {lab_pin.sym} 4900 30 0 1 {name=l462 lab=vss}
+T {outputs 1 to 3 (Cwire_x1 to Cwire_out3): as output 0} 4990 -10 0 0 0.2 0.2 {}
 C {devices/capa.sym} 4900 120 0 0 {name=Cwire_out1 value=3f m=1}
 C {lab_pin.sym} 4900 90 0 1 {name=l463 lab=out1}
 C {lab_pin.sym} 4900 150 0 1 {name=l464 lab=vss}
