@@ -40,6 +40,7 @@ C {lab_pin.sym} 20 210 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 20 270 0 1 {name=l26 lab=sel0b}
 C {lab_pin.sym} -20 240 0 0 {name=l27 lab=sel0}
 C {lab_pin.sym} 20 240 0 1 {name=l28 lab=vdd}
+T {MPIsel0, MNIsel0: sel0 complement, as sel1} 70 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MNIsel0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l29 lab=sel0b}
 C {lab_pin.sym} 20 390 0 1 {name=l30 lab=vss}
@@ -56,6 +57,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l37 lab=em0}
 C {lab_pin.sym} 20 630 0 1 {name=l38 lab=e0}
 C {lab_pin.sym} -20 600 0 0 {name=l39 lab=sel0}
 C {lab_pin.sym} 20 600 0 1 {name=l40 lab=vdd}
+T {MPD0b to MND0b: rest of the NOR2, sized as the select inverters} 70 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=MND0a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l41 lab=e0}
 C {lab_pin.sym} 20 750 0 1 {name=l42 lab=vss}
@@ -77,11 +79,13 @@ C {lab_pin.sym} 20 1050 0 1 {name=l53 lab=e0b}
 C {lab_pin.sym} 20 1110 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} -20 1080 0 0 {name=l55 lab=e0}
 C {lab_pin.sym} 20 1080 0 1 {name=l56 lab=vss}
+T {as the select inverters} 70 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPD1a l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=l58 lab=em1}
 C {lab_pin.sym} -20 1200 0 0 {name=l59 lab=sel1}
 C {lab_pin.sym} 20 1200 0 1 {name=l60 lab=vdd}
+T {decoders 1 to 3 (MPD1a to MNE3): as decoder 0} 70 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=MPD1b l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l61 lab=em1}
 C {lab_pin.sym} 20 1350 0 1 {name=l62 lab=e1}
@@ -162,6 +166,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=l121 lab=vdd}
 C {lab_pin.sym} 720 30 0 1 {name=l122 lab=e3b}
 C {lab_pin.sym} 680 0 0 0 {name=l123 lab=e3}
 C {lab_pin.sym} 720 0 0 1 {name=l124 lab=vdd}
+T {MPE3, MNE3: enable 3 complement, as decoder 0} 770 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 120 0 0 {name=MNE3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l125 lab=e3b}
 C {lab_pin.sym} 720 150 0 1 {name=l126 lab=vss}
@@ -178,11 +183,13 @@ C {lab_pin.sym} 1420 90 0 1 {name=l133 lab=in0}
 C {lab_pin.sym} 1420 150 0 1 {name=l134 lab=v}
 C {lab_pin.sym} 1380 120 0 0 {name=l135 lab=e0b}
 C {lab_pin.sym} 1420 120 0 1 {name=l136 lab=vdd}
+T {P twice N for equal edges} 1470 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 240 0 0 {name=MNA1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 210 0 1 {name=l137 lab=v}
 C {lab_pin.sym} 1420 270 0 1 {name=l138 lab=in1}
 C {lab_pin.sym} 1380 240 0 0 {name=l139 lab=e1}
 C {lab_pin.sym} 1420 240 0 1 {name=l140 lab=vss}
+T {TGs of inputs 1 to 3 (MNA1 to MPA3): as input 0} 1470 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 360 0 0 {name=MPA1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 1 {name=l141 lab=in1}
 C {lab_pin.sym} 1420 390 0 1 {name=l142 lab=v}
@@ -245,24 +252,29 @@ C {lab_pin.sym} 2120 570 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 2120 630 0 1 {name=l182 lab=ap2}
 C {lab_pin.sym} 2080 600 0 0 {name=l183 lab=vp}
 C {lab_pin.sym} 2120 600 0 1 {name=l184 lab=vdd}
+T {stage 2 as stage 1, so each output edge holds one rising and one falling starved transition} 2170 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 720 0 0 {name=MP2 l=0.13u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 690 0 1 {name=l185 lab=ap2}
 C {lab_pin.sym} 2120 750 0 1 {name=l186 lab=f2}
 C {lab_pin.sym} 2080 720 0 0 {name=l187 lab=h2}
 C {lab_pin.sym} 2120 720 0 1 {name=l188 lab=vdd}
+T {switch, as stage 1} 2170 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 840 0 0 {name=MN2 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 810 0 1 {name=l189 lab=f2}
 C {lab_pin.sym} 2120 870 0 1 {name=l190 lab=an2}
 C {lab_pin.sym} 2080 840 0 0 {name=l191 lab=h2}
 C {lab_pin.sym} 2120 840 0 1 {name=l192 lab=vss}
+T {switch, as stage 1} 2170 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 960 0 0 {name=MNS2 l=0.52u w=32u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 930 0 1 {name=l193 lab=an2}
 C {lab_pin.sym} 2120 990 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 2080 960 0 0 {name=l195 lab=vn}
 C {lab_pin.sym} 2120 960 0 1 {name=l196 lab=vss}
+T {starving, as stage 1} 2170 950 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2100 1080 0 0 {name=Cwire_f2 value=2f m=1}
 C {lab_pin.sym} 2100 1050 0 1 {name=l197 lab=f2}
 C {lab_pin.sym} 2100 1110 0 1 {name=l198 lab=vss}
+T {estimated wire, as f1} 2190 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MPR1 l=0.26u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 1 {name=l199 lab=vdd}
 C {lab_pin.sym} 2820 30 0 1 {name=l200 lab=h1}
@@ -274,6 +286,7 @@ C {lab_pin.sym} 2820 90 0 1 {name=l203 lab=h1}
 C {lab_pin.sym} 2820 150 0 1 {name=l204 lab=vss}
 C {lab_pin.sym} 2780 120 0 0 {name=l205 lab=f1}
 C {lab_pin.sym} 2820 120 0 1 {name=l206 lab=vss}
+T {half of MPR1 for equal edges, same 0.26u} 2870 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 240 0 0 {name=MPR2 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 210 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 2820 270 0 1 {name=l208 lab=h2}
@@ -285,6 +298,7 @@ C {lab_pin.sym} 2820 330 0 1 {name=l211 lab=h2}
 C {lab_pin.sym} 2820 390 0 1 {name=l212 lab=vss}
 C {lab_pin.sym} 2780 360 0 0 {name=l213 lab=h1}
 C {lab_pin.sym} 2820 360 0 1 {name=l214 lab=vss}
+T {half of MPR2 for equal edges} 2870 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 480 0 0 {name=MPA l=0.26u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 450 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 2820 510 0 1 {name=l216 lab=g}
@@ -296,6 +310,7 @@ C {lab_pin.sym} 2820 570 0 1 {name=l219 lab=g}
 C {lab_pin.sym} 2820 630 0 1 {name=l220 lab=vss}
 C {lab_pin.sym} 2780 600 0 0 {name=l221 lab=f2}
 C {lab_pin.sym} 2820 600 0 1 {name=l222 lab=vss}
+T {as MNR1, so f1 and f2 see equal loads} 2870 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 720 0 0 {name=MPB l=0.13u w=5.0u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 690 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 2820 750 0 1 {name=l224 lab=out}
@@ -307,9 +322,11 @@ C {lab_pin.sym} 2820 810 0 1 {name=l227 lab=out}
 C {lab_pin.sym} 2820 870 0 1 {name=l228 lab=vss}
 C {lab_pin.sym} 2780 840 0 0 {name=l229 lab=g}
 C {lab_pin.sym} 2820 840 0 1 {name=l230 lab=vss}
+T {about 60 fF of load: detector and strobe buffer inputs} 2870 830 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2800 960 0 0 {name=Cwire_out value=3f m=1}
 C {lab_pin.sym} 2800 930 0 1 {name=l231 lab=out}
 C {lab_pin.sym} 2800 990 0 1 {name=l232 lab=vss}
+T {estimated wire to the detector and strobe buffer inputs} 2890 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MPF0 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 1 {name=l233 lab=vdd}
 C {lab_pin.sym} 3520 30 0 1 {name=l234 lab=fine0b}
@@ -321,11 +338,13 @@ C {lab_pin.sym} 3520 90 0 1 {name=l237 lab=fine0b}
 C {lab_pin.sym} 3520 150 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 3480 120 0 0 {name=l239 lab=fine0}
 C {lab_pin.sym} 3520 120 0 1 {name=l240 lab=vss}
+T {as the select inverters} 3570 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 240 0 0 {name=MPF1 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 210 0 1 {name=l241 lab=vdd}
 C {lab_pin.sym} 3520 270 0 1 {name=l242 lab=fine1b}
 C {lab_pin.sym} 3480 240 0 0 {name=l243 lab=fine1}
 C {lab_pin.sym} 3520 240 0 1 {name=l244 lab=vdd}
+T {bits 1 to 4 (MPF1 to MNF4): as bit 0} 3570 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 360 0 0 {name=MNF1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 330 0 1 {name=l245 lab=fine1b}
 C {lab_pin.sym} 3520 390 0 1 {name=l246 lab=vss}
@@ -382,53 +401,65 @@ C {lab_pin.sym} 4220 330 0 1 {name=l283 lab=f1}
 C {lab_pin.sym} 4220 390 0 1 {name=l284 lab=ca1}
 C {lab_pin.sym} 4180 360 0 0 {name=l285 lab=fine1}
 C {lab_pin.sym} 4220 360 0 1 {name=l286 lab=vss}
+T {bit 1: 2 x the bit-0 switch, so its drain grows with the bit} 4270 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 480 0 0 {name=MPCa1 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 450 0 1 {name=l287 lab=ca1}
 C {lab_pin.sym} 4220 510 0 1 {name=l288 lab=f1}
 C {lab_pin.sym} 4180 480 0 0 {name=l289 lab=fine1b}
 C {lab_pin.sym} 4220 480 0 1 {name=l290 lab=vdd}
+T {2 x the bit-0 switch} 4270 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=Ca1 model=cap_cmim w=2.765e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 570 0 1 {name=l291 lab=ca1}
 C {lab_pin.sym} 4200 630 0 1 {name=l292 lab=vss}
+T {2 units and 0.1 for the junction its switch lacks} 4270 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 720 0 0 {name=MNCa2 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 690 0 1 {name=l293 lab=f1}
 C {lab_pin.sym} 4220 750 0 1 {name=l294 lab=ca2}
 C {lab_pin.sym} 4180 720 0 0 {name=l295 lab=fine2}
 C {lab_pin.sym} 4220 720 0 1 {name=l296 lab=vss}
+T {bit 2: 4 x the bit-0 switch} 4270 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 840 0 0 {name=MPCa2 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 810 0 1 {name=l297 lab=ca2}
 C {lab_pin.sym} 4220 870 0 1 {name=l298 lab=f1}
 C {lab_pin.sym} 4180 840 0 0 {name=l299 lab=fine2b}
 C {lab_pin.sym} 4220 840 0 1 {name=l300 lab=vdd}
+T {4 x the bit-0 switch} 4270 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 960 0 0 {name=Ca2 model=cap_cmim w=5.716e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 930 0 1 {name=l301 lab=ca2}
 C {lab_pin.sym} 4200 990 0 1 {name=l302 lab=vss}
+T {4 units and 0.3, as Ca1} 4270 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1080 0 0 {name=MNCa3 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1050 0 1 {name=l303 lab=f1}
 C {lab_pin.sym} 4220 1110 0 1 {name=l304 lab=ca3}
 C {lab_pin.sym} 4180 1080 0 0 {name=l305 lab=fine3}
 C {lab_pin.sym} 4220 1080 0 1 {name=l306 lab=vss}
+T {bit 3: 8 x the bit-0 switch} 4270 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1200 0 0 {name=MPCa3 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1170 0 1 {name=l307 lab=ca3}
 C {lab_pin.sym} 4220 1230 0 1 {name=l308 lab=f1}
 C {lab_pin.sym} 4180 1200 0 0 {name=l309 lab=fine3b}
 C {lab_pin.sym} 4220 1200 0 1 {name=l310 lab=vdd}
+T {8 x the bit-0 switch} 4270 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 1320 0 0 {name=Ca3 model=cap_cmim w=11.617e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1290 0 1 {name=l311 lab=ca3}
 C {lab_pin.sym} 4200 1350 0 1 {name=l312 lab=vss}
+T {8 units and 0.7, as Ca1} 4270 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1440 0 0 {name=MNCa4 l=0.13u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1410 0 1 {name=l313 lab=f1}
 C {lab_pin.sym} 4220 1470 0 1 {name=l314 lab=ca4}
 C {lab_pin.sym} 4180 1440 0 0 {name=l315 lab=fine4}
 C {lab_pin.sym} 4220 1440 0 1 {name=l316 lab=vss}
+T {bit 4: 16 x the bit-0 switch} 4270 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1560 0 0 {name=MPCa4 l=0.13u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1530 0 1 {name=l317 lab=ca4}
 C {lab_pin.sym} 4220 1590 0 1 {name=l318 lab=f1}
 C {lab_pin.sym} 4180 1560 0 0 {name=l319 lab=fine4b}
 C {lab_pin.sym} 4220 1560 0 1 {name=l320 lab=vdd}
+T {16 x the bit-0 switch} 4270 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 1680 0 0 {name=Ca4 model=cap_cmim w=23.420e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1650 0 1 {name=l321 lab=ca4}
 C {lab_pin.sym} 4200 1710 0 1 {name=l322 lab=vss}
+T {16 units and 1.5, as Ca1} 4270 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=MNCb0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 -30 0 1 {name=l323 lab=f2}
 C {lab_pin.sym} 4920 30 0 1 {name=l324 lab=cb0}
@@ -450,6 +481,7 @@ C {lab_pin.sym} 4920 330 0 1 {name=l333 lab=f2}
 C {lab_pin.sym} 4920 390 0 1 {name=l334 lab=cb1}
 C {lab_pin.sym} 4880 360 0 0 {name=l335 lab=fine1}
 C {lab_pin.sym} 4920 360 0 1 {name=l336 lab=vss}
+T {bits 1 to 4 (MNCb1 to Cb4): as bank a, so f1 and f2 carry equal loads} 4970 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 480 0 0 {name=MPCb1 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4920 450 0 1 {name=l337 lab=cb1}
 C {lab_pin.sym} 4920 510 0 1 {name=l338 lab=f2}
