@@ -142,3 +142,89 @@ def test_first_after_fails_without_an_edge():
         mismatch.first_after(np.array([1e-9]), 2e-9, "out")
     with pytest.raises(BenchError):
         line.first_after(np.array([]), 0.0, "fb")
+
+
+# ---------------------------------------------------------------- mismatch edges
+
+VDD        = 1.2
+CLOCK_RISE = 0.2e-9
+CLOCK_FALL = 1.45e-9
+RAMP       = 1e-12
+
+# gate, lead, cells, mux and fine delay of each path, in ps
+RISING  = {"master": (100, 150, 3000, 300, 400), "slave": (100, 150, 750, 300, 500),
+           "replica": (100, 150, 0, 300, 300)}
+FALLING = {"master": (110, 140, 3020, 290, 420), "slave": (90, 160, 740, 310, 290),
+           "replica": (105, 145, 0, 305, 290)}
+
+
+def path_nodes(path):
+    tap = {"master": f"v(master_tap{mismatch.MASTER_TAP})", "slave": f"v(slave_tap{mismatch.SLAVE_TAP})"}
+    nodes = [f"v({path}_in)", f"v({mismatch.LEADS[path]})", tap.get(path), f"v({path}_o)", f"v({path}_out)"]
+    return nodes
+
+
+def pulse_wave(rising=RISING, falling=FALLING, drop=()):
+    """One pulse a node, crossing half the supply exactly at the chained edge times."""
+    edges = {"v(rclk)": (CLOCK_RISE, CLOCK_FALL)}
+    for path in mismatch.PATHS:
+        up, down = CLOCK_RISE, CLOCK_FALL
+        for node, rise_step, fall_step in zip(path_nodes(path), rising[path], falling[path]):
+            up += rise_step * 1e-12
+            down += fall_step * 1e-12
+            if node is not None:
+                edges[node] = (up, down)
+    corners = sorted({0.0, 8e-9} | {time + sign * RAMP for pair in edges.values() for time in pair
+                                    for sign in (-1, 1)})
+    time = np.array(corners)
+    wave = {"time": time}
+    for node, (up, down) in edges.items():
+        if node in drop:
+            down = 9e-9
+        wave[node] = np.interp(time, [0, up - RAMP, up + RAMP, down - RAMP, down + RAMP, 10e-9],
+                               [0, 0, VDD, VDD, 0, 0])
+    return wave
+
+
+def expected_error(steps):
+    return sum(mismatch.WEIGHTS[path] * sum(steps[path]) for path in mismatch.PATHS)
+
+
+def test_both_edges_read_their_own_known_errors():
+    result = mismatch.figures(pulse_wave(), VDD)
+    # 1800 - 3950/4 - 3 * 850/4 and 1590 - 3980/4 - 3 * 845/4
+    assert expected_error(RISING) == pytest.approx(175.0)
+    assert expected_error(FALLING) == pytest.approx(-38.75)
+    assert result["slave_error_ps"] == pytest.approx(175.0, abs=1e-3)
+    assert result["slave_error_fall_ps"] == pytest.approx(-38.75, abs=1e-3)
+    assert result["fine_share_ps"] == pytest.approx(500 - 400 / 4 - 3 * 300 / 4, abs=1e-3)
+    assert result["fine_share_fall_ps"] == pytest.approx(290 - 420 / 4 - 3 * 290 / 4, abs=1e-3)
+    assert result["cells_share_fall_ps"] == pytest.approx(740 - 3020 / 4, abs=1e-3)
+
+
+def test_falling_shares_add_up_to_the_falling_error():
+    result = mismatch.figures(pulse_wave(), VDD)
+    for suffix in ("", "_fall"):
+        total = sum(result[f"{block}_share{suffix}_ps"] for block in mismatch.BLOCKS)
+        assert total == pytest.approx(result[f"slave_error{suffix}_ps"], abs=1e-6)
+
+
+def test_swapped_edges_swap_the_figures():
+    result = mismatch.figures(pulse_wave(rising=FALLING, falling=RISING), VDD)
+    assert result["slave_error_ps"] == pytest.approx(-38.75, abs=1e-3)
+    assert result["slave_error_fall_ps"] == pytest.approx(175.0, abs=1e-3)
+
+
+def test_a_master_output_that_never_falls_fails():
+    with pytest.raises(BenchError, match="master_out"):
+        mismatch.figures(pulse_wave(drop=("v(master_out)",)), VDD)
+    with pytest.raises(BenchError, match="rclk"):
+        mismatch.figures(pulse_wave(drop=("v(rclk)",)), VDD)
+
+
+def test_the_deck_stops_at_the_falling_edge():
+    text = mismatch.control(1.2, 7.5e-9, ["v(master_out)"])
+    lines = text.splitlines()
+    assert lines.index("stop when v(master_out) > 1.08") < lines.index("delete all") \
+        < lines.index("stop when v(master_out) < 0.12") < lines.index("resume") \
+        < lines.index("wrdata mismatch.txt v(master_out)")
