@@ -97,7 +97,7 @@ cclk clk_out 0 100f
 * bias near its operating point
 {presets(bias, ".nodeset")}
 
-* KLU takes the operating point in 370 iterations against 495, with the same edges
+* KLU takes the operating point in 369 iterations against 495, with the same edges
 .option klu
 {control(vdd, RUN_PERIODS * period, probes)}
 """

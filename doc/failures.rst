@@ -646,6 +646,63 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    bias line needs a lower output impedance of the bias, not more
    capacitance on it.
 
+8.13 The mismatch bench read the rising edge only
+   Cause: the deck stopped at the master's first rising edge, so the
+   falling edge, which the strobe uses as well, was never read. A stop on
+   the falling edge alone meets its condition at once, because the master
+   output starts low. Fix: the run stops at the master's rising edge,
+   moves the stop to its falling edge and resumes, and the bench prints
+   ``slave_error_fall_ps`` and the falling shares beside the rising
+   figures, which are unchanged to the last printed digit on seeds 1 to 4
+   (mismatch bench, tt, 2026-12-21). The run holds 4.73 ns against
+   3.52 ns (seed 1), and its transient takes 1079 iterations against 809.
+   Over seeds 1 to 30 the falling edge reads 9.00 ps sigma against 13.70 ps
+   on the rising edge (line datasheet, section 4.3).
+
+8.14 The mismatch bench takes about 12 CPU s a sample (open)
+   Cause: in the deck of seed 1 at tt (2026-12-21, run by hand with
+   ngspice's ``rusage``) the netlist took 2.4 s to expand and parse,
+   because each transistor carries its own model card under mismatch, the
+   operating point 495 iterations (about 2.8 s), where Newton's direct
+   method fails and dynamic gmin stepping finishes, and the transient
+   809 iterations (about 3 s). Fix: KLU takes the operating point in
+   369 iterations, and every figure of seeds 5 and 6 stayed within
+   0.001 ps and 1.4 to 1.8 CPU s lower. That saving pays for the longer
+   run of section 8.13. In pairs run side by side on seeds 5 to 7 the
+   previous bench took 9.1, 9.7 and 12.4 s and the present one 8.8, 11.8
+   and 12.4 s. The signoff run of the 30 samples took 12.1 s a sample on
+   average (362 s), against 13 s (390 s) before, both with other
+   simulations on the machine. The cuts tried on seed 1 with KLU and not
+   taken are listed in the following table.
+
+   ====================================== =================== ===================
+   Cut                                    Iterations, op/tran Largest change, ps
+   ====================================== =================== ===================
+   initial step 1 ps to 10 ps             369 / 1071          0.05 (lead share)
+   skip the direct method (noopiter)      366 / 1079          0
+   save only the probes                   369 / 1079          0, no CPU saved
+   rshunt 1 Tohm                          523 (op, sparse)
+   gminfactor 100 and 1000                409 and 512 (op)
+   rshunt 1 Tohm, source stepping         661 (op)
+   maximum step 30 ps                     369 / 864           3.1 (fine share)
+   maximum step 40 ps                     369 / 776           7.5 (fine share)
+   ====================================== =================== ===================
+
+   With every node preset from the deck's own operating point the
+   operating point took 7 iterations, so a preset from the rest state of
+   one copy of each block could save about 1.5 s. It was not built,
+   because a small deck of the three fine stages and one copy of each
+   other block holds about half the devices, whose expansion would cost
+   most of the saving. Presets of the top-level nodes alone, or of any one
+   block group, left the count at 393 to 494.
+
+8.15 The 20 ps maximum step carries about 1 ps of error a sample
+   Cause: the deck of seed 1 with a 10 ps maximum step read the rising
+   error 0.25 ps and the falling error 1.03 ps away from the 20 ps run,
+   and single shares up to 0.94 ps away, at 1.6 times the transient's
+   iterations (2026-12-21, by hand). The step was kept, since a scatter
+   of 1 ps a sample adds under 0.1 ps to a sigma of 9 to 14 ps.
+
 9 Ripple and power benches
 ==========================
 

@@ -189,13 +189,29 @@ all from one bias at band 3 and 400 MHz. Lines are cut after the cell that
 follows the selected tap, and ``replica_mux`` stands in for the selected
 path of each tap mux, since it holds the same devices and loads. Every
 path's edges are read at the gate, the lead cell, the selected tap, the mux
-and the fine stage output on the first rising edge, and the slave error is
+and the fine stage output, on the first rising edge of the clock and on the
+falling edge that follows it, and the slave error of each edge is
 
     S - M/4 - 3R/4
 
 over the path delays from the receiver output. The same weights on each
 block's delay give its share (gate, lead, cells, mux and fine), and the
-shares add up to the error.
+shares add up to the error. The transient stops at the master's first
+falling edge, the last edge read.
+
+The bench prints the figures listed in the following table. The
+``slave_mismatch`` row takes the sigma of ``slave_error_ps`` over its 30
+samples, so the row reads the rising edge as before.
+
+=========================== ======= ===============================================
+Figure                      Edge    Meaning
+=========================== ======= ===============================================
+``slave_error_ps``          rising  Slave error S - M/4 - 3R/4, in ps
+``<block>_share_ps``        rising  Share of gate, lead, cells, mux or fine, in ps
+``slave_error_fall_ps``     falling Slave error S - M/4 - 3R/4, in ps
+``<block>_share_fall_ps``   falling Share of gate, lead, cells, mux or fine, in ps
+``cpu_s``                           CPU time of the sample, in s
+=========================== ======= ===============================================
 
 4 Measured figures
 ------------------
@@ -303,8 +319,31 @@ The budget of the cells holds the four slave cells (4.8 ps) and the
 master's share (2.4 ps), and that of the mux and fine stage three blocks of
 3 ps with the weights 1, 3/4 and 1/4. The smaller tap inverter that range_high
 needs at ss (design failures, section 8.2) nearly doubled the mux share, so
-the tap load trades the clock range against the slave mismatch. The mismatch
-bench takes about 13 CPU s a sample (390 s for 30 samples a corner).
+the tap load trades the clock range against the slave mismatch.
+
+The falling edge is read in the same run as the rising one. Its figures
+are listed in the following table beside the rising edge of the same
+samples (mismatch bench, tt, seeds 1 to 30, 2026-12-21, with KLU for the
+operating point). The rising column equals the 1-30 column above.
+
+=================== ======= ======= ========
+Share, sigma in ps  Rising  Falling Budget
+=================== ======= ======= ========
+Gates               2.78    1.81
+Lead cells          2.60    3.19
+Cells               6.23    6.53    5.4
+Mux                 9.41    6.67    3.8 with
+Fine stage          5.76    4.55    the mux
+Slave error         13.70   9.00    8.33
+=================== ======= ======= ========
+
+The falling edge misses the budget by less than the rising edge, mostly
+because its mux share is 2.7 ps lower, but it misses as well. The two
+errors of one sample differ by up to 44 ps (seed 3 reads 36.8 ps rising
+and -7.6 ps falling), and their difference has a sigma of 16.7 ps, about
+what two unrelated errors would give, so each edge needs its own figure. The bench takes
+12.1 CPU s a sample on average (8.7 to 15.3 s, 362 s for the 30 samples,
+with other simulations on the machine).
 
 5 Open items
 ------------
@@ -312,7 +351,8 @@ bench takes about 13 CPU s a sample (390 s for 30 samples a corner).
 5.1 Slave mismatch
 ~~~~~~~~~~~~~~~~~~
 
-The slave error is 12.6 ps sigma at tt over 60 samples against 8.33 ps.
+The slave error is 12.6 ps sigma at tt over 60 samples against 8.33 ps on
+the rising edge, and 9.0 ps over 30 samples on the falling edge.
 The cells' share (6.7 ps) is near the limit by itself, and the mux share comes from the
 tap inverter that sees the slow tap edge. A larger tap inverter moves the
 fastest band at ss towards the 533 MHz limit and the balance of the cell,
@@ -334,8 +374,8 @@ output impedance.
 ~~~~~~~~~~~~
 
 The line bench takes 305 to 351 CPU s a corner against 240 s, and the
-mismatch bench about 12 s a sample against 4 s (design failures, sections
-8.6 and 8.7).
+mismatch bench about 12 s a sample against 4 s with both edges read
+(design failures, sections 8.6, 8.7 and 8.14).
 
 5.4 Bias disturbance by the fine code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
