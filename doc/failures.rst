@@ -684,7 +684,7 @@ with the ``bias`` and ``drift`` benches, all on 2026-12-21.
    rshunt 1 Tohm                          523 (op, sparse)
    gminfactor 100 and 1000                409 and 512 (op)
    rshunt 1 Tohm, source stepping         661 (op)
-   reltol 3e-3, abstol 1e-10, vntol 1e-4 369 / 964           0.25 (falling fine)
+   reltol 3e-3, abstol 1e-10, vntol 1e-4  369 / 964           0.25 (falling fine)
    maximum step 30 ps                     369 / 864           3.1 (fine share)
    maximum step 40 ps                     369 / 776           7.5 (fine share)
    ====================================== =================== ===================
