@@ -3,6 +3,7 @@
 # slave_carry.py    Strobe edges while the slave carries tap 3 to 4
 # ------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -19,53 +20,81 @@ from benches.spicebench import (BenchError, bench_main, bias_block, bias_operati
 
 FREQUENCY   = 300e6       # the carry between taps 3 and 4 falls at T = 16 tau
 DUTY        = 0.55        # the widest duty that the receiver may pass
-TOGGLES     = 6           # code changes, alternately up and down
-HOLD_CYCLES = 2           # logic cycles between code changes, as fast as the logic moves it
-FILL_CYCLES = 6           # logic cycles before the window: bias, line and registers settle
+TOGGLES     = 5           # code changes, alternately up and down
+HOLD_CYCLES = 1           # logic cycles between code changes
+FILL_CYCLES = 1           # logic cycles before the window: the first load sets the code
+TAIL        = 1           # periods after the last cycle, for the strobe edge after its load
 LAUNCH      = 0.5e-9      # code launch after the clk_logic edge
 RUNT        = 0.3         # a pulse narrower than this share of T is a runt
-MIN_CARRIES = TOGGLES - 1   # in the window of TOGGLES code changes
+MIN_CARRIES = 5           # in the window, a bench rule
 MAX_STEP    = 25e-12
+LOW_TAP     = 3           # the carry runs between this tap and the next
+
+# ---------------------------------------------------------------- band search
+
+FIRST_BAND = 4
+BAND_STEP  = 1.15         # D16 from one band to the next slower, the 1.28 current step
 
 
-def pick_band(setting):
-    """The band whose tap 16 lies nearest one period, with its cell delay and K."""
-    period = 1 / FREQUENCY
+def pick_band(setting, frequency=FREQUENCY):
+    """The band whose tap 16 lies nearest one period, with its cell delay and K.
+
+    One probe, a second at the band that the geometric step predicts, and a third only
+    where the step measured between the two says that a neighbour lies nearer.
+    """
+    period = 1 / frequency
     found = {}
-    low, high = 0, 7
-    while low < high:
-        middle = (low + high) // 2
-        found[middle] = line_delays(setting, middle, FREQUENCY, DUTY)
-        if found[middle]["taps"][15] > period:
-            high = middle
-        else:
-            low = middle + 1
-    candidates = [band for band in (low - 1, low) if 0 <= band <= 7]
-    for band in candidates:
-        if band not in found:
-            found[band] = line_delays(setting, band, FREQUENCY, DUTY)
-    band = min(candidates, key=lambda one: abs(found[one]["taps"][15] - period))
+
+    def probe(band):
+        found[band] = line_delays(setting, band, frequency, DUTY, replica=False)
+        return found[band]["taps"][15]
+
+    first = probe(FIRST_BAND)
+    guess = FIRST_BAND + int(round(math.log(period / first) / math.log(BAND_STEP)))
+    guess = min(7, max(0, guess))
+    if guess not in found:
+        probe(guess)
+    while True:
+        band = min(found, key=lambda one: abs(found[one]["taps"][15] - period))
+        delay = found[band]["taps"][15]
+        toward = 1 if delay < period else -1
+        neighbour = band + toward
+        if neighbour in found or not 0 <= neighbour <= 7:
+            break
+        others = [one for one in found if one != band]
+        step = BAND_STEP
+        if others:
+            other = min(others, key=lambda one: abs(one - band))
+            step = (found[other]["taps"][15] / delay) ** (1 / (other - band))
+        if abs(delay * step ** toward - period) >= abs(delay - period):
+            break
+        probe(neighbour)
     taps, delta = found[band]["taps"], found[band]["delta"]
     tau = measure.cell_delay(taps)
-    return band, tau, tau / delta
+    return band, tau, tau / delta, sorted(found)
 
 
-def deck(setting, band, k_steps, bias):
+def deck(setting, band, k_steps, bias, frequency=FREQUENCY, low_tap=LOW_TAP):
     vdd = setting["vdd"]
-    period = 1 / FREQUENCY
-    below = code_bits(3, min(31, int(round(k_steps)) - 1))
-    above = code_bits(4, 0)
+    period = 1 / frequency
+    below = code_bits(low_tap, min(31, int(round(k_steps)) - 1))
+    above = code_bits(low_tap + 1, 0)
     drive = []
     for bit, (low, high) in zip(range(8, -1, -1), zip(below, above)):
         node = {(0, 0): "0", (1, 1): "vdd", (0, 1): "toggle", (1, 0): "toggle_b"}[(low, high)]
         drive.append(node)
-    stop = (FILL_CYCLES + TOGGLES * HOLD_CYCLES) * 4 * period
+    stop = ((FILL_CYCLES + TOGGLES * HOLD_CYCLES) * 4 + TAIL) * period
+    stages = HOLD_CYCLES.bit_length()
+    if HOLD_CYCLES != 1 << (stages - 1):
+        raise BenchError(f"the stand-in divides by powers of two, not a hold of {HOLD_CYCLES} cycles")
+    divider = [f"astage{index} d_stage{index}_b {'d_clock' if index == 1 else f'd_stage{index - 1}'} null null "
+               f"d_stage{index} d_stage{index}_b flop" for index in range(1, stages + 1)]
     probes = ["v(clk_in)", "v(dqs_out)", "v(ssel0)", "v(ssel1)", "v(sfine0)"]
     taps = " ".join(f"stap{index}" for index in range(1, 17))
-    return f"""segtap slave path across the carry between taps 3 and 4
+    return f"""segtap slave path across the carry between taps {low_tap} and {low_tap + 1}
 {includes(setting)}
 vdd vdd 0 {vdd}
-{clock_source(vdd, FREQUENCY, DUTY)}
+{clock_source(vdd, frequency, DUTY)}
 {bias_block(vdd, band)}
 xreceiver clk_in rclk vdd 0 receiver
 xdivider rclk clk_logic vdd 0 div4
@@ -86,10 +115,9 @@ cdqs dqs_out 0 100f
 .model flop d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0
 .model launch d_buffer rise_delay={LAUNCH} fall_delay={LAUNCH}
 aclock [clk_logic] [d_clock] to_digital
-ahalf d_half_b d_clock null null d_half d_half_b flop
-aflip d_flip_b d_half null null d_flip d_flip_b flop
-alaunch d_flip d_toggle launch
-alaunch_b d_flip_b d_toggle_b launch
+{chr(10).join(divider)}
+alaunch d_stage{stages} d_toggle launch
+alaunch_b d_stage{stages}_b d_toggle_b launch
 aout [d_toggle d_toggle_b] [toggle toggle_b] to_analog
 
 * the bias at its operating point: without it the operating point failed on an npn13G2
@@ -99,17 +127,48 @@ aout [d_toggle d_toggle_b] [toggle toggle_b] to_analog
 * (xtrtol) moved the strobe edges by 4.4 ps in a hand run at ff, where the deck then took
 * 253 CPU s and the whole bench had taken 586 s.
 {presets(bias)}
+
+* Both gmin steppings fail from the presets before source stepping converges (27 s at tt),
+* so the operating point goes to source stepping at once.
+.option klu noopiter gminsteps=0
 {transient(1e-12, stop, MAX_STEP, "carry.txt", probes, ["set xtrtol=7"])}
 """, ["time", *probes], period
 
 
+def edge_shift(clock, strobe, period):
+    """Median delay of strobe edges from the last clock edge before each, and the largest
+    displacement of an edge from the clock edge plus that median.
+
+    Delays are taken modulo the period around the first edge, so a median near a whole period
+    does not split the edges into two groups.
+    """
+    clock = np.asarray(clock, dtype=float)
+    strobe = np.asarray(strobe, dtype=float)
+    if period <= 0:
+        raise BenchError("the period must be positive")
+    position = np.searchsorted(clock, strobe, side="right") - 1
+    strobe, position = strobe[position >= 0], position[position >= 0]
+    if strobe.size < 2:
+        raise BenchError("fewer than two strobe edges follow a clock edge")
+    delay = strobe - clock[position]
+
+    def wrapped(value):
+        return (value + period / 2) % period - period / 2
+
+    relative = wrapped(delay - delay[0])
+    middle = float(np.median(relative))
+    shift = wrapped(relative - middle)
+    return float(np.max(np.abs(shift))), float((delay[0] + middle) % period)
+
+
 def figures(wave, vdd, period):
-    """Strobe edges in every input period, the narrowest pulse, and the carries seen."""
+    """Strobe edges in every input period, the narrowest pulse, the carries seen, and the
+    largest shift of a strobe edge."""
     time = wave["time"]
     half = vdd / 2
-    start = time[-1] - TOGGLES * HOLD_CYCLES * 4 * period
-    inputs = measure.crossings(time, wave["v(clk_in)"], half, "rise")
-    inputs = inputs[inputs > start]
+    start = time[-1] - (TOGGLES * HOLD_CYCLES * 4 + TAIL) * period
+    clock = {edge: measure.crossings(time, wave["v(clk_in)"], half, edge) for edge in ("rise", "fall")}
+    inputs = clock["rise"][clock["rise"] > start]
     rises = measure.crossings(time, wave["v(dqs_out)"], half, "rise")
     falls = measure.crossings(time, wave["v(dqs_out)"], half, "fall")
     counts = [int(np.sum((rises > a) & (rises <= b))) for a, b in zip(inputs[:-1], inputs[1:])]
@@ -121,19 +180,24 @@ def figures(wave, vdd, period):
     carries = int(np.sum(np.diff(select[time > start]) != 0))
     if carries < MIN_CARRIES:
         raise BenchError(f"the slave code crossed the carry {carries} times in the window, not {MIN_CARRIES} or more")
+    shift_rise, delay_rise = edge_shift(clock["rise"], rises[rises > start], period)
+    shift_fall, delay_fall = edge_shift(clock["fall"], falls[falls > start], period)
     return {"edges_per_period_min": min(counts), "edges_per_period_max": max(counts),
             "narrowest_pulse_ps": float(pulses.min() * 1e12),
-            "runts": int(np.sum(pulses < RUNT * period)), "carries": carries}
+            "runts": int(np.sum(pulses < RUNT * period)), "carries": carries,
+            "delay_rise_ps": delay_rise * 1e12, "delay_fall_ps": delay_fall * 1e12,
+            "edge_shift_rise_ps": shift_rise * 1e12, "edge_shift_fall_ps": shift_fall * 1e12,
+            "edge_shift_ps": max(shift_rise, shift_fall) * 1e12}
 
 
 def main():
     setting = environment("slave_carry")
-    band, tau, k_steps = pick_band(setting)
+    band, tau, k_steps, probed = pick_band(setting)
     text, names, period = deck(setting, band, k_steps, bias_operating_point(setting, band))
     run_ngspice(setting["dir"], "carry.sp", text)
     wave = measure.read_wrdata(setting["dir"] / "carry.txt", names)
-    return {"band": band, "tau_ps": tau * 1e12, "period_over_tau": period / tau, "k_steps": k_steps,
-            **figures(wave, setting["vdd"], period)}
+    return {"band": band, "probes": len(probed), "tau_ps": tau * 1e12, "period_over_tau": period / tau,
+            "k_steps": k_steps, **figures(wave, setting["vdd"], period)}
 
 
 if __name__ == "__main__":

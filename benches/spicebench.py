@@ -132,14 +132,22 @@ def bench_main(name, body):
 
 # ---------------------------------------------------------------- line probe
 
-def line_deck(setting, band, frequency, duty, periods):
+def line_deck(setting, band, frequency, duty, periods, replica=True):
     """Bias, gates, master line, replica, and fine stages at fine 0 and 31 for one band.
 
     Each mux drives two fine stages, at fine 0 and 31, so the master and the replica paths
-    carry the same load and their difference is the loop's.
+    carry the same load and their difference is the loop's. Without the replica the deck
+    gives the taps and the fine step alone.
     """
     vdd = setting["vdd"]
-    probes = ["v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
+    probes = ["v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)"]
+    reference = ""
+    if replica:
+        probes.append("v(ref)")
+        reference = "\n".join(["xref_line ref_in r0 vn vp vdd 0 replica_line",
+                               fine_stage("ref_fine", "r0 0 0 0", "ref"),
+                               fine_stage("ref_twin", "r0 0 0 0", "twin", fine=31),
+                               strobe_loads("ref", "ref"), strobe_loads("twin", "twin")])
     return f"""segtap line at one band
 {includes(setting)}
 vdd vdd 0 {vdd}
@@ -148,18 +156,14 @@ vdd vdd 0 {vdd}
 {gated_line()}
 {fine_stage("fine_zero", MUX_OUTPUTS, "zero")}
 {fine_stage("fine_full", MUX_OUTPUTS, "full", fine=31)}
-xref_line ref_in r0 vn vp vdd 0 replica_line
-{fine_stage("ref_fine", "r0 0 0 0", "ref")}
-{fine_stage("ref_twin", "r0 0 0 0", "twin", fine=31)}
 {strobe_loads("zero", "zero")}
 {strobe_loads("full", "full")}
-{strobe_loads("ref", "ref")}
-{strobe_loads("twin", "twin")}
+{reference}
 {transient(1e-12, periods / frequency, LINE_STEP, "line.txt", probes)}
 """
 
 
-def line_delays(setting, band, frequency, duty=0.5, settle=0.0):
+def line_delays(setting, band, frequency, duty=0.5, settle=0.0, replica=True):
     """Delays at one band, read on the third edge from the end: the master path against the
     replica at each tap and fine 0, and the fine step.
 
@@ -171,10 +175,12 @@ def line_delays(setting, band, frequency, duty=0.5, settle=0.0):
     Where the deck's operating point fails (on the bias npn at the slow corner), it runs again
     with every bias node preset to the bias's own operating point. The presets are not used
     first because they cost about 16 s of source stepping at the typical corner.
+
+    Without the replica, paths is None.
     """
     folder = setting["dir"]
     periods = 5 + int(round(settle * frequency))
-    deck = line_deck(setting, band, frequency, duty, periods)
+    deck = line_deck(setting, band, frequency, duty, periods, replica)
     try:
         run_ngspice(folder, f"line_band{band}.sp", deck)
     except BenchError:
@@ -182,7 +188,8 @@ def line_delays(setting, band, frequency, duty=0.5, settle=0.0):
         if deck.count("\n.control\n") != 1:
             raise BenchError("the line deck has no single control block to preset the bias ahead of") from None
         run_ngspice(folder, f"line_band{band}_preset.sp", deck.replace("\n.control\n", f"\n{bias}\n.control\n"))
-    names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)", "v(ref)"]
+    names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)"]
+    names += ["v(ref)"] if replica else []
     wave = measure.read_wrdata(folder / "line.txt", names)
     half = setting["vdd"] / 2
     edges = {name: measure.crossings(wave["time"], wave[name], half, "rise") for name in names[1:]}
@@ -191,8 +198,10 @@ def line_delays(setting, band, frequency, duty=0.5, settle=0.0):
     if read < 2 or short:
         raise BenchError(f"{', '.join(short) or 'the line input'} at band {band} show too few edges")
     taps = np.array([edges[f"v(tap{index})"][read] - edges["v(line_in)"][read] for index in range(1, 17)])
-    offset = edges["v(zero)"][read] - edges["v(ref)"][read] - taps[0]
     delta = (edges["v(full)"][read] - edges["v(zero)"][read]) / 31
+    if not replica:
+        return {"taps": taps, "paths": None, "delta": delta}
+    offset = edges["v(zero)"][read] - edges["v(ref)"][read] - taps[0]
     return {"taps": taps, "paths": taps + offset, "delta": delta}
 
 

@@ -28,7 +28,7 @@ def logic_wave(time, edges, start_high=False):
 
 PERIOD = 1 / slave_carry.FREQUENCY
 CHANGE = slave_carry.HOLD_CYCLES * 4 * PERIOD
-RUN = (slave_carry.FILL_CYCLES + slave_carry.TOGGLES * slave_carry.HOLD_CYCLES) * 4 * PERIOD
+RUN = ((slave_carry.FILL_CYCLES + slave_carry.TOGGLES * slave_carry.HOLD_CYCLES) * 4 + slave_carry.TAIL) * PERIOD
 PERIODS = int(round(RUN / PERIOD))
 
 
@@ -46,7 +46,7 @@ def clean_strobe(delay=0.3):
 
 
 CARRIES = [k * CHANGE + 0.9 * PERIOD for k in range(1, int(round(RUN / CHANGE)))]
-WINDOW = slave_carry.TOGGLES * CHANGE
+WINDOW = slave_carry.TOGGLES * CHANGE + slave_carry.TAIL * PERIOD
 
 
 def test_a_clean_strobe_has_one_edge_a_period_and_no_runt():
@@ -86,6 +86,76 @@ def test_a_run_without_carries_fails():
 def test_a_dead_strobe_fails():
     with pytest.raises(BenchError):
         slave_carry.figures(carry_wave([], CARRIES), VDD, PERIOD)
+
+
+def moved(edges, at, by):
+    """The edge list with the edge nearest at moved by the given time."""
+    index = int(np.argmin(np.abs(np.asarray(edges) - at)))
+    return sorted(edges[:index] + [edges[index] + by] + edges[index + 1:])
+
+
+LATE_RISE = (PERIODS - 7) * PERIOD + 0.3 * PERIOD
+LATE_FALL = (PERIODS - 4) * PERIOD + 0.8 * PERIOD
+
+
+def test_a_clean_strobe_shows_no_edge_shift():
+    result = slave_carry.figures(carry_wave(clean_strobe(), CARRIES), VDD, PERIOD)
+    assert result["edge_shift_ps"] == pytest.approx(0.0, abs=0.1)
+    assert result["delay_rise_ps"] == pytest.approx(0.3 * PERIOD * 1e12, abs=0.5)
+    assert result["delay_fall_ps"] == pytest.approx(0.3 * PERIOD * 1e12, abs=0.5)
+
+
+def test_a_late_rising_edge_shows_on_the_rising_figure_only():
+    result = slave_carry.figures(carry_wave(moved(clean_strobe(), LATE_RISE, 155e-12), CARRIES), VDD, PERIOD)
+    assert result["edge_shift_rise_ps"] == pytest.approx(155.0, abs=1.0)
+    assert result["edge_shift_fall_ps"] == pytest.approx(0.0, abs=0.1)
+    assert result["edge_shift_ps"] == pytest.approx(155.0, abs=1.0)
+
+
+def test_the_worse_edge_type_is_taken_in_either_order():
+    rise_worse = moved(moved(clean_strobe(), LATE_RISE, 155e-12), LATE_FALL, -60e-12)
+    fall_worse = moved(moved(clean_strobe(), LATE_RISE, 60e-12), LATE_FALL, -155e-12)
+    first = slave_carry.figures(carry_wave(rise_worse, CARRIES), VDD, PERIOD)
+    second = slave_carry.figures(carry_wave(fall_worse, CARRIES), VDD, PERIOD)
+    assert first["edge_shift_fall_ps"] == pytest.approx(60.0, abs=1.0)
+    assert second["edge_shift_rise_ps"] == pytest.approx(60.0, abs=1.0)
+    assert first["edge_shift_ps"] == pytest.approx(155.0, abs=1.0)
+    assert second["edge_shift_ps"] == pytest.approx(155.0, abs=1.0)
+
+
+def test_a_glitch_is_a_large_edge_shift():
+    glitch = (PERIODS - 6) * PERIOD + 0.85 * PERIOD
+    edges = sorted(clean_strobe() + [glitch, glitch + 0.1 * PERIOD])
+    result = slave_carry.figures(carry_wave(edges, CARRIES), VDD, PERIOD)
+    assert result["edge_shift_rise_ps"] == pytest.approx(0.45 * PERIOD * 1e12, abs=1.0)
+    assert result["edge_shift_fall_ps"] == pytest.approx(0.15 * PERIOD * 1e12, abs=1.0)
+
+
+def test_edges_that_straddle_a_whole_period_keep_one_median():
+    clock = np.arange(20) * PERIOD
+    strobe = clock + PERIOD - 3e-12 + np.where(np.arange(20) % 2 == 0, 0.0, 6e-12)
+    strobe[11] += 40e-12
+    shift, delay = slave_carry.edge_shift(clock, strobe, PERIOD)
+    assert shift == pytest.approx(40e-12, abs=4e-12)
+    assert delay == pytest.approx(PERIOD - 3e-12, abs=7e-12) or delay == pytest.approx(3e-12, abs=1e-12)
+
+
+def test_an_edge_shift_without_clock_or_strobe_fails():
+    clock = np.arange(10) * PERIOD
+    with pytest.raises(BenchError):
+        slave_carry.edge_shift(np.array([]), clock + 1e-9, PERIOD)
+    with pytest.raises(BenchError):
+        slave_carry.edge_shift(clock, np.array([]), PERIOD)
+
+
+def test_a_wave_without_the_input_clock_fails():
+    wave = carry_wave(clean_strobe(), CARRIES)
+    wave["v(clk_in)"] = wave["v(clk_in)"][:-1]
+    with pytest.raises(measure.MeasureError):
+        slave_carry.figures(wave, VDD, PERIOD)
+    wave["v(clk_in)"] = np.zeros_like(wave["time"])
+    with pytest.raises(BenchError):
+        slave_carry.figures(wave, VDD, PERIOD)
 
 
 def test_code_bits_are_most_significant_first():
