@@ -46,7 +46,7 @@ def pick_band(setting, frequency=FREQUENCY):
     found = {}
 
     def probe(band):
-        found[band] = line_delays(setting, band, frequency, DUTY, replica=False)
+        found[band] = line_delays(setting, band, frequency, DUTY, replica=False, preset=True)
         return found[band]["taps"][15]
 
     first = probe(FIRST_BAND)

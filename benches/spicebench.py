@@ -163,7 +163,7 @@ vdd vdd 0 {vdd}
 """
 
 
-def line_delays(setting, band, frequency, duty=0.5, settle=0.0, replica=True):
+def line_delays(setting, band, frequency, duty=0.5, settle=0.0, replica=True, preset=False):
     """Delays at one band, read on the third edge from the end: the master path against the
     replica at each tap and fine 0, and the fine step.
 
@@ -176,17 +176,23 @@ def line_delays(setting, band, frequency, duty=0.5, settle=0.0, replica=True):
     with every bias node preset to the bias's own operating point. The presets are not used
     first because they cost about 16 s of source stepping at the typical corner.
 
-    Without the replica, paths is None.
+    Without the replica, paths is None. With preset, the first run takes the presets and goes
+    to source stepping at once, which took about 5 s at the typical corner.
     """
     folder = setting["dir"]
     periods = 5 + int(round(settle * frequency))
     deck = line_deck(setting, band, frequency, duty, periods, replica)
+    if deck.count("\n.control\n") != 1:
+        raise BenchError("the line deck has no single control block to preset the bias ahead of")
     try:
+        if preset:
+            bias = presets(bias_operating_point(setting, band))
+            deck = deck.replace("\n.control\n", f"\n{bias}\n.option noopiter gminsteps=0\n.control\n")
         run_ngspice(folder, f"line_band{band}.sp", deck)
     except BenchError:
+        if preset:
+            raise
         bias = presets(bias_operating_point(setting, band))
-        if deck.count("\n.control\n") != 1:
-            raise BenchError("the line deck has no single control block to preset the bias ahead of") from None
         run_ngspice(folder, f"line_band{band}_preset.sp", deck.replace("\n.control\n", f"\n{bias}\n.control\n"))
     names = ["time", "v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)"]
     names += ["v(ref)"] if replica else []
