@@ -1329,3 +1329,110 @@ the cold start are left to the behavioural model.
    at tt, and the preset starts 11 fine steps from lock. A preset closer
    to 100 ps (a probe settled under the switching lines) would save about
    two moves, 40 ns, which is not enough alone.
+
+12.17 The slave carry bench took three to five times its CPU budget
+   Cause: the ``slave_carry`` bench searched the band by bisection with
+   three line probes and then ran a carry deck of 72 periods at 300 MHz
+   (six logic cycles of fill and six code changes two logic cycles
+   apart), so it took 371 s (tt), 499 s (ss) and 586 s (ff) against 120 s
+   in ``signoff sim`` on a loaded machine, and 321.4 s at tt on an idle one
+   (main fd79029, 2026-12-21). Its carry deck's operating point spent
+   27 s at tt in two gmin steppings that fail from the bias presets before
+   source stepping converges, and at ff every plain probe failed its
+   operating point and ran again with the presets. Fix: five changes.
+
+   - The search probes band 4, then the band that a delay step of 1.15 a
+     band (the band current step of about 1.28) predicts, and a third band
+     only where the step measured between the two puts a neighbour nearer
+     to one period. Every run below took two probes.
+   - The probes carry no replica path, which this bench does not read.
+     At tt, band 5, the probe without it read D16 3565.9 ps and K 12.23
+     against 3556.8 ps and 12.34 with it, so the carry's fine code
+     (round(K) - 1 = 11) is the same.
+   - The probes and the carry deck start from the bias presets and go to
+     source stepping at once (``.option noopiter gminsteps=0``). The carry
+     deck's operating point then took 5.2 s at tt, and a preset probe
+     read the same D16 as the plain one within 0.01 ps. The carry deck
+     also runs with KLU, whose waveforms matched the default solver's in
+     a hand run at tt (105 against 112 CPU s).
+   - The code changes once every logic cycle instead of every two. The
+     register loads once a logic cycle, so every load in the window is a
+     carry and each carry is followed by three periods at a steady code.
+   - One logic cycle of fill (the first load sets the code near 10.5 ns),
+     five code changes and one period after them make 25 periods instead
+     of 72. Each corner showed five carries in the window, the bench's
+     minimum.
+
+   The maximum time step stays 25 ps. Every strobe edge of the bench's
+   run at tt lay within 0.011 ps of a hand run of the same deck over 28
+   periods with the default solver and the first operating point, and
+   within 0.2 ps of the 72-period run of main fd79029 up to the first
+   code change, where the two stimuli part. The bench's figures on
+   branch carry (``signoff sim slave_carry``, 2026-12-21, load average 8
+   to 10 on 8 cores) are listed in the following table.
+
+   ====================== ============= ============= =============
+   Figure                 tt            ss            ff
+   ====================== ============= ============= =============
+   band (probes)          5 (4, 5)      3 (4, 3)      6 (4, 6)
+   tau, K                 212.1 ps,     197.5 ps,     210.0 ps,
+                          12.23         12.52         12.36
+   carries in window      5             5             5
+   edges a period         1             1             1
+   runts                  0             0             0
+   narrowest pulse        1465 ps       1395 ps       1471 ps
+   cpu_s, commit 2a3b389  117.6         101.9         166.0
+   cpu_s, commit b083df0  129.1         121.1         100.1
+   ====================== ============= ============= =============
+
+   Commit 2a3b389 had the plain probes, which cost ff a failed run per
+   probe. The runs of b083df0 at tt and ss were made with five other
+   carry decks and a whole ``signoff run`` on the machine, so their CPU
+   seconds came out 10 to 20% above the runs of 2a3b389 for the same
+   work (the preset probe costs about 1 s more at tt than the plain one).
+   At ff (100.1 s) the two probes with their bias operating points took
+   about 34 s of wall time and the carry deck the rest. ``slave_carry_cpu`` stays listed until a run below
+   120 s at every corner on the same commit.
+
+12.18 The slave carry bench now reads the shift of each strobe edge
+   Counting edges and runts misses the late strobe edge of section 12.15.
+   The bench therefore prints ``edge_shift_ps``, the larger of
+   ``edge_shift_rise_ps`` and ``edge_shift_fall_ps``. Each is the largest
+   displacement, over the window, of a strobe edge from the clk_in edge
+   of the same type before it plus the median delay of that edge type
+   (``delay_rise_ps``, ``delay_fall_ps``), taken modulo the period. The
+   two codes of a carry differ by about one fine step, so a clean carry
+   reads one or two fine steps and a glitch or a late edge reads far
+   more. The figure has no row yet, because the row comes with the
+   register fix of section 12.15. Its known-answer tests are in
+   ``tests/test_carry_register.py`` (a rising edge 155 ps late, both
+   orders of a worse rising and falling edge, a glitch, delays that
+   straddle a whole period, missing and garbled inputs).
+
+12.19 A slave carry moves the next rising strobe edge by about 100 ps at ss (open)
+   The ``slave_carry`` bench (branch carry, commit b083df0, 2026-12-21)
+   and one hand run of its deck at 400 MHz at tt gave the figures of the
+   following table. The 400 MHz run took its band from the same two-probe
+   search (band 3, tau 152.3 ps, T/tau 16.4, K 13.18) and carried between
+   tap 3 fine 12 and tap 4 fine 0, as a 400 MHz lock does (103 CPU s).
+
+   ========== ============ =============== =============== ===============
+   Clock      Corner       rising shift    falling shift   steady codes
+   ========== ============ =============== =============== ===============
+   300 MHz    tt           35.4 ps         22.1 ps         2277, 2252 ps
+   300 MHz    ss           125.9 ps        12.6 ps         2621, 2611 ps
+   300 MHz    ff           26.3 ps         18.7 ps         1995, 1976 ps
+   400 MHz    tt           105.2 ps        15.5 ps         1917, 1903 ps
+   ========== ============ =============== =============== ===============
+
+   The steady codes are the rising-edge delays from clk_in at tap 3 (fine
+   K - 1) and at tap 4 (fine 0). At tt and ff at 300 MHz the rising edge
+   after a load differs from its new code by 8 to 25 ps, about one fine
+   step (17 ps). At ss at 300 MHz and at tt at 400 MHz the rising edge after a
+   carry from tap 3 to 4 came 98 to 119 ps late, and the one after a carry
+   from tap 4 to 3 came 102 to 127 ps early, while the falling edges
+   moved by no more than a fine step. This is the effect of section
+   12.15, which a hand deck with other codes put at 155 to 185 ps. No
+   edge was added or lost, so the rows ``slave_carry_edges``,
+   ``slave_carry_runts`` and ``slave_carry_every_period`` pass at all
+   three corners. The fix is still the register timing of section 12.15.

@@ -158,6 +158,31 @@ def test_a_wave_without_the_input_clock_fails():
         slave_carry.figures(wave, VDD, PERIOD)
 
 
+def fake_line(first, step):
+    """A line stand-in whose D16 grows by step a band from first at band 0, with K of 12."""
+    calls = []
+
+    def line_delays(setting, band, frequency, duty, **options):
+        calls.append(band)
+        slowest = first * step ** band
+        taps = np.linspace(slowest / 16, slowest, 16)
+        return {"taps": taps, "paths": None, "delta": slowest / 16 / 12}
+
+    return line_delays, calls
+
+
+@pytest.mark.parametrize("first, step", [(2000e-12, 1.15), (1500e-12, 1.3), (3000e-12, 1.1), (900e-12, 1.2)])
+def test_the_band_search_takes_the_band_nearest_one_period(monkeypatch, first, step):
+    line_delays, calls = fake_line(first, step)
+    monkeypatch.setattr(slave_carry, "line_delays", line_delays)
+    band, tau, k_steps, probed = slave_carry.pick_band({})
+    nearest = min(range(8), key=lambda one: abs(first * step ** one - PERIOD))
+    assert band == nearest
+    assert tau == pytest.approx(first * step ** band / 16)
+    assert k_steps == pytest.approx(12.0)
+    assert probed == sorted(set(calls)) and len(calls) == len(probed) <= 3
+
+
 def test_code_bits_are_most_significant_first():
     assert registers.code_bits(4, 0) == [0, 0, 1, 1, 0, 0, 0, 0, 0]
     assert registers.code_bits(3, 12) == [0, 0, 1, 0, 0, 1, 1, 0, 0]
