@@ -1368,8 +1368,8 @@ the cold start are left to the behavioural model.
    periods with the default solver and the first operating point, and
    within 0.2 ps of the 72-period run of main fd79029 up to the first
    code change, where the two stimuli part. The bench's figures on
-   branch carry (``signoff sim slave_carry``, 2026-12-21, load average 8
-   to 10 on 8 cores) are listed in the following table.
+   branch carry (``signoff sim slave_carry``, 2026-12-21) are listed in
+   the following table.
 
    ====================== ============= ============= =============
    Figure                 tt            ss            ff
@@ -1382,17 +1382,20 @@ the cold start are left to the behavioural model.
    runts                  0             0             0
    narrowest pulse        1465 ps       1395 ps       1471 ps
    cpu_s, commit 2a3b389  117.6         101.9         166.0
-   cpu_s, commit b083df0  129.1         121.1         100.1
+   cpu_s, commit b083df0  129.1, 107.1  121.1, 101.2  100.1, 113.0
    ====================== ============= ============= =============
 
    Commit 2a3b389 had the plain probes, which cost ff a failed run per
-   probe. The runs of b083df0 at tt and ss were made with five other
-   carry decks and a whole ``signoff run`` on the machine, so their CPU
-   seconds came out 10 to 20% above the runs of 2a3b389 for the same
-   work (the preset probe costs about 1 s more at tt than the plain one).
-   At ff (100.1 s) the two probes with their bias operating points took
-   about 34 s of wall time and the carry deck the rest. ``slave_carry_cpu`` stays listed until a run below
-   120 s at every corner on the same commit.
+   probe. Each corner of b083df0 was run twice, and the two runs of the
+   same work came out 12 to 20% apart in CPU seconds. The first runs at
+   tt and ss shared the machine with five other carry decks and a whole
+   ``signoff run`` (load average 8 to 10 on 8 cores). At ff (100.1 s) the two probes with their bias operating
+   points took about 34 s of wall time and the carry deck the rest.
+   ``slave_carry_cpu`` stays listed, because a loaded machine still
+   takes tt and ss past 120 s. One period more can still go, because
+   the strobe edge after the last load comes 1.1 to 1.3 periods before
+   the end of the fifth cycle at each corner, so the period after that
+   cycle (4% of the deck) is margin only.
 
 12.18 The slave carry bench now reads the shift of each strobe edge
    Counting edges and runts misses the late strobe edge of section 12.15.
