@@ -141,13 +141,13 @@ def line_deck(setting, band, frequency, duty, periods, replica=True):
     """
     vdd = setting["vdd"]
     probes = ["v(line_in)"] + [f"v(tap{index})" for index in range(1, 17)] + ["v(zero)", "v(full)"]
-    reference = ""
+    stages, loads = "", ""
     if replica:
         probes.append("v(ref)")
-        reference = "\n".join(["xref_line ref_in r0 vn vp vdd 0 replica_line",
-                               fine_stage("ref_fine", "r0 0 0 0", "ref"),
-                               fine_stage("ref_twin", "r0 0 0 0", "twin", fine=31),
-                               strobe_loads("ref", "ref"), strobe_loads("twin", "twin")])
+        stages = "\n".join(["xref_line ref_in r0 vn vp vdd 0 replica_line",
+                            fine_stage("ref_fine", "r0 0 0 0", "ref"),
+                            fine_stage("ref_twin", "r0 0 0 0", "twin", fine=31)])
+        loads = "\n".join([strobe_loads("ref", "ref"), strobe_loads("twin", "twin")])
     return f"""segtap line at one band
 {includes(setting)}
 vdd vdd 0 {vdd}
@@ -156,9 +156,10 @@ vdd vdd 0 {vdd}
 {gated_line()}
 {fine_stage("fine_zero", MUX_OUTPUTS, "zero")}
 {fine_stage("fine_full", MUX_OUTPUTS, "full", fine=31)}
+{stages}
 {strobe_loads("zero", "zero")}
 {strobe_loads("full", "full")}
-{reference}
+{loads}
 {transient(1e-12, periods / frequency, LINE_STEP, "line.txt", probes)}
 """
 
