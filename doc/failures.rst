@@ -1392,10 +1392,11 @@ the cold start are left to the behavioural model.
    ``signoff run`` (load average 8 to 10 on 8 cores). At ff (100.1 s) the two probes with their bias operating
    points took about 34 s of wall time and the carry deck the rest.
    ``slave_carry_cpu`` stays listed, because a loaded machine still
-   takes tt and ss past 120 s. One period more can still go, because
-   the strobe edge after the last load comes 1.1 to 1.3 periods before
-   the end of the fifth cycle at each corner, so the period after that
-   cycle (4% of the deck) is margin only.
+   takes tt and ss past 120 s. The strobe edge after the last load comes
+   1.1 to 1.3 periods before the end of the fifth cycle at each corner,
+   so the period after that cycle was left out in one trial run. It gave
+   108.4 s at tt and 105.9 s at ss with the same figures, inside the
+   spread of the runs, and the bench keeps that period.
 
 12.18 The slave carry bench now reads the shift of each strobe edge
    Counting edges and runts misses the late strobe edge of section 12.15.
