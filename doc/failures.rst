@@ -1358,10 +1358,10 @@ the cold start are left to the behavioural model.
    - The code changes once every logic cycle instead of every two. The
      register loads once a logic cycle, so every load in the window is a
      carry and each carry is followed by three periods at a steady code.
-   - One logic cycle of fill (the first load sets the code near 10.5 ns),
-     five code changes and one period after them make 25 periods instead
-     of 72. Each corner showed five carries in the window, the bench's
-     minimum.
+   - One logic cycle of fill (the first load sets the code at 10.3 to
+     11.3 ns), five code changes and one period after them make 25
+     periods instead of 72. Each corner showed five carries in the
+     window, the bench's minimum.
 
    The maximum time step stays 25 ps. Every strobe edge of the bench's
    run at tt lay within 0.011 ps of a hand run of the same deck over 28
