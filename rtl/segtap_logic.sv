@@ -400,12 +400,16 @@ module segtap_logic #(
   assign reversals_next = (reversal && reversals != 3'd7) ? reversals + 3'd1 : reversals;
 
   // Reversals in a row. Three of them (codes a, a+1, a, a+1) cannot come
-  // from one wrong decision in a walk, which gives two at most.
+  // from one wrong decision in a walk, which gives two at most. A lock
+  // point that sits on a code dithers over three codes (a-1, a, a+1, a),
+  // whose reversals never come in a row, so after a preset the fourth
+  // reversal declares lock as well.
   logic [1:0] alternations_next;
   logic       lock_seen;
 
   assign alternations_next = !reversal ? 2'd0 : (alternations == 2'd3) ? 2'd3 : alternations + 2'd1;
-  assign lock_seen         = (path == PRESET) ? alternations_next == 2'd3 && reversal
+  assign lock_seen         = (path == PRESET) ? reversal && (alternations_next == 2'd3 ||
+                                                             reversals_next >= LOCK_REVERSALS)
                                               : reversals_next >= LOCK_REVERSALS;
 
   // The acquisition gear after a preset doubles a step that follows one in
