@@ -1109,7 +1109,7 @@ cut, with its cause and fix.
    jumps back to band 0. A change back to compensated mode is therefore
    still tabled with a band step, and no run of the model makes one.
 
-11.11 The bias bench reads the mode change short at ss (open, bias bench)
+11.11 The bias bench read the mode change short at ss
    ``bias.mode_change_ns`` holds each mode for 200 ns and takes the final
    value from the last 10 ns. At ss the change is still moving then, so the
    bench reads 147 to 165 ns (165.3 ns worst). The bench's own screen run
@@ -1121,7 +1121,27 @@ cut, with its cause and fix.
    249.2 ns at ss. ``MODE_CHANGE_PS`` takes the settled 261.8 ns. The row
    ``mode_change`` (262.5 ns) passes on the short reading too, so it
    guards the wait only once the bias bench holds each mode long enough to
-   settle at ss (0.8 us did). That change belongs to the bias bench.
+   settle at ss (0.8 us did). Fix: the bias bench holds each mode of its
+   screen 800 ns and reads 261.3 ns at ss (``signoff sim bias``,
+   2026-12-21).
+
+11.12 A lock point on a code never locked after a preset
+   Cause: after a preset the logic declared lock only at three reversals
+   in a row (codes a, a+1, a, a+1), which one wrong decision in a walk
+   cannot give. In the whole CI run of 2026-12-21 at commit fe8ca0b the
+   transistor loop at ff settled in 103.2 ns (the model 103.4 ns) and then
+   walked fine 6, 7, 6, 5, 6, 7 until the run ended at 305 ns, with no lock
+   (``loop.locked`` 0). The lock point lay on fine 6, and the first vote
+   after each move still read the step short, because a fine-code move
+   pulls the bias for some nanoseconds (section 8.4), so each vote at
+   fine 6 repeated the move before it. The reversals of such a three-code
+   dither never come in a row. Fix: after a preset the fourth reversal
+   declares lock as well, as it does after a search. The logic bench's
+   loop model can make the first vote after a move read short
+   (``kick_ps``, ``kick_cycles``), and the cases
+   ``preset_k_on_code_plus8`` and ``preset_k_on_code_minus8`` (lock point
+   on a code, 0.6 steps short for two cycles) lock 33 cycles after the
+   write, where the previous rule ran 200 cycles with no lock.
 
 12 Loop bench from preset
 =========================

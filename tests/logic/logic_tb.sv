@@ -533,6 +533,44 @@ module logic_tb;
                      offset, worst_error, worst_cycles));
   endtask
 
+  // A lock point exactly on a code, with a bias that makes the first
+  // reliable vote after a move read 0.6 steps short against the move: the
+  // master dithers over three codes, whose reversals never come in a row,
+  // as the transistor loop did at the fast corner.
+  task automatic case_preset_k_on_code(input int offset);
+    int  target, tap, lock_fine, fine_preset, write_cycle, cycles;
+    real tau, error_at_lock;
+    bit  pass;
+    start("typical", 400.0, 0.5, 13.5, 211);
+    run_cycles(2);
+    target    = expected_band();
+    tau       = model.tau_table[target];
+    tap       = int'($floor(model.period / tau));
+    lock_fine = int'($floor((model.period - real'(tap - 1) * tau) / (tau / model.k_ratio)));
+    model.period      = real'(tap - 1) * tau + real'(lock_fine) * tau / model.k_ratio;
+    model.kick_ps     = 0.6 * tau / model.k_ratio;
+    model.kick_cycles = 2;
+    fine_preset = lock_fine + offset;
+    write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = preset_with_k(54);
+    reg_we    = 1'b1;
+    write_cycle = cycle;
+    clear_monitors();
+    @(negedge clk);
+    reg_we = 1'b0;
+    while (!lock && cycle - write_cycle < 200) @(negedge clk);
+    cycles = cycle - write_cycle;
+    error_at_lock = absolute(master_delay() - model.period) / delta_now();
+    model.kick_ps     = 0.0;
+    model.kick_cycles = 0;
+    pass = lock && cycles <= 60 && error_at_lock <= 1.0;
+    report(pass, {"preset_k_on_code_", signed_name(offset)},
+           $sformatf("lock point on fine %0d of tap %0d, first vote after a move 0.6 steps short: lock %0d (%0d cycles after the write, limit 60), distance from T at lock %0.2f steps (limit 1)",
+                     lock_fine, tap - 1, lock, cycles, error_at_lock));
+  endtask
+
   // The preset of the transistor loop: MCODE at the first edge after the
   // reset is released and OVERRIDE at the second, while the sequencer
   // still waits for its synchroniser. Band, codes, slave code and K must
@@ -1304,6 +1342,8 @@ module logic_tb;
     case_preset_k_at_reset(-8);
     case_preset_k_glitch(8);
     case_preset_k_glitch(-8);
+    case_preset_k_on_code(8);
+    case_preset_k_on_code(-8);
     case_preset_glitch();
     case_preset_error(-8);
     case_preset_error(-4);

@@ -38,6 +38,12 @@ module loop_model (
   int jump_settle = 8;
   int mode_settle = 35;
 
+  // A code move pulls the bias for a while, so the step reads short at
+  // first: for kick_cycles cycles after a move the delay falls kick_ps
+  // short of its final value, against the move. Set by the testbench.
+  real kick_ps     = 0.0;
+  int  kick_cycles = 0;
+
   // ---------------------------------------------------------------- line
 
   function automatic real k_of(input logic [2:0] band_index);
@@ -71,6 +77,9 @@ module loop_model (
   int          settle;
   int          fresh;
   int          step;
+  int          kick_age;
+  real         kick_sign;
+  real         kick_now;
   logic [15:0] noise;
 
   // Each edge retimes the decision of the cycle that just ended. A stopped
@@ -88,6 +97,14 @@ module loop_model (
       band_age_now = (band_age < 1000) ? band_age + 1 : band_age;
     end
 
+    if (m_code != code_before) begin
+      kick_sign = (m_code > code_before) ? 1.0 : -1.0;
+      kick_age  = 0;
+    end else if (kick_age < 1000) begin
+      kick_age = kick_age + 1;
+    end
+    kick_now = (kick_age < kick_cycles) ? kick_sign * kick_ps : 0.0;
+
     if (!master_on || !running) begin
       decision       <= 1'b0;
       decision_stale <= 1'b1;
@@ -95,7 +112,7 @@ module loop_model (
       decision       <= noise[0];
       decision_stale <= 1'b1;
     end else begin
-      decision       <= sampled_level(master_delay(band, m_code)) ^ flip;
+      decision       <= sampled_level(master_delay(band, m_code) - kick_now) ^ flip;
       decision_stale <= 1'b0;
     end
 
@@ -125,6 +142,8 @@ module loop_model (
     mode_before    = 1'b1;
     band_age       = 0;
     settle         = jump_settle;
+    kick_age       = 1000;
+    kick_sign      = 0.0;
     noise          = 16'(seed) | 16'h0001;
   endtask
 
