@@ -1408,6 +1408,17 @@ the cold start are left to the behavioural model.
    to 100 ps (a probe settled under the switching lines) would save about
    two moves, 40 ns, which is not enough alone.
 
+   In the whole CI run of 2026-12-21 at commit fe8ca0b, after the decoded
+   replica mux and the replica mux on every lead cell (section 8.11), the
+   lock point at ff moved onto fine 6, the gear's overshoot ended inside
+   the band of two fine steps, and the transistors settled in 103.2 ns
+   against the model's 103.4 ns (``settle_error_pct`` 0.08, -0.20 and
+   0.24% at tt, ss and ff), so ``model_agreement`` is met at every corner.
+   That run did not lock at ff (section 11.12); with the logic's fix,
+   ``signoff sim loop`` at commit 75c3918 locked at ff with the same
+   settling, quarter errors of -5.7 and -14.2 ps and a jitter of 30.4 ps,
+   in 1159 CPU s.
+
 12.17 The slave carry bench took three to five times its CPU budget
    Cause: the ``slave_carry`` bench searched the band by bisection with
    three line probes and then ran a carry deck of 72 periods at 300 MHz

@@ -27,81 +27,86 @@ POR ─ logic reset                                          codes ─ code regi
 Every figure below is from the schematics or the model (no layout is drawn
 yet), at the corners of the locked limits: typical (tt, 1.2 V, 25 C), slow
 (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). "CI" is the whole
-`.ci/run` of 2026-12-21 on a clean clone with an empty HOME, at commit
-6be0f9a, which ran every bench below through `signoff run`; the run before
-it, at commit 562ec70, gave the same figures but for the CPU times. Figures in bold
-miss their limit and stand in `signoff/pending` with their reasons.
+`.ci/run` of 2026-12-21 on a clean clone with an empty HOME at commit
+fe8ca0b, which ran every bench below through `signoff run`. "Loop" is
+`signoff sim signoff/segtap.toml loop` at each corner at commit 75c3918,
+which adds the logic's lock rule for a lock point on a code (doc/failures.rst
+11.12); its tt and ss figures equal CI's but for the CPU time. "Hand" names
+a `signoff sim` run of one bench on the code as it is now, with its date.
+Figures in bold miss their limit and stand in `signoff/pending` with their
+reasons.
 
 | Figure | tt | ss | ff | Limit | Run | Kind |
 |---|---|---|---|---|---|---|
-| `loop.locked` | 1 | 1 | 1 | 1 | CI | schematic |
-| `loop.quarter_error_ps` | -0.99 | -7.44 | -8.87 | -35 to 35 ps | CI | schematic |
-| `loop.quarter_error_fall_ps` | -1.66 | +2.80 | -9.84 | -35 to 35 ps (own row, finding F4) | CI | schematic |
-| `loop.jitter_pp_ps` (strobe edges, slave code changes) | 23.2 (37, 2) | 21.9 (37, 1) | 15.2 (37, 0) | 45 ps | CI | schematic |
-| `loop.settle_ns`, model's | 148.6, 69.5 | 168.9, 69.5 | 168.4, 89.5 | (printed) | CI | schematic, model |
-| `loop.settle_error_pct` | **-53.2** | **-58.8** | **-46.9** | -20 to 20% (not met) | CI | model against schematic |
-| `loop.k_logic`, `k_measured` | 13, 12.91 | 12, 12.12 | 12.75, 12.83 | (finding F6) | CI | schematic |
-| `loop.cpu_s` | **947** | 872 | **1204** | 900 s (own row, not met at tt and ff) | CI | schematic |
-| `line.f_low_mhz` | 195.6 | 162.7 | 236.6 | 300 MHz at most | CI | schematic |
-| `line.f_high_mhz` | 832 | 612 | 1111 | 533 MHz at least | CI | schematic |
-| `line.band_overlap_pct` | 52.7 | 56.1 | 48.1 | 10% at least | CI | schematic |
+| `loop.locked` | 1 | 1 | 1 | 1 | Loop (CI: 1, 1, 0) | schematic |
+| `loop.quarter_error_ps` | -2.11 | -0.40 | -5.67 | -35 to 35 ps | Loop | schematic |
+| `loop.quarter_error_fall_ps` | -7.33 | -5.55 | -14.2 | -35 to 35 ps (own row, finding F4) | Loop | schematic |
+| `loop.jitter_pp_ps` (strobe edges, slave code changes) | 29.6 (53, 3) | 13.9 (53, 1) | 30.4 (61, 2) | 45 ps | Loop | schematic |
+| `loop.settle_ns`, model's | 103.3, 103.4 | 83.5, 83.4 | 103.2, 103.4 | (printed, from the hand-over) | CI and Loop | schematic, model |
+| `loop.settle_error_pct` | 0.08 | -0.20 | 0.24 | -20 to 20% | CI and Loop | model against schematic |
+| `loop.k_logic`, `k_measured` | 13, 12.92 | 12, 12.12 | 12.75, 12.81 | (finding F6) | CI and Loop | schematic |
+| `loop.cpu_s` | 820 | 651 | **1264** | 900 s (own row, not met at ff) | CI (Loop: 864, 667, 1159) | schematic |
+| `line.f_low_mhz` | 195.9 | 163.0 | 237.0 | 300 MHz at most | CI | schematic |
+| `line.f_high_mhz` | 834 | 613 | 1112 | 533 MHz at least | CI | schematic |
+| `line.band_overlap_pct` | 52.7 | 56.1 | 48.0 | 10% at least | CI | schematic |
 | `line.fine_span_steps` | 2.24 | 2.36 | 2.11 | 2 at least | CI | schematic |
 | `line.fine_inl_lsb` (both edges) | 0.22 | 0.30 | 0.33 | 0.5 LSB (own row, finding F6) | CI | schematic |
-| `line.path_offset_ps` | **10.6** | **5.3** | **13.1** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
-| `line.cpu_s` | **323** | **410** | **351** | 240 s (own row, not met) | CI | schematic |
-| `mismatch.slave_error_ps` (sigma, 30 samples) | **14.4** | 21.4 | 9.96 | 8.33 ps (not met) | CI at tt; ss and ff run by hand with signoff's sample headers, 2026-12-21 | schematic |
-| `drift.drift_pct` (band at 400 MHz) | 1.80 (band 4) | 2.28 (band 1) | 1.92 (band 5) | 5% | CI | schematic |
-| `drift.drift_fallback_pct` | 5.07 | 1.07 | 3.71 | (printed) | CI | schematic |
+| `line.path_offset_ps` | **9.21** | **-5.17** | **12.34** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
+| `line.cpu_s` | **317** | **295** | **343** | 240 s (own row, not met) | CI | schematic |
+| `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.70** | | | 8.33 ps (not met) | CI | schematic |
+| `mismatch.slave_error_fall_ps` (sigma, falling) | 9.00 | | | (printed; above 8.33 ps) | Hand, 2026-12-21 | schematic |
+| `drift.drift_pct` (band at 400 MHz) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
+| `drift.drift_fallback_pct` | 5.07 | 1.09 | 3.73 | (printed) | CI | schematic |
 | `bias.settle_ns` | 173.5 | 323.5 | 91.5 | 400 ns | CI | schematic |
 | `bias.band_step_ns` (wait in cycles at 533 MHz) | 36.6 (6) | 47.7 (8) | 29.3 (5) | 52.5 ns (own row, finding F5) | CI | schematic |
-| `ripple.added_jitter_pp_ps` (dqs_out against clk_out) | 17.5 | **28.8** | 11.1 | 25 ps (not met at ss) | CI | schematic |
-| `ripple.clk_in_pp_ps` (dqs_out against clk_in) | 70.6 | 114.5 | 43.0 | (printed, finding F3) | CI | schematic |
-| `ripple.cpu_s` | 112.8 | **178.5** | **133.1** | 120 s (own row, not met at ss and ff) | CI | schematic |
-| `power.running_mw` | 1.832 | 1.791 | 2.052 | 2.4 mW at tt | CI | schematic |
-| `power.asleep_mw` | 1.348 | 1.363 | 1.519 | 1.6 mW at tt (stretch) | CI | schematic |
-| `power.fallback_mw` | 1.869 | 1.865 | 2.079 | (printed; an estimate, doc/cells/top.rst) | CI | schematic |
+| `bias.mode_change_ns` | 111.6 | 261.3 | 59.1 | 262.5 ns, the logic's mode wait (own row) | CI | schematic |
+| `ripple.added_jitter_pp_ps` (dqs_out against clk_out) | 16.9 | **28.5** | 12.8 | 25 ps (not met at ss) | CI | schematic |
+| `ripple.clk_in_pp_ps` (dqs_out against clk_in) | 70.6 | 114.4 | 43.4 | (printed, finding F3) | CI | schematic |
+| `ripple.cpu_s` | 94.8 | 99.4 | 100.1 | 120 s (own row) | CI | schematic |
+| `power.running_mw` | 1.871 | 1.824 | 2.098 | 2.4 mW at tt | CI | schematic |
+| `power.asleep_mw` | 1.370 | 1.381 | 1.543 | 1.6 mW at tt (stretch) | CI | schematic |
+| `power.fallback_mw` | 1.907 | 1.898 | 2.125 | (printed; an estimate, doc/cells/top.rst) | CI | schematic |
 | `model.lock_time_us` (400 MHz) | 1.331 | 1.001 | 1.441 | 3 us | CI | model |
-| `model.lock_time_300_us`, `lock_time_533_us` | 1.95, 0.76 | 1.78, 0.60 | 2.33, 0.92 | (own rows: lock with no flag, finding F1) | CI | model |
+| `model.lock_time_300_us`, `lock_time_533_us` | 1.93, 0.77 | 1.81, 0.60 | 2.33, 0.92 | (own rows: lock with no flag, finding F1) | CI | model |
 | `model.flag_250`, `flag_650` | **0**, **0** | **0**, 1 | **0**, **0** | 1 (own rows, not met: see pending) | CI | model |
-| `model.range_low_mhz` to `range_high_mhz` | 213 to 800 | 173 to 590 | 244 to 1031 | (printed, finding S1) | CI | model |
-| `model.step_losses`, `step_longest_run` | 0, 9 | 0, 8 | 0, 9 | 0 and 28 (own rows, finding R3) | CI | model |
+| `model.range_low_mhz` to `range_high_mhz` | 213 to 800 | 173 to 590 | 244 to 885 | (printed, finding S1) | CI | model |
+| `model.step_losses`, `step_longest_run` | 0, 9 | 0, 9 | 0, 9 | 0 and 28 (own rows, finding R3) | CI | model |
 | `model.sleep_k4_steps`, `sleep_k15_steps` | 1, 1 | 1, 1 | 1, 1 | 1 step (own rows, finding R4; k = 15 over one interval) | CI | model |
-| `model.mode_relock_us` | 1.33 | 1.11 | 1.44 | 3 us (own row) | CI | model |
+| `model.mode_relock_us` | 1.60 | 1.38 | 1.71 | 3 us (own row) | CI | model |
 | `model.jump2_ok`, `jump3_ok` | 1, 1 |  |  | 1 (own rows, finding F9) | CI | model |
-| `model.cpu_s` | 131.0 | 127.9 | 131.5 | 240 s (own row) | CI | model |
+| `model.cpu_s` | 171.1 | 109.3 | 163.5 | 240 s (own row) | CI | model |
 | `register.loads_per_cycle`, `mixed_loads` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
-| `slave_carry.edges_per_period_max`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
-| `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses, see pending) | CI | model (the RTL around its loop model) |
-| `reset.unknown_outputs` | 0 |  |  | 0 | CI | model (the RTL in Icarus) |
+| `slave_carry.edges_per_period_min`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | Hand, branch carry, 2026-12-21 | schematic |
+| `slave_carry.edge_shift_ps` (300 MHz) | 35.4 | 125.9 | 26.3 | (printed; a carry moves one strobe edge, see pending) | Hand, branch carry, 2026-12-21 | schematic |
+| `slave_carry.cpu_s` | 107 | 101 | 118 | 120 s (own row) | Hand, 2026-12-21 | schematic |
+| `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses of 121 cases, see pending) | Hand (`make logic-bench`), 2026-12-21 | model (the RTL around its loop model) |
+| `reset.unknown_outputs` | 0 |  |  | 0 (every clock edge from reset on) | CI | model (the RTL in Icarus) |
 
-The run at commit 562ec70 stopped `slave_carry` at ss, whose line probe
-could not find its operating point; the probe now retries with the bias
-preset, as the loop bench's did (doc/failures.rst 8.9), and the run at
-6be0f9a gave its figures at ss.
+A slave carry moves one strobe edge by about 100 to 185 ps at 400 MHz and
+at ss at 300 MHz, because the slave register loads after the window in which
+both taps of the carry are low and the fine stage idle (doc/failures.rst
+12.15 and 12.19). The jitter of the loop runs above holds no carry; the
+register timing is open in `signoff/pending` (`slave_carry_window`).
 
 The loop bench starts at the preset band with the bias at its operating
 point, the codes of the lock point plus about 100 ps and the K of its line
 probe, and stops two logic cycles after lock (doc/failures.rst, section 12).
 `doc/plots/lock_transient.png`, made by `doc/plots/lock_transient.py` (`make
 plots`), shows a typical `signoff sim` run of 2026-12-21 from the preset to
-lock. `doc/plots/tuning_curves.png`, made by `doc/plots/tuning_curves.py`
-(`make tuning-plot`), shows the cell delay of every band at the three
-corners from `signoff sim` runs of the line bench on commit 4a3f206, whose
-figures equal the CI run's.
+lock on branch agree. `doc/plots/tuning_curves.png`, made by
+`doc/plots/tuning_curves.py` (`make tuning-plot`), shows the cell delay of
+every band at the three corners from `signoff sim` runs of the line bench on
+commit 4a3f206.
 
 ### Last CI run
 
-The last whole `.ci/run` ran at commit 58f203d (2026-12-21, clean clone,
-empty HOME), which differs from 6be0f9a only in this README and the
-reasons in `signoff/pending`. It took 1264 s of wall time on 8 cores and
-7172 s (120 minutes) of CPU, and its verdict was SIGNOFF OPEN (exit 0):
-every failing row is on the pending list, and both planted faults were
-caught. It repeated every figure of the table above but for the CPU times,
-which move with the machine's load: `loop.cpu_s` 799, 699 and 1051 s,
-`line.cpu_s` 276, 325 and 295 s, `ripple.cpu_s` 102, 152 and 116 s and
-`model.cpu_s` 111, 102 and 104 s (tt, ss, ff). The run at 6be0f9a took
-1443 s and 8434 s (141 minutes) of CPU, within the 150 CPU minutes that a
-2-core machine needs to finish in CI's 120 minutes.
+The whole `.ci/run` at commit fe8ca0b (2026-12-21, clean clone, empty HOME,
+with other simulations on the machine) took 1867 s of wall time on 8 cores
+and 7577 s (126 minutes) of CPU. Its verdict was SIGNOFF FAIL: the loop at
+ff did not lock (fixed since, doc/failures.rst 11.12), and the pending rows
+`model_agreement` and `ripple_cpu` had nothing left under them; all three
+planted faults were caught. The slave carry and mismatch benches have been
+cut since that run (doc/failures.rst 12.17 and 8.14).
 
 ## Sign-off
 
