@@ -158,6 +158,18 @@ def interpolated(states, band):
 
 # ---------------------------------------------------------------- bias band step
 
+def idle_loads():
+    """The bias with every line, the replica line and the three fine stages idle on vn and vp."""
+    idle = " ".join(["0"] * 16)
+    return f"""xbias band0 band1 band2 mode vn vp vdd 0 bias
+xmaster 0 {idle} vn vp vdd 0 delay_line
+xslave 0 {idle} vn vp vdd 0 delay_line
+xreplica 0 ref_idle vn vp vdd 0 replica_line
+xfine_master 0 0 0 0 0 0 0 0 0 0 0 vn vp fm vdd 0 fine_stage
+xfine_ref 0 0 0 0 0 0 0 0 0 0 0 vn vp fr vdd 0 fine_stage
+xfine_slave 0 0 0 0 0 0 0 0 0 0 0 vn vp fs vdd 0 fine_stage"""
+
+
 def step_deck(setting, stop):
     """The bias with the idle lines, replica and fine stages that hang on vn and vp, stepped
     one band at a time from band 0 to 7, each held STEP_HOLD."""
@@ -171,19 +183,12 @@ def step_deck(setting, stop):
             if before != after:
                 points.append(f"{at:.6e} {before * vdd} {at + 50e-12:.6e} {after * vdd}")
         sources.append(f"vband{bit} band{bit} 0 pwl({' '.join(points)})")
-    idle = " ".join(["0"] * 16)
     return f"""segtap model band step of the bias
 {includes(setting)}
 vdd vdd 0 {vdd}
 {chr(10).join(sources)}
 vmode mode 0 {vdd}
-xbias band0 band1 band2 mode vn vp vdd 0 bias
-xmaster 0 {idle} vn vp vdd 0 delay_line
-xslave 0 {idle} vn vp vdd 0 delay_line
-xreplica 0 ref_idle vn vp vdd 0 replica_line
-xfine_master 0 0 0 0 0 0 0 0 0 0 0 vn vp fm vdd 0 fine_stage
-xfine_ref 0 0 0 0 0 0 0 0 0 0 0 vn vp fr vdd 0 fine_stage
-xfine_slave 0 0 0 0 0 0 0 0 0 0 0 vn vp fs vdd 0 fine_stage
+{idle_loads()}
 .control
 tran 0.1n {stop} 0 1n
 set wr_singlescale
@@ -239,7 +244,6 @@ def mode_deck(setting):
     """The bias on band 0 with the loads of step_deck, changed from compensated to fallback
     mode at MODE_AT and held MODE_HOLD."""
     vdd = setting["vdd"]
-    idle = " ".join(["0"] * 16)
     return f"""segtap model mode change of the bias
 {includes(setting)}
 vdd vdd 0 {vdd}
@@ -247,13 +251,7 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vmode mode 0 pwl(0 {vdd} {MODE_AT:.6e} {vdd} {MODE_AT + 50e-12:.6e} 0)
-xbias band0 band1 band2 mode vn vp vdd 0 bias
-xmaster 0 {idle} vn vp vdd 0 delay_line
-xslave 0 {idle} vn vp vdd 0 delay_line
-xreplica 0 ref_idle vn vp vdd 0 replica_line
-xfine_master 0 0 0 0 0 0 0 0 0 0 0 vn vp fm vdd 0 fine_stage
-xfine_ref 0 0 0 0 0 0 0 0 0 0 0 vn vp fr vdd 0 fine_stage
-xfine_slave 0 0 0 0 0 0 0 0 0 0 0 vn vp fs vdd 0 fine_stage
+{idle_loads()}
 .control
 tran 0.1n {MODE_AT + MODE_HOLD} 0 1n
 set wr_singlescale
