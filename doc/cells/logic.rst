@@ -284,7 +284,11 @@ from MCODE at that edge. With the K bit set it also loads K from the same
 write, maps the slave code from the preset code at that edge, and enters
 LOCK_DETECT with no calibration. Lock is declared there at the third
 reversal in a row (codes a, a+1, a, a+1), which one wrong detector
-decision in a walk cannot give, since it makes two at most. An
+decision in a walk cannot give, since it makes two at most, or at the
+fourth reversal since the preset. The second rule is needed for a lock
+point that sits on a code: where the first vote after a move still reads
+the step short (a fine-code move pulls the bias), the master dithers over
+three codes (a-1, a, a+1, a) and its reversals never come in a row. An
 acquisition gear doubles each step that follows one in the same
 direction, until the first reversal, where the fine code leaves room for
 it. A larger gear (1, 2, 4, 8) overshoots an 8-step walk and saves no
@@ -495,7 +499,7 @@ is a hand table from the plan's budgets and says so in its first lines.
 5.3 Results
 ~~~~~~~~~~~
 
-The results of ``make logic-bench`` (2026-12-21, 119 cases) are listed in
+The results of ``make logic-bench`` (2026-12-21, 121 cases) are listed in
 the following table.
 
 ========================= ====== ==============================================================
@@ -529,6 +533,9 @@ preset_k_at_reset (2)     PASS   MCODE and OVERRIDE at the first two edges after
 preset_k_glitch (2)       PASS   preset with K 8 steps off, one wrong decision at each of cycles
                                  10 to 20 after the write, lock only with the code 0.59 steps
                                  from T at most, 37 cycles after the write at most
+preset_k_on_code (2)      PASS   preset with K 8 steps off, lock point on fine 16 of tap 14, the
+                                 first vote after a move 0.6 steps short for two cycles: lock 33
+                                 cycles after the write, on the lock point
 preset_glitch             PASS   8 steps off with two wrong decisions in the walk, window codes
                                  within 0.8 steps of T, lock after 47 cycles, K 13.00
 preset_error (4)          PASS   -8, -4, +4 and +8 steps at tap 15, 8 reversals before lock, lock
