@@ -28,33 +28,28 @@ Every figure below is from the schematics or the model (no layout is drawn
 yet), at the corners of the locked limits: typical (tt, 1.2 V, 25 C), slow
 (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). "CI" is the whole
 `.ci/run` of 2026-12-21 on a clean clone with an empty HOME at commit
-fe8ca0b, which ran every bench below through `signoff run`. "Loop" is
-`signoff sim signoff/segtap.toml loop` at each corner at commit 75c3918,
-which adds the logic's lock rule for a lock point on a code (doc/failures.rst
-11.12); its tt and ss figures equal CI's but for the CPU time. "Hand" names
-a `signoff sim` run of one bench on the code as it is now, with its date.
-Figures in bold miss their limit and stand in `signoff/pending` with their
-reasons.
+dfd2294, which ran every bench below through `signoff run`. Figures in bold
+miss their limit and stand in `signoff/pending` with their reasons.
 
 | Figure | tt | ss | ff | Limit | Run | Kind |
 |---|---|---|---|---|---|---|
-| `loop.locked` | 1 | 1 | 1 | 1 | Loop (CI: 1, 1, 0) | schematic |
-| `loop.quarter_error_ps` | -2.11 | -0.40 | -5.67 | -35 to 35 ps | Loop | schematic |
-| `loop.quarter_error_fall_ps` | -7.33 | -5.55 | -14.2 | -35 to 35 ps (own row, finding F4) | Loop | schematic |
-| `loop.jitter_pp_ps` (strobe edges, slave code changes) | 29.6 (53, 3) | 13.9 (53, 1) | 30.4 (61, 2) | 45 ps | Loop | schematic |
-| `loop.settle_ns`, model's | 103.3, 103.4 | 83.5, 83.4 | 103.2, 103.4 | (printed, from the hand-over) | CI and Loop | schematic, model |
-| `loop.settle_error_pct` | 0.08 | -0.20 | 0.24 | -20 to 20% | CI and Loop | model against schematic |
-| `loop.k_logic`, `k_measured` | 13, 12.92 | 12, 12.12 | 12.75, 12.81 | (finding F6) | CI and Loop | schematic |
-| `loop.cpu_s` | 820 | 651 | **1264** | 900 s (own row, not met at ff) | CI (Loop: 864, 667, 1159) | schematic |
+| `loop.locked` | 1 | 1 | 1 | 1 | CI | schematic |
+| `loop.quarter_error_ps` | -2.11 | -0.40 | -5.67 | -35 to 35 ps | CI | schematic |
+| `loop.quarter_error_fall_ps` | -7.33 | -5.55 | -14.2 | -35 to 35 ps (own row, finding F4) | CI | schematic |
+| `loop.jitter_pp_ps` (strobe edges, slave code changes) | 29.6 (53, 3) | 13.9 (53, 1) | 30.4 (61, 2) | 45 ps | CI | schematic |
+| `loop.settle_ns`, model's | 103.3, 103.4 | 83.5, 83.4 | 103.2, 103.4 | (printed, from the hand-over) | CI | schematic, model |
+| `loop.settle_error_pct` | 0.08 | -0.20 | 0.24 | -20 to 20% | CI | model against schematic |
+| `loop.k_logic`, `k_measured` | 13, 12.92 | 12, 12.12 | 12.75, 12.81 | (finding F6) | CI | schematic |
+| `loop.cpu_s` | 819 | 687 | **1104** | 900 s (own row, not met at ff) | CI | schematic |
 | `line.f_low_mhz` | 195.9 | 163.0 | 237.0 | 300 MHz at most | CI | schematic |
 | `line.f_high_mhz` | 834 | 613 | 1112 | 533 MHz at least | CI | schematic |
 | `line.band_overlap_pct` | 52.7 | 56.1 | 48.0 | 10% at least | CI | schematic |
 | `line.fine_span_steps` | 2.24 | 2.36 | 2.11 | 2 at least | CI | schematic |
 | `line.fine_inl_lsb` (both edges) | 0.22 | 0.30 | 0.33 | 0.5 LSB (own row, finding F6) | CI | schematic |
 | `line.path_offset_ps` | **9.21** | **-5.17** | **12.34** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
-| `line.cpu_s` | **317** | **295** | **343** | 240 s (own row, not met) | CI | schematic |
+| `line.cpu_s` | **322** | **288** | **340** | 240 s (own row, not met) | CI | schematic |
 | `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.70** | | | 8.33 ps (not met) | CI | schematic |
-| `mismatch.slave_error_fall_ps` (sigma, falling) | 9.00 | | | (printed; above 8.33 ps) | Hand, 2026-12-21 | schematic |
+| `mismatch.slave_error_fall_ps` (sigma, falling) | 9.00 | | | (printed; above 8.33 ps) | CI (sigma of the 30 printed samples) | schematic |
 | `drift.drift_pct` (band at 400 MHz) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
 | `drift.drift_fallback_pct` | 5.07 | 1.09 | 3.73 | (printed) | CI | schematic |
 | `bias.settle_ns` | 173.5 | 323.5 | 91.5 | 400 ns | CI | schematic |
@@ -62,7 +57,7 @@ reasons.
 | `bias.mode_change_ns` | 111.6 | 261.3 | 59.1 | 262.5 ns, the logic's mode wait (own row) | CI | schematic |
 | `ripple.added_jitter_pp_ps` (dqs_out against clk_out) | 16.9 | **28.5** | 12.8 | 25 ps (not met at ss) | CI | schematic |
 | `ripple.clk_in_pp_ps` (dqs_out against clk_in) | 70.6 | 114.4 | 43.4 | (printed, finding F3) | CI | schematic |
-| `ripple.cpu_s` | 94.8 | 99.4 | 100.1 | 120 s (own row) | CI | schematic |
+| `ripple.cpu_s` | 103.9 | 116.5 | 107.4 | 120 s (own row) | CI | schematic |
 | `power.running_mw` | 1.871 | 1.824 | 2.098 | 2.4 mW at tt | CI | schematic |
 | `power.asleep_mw` | 1.370 | 1.381 | 1.543 | 1.6 mW at tt (stretch) | CI | schematic |
 | `power.fallback_mw` | 1.907 | 1.898 | 2.125 | (printed; an estimate, doc/cells/top.rst) | CI | schematic |
@@ -74,12 +69,12 @@ reasons.
 | `model.sleep_k4_steps`, `sleep_k15_steps` | 1, 1 | 1, 1 | 1, 1 | 1 step (own rows, finding R4; k = 15 over one interval) | CI | model |
 | `model.mode_relock_us` | 1.60 | 1.38 | 1.71 | 3 us (own row) | CI | model |
 | `model.jump2_ok`, `jump3_ok` | 1, 1 |  |  | 1 (own rows, finding F9) | CI | model |
-| `model.cpu_s` | 171.1 | 109.3 | 163.5 | 240 s (own row) | CI | model |
+| `model.cpu_s` | 155.2 | 112.4 | 141.6 | 240 s (own row) | CI | model |
 | `register.loads_per_cycle`, `mixed_loads` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
-| `slave_carry.edges_per_period_min`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | Hand, branch carry, 2026-12-21 | schematic |
-| `slave_carry.edge_shift_ps` (300 MHz) | 35.4 | 125.9 | 26.3 | (printed; a carry moves one strobe edge, see pending) | Hand, branch carry, 2026-12-21 | schematic |
-| `slave_carry.cpu_s` | 107 | 101 | 118 | 120 s (own row) | Hand, 2026-12-21 | schematic |
-| `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses of 121 cases, see pending) | Hand (`make logic-bench`), 2026-12-21 | model (the RTL around its loop model) |
+| `slave_carry.edges_per_period_min`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
+| `slave_carry.edge_shift_ps` (300 MHz) | 35.4 | 125.9 | 26.3 | (printed; a carry moves one strobe edge, see pending) | CI | schematic |
+| `slave_carry.cpu_s` | **125.9** | **123.7** | **135.7** | 120 s (own row, not met) | CI | schematic |
+| `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses of 121 cases, see pending) | CI | model (the RTL around its loop model) |
 | `reset.unknown_outputs` | 0 |  |  | 0 (every clock edge from reset on) | CI | model (the RTL in Icarus) |
 
 A slave carry moves one strobe edge by about 100 to 185 ps at 400 MHz and
@@ -100,13 +95,16 @@ commit 4a3f206.
 
 ### Last CI run
 
-The whole `.ci/run` at commit fe8ca0b (2026-12-21, clean clone, empty HOME,
-with other simulations on the machine) took 1867 s of wall time on 8 cores
-and 7577 s (126 minutes) of CPU. Its verdict was SIGNOFF FAIL: the loop at
-ff did not lock (fixed since, doc/failures.rst 11.12), and the pending rows
-`model_agreement` and `ripple_cpu` had nothing left under them; all three
-planted faults were caught. The slave carry and mismatch benches have been
-cut since that run (doc/failures.rst 12.17 and 8.14).
+The whole `.ci/run` at commit dfd2294 (2026-12-21, clean clone, empty HOME)
+took 1447 s of wall time on 8 cores and 6733 s (112 minutes) of CPU, within
+the 150 CPU minutes that a 2-core machine needs to finish in CI's 120
+minutes. The lock check compared the locked files and passed, all three
+planted faults were caught, and every failing row but `slave_carry_cpu`
+was on the pending list. That row had been taken off it after runs of one
+corner at 100 to 118 s, and the whole run read 124 to 136 s, so its verdict
+was SIGNOFF FAIL; the row is back on the pending list with those figures.
+The run before it, at commit fe8ca0b, stopped on a loop at ff that did not
+lock (doc/failures.rst 11.12).
 
 ## Sign-off
 
