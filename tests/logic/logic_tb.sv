@@ -452,6 +452,21 @@ module logic_tb;
     return 16'(16'h0006 | (k_quarter << 3));
   endfunction
 
+  // MCODE, then OVERRIDE preset with K for one cycle; the monitors count
+  // from the OVERRIDE edge
+  task automatic preset_k_write(input int preset_band, input int tap, input int fine,
+                                input int k_quarter, output int write_cycle);
+    write_register(MCODE, 16'((preset_band << 9) | ((tap - 1) << 5) | fine));
+    @(negedge clk);
+    reg_addr  = OVERRIDE;
+    reg_wdata = preset_with_k(k_quarter);
+    reg_we    = 1'b1;
+    write_cycle = cycle;
+    clear_monitors();
+    @(negedge clk);
+    reg_we = 1'b0;
+  endtask
+
   // Preset with K at tap C - 1, offset steps from the lock point, written
   // after the search has begun. Tracking starts at the write, with no
   // calibration, and lock must follow within a few tens of cycles.
@@ -467,15 +482,7 @@ module logic_tb;
     x   = (model.period - real'(tap - 1) * model.tau_table[target]) /
           (model.tau_table[target] / model.k_ratio);
     fine_preset = int'($floor(x)) + offset;
-    write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
-    @(negedge clk);
-    reg_addr  = OVERRIDE;
-    reg_wdata = preset_with_k(k_written);
-    reg_we    = 1'b1;
-    write_cycle = cycle;
-    clear_monitors();
-    @(negedge clk);
-    reg_we = 1'b0;
+    preset_k_write(target, tap - 1, fine_preset, k_written, write_cycle);
     codes_at_once = int'(band) == target && int'(m_code[8:5]) == tap - 2 &&
                     int'(m_code[4:0]) == fine_preset && int'(dut.k_quarter) == k_written &&
                     dut.state == 4'd7;
@@ -509,14 +516,7 @@ module logic_tb;
       x   = (model.period - real'(tap - 1) * model.tau_table[target]) /
             (model.tau_table[target] / model.k_ratio);
       fine_preset = int'($floor(x)) + offset;
-      write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
-      @(negedge clk);
-      reg_addr  = OVERRIDE;
-      reg_wdata = preset_with_k(54);
-      reg_we    = 1'b1;
-      write_cycle = cycle;
-      @(negedge clk);
-      reg_we = 1'b0;
+      preset_k_write(target, tap - 1, fine_preset, 54, write_cycle);
       while (!lock && cycle - write_cycle < 200) begin
         if (cycle - write_cycle == glitch) model.flip = 1'b1;
         @(negedge clk);
@@ -551,15 +551,7 @@ module logic_tb;
     model.kick_ps     = 0.6 * tau / model.k_ratio;
     model.kick_cycles = 2;
     fine_preset = lock_fine + offset;
-    write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
-    @(negedge clk);
-    reg_addr  = OVERRIDE;
-    reg_wdata = preset_with_k(54);
-    reg_we    = 1'b1;
-    write_cycle = cycle;
-    clear_monitors();
-    @(negedge clk);
-    reg_we = 1'b0;
+    preset_k_write(target, tap - 1, fine_preset, 54, write_cycle);
     while (!lock && cycle - write_cycle < 200) @(negedge clk);
     cycles = cycle - write_cycle;
     error_at_lock = absolute(master_delay() - model.period) / delta_now();
@@ -1273,14 +1265,7 @@ module logic_tb;
           (model.tau_table[target] / model.k_of(3'(target)));
     fine_preset = int'($floor(x)) + offset;
     k_written   = int'($floor(4.0 * model.k_of(3'(target)) + 0.5));
-    write_register(MCODE, 16'((target << 9) | ((tap - 2) << 5) | fine_preset));
-    @(negedge clk);
-    reg_addr  = OVERRIDE;
-    reg_wdata = preset_with_k(k_written);
-    reg_we    = 1'b1;
-    write_cycle = cycle;
-    @(negedge clk);
-    reg_we = 1'b0;
+    preset_k_write(target, tap - 1, fine_preset, k_written, write_cycle);
     while (!lock && cycle - write_cycle < 200) @(negedge clk);
     cycles = cycle - write_cycle;
     run_cycles(20);
