@@ -275,16 +275,21 @@ module logic_tb;
   endtask
 
 
-  // OVERRIDE preset-and-track, written for one cycle; the monitors count from its edge
-  task automatic start_preset(output int write_cycle);
+  // OVERRIDE written for one cycle; the monitors count from its edge
+  task automatic override_write(input logic [15:0] data, output int write_cycle);
     @(negedge clk);
     reg_addr  = OVERRIDE;
-    reg_wdata = 16'h0002;
+    reg_wdata = data;
     reg_we    = 1'b1;
     write_cycle = cycle;
     clear_monitors();
     @(negedge clk);
     reg_we = 1'b0;
+  endtask
+
+  // OVERRIDE preset-and-track without K
+  task automatic start_preset(output int write_cycle);
+    override_write(16'h0002, write_cycle);
   endtask
 
   // MCODE, then preset and track, with cycles counted from the write edge
@@ -457,14 +462,7 @@ module logic_tb;
   task automatic preset_k_write(input int preset_band, input int tap, input int fine,
                                 input int k_quarter, output int write_cycle);
     write_register(MCODE, 16'((preset_band << 9) | ((tap - 1) << 5) | fine));
-    @(negedge clk);
-    reg_addr  = OVERRIDE;
-    reg_wdata = preset_with_k(k_quarter);
-    reg_we    = 1'b1;
-    write_cycle = cycle;
-    clear_monitors();
-    @(negedge clk);
-    reg_we = 1'b0;
+    override_write(preset_with_k(k_quarter), write_cycle);
   endtask
 
   // Preset with K at tap C - 1, offset steps from the lock point, written
