@@ -28,8 +28,9 @@ Every figure below is from the schematics or the model (no layout is drawn
 yet), at the corners of the locked limits: typical (tt, 1.2 V, 25 C), slow
 (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). "CI" is the whole
 `.ci/run` of 2026-12-21 on a clean clone with an empty HOME at commit
-cf0157b, which ran every bench below through `signoff run`; the run
-before it, at commit dfd2294, gave the same figures but for the CPU times. Figures in bold
+cf0157b, which ran every bench below through `signoff run`; the runs at
+commits dfd2294 and 33af50a gave the same figures but for the CPU times,
+which are given for both cf0157b and 33af50a (nothing else on the machine). Figures in bold
 miss their limit and stand in `signoff/pending` with their reasons.
 
 | Figure | tt | ss | ff | Limit | Run | Kind |
@@ -41,14 +42,14 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `loop.settle_ns`, model's | 103.3, 103.4 | 83.5, 83.4 | 103.2, 103.4 | (printed, from the hand-over) | CI | schematic, model |
 | `loop.settle_error_pct` | 0.08 | -0.20 | 0.24 | -20 to 20% | CI | model against schematic |
 | `loop.k_logic`, `k_measured` | 13, 12.92 | 12, 12.12 | 12.75, 12.81 | (finding F6) | CI | schematic |
-| `loop.cpu_s` | 780 | 644 | **1124** | 900 s (own row, not met at ff) | CI | schematic |
+| `loop.cpu_s` | 780, 634 | 644, 512 | **1124**, 843 | 900 s (own row; missed at ff in the loaded run) | CI, 33af50a | schematic |
 | `line.f_low_mhz` | 195.9 | 163.0 | 237.0 | 300 MHz at most | CI | schematic |
 | `line.f_high_mhz` | 834 | 613 | 1112 | 533 MHz at least | CI | schematic |
 | `line.band_overlap_pct` | 52.7 | 56.1 | 48.0 | 10% at least | CI | schematic |
 | `line.fine_span_steps` | 2.24 | 2.36 | 2.11 | 2 at least | CI | schematic |
 | `line.fine_inl_lsb` (both edges) | 0.22 | 0.30 | 0.33 | 0.5 LSB (own row, finding F6) | CI | schematic |
 | `line.path_offset_ps` | **9.21** | **-5.17** | **12.34** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
-| `line.cpu_s` | **293** | **259** | **298** | 240 s (own row, not met) | CI | schematic |
+| `line.cpu_s` | **293**, **248** | **259**, 213 | **298**, 240 | 240 s (own row, not met) | CI, 33af50a | schematic |
 | `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.70** | | | 8.33 ps (not met) | CI | schematic |
 | `mismatch.slave_error_fall_ps` (sigma, falling) | 9.00 | | | (printed; above 8.33 ps) | CI (sigma of the 30 printed samples) | schematic |
 | `drift.drift_pct` (band at 400 MHz) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
@@ -74,7 +75,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `register.loads_per_cycle`, `mixed_loads` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edges_per_period_min`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edge_shift_ps` (300 MHz) | 35.4 | 125.9 | 26.3 | (printed; a carry moves one strobe edge, see pending) | CI | schematic |
-| `slave_carry.cpu_s` | **124.3** | 109.3 | **125.0** | 120 s (own row, not met at tt and ff) | CI | schematic |
+| `slave_carry.cpu_s` | **124.3**, 95.2 | 109.3, 91.6 | **125.0**, 99.6 | 120 s (own row; missed at tt and ff in the loaded run) | CI, 33af50a | schematic |
 | `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses of 121 cases, see pending) | CI | model (the RTL around its loop model) |
 | `reset.unknown_outputs` | 0 |  |  | 0 (every clock edge from reset on) | CI | model (the RTL in Icarus) |
 
@@ -96,19 +97,18 @@ commit 4a3f206.
 
 ### Last CI run
 
-The whole `.ci/run` at commit cf0157b (2026-12-21, clean clone, empty HOME)
-took 1472 s of wall time on 8 cores and 6444 s (107 minutes) of CPU, within
-the 150 CPU minutes that a 2-core machine needs to finish in CI's 120
-minutes. Its verdict was SIGNOFF OPEN (exit 0): the lock check compared
-the locked files and passed, all three planted faults were caught, and
-every failing row is on the pending list. The run before it, at commit
-dfd2294 (1447 s, 6733 s of CPU), ended SIGNOFF FAIL only because
-`slave_carry_cpu` had been taken off the pending list after runs of one
-corner at 100 to 118 s and read 124 to 136 s there; the row is back on the
-list. The run at commit fe8ca0b stopped on a loop at ff that did not lock
-(doc/failures.rst 11.12). Later commits change the logic testbench's
-preset writes, `signoff/pending` and this README only; a whole run on them
-is reported in the closing note.
+The whole `.ci/run` at commit 33af50a (2026-12-21, clean clone, empty HOME,
+nothing else on the machine) took 1098 s of wall time on 8 cores and 5117 s
+(85 minutes) of CPU, within the 150 CPU minutes that a 2-core machine
+needs to finish in CI's 120 minutes. The run at commit cf0157b, with a
+second clone's run beside it, took 1472 s and 6444 s (107 minutes). The
+figures were the same in both but for the CPU times, and the CPU rows
+`loop_cpu` and `slave_carry_cpu` were missed in the loaded run and met in
+the quiet one, so the verdict on those rows moves with the machine's load:
+cf0157b ended SIGNOFF OPEN with both rows pending, and 33af50a ended
+SIGNOFF FAIL because both rows were still on the pending list with nothing
+failing under them. Both rows are off the list since. All three planted
+faults were caught in every run.
 
 ## Sign-off
 
