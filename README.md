@@ -42,7 +42,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `loop.settle_ns`, model's | 103.3, 103.4 | 83.5, 83.4 | 103.2, 103.4 | (printed, from the hand-over) | CI | schematic, model |
 | `loop.settle_error_pct` | 0.08 | -0.20 | 0.24 | -20 to 20% | CI | model against schematic |
 | `loop.k_logic`, `k_measured` | 13, 12.92 | 12, 12.12 | 12.75, 12.81 | (finding F6) | CI | schematic |
-| `loop.cpu_s` | 780, 634 | 644, 512 | **1124**, 843 | 900 s (own row; missed at ff in the loaded run) | CI, 33af50a | schematic |
+| `loop.cpu_s` | 780, 634 | 644, 512 | **1124**, 843 | 900 s (own row; missed at ff in the slower run) | CI, 33af50a | schematic |
 | `line.f_low_mhz` | 195.9 | 163.0 | 237.0 | 300 MHz at most | CI | schematic |
 | `line.f_high_mhz` | 834 | 613 | 1112 | 533 MHz at least | CI | schematic |
 | `line.band_overlap_pct` | 52.7 | 56.1 | 48.0 | 10% at least | CI | schematic |
@@ -75,7 +75,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `register.loads_per_cycle`, `mixed_loads` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edges_per_period_min`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edge_shift_ps` (300 MHz) | 35.4 | 125.9 | 26.3 | (printed; a carry moves one strobe edge, see pending) | CI | schematic |
-| `slave_carry.cpu_s` | **124.3**, 95.2 | 109.3, 91.6 | **125.0**, 99.6 | 120 s (own row; missed at tt and ff in the loaded run) | CI, 33af50a | schematic |
+| `slave_carry.cpu_s` | **124.3**, 95.2 | 109.3, 91.6 | **125.0**, 99.6 | 120 s (own row; missed at tt and ff in the slower run) | CI, 33af50a | schematic |
 | `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses of 121 cases, see pending) | CI | model (the RTL around its loop model) |
 | `reset.unknown_outputs` | 0 |  |  | 0 (every clock edge from reset on) | CI | model (the RTL in Icarus) |
 
@@ -100,11 +100,12 @@ commit 4a3f206.
 The whole `.ci/run` at commit 33af50a (2026-12-21, clean clone, empty HOME,
 nothing else on the machine) took 1098 s of wall time on 8 cores and 5117 s
 (85 minutes) of CPU, within the 150 CPU minutes that a 2-core machine
-needs to finish in CI's 120 minutes. The run at commit cf0157b, with a
-second clone's run beside it, took 1472 s and 6444 s (107 minutes). The
+needs to finish in CI's 120 minutes. The run at commit cf0157b, in a
+clone under /work rather than /tmp, took 1472 s and 6444 s (107 minutes);
+the cause of the difference in CPU time was not traced. The
 figures were the same in both but for the CPU times, and the CPU rows
-`loop_cpu` and `slave_carry_cpu` were missed in the loaded run and met in
-the quiet one, so the verdict on those rows moves with the machine's load:
+`loop_cpu` and `slave_carry_cpu` were missed in the slower run and met in
+the faster one, so the verdict on those rows moves with the machine's load:
 cf0157b ended SIGNOFF OPEN with both rows pending, and 33af50a ended
 SIGNOFF FAIL because both rows were still on the pending list with nothing
 failing under them. Both rows are off the list since. All three planted
