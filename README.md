@@ -49,7 +49,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `line.fine_span_steps` | 2.24 | 2.36 | 2.11 | 2 at least | CI | schematic |
 | `line.fine_inl_lsb` (both edges) | 0.22 | 0.30 | 0.33 | 0.5 LSB (own row, finding F6) | CI | schematic |
 | `line.path_offset_ps` | **9.21** | **-5.17** | **12.34** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
-| `line.cpu_s` | **293**, **248** | **259**, 213 | **298**, 240 | 240 s (own row, not met) | CI, 33af50a | schematic |
+| `line.cpu_s` | **293**, **248**, 172 | **259**, 213, 159 | **298**, 240, 179 | 240 s (own row; missed at tt in the slower runs) | CI, 33af50a, a0329a8 | schematic |
 | `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.70** | | | 8.33 ps (not met) | CI | schematic |
 | `mismatch.slave_error_fall_ps` (sigma, falling) | 9.00 | | | (printed; above 8.33 ps) | CI (sigma of the 30 printed samples) | schematic |
 | `drift.drift_pct` (band at 400 MHz) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
@@ -108,7 +108,10 @@ figures were the same in both but for the CPU times, and the CPU rows
 the faster one, so the verdict on those rows moves with the machine's load:
 cf0157b ended SIGNOFF OPEN with both rows pending, and 33af50a ended
 SIGNOFF FAIL because both rows were still on the pending list with nothing
-failing under them. Both rows are off the list since. All three planted
+failing under them. Both rows are off the list since. A third run at commit
+a0329a8 took 922 s and 4130 s (69 minutes) of CPU, and its line bench took
+159 to 179 s, so `line_cpu` had nothing failing under its pending row and
+that run ended SIGNOFF FAIL as well; the row is off the list since. All three planted
 faults were caught in every run.
 
 ## Sign-off
