@@ -21,7 +21,7 @@ BANDS        = range(8)
 # Each band runs near the clocks it locks, so its fine nodes settle within half a period.
 CLOCKS       = {0: 400e6, 1: 400e6, 2: 400e6, 3: 400e6, 4: 300e6, 5: 300e6, 6: 200e6, 7: 200e6}
 SETTLE       = {400e6: 8e-9, 300e6: 12e-9, 200e6: 12e-9}   # switching line from the bias operating point
-FLIGHT       = {400e6: 2, 300e6: 2, 200e6: 1.6}             # periods for the read edges to pass every path
+FLIGHT       = {400e6: 2, 300e6: 2, 200e6: 1.8}             # periods for the read edges to pass every path
 HOLD         = 2                # periods at each fine code of the sweep; the second is read
 INL_BAND     = 3
 INL_CLOCK    = 400e6

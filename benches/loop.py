@@ -32,7 +32,7 @@ PROBE_CYCLES  = 4           # set-up cycles after done in the run of the logic a
 HOLD_CYCLES   = 2           # logic cycles held in lock, which end the run
 LOCK_BUDGET   = 28          # logic cycles from the hand-over to lock held
 SETTLE_STEPS  = 2           # fb error band of settle_ns, in fine steps
-K_QUARTERS    = (40, 63)    # K in quarter steps that the logic can hold
+K_QUARTERS    = (32, 63)    # K in quarter steps that the logic can hold
 MIN_LOCK_FINE = 6           # lowest predicted lock fine code, so that the dither does not carry
 
 COSIM = ROOT / "build/cosim/segtap_cosim.so"

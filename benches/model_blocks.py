@@ -170,7 +170,7 @@ xfine_ref 0 0 0 0 0 0 0 0 0 0 0 vn vp fr vdd 0 fine_stage
 xfine_slave 0 0 0 0 0 0 0 0 0 0 0 vn vp fs vdd 0 fine_stage"""
 
 
-def step_deck(setting, stop):
+def step_deck(setting, stop, cards=""):
     """The bias with the idle lines, replica and fine stages that hang on vn and vp, stepped
     one band at a time from band 0 to 7, each held STEP_HOLD."""
     vdd = setting["vdd"]
@@ -189,6 +189,7 @@ vdd vdd 0 {vdd}
 {chr(10).join(sources)}
 vmode mode 0 {vdd}
 {idle_loads()}
+{cards}
 .control
 tran 0.1n {stop} 0 1n
 set wr_singlescale
@@ -221,10 +222,11 @@ def step_constant(time, values, start, stop, within=0.01):
     return float(settled / np.log(1 / within))
 
 
-def band_steps(setting):
-    """Time constant of each one-band step (band b-1 to b), the slower of vn and vp."""
+def band_steps(setting, cards=""):
+    """Time constant of each one-band step (band b-1 to b), the slower of vn and vp; cards are
+    added to the deck ahead of its control block."""
     stop = 2e-9 + (BANDS - 1) * STEP_HOLD
-    run_ngspice(setting["dir"], "model_step.sp", step_deck(setting, stop))
+    run_ngspice(setting["dir"], "model_step.sp", step_deck(setting, stop, cards))
     wave = measure.read_wrdata(setting["dir"] / "model_step.txt", ["time", "v(vn)", "v(vp)"])
     constants = {}
     for band in range(1, BANDS):

@@ -35,7 +35,8 @@ about 5.9, and a band step settles within the logic's wait of 8 cycles at
 The master delay is ``D = C*tau + F*delta`` for tap C (1 to 16) and fine
 code F (0 to 31). The fine stage is edge-symmetric (two inverting starved
 stages, each with half the switched load) and spans more than two coarse
-steps (K = tau/delta of 11 to 15 over bands and corners), which lets the
+steps (K = tau/delta of 8.5 to 14.8 over the bands that serve 300 to 533
+MHz, at the corners and at their crossings), which lets the
 logic measure K and map the slave code ``N_s = round((C*K + F)/4)``
 without trim. A preset written through the OVERRIDE register can carry K,
 so the loop goes from the preset straight to tracking.

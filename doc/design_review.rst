@@ -639,3 +639,25 @@ which finding T8 rests on. The findings are listed in the following table.
        edge. The falling fb edge drives only the dummy buffer.
      - ``pd`` cell (decision at the rising edge of ``ref``); ``loop``
        bench.
+
+9 Faults found at the corner crossings
+======================================
+
+A fault found by runs at the crossings of the corners, after the reviews,
+is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - ss, bcs, -40 C, 1.14 V: K up to 16.95, fine span 1.83, no lock at
+       300 MHz.
+     - blocking
+     - MIM unit and switches 1.2 times; logic accepts K from 8.
+     - ``crossing`` rows at every corner.

@@ -1529,3 +1529,76 @@ the cold start are left to the behavioural model.
    edge was added or lost, so the rows ``slave_carry_edges``,
    ``slave_carry_runts`` and ``slave_carry_every_period`` pass at all
    three corners. The fix is still the register timing of section 12.15.
+
+13 Corner crossings
+===================
+
+13.1 The fine span fell below two coarse steps with ss transistors and bcs MIM, cold
+   At ss with rppd, cap_cmim and npn13G2 at bcs, -40 C and 1.14 V, the
+   DLL did not lock at 300 MHz. Open loop on the analog top, band 4 put
+   the lock point at tap 15, code 15.25, and its counterpart one tap
+   away beyond the fine range on both sides (code 32.2 at tap 14, whose
+   31 codes spanned 1.90 coarse steps). Closed loop on transistors, from
+   a preset without K, the second window stepped past code 31 three
+   times and the logic entered CAL_FAIL 459 ns after the reset release.
+
+   Cause: the fine step follows the MIM capacitance, smallest at bcs,
+   while the coarse step follows the transistors and the temperature, so
+   tau/delta is largest with slow, cold transistors and bcs MIM and
+   smallest with fast, hot transistors and wcs MIM. The line, logic and
+   loop benches ran only at the three corners, which pair ss with wcs and
+   ff with bcs, so neither end was ever run. The crossing bench (section
+   4.4 of the line datasheet) ran on the shipped design (``signoff sim
+   ... crossing`` at ss, commit 2c06544 with the bench added,
+   2026-12-22) gave tau/delta of 15.23 to 16.95 over bands 0 to 6, which
+   serve 300 to 533 MHz there, a fine span of 1.83 coarse steps against
+   the 2 of the step calibration, and no lock at 300 MHz in the model
+   (band 4, tap 15, still in FINE after 600 logic cycles). At the other
+   end (ff, wcs, 125 C, 1.26 V) tau/delta was 10.33 to 11.92. A spread
+   of 1.64 cannot fit between the logic's least K of 10 and the 15.5 at
+   which the second window still fits in codes 0 to 31 (a ratio of
+   1.55), so the fine step alone could not mend it.
+
+   Attempts, in exploration runs of the line bench's band deck on edited
+   copies of the fine-stage netlist at both ends (2026-12-21 and 22, not
+   kept): starving each fine stage on 27 units in place of 32 gave 15.21
+   and 15.70 on band 0 at the cold end, still above 15.5; MIM strips 1.25
+   and 1.30 times as large widened the spread to 1.69 and 1.71; switches
+   twice as wide scaled K by 0.80 to 0.83 with a spread of 1.61; mixes of
+   smaller MIM and wider switches gave 1.53 to 1.56; a third starved
+   stage with the buffer pair removed gave 1.45 but a fine INL of 0.505
+   LSB at ff.
+
+   Fix: every MIM strip and its switch are 1.2 times as large (a unit of
+   3.24 fF at typical, the switch junctions made up as before), which
+   puts tau/delta at 12.67 to 14.77 at the cold end and 8.70 to 10.22 at
+   the hot end in the same exploration runs, and the logic accepts K from
+   8 (was 10) to 16. Over the bands that serve the range the crossing
+   bench now gives 13.13 to 14.77 (ss, cold) and 8.51 to 10.34 (tt, hot),
+   and the model locks at 300 and 533 MHz at every crossing (``signoff
+   sim ... crossing`` at each corner, 2026-12-22). A K of 8 still leaves
+   a run limit 2K + 8 of 24 steps, above the longest run of 8 to 13 that
+   the model and the sweep show on 100 ps period steps. The crossing bench
+   is kept as rows at every corner (fine span, least K, and the model's
+   lock and range flag at 300 and 533 MHz), and the logic sweep now covers
+   K from 8.5 to 15.5. One sweep run misses there, a -600 ps step at 531
+   MHz with K 8.5 on the slow table, which takes the clock beyond that
+   table's range; the master reaches the run limit, lock drops and the
+   search raises the range flag. It is a listed miss.
+
+13.2 The line bench lost fb at band 7 at ss after the fine unit grew
+   With the larger unit the line bench stopped at ss with "fb shows no
+   edge after 21.75 ns" (``signoff sim ... line``, 2026-12-22). The
+   mux and fine stage at code 0 take about 1.25 ns at band 7 there, and
+   the fb edge of the read clock edge fell just after the transient's
+   end. Fix: the band deck runs 1.8 periods past the launch at 200 MHz
+   (was 1.6).
+
+13.3 The crossing bench's band-step deck found no operating point at the cold end
+   The model's band-step deck (the bias with idle lines and fine stages)
+   stopped on the bias npn at ss, bcs, -40 C and 1.14 V; nodesets from
+   the bias's own operating point helped with the old fine stage only.
+   Cause: the capacitors behind the open fine switches have no DC path,
+   as in the line bench's decks. Fix: where the deck fails, the crossing
+   bench runs it again with 1 Tohm to ground on every node. The model
+   bench at the three corners runs the deck as before.

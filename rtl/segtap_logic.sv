@@ -39,7 +39,7 @@ module segtap_logic #(
 
   // K in quarter steps
   localparam logic [5:0] K_RESET = 6'd54;
-  localparam logic [6:0] K_MIN   = 7'd40;
+  localparam logic [6:0] K_MIN   = 7'd32;
   localparam logic [6:0] K_MAX   = 7'd64;
 
   // Coarse codes hold C-1

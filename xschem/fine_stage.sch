@@ -380,152 +380,152 @@ C {lab_pin.sym} 3520 1050 0 1 {name=l269 lab=fine4b}
 C {lab_pin.sym} 3520 1110 0 1 {name=l270 lab=vss}
 C {lab_pin.sym} 3480 1080 0 0 {name=l271 lab=fine4}
 C {lab_pin.sym} 3520 1080 0 1 {name=l272 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNCa0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 0 0 0 {name=MNCa0 l=0.13u w=0.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 -30 0 1 {name=l273 lab=f1}
 C {lab_pin.sym} 4220 30 0 1 {name=l274 lab=ca0}
 C {lab_pin.sym} 4180 0 0 0 {name=l275 lab=fine0}
 C {lab_pin.sym} 4220 0 0 1 {name=l276 lab=vss}
 T {TG on the top plate: an open switch leaves no floating plate on f} 4270 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 120 0 0 {name=MPCa0 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 120 0 0 {name=MPCa0 l=0.13u w=0.72u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 90 0 1 {name=l277 lab=ca0}
 C {lab_pin.sym} 4220 150 0 1 {name=l278 lab=f1}
 C {lab_pin.sym} 4180 120 0 0 {name=l279 lab=fine0b}
 C {lab_pin.sym} 4220 120 0 1 {name=l280 lab=vdd}
 T {1 x the bit-0 switch, fingers in pairs} 4270 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ca0 model=cap_cmim w=1.290e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ca0 model=cap_cmim w=1.558e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 210 0 1 {name=l281 lab=ca0}
 C {lab_pin.sym} 4200 270 0 1 {name=l282 lab=vss}
-T {strip of 2^bit units and the switch junction it lacks, perimeter included} 4240 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 360 0 0 {name=MNCa1 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strip of 2^bit units and the switch junction it lacks, perimeter included; the unit puts tau/delta at 8.7 to 14.8 over every corner crossing} 4240 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 360 0 0 {name=MNCa1 l=0.13u w=0.72u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 330 0 1 {name=l283 lab=f1}
 C {lab_pin.sym} 4220 390 0 1 {name=l284 lab=ca1}
 C {lab_pin.sym} 4180 360 0 0 {name=l285 lab=fine1}
 C {lab_pin.sym} 4220 360 0 1 {name=l286 lab=vss}
 T {bit 1: 2 x the bit-0 switch, so its drain grows with the bit} 4270 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 480 0 0 {name=MPCa1 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 480 0 0 {name=MPCa1 l=0.13u w=1.44u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 450 0 1 {name=l287 lab=ca1}
 C {lab_pin.sym} 4220 510 0 1 {name=l288 lab=f1}
 C {lab_pin.sym} 4180 480 0 0 {name=l289 lab=fine1b}
 C {lab_pin.sym} 4220 480 0 1 {name=l290 lab=vdd}
 T {2 x the bit-0 switch} 4270 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=Ca1 model=cap_cmim w=2.765e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 600 0 0 {name=Ca1 model=cap_cmim w=3.328e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 570 0 1 {name=l291 lab=ca1}
 C {lab_pin.sym} 4200 630 0 1 {name=l292 lab=vss}
 T {2 units and 0.1 for the junction its switch lacks} 4270 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 720 0 0 {name=MNCa2 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 720 0 0 {name=MNCa2 l=0.13u w=1.44u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 690 0 1 {name=l293 lab=f1}
 C {lab_pin.sym} 4220 750 0 1 {name=l294 lab=ca2}
 C {lab_pin.sym} 4180 720 0 0 {name=l295 lab=fine2}
 C {lab_pin.sym} 4220 720 0 1 {name=l296 lab=vss}
 T {bit 2: 4 x the bit-0 switch} 4270 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 840 0 0 {name=MPCa2 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 840 0 0 {name=MPCa2 l=0.13u w=2.88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 810 0 1 {name=l297 lab=ca2}
 C {lab_pin.sym} 4220 870 0 1 {name=l298 lab=f1}
 C {lab_pin.sym} 4180 840 0 0 {name=l299 lab=fine2b}
 C {lab_pin.sym} 4220 840 0 1 {name=l300 lab=vdd}
 T {4 x the bit-0 switch} 4270 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 960 0 0 {name=Ca2 model=cap_cmim w=5.716e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 960 0 0 {name=Ca2 model=cap_cmim w=6.869e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 930 0 1 {name=l301 lab=ca2}
 C {lab_pin.sym} 4200 990 0 1 {name=l302 lab=vss}
 T {4 units and 0.3, as Ca1} 4270 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1080 0 0 {name=MNCa3 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1080 0 0 {name=MNCa3 l=0.13u w=2.88u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1050 0 1 {name=l303 lab=f1}
 C {lab_pin.sym} 4220 1110 0 1 {name=l304 lab=ca3}
 C {lab_pin.sym} 4180 1080 0 0 {name=l305 lab=fine3}
 C {lab_pin.sym} 4220 1080 0 1 {name=l306 lab=vss}
 T {bit 3: 8 x the bit-0 switch} 4270 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1200 0 0 {name=MPCa3 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1200 0 0 {name=MPCa3 l=0.13u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1170 0 1 {name=l307 lab=ca3}
 C {lab_pin.sym} 4220 1230 0 1 {name=l308 lab=f1}
 C {lab_pin.sym} 4180 1200 0 0 {name=l309 lab=fine3b}
 C {lab_pin.sym} 4220 1200 0 1 {name=l310 lab=vdd}
 T {8 x the bit-0 switch} 4270 1190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 1320 0 0 {name=Ca3 model=cap_cmim w=11.617e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 1320 0 0 {name=Ca3 model=cap_cmim w=13.951e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1290 0 1 {name=l311 lab=ca3}
 C {lab_pin.sym} 4200 1350 0 1 {name=l312 lab=vss}
 T {8 units and 0.7, as Ca1} 4270 1310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1440 0 0 {name=MNCa4 l=0.13u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 1440 0 0 {name=MNCa4 l=0.13u w=5.76u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 1410 0 1 {name=l313 lab=f1}
 C {lab_pin.sym} 4220 1470 0 1 {name=l314 lab=ca4}
 C {lab_pin.sym} 4180 1440 0 0 {name=l315 lab=fine4}
 C {lab_pin.sym} 4220 1440 0 1 {name=l316 lab=vss}
 T {bit 4: 16 x the bit-0 switch} 4270 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1560 0 0 {name=MPCa4 l=0.13u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 1560 0 0 {name=MPCa4 l=0.13u w=11.52u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4220 1530 0 1 {name=l317 lab=ca4}
 C {lab_pin.sym} 4220 1590 0 1 {name=l318 lab=f1}
 C {lab_pin.sym} 4180 1560 0 0 {name=l319 lab=fine4b}
 C {lab_pin.sym} 4220 1560 0 1 {name=l320 lab=vdd}
 T {16 x the bit-0 switch} 4270 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4200 1680 0 0 {name=Ca4 model=cap_cmim w=23.420e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4200 1680 0 0 {name=Ca4 model=cap_cmim w=28.114e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 1650 0 1 {name=l321 lab=ca4}
 C {lab_pin.sym} 4200 1710 0 1 {name=l322 lab=vss}
 T {16 units and 1.5, as Ca1} 4270 1670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=MNCb0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 0 0 0 {name=MNCb0 l=0.13u w=0.36u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 -30 0 1 {name=l323 lab=f2}
 C {lab_pin.sym} 4920 30 0 1 {name=l324 lab=cb0}
 C {lab_pin.sym} 4880 0 0 0 {name=l325 lab=fine0}
 C {lab_pin.sym} 4920 0 0 1 {name=l326 lab=vss}
 T {TG on the top plate: an open switch leaves no floating plate on f} 4970 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 120 0 0 {name=MPCb0 l=0.13u w=0.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 120 0 0 {name=MPCb0 l=0.13u w=0.72u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4920 90 0 1 {name=l327 lab=cb0}
 C {lab_pin.sym} 4920 150 0 1 {name=l328 lab=f2}
 C {lab_pin.sym} 4880 120 0 0 {name=l329 lab=fine0b}
 C {lab_pin.sym} 4920 120 0 1 {name=l330 lab=vdd}
 T {1 x the bit-0 switch, fingers in pairs} 4970 110 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4900 240 0 0 {name=Cb0 model=cap_cmim w=1.290e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 240 0 0 {name=Cb0 model=cap_cmim w=1.558e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 210 0 1 {name=l331 lab=cb0}
 C {lab_pin.sym} 4900 270 0 1 {name=l332 lab=vss}
 T {strip of 2^bit units and the switch junction it lacks, perimeter included} 4940 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 360 0 0 {name=MNCb1 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 360 0 0 {name=MNCb1 l=0.13u w=0.72u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 330 0 1 {name=l333 lab=f2}
 C {lab_pin.sym} 4920 390 0 1 {name=l334 lab=cb1}
 C {lab_pin.sym} 4880 360 0 0 {name=l335 lab=fine1}
 C {lab_pin.sym} 4920 360 0 1 {name=l336 lab=vss}
 T {bits 1 to 4 (MNCb1 to Cb4): as bank a, so f1 and f2 carry equal loads} 4970 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 480 0 0 {name=MPCb1 l=0.13u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 480 0 0 {name=MPCb1 l=0.13u w=1.44u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4920 450 0 1 {name=l337 lab=cb1}
 C {lab_pin.sym} 4920 510 0 1 {name=l338 lab=f2}
 C {lab_pin.sym} 4880 480 0 0 {name=l339 lab=fine1b}
 C {lab_pin.sym} 4920 480 0 1 {name=l340 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 600 0 0 {name=Cb1 model=cap_cmim w=2.765e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 600 0 0 {name=Cb1 model=cap_cmim w=3.328e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 570 0 1 {name=l341 lab=cb1}
 C {lab_pin.sym} 4900 630 0 1 {name=l342 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 720 0 0 {name=MNCb2 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 720 0 0 {name=MNCb2 l=0.13u w=1.44u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 690 0 1 {name=l343 lab=f2}
 C {lab_pin.sym} 4920 750 0 1 {name=l344 lab=cb2}
 C {lab_pin.sym} 4880 720 0 0 {name=l345 lab=fine2}
 C {lab_pin.sym} 4920 720 0 1 {name=l346 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 840 0 0 {name=MPCb2 l=0.13u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 840 0 0 {name=MPCb2 l=0.13u w=2.88u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4920 810 0 1 {name=l347 lab=cb2}
 C {lab_pin.sym} 4920 870 0 1 {name=l348 lab=f2}
 C {lab_pin.sym} 4880 840 0 0 {name=l349 lab=fine2b}
 C {lab_pin.sym} 4920 840 0 1 {name=l350 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 960 0 0 {name=Cb2 model=cap_cmim w=5.716e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 960 0 0 {name=Cb2 model=cap_cmim w=6.869e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 930 0 1 {name=l351 lab=cb2}
 C {lab_pin.sym} 4900 990 0 1 {name=l352 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1080 0 0 {name=MNCb3 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1080 0 0 {name=MNCb3 l=0.13u w=2.88u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 1050 0 1 {name=l353 lab=f2}
 C {lab_pin.sym} 4920 1110 0 1 {name=l354 lab=cb3}
 C {lab_pin.sym} 4880 1080 0 0 {name=l355 lab=fine3}
 C {lab_pin.sym} 4920 1080 0 1 {name=l356 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1200 0 0 {name=MPCb3 l=0.13u w=4.8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1200 0 0 {name=MPCb3 l=0.13u w=5.76u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4920 1170 0 1 {name=l357 lab=cb3}
 C {lab_pin.sym} 4920 1230 0 1 {name=l358 lab=f2}
 C {lab_pin.sym} 4880 1200 0 0 {name=l359 lab=fine3b}
 C {lab_pin.sym} 4920 1200 0 1 {name=l360 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 1320 0 0 {name=Cb3 model=cap_cmim w=11.617e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 1320 0 0 {name=Cb3 model=cap_cmim w=13.951e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 1290 0 1 {name=l361 lab=cb3}
 C {lab_pin.sym} 4900 1350 0 1 {name=l362 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1440 0 0 {name=MNCb4 l=0.13u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1440 0 0 {name=MNCb4 l=0.13u w=5.76u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 1410 0 1 {name=l363 lab=f2}
 C {lab_pin.sym} 4920 1470 0 1 {name=l364 lab=cb4}
 C {lab_pin.sym} 4880 1440 0 0 {name=l365 lab=fine4}
 C {lab_pin.sym} 4920 1440 0 1 {name=l366 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1560 0 0 {name=MPCb4 l=0.13u w=9.6u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1560 0 0 {name=MPCb4 l=0.13u w=11.52u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4920 1530 0 1 {name=l367 lab=cb4}
 C {lab_pin.sym} 4920 1590 0 1 {name=l368 lab=f2}
 C {lab_pin.sym} 4880 1560 0 0 {name=l369 lab=fine4b}
 C {lab_pin.sym} 4920 1560 0 1 {name=l370 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4900 1680 0 0 {name=Cb4 model=cap_cmim w=23.420e-6 l=1.290e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4900 1680 0 0 {name=Cb4 model=cap_cmim w=28.114e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 1650 0 1 {name=l371 lab=cb4}
 C {lab_pin.sym} 4900 1710 0 1 {name=l372 lab=vss}

@@ -360,7 +360,9 @@ ss     1    2.28%       1.07%    160.9 ps      102 s
 ff     5    1.92%       3.71%    169.8 ps      100 s
 ====== ==== =========== ======== ============= ======
 
-The tau column is the compensated delay of one cell at 25 C. Fallback
+The figures are of eight cells on a short line with their own bias. The
+drift of the analog top's master path at a fixed code has not been
+measured. The tau column is the compensated delay of one cell at 25 C. Fallback
 mode is swept at three temperatures to keep the bench within its CPU
 budget. Its delay was monotonic in temperature in every run (it falls at
 tt and ff and rises at ss), and an earlier sweep over all five

@@ -98,8 +98,11 @@ a sharp input edge whatever the code, and the output inverter pair sees
 ``f2`` through an inverter of the same size, so both nodes carry the same
 fixed load.
 
-Each node carries five cap_cmim strips of length 1.42 um, switched at the
-top plate by a transmission gate. An open gate leaves no plate floating on
+Each node carries five cap_cmim strips of length 1.29 um, switched at the
+top plate by a transmission gate. The unit strip is 1.56 um wide (3.24 fF
+at typical), which puts K between 8.5 and 14.8 on the bands that serve 300
+to 533 MHz at the corners and at their crossings (section 4.4), inside the
+8 to 15.5 that the step calibration accepts. An open gate leaves no plate floating on
 the node, so an unselected bit adds only the gate's junction. The switch of
 bit k has 2^(k+1) fingers of the bit-0 finger pair, so its drain grows
 exactly with the bit. Its outer source diffusions do not, and each strip is
@@ -184,7 +187,7 @@ every code, and the INL is taken against the line through codes 0 and 31.
 
 ``benches/mismatch.py`` runs one mismatch sample with the header that
 signoff writes for it. The master path is at tap 15 and fine 8, the slave at
-tap 3 and fine 12 (K - 1 at the design K of 13) and the replica at code 0,
+tap 3 and fine 10 (K - 1 at the design K of 11) and the replica at code 0,
 all from one bias at band 3 and 400 MHz. Lines are cut after the cell that
 follows the selected tap, and ``replica_mux`` stands in for the selected
 path of each tap mux, since it holds the same devices and loads. Every
@@ -242,43 +245,47 @@ Slave error, sigma                  about 29 ps          review F2
 ~~~~~~~~~~~~~~
 
 The band figures of the second cut are listed in the following table, from
-the line bench at the three corners on 2026-12-21, with the decoded replica
-mux and the lead cells loaded by it. tau and D16 are in ps, and delta is the
-rising and falling fine step in ps.
+the line bench at the three corners on 2026-12-22 (``signoff sim``), with
+the decoded replica mux, the lead cells loaded by it and the fine unit of
+section 1.4. tau and D16 are in ps, and delta is the rising and falling fine
+step in ps.
 
 ====== ===== ===== ===== =========== ===== ===== ===== =========== ===== ===== ===== ===========
 Corner tt                            ss                            ff
 ------ ----------------------------- ----------------------------- -----------------------------
 Band   tau   D16   K     delta       tau   D16   K     delta       tau   D16   K     delta
 ====== ===== ===== ===== =========== ===== ===== ===== =========== ===== ===== ===== ===========
-0      112.4 1799  13.51 8.32/8.09   152.6 2445  12.59 12.12/11.82 84.2  1349  14.48 5.81/5.75
-1      121.5 1947  13.67 8.89/8.70   163.2 2614  12.80 12.74/12.48 92.1  1475  14.64 6.29/6.19
-2      133.9 2146  13.71 9.77/9.63   177.3 2840  12.96 13.68/13.43 102.8 1647  14.56 7.06/7.05
-3      152.3 2441  13.45 11.33/11.32 197.3 3161  12.97 15.21/15.04 118.5 1899  13.96 8.49/8.53
-4      176.5 2828  12.83 13.76/13.79 223.4 3580  12.75 17.51/17.46 140.8 2256  13.17 10.69/10.65
-5      212.6 3400  12.16 17.48/17.51 263.0 4212  12.03 21.86/21.87 171.1 2746  12.50 13.69/13.59
-6      257.1 4127  11.59 22.19/22.07 314.5 5032  11.44 27.49/27.61 209.2 3349  12.25 17.08/16.95
-7      320.0 5104  11.35 28.20/28.24 382.9 6136  10.88 35.20/34.88 263.1 4220  12.09 21.77/21.55
+0      112.3 1799  11.80 9.52/9.32   152.6 2445  11.01 13.86/13.58 84.1  1348  12.57 6.69/6.62
+1      121.5 1947  11.90 10.21/10.04 163.2 2614  11.16 14.62/14.32 92.2  1476  12.71 7.25/7.18
+2      133.9 2146  11.88 11.28/11.17 177.3 2840  11.28 15.71/15.42 103.0 1647  12.56 8.20/8.25
+3      152.3 2442  11.56 13.18/13.19 197.3 3161  11.25 17.53/17.20 118.7 1901  11.94 9.94/9.99
+4      176.5 2829  10.95 16.11/16.15 223.3 3581  10.93 20.43/20.36 140.8 2255  11.25 12.52/12.53
+5      212.4 3398  10.34 20.53/20.58 263.0 4212  10.30 25.52/25.31 170.9 2747  10.60 16.12/16.06
+6      256.8 4127  9.84  26.10/25.98 314.2 5030  9.70  32.40/32.49 209.1 3349  10.44 20.03/19.96
+7      319.5 5104  9.57  33.37/33.40 382.6 6131  9.30  41.15/40.78 262.4 4219  10.18 25.78/25.48
 ====== ===== ===== ===== =========== ===== ===== ===== =========== ===== ===== ===== ===========
 
-K lies between 10.9 and 14.6, and the rising and falling fine steps agree
+K lies between 9.3 and 12.7, and the rising and falling fine steps agree
 within 3% at every band and corner. The figures against their rows are
 listed in the following table.
 
 ===================== ======= ======= ======= ============ ======
 Figure                tt      ss      ff      Limit        Met
 ===================== ======= ======= ======= ============ ======
-``f_low_mhz``         195.9   163.0   237.0   300 at most  yes
-``f_high_mhz``        833.8   613.4   1112.0  533 at least yes
-``band_overlap_pct``  52.7    56.1    48.0    10 at least  yes
-``fine_span_steps``   2.241   2.356   2.113   2.0 at least yes
-``fine_inl_lsb``      0.22    0.30    0.33    0.5 at most  yes
-``path_offset_ps``    9.21    -5.17   12.34   -5 to 5      no
-``cpu_s``             335     305     351     240 at most  no
+``f_low_mhz``         195.9   163.1   237.0   300 at most  yes
+``f_high_mhz``        833.6   613.5   1112.0  533 at least yes
+``band_overlap_pct``  52.7    56.2    48.0    10 at least  yes
+``fine_span_steps``   2.588   2.705   2.439   2.0 at least yes
+``fine_inl_lsb``      0.33    0.38    0.44    0.5 at most  yes
+``path_offset_ps``    10.36   -7.97   12.66   -5 to 5      no
+``cpu_s``             199     165     216     240 at most  yes
 ===================== ======= ======= ======= ============ ======
 
-The INL is 0.17, 0.30 and 0.24 LSB on rising edges and 0.22, 0.23 and
-0.33 LSB on falling edges (tt, ss, ff). Before the decoded replica mux and
+The INL is 0.29, 0.22 and 0.44 LSB on rising edges and 0.33, 0.38 and
+0.42 LSB on falling edges (tt, ss, ff). With the fine unit 1.2 times smaller
+(2026-12-21) the INL was 0.22, 0.30 and 0.33 LSB and the path offset 9.21,
+-5.17 and 12.34 ps, so the larger unit costs about 0.1 LSB at ff and moves
+the path offset by 1.2, -2.8 and 0.3 ps. Before the decoded replica mux and
 the lead load the path offset was 10.6 ps (tt), 5.3 ps (ss) and 13.0 ps
 (ff). The CPU times were taken with other simulations on the machine, which
 moves them by up to a quarter.
@@ -345,6 +352,36 @@ what two unrelated errors would give, so each edge needs its own figure. The ben
 12.1 CPU s a sample on average (8.7 to 15.3 s, 362 s for the 30 samples,
 with other simulations on the machine).
 
+4.4 Corner crossings
+~~~~~~~~~~~~~~~~~~~~
+
+The fine step follows the MIM capacitance and the coarse step the
+transistors and the temperature, so K is largest with bcs passives, -40 C
+and 1.14 V and smallest with wcs passives, 125 C and 1.26 V. The crossing
+bench (``benches/crossing.py``) runs the line bench's band deck at every
+band with the corner's transistors at those crossings, the slow corner at
+the cold one, the fast corner at the hot one and the typical corner at
+both. It takes K on both edges over the bands whose lock range (section
+2.2) meets 300 to 533 MHz, and runs the behavioural model from reset at
+300 and 533 MHz on the band decks' delays with the detector, divider and
+band-step time constants of the same crossing. The results are listed in
+the following table (``signoff sim ... crossing`` at each corner,
+2026-12-22). Every crossing row is met.
+
+============================ ====== =========== ========== ============ ============
+Crossing                     Bands  K           Fine span  Lock 300 MHz Lock 533 MHz
+============================ ====== =========== ========== ============ ============
+ss, bcs, -40 C, 1.14 V       0 to 6 13.13-14.77 2.10       1.78 us      0.58 us
+tt, bcs, -40 C, 1.14 V       0 to 6 11.78-13.76 2.25       1.93 us      0.58 us
+tt, wcs, 125 C, 1.26 V       1 to 6 8.51-10.34  3.00       2.03 us      0.80 us
+ff, wcs, 125 C, 1.26 V       3 to 6 8.70-9.77   3.17       2.31 us      0.97 us
+============================ ====== =========== ========== ============ ============
+
+With the fine unit 1.2 times smaller, the same bench at the slow corner
+gave K of 15.23 to 16.95 and a fine span of 1.83, and the model did not
+lock at 300 MHz (design failures, section 13.1). The bench takes about 200
+CPU s a crossing.
+
 5 Open items
 ------------
 
@@ -362,7 +399,7 @@ so the next step is a cell whose stage 2 is sized for a larger tap load.
 ~~~~~~~~~~~~~~~
 
 The master path at fine 0, less its 16 cells, differs from the replica by
-up to 12.3 ps (ff) against 5 ps. The mux and detector take under 1.7 ps of
+up to 12.7 ps (ff) against 5 ps. The mux and detector take under 1.7 ps of
 it with ideal bias lines. The rest is the ripple that the fine stages and
 cells put on ``vn`` and ``vp``, which the master meets D16 after the
 replica (design failures, sections 8.10 to 8.12). Filters and 2 pF of
@@ -373,9 +410,9 @@ output impedance.
 5.3 CPU time
 ~~~~~~~~~~~~
 
-The line bench takes 305 to 351 CPU s a corner against 240 s, and the
-mismatch bench about 12 s a sample against 4 s with both edges read
-(design failures, sections 8.6, 8.7 and 8.14).
+The mismatch bench takes about 12 CPU s a sample against 4 s with both
+edges read (design failures, sections 8.6, 8.7 and 8.14). The line bench
+takes 165 to 216 CPU s a corner, within its 240 s (section 4.2).
 
 5.4 Bias disturbance by the fine code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -389,6 +426,7 @@ calibration sees it over 13 codes.
 6 Testbenches
 -------------
 
-The benches run as ``signoff sim signoff/segtap.toml line --corner NAME``
-and ``signoff sim signoff/segtap.toml mismatch --corner NAME``. The second
-runs every sample of the ``slave_mismatch`` row (30 seeds).
+The benches run as ``signoff sim signoff/segtap.toml line --corner NAME``,
+``signoff sim signoff/segtap.toml mismatch --corner NAME`` and ``signoff
+sim signoff/segtap.toml crossing --corner NAME``. The mismatch bench runs
+every sample of the ``slave_mismatch`` row (30 seeds).

@@ -194,7 +194,7 @@ starts that window again. In the second window the lock point lies inside
 the range, so a step past an end can only be a wrong decision. The code is
 then held at the end and the window waits for the next reversal. Both
 windows together allow two such events. The calibration fails, and the
-loop enters CAL_FAIL, on a third, or when K falls outside 10 to 16. A K of
+loop enters CAL_FAIL, on a third, or when K falls outside 8 to 16. A K of
 16 is kept as 15.75, the most that SLAVE holds. K resets to 13.5.
 
 At the shortest interval the dither repeats every four updates, two at
@@ -383,15 +383,15 @@ Coarse search                          12
 Fine search                            20
 Calibration                            two windows of 8 updates from a reversal,
                                        4 more for a side probe
-Lock from reset, model                 76 to 181 (bench), 189 at most (sweep),
-                                       2.49 us at 300 MHz
+Lock from reset, model                 76 to 181 (bench), 193 at most (sweep),
+                                       2.55 us at 300 MHz
 Range flag from reset                  16 (800 MHz), 20 (975 MHz), 30 at most
                                        for D16/T of 1.5 to 6
 Preset with K to lock, 8 steps         19 to 29 after the write (bench and
                                        sweep), 27 to 31 from the reset release
-Preset without K to lock, 4 steps      35 and 37 (bench, K 13.5), 43 at most
-                                       at tap C for K of 12 to 15.5 (sweep)
-Preset without K to lock, 8 steps      43 and 45 (bench, K 13.5), 53 at most
+Preset without K to lock, 4 steps      35 and 37 (bench, K 13.5), 47 at most
+                                       at tap C for K of 8.5 to 15.5 (sweep)
+Preset without K to lock, 8 steps      43 and 45 (bench, K 13.5), 61 at most
                                        (sweep)
 Harmonic probe                         every 1024 cycles in lock, 4 cycles
 Retry after NO_RANGE or CAL_FAIL       32
@@ -493,13 +493,13 @@ from the ``command.log`` of each corner under
 signoff/segtap.toml line --corner NAME``) or ``build/signoff/segtap`` (a
 whole run). It fails, and leaves the table alone, when a corner, a figure
 or a number is missing or when K differs from tau/delta by more than 2%.
-The line bench does not print these figures yet, so the committed table
-is a hand table from the plan's budgets and says so in its first lines.
+The committed table names the line runs it was written from in its first
+lines.
 
 5.3 Results
 ~~~~~~~~~~~
 
-The results of ``make logic-bench`` (2026-12-21, 121 cases) are listed in
+The results of ``make logic-bench`` (2026-12-22, 121 cases) are listed in
 the following table.
 
 ========================= ====== ==============================================================
@@ -571,13 +571,13 @@ F9_jump (6)               PASS   clock jumps of 2x and 3x in lock from 300, 400 
                                  and 533 MHz (slow table), one harmonic probe each, then lock at
                                  D/T of 0.994 to 0.996 (600, 800 and 900 MHz) or the range flag
                                  (1066, 1200 and 1599 MHz)
-S2_jump (3)               PASS   fast table with band 7 at 240 ps and K 13: 300 to 533 MHz walks
-                                 to 2.003T in runs of 26 (limit 34) with no lock drop until a
-                                 late probe, 300 to 480 MHz and 333 to 533 MHz track up to 1.85T
-                                 and 1.89T with no late probe, then lock at D/T of 0.999 to
-                                 1.006
+S2_jump (3)               PASS   fast table: 300 to 533 MHz walks to 2.003T in runs of 21
+                                 (limit 30) with no lock drop until a late probe, 333 to 533
+                                 MHz walks to 2.002T in runs of 29 with one lock drop and a late
+                                 probe, 300 to 480 MHz tracks up to 1.875T with no late probe,
+                                 then lock at D/T of 0.997 to 0.999
 table (9)                 PASS   band table, three corners at 300, 400 and 533 MHz, right band,
-                                 lock in 0.57 to 2.21 us, K error 0.82 at most, slave error 0.85
+                                 lock in 0.60 to 2.27 us, K error 0.56 at most, slave error 0.71
                                  steps at most
 table_preset (6)          PASS   band table, preset with the band's K 8 steps from lock at
                                  400 MHz, lock 24 to 29 cycles after the write
@@ -598,7 +598,7 @@ mode_wait paths (3)       PASS   mode written with enable cleared then enable se
                                  then force released, and followed at once by a preset with K:
                                  first sample after 35 cycles of bias, settled answer, lock 148,
                                  148 and 51 cycles after the mode write
-sample_validity           PASS   0 of 42082 counted samples unreliable, least bias settling 7
+sample_validity           PASS   0 of 42110 counted samples unreliable, least bias settling 7
                                  cycles after a one-band step and 8 after a jump, 0 votes from
                                  harmonic probe codes
 mode_wait_fill_alone      PASS   the same mode change with the mode wait held at 0 in the bench:
@@ -616,29 +616,31 @@ when tau/delta does. The other cases allow half a step of K error, and the
 resolution cases and the sweep less than one step. A preset that carries
 K needs no calibration, and the transistor loop uses it.
 
-The results of ``make logic-sweep`` (2026-12-21) are listed in the
+The results of ``make logic-sweep`` (2026-12-22) are listed in the
 following table.
 
 ===================== ====== =================================================================
 Case                  Result Figures
 ===================== ====== =================================================================
-sweep_acquire         PASS   5616 runs from reset, 3 corners with band steps of 1.2 and 1.25,
-                             300 to 533 MHz in 3 MHz steps, duty 45, 50 and 55%, K 12 to
+sweep_acquire         PASS   7488 runs from reset, 3 corners with band steps of 1.2 and 1.25,
+                             300 to 533 MHz in 3 MHz steps, duty 45, 50 and 55%, K 8.5 to
                              15.5. No range flag, no band change after lock, no leave in
-                             calibration. Worst lock 189 cycles (2.49 us), worst K error
+                             calibration. Worst lock 193 cycles (2.55 us), worst K error
                              0.70, worst slave error 0.84 steps, of which the mapping 0.56
 sweep_fast_clock      PASS   1804 runs with D16/T of 1.5 to 6 on band 0 of the slow table,
                              band steps of 1.2 and 1.25, duty 45 and 55%. 1792 flagged within
                              30 cycles, 12 locked at D = T (D16/T up to 1.55 at 45%)
-sweep_k_span          PASS   1229 runs with lock points a quarter step apart, K 12 to 15.5,
+sweep_k_span          PASS   1551 runs with lock points a quarter step apart, K 8.5 to 15.5,
                              from reset and from a preset with the lock point anywhere in 0
                              to 31, and a tenth apart for K 15.3 from reset. No leave, least
                              distance from an end 0 codes, worst K error 0.70
-sweep_preset          PASS   11016 runs, presets without K up to 8 steps from lock at taps C
+sweep_preset          PASS   14688 runs, presets without K up to 8 steps from lock at taps C
                              and C-1, every run within its cycle budget (least slack 3),
-                             worst lock 43 cycles from 4 steps at tap C, 53 in all
-sweep_step            PASS   1188 runs with period steps of 100, 300 and 600 ps, relock every
-                             time, no loss of lock and a longest run of 13 on 100 ps steps
+                             worst lock 47 cycles from 4 steps at tap C, 61 in all
+sweep_step            FAIL   1584 runs with period steps of 100, 300 and 600 ps, no loss of
+                             lock and a longest run of 13 on 100 ps steps. One run misses
+                             (listed): a -600 ps step at 531 MHz with K 8.5 on the slow
+                             table drops lock at the run limit and raises the range flag
 sweep_harmonic        PASS   432 runs, 3 corners, 300 to 533 MHz, duty 45 and 55%: at least
                              one harmonic probe in lock with no false alarm and no slave code
                              change, then a clock jump of 1.6x, 1.78x, 2x or 3x, after which
@@ -653,12 +655,12 @@ sweep_slave_drift     PASS   1464 presets without K, K 13.01 to 14.99 within 0.0
                              slave error 1.23 steps at tap 15, 0.98 at tap 14 (limit 1.25),
                              worst K error 0.98
 sweep_table           PASS   702 runs from reset on the band table, 300 to 533 MHz in 3 MHz
-                             steps, duty 45, 50 and 55%, worst lock 2.24 us, worst K error
-                             0.91
+                             steps, duty 45, 50 and 55%, worst lock 2.30 us, worst K error
+                             0.95
 sweep_table_preset    PASS   1734 presets with K on the band table, up to 8 steps from lock,
                              300 to 533 MHz in 7 MHz steps, worst lock 29 cycles after the
                              write
-sweep_sample_validity PASS   0 of 10159513 counted samples unreliable
+sweep_sample_validity PASS   0 of 11009884 counted samples unreliable
 ===================== ====== =================================================================
 
 The other checks are listed in the following table.
@@ -670,8 +672,8 @@ make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
 make cosim-test     ``cosim_errors = 0``
 make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
                     latch, 2471 generic cells
-make logic-test     all of the above, passes with the two R5 cases as listed misses, 98 CPU s
-                    from a clean build directory (builds included)
+make logic-test     all of the above, passes with the two R5 cases and ``sweep_step`` as listed
+                    misses
 =================== ===========================================================================
 
 5.4 Planted faults

@@ -13,7 +13,7 @@ module sweep_tb;
   // Band 0 at the slow corner and typical, band 7 at the fast corner
   string corner_name [3] = '{"slow", "typical", "fast"};
   real   ratio_list  [2] = '{1.2, 1.25};
-  real   k_list      [6] = '{12.0, 12.7, 13.5, 14.3, 15.0, 15.5};
+  real   k_list      [8] = '{8.5, 10.0, 12.0, 12.7, 13.5, 14.3, 15.0, 15.5};
   real   duty_list   [3] = '{0.45, 0.5, 0.55};
   real   jump_list   [4] = '{1.6, 1.78, 2.0, 3.0};
 
@@ -597,7 +597,7 @@ module sweep_tb;
       foreach (ratio_list[ratio])
         for (int mhz = 300; mhz <= 533; mhz += 3)
           for (int duty = 0; duty < 3; duty++)
-            for (int k = 0; k < 6; k += (duty == 1) ? 1 : 2)
+            for (int k = 0; k < $size(k_list); k += (duty == 1) ? 1 : 2)
               acquire(corner, ratio_list[ratio], mhz, duty, k);
     report(acquire_misses == 0, "sweep_acquire",
            $sformatf("%0d runs, %0d misses, worst lock %0d cycles (%0.2f us), %0d cycles at 300 MHz (%0.2f us), worst K error %0.2f, worst slave error %0.2f steps (mapping alone %0.2f)",
@@ -624,13 +624,13 @@ module sweep_tb;
     for (real x = 0.02; x < 15.3; x += 0.1)
       k_span(15.3, x, 1'b0);
     report(span_misses == 0, "sweep_k_span",
-           $sformatf("%0d runs, lock points a quarter step apart for K 12 to 15.5 and a tenth apart for K 15.3: %0d misses, least distance from an end of the fine range %0d codes, worst K error %0.2f",
+           $sformatf("%0d runs, lock points a quarter step apart for K 8.5 to 15.5 and a tenth apart for K 15.3: %0d misses, least distance from an end of the fine range %0d codes, worst K error %0.2f",
                      span_runs, span_misses, span_margin, span_worst_k));
 
     // preset and track, 8 steps either side of the lock point
     for (int corner = 0; corner < 3; corner++)
       for (int mhz = 300; mhz <= 533; mhz += 13)
-        for (int k = 0; k < 6; k++)
+        for (int k = 0; k < $size(k_list); k++)
           for (int lower_tap = 0; lower_tap < 2; lower_tap++)
             for (int offset = -8; offset <= 8; offset++)
               preset(corner, mhz, k, lower_tap, offset);
@@ -641,7 +641,7 @@ module sweep_tb;
     // period steps in lock
     for (int corner = 0; corner < 3; corner++)
       for (int mhz = 300; mhz <= 533; mhz += 11)
-        for (int k = 0; k < 6; k += 2) begin
+        for (int k = 0; k < $size(k_list); k += 2) begin
           period_step(corner, mhz, k, 100.0);
           period_step(corner, mhz, k, -100.0);
           period_step(corner, mhz, k, 300.0);

@@ -38,7 +38,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `loop.locked` | 1 | 1 | 1 | 1 | CI | schematic |
 | `loop.quarter_error_ps` | -2.11 | -0.40 | -5.67 | -35 to 35 ps | CI | schematic |
 | `loop.quarter_error_fall_ps` | -7.33 | -5.55 | -14.2 | -35 to 35 ps (own row, finding F4) | CI | schematic |
-| `loop.jitter_pp_ps` (strobe edges, slave code changes) | 29.6 (53, 3) | 13.9 (53, 1) | 30.4 (61, 2) | 45 ps | CI | schematic |
+| `loop.jitter_pp_ps` (strobe edges, slave code changes) | 29.6 (53, 3) | 13.9 (53, 1) | 30.4 (61, 2) | 45 ps (**failing with a slave carry in lock**) | CI | schematic |
 | `loop.settle_ns`, model's | 103.3, 103.4 | 83.5, 83.4 | 103.2, 103.4 | (printed, from the hand-over) | CI | schematic, model |
 | `loop.settle_error_pct` | 0.08 | -0.20 | 0.24 | -20 to 20% | CI | model against schematic |
 | `loop.k_logic`, `k_measured` | 13, 12.92 | 12, 12.12 | 12.75, 12.81 | (finding F6) | CI | schematic |
@@ -52,7 +52,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `line.cpu_s` | **293**, **248**, 172 | **259**, 213, 159 | **298**, 240, 179 | 240 s (own row; missed at tt in the slower runs) | CI, 33af50a, a0329a8 | schematic |
 | `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.70** | | | 8.33 ps (not met) | CI | schematic |
 | `mismatch.slave_error_fall_ps` (sigma, falling) | 9.00 | | | (printed; above 8.33 ps) | CI (sigma of the 30 printed samples) | schematic |
-| `drift.drift_pct` (band at 400 MHz) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
+| `drift.drift_pct` (band at 400 MHz; eight cells on a short line, the master path at a fixed code not measured) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
 | `drift.drift_fallback_pct` | 5.07 | 1.09 | 3.73 | (printed) | CI | schematic |
 | `bias.settle_ns` | 173.5 | 323.5 | 91.5 | 400 ns | CI | schematic |
 | `bias.band_step_ns` (wait in cycles at 533 MHz) | 36.6 (6) | 47.7 (8) | 29.3 (5) | 52.5 ns (own row, finding F5) | CI | schematic |
