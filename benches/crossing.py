@@ -104,6 +104,20 @@ def span_figures(states):
             "bands_low": used[0], "bands_high": used[-1]}
 
 
+def band_steps(setting):
+    """The model's band-step constants at a crossing.
+
+    At the cold crossings the step deck's operating point stops on the bias npn. 1 Tohm to
+    ground gives the capacitors behind the open fine switches a DC path, as in the line
+    bench's decks, and nodesets from the bias's own operating point guide the npn; ss needed
+    the first and tt the second, so both are added where the plain deck fails."""
+    try:
+        return model_blocks.band_steps(setting)
+    except BenchError:
+        presets = model_blocks.bias_presets(setting, 0, 1)
+        return model_blocks.band_steps(setting, f".option rshunt=1e12\n{presets}")
+
+
 # ---------------------------------------------------------------- run
 
 def crossing_figures(setting):
@@ -117,14 +131,8 @@ def crossing_figures(setting):
               f"locks {1e-6 / longest:.0f} to {1e-6 / shortest:.0f} MHz")
     figures = span_figures(states)
 
-    # At the cold crossing the step deck's operating point fails on the fine stages' open
-    # capacitors, which 1 Tohm to ground gives a DC path, as in the line bench's decks.
-    try:
-        steps = model_blocks.band_steps(setting)
-    except BenchError:
-        steps = model_blocks.band_steps(setting, ".option rshunt=1e12")
     blocks = {"lines": {(band, 1): state for band, state in states.items()},
-              "steps": steps,
+              "steps": band_steps(setting),
               "offset": model_blocks.detector_offset(setting),
               "divider": model_blocks.divider_delay(setting)}
     loop = model.Loop(setting, blocks)

@@ -1596,9 +1596,13 @@ the cold start are left to the behavioural model.
 
 13.3 The crossing bench's band-step deck found no operating point at the cold end
    The model's band-step deck (the bias with idle lines and fine stages)
-   stopped on the bias npn at ss, bcs, -40 C and 1.14 V; nodesets from
-   the bias's own operating point helped with the old fine stage only.
-   Cause: the capacitors behind the open fine switches have no DC path,
-   as in the line bench's decks. Fix: where the deck fails, the crossing
-   bench runs it again with 1 Tohm to ground on every node. The model
-   bench at the three corners runs the deck as before.
+   stopped on the bias npn at the cold crossings. At ss, nodesets from
+   the bias's own operating point helped with the old fine stage only,
+   and 1 Tohm to ground on every node (a DC path for the capacitors
+   behind the open fine switches, as in the line bench's decks) helped
+   with the new one. That fix alone then failed at tt in the whole CI run
+   at commit 2ba450b, where the nodesets alone help. Fix: where the plain
+   deck fails, the crossing bench runs it again with both, which found
+   the operating point at ss and at tt (hand runs of the failed decks,
+   2026-12-22). The model bench at the three corners runs the deck as
+   before.

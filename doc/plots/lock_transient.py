@@ -23,7 +23,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="folder of a loop run (holds loop.txt)")
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--k", type=float, default=13.5, help="fine steps a tap, for the code axis")
+    parser.add_argument("--k", type=float, default=11, help="fine steps a tap, for the code axis")
     parser.add_argument("--title", help="run named in the title (default: the folder's name)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots/lock_transient.png")
     args = parser.parse_args()

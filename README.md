@@ -36,46 +36,51 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | Figure | tt | ss | ff | Limit | Run | Kind |
 |---|---|---|---|---|---|---|
 | `loop.locked` | 1 | 1 | 1 | 1 | CI | schematic |
-| `loop.quarter_error_ps` | -2.11 | -0.40 | -5.67 | -35 to 35 ps | CI | schematic |
-| `loop.quarter_error_fall_ps` | -7.33 | -5.55 | -14.2 | -35 to 35 ps (own row, finding F4) | CI | schematic |
-| `loop.jitter_pp_ps` (strobe edges, slave code changes) | 29.6 (53, 3) | 13.9 (53, 1) | 30.4 (61, 2) | 45 ps (**failing with a slave carry in lock**) | CI | schematic |
-| `loop.settle_ns`, model's | 103.3, 103.4 | 83.5, 83.4 | 103.2, 103.4 | (printed, from the hand-over) | CI | schematic, model |
-| `loop.settle_error_pct` | 0.08 | -0.20 | 0.24 | -20 to 20% | CI | model against schematic |
-| `loop.k_logic`, `k_measured` | 13, 12.92 | 12, 12.12 | 12.75, 12.81 | (finding F6) | CI | schematic |
-| `loop.cpu_s` | 780, 634 | 644, 512 | **1124**, 843 | 900 s (own row; missed at ff in the slower run) | CI, 33af50a | schematic |
-| `line.f_low_mhz` | 195.9 | 163.0 | 237.0 | 300 MHz at most | CI | schematic |
-| `line.f_high_mhz` | 834 | 613 | 1112 | 533 MHz at least | CI | schematic |
-| `line.band_overlap_pct` | 52.7 | 56.1 | 48.0 | 10% at least | CI | schematic |
-| `line.fine_span_steps` | 2.24 | 2.36 | 2.11 | 2 at least | CI | schematic |
-| `line.fine_inl_lsb` (both edges) | 0.22 | 0.30 | 0.33 | 0.5 LSB (own row, finding F6) | CI | schematic |
-| `line.path_offset_ps` | **9.21** | **-5.17** | **12.34** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
-| `line.cpu_s` | **293**, **248**, 172 | **259**, 213, 159 | **298**, 240, 179 | 240 s (own row; missed at tt in the slower runs) | CI, 33af50a, a0329a8 | schematic |
-| `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.70** | | | 8.33 ps (not met) | CI | schematic |
-| `mismatch.slave_error_fall_ps` (sigma, falling) | 9.00 | | | (printed; above 8.33 ps) | CI (sigma of the 30 printed samples) | schematic |
+| `loop.quarter_error_ps` | -2.83 | 2.94 | -2.80 | -35 to 35 ps | CI | schematic |
+| `loop.quarter_error_fall_ps` | -8.01 | -1.21 | -10.8 | -35 to 35 ps (own row, finding F4) | CI | schematic |
+| `loop.jitter_pp_ps` (strobe edges, slave code changes) | 19.0 (37, 1) | 15.8 (53, 1) | 17.0 (37, 1) | 45 ps (**failing with a slave carry in lock**) | CI | schematic |
+| `loop.settle_ns`, model's | 83.3, 83.4 | 83.5, 83.4 | 83.2, 83.5 | (printed, from the hand-over) | CI | schematic, model |
+| `loop.settle_error_pct` | 0.09 | -0.21 | 0.28 | -20 to 20% | CI | model against schematic |
+| `loop.k_logic`, `k_measured` | 11, 11.10 | 10.75, 10.63 | 11, 10.88 | (finding F6) | CI | schematic |
+| `loop.cpu_s` | 501 | 500 | 621 | 900 s (own row) | CI | schematic |
+| `line.f_low_mhz` | 195.9 | 163.1 | 237.0 | 300 MHz at most | CI | schematic |
+| `line.f_high_mhz` | 834 | 614 | 1112 | 533 MHz at least | CI | schematic |
+| `line.band_overlap_pct` | 52.7 | 56.2 | 48.0 | 10% at least | CI | schematic |
+| `line.fine_span_steps` | 2.59 | 2.71 | 2.44 | 2 at least | CI | schematic |
+| `line.fine_inl_lsb` (both edges) | 0.33 | 0.38 | 0.44 | 0.5 LSB (own row, finding F6) | CI | schematic |
+| `line.path_offset_ps` | **10.36** | **-7.97** | **12.66** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
+| `line.cpu_s` | 206 | 192 | 223 | 240 s (own row) | CI | schematic |
+| `crossing.fine_span_steps` (tt: cold and hot crossings, ss: cold, ff: hot) | 2.25 | 2.10 | 3.17 | 2 at least (own row) | CI | schematic |
+| `crossing.k_min` | 8.51 | 13.13 | 8.70 | 8, the least K of the logic (own row) | CI | schematic |
+| `crossing.locked_300`, `locked_533` | 1, 1 | 1, 1 | 1, 1 | 1 (own rows, model on the crossing's delays) | CI | schematic, model |
+| `crossing.range_300`, `range_533` | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | CI | schematic, model |
+| `crossing.cpu_s` | 405 | 215 | 181 | (printed) | CI | schematic |
+| `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.83** | | | 8.33 ps (not met) | CI | schematic |
+| `mismatch.slave_error_fall_ps` (sigma, falling) | 9.11 | | | (printed; above 8.33 ps) | CI (sigma of the 30 printed samples) | schematic |
 | `drift.drift_pct` (band at 400 MHz; eight cells on a short line, the master path at a fixed code not measured) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
 | `drift.drift_fallback_pct` | 5.07 | 1.09 | 3.73 | (printed) | CI | schematic |
 | `bias.settle_ns` | 173.5 | 323.5 | 91.5 | 400 ns | CI | schematic |
 | `bias.band_step_ns` (wait in cycles at 533 MHz) | 36.6 (6) | 47.7 (8) | 29.3 (5) | 52.5 ns (own row, finding F5) | CI | schematic |
 | `bias.mode_change_ns` | 111.6 | 261.3 | 59.1 | 262.5 ns, the logic's mode wait (own row) | CI | schematic |
-| `ripple.added_jitter_pp_ps` (dqs_out against clk_out) | 16.9 | **28.5** | 12.8 | 25 ps (not met at ss) | CI | schematic |
-| `ripple.clk_in_pp_ps` (dqs_out against clk_in) | 70.6 | 114.4 | 43.4 | (printed, finding F3) | CI | schematic |
-| `ripple.cpu_s` | 79.5 | 83.1 | 84.4 | 120 s (own row) | CI | schematic |
-| `power.running_mw` | 1.871 | 1.824 | 2.098 | 2.4 mW at tt | CI | schematic |
-| `power.asleep_mw` | 1.370 | 1.381 | 1.543 | 1.6 mW at tt (stretch) | CI | schematic |
-| `power.fallback_mw` | 1.907 | 1.898 | 2.125 | (printed; an estimate, doc/cells/top.rst) | CI | schematic |
-| `model.lock_time_us` (400 MHz) | 1.331 | 1.001 | 1.441 | 3 us | CI | model |
-| `model.lock_time_300_us`, `lock_time_533_us` | 1.93, 0.77 | 1.81, 0.60 | 2.33, 0.92 | (own rows: lock with no flag, finding F1) | CI | model |
+| `ripple.added_jitter_pp_ps` (dqs_out against clk_out) | 17.3 | **28.3** | 10.2 | 25 ps (not met at ss) | CI | schematic |
+| `ripple.clk_in_pp_ps` (dqs_out against clk_in) | 70.3 | 115.3 | 43.1 | (printed, finding F3) | CI | schematic |
+| `ripple.cpu_s` | 68.5 | 69.1 | 76.5 | 120 s (own row) | CI | schematic |
+| `power.running_mw` | 1.886 | 1.840 | 2.112 | 2.4 mW at tt | CI | schematic |
+| `power.asleep_mw` | 1.378 | 1.391 | 1.553 | 1.6 mW at tt (stretch) | CI | schematic |
+| `power.fallback_mw` | 1.923 | 1.914 | 2.139 | (printed; an estimate, doc/cells/top.rst) | CI | schematic |
+| `model.lock_time_us` (400 MHz) | 1.371 | 1.041 | 1.481 | 3 us | CI | model |
+| `model.lock_time_300_us`, `lock_time_533_us` | 1.98, 0.77 | 1.83, 0.61 | 2.46, 0.94 | (own rows: lock with no flag, finding F1) | CI | model |
 | `model.flag_250`, `flag_650` | **0**, **0** | **0**, 1 | **0**, **0** | 1 (own rows, not met: see pending) | CI | model |
 | `model.range_low_mhz` to `range_high_mhz` | 213 to 800 | 173 to 590 | 244 to 885 | (printed, finding S1) | CI | model |
-| `model.step_losses`, `step_longest_run` | 0, 9 | 0, 9 | 0, 9 | 0 and 28 (own rows, finding R3) | CI | model |
+| `model.step_losses`, `step_longest_run` | 0, 8 | 0, 8 | 0, 8 | 0 and 24 (own rows, finding R3) | CI | model |
 | `model.sleep_k4_steps`, `sleep_k15_steps` | 1, 1 | 1, 1 | 1, 1 | 1 step (own rows, finding R4; k = 15 over one interval) | CI | model |
 | `model.mode_relock_us` | 1.60 | 1.38 | 1.71 | 3 us (own row) | CI | model |
 | `model.jump2_ok`, `jump3_ok` | 1, 1 |  |  | 1 (own rows, finding F9) | CI | model |
-| `model.cpu_s` | 153.0 | 97.4 | 160.5 | 240 s (own row) | CI | model |
+| `model.cpu_s` | 106.8 | 77.4 | 112.5 | 240 s (own row) | CI | model |
 | `register.loads_per_cycle`, `mixed_loads` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edges_per_period_min`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
-| `slave_carry.edge_shift_ps` (300 MHz) | 35.4 | 125.9 | 26.3 | (printed; a carry moves one strobe edge, see pending) | CI | schematic |
-| `slave_carry.cpu_s` | **124.3**, 95.2 | 109.3, 91.6 | **125.0**, 99.6 | 120 s (own row; missed at tt and ff in the slower run) | CI, 33af50a | schematic |
+| `slave_carry.edge_shift_ps` (300 MHz) | 42.6 | 125.8 | 35.8 | (printed; a carry moves one strobe edge, see pending) | CI | schematic |
+| `slave_carry.cpu_s` | 95.8 | 91.3 | 94.7 | 120 s (own row) | CI | schematic |
 | `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses of 121 cases, see pending) | CI | model (the RTL around its loop model) |
 | `reset.unknown_outputs` | 0 |  |  | 0 (every clock edge from reset on) | CI | model (the RTL in Icarus) |
 
@@ -89,8 +94,8 @@ The loop bench starts at the preset band with the bias at its operating
 point, the codes of the lock point plus about 100 ps and the K of its line
 probe, and stops two logic cycles after lock (doc/failures.rst, section 12).
 `doc/plots/lock_transient.png`, made by `doc/plots/lock_transient.py` (`make
-plots`), shows a typical `signoff sim` run of 2026-12-21 from the preset to
-lock on branch agree. `doc/plots/tuning_curves.png`, made by
+plots`), shows a typical `signoff sim` run of 2026-12-22 from the preset to
+lock, with the fine unit of design failure 13.1. `doc/plots/tuning_curves.png`, made by
 `doc/plots/tuning_curves.py` (`make tuning-plot`), shows the cell delay of
 every band at the three corners from `signoff sim` runs of the line bench on
 commit 4a3f206.
