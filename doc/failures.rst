@@ -1604,5 +1604,5 @@ the cold start are left to the behavioural model.
    at commit 2ba450b, where the nodesets alone help. Fix: where the plain
    deck fails, the crossing bench runs it again with both, which found
    the operating point at ss and at tt (hand runs of the failed decks,
-   2026-12-22). The model bench at the three corners runs the deck as
-   before.
+   2026-12-22, and the whole CI run at commit 40a92bf). The model bench
+   at the three corners runs the deck as before.

@@ -311,6 +311,12 @@ Fine stage          5.76    5.62    5.65    5.54     7.48              the mux
 Slave error         13.70   11.67   12.62   14.40    9.49              8.33
 =================== ======= ======= ======= ======== ================= ========
 
+These columns were taken with the fine unit 1.2 times smaller and the
+slave at fine 12. With the unit of section 1.4 and the slave at fine 10
+the whole CI run at commit 40a92bf gives 13.83 ps over seeds 1 to 30
+(gates 2.78, lead cells 2.60, cells 6.24, mux 9.41 and fine stage 5.71 ps)
+and 9.11 ps on the falling edge.
+
 The devices added to ``replica_mux`` change the order in which a sample
 draws its parameters, so the columns before and after are different sample
 sets of the same signal-path devices. Two sets of 30 seeds of one design
@@ -365,8 +371,9 @@ both. It takes K on both edges over the bands whose lock range (section
 2.2) meets 300 to 533 MHz, and runs the behavioural model from reset at
 300 and 533 MHz on the band decks' delays with the detector, divider and
 band-step time constants of the same crossing. The results are listed in
-the following table (``signoff sim ... crossing`` at each corner,
-2026-12-22). Every crossing row is met.
+the following table (``signoff sim ... crossing`` at each corner and the
+whole CI run at commit 40a92bf, 2026-12-22, with the same figures). Every
+crossing row is met.
 
 ============================ ====== =========== ========== ============ ============
 Crossing                     Bands  K           Fine span  Lock 300 MHz Lock 533 MHz
@@ -388,8 +395,8 @@ CPU s a crossing.
 5.1 Slave mismatch
 ~~~~~~~~~~~~~~~~~~
 
-The slave error is 12.6 ps sigma at tt over 60 samples against 8.33 ps on
-the rising edge, and 9.0 ps over 30 samples on the falling edge.
+The slave error is 13.8 ps sigma at tt over 30 samples against 8.33 ps on
+the rising edge, and 9.1 ps on the falling edge (section 4.3).
 The cells' share (6.7 ps) is near the limit by itself, and the mux share comes from the
 tap inverter that sees the slow tap edge. A larger tap inverter moves the
 fastest band at ss towards the 533 MHz limit and the balance of the cell,

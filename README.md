@@ -27,10 +27,10 @@ POR ─ logic reset                                          codes ─ code regi
 Every figure below is from the schematics or the model (no layout is drawn
 yet), at the corners of the locked limits: typical (tt, 1.2 V, 25 C), slow
 (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). "CI" is the whole
-`.ci/run` of 2026-12-21 on a clean clone with an empty HOME at commit
-cf0157b, which ran every bench below through `signoff run`; the runs at
-commits dfd2294 and 33af50a gave the same figures but for the CPU times,
-which are given for both cf0157b and 33af50a (nothing else on the machine). Figures in bold
+`.ci/run` of 2026-12-22 on a clean clone with an empty HOME at commit
+40a92bf, which ran every bench below through `signoff run`; the run at
+commit 2ba450b gave the same figures but for the CPU times and the
+crossing bench at tt, which stopped there. Figures in bold
 miss their limit and stand in `signoff/pending` with their reasons.
 
 | Figure | tt | ss | ff | Limit | Run | Kind |
@@ -42,19 +42,19 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `loop.settle_ns`, model's | 83.3, 83.4 | 83.5, 83.4 | 83.2, 83.5 | (printed, from the hand-over) | CI | schematic, model |
 | `loop.settle_error_pct` | 0.09 | -0.21 | 0.28 | -20 to 20% | CI | model against schematic |
 | `loop.k_logic`, `k_measured` | 11, 11.10 | 10.75, 10.63 | 11, 10.88 | (finding F6) | CI | schematic |
-| `loop.cpu_s` | 501 | 500 | 621 | 900 s (own row) | CI | schematic |
+| `loop.cpu_s` | 441 | 430 | 535 | 900 s (own row) | CI | schematic |
 | `line.f_low_mhz` | 195.9 | 163.1 | 237.0 | 300 MHz at most | CI | schematic |
 | `line.f_high_mhz` | 834 | 614 | 1112 | 533 MHz at least | CI | schematic |
 | `line.band_overlap_pct` | 52.7 | 56.2 | 48.0 | 10% at least | CI | schematic |
 | `line.fine_span_steps` | 2.59 | 2.71 | 2.44 | 2 at least | CI | schematic |
 | `line.fine_inl_lsb` (both edges) | 0.33 | 0.38 | 0.44 | 0.5 LSB (own row, finding F6) | CI | schematic |
 | `line.path_offset_ps` | **10.36** | **-7.97** | **12.66** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
-| `line.cpu_s` | 206 | 192 | 223 | 240 s (own row) | CI | schematic |
+| `line.cpu_s` | 178 | 167 | 189 | 240 s (own row) | CI | schematic |
 | `crossing.fine_span_steps` (tt: cold and hot crossings, ss: cold, ff: hot) | 2.25 | 2.10 | 3.17 | 2 at least (own row) | CI | schematic |
 | `crossing.k_min` | 8.51 | 13.13 | 8.70 | 8, the least K of the logic (own row) | CI | schematic |
 | `crossing.locked_300`, `locked_533` | 1, 1 | 1, 1 | 1, 1 | 1 (own rows, model on the crossing's delays) | CI | schematic, model |
 | `crossing.range_300`, `range_533` | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | CI | schematic, model |
-| `crossing.cpu_s` | 405 | 215 | 181 | (printed) | CI | schematic |
+| `crossing.cpu_s` | 376 | 183 | 168 | (printed) | CI | schematic |
 | `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.83** | | | 8.33 ps (not met) | CI | schematic |
 | `mismatch.slave_error_fall_ps` (sigma, falling) | 9.11 | | | (printed; above 8.33 ps) | CI (sigma of the 30 printed samples) | schematic |
 | `drift.drift_pct` (band at 400 MHz; eight cells on a short line, the master path at a fixed code not measured) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
@@ -64,7 +64,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `bias.mode_change_ns` | 111.6 | 261.3 | 59.1 | 262.5 ns, the logic's mode wait (own row) | CI | schematic |
 | `ripple.added_jitter_pp_ps` (dqs_out against clk_out) | 17.3 | **28.3** | 10.2 | 25 ps (not met at ss) | CI | schematic |
 | `ripple.clk_in_pp_ps` (dqs_out against clk_in) | 70.3 | 115.3 | 43.1 | (printed, finding F3) | CI | schematic |
-| `ripple.cpu_s` | 68.5 | 69.1 | 76.5 | 120 s (own row) | CI | schematic |
+| `ripple.cpu_s` | 65.6 | 65.8 | 71.4 | 120 s (own row) | CI | schematic |
 | `power.running_mw` | 1.886 | 1.840 | 2.112 | 2.4 mW at tt | CI | schematic |
 | `power.asleep_mw` | 1.378 | 1.391 | 1.553 | 1.6 mW at tt (stretch) | CI | schematic |
 | `power.fallback_mw` | 1.923 | 1.914 | 2.139 | (printed; an estimate, doc/cells/top.rst) | CI | schematic |
@@ -76,11 +76,11 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `model.sleep_k4_steps`, `sleep_k15_steps` | 1, 1 | 1, 1 | 1, 1 | 1 step (own rows, finding R4; k = 15 over one interval) | CI | model |
 | `model.mode_relock_us` | 1.60 | 1.38 | 1.71 | 3 us (own row) | CI | model |
 | `model.jump2_ok`, `jump3_ok` | 1, 1 |  |  | 1 (own rows, finding F9) | CI | model |
-| `model.cpu_s` | 106.8 | 77.4 | 112.5 | 240 s (own row) | CI | model |
+| `model.cpu_s` | 102.1 | 74.4 | 104.0 | 240 s (own row) | CI | model |
 | `register.loads_per_cycle`, `mixed_loads` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edges_per_period_min`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edge_shift_ps` (300 MHz) | 42.6 | 125.8 | 35.8 | (printed; a carry moves one strobe edge, see pending) | CI | schematic |
-| `slave_carry.cpu_s` | 95.8 | 91.3 | 94.7 | 120 s (own row) | CI | schematic |
+| `slave_carry.cpu_s` | 78.0 | 70.3 | 76.3 | 120 s (own row) | CI | schematic |
 | `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses of 121 cases, see pending) | CI | model (the RTL around its loop model) |
 | `reset.unknown_outputs` | 0 |  |  | 0 (every clock edge from reset on) | CI | model (the RTL in Icarus) |
 
@@ -102,22 +102,14 @@ commit 4a3f206.
 
 ### Last CI run
 
-The whole `.ci/run` at commit 33af50a (2026-12-21, clean clone, empty HOME,
-nothing else on the machine) took 1098 s of wall time on 8 cores and 5117 s
-(85 minutes) of CPU, within the 150 CPU minutes that a 2-core machine
-needs to finish in CI's 120 minutes. The run at commit cf0157b, in a
-clone under /work rather than /tmp, took 1472 s and 6444 s (107 minutes);
-the cause of the difference in CPU time was not traced. The
-figures were the same in both but for the CPU times, and the CPU rows
-`loop_cpu` and `slave_carry_cpu` were missed in the slower run and met in
-the faster one, so the verdict on those rows moves with the machine's load:
-cf0157b ended SIGNOFF OPEN with both rows pending, and 33af50a ended
-SIGNOFF FAIL because both rows were still on the pending list with nothing
-failing under them. Both rows are off the list since. A third run at commit
-a0329a8 took 922 s and 4130 s (69 minutes) of CPU, and its line bench took
-159 to 179 s, so `line_cpu` had nothing failing under its pending row and
-that run ended SIGNOFF FAIL as well; the row is off the list since. All three planted
-faults were caught in every run.
+The whole `.ci/run` at commit 40a92bf (2026-12-22, clean clone under
+/work, empty HOME) took 986 s of wall time and 4729 s (79 minutes) of CPU,
+user and system, within the 150 CPU minutes that a 2-core machine needs
+to finish in CI's 120 minutes. It ended SIGNOFF OPEN, with every failing
+item on the pending list, and all three planted faults were caught. The
+run at commit 2ba450b took 891 s and 5123 s (85 minutes) and ended
+SIGNOFF FAIL, because the crossing bench stopped at tt on the model's
+band-step deck (design failures, section 13.3).
 
 ## Sign-off
 
