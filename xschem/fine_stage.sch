@@ -395,7 +395,7 @@ T {1 x the bit-0 switch, fingers in pairs} 4270 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ca0 model=cap_cmim w=1.558e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 210 0 1 {name=l281 lab=ca0}
 C {lab_pin.sym} 4200 270 0 1 {name=l282 lab=vss}
-T {strip of 2^bit units and the switch junction it lacks, perimeter included; the unit puts tau/delta at 8.7 to 14.8 over every corner crossing} 4240 230 0 0 0.2 0.2 {}
+T {strip of 2^bit units and the switch junction it lacks, perimeter included; the unit keeps tau/delta inside the 8 to 15.5 that the step calibration accepts at every corner crossing} 4240 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 360 0 0 {name=MNCa1 l=0.13u w=0.72u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4220 330 0 1 {name=l283 lab=f1}
 C {lab_pin.sym} 4220 390 0 1 {name=l284 lab=ca1}

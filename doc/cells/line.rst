@@ -100,9 +100,9 @@ fixed load.
 
 Each node carries five cap_cmim strips of length 1.29 um, switched at the
 top plate by a transmission gate. The unit strip is 1.56 um wide (3.24 fF
-at typical), which puts K between 8.5 and 14.8 on the bands that serve 300
-to 533 MHz at the corners and at their crossings (section 4.4), inside the
-8 to 15.5 that the step calibration accepts. An open gate leaves no plate floating on
+at typical), which keeps K inside the 8 to 15.5 that the step calibration
+accepts on the bands that serve 300 to 533 MHz, at the corners and at their
+crossings (section 4.4). An open gate leaves no plate floating on
 the node, so an unselected bit adds only the gate's junction. The switch of
 bit k has 2^(k+1) fingers of the bit-0 finger pair, so its drain grows
 exactly with the bit. Its outer source diffusions do not, and each strip is

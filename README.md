@@ -132,7 +132,7 @@ path while working; the last two are the long ones.
 | `make` | xschem netlists, the logic's d_cosim library and the model's library | about a minute |
 | `make unit` | unit tests of the measurement code | seconds after `make` |
 | `make logic-test` | logic bench, sweep and reset test of the RTL | about 2 CPU minutes |
-| `make loop` | the closed loop on transistors at the typical corner | about 15 to 20 CPU minutes |
+| `make loop` | the closed loop on transistors at the typical corner | about 8 CPU minutes |
 | `make test` | unit and logic tests, then `signoff run` on each configuration in `signoff/` (the command that `.ci/run` calls) | see the last CI run below |
 
 One bench at one corner runs with `signoff sim signoff/segtap.toml BENCH
