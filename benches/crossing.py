@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import line, measure, model, model_blocks, model_loop  # noqa: E402
-from benches.spicebench import BenchError, bias_operating_point, environment, run_ngspice  # noqa: E402
+from benches.spicebench import BenchError, environment, tran_iterations  # noqa: E402
 
 # ---------------------------------------------------------------- settings
 
@@ -68,17 +68,11 @@ def band_state(setting, band, solver):
     The bias npn at ss with bcs passives and -40 C stops the deck's operating point when gmin
     stepping is skipped, and gmin stepping stalls at the three corners. A failed run is
     repeated the other way, and solver["gmin"] keeps the way that worked for the next band."""
-    frequency = line.CLOCKS[band]
-    text, names, read = line.band_deck(setting, band, frequency, bias_operating_point(setting, band))
-    if " gminsteps=0" not in text:
-        raise BenchError("the band deck no longer skips gmin stepping, which the crossing bench expects")
-    decks = {False: text, True: text.replace(" gminsteps=0", "")}
     try:
-        run_ngspice(setting["dir"], f"line_band{band}.sp", decks[solver["gmin"]])
+        delays = line.band_run(setting, band, solver["gmin"])
     except BenchError:
         solver["gmin"] = not solver["gmin"]
-        run_ngspice(setting["dir"], f"line_band{band}_again.sp", decks[solver["gmin"]])
-    delays = line.band_delays(measure.read_wrdata(setting["dir"] / "band.txt", names), setting["vdd"], read)
+        delays = line.band_run(setting, band, solver["gmin"])
     rise, fall = delays["rise"], delays["fall"]
     return {"rise": rise["paths"], "fall": fall["paths"], "step": (rise["delta"], fall["delta"]),
             "tau": rise["tau"], "tau_fall": fall["tau"]}
@@ -168,6 +162,7 @@ def main():
         figures[f"locked_{mhz}"] = min(figures[f"{name}_locked_{mhz}"] for name in names)
         figures[f"range_{mhz}"] = max(figures[f"{name}_range_{mhz}"] for name in names)
     figures["cpu_s"] = model_loop.cpu_seconds() - started
+    figures["tran_iterations"] = tran_iterations()
     for name, value in figures.items():
         print(measure.figure_line(name, value))
     return 0

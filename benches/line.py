@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure  # noqa: E402
 from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
-                                run_ngspice)
+                                run_ngspice, tran_iterations)
 
 # ---------------------------------------------------------------- settings
 
@@ -149,6 +149,18 @@ def band_delays(wave, vdd, read):
     return result
 
 
+def band_run(setting, band, gmin=False):
+    """Delays of one band from its band deck. With gmin, the deck keeps ngspice's gmin
+    stepping, which the bias npn needs at ss with bcs passives and -40 C."""
+    text, names, read = band_deck(setting, band, CLOCKS[band], bias_operating_point(setting, band))
+    if gmin:
+        if " gminsteps=0" not in text:
+            raise BenchError("the band deck no longer skips gmin stepping")
+        text = text.replace(" gminsteps=0", "")
+    run_ngspice(setting["dir"], f"line_band{band}{'_gmin' if gmin else ''}.sp", text)
+    return band_delays(measure.read_wrdata(setting["dir"] / "band.txt", names), setting["vdd"], read)
+
+
 # ---------------------------------------------------------------- lock ranges
 
 def lock_range(paths, delta):
@@ -261,12 +273,7 @@ def main():
         setting = environment("line")
         vdd = setting["vdd"]
         for band in BANDS:
-            frequency = CLOCKS[band]
-            bias = bias_operating_point(setting, band)
-            text, names, read = band_deck(setting, band, frequency, bias)
-            run_ngspice(setting["dir"], f"line_band{band}.sp", text)
-            wave = measure.read_wrdata(setting["dir"] / "band.txt", names)
-            delays = band_delays(wave, vdd, read)
+            delays = band_run(setting, band)
             rising = delays["rise"]
             ranges[band] = lock_range(rising["paths"], rising["delta"])
             for edge in ("rise", "fall"):
@@ -293,6 +300,7 @@ def main():
     except (BenchError, measure.MeasureError) as error:
         print(f"line: {error}", file=sys.stderr)
         return 1
+    figures["tran_iterations"] = tran_iterations()
     measure.print_figures(figures, started)
     return 0
 

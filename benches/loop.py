@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import measure, registers  # noqa: E402
 from benches.spicebench import (BenchError, bias_operating_point, clock_source, environment, includes,  # noqa: E402
-                                line_delays, run_ngspice)
+                                line_delays, run_ngspice, tran_iterations)
 
 # ---------------------------------------------------------------- stimulus
 
@@ -461,6 +461,7 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
                         + children.ru_utime + children.ru_stime)
+    figures["tran_iterations"] = tran_iterations()
     if not K_QUARTERS[0] <= 4 * figures["k_measured"] <= K_QUARTERS[1]:
         print(f"loop: tau/delta of {figures['k_measured']:.2f} lies outside the K that the logic can hold, "
               f"so the preset carries K = {preset['k_quarter'] / 4}", file=sys.stderr)

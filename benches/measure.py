@@ -170,4 +170,4 @@ def print_figures(figures, started):
     figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
                         + children.ru_utime + children.ru_stime)
     for name, value in figures.items():
-        print(figure_line(name, float(value)))
+        print(figure_line(name, value if isinstance(value, int) else float(value)))

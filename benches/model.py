@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import measure, model_loop, model_measure, registers  # noqa: E402
-from benches.spicebench import BenchError, environment  # noqa: E402
+from benches.spicebench import BenchError, environment, tran_iterations  # noqa: E402
 
 FREQUENCY     = 400e6
 COLD_CYCLES   = 600        # logic cycles from reset release, past the 3 us row at 400 MHz
@@ -243,6 +243,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = model_loop.cpu_seconds() - started
+    figures["tran_iterations"] = tran_iterations()
     for name, value in figures.items():
         print(measure.figure_line(name, value))
     for line in missing:

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import measure, power_split, ripple_bias, ripple_figures, ripple_lock, ripple_paths  # noqa: E402
-from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice  # noqa: E402
+from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice, tran_iterations  # noqa: E402
 
 # ---------------------------------------------------------------- stimulus
 
@@ -195,6 +195,7 @@ def main():
     for name, value in result.items():
         print(measure.figure_line(name, value))
     print(measure.figure_line("cpu_s", cpu))
+    print(measure.figure_line("tran_iterations", tran_iterations()))
     return 0
 
 

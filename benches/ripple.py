@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import measure, ripple_bias, ripple_figures, ripple_lock, ripple_paths, spicebench  # noqa: E402
-from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice  # noqa: E402
+from benches.spicebench import BenchError, clock_source, environment, includes, run_ngspice, tran_iterations  # noqa: E402
 
 # ---------------------------------------------------------------- stimulus
 
@@ -353,6 +353,7 @@ def main():
     print(measure.figure_line("cpu_bias_s", small_signal))
     print(measure.figure_line("cpu_copies_s", copies))
     print(measure.figure_line("cpu_s", cpu))
+    print(measure.figure_line("tran_iterations", tran_iterations()))
     if not follow:
         print("ripple: a bias line's transfer from the supply at 1 MHz lies more than 10% in phase or 30% in "
               "all from its 1 kHz transfer, so the pair of supply extremes does not stand for 1 MHz", file=sys.stderr)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -57,9 +58,48 @@ def clock_source(vdd, frequency, duty=0.5, name="source", node="clk_in"):
             f"rsource_{name} {name} {node} {SOURCE_OHMS}")
 
 
+# Newton iterations of every transient run by this process, the bench's work count
+WORK = {"tran_iterations": 0}
+
+
+def counted(text):
+    """The deck with 'rusage traniter' after each tran command of its control block, and the
+    number of tran commands."""
+    lines, control, found = [], False, 0
+    for line in text.split("\n"):
+        lines.append(line)
+        word = line.strip().lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif control and word.startswith("tran "):
+            lines.append(line[:len(line) - len(line.lstrip())] + "rusage traniter")
+            found += 1
+    return "\n".join(lines), found
+
+
+def iterations(lines):
+    """Newton iterations from the cumulative 'Transient iterations' lines of a log; a count
+    lower than the one before starts afresh."""
+    total, last = 0, 0
+    for line in lines:
+        match = re.match(r"\s*Transient iterations = (\d+)\s*$", line)
+        if match:
+            value = int(match[1])
+            total += value - last if value >= last else value
+            last = value
+    return total
+
+
+def tran_iterations():
+    return WORK["tran_iterations"]
+
+
 def run_ngspice(folder, deck_name, text):
     """Run one deck in batch mode; a failed run raises with the lines that say why."""
     deck = folder / deck_name
+    text, runs = counted(text)
     deck.write_text(text)
     log = folder / (deck.stem + ".log")
     with open(log, "w") as handle:
@@ -72,6 +112,9 @@ def run_ngspice(folder, deck_name, text):
     if status != 0 or bad:
         detail = "; ".join(bad[:3]) or f"ngspice exited with status {status}"
         raise BenchError(f"{deck_name} failed: {detail} (see {log})")
+    if runs and not any(re.match(r"\s*Transient iterations = \d+\s*$", line) for line in lines):
+        raise BenchError(f"{deck_name} printed no transient iteration count (see {log})")
+    WORK["tran_iterations"] += iterations(lines)
     return lines
 
 
@@ -126,6 +169,7 @@ def bench_main(name, body):
     except (BenchError, measure.MeasureError) as error:
         print(f"{name} bench failed: {error}", file=sys.stderr)
         return 1
+    figures["tran_iterations"] = tran_iterations()
     measure.print_figures(figures, started)
     return 0
 

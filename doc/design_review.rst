@@ -242,8 +242,8 @@ following table.
        the K calibration before lock. Three attempts on the solver options
        are in ``doc/failures.rst`` (section 6.5); the model's settling run
        of a later issue is the way out that the specification gives.
-     - ``loop.cpu_s`` against the project's row ``loop_cpu`` (900 s), open
-       in ``signoff/pending``.
+     - ``loop.tran_iterations`` against the project's row ``loop_work``
+       (the work of 900 CPU s), with ``loop.cpu_s`` printed.
    * - D10
      - Bus ports of the mux and fine stage would fail in ngspice too.
      - minor
@@ -414,8 +414,8 @@ the following table.
      - serious
      - The loop starts from preset codes with K and the bias at the preset
        band; cold start, search and calibration moved to the model.
-     - ``loop.cpu_s`` (own row ``loop_cpu``, 900 s) and the CPU total of
-       the last whole CI run in the README.
+     - ``loop.tran_iterations`` (own row ``loop_work``, the work of 900
+       CPU s) and the CPU total of the last whole CI run in the README.
    * - F9
      - A clock jump to 2x or 3x while locked is tracked at 2T or 3T with
        lock held.

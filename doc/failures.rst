@@ -1606,3 +1606,17 @@ the cold start are left to the behavioural model.
    the operating point at ss and at tt (hand runs of the failed decks,
    2026-12-22, and the whole CI run at commit 40a92bf). The model bench
    at the three corners runs the deck as before.
+
+13.4 The CPU rows moved with the machine's load
+   The rows ``line_cpu``, ``loop_cpu``, ``ripple_cpu``, ``power_cpu``,
+   ``model_cpu`` and ``slave_carry_cpu`` held CPU seconds, so their
+   verdict moved with whatever else ran on the machine (loop at ff 1124 s
+   in one whole CI run and 843 s in the next, section 12.16). Fix: every
+   ngspice run of the benches reports its transient iterations (``rusage
+   traniter`` after each ``tran``), each bench prints their sum as
+   ``tran_iterations`` beside ``cpu_s``, and the rows (``line_work`` and
+   so on) hold that count. Each limit is the bench's former CPU budget
+   times the slowest iterations per CPU second among the three corners of
+   the whole CI run at dba7ea3 (for example 240 s at 345 a second for the
+   line bench, 82000), rounded down. A run that prints no iteration count
+   for a transient fails.

@@ -96,11 +96,11 @@ def test_operating_point_at_a_temperature_is_run_there(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- bench entry
 
-def test_bench_main_prints_the_figures_and_the_cpu_time(capsys):
+def test_bench_main_prints_the_figures_the_work_count_and_the_cpu_time(capsys):
     assert spicebench.bench_main("demo", lambda: {"band": 3, "drift_pct": 1.8042}) == 0
     rows = capsys.readouterr().out.splitlines()
-    assert rows[:2] == ["band = 3", "drift_pct = 1.804"]
-    assert rows[2].startswith("cpu_s = ")
+    assert rows[:3] == ["band = 3", "drift_pct = 1.804", f"tran_iterations = {spicebench.tran_iterations()}"]
+    assert rows[3].startswith("cpu_s = ")
 
 
 @pytest.mark.parametrize("error", [BenchError("no edge"), measure.MeasureError("garbled")])
@@ -187,3 +187,23 @@ def test_drift_is_read_against_25_c(monkeypatch):
     assert figures["drift_pct"] == pytest.approx(0.0)
     assert figures["drift_fallback_pct"] == pytest.approx(5.0)
     assert figures["drift_fallback_fall_pct"] == pytest.approx(5.0)
+
+
+# ---------------------------------------------------------------- work count
+
+def test_every_tran_of_the_control_block_is_followed_by_its_count():
+    deck = "title\nv1 a 0 1\n.control\n  tran 1p 1n\n  meas tran t when v(a)=0.5\n.endc\n.end"
+    text, runs = spicebench.counted(deck)
+    assert runs == 1
+    assert text.split("\n")[3:6] == ["  tran 1p 1n", "  rusage traniter", "  meas tran t when v(a)=0.5"]
+
+
+def test_a_deck_without_a_transient_counts_none():
+    text, runs = spicebench.counted("title\n.control\nop\n.endc\n.end")
+    assert runs == 0 and "rusage" not in text
+
+
+def test_cumulative_counts_add_up_and_a_reset_starts_afresh():
+    lines = ["Transient iterations = 100", "x", "Transient iterations = 250", "Transient iterations = 40"]
+    assert spicebench.iterations(lines) == 290
+    assert spicebench.iterations(["No. of Data Rows : 5"]) == 0

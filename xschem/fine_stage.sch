@@ -391,7 +391,7 @@ C {lab_pin.sym} 4220 90 0 1 {name=l277 lab=ca0}
 C {lab_pin.sym} 4220 150 0 1 {name=l278 lab=f1}
 C {lab_pin.sym} 4180 120 0 0 {name=l279 lab=fine0b}
 C {lab_pin.sym} 4220 120 0 1 {name=l280 lab=vdd}
-T {1 x the bit-0 switch, fingers in pairs} 4270 110 0 0 0.2 0.2 {}
+T {bit-0 switch: W grows with the unit strip, so switch R times strip C, and with it the INL, stays; fingers in pairs} 4270 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 240 0 0 {name=Ca0 model=cap_cmim w=1.558e-6 l=1.290e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 210 0 1 {name=l281 lab=ca0}
 C {lab_pin.sym} 4200 270 0 1 {name=l282 lab=vss}

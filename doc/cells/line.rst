@@ -269,17 +269,18 @@ K lies between 9.3 and 12.7, and the rising and falling fine steps agree
 within 3% at every band and corner. The figures against their rows are
 listed in the following table.
 
-===================== ======= ======= ======= ============ ======
-Figure                tt      ss      ff      Limit        Met
-===================== ======= ======= ======= ============ ======
-``f_low_mhz``         195.9   163.1   237.0   300 at most  yes
-``f_high_mhz``        833.6   613.5   1112.0  533 at least yes
-``band_overlap_pct``  52.7    56.2    48.0    10 at least  yes
-``fine_span_steps``   2.588   2.705   2.439   2.0 at least yes
-``fine_inl_lsb``      0.33    0.38    0.44    0.5 at most  yes
-``path_offset_ps``    10.36   -7.97   12.66   -5 to 5      no
-``cpu_s``             199     165     216     240 at most  yes
-===================== ======= ======= ======= ============ ======
+===================== ======= ======= ======= ============= ======
+Figure                tt      ss      ff      Limit         Met
+===================== ======= ======= ======= ============= ======
+``f_low_mhz``         195.9   163.1   237.0   300 at most   yes
+``f_high_mhz``        833.6   613.5   1112.0  533 at least  yes
+``band_overlap_pct``  52.7    56.2    48.0    10 at least   yes
+``fine_span_steps``   2.588   2.705   2.439   2.0 at least  yes
+``fine_inl_lsb``      0.33    0.38    0.44    0.5 at most   yes
+``path_offset_ps``    10.36   -7.97   12.66   -5 to 5       no
+``tran_iterations``   67050   63510   71160   82000 at most yes
+``cpu_s``             199     165     216     (printed)
+===================== ======= ======= ======= ============= ======
 
 The INL is 0.29, 0.22 and 0.44 LSB on rising edges and 0.33, 0.38 and
 0.42 LSB on falling edges (tt, ss, ff). With the fine unit 1.2 times smaller
@@ -419,7 +420,9 @@ output impedance.
 
 The mismatch bench takes about 12 CPU s a sample against 4 s with both
 edges read (design failures, sections 8.6, 8.7 and 8.14). The line bench
-takes 165 to 216 CPU s a corner, within its 240 s (section 4.2).
+takes 165 to 216 CPU s a corner and stays within the row ``line_work``, the
+transient iterations that 240 CPU s held in the whole CI run at dba7ea3
+(section 4.2).
 
 5.4 Bias disturbance by the fine code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

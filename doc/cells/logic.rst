@@ -638,8 +638,9 @@ sweep_preset          PASS   14688 runs, presets without K up to 8 steps from lo
                              and C-1, every run within its cycle budget (least slack 3),
                              worst lock 47 cycles from 4 steps at tap C, 61 in all
 sweep_step            FAIL   1584 runs with period steps of 100, 300 and 600 ps, no loss of
-                             lock and a longest run of 13 on 100 ps steps. One run misses
-                             (listed): a -600 ps step at 531 MHz with K 8.5 on the slow
+                             lock and a longest run of 13 on 100 ps steps. One run misses,
+                             reported also as its own case ``sweep_step_slow_531_K8.5_-600``
+                             (both listed): a -600 ps step at 531 MHz with K 8.5 on the slow
                              table drops lock at the run limit and raises the range flag
 sweep_harmonic        PASS   432 runs, 3 corners, 300 to 533 MHz, duty 45 and 55%: at least
                              one harmonic probe in lock with no false alarm and no slave code
@@ -672,8 +673,8 @@ make logic-reset    ``unknown_outputs = 0`` in Icarus 13, during and after reset
 make cosim-test     ``cosim_errors = 0``
 make logic-lint     Verilator ``-Wall`` clean, Yosys ``read_slang``, ``check -assert`` and no
                     latch, 2471 generic cells
-make logic-test     all of the above, passes with the two R5 cases and ``sweep_step`` as listed
-                    misses
+make logic-test     all of the above, passes with the two R5 cases, ``sweep_step`` and its run
+                    ``sweep_step_slow_531_K8.5_-600`` as listed misses
 =================== ===========================================================================
 
 5.4 Planted faults

@@ -119,7 +119,10 @@ through the bias lines (section 2.4). The swing against ``clk_in`` is three to f
 in ``clk_out``. The CPU column holds two runs where they differ. The runs
 shared the machine at a load average of 5 to 8 on 8 cores, which moves the
 CPU time of the band search alone between 21 and 34 s, so ff met the 120 s
-of the ``ripple_cpu`` row in one run and missed it in the other.
+of the former ``ripple_cpu`` row in one run and missed it in the other. The
+rows now hold the benches' transient iterations (``ripple_work`` and
+``power_work``), which do not move with the load, and the CPU time is
+printed.
 
 2.3 Block slopes
 ~~~~~~~~~~~~~~~~
@@ -254,4 +257,5 @@ the table of section 2.2. No run was made
 with extracted parasitics. The rows that gate these figures are
 ``supply_jitter`` (25 ps at every corner), ``power`` (2.4 mW at tt),
 ``power_asleep`` (1.6 mW at tt, stretch) and the project's own
-``ripple_cpu`` and ``power_cpu`` (120 s a corner).
+``ripple_work`` and ``power_work`` (the transient iterations that 120 CPU s
+held in the whole CI run at dba7ea3).

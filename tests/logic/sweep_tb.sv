@@ -344,10 +344,12 @@ module sweep_tb;
       if (lost) step_losses++;
       if (longest > step_longest) step_longest = longest;
     end
+    // Each miss is also its own case, so that a listed miss covers that run alone.
     if (!lock || absolute(error_steps()) > 2.0 || (absolute(step_ps) == 100.0 && lost)) begin
       step_misses++;
-      $display("  step %s %0d MHz K %0.1f %0.0f ps: lock %0d, error %0.2f, loss of lock %0d",
-               corner_name[corner], mhz, k_list[k], step_ps, lock, error_steps(), lost);
+      report(1'b0, $sformatf("sweep_step_%s_%0d_K%0.1f_%0.0f", corner_name[corner], mhz, k_list[k], step_ps),
+             $sformatf("lock %0d, error %0.2f steps, loss of lock %0d, range flag %0d",
+                       lock, error_steps(), lost, out_of_range));
     end
   endtask
 
