@@ -278,7 +278,7 @@ Figure                tt      ss      ff      Limit         Met
 ``fine_span_steps``   2.588   2.705   2.439   2.0 at least  yes
 ``fine_inl_lsb``      0.33    0.38    0.44    0.5 at most   yes
 ``path_offset_ps``    10.36   -7.97   12.66   -5 to 5       no
-``tran_iterations``   67050   63510   71160   82000 at most yes
+``tran_iterations``   67053   63510   71161   82000 at most yes
 ``cpu_s``             199     165     216     (printed)
 ===================== ======= ======= ======= ============= ======
 
