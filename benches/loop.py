@@ -3,6 +3,7 @@
 # loop.py    Closed-loop transistor bench of the segtap DLL
 # ------------------------------------------------------------------
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -235,7 +236,7 @@ def register_presets(setting, held):
 
 # ---------------------------------------------------------------- closed loop
 
-def loop_deck(setting, bias, held, rows, stop):
+def loop_deck(setting, bias, held, rows, stop, frequency=FREQUENCY, extra_probes=()):
     vdd = setting["vdd"]
     (setting["dir"] / "setup.txt").write_text(setup_table(rows))
     outs = " ".join(LOGIC_OUTPUTS)
@@ -247,7 +248,7 @@ def loop_deck(setting, bias, held, rows, stop):
     return f"""segtap closed loop from preset codes
 {includes(setting)}
 vdd vdd 0 {vdd}
-{clock_source(setting['vdd'], FREQUENCY)}
+{clock_source(setting['vdd'], frequency)}
 xdut clk_in dqs_out clk_out clk_logic por_n pd_early band2 band1 band0 mode master_on
 + {' '.join(f'm_code{bit}' for bit in range(8, -1, -1))}
 + {' '.join(f's_code{bit}' for bit in range(8, -1, -1))}
@@ -300,11 +301,11 @@ rheld held 0 1e12
 {register_presets(setting, held)}
 .option reltol=3e-3 abstol=1e-10 vntol=1e-4 klu
 .control
-stop when v(held) > {HOLD_CYCLES * 4e9 / FREQUENCY}
+stop when v(held) > {HOLD_CYCLES * 4e9 / frequency}
 tran 1p {stop} 0 {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt {' '.join(PROBES[1:])}
+wrdata loop.txt {' '.join(PROBES[1:] + list(extra_probes))}
 .endc
 .end
 """
@@ -476,4 +477,9 @@ def main():
 
 
 if __name__ == "__main__":
+    # LOOP_CALIBRATION names a case of the calibration bench (benches/calibration.py), which
+    # runs outside CI through this bench's set-up (make calibration-loop).
+    if os.environ.get("LOOP_CALIBRATION"):
+        from benches import calibration
+        sys.exit(calibration.run(os.environ["LOOP_CALIBRATION"]))
     sys.exit(main())

@@ -761,6 +761,104 @@ module logic_tb;
                      failed, calibration_probes, cycles, k_register(), slave_error_steps()));
   endtask
 
+  // K calibration from a preset without K, two steps below a lock point x
+  // at tap 15, with a bias that makes the first vote after each move read
+  // kick steps short against the move, as the transistor loop's did at
+  // 300 MHz with ss transistors and bcs passives at -40 C (0.2 steps, with
+  // the lock point 0.1 steps above code 13). A lock point within the kick
+  // above a code makes that code read late after each step down into it,
+  // so the master dithers over three codes. The calibration must complete,
+  // with K within a step, and lock.
+  task automatic calibration_kick_run(input real k_ratio, input real x, input real kick, input int seed,
+                                      output bit locked, output bit failed, output real k_error,
+                                      output int cycles, output int low, output int high,
+                                      input real jitter = 0.0);
+    real tau;
+    start("typical", 400.0, 0.5, k_ratio, seed);
+    tau = model.tau_table[3];
+    model.period      = 15.0 * tau + x * tau / k_ratio;
+    model.kick_ps     = kick * tau / k_ratio;
+    model.kick_cycles = 1;
+    model.jitter_ps   = jitter * tau / k_ratio;
+    run_cycles(2);
+    write_register(MCODE, 16'((3 << 9) | (14 << 5) | (int'($floor(x)) - 2)));
+    start_preset(cycles);
+    failed = 1'b0;
+    cycles = 0;
+    while (!lock && cycles < 400) begin
+      @(negedge clk);
+      if (dut.state == STATE_CAL_FAIL) failed = 1'b1;
+      cycles++;
+    end
+    locked  = lock;
+    k_error = k_register() - k_ratio;
+    low     = calibration_low;
+    high    = calibration_high;
+    model.kick_ps     = 0.0;
+    model.kick_cycles = 0;
+    model.jitter_ps   = 0.0;
+  endtask
+
+  task automatic case_calibration_kick(input real k_ratio, input real x, input real kick);
+    bit  locked, failed;
+    real k_error;
+    int  cycles, low, high;
+    calibration_kick_run(k_ratio, x, kick, 233, locked, failed, k_error, cycles, low, high);
+    report(locked && !failed && absolute(k_error) < 1.0,
+           $sformatf("calibration_kick_K%0.1f_x%0.2f", k_ratio, x),
+           $sformatf("lock point %0.2f at tap 15, first vote after a move %0.2f steps short: calibration fine %0d to %0d, CAL_FAIL %0d, lock %0d after %0d cycles, K %0.2f against %0.2f",
+                     x, kick, low, high, failed, locked, cycles, k_register(), k_ratio));
+  endtask
+
+  // The same over twelve lock points a twelfth of a step apart
+  task automatic case_calibration_kick_points(input real k_ratio, input real base, input real kick);
+    bit  locked, failed;
+    real k_error, worst;
+    int  cycles, slowest, missed;
+    int  low, high;
+    worst   = 0.0;
+    slowest = 0;
+    missed  = 0;
+    for (int point = 0; point < 12; point++) begin
+      calibration_kick_run(k_ratio, base + (real'(point) + 0.5) / 12.0, kick, 301 + point,
+                           locked, failed, k_error, cycles, low, high);
+      if (!locked || failed || absolute(k_error) >= 1.0) missed++;
+      if (absolute(k_error) > worst) worst = absolute(k_error);
+      if (cycles > slowest) slowest = cycles;
+    end
+    report(missed == 0, $sformatf("calibration_kick_K%0.1f_points", k_ratio),
+           $sformatf("12 lock points from %0.2f to %0.2f at tap 15, first vote after a move %0.2f steps short: %0d without lock, CAL_FAIL or with K a step off, worst K error %0.2f, slowest lock %0d cycles",
+                     base + 0.5 / 12.0, base + 11.5 / 12.0, kick, missed, worst, slowest));
+  endtask
+
+  // The same with each decision moved by a Gaussian error of jitter steps
+  // rms, as the master path's edge-to-edge jitter (3.2 ps rms, 0.22 steps)
+  // moved it on transistors at that crossing, and the first vote after a
+  // move 0.05 steps short. Lock points on a code and a tenth of a step to
+  // either side, five seeds each.
+  task automatic case_calibration_jitter(input real k_ratio, input real a, input real jitter);
+    bit  locked, failed;
+    real k_error, worst;
+    int  cycles, slowest, missed, runs;
+    int  low, high;
+    worst   = 0.0;
+    slowest = 0;
+    missed  = 0;
+    runs    = 0;
+    for (int point = -1; point <= 1; point++)
+      for (int seed = 0; seed < 5; seed++) begin
+        calibration_kick_run(k_ratio, a + 0.1 * real'(point), 0.05, 401 + 7 * seed + point,
+                             locked, failed, k_error, cycles, low, high, jitter);
+        runs++;
+        if (!locked || failed || absolute(k_error) >= 1.0) missed++;
+        if (absolute(k_error) > worst) worst = absolute(k_error);
+        if (cycles > slowest) slowest = cycles;
+      end
+    report(missed == 0, $sformatf("calibration_jitter_K%0.1f", k_ratio),
+           $sformatf("%0d runs, lock points %0.2f, %0.2f and %0.2f at tap 15, each decision moved by %0.2f steps rms, the first vote after a move 0.05 steps short: %0d without lock, CAL_FAIL or with K a step off, worst K error %0.2f, slowest lock %0d cycles",
+                     runs, a - 0.1, a, a + 0.1, jitter, missed, worst, slowest));
+  endtask
+
   // R9 model K a step away from the reset value
   task automatic case_k_error(input real k_ratio);
     int  cycles;
@@ -1351,6 +1449,12 @@ module logic_tb;
     case_crossing(13.5, 0.3, 1'b1);
     case_crossing(15.3, 0.6, 1'b1);
     case_crossing(15.3, 15.2, 1'b1);
+
+    case_calibration_kick(14.4, 13.1, 0.2);
+    case_calibration_kick_points(14.4, 13.0, 0.2);
+    case_calibration_kick_points(8.5, 6.0, 0.3);
+    case_calibration_jitter(14.4, 13.0, 0.22);
+    case_calibration_jitter(8.5, 6.0, 0.3);
 
     case_k_error(12.5);
     case_k_error(14.5);

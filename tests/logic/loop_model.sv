@@ -44,6 +44,12 @@ module loop_model (
   real kick_ps     = 0.0;
   int  kick_cycles = 0;
 
+  // Each decision sees the master delay moved by a Gaussian error of
+  // jitter_ps rms, the master path's edge-to-edge jitter on transistors.
+  // Set by the testbench; the seed follows power_up's.
+  real jitter_ps = 0.0;
+  int  jitter_seed;
+
   // ---------------------------------------------------------------- line
 
   function automatic real k_of(input logic [2:0] band_index);
@@ -80,6 +86,7 @@ module loop_model (
   int          kick_age;
   real         kick_sign;
   real         kick_now;
+  real         jitter_now;
   logic [15:0] noise;
 
   // Each edge retimes the decision of the cycle that just ended. A stopped
@@ -103,7 +110,8 @@ module loop_model (
     end else if (kick_age < 1000) begin
       kick_age = kick_age + 1;
     end
-    kick_now = (kick_age < kick_cycles) ? kick_sign * kick_ps : 0.0;
+    kick_now   = (kick_age < kick_cycles) ? kick_sign * kick_ps : 0.0;
+    jitter_now = (jitter_ps > 0.0) ? jitter_ps * real'($dist_normal(jitter_seed, 0, 1000)) / 1000.0 : 0.0;
 
     if (!master_on || !running) begin
       decision       <= 1'b0;
@@ -112,7 +120,7 @@ module loop_model (
       decision       <= noise[0];
       decision_stale <= 1'b1;
     end else begin
-      decision       <= sampled_level(master_delay(band, m_code) - kick_now) ^ flip;
+      decision       <= sampled_level(master_delay(band, m_code) - kick_now + jitter_now) ^ flip;
       decision_stale <= 1'b0;
     end
 
@@ -145,6 +153,7 @@ module loop_model (
     kick_age       = 1000;
     kick_sign      = 0.0;
     noise          = 16'(seed) | 16'h0001;
+    jitter_seed    = seed;
   endtask
 
 endmodule

@@ -156,15 +156,45 @@ module sweep_tb;
   real worst_slave    = 0.0;
   real worst_mapping  = 0.0;
 
+  // With kick, the first vote after each move reads kick steps short
+  // against the move (the fine-code step's bias disturbance, logic
+  // datasheet section 1.5), which makes the master dither over three codes
+  // where the lock point lies within the kick of a code. Such a dither
+  // reaches one code further, so a leave of the fine range in calibration
+  // is counted but is no miss.
+  int  kick_runs   = 0;
+  int  kick_misses = 0;
+  int  kick_leaves = 0;
+  int  kick_worst  = 0;
+  real kick_worst_k = 0.0;
+
   task automatic acquire(input int corner, input real ratio, input int mhz, input int duty,
-                         input int k);
+                         input int k, input real kick = 0.0);
     int  cycles;
     real slave, mapping;
-    start(corner, ratio, 1.0e6 / real'(mhz), duty_list[duty], k_list[k], acquire_runs + 5);
+    start(corner, ratio, 1.0e6 / real'(mhz), duty_list[duty], k_list[k], acquire_runs + kick_runs + 5);
+    model.kick_ps     = kick * model.tau_table[expected_band()] / k_list[k];
+    model.kick_cycles = (kick > 0.0) ? 1 : 0;
     wait_lock(2000, cycles);
     repeat (60) @(negedge clk);
+    model.kick_ps     = 0.0;
+    model.kick_cycles = 0;
     slave   = slave_error_steps();
     mapping = mapping_error();
+    if (kick > 0.0) begin
+      kick_runs++;
+      if (leave_seen) kick_leaves++;
+      if (cycles > kick_worst) kick_worst = cycles;
+      if (absolute(k_error()) > kick_worst_k) kick_worst_k = absolute(k_error());
+      if (!lock || flag_seen || band_moved || int'(band) != expected_band() || absolute(error_steps()) > 2.0 ||
+          absolute(k_error()) >= 1.0 || absolute(slave) > 1.0) begin
+        kick_misses++;
+        $display("  acquire with kick %0.2f %s ratio %0.2f %0d MHz K %0.1f: lock %0d after %0d cycles, flag %0d, band %0d of %0d (moved %0d), error %0.2f, K error %0.2f, slave %0.2f",
+                 kick, corner_name[corner], ratio, mhz, k_list[k], lock, cycles, flag_seen, band,
+                 expected_band(), band_moved, error_steps(), k_error(), slave);
+      end
+      return;
+    end
     acquire_runs++;
     if (cycles > worst_lock) worst_lock = cycles;
     if (real'(cycles) * 4.0 / real'(mhz) > worst_lock_us) worst_lock_us = real'(cycles) * 4.0 / real'(mhz);
@@ -606,6 +636,16 @@ module sweep_tb;
                      acquire_runs, acquire_misses, worst_lock, worst_lock_us, worst_lock_300,
                      real'(worst_lock_300) * 4.0 / 300.0, worst_k, worst_slave, worst_mapping));
 
+    // acquisition with the first vote after a move 0.3 steps short, 50% duty
+    for (int corner = 0; corner < 3; corner++)
+      foreach (ratio_list[ratio])
+        for (int mhz = 300; mhz <= 533; mhz += 3)
+          for (int k = 0; k < $size(k_list); k++)
+            acquire(corner, ratio_list[ratio], mhz, 1, k, 0.3);
+    report(kick_misses == 0, "sweep_acquire_kick",
+           $sformatf("%0d runs with the first vote after a move 0.3 steps short, %0d misses, %0d with a leave in calibration, worst lock %0d cycles, worst K error %0.2f",
+                     kick_runs, kick_misses, kick_leaves, kick_worst, kick_worst_k));
+
     // clocks above the range
     foreach (ratio_list[ratio])
       for (int step = 0; step <= 450; step++) begin
@@ -666,8 +706,10 @@ module sweep_tb;
                      harmonic_runs, harmonic_misses, harmonic_false, harmonic_relocks, harmonic_flags,
                      harmonic_slave_moves, probe_votes));
 
-    // slave error over crossing positions
+    // slave error over crossing positions, with the windows of these runs alone
     foreach (slave_worst_tap[t]) slave_worst_tap[t] = 0.0;
+    slave_windows    = 0;
+    slave_unbalanced = 0;
     foreach (slave_k_list[k])
       for (int tap = 10; tap <= 16; tap++)
         for (real x = 0.0625; x < slave_k_list[k]; x += 0.125)

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# calibration.py    K calibration of the closed transistor loop at a crossing
+# ------------------------------------------------------------------
+
+"""The closed loop on transistors from a preset without K, so that it enters CAL_FIRST at
+once, as after the fine search from reset, at a crossing of the corner's transistors with
+other passives, temperature and supply. It runs outside CI (tens of CPU minutes a case) as
+`make calibration-loop CASE=NAME`, through the loop bench with LOOP_CALIBRATION=NAME, and
+prints the loop's state, fine code and detector vote at each logic edge and the fb error of
+each fb edge, then its figures.
+"""
+
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import crossing, loop, measure, registers  # noqa: E402
+from benches.spicebench import BenchError, bias_operating_point, environment, run_ngspice, tran_iterations  # noqa: E402
+
+# ---------------------------------------------------------------- cases
+
+# Each case: the corner it runs on, its crossing (crossing bench), clock and preset. The
+# preset of cold_300 and cold_301 is the code that the fine search left at that crossing:
+# tap 15, two steps below the lock point.
+CASES = {
+    "cold_300": {"corner": "ss", "crossing": "cold", "frequency": 300e6, "band": 4, "coarse": 15, "fine": 11},
+    "cold_301": {"corner": "ss", "crossing": "cold", "frequency": 301e6, "band": 4, "coarse": 15, "fine": 11},
+}
+
+BUDGET_CYCLES = 48      # logic cycles from the hand-over, ample for both windows and lock
+READ_PERIOD   = 8e-9    # read address after the set-up: STATUS, then SLAVE for the last
+SLAVE_READ    = 2e-9    # part of each period
+OUTPUT_DELAY  = loop.COSIM_DELAY + loop.LOGIC_DELAY + 100e-12   # input change to a read output
+STATE_NAMES   = {0: "IDLE", 1: "FILL", 2: "BAND_SEARCH", 3: "COARSE", 4: "FINE", 5: "CAL_FIRST",
+                 6: "CAL_SECOND", 7: "LOCK_DETECT", 8: "LOCKED", 9: "HOLD", 10: "NO_RANGE",
+                 11: "CAL_FAIL", 12: "FORCED", 13: "CAL_PROBE", 14: "HARMONIC"}
+CALIBRATED    = {7, 8}  # states after a K update from the two windows
+
+
+# ---------------------------------------------------------------- set-up
+
+def preset_writes(case):
+    """MCODE, force to it without K, then preset-and-track without K, which starts CAL_FIRST.
+    Forcing first moves the band, so the preset adds no bias wait."""
+    word = registers.mcode(case["band"], case["coarse"], case["fine"])
+    return [(registers.ADDRESS["mcode"], word),
+            (registers.ADDRESS["override"], registers.OVERRIDE_FORCE),
+            (registers.ADDRESS["override"], registers.OVERRIDE_PRESET)]
+
+
+def address_at(time, end):
+    """Read address at a time after the set-up's end."""
+    phase = (time - end) % READ_PERIOD
+    return registers.ADDRESS["slave"] if phase >= READ_PERIOD - SLAVE_READ else registers.ADDRESS["status"]
+
+
+def read_rows(rows, end, stop):
+    """The set-up rows with the read address switched between STATUS and SLAVE after done."""
+    done = rows[-1][1]
+    extra = []
+    for start in end + READ_PERIOD * np.arange(int(np.ceil((stop - end) / READ_PERIOD - 1e-9))):
+        for time, address in ((start, registers.ADDRESS["status"]),
+                              (start + READ_PERIOD - SLAVE_READ, registers.ADDRESS["slave"])):
+            if time > rows[-1][0]:
+                extra.append((float(time), done[:4] + [address >> bit & 1 for bit in (2, 1, 0)] + done[7:]))
+    return rows + extra
+
+
+def readable(time, end, address):
+    """Whether a read output at time shows the given address, held since before the output delay."""
+    return all(address_at(instant, end) == address
+               for instant in (time - OUTPUT_DELAY - 0.3e-9, time - OUTPUT_DELAY, time - 0.1e-9))
+
+
+def shunted(deck):
+    """The loop deck with 1 Tohm from each node to ground. At the cold crossing its operating
+    point stops on the bias npn without it; the shunts give the capacitors behind the open
+    fine switches a DC path, as in the line bench's decks."""
+    options = ".option reltol=3e-3 abstol=1e-10 vntol=1e-4 klu"
+    if deck.count(options + "\n") != 1:
+        raise BenchError("the loop deck has no single option line to add the shunts to")
+    return deck.replace(options + "\n", options + " rshunt=1e12\n")
+
+
+# ---------------------------------------------------------------- records
+
+EXTRA_PROBES = ["v(clk_logic)", "v(pd_early)"] + [f"v(m_code{bit})" for bit in range(8, -1, -1)]
+
+
+def logic_cycles(wave, vdd, end, handover):
+    """State, early_q, lock and the logic's m_code after each clk_logic rising edge from the
+    hand-over, read in STATUS; and K from the last SLAVE read."""
+    half, time = vdd / 2, wave["time"]
+    edges = measure.crossings(time, wave["v(clk_logic)"], half, "rise")
+    edges = edges[edges >= handover - 1e-9]
+    rdata = [wave[f"v(rdata{bit})"] for bit in range(15, -1, -1)]
+    codes = [wave[f"v(m_code{bit})"] for bit in range(8, -1, -1)]
+    cycles = []
+    for edge, after in zip(edges[:-1], edges[1:]):
+        instants = [t for t in np.arange(edge + OUTPUT_DELAY + 0.2e-9, after + 0.3e-9, 0.25e-9)
+                    if readable(t, end, registers.ADDRESS["status"])]
+        if not instants:
+            raise BenchError(f"no STATUS read in the logic cycle at {edge * 1e9:.1f} ns")
+        word = int(measure.decode([bit[np.searchsorted(time, instants[0])][None] for bit in rdata], vdd)[0])
+        code = int(measure.decode([bit[np.searchsorted(time, edge + OUTPUT_DELAY + 0.2e-9)][None]
+                                   for bit in codes], vdd)[0])
+        early_in = float(measure.sample(time, wave["v(pd_early)"], [edge])[0]) > half
+        cycles.append({"edge": edge, "state": word >> 4 & 15, "early_q": word >> 3 & 1, "lock": word & 1,
+                       "tap": (code >> 5) + 1, "fine": code & 31, "pd_early": int(early_in)})
+    slave = [t for t in time[time > end] if readable(t, end, registers.ADDRESS["slave"])]
+    if not slave:
+        raise BenchError("no SLAVE read after the set-up")
+    word = int(measure.decode([bit[np.searchsorted(time, slave[-1])][None] for bit in rdata], vdd)[0])
+    return cycles, registers.k_from_slave(word)
+
+
+def fb_edges(wave, vdd, handover):
+    """fb error against the nearest ref edge, for each fb rising edge after the hand-over, with
+    the master register's code half a period before the edge."""
+    half, time = vdd / 2, wave["time"]
+    ref = measure.crossings(time, wave["v(xdut.ref)"], half, "rise")
+    fb = measure.crossings(time, wave["v(xdut.fb)"], half, "rise")
+    period = measure.period(ref)
+    fb = fb[fb > handover + period]
+    register = measure.decode([wave[f"v(xdut.m{name})"] for name in loop.CODE_BITS], vdd)
+    held = measure.sample(time, register, fb - period / 2)
+    return [{"edge": float(edge), "error": float(error), "tap": int(code >> 5) + 1, "fine": int(code & 31)}
+            for edge, error, code in zip(fb, measure.nearest(ref, fb), held)]
+
+
+def record_lines(name, case, cycles, edges):
+    lines = [f"# calibration case {name}: {case['corner']} transistors at the {case['crossing']} crossing, "
+             f"{case['frequency'] / 1e6:g} MHz, preset band {case['band']} tap {case['coarse']} "
+             f"fine {case['fine']} without K",
+             "# logic edges: time (ns), state, tap, fine, pd_early at the edge, early_q, lock"]
+    lines += [f"cycle {c['edge'] * 1e9:9.2f} {STATE_NAMES.get(c['state'], c['state']):<12} {c['tap']:2d} "
+              f"{c['fine']:2d} {c['pd_early']} {c['early_q']} {c['lock']}" for c in cycles]
+    lines.append("# fb edges: time (ns), fb - ref (ps), register tap and fine half a period before")
+    lines += [f"fb {e['edge'] * 1e9:9.3f} {e['error'] * 1e12:7.2f} {e['tap']:2d} {e['fine']:2d}" for e in edges]
+    return lines
+
+
+def case_figures(cycles, handover, k_logic):
+    states = [c["state"] for c in cycles]
+    figures = {"calibrated": int(any(state in CALIBRATED for state in states)),
+               "cal_fail": int(11 in states),
+               "locked": int(bool(cycles) and cycles[-1]["lock"] == 1 and cycles[-1]["state"] == 8),
+               "k_logic": k_logic}
+    locked = [c["edge"] for c in cycles if c["lock"]]
+    if locked:
+        figures["lock_ns"] = (locked[0] - handover) * 1e9
+    first = [c for c in cycles if c["state"] == 5]
+    if first:
+        figures["cal_first_fines"] = len({c["fine"] for c in first})
+        figures["cal_first_cycles"] = len(first)
+    figures["runs_of_two"] = runs_of_two(cycles)
+    return figures
+
+
+def runs_of_two(cycles):
+    """Fine-code moves in calibration that follow a move in the same direction after the first
+    reversal of that window's state: the far codes of a three-code dither."""
+    count, last, reversed_once = 0, None, False
+    for before, after in zip(cycles, cycles[1:]):
+        if after["state"] != before["state"] or after["tap"] != before["tap"]:
+            last, reversed_once = None, False
+            continue
+        if after["state"] not in (5, 6) or after["fine"] == before["fine"]:
+            continue
+        direction = 1 if after["fine"] > before["fine"] else -1
+        if last is not None and direction != last:
+            reversed_once = True
+        elif last is not None and reversed_once:
+            count += 1
+        last = direction
+    return count
+
+
+# ---------------------------------------------------------------- run
+
+def run(name):
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    if name not in CASES:
+        print(f"calibration: no case {name} (cases: {', '.join(CASES)})", file=sys.stderr)
+        return 1
+    case = CASES[name]
+    try:
+        setting = environment("loop", [loop.COSIM])
+        corner = crossing.transistor_corner(Path(setting["header"]).read_text())
+        if corner != case["corner"]:
+            raise BenchError(f"case {name} runs on the {case['corner']} corner, not {corner}")
+        setting = crossing.crossing_setting(setting, case["crossing"])
+        frequency = case["frequency"]
+        state = crossing.band_state(setting, case["band"], {"gmin": False})
+        writes = preset_writes(case)
+        held, rows, end = loop.run_setup(setting, writes)
+        expected = registers.mcode(case["band"], case["coarse"], case["fine"])
+        found = loop.word(held, "band", 3) << 9 | loop.word(held, "m_code", 9)
+        if found != expected:
+            raise BenchError(f"the set-up leaves the master at {found:#05x}, not the preset {expected:#05x}")
+        stop = end + (BUDGET_CYCLES + 1) * 4 / frequency
+        rows = read_rows(rows, end, stop)
+        bias = bias_operating_point(setting, case["band"])
+        deck = shunted(loop.loop_deck(setting, bias, held, rows, stop, frequency, EXTRA_PROBES))
+        run_ngspice(setting["dir"], "calibration.sp", deck)
+        wave = measure.read_wrdata(setting["dir"] / "loop.txt", loop.PROBES + EXTRA_PROBES)
+        vdd = setting["vdd"]
+        handover = measure.held_from(wave["time"], wave["v(armed)"], vdd / 2)
+        if handover is None:
+            raise BenchError("clk_logic never took over from the set-up clock")
+        cycles, k_logic = logic_cycles(wave, vdd, end, handover)
+        edges = fb_edges(wave, vdd, handover)
+    except (BenchError, measure.MeasureError, ValueError) as error:
+        print(f"calibration: {error}", file=sys.stderr)
+        return 1
+    figures = case_figures(cycles, handover, k_logic)
+    figures["k_measured"] = state["tau"] / state["step"][0]
+    figures["delta_ps"] = state["step"][0] * 1e12
+    figures["handover_ns"] = handover * 1e9
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = (own.ru_utime + own.ru_stime - started.ru_utime - started.ru_stime
+                        + children.ru_utime + children.ru_stime)
+    figures["tran_iterations"] = tran_iterations()
+    lines = record_lines(name, case, cycles, edges) + [measure.figure_line(key, value)
+                                                       for key, value in figures.items()]
+    (setting["dir"] / "calibration_record.txt").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run(os.environ.get("LOOP_CALIBRATION", "")))

@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------
+# test_calibration.py    Known-answer tests of the calibration bench's parts
+# ------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from benches import calibration, loop, registers
+from benches.spicebench import BenchError
+
+STATUS = registers.ADDRESS["status"]
+SLAVE = registers.ADDRESS["slave"]
+
+
+def test_preset_writes_carry_no_k():
+    writes = calibration.preset_writes(calibration.CASES["cold_300"])
+    assert writes[0] == (registers.ADDRESS["mcode"], registers.mcode(4, 15, 11))
+    assert [word for _, word in writes[1:]] == [registers.OVERRIDE_FORCE, registers.OVERRIDE_PRESET]
+    assert not any(word & registers.OVERRIDE_CARRY_K for _, word in writes[1:])
+
+
+def test_read_address_schedule():
+    end = 100e-9
+    assert calibration.address_at(end, end) == STATUS
+    assert calibration.address_at(end + calibration.READ_PERIOD - calibration.SLAVE_READ / 2, end) == SLAVE
+    assert calibration.address_at(end + calibration.READ_PERIOD + 1e-9, end) == STATUS
+
+
+def test_read_rows_keep_done_and_switch_the_address():
+    rows, end = loop.setup_rows([(registers.ADDRESS["mcode"], 1), (registers.ADDRESS["override"], 2)])
+    stop = end + 3 * calibration.READ_PERIOD
+    extended = calibration.read_rows(rows, end, stop)
+    times = [time for time, _ in extended]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    added = extended[len(rows):]
+    assert len(added) == 5        # the first STATUS row falls on done's own time
+    for time, bits in added:
+        assert bits[:4] == [1, 0, 1, 0] and bits[7:] == [0] * 16
+        address = bits[4] << 2 | bits[5] << 1 | bits[6]
+        assert address == calibration.address_at(time + 1e-12, end)
+
+
+def test_readable_needs_the_address_held_through_the_output_delay():
+    end = 0.0
+    switch = calibration.READ_PERIOD - calibration.SLAVE_READ
+    assert calibration.readable(switch - 0.2e-9, end, STATUS)
+    assert not calibration.readable(switch + 0.2e-9, end, STATUS)
+    assert not calibration.readable(switch + 0.2e-9, end, SLAVE)
+    assert calibration.readable(switch + calibration.OUTPUT_DELAY + 0.5e-9, end, SLAVE)
+
+
+def cycle(edge, state, fine, lock=0):
+    return {"edge": edge, "state": state, "early_q": 0, "lock": lock, "tap": 15, "fine": fine, "pd_early": 0}
+
+
+def test_figures_of_a_calibration_that_never_completes():
+    cycles = [cycle(index * 13e-9, 5, fine) for index, fine in enumerate([11, 12, 13, 14, 13, 12, 13, 14])]
+    figures = calibration.case_figures(cycles, 0.0, 13.5)
+    assert figures == {"calibrated": 0, "cal_fail": 0, "locked": 0, "k_logic": 13.5, "cal_first_fines": 4,
+                       "cal_first_cycles": 8, "runs_of_two": 2}
+
+
+def test_runs_of_two_count_only_after_a_reversal_in_one_state():
+    walk = [cycle(0, 5, fine) for fine in (8, 9, 10, 11, 10, 11)]
+    assert calibration.runs_of_two(walk) == 0
+    second = [cycle(0, 6, fine) for fine in (27, 26, 27, 28)]
+    assert calibration.runs_of_two(walk + second) == 1
+
+
+def test_figures_of_a_lock():
+    cycles = [cycle(0.0, 5, 12), cycle(13e-9, 6, 27), cycle(26e-9, 7, 27), cycle(39e-9, 8, 27, 1),
+              cycle(52e-9, 8, 28, 1)]
+    figures = calibration.case_figures(cycles, 0.0, 14.5)
+    assert figures["calibrated"] == 1 and figures["locked"] == 1
+    assert figures["lock_ns"] == pytest.approx(39.0)
+
+
+def test_shunted_adds_the_shunts_once():
+    deck = "x\n.option reltol=3e-3 abstol=1e-10 vntol=1e-4 klu\n.control\n"
+    assert ".option reltol=3e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12\n" in calibration.shunted(deck)
+    with pytest.raises(BenchError):
+        calibration.shunted("x\n.control\n")
+
+
+def test_unknown_case_fails(capsys):
+    assert calibration.run("no_such_case") == 1
+    assert "no case no_such_case" in capsys.readouterr().err
+
+
+def test_record_names_each_cycle_and_edge():
+    case = calibration.CASES["cold_300"]
+    lines = calibration.record_lines("cold_300", case, [cycle(33.67e-9, 5, 11)],
+                                     [{"edge": 31.4e-9, "error": -30.4e-12, "tap": 15, "fine": 11}])
+    assert any(line.startswith("cycle     33.67 CAL_FIRST") for line in lines)
+    assert any(line.startswith("fb    31.400  -30.40 15 11") for line in lines)
+    assert np.isfinite(float(lines[-1].split()[2]))
