@@ -461,10 +461,20 @@ module segtap_logic #(
   assign calibrating = state == CAL_FIRST || state == CAL_SECOND;
   assign k_update    = window_done && state == CAL_SECOND && k_valid;
 
-  // A window holds eight updates from a reversal and only ever sees two
-  // adjacent codes. The code before a reversal was held for the two
-  // updates behind it, so those count as the first two.
-  assign window_done = calibrating && at_update && settled && count == 3'd7 && !same_direction;
+  // A window holds eight updates from a reversal. The code before a
+  // reversal was held for the two updates behind it, so those count as the
+  // first two. The dither holds the two codes around the lock point, or
+  // three (a-1, a, a+1, a) where the lock point lies closer to a code than
+  // the error of the first vote after a move, so two moves in one
+  // direction belong to it and a third drops the window.
+  // A step past 0 or 31 inside an open window is the far code of such a
+  // dither where the lock point lies within a step of the end: the code is
+  // held at the end and the window goes on.
+  logic window_run, window_clamp;
+
+  assign window_run   = same_direction && run >= 6'd2;
+  assign window_clamp = settled && !window_run;
+  assign window_done  = calibrating && at_update && settled && count == 3'd7 && !window_run;
   assign sum_final   = code_sum + {3'd0, fine};
 
   // The second window sits one tap away, at the same delay, and the lower
@@ -750,9 +760,9 @@ module segtap_logic #(
             if (moved && !leave_top && !leave_bottom)
               fine <= step_up ? fine + 5'd1 : fine - 5'd1;
 
-            // Open the window at a reversal and drop it on a run, so that it
-            // never averages codes taken before the loop converged.
-            if (at_update && (!settled || same_direction)) begin
+            // Open the window at a reversal and drop it on a run of three, so
+            // that it never averages codes taken before the loop converged.
+            if (at_update && (!settled || window_run)) begin
               settled  <= reversal;
               code_sum <= {2'b00, fine, 1'b0};
               count    <= 3'd2;
@@ -761,7 +771,7 @@ module segtap_logic #(
               count    <= count + 3'd1;
             end
 
-            if (leave_top || leave_bottom) begin
+            if ((leave_top || leave_bottom) && !window_clamp) begin
               // Step over by K and start again, since the lock point sits at
               // the end of this tap's fine range.
               if (state == CAL_FIRST && restarts != CAL_RESTARTS &&

@@ -53,7 +53,9 @@ cycle and the first valid sample arrives at edge n+3. A sample counts as a
 vote only when the code did not change at the previous edge and the master
 ran through the two cycles behind it. At the shortest interval the master
 therefore moves at most every second cycle, and in lock its code
-alternates between the two codes on either side of the lock point.
+alternates between the two codes on either side of the lock point, or
+dithers over three where the lock point lies closer to a code than the
+error of the first vote after a move (section 1.5).
 
 The wait after a band step follows from the parameter ``BAND_STEP_PS``, the
 time that the bias takes to settle a band step to 1% at the slowest corner.
@@ -166,9 +168,14 @@ tap C. The lock point then lies in the range 0 to K of the fine code at tap C.
 The loop tracks at tap C from the fine result, and the codes of eight
 updates are summed in a window. A window opens at a reversal, where the two
 updates before it count as the first two because that code was held
-through them. A second move in one direction drops the window, which then
-waits for the next reversal, so a window only ever holds the two codes
-around the lock point and never averages codes taken before the loop
+through them. The master dithers over the two codes around the lock point,
+or over three (a-1, a, a+1, a) where the lock point lies closer to code a
+than the error of the first vote after a move into it. That vote is cast
+on the first fb edge that carries the new code, while the fine-code step
+still disturbs the bias (line datasheet, section 5.4), and the detector's
+offset adds to it. Two moves in one direction therefore belong to the
+dither, and a third drops the window, which then waits for the next
+reversal, so a window never averages codes taken before the loop
 converged.
 
 The second window tracks the same delay one tap away. The lower code a of
@@ -181,29 +188,37 @@ point. K in quarter steps is half the difference of the two window sums.
 
 After the search the lock point x at tap C lies below K. The first window
 holds the codes ``floor(x)`` and ``floor(x)+1`` at tap C and the second the
-two codes around ``x+K`` at tap C-1, so neither reaches past 0 or 31 for any
-K up to 15.5.
+two codes around ``x+K`` at tap C-1, so with a two-code dither neither
+reaches past 0 or 31 for any K up to 15.5. A three-code dither reaches one
+code further, and where that code lies beyond 0 or 31 the step is held at
+the end, as below.
 A margin of two codes from the ends cannot be kept for every lock point at
 that K. The two windows span K codes and the lock point can sit anywhere in
 0 to K, so with a span of exactly two coarse steps the codes reach 0 for F
 of 0 and 31 for F of 15.
 
-A fine code that leaves 0 to 31 in the first window, which only a preset
-far from lock or a wrong detector decision can cause, steps over by K and
-starts that window again. In the second window the lock point lies inside
-the range, so a step past an end can only be a wrong decision. The code is
-then held at the end and the window waits for the next reversal. Both
-windows together allow two such events. The calibration fails, and the
-loop enters CAL_FAIL, on a third, or when K falls outside 8 to 16. A K of
-16 is kept as 15.75, the most that SLAVE holds. K resets to 13.5.
+A step past 0 or 31 inside an open window, by a reversal or by the second
+move of a three-code dither, is that dither's far code where the lock point
+lies within a step of the end. The code is held at the end and the window
+goes on, which moves its mean by half a step at most. A step past an end
+with no window open can only come from a preset far from lock or a wrong
+detector decision. In the first window the code then steps over by K and
+that window starts again. In the second window the lock point lies inside
+the range, so the code is held at the end and the window waits for the
+next reversal. Both windows together allow two such events. The
+calibration fails, and the loop enters CAL_FAIL, on a third, or when K
+falls outside 8 to 16. A K of 16 is kept as 15.75, the most that SLAVE
+holds. K resets to 13.5.
 
-At the shortest interval the dither repeats every four updates, two at
-each code, so a window of eight updates holds two whole periods and its
-sum is ``8a + 4``. Note that a detector without noise resolves each lock
-point only to ``floor(x)``, so the measured K is the integer below or above
-tau/delta, and its error stays below one step (0.98 at most in the sweep).
-Its budget must be one step, not half a step. Its effect on the strobe is
-``(K_measured - K)(C/4 - C_s)`` steps (section 1.8).
+At the shortest interval a two-code dither repeats every four updates, two
+at each code, so a window of eight updates holds two whole periods and its
+sum is ``8a + 4``. A three-code dither repeats every eight updates, and a
+window holds one whole period with the sum ``8a``. Note that a detector
+without noise resolves each lock point only to ``floor(x)``, so the
+measured K is the integer below or above tau/delta, and its error stays
+below one step (0.98 at most in the sweep). Its budget must be one step,
+not half a step. Its effect on the strobe is ``(K_measured - K)(C/4 -
+C_s)`` steps (section 1.8).
 
 1.6 Tracking and loss of lock
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -464,8 +479,10 @@ last one has settled keeps what is left of that one's settling. The model
 takes the band step and the mode change from the logic's parameters but not
 the logic's own waits, and it marks each such
 sample, and the bench counts every one that the logic uses. The bench can
-also invert single detector decisions and hold the detector output high or
-low. Most cases use geometric band tables in steps of 1.2, where band 0 is
+also invert single detector decisions, hold the detector output high or
+low, and make the first votes after a move read short against the move by
+a set fraction of a step, as the bias disturbance of a fine-code step does
+on transistors. Most cases use geometric band tables in steps of 1.2, where band 0 is
 141 ps on the slow table, band 7 is 229 ps on the fast table, and the
 typical table starts at 95 ps. The cases named ``table_`` use the band
 table of section 5.2 with each band's own K. The sweep
@@ -499,7 +516,7 @@ lines.
 5.3 Results
 ~~~~~~~~~~~
 
-The results of ``make logic-bench`` (2026-12-22, 121 cases) are listed in
+The results of ``make logic-bench`` (2026-12-22, 124 cases) are listed in
 the following table.
 
 ========================= ====== ==============================================================
@@ -556,6 +573,12 @@ S4_cross glitch (3)       PASS   one wrong decision past an end: at fine 0 in th
 R9_k_error (2)            PASS   model K 12.5 and 14.5 measured as 13 and 14, slave error -0.09
                                  and -0.71 steps
 K_resolution (2)          PASS   worst K error 0.50 (K 13.5) and 0.80 (K 13.2) over 12 lock points
+calibration_kick (3)      PASS   preset without K two steps below the lock point at tap 15, the
+                                 first vote after a move 0.2 steps short (K 14.4) or 0.3 (K
+                                 8.5): lock point 13.10 as on transistors at the cold crossing,
+                                 and 12 lock points over a step at each K, master over three
+                                 codes where the lock point lies within the kick of a code; lock
+                                 32 to 52 cycles after the write, no CAL_FAIL, worst K error 0.50
 R4_sleep (2)              PASS   k = 4 and 15, 32 intervals, net change 0 and 1 steps, no loss of
                                  lock, master awake 30.9% and 0.03% of cycles
 calibration_fail (2)      PASS   fine span of 0.89 and 4.43 coarse steps, no lock in 2000
@@ -627,6 +650,10 @@ sweep_acquire         PASS   7488 runs from reset, 3 corners with band steps of 
                              15.5. No range flag, no band change after lock, no leave in
                              calibration. Worst lock 193 cycles (2.55 us), worst K error
                              0.70, worst slave error 0.84 steps, of which the mapping 0.56
+sweep_acquire_kick    PASS   3744 runs from reset as sweep_acquire at 50% duty, the first vote
+                             after a move 0.3 steps short: no miss, 61 with a step past an
+                             end of the fine range in calibration, worst lock 203 cycles,
+                             worst K error 0.50
 sweep_fast_clock      PASS   1804 runs with D16/T of 1.5 to 6 on band 0 of the slow table,
                              band steps of 1.2 and 1.25, duty 45 and 55%. 1792 flagged within
                              30 cycles, 12 locked at D = T (D16/T up to 1.55 at 45%)
@@ -649,8 +676,8 @@ sweep_harmonic        PASS   432 runs, 3 corners, 300 to 533 MHz, duty 45 and 55
                              from probe codes
 sweep_slave_error     PASS   6293 presets without K at taps 10 to 16, K 13.7 to 14.4, lock
                              points an eighth of a step apart: worst slave error 0.94 steps
-                             (limit 1.25), worst K error 0.90, worst mapping error 0.38, every
-                             window two whole dither periods
+                             (limit 1.25), worst K error 0.90, worst mapping error 0.38, each
+                             of the 12586 windows of these runs two whole dither periods
 sweep_slave_drift     PASS   1464 presets without K, K 13.01 to 14.99 within 0.05 of whole
                              steps, the clock then drifting over two coarse steps: worst
                              slave error 1.23 steps at tap 15, 0.98 at tap 14 (limit 1.25),
