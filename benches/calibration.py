@@ -28,11 +28,16 @@ from benches.spicebench import BenchError, bias_operating_point, environment, ru
 
 # Each case: the corner it runs on, its crossing (crossing bench), clock and preset. The
 # preset of cold_300 and cold_301 is the code that the fine search left at that crossing:
-# tap 15, two steps below the lock point.
+# tap 15, two steps below the lock point. The other cases take theirs from the band decks
+# of the crossing (search_preset).
 CASES = {
     "cold_300": {"corner": "ss", "crossing": "cold", "frequency": 300e6, "band": 4, "coarse": 15, "fine": 11},
     "cold_301": {"corner": "ss", "crossing": "cold", "frequency": 301e6, "band": 4, "coarse": 15, "fine": 11},
+    "cold_533": {"corner": "ss", "crossing": "cold", "frequency": 533e6},
+    "hot_300":  {"corner": "ff", "crossing": "hot", "frequency": 300e6},
+    "hot_533":  {"corner": "ff", "crossing": "hot", "frequency": 533e6},
 }
+PRESET_BELOW = 2        # preset fine steps below the lock point, as the fine search leaves it
 
 BUDGET_CYCLES = 48      # logic cycles from the hand-over, ample for both windows and lock
 READ_PERIOD   = 8e-9    # read address after the set-up: STATUS, then SLAVE for the last
@@ -45,6 +50,30 @@ CALIBRATED    = {7, 8}  # states after a K update from the two windows
 
 
 # ---------------------------------------------------------------- set-up
+
+def search_preset(setting, frequency, solver):
+    """Band, tap and fine code as the search would leave them, from the band decks of the
+    crossing: the first band whose tap 16 lies beyond one period, the last tap of 9 to 16
+    that is early at fine 0, and PRESET_BELOW steps below the lock point there. Returns the
+    preset and the band's state."""
+    period = 1 / frequency
+    low, high, states = 0, 7, {}
+    while low < high:
+        middle = (low + high) // 2
+        states[middle] = crossing.band_state(setting, middle, solver)
+        if states[middle]["rise"][15] > period:
+            high = middle
+        else:
+            low = middle + 1
+    state = states[low] if low in states else crossing.band_state(setting, low, solver)
+    paths, delta = state["rise"], state["step"][0]
+    early = [tap for tap in range(9, 17) if paths[tap - 1] <= period]
+    if paths[15] <= period or not early:
+        raise BenchError(f"no band and tap of 9 to 16 bracket {period * 1e12:.0f} ps")
+    coarse = max(early)
+    lock = (period - paths[coarse - 1]) / delta
+    return {"band": low, "coarse": coarse, "fine": min(max(int(np.floor(lock)) - PRESET_BELOW, 0), 31)}, state
+
 
 def preset_writes(case):
     """MCODE, force to it without K, then preset-and-track without K, which starts CAL_FIRST.
@@ -198,7 +227,11 @@ def run(name):
             raise BenchError(f"case {name} runs on the {case['corner']} corner, not {corner}")
         setting = crossing.crossing_setting(setting, case["crossing"])
         frequency = case["frequency"]
-        state = crossing.band_state(setting, case["band"], {"gmin": False})
+        if "band" in case:
+            state = crossing.band_state(setting, case["band"], {"gmin": False})
+        else:
+            preset, state = search_preset(setting, frequency, {"gmin": False})
+            case = {**case, **preset}
         writes = preset_writes(case)
         held, rows, end = loop.run_setup(setting, writes)
         expected = registers.mcode(case["band"], case["coarse"], case["fine"])

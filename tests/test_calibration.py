@@ -94,3 +94,22 @@ def test_record_names_each_cycle_and_edge():
     assert any(line.startswith("cycle     33.67 CAL_FIRST") for line in lines)
     assert any(line.startswith("fb    31.400  -30.40 15 11") for line in lines)
     assert np.isfinite(float(lines[-1].split()[2]))
+
+
+def test_search_preset_takes_the_first_band_past_a_period(monkeypatch):
+    taus = [150e-12 * 1.2 ** band for band in range(8)]
+    asked = []
+
+    def band_state(setting, band, solver):
+        asked.append(band)
+        paths = np.arange(1, 17) * taus[band] + 20e-12
+        return {"rise": paths, "step": (taus[band] / 13.0, taus[band] / 13.0), "tau": taus[band]}
+
+    monkeypatch.setattr(calibration.crossing, "band_state", band_state)
+    preset, state = calibration.search_preset({}, 300e6, {"gmin": False})
+    period = 1 / 300e6
+    band = next(band for band in range(8) if 16 * taus[band] + 20e-12 > period)
+    coarse = max(tap for tap in range(9, 17) if tap * taus[band] + 20e-12 <= period)
+    lock = (period - coarse * taus[band] - 20e-12) / (taus[band] / 13.0)
+    assert preset == {"band": band, "coarse": coarse, "fine": int(np.floor(lock)) - 2}
+    assert len(set(asked)) <= 4
