@@ -40,9 +40,10 @@ CASES = {
 PRESET_BELOW = 2        # preset fine steps below the lock point, as the fine search leaves it
 
 BUDGET_CYCLES = 48      # logic cycles from the hand-over, ample for both windows and lock
-READ_PERIOD   = 8e-9    # read address after the set-up: STATUS, then SLAVE for the last
-SLAVE_READ    = 2e-9    # part of each period
+READ_LATE     = 1e-9    # read address bit 0 follows clk_logic this late after the hand-over
 OUTPUT_DELAY  = loop.COSIM_DELAY + loop.LOGIC_DELAY + 100e-12   # input change to a read output
+STATUS_READ   = READ_LATE + OUTPUT_DELAY + 1e-9                 # after a rising clk_logic edge
+SLAVE_READ    = 0.2e-9                                          # before the next one
 STATE_NAMES   = {0: "IDLE", 1: "FILL", 2: "BAND_SEARCH", 3: "COARSE", 4: "FINE", 5: "CAL_FIRST",
                  6: "CAL_SECOND", 7: "LOCK_DETECT", 8: "LOCKED", 9: "HOLD", 10: "NO_RANGE",
                  11: "CAL_FAIL", 12: "FORCED", 13: "CAL_PROBE", 14: "HARMONIC"}
@@ -84,30 +85,6 @@ def preset_writes(case):
             (registers.ADDRESS["override"], registers.OVERRIDE_PRESET)]
 
 
-def address_at(time, end):
-    """Read address at a time after the set-up's end."""
-    phase = (time - end) % READ_PERIOD
-    return registers.ADDRESS["slave"] if phase >= READ_PERIOD - SLAVE_READ else registers.ADDRESS["status"]
-
-
-def read_rows(rows, end, stop):
-    """The set-up rows with the read address switched between STATUS and SLAVE after done."""
-    done = rows[-1][1]
-    extra = []
-    for start in end + READ_PERIOD * np.arange(int(np.ceil((stop - end) / READ_PERIOD - 1e-9))):
-        for time, address in ((start, registers.ADDRESS["status"]),
-                              (start + READ_PERIOD - SLAVE_READ, registers.ADDRESS["slave"])):
-            if time > rows[-1][0]:
-                extra.append((float(time), done[:4] + [address >> bit & 1 for bit in (2, 1, 0)] + done[7:]))
-    return rows + extra
-
-
-def readable(time, end, address):
-    """Whether a read output at time shows the given address, held since before the output delay."""
-    return all(address_at(instant, end) == address
-               for instant in (time - OUTPUT_DELAY - 0.3e-9, time - OUTPUT_DELAY, time - 0.1e-9))
-
-
 def shunted(deck):
     """The loop deck with 1 Tohm from each node to ground. At the cold crossing its operating
     point stops on the bias npn without it; the shunts give the capacitors behind the open
@@ -118,36 +95,58 @@ def shunted(deck):
     return deck.replace(options + "\n", options + " rshunt=1e12\n")
 
 
+def read_switched(deck):
+    """The loop deck with read address bit 0 taken from clk_logic after the hand-over, READ_LATE
+    late: STATUS (7) while the clock is high and SLAVE (6) while it is low. A read address
+    from the set-up table changed at fixed times, and where such a change fell within the
+    co-simulation's output delay of a clock edge, a fine-code change of the logic never
+    reached its outputs (533 MHz at the cold crossing, design failures 13.5)."""
+    logic_line = [line for line in deck.split("\n") if line.startswith("alogic [")]
+    if len(logic_line) != 1 or logic_line[0].count(" d_addr0 ") != 1:
+        raise BenchError("the loop deck has no single logic instance with d_addr0 to switch")
+    switched = logic_line[0].replace(" d_addr0 ", " d_read0 ")
+    gates = "\n".join([
+        "* read address bit 0: the table's until the hand-over, then clk_logic READ_LATE late",
+        f".model read_late d_buffer rise_delay={READ_LATE} fall_delay={READ_LATE}",
+        "aread_late d_clk d_clk_late read_late",
+        "aread_armed [d_clk_late d_armed] d_read_armed gate_and",
+        "aread_not d_armed d_armed_n gate_not",
+        "aread_table [d_addr0 d_armed_n] d_read_table gate_and",
+        "aread [d_read_armed d_read_table] d_read0 gate_or",
+        switched])
+    return deck.replace(logic_line[0], gates)
+
+
 # ---------------------------------------------------------------- records
 
 EXTRA_PROBES = ["v(clk_logic)", "v(pd_early)"] + [f"v(m_code{bit})" for bit in range(8, -1, -1)]
 
 
-def logic_cycles(wave, vdd, end, handover):
+def logic_cycles(wave, vdd, handover):
     """State, early_q, lock and the logic's m_code after each clk_logic rising edge from the
-    hand-over, read in STATUS; and K from the last SLAVE read."""
+    hand-over, read in STATUS while the clock is high; and K from SLAVE, read while it is low
+    before the last edge."""
     half, time = vdd / 2, wave["time"]
     edges = measure.crossings(time, wave["v(clk_logic)"], half, "rise")
-    edges = edges[edges >= handover - 1e-9]
+    edges = edges[edges > handover]
+    if edges.size < 3:
+        raise BenchError(f"only {edges.size} clk_logic edges follow the hand-over")
     rdata = [wave[f"v(rdata{bit})"] for bit in range(15, -1, -1)]
     codes = [wave[f"v(m_code{bit})"] for bit in range(8, -1, -1)]
+
+    def read(bits, instant):
+        return int(measure.decode([measure.sample(time, bit, [instant]) for bit in bits], vdd)[0])
+
     cycles = []
     for edge, after in zip(edges[:-1], edges[1:]):
-        instants = [t for t in np.arange(edge + OUTPUT_DELAY + 0.2e-9, after + 0.3e-9, 0.25e-9)
-                    if readable(t, end, registers.ADDRESS["status"])]
-        if not instants:
-            raise BenchError(f"no STATUS read in the logic cycle at {edge * 1e9:.1f} ns")
-        word = int(measure.decode([bit[np.searchsorted(time, instants[0])][None] for bit in rdata], vdd)[0])
-        code = int(measure.decode([bit[np.searchsorted(time, edge + OUTPUT_DELAY + 0.2e-9)][None]
-                                   for bit in codes], vdd)[0])
+        if after - edge < STATUS_READ + 0.5e-9:
+            raise BenchError(f"the logic cycle at {edge * 1e9:.1f} ns is too short for a STATUS read")
+        word = read(rdata, edge + STATUS_READ)
+        code = read(codes, edge + STATUS_READ)
         early_in = float(measure.sample(time, wave["v(pd_early)"], [edge])[0]) > half
         cycles.append({"edge": edge, "state": word >> 4 & 15, "early_q": word >> 3 & 1, "lock": word & 1,
                        "tap": (code >> 5) + 1, "fine": code & 31, "pd_early": int(early_in)})
-    slave = [t for t in time[time > end] if readable(t, end, registers.ADDRESS["slave"])]
-    if not slave:
-        raise BenchError("no SLAVE read after the set-up")
-    word = int(measure.decode([bit[np.searchsorted(time, slave[-1])][None] for bit in rdata], vdd)[0])
-    return cycles, registers.k_from_slave(word)
+    return cycles, registers.k_from_slave(read(rdata, edges[-1] - SLAVE_READ))
 
 
 def fb_edges(wave, vdd, handover):
@@ -239,16 +238,15 @@ def run(name):
         if found != expected:
             raise BenchError(f"the set-up leaves the master at {found:#05x}, not the preset {expected:#05x}")
         stop = end + (BUDGET_CYCLES + 1) * 4 / frequency
-        rows = read_rows(rows, end, stop)
         bias = bias_operating_point(setting, case["band"])
-        deck = shunted(loop.loop_deck(setting, bias, held, rows, stop, frequency, EXTRA_PROBES))
+        deck = read_switched(shunted(loop.loop_deck(setting, bias, held, rows, stop, frequency, EXTRA_PROBES)))
         run_ngspice(setting["dir"], "calibration.sp", deck)
         wave = measure.read_wrdata(setting["dir"] / "loop.txt", loop.PROBES + EXTRA_PROBES)
         vdd = setting["vdd"]
         handover = measure.held_from(wave["time"], wave["v(armed)"], vdd / 2)
         if handover is None:
             raise BenchError("clk_logic never took over from the set-up clock")
-        cycles, k_logic = logic_cycles(wave, vdd, end, handover)
+        cycles, k_logic = logic_cycles(wave, vdd, handover)
         edges = fb_edges(wave, vdd, handover)
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"calibration: {error}", file=sys.stderr)

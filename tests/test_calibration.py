@@ -8,9 +8,6 @@ import pytest
 from benches import calibration, loop, registers
 from benches.spicebench import BenchError
 
-STATUS = registers.ADDRESS["status"]
-SLAVE = registers.ADDRESS["slave"]
-
 
 def test_preset_writes_carry_no_k():
     writes = calibration.preset_writes(calibration.CASES["cold_300"])
@@ -19,34 +16,22 @@ def test_preset_writes_carry_no_k():
     assert not any(word & registers.OVERRIDE_CARRY_K for _, word in writes[1:])
 
 
-def test_read_address_schedule():
-    end = 100e-9
-    assert calibration.address_at(end, end) == STATUS
-    assert calibration.address_at(end + calibration.READ_PERIOD - calibration.SLAVE_READ / 2, end) == SLAVE
-    assert calibration.address_at(end + calibration.READ_PERIOD + 1e-9, end) == STATUS
+def test_read_switched_takes_address_bit_0_from_the_late_clock():
+    deck = ("x\nalogic [d_reset d_logic_clock d_logic_early d_we d_addr2 d_addr1 d_addr0 d_wdata15] [p_a] logic\n"
+            ".control\n")
+    switched = calibration.read_switched(deck)
+    assert "alogic [d_reset d_logic_clock d_logic_early d_we d_addr2 d_addr1 d_read0 d_wdata15]" in switched
+    assert "aread [d_read_armed d_read_table] d_read0 gate_or" in switched
+    assert f"rise_delay={calibration.READ_LATE}" in switched
+    with pytest.raises(BenchError):
+        calibration.read_switched("x\n.control\n")
 
 
-def test_read_rows_keep_done_and_switch_the_address():
-    rows, end = loop.setup_rows([(registers.ADDRESS["mcode"], 1), (registers.ADDRESS["override"], 2)])
-    stop = end + 3 * calibration.READ_PERIOD
-    extended = calibration.read_rows(rows, end, stop)
-    times = [time for time, _ in extended]
-    assert times == sorted(times) and len(set(times)) == len(times)
-    added = extended[len(rows):]
-    assert len(added) == 5        # the first STATUS row falls on done's own time
-    for time, bits in added:
-        assert bits[:4] == [1, 0, 1, 0] and bits[7:] == [0] * 16
-        address = bits[4] << 2 | bits[5] << 1 | bits[6]
-        assert address == calibration.address_at(time + 1e-12, end)
-
-
-def test_readable_needs_the_address_held_through_the_output_delay():
-    end = 0.0
-    switch = calibration.READ_PERIOD - calibration.SLAVE_READ
-    assert calibration.readable(switch - 0.2e-9, end, STATUS)
-    assert not calibration.readable(switch + 0.2e-9, end, STATUS)
-    assert not calibration.readable(switch + 0.2e-9, end, SLAVE)
-    assert calibration.readable(switch + calibration.OUTPUT_DELAY + 0.5e-9, end, SLAVE)
+def test_status_read_falls_inside_the_high_half_at_533_mhz():
+    half = 0.5 / 533e6 * 4
+    shown_from = calibration.READ_LATE + calibration.OUTPUT_DELAY
+    shown_to = half + calibration.READ_LATE + loop.COSIM_DELAY + loop.LOGIC_DELAY
+    assert shown_from < calibration.STATUS_READ < shown_to
 
 
 def cycle(edge, state, fine, lock=0):
