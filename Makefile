@@ -52,7 +52,7 @@ loop: setup all
 # crossing (benches/calibration.py, outside CI: 15 to 30 CPU minutes a case).
 # Its record of states, codes and fb errors is kept in doc/runs.
 CASE              ?= cold_300
-CALIBRATION_CORNER = $(if $(filter hot_%,$(CASE)),ff_1p26V_m40C,ss_1p14V_125C)
+CALIBRATION_CORNER = $(if $(filter tt_%,$(CASE)),tt_1p20V_25C,$(if $(filter hot_%,$(CASE)),ff_1p26V_m40C,ss_1p14V_125C))
 CALIBRATION_RUN    = build/signoff/segtap.sim.loop/spec/loop/$(CALIBRATION_CORNER)
 # signoff sim ends non-zero because the loop bench's own rows go unmeasured in
 # this run; the record, written only by a bench run that succeeded, decides.

@@ -36,6 +36,8 @@ CASES = {
     "cold_533": {"corner": "ss", "crossing": "cold", "frequency": 533e6},
     "hot_300":  {"corner": "ff", "crossing": "hot", "frequency": 300e6},
     "hot_533":  {"corner": "ff", "crossing": "hot", "frequency": 533e6},
+    "tt_hot_300": {"corner": "tt", "crossing": "hot", "frequency": 300e6},
+    "tt_hot_533": {"corner": "tt", "crossing": "hot", "frequency": 533e6},
 }
 PRESET_BELOW = 2        # preset fine steps below the lock point, as the fine search leaves it
 
