@@ -643,8 +643,8 @@ which finding T8 rests on. The findings are listed in the following table.
 9 Faults found at the corner crossings
 ======================================
 
-A fault found by runs at the crossings of the corners, after the reviews,
-is listed in the following table.
+Faults found by runs at the crossings of the corners, after the reviews,
+are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -661,3 +661,10 @@ is listed in the following table.
      - blocking
      - MIM unit and switches 1.2 times; logic accepts K from 8.
      - ``crossing`` rows at every corner.
+   * - X2
+     - ss, bcs, -40 C, 1.14 V, 300 MHz: three-code dither, window dropped,
+       never calibrated.
+     - blocking
+     - Window keeps two moves in one direction; end code held.
+     - ``calibration_kick``, ``sweep_acquire_kick``; ``make
+       calibration-loop``.

@@ -1620,3 +1620,72 @@ the cold start are left to the behavioural model.
    the whole CI run at dba7ea3 (for example 240 s at 345 a second for the
    line bench, 82000), rounded down. A run that prints no iteration count
    for a transient fails.
+
+13.5 K calibration never left CAL_FIRST at 300 MHz at the cold crossing
+   At ss with rppd, cap_cmim and npn13G2 at bcs, -40 C and 1.14 V, the
+   closed loop on transistors from a preset without K (band 4, tap 15,
+   fine 11) locked at 301 MHz but not at 300 MHz: the fine code cycled
+   12, 13, 14, 13 at tap 15 with no CAL_FAIL and no lock, also with 2 ps
+   rms of clock jitter (issue 23, on commit d4e78e4).
+
+   Cause: a calibration window opened at a reversal and was dropped on a
+   second move in one direction, so it completed only on a two-code
+   dither. The calibration bench (``make calibration-loop CASE=cold_300``,
+   ``benches/calibration.py``) on that design, at commit 2276c55, showed
+   where the three-code dither comes from. The vote after a move is cast
+   on the first fb edge that carries the new code, about 2.25 ns before
+   the next logic edge, so it never sees the previous code. That first
+   edge lay 0.72 ps against the move on average over 19 moves (the bias
+   disturbance of the step, line datasheet section 5.4), well inside the
+   master path's edge-to-edge jitter of 3.2 ps rms (15.7 ps pk-pk over 137
+   edges at held codes), about 0.22 of the 14.5 ps fine step. The
+   detector read fb - ref of -2.5 to 0 ps as late, and code 13 lay
+   within a picosecond of that threshold, so it read either way and the
+   master dithered over 12, 13 and 14. Each second move in one direction
+   dropped the window: in that run CAL_FIRST took 25 logic cycles and two
+   dropped windows before eight updates happened to hold two codes, and
+   the loop locked 500 ns after the hand-over with K 15.0 for a tau/delta
+   of 14.42. The issue's deck held a steady cycle and never calibrated.
+   The logic bench's loop model showed the same with the first vote after
+   a move 0.2 steps short and the lock point 0.1 steps above code 13
+   (``calibration_kick_K14.4_x13.10``: fine 11 to 14, no lock in 400
+   cycles), and 3082 of 3744 runs from reset missed lock with a 0.3-step
+   kick (``sweep_acquire_kick``).
+
+   Fix: two moves in one direction belong to the dither and only a third
+   drops the window (``window_run``). A first attempt with that alone
+   left 22 of the 3744 kicked sweep runs without lock, all at K 15 and
+   15.5, where the second window's far code lay past 31; the code stepped
+   past the end three times and the loop entered CAL_FAIL again and again.
+   A step past 0 or 31 inside an open window is now held at the end and
+   the window goes on (``window_clamp``). With both, every kicked sweep
+   run locks (61 of them with a held end code, worst lock 203 cycles,
+   worst K error 0.50), the kick cases lock 32 to 52 cycles after the
+   write, and every case and sweep run that ran before gives the same
+   figures, but for the sample counts that the new runs add.
+
+   One new case misses: ``calibration_jitter_K8.5`` (decisions moved by
+   0.3 steps rms) reads K 7.50 for 8.5 in one of 15 runs, below the least
+   K of 8, and locks only after a new search. A window may now read half
+   a step off in either direction, so K may read a whole step off, the
+   budget of section 1.5 of the logic datasheet, while the least K at the
+   crossings is 8.51. Lowering the least K to 7.5 (an exploration run, not
+   kept) made that run lock with K 7.50, a step off; the case stays a
+   listed miss.
+
+13.6 The calibration bench lost fine-code changes at 533 MHz
+   The first version of the calibration bench switched the logic's read
+   address between STATUS and SLAVE at fixed times from its set-up table.
+   At 533 MHz at the cold crossing the logic moved its fine code 17, 16,
+   15 in two cycles while its outputs held 17 and then jumped to 15, and
+   the record read a two-step move at lock. Replaying the RTL in Verilator
+   with the run's detector samples at each clock edge gave the moves one
+   at a time. An address change came 60 ps after the clock edge of the
+   first lost change, within the co-simulation's output delay, and the
+   outputs then stayed behind the logic until the next state change; how
+   the co-simulation drops the change was not traced further. Fix:
+   after the hand-over, bit 0 of the read address follows ``clk_logic``
+   1 ns late (STATUS while it is high, SLAVE while it is low), so no read
+   change comes near a clock edge. Every record in ``doc/runs`` comes from
+   the bench with that fix. The loop bench's own runs hold the read
+   address still after the set-up and were not affected.

@@ -516,7 +516,7 @@ lines.
 5.3 Results
 ~~~~~~~~~~~
 
-The results of ``make logic-bench`` (2026-12-22, 124 cases) are listed in
+The results of ``make logic-bench`` (2026-12-22, 126 cases) are listed in
 the following table.
 
 ========================= ====== ==============================================================
@@ -579,6 +579,14 @@ calibration_kick (3)      PASS   preset without K two steps below the lock point
                                  and 12 lock points over a step at each K, master over three
                                  codes where the lock point lies within the kick of a code; lock
                                  32 to 52 cycles after the write, no CAL_FAIL, worst K error 0.50
+calibration_jitter_K14.4  PASS   as calibration_kick with each decision moved by 0.22 steps rms
+                                 (the master path's edge-to-edge jitter on transistors at the
+                                 cold crossing) and a 0.05-step kick, lock points 12.9, 13.0 and
+                                 13.1, five seeds each: lock within 36 cycles, worst K error 0.60
+calibration_jitter_K8.5   MISS   the same at K 8.5 with 0.3 steps rms, lock points 5.9 to 6.1:
+                                 one run of 15 reads K 7.50, below the least K of 8, enters
+                                 CAL_FAIL and locks after a new search, 205 cycles after the
+                                 write; the other 14 lock within 48 cycles
 R4_sleep (2)              PASS   k = 4 and 15, 32 intervals, net change 0 and 1 steps, no loss of
                                  lock, master awake 30.9% and 0.03% of cycles
 calibration_fail (2)      PASS   fine span of 0.89 and 4.43 coarse steps, no lock in 2000
@@ -621,7 +629,7 @@ mode_wait paths (3)       PASS   mode written with enable cleared then enable se
                                  then force released, and followed at once by a preset with K:
                                  first sample after 35 cycles of bias, settled answer, lock 148,
                                  148 and 51 cycles after the mode write
-sample_validity           PASS   0 of 42110 counted samples unreliable, least bias settling 7
+sample_validity           PASS   0 of 43052 counted samples unreliable, least bias settling 7
                                  cycles after a one-band step and 8 after a jump, 0 votes from
                                  harmonic probe codes
 mode_wait_fill_alone      PASS   the same mode change with the mode wait held at 0 in the bench:
@@ -636,8 +644,12 @@ lock point 16.59 (sum 132), at tap 15 the codes 3 and 4 around 3.09 (sum
 between the two codes around each lock point, so K comes out as the
 integer next to tau/delta (section 1.5) and lies within a quarter step only
 when tau/delta does. The other cases allow half a step of K error, and the
-resolution cases and the sweep less than one step. A preset that carries
-K needs no calibration, and the transistor loop uses it.
+resolution, kick and jitter cases and the sweep less than one step. A
+preset that carries K needs no calibration, and the transistor loop bench
+uses it. ``calibration_jitter_K8.5`` is the third listed miss: under
+jitter each window may read half a step off, so K may read a whole step
+off, and the least K at the crossings (8.51) lies within a step of the
+least K that the logic accepts (8).
 
 The results of ``make logic-sweep`` (2026-12-22) are listed in the
 following table.
@@ -688,7 +700,7 @@ sweep_table           PASS   702 runs from reset on the band table, 300 to 533 M
 sweep_table_preset    PASS   1734 presets with K on the band table, up to 8 steps from lock,
                              300 to 533 MHz in 7 MHz steps, worst lock 29 cycles after the
                              write
-sweep_sample_validity PASS   0 of 11009884 counted samples unreliable
+sweep_sample_validity PASS   0 of 11381432 counted samples unreliable
 ===================== ====== =================================================================
 
 The other checks are listed in the following table.

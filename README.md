@@ -145,6 +145,7 @@ path while working; the last two are the long ones.
 | `make unit` | unit tests of the measurement code | seconds after `make` |
 | `make logic-test` | logic bench, sweep and reset test of the RTL | about 2 CPU minutes |
 | `make loop` | the closed loop on transistors at the typical corner | about 8 CPU minutes |
+| `make calibration-loop CASE=NAME` | K calibration of the closed loop on transistors from a preset without K at a corner crossing (cases `cold_300`, `cold_301`, `cold_533`, `hot_300`, `hot_533`); writes `doc/runs/calibration_NAME.txt` | 12 to 25 CPU minutes a case |
 | `make test` | unit and logic tests, then `signoff run` on each configuration in `signoff/` (the command that `.ci/run` calls) | see the last CI run below |
 
 One bench at one corner runs with `signoff sim signoff/segtap.toml BENCH
