@@ -1626,26 +1626,29 @@ the cold start are left to the behavioural model.
    closed loop on transistors from a preset without K (band 4, tap 15,
    fine 11) locked at 301 MHz but not at 300 MHz: the fine code cycled
    12, 13, 14, 13 at tap 15 with no CAL_FAIL and no lock, also with 2 ps
-   rms of clock jitter (issue 23, on commit d4e78e4).
+   rms of clock jitter (the run that found the fault, on commit d4e78e4).
 
    Cause: a calibration window opened at a reversal and was dropped on a
    second move in one direction, so it completed only on a two-code
-   dither. The calibration bench (``make calibration-loop CASE=cold_300``,
-   ``benches/calibration.py``) on that design, at commit 2276c55, showed
-   where the three-code dither comes from. The vote after a move is cast
-   on the first fb edge that carries the new code, about 2.25 ns before
-   the next logic edge, so it never sees the previous code. That first
-   edge lay 0.72 ps against the move on average over 19 moves (the bias
+   dither. The calibration bench (``make calibration-loop``,
+   ``benches/calibration.py``, bench of commit 9f03f7f with the logic of
+   commit d4e78e4) showed the fault and where the three-code dither comes
+   from. At 301 MHz the fine code cycled 11, 12, 13, 12 at tap 15 for all
+   47 logic cycles of the run, with no CAL_FAIL and no lock; at 533 MHz
+   the second window cycled 15, 16, 17, 16 at tap 12 to the end. At 300
+   MHz the dither held two codes in both windows and the loop locked, the
+   other way round from the issue's deck, whose timing differs. The vote
+   after a move is cast on the first fb edge that carries the new code,
+   2.2 ns before the next logic edge at 301 MHz (0.65 to 1 ns at 533
+   MHz), so it never sees the previous code. That first edge lay 1.19 ps
+   short of the move on average over 23 one-step moves (the bias
    disturbance of the step, line datasheet section 5.4), well inside the
-   master path's edge-to-edge jitter of 3.2 ps rms (15.7 ps pk-pk over 137
-   edges at held codes), about 0.22 of the 14.5 ps fine step. The
-   detector read fb - ref of -2.5 to 0 ps as late, and code 13 lay
-   within a picosecond of that threshold, so it read either way and the
-   master dithered over 12, 13 and 14. Each second move in one direction
-   dropped the window: in that run CAL_FIRST took 25 logic cycles and two
-   dropped windows before eight updates happened to hold two codes, and
-   the loop locked 500 ns after the hand-over with K 15.0 for a tau/delta
-   of 14.42. The issue's deck held a steady cycle and never calibrated.
+   master path's edge-to-edge jitter of 3.6 ps rms (17.9 ps pk-pk over
+   168 edges at held codes), about a quarter of the 14.5 ps fine step.
+   The detector read fb - ref down to -2.55 ps as late and from -2.88 ps
+   as early. Code 12 lay at -1.99 ps on average, under a picosecond from
+   that threshold, so it read either way, and each second move in one
+   direction dropped the window.
    The logic bench's loop model showed the same with the first vote after
    a move 0.2 steps short and the lock point 0.1 steps above code 13
    (``calibration_kick_K14.4_x13.10``: fine 11 to 14, no lock in 400
@@ -1662,7 +1665,15 @@ the cold start are left to the behavioural model.
    run locks (61 of them with a held end code, worst lock 203 cycles,
    worst K error 0.50), the kick cases lock 32 to 52 cycles after the
    write, and every case and sweep run that ran before gives the same
-   figures, but for the sample counts that the new runs add.
+   figures, but for the sample counts that the new runs add. On
+   transistors every calibration case calibrates and locks (``make
+   calibration-loop`` at commits 9f03f7f and 0d6da78, README): at the cold
+   crossing on ss at 300, 301 and 533 MHz with K 15.0, 14.5 and 15.0 for
+   tau/delta of 14.42, 14.42 and 14.04, 313.3, 285.7 and 206.3 ns after
+   the hand-over, and at the hot crossing on ff and tt at 300 and 533 MHz
+   with K 8.5 to 11.0 for 9.02 to 10.33, 191.3 to 500.0 ns after it. The
+   runs at 301 and 533 MHz held one and two runs of two moves in their
+   windows; at 300 MHz the new logic gives the same run as the old.
 
    One new case misses: ``calibration_jitter_K8.5`` (decisions moved by
    0.3 steps rms) reads K 7.50 for 8.5 in one of 15 runs, below the least

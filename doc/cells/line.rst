@@ -432,10 +432,11 @@ for about 10 ns, through the starving devices' gate-drain capacitance on
 ``vn`` and ``vp`` (design failures, section 8.4). In lock the code moves
 one step at a time, so the effect is a fraction of a step, but the K
 calibration sees it over 13 codes. In the closed loop at the cold crossing
-(ss transistors, bcs passives, -40 C, 1.14 V, 300 MHz), the first fb edge
-after a one-step move lay 0.72 ps against the move on average over 19
-moves, inside the master path's edge-to-edge jitter of 3.2 ps rms at a
-held code (``make calibration-loop CASE=cold_300`` at commit 2276c55). The
+(ss transistors, bcs passives, -40 C, 1.14 V, 301 MHz), the first fb edge
+after a one-step move lay 1.19 ps short of the move on average over 23
+moves, inside the master path's edge-to-edge jitter of 3.6 ps rms at a
+held code (``make calibration-loop CASE=cold_301``, bench of commit
+9f03f7f with the logic of commit d4e78e4, design failures 13.5). The
 logic's calibration windows allow for both (logic datasheet, section 1.5).
 
 6 Testbenches

@@ -171,10 +171,11 @@ updates before it count as the first two because that code was held
 through them. The master dithers over the two codes around the lock point,
 or over three (a-1, a, a+1, a) where the lock point lies closer to code a
 than the error of the first vote after a move into it. That vote is cast
-on the first fb edge that carries the new code, while the fine-code step
-still disturbs the bias (line datasheet, section 5.4), and the detector's
-offset adds to it. Two moves in one direction therefore belong to the
-dither, and a third drops the window, which then waits for the next
+on the first fb edge that carries the new code. Its error is the master
+path's edge-to-edge jitter (3.6 ps rms, a quarter step, at the cold
+crossing) and the fine-code step's disturbance of the bias (line
+datasheet, section 5.4; design failures 13.5). Two moves in one direction
+therefore belong to the dither, and a third drops the window, which then waits for the next
 reversal, so a window never averages codes taken before the loop
 converged.
 

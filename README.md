@@ -27,11 +27,13 @@ POR ─ logic reset                                          codes ─ code regi
 Every figure below is from the schematics or the model (no layout is drawn
 yet), at the corners of the locked limits: typical (tt, 1.2 V, 25 C), slow
 (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). "CI" is the whole
-`.ci/run` of 2026-12-22 on a clean clone in /tmp with an empty HOME at
-commit 4a44d36, which ran every bench below through `signoff run`; the
-runs at commits 40a92bf and dba7ea3 gave the same figures but for the CPU
-times and the work counts, which they did not print yet. CPU seconds are
-printed only; the rows hold each bench's transient iterations
+`.ci/run` of 2026-12-23 on a clean clone under /work with an empty HOME at
+commit f1cf907, which ran every bench below through `signoff run`. Every
+figure but the CPU seconds, the logic bench's cases and the model's
+`range_high_mhz` and work at ff is the same as in the whole run at commit
+4a44d36, before the calibration windows of design failure 13.5. CPU seconds are printed only, and those of
+this run were taken while eight calibration runs shared the machine's
+cores; the rows hold each bench's transient iterations
 (`tran_iterations`). Figures in bold
 miss their limit and stand in `signoff/pending` with their reasons.
 
@@ -45,7 +47,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `loop.settle_error_pct` | 0.09 | -0.21 | 0.28 | -20 to 20% | CI | model against schematic |
 | `loop.k_logic`, `k_measured` | 11, 11.10 | 10.75, 10.63 | 11, 10.88 | (finding F6) | CI | schematic |
 | `loop.tran_iterations` | 90511 | 91376 | 105552 | 164000, the work of 900 CPU s (own row `loop_work`) | CI | schematic |
-| `loop.cpu_s` | 441 | 423 | 512 | (printed) | CI | schematic |
+| `loop.cpu_s` | 580 | 567 | 694 | (printed) | CI | schematic |
 | `line.f_low_mhz` | 195.9 | 163.1 | 237.0 | 300 MHz at most | CI | schematic |
 | `line.f_high_mhz` | 834 | 614 | 1112 | 533 MHz at least | CI | schematic |
 | `line.band_overlap_pct` | 52.7 | 56.2 | 48.0 | 10% at least | CI | schematic |
@@ -53,12 +55,12 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `line.fine_inl_lsb` (both edges) | 0.33 | 0.38 | 0.44 | 0.5 LSB (own row, finding F6) | CI | schematic |
 | `line.path_offset_ps` | **10.36** | **-7.97** | **12.66** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
 | `line.tran_iterations` | 67053 | 63510 | 71161 | 82000, the work of 240 CPU s (own row `line_work`) | CI | schematic |
-| `line.cpu_s` | 186 | 174 | 195 | (printed) | CI | schematic |
+| `line.cpu_s` | 251 | 232 | 262 | (printed) | CI | schematic |
 | `crossing.fine_span_steps` (tt: cold and hot crossings, ss: cold, ff: hot) | 2.25 | 2.10 | 3.17 | 2 at least (own row) | CI | schematic |
 | `crossing.k_min` | 8.51 | 13.13 | 8.70 | 8, the least K of the logic (own row) | CI | schematic |
 | `crossing.locked_300`, `locked_533` | 1, 1 | 1, 1 | 1, 1 | 1 (own rows, model on the crossing's delays) | CI | schematic, model |
 | `crossing.range_300`, `range_533` | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | CI | schematic, model |
-| `crossing.cpu_s` | 334 | 175 | 154 | (printed) | CI | schematic |
+| `crossing.cpu_s` | 442 | 249 | 215 | (printed) | CI | schematic |
 | `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.83** | | | 8.33 ps (not met) | CI | schematic |
 | `mismatch.slave_error_fall_ps` (sigma, falling) | 9.11 | | | (printed; above 8.33 ps) | CI (sigma of the 30 printed samples) | schematic |
 | `drift.drift_pct` (band at 400 MHz; eight cells on a short line, the master path at a fixed code not measured) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
@@ -69,28 +71,28 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `ripple.added_jitter_pp_ps` (dqs_out against clk_out) | 17.3 | **28.3** | 10.2 | 25 ps (not met at ss) | CI | schematic |
 | `ripple.clk_in_pp_ps` (dqs_out against clk_in) | 70.3 | 115.3 | 43.1 | (printed, finding F3) | CI | schematic |
 | `ripple.tran_iterations` | 4733 | 4379 | 4989 | 7500, the work of 120 CPU s (own row `ripple_work`) | CI | schematic |
-| `ripple.cpu_s` | 65.7 | 69.0 | 71.0 | (printed) | CI | schematic |
+| `ripple.cpu_s` | 87.3 | 87.7 | 89.6 | (printed) | CI | schematic |
 | `power.running_mw` | 1.886 | 1.840 | 2.112 | 2.4 mW at tt | CI | schematic |
 | `power.asleep_mw` | 1.378 | 1.391 | 1.553 | 1.6 mW at tt (stretch) | CI | schematic |
 | `power.fallback_mw` | 1.923 | 1.914 | 2.139 | (printed; an estimate, doc/cells/top.rst) | CI | schematic |
 | `power.tran_iterations` | 5947 | 5643 | 6376 | 13000, the work of 120 CPU s (own row `power_work`) | CI | schematic |
-| `power.cpu_s` | 51.6 | 48.4 | 55.2 | (printed) | CI | schematic |
+| `power.cpu_s` | 68.4 | 74.1 | 76.6 | (printed) | CI | schematic |
 | `model.lock_time_us` (400 MHz) | 1.371 | 1.041 | 1.481 | 3 us | CI | model |
 | `model.lock_time_300_us`, `lock_time_533_us` | 1.98, 0.77 | 1.83, 0.61 | 2.46, 0.94 | (own rows: lock with no flag, finding F1) | CI | model |
 | `model.flag_250`, `flag_650` | **0**, **0** | **0**, 1 | **0**, **0** | 1 (own rows, not met: see pending) | CI | model |
-| `model.range_low_mhz` to `range_high_mhz` | 213 to 800 | 173 to 590 | 244 to 885 | (printed, finding S1) | CI | model |
+| `model.range_low_mhz` to `range_high_mhz` | 213 to 800 | 173 to 590 | 244 to 980 | (printed, finding S1) | CI | model |
 | `model.step_losses`, `step_longest_run` | 0, 8 | 0, 8 | 0, 8 | 0 and 24 (own rows, finding R3) | CI | model |
 | `model.sleep_k4_steps`, `sleep_k15_steps` | 1, 1 | 1, 1 | 1, 1 | 1 step (own rows, finding R4; k = 15 over one interval) | CI | model |
 | `model.mode_relock_us` | 1.60 | 1.38 | 1.71 | 3 us (own row) | CI | model |
 | `model.jump2_ok`, `jump3_ok` | 1, 1 |  |  | 1 (own rows, finding F9) | CI | model |
-| `model.tran_iterations` | 9184616 | 9194405 | 8763583 | 18000000, the work of 240 CPU s (own row `model_work`) | CI | model |
-| `model.cpu_s` | 90.6 | 70.8 | 96.3 | (printed) | CI | model |
+| `model.tran_iterations` | 9184616 | 9194405 | 8748651 | 18000000, the work of 240 CPU s (own row `model_work`) | CI | model |
+| `model.cpu_s` | 119.9 | 94.2 | 126.3 | (printed) | CI | model |
 | `register.loads_per_cycle`, `mixed_loads` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edges_per_period_min`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edge_shift_ps` (300 MHz) | 42.6 | 125.8 | 35.8 | (printed; a carry moves one strobe edge, see pending) | CI | schematic |
 | `slave_carry.tran_iterations` | 22705 | 21878 | 24148 | 28000, the work of 120 CPU s (own row `slave_carry_work`) | CI | schematic |
-| `slave_carry.cpu_s` | 71.3 | 70.5 | 74.4 | (printed) | CI | schematic |
-| `logic.failures`, `unlisted_failures` | 2, 0 |  |  | 0 (2 listed misses of 121 cases, see pending) | CI | model (the RTL around its loop model) |
+| `slave_carry.cpu_s` | 98.7 | 98.1 | 106.9 | (printed) | CI | schematic |
+| `logic.failures`, `unlisted_failures` | 3, 0 |  |  | 0 (3 listed misses of 126 cases, see pending) | CI | model (the RTL around its loop model) |
 | `reset.unknown_outputs` | 0 |  |  | 0 (every clock edge from reset on) | CI | model (the RTL in Icarus) |
 
 A slave carry moves one strobe edge by about 100 to 185 ps at 400 MHz and
@@ -109,19 +111,49 @@ lock, with the fine unit of design failure 13.1. `doc/plots/tuning_curves.png`, 
 every band at the three corners from `signoff sim` runs of the line bench on
 commit 4a3f206.
 
+### K calibration at the corner crossings
+
+The closed loop on transistors from a preset without K, so that it
+calibrates K before it locks, at the crossings where K is largest (ss
+transistors with bcs passives, -40 C, 1.14 V) and least (wcs passives,
+125 C, 1.26 V, on ff and tt transistors). Each row is one run of `make
+calibration-loop CASE=NAME` (outside CI) at the commit named in its record,
+`doc/runs/calibration_NAME.txt`, which holds the state, fine code and vote
+at each logic edge and the fb error of each fb edge. The preset of the
+cold cases at 300 and 301 MHz is the code that the fine search left in the
+run that found the fault of design failures, section 13.5; the others are
+two steps below the lock point that the crossing's band decks give. With
+the logic of commit d4e78e4, before the windows kept a three-code dither
+(design failures 13.5), the cases `cold_301` and `cold_533` never
+calibrated in their runs (bench of commit 9f03f7f). Every case
+calibrates and locks.
+
+| Case | Corner and crossing | Clock | Preset (band, tap, fine) | tau/delta | K read | Lock after the hand-over | Run |
+|---|---|---|---|---|---|---|---|
+| `cold_300` | ss, bcs, -40 C, 1.14 V | 300 MHz | 4, 15, 11 | 14.42 | 15.00 | 313.3 ns | 9f03f7f |
+| `cold_301` | ss, bcs, -40 C, 1.14 V | 301 MHz | 4, 15, 11 | 14.42 | 14.50 | 285.7 ns | 9f03f7f |
+| `cold_533` | ss, bcs, -40 C, 1.14 V | 533 MHz | 0, 13, 0 | 14.04 | 15.00 | 206.3 ns | 9f03f7f |
+| `hot_300` | ff, wcs, 125 C, 1.26 V | 300 MHz | 6, 13, 1 | 9.02 | 10.00 | 366.6 ns | 9f03f7f |
+| `hot_533` | ff, wcs, 125 C, 1.26 V | 533 MHz | 3, 14, 0 | 9.77 | 9.00 | 206.4 ns | 9f03f7f |
+| `tt_hot_300` | tt, wcs, 125 C, 1.26 V | 300 MHz | 5, 15, 0 | 9.03 | 8.50 | 500.0 ns | 0d6da78 |
+| `tt_hot_533` | tt, wcs, 125 C, 1.26 V | 533 MHz | 1, 15, 4 | 10.33 | 11.00 | 191.3 ns | 0d6da78 |
+
+tau/delta is the mean cell delay over the fine step of the preset band's
+band deck, so K read may differ from it by the window resolution (a whole
+step at most, logic datasheet section 1.5) and by the difference between
+the mean cell and the cells at the lock point. No tt case at the cold
+crossing has run (`signoff/pending`, `calibration_tt_cold`).
+
 ### Last CI run
 
-The whole `.ci/run` at commit 4a44d36 (2026-12-22, `git clone . /tmp/clean`,
-empty HOME) took 922 s of wall time on 8 cores and 4569 s (76 minutes) of
-CPU, user and system, within the 150 CPU minutes that a 2-core machine
-needs to finish in CI's 120 minutes. It ended SIGNOFF OPEN, with every
-failing item on the pending list, and all three planted faults were
-caught. In /tmp there is no `../shared/lock`, so the lock check was not
-applicable there; the whole runs at commits 40a92bf and dba7ea3, in clones
-under /work, passed it (986 s and 4729 s, 976 s and 5005 s). The run at
-commit 2ba450b took 891 s and 5123 s and ended SIGNOFF FAIL, because the
-crossing bench stopped at tt on the model's band-step deck (design
-failures, section 13.3).
+The whole `.ci/run` at commit f1cf907 (2026-12-23, `git clone` to a folder
+under /work, empty HOME) took 1380 s of wall time on 8 cores and 6064 s (101
+minutes) of CPU, user and system, within the 150 CPU minutes that a 2-core
+machine needs to finish in CI's 120 minutes; eight calibration runs shared
+the cores for most of it. It ended SIGNOFF OPEN, with every failing item on
+the pending list, the lock check passed, and all three planted faults were
+caught. The whole run at commit 4a44d36 took 922 s and 4569 s on an
+otherwise idle machine.
 
 ## Sign-off
 
@@ -145,7 +177,7 @@ path while working; the last two are the long ones.
 | `make unit` | unit tests of the measurement code | seconds after `make` |
 | `make logic-test` | logic bench, sweep and reset test of the RTL | about 2 CPU minutes |
 | `make loop` | the closed loop on transistors at the typical corner | about 8 CPU minutes |
-| `make calibration-loop CASE=NAME` | K calibration of the closed loop on transistors from a preset without K at a corner crossing (cases `cold_300`, `cold_301`, `cold_533`, `hot_300`, `hot_533`); writes `doc/runs/calibration_NAME.txt` | 12 to 25 CPU minutes a case |
+| `make calibration-loop CASE=NAME` | K calibration of the closed loop on transistors from a preset without K at a corner crossing (cases `cold_300`, `cold_301`, `cold_533`, `hot_300`, `hot_533`, `tt_hot_300`, `tt_hot_533`); writes `doc/runs/calibration_NAME.txt` | 12 to 22 CPU minutes a case |
 | `make test` | unit and logic tests, then `signoff run` on each configuration in `signoff/` (the command that `.ci/run` calls) | see the last CI run below |
 
 One bench at one corner runs with `signoff sim signoff/segtap.toml BENCH
