@@ -221,8 +221,8 @@ following table.
      - Four reversals can't fit in an eight-update window, and a window
        that starts before the loop has converged gives a wrong K.
      - minor
-     - The window opens at a reversal and is dropped on any second move in
-       the same direction; lock comes after the second window.
+     - The window opens at a reversal and is dropped on a third move in
+       the same direction (X2); lock comes after the second window.
      - Logic bench presets of -8, -4, +4 and +8 steps (35 to 45 cycles to
        lock).
    * - D8
@@ -497,10 +497,10 @@ findings are listed in the following table.
      - The calibration dither could leave the fine range near F = 0 or at
        K above 15.
      - serious
-     - Refuted as stated (the dither holds the two codes around the lock
-       point), but one wrong decision at an end of the second window
-       failed the calibration; the window now holds the code at the end
-       and waits for the next reversal, twice at most.
+     - Refuted for a two-code dither, but one wrong decision at an end of
+       the second window failed the calibration; the window now holds the
+       code at the end and waits for the next reversal, twice at most. A
+       three-code dither's far code past an end is held there (X2).
      - Logic cases ``S4_cross_K*`` (nine lock points at K 13.5 and 15.3,
        one with a glitch) and the sweep ``sweep_k_span``.
    * - S5
