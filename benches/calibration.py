@@ -38,6 +38,10 @@ CASES = {
     "hot_533":  {"corner": "ff", "crossing": "hot", "frequency": 533e6},
     "tt_hot_300": {"corner": "tt", "crossing": "hot", "frequency": 300e6},
     "tt_hot_533": {"corner": "tt", "crossing": "hot", "frequency": 533e6},
+    "tt_cold_300": {"corner": "tt", "crossing": "cold", "frequency": 300e6},
+    "tt_cold_533": {"corner": "tt", "crossing": "cold", "frequency": 533e6},
+    "cold_400": {"corner": "ss", "crossing": "cold", "frequency": 400e6},
+    "hot_400":  {"corner": "ff", "crossing": "hot", "frequency": 400e6},
 }
 PRESET_BELOW = 2        # preset fine steps below the lock point, as the fine search leaves it
 
