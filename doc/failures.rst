@@ -1666,14 +1666,16 @@ the cold start are left to the behavioural model.
    worst K error 0.50), the kick cases lock 32 to 52 cycles after the
    write, and every case and sweep run that ran before gives the same
    figures, but for the sample counts that the new runs add. On
-   transistors every calibration case calibrates and locks (``make
-   calibration-loop`` at commits 9f03f7f and 0d6da78, README): at the cold
-   crossing on ss at 300, 301 and 533 MHz with K 15.0, 14.5 and 15.0 for
-   tau/delta of 14.42, 14.42 and 14.04, 313.3, 285.7 and 206.3 ns after
-   the hand-over, and at the hot crossing on ff and tt at 300 and 533 MHz
-   with K 8.5 to 11.0 for 9.02 to 10.33, 191.3 to 500.0 ns after it. The
-   runs at 301 and 533 MHz held one and two runs of two moves in their
-   windows; at 300 MHz the new logic gives the same run as the old.
+   transistors each of the eleven calibration cases calibrates and locks
+   (``make calibration-loop`` at commits 9f03f7f, 0d6da78 and fd4add0,
+   README): at the cold crossing on ss at 300, 301, 400 and 533 MHz with K
+   15.0, 14.5, 15.0 and 15.0 for tau/delta of 14.42, 14.42, 14.60 and
+   14.04, 206.3 to 313.3 ns after the hand-over; on tt at 300 and 533 MHz
+   with K 12.0 and 14.0 for 12.46 and 13.32; and at the hot crossing on ff
+   at 300, 400 and 533 MHz and on tt at 300 and 533 MHz with K 8.5 to 11.0
+   for 9.02 to 10.33, 161.3 to 500.0 ns after it. The runs at 301 and 533
+   MHz on ss held one and two runs of two moves in their windows; at 300
+   MHz the new logic gives the same run as the old.
 
    One new case misses: ``calibration_jitter_K8.5`` (decisions moved by
    0.3 steps rms) reads K 7.50 for 8.5 in one of 15 runs, below the least

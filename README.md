@@ -116,9 +116,10 @@ commit 4a3f206.
 ### K calibration at the corner crossings
 
 The closed loop on transistors from a preset without K, so that it
-calibrates K before it locks, at the crossings where K is largest (ss
-transistors with bcs passives, -40 C, 1.14 V) and least (wcs passives,
-125 C, 1.26 V, on ff and tt transistors). Each row is one run of `make
+calibrates K before it locks, at the crossings of the crossing bench: bcs
+passives, -40 C and 1.14 V (cold) on ss and tt transistors, where K is
+largest, and wcs passives, 125 C and 1.26 V (hot) on ff and tt
+transistors, where it is least. Each row is one run of `make
 calibration-loop CASE=NAME` (outside CI) at the commit named in its record,
 `doc/runs/calibration_NAME.txt`, which holds the state, fine code and vote
 at each logic edge and the fb error of each fb edge. The preset of the
@@ -134,17 +135,22 @@ calibrates and locks.
 |---|---|---|---|---|---|---|---|
 | `cold_300` | ss, bcs, -40 C, 1.14 V | 300 MHz | 4, 15, 11 | 14.42 | 15.00 | 313.3 ns | 9f03f7f |
 | `cold_301` | ss, bcs, -40 C, 1.14 V | 301 MHz | 4, 15, 11 | 14.42 | 14.50 | 285.7 ns | 9f03f7f |
+| `cold_400` | ss, bcs, -40 C, 1.14 V | 400 MHz | 2, 15, 0 | 14.60 | 15.00 | 234.9 ns | fd4add0 |
 | `cold_533` | ss, bcs, -40 C, 1.14 V | 533 MHz | 0, 13, 0 | 14.04 | 15.00 | 206.3 ns | 9f03f7f |
 | `hot_300` | ff, wcs, 125 C, 1.26 V | 300 MHz | 6, 13, 1 | 9.02 | 10.00 | 366.6 ns | 9f03f7f |
+| `hot_400` | ff, wcs, 125 C, 1.26 V | 400 MHz | 4, 15, 1 | 9.31 | 9.00 | 315.0 ns | fd4add0 |
 | `hot_533` | ff, wcs, 125 C, 1.26 V | 533 MHz | 3, 14, 0 | 9.77 | 9.00 | 206.4 ns | 9f03f7f |
 | `tt_hot_300` | tt, wcs, 125 C, 1.26 V | 300 MHz | 5, 15, 0 | 9.03 | 8.50 | 500.0 ns | 0d6da78 |
 | `tt_hot_533` | tt, wcs, 125 C, 1.26 V | 533 MHz | 1, 15, 4 | 10.33 | 11.00 | 191.3 ns | 0d6da78 |
+| `tt_cold_300` | tt, bcs, -40 C, 1.14 V | 300 MHz | 5, 15, 5 | 12.46 | 12.00 | 340.0 ns | fd4add0 |
+| `tt_cold_533` | tt, bcs, -40 C, 1.14 V | 533 MHz | 0, 15, 8 | 13.32 | 14.00 | 161.3 ns | fd4add0 |
 
 tau/delta is the mean cell delay over the fine step of the preset band's
 band deck, so K read may differ from it by the window resolution (a whole
 step at most, logic datasheet section 1.5) and by the difference between
-the mean cell and the cells at the lock point. No tt case at the cold
-crossing has run (`signoff/pending`, `calibration_tt_cold`).
+the mean cell and the cells at the lock point. tt runs at 300 and 533 MHz
+only, and no case runs between 400 and 533 MHz; the logic sweep covers 300
+to 533 MHz in 3 MHz steps on its loop model.
 
 ### Last CI run
 
@@ -181,7 +187,7 @@ path while working; the last two are the long ones.
 | `make unit` | unit tests of the measurement code | seconds after `make` |
 | `make logic-test` | logic bench, sweep and reset test of the RTL | about 2 CPU minutes |
 | `make loop` | the closed loop on transistors at the typical corner | about 8 CPU minutes |
-| `make calibration-loop CASE=NAME` | K calibration of the closed loop on transistors from a preset without K at a corner crossing (cases `cold_300`, `cold_301`, `cold_533`, `hot_300`, `hot_533`, `tt_hot_300`, `tt_hot_533`); writes `doc/runs/calibration_NAME.txt` | 12 to 22 CPU minutes a case |
+| `make calibration-loop CASE=NAME` | K calibration of the closed loop on transistors from a preset without K at a corner crossing (cases `cold_300`, `cold_301`, `cold_400`, `cold_533`, `hot_300`, `hot_400`, `hot_533`, `tt_cold_300`, `tt_cold_533`, `tt_hot_300`, `tt_hot_533`); writes `doc/runs/calibration_NAME.txt` | 10 to 22 CPU minutes a case |
 | `make test` | unit and logic tests, then `signoff run` on each configuration in `signoff/` (the command that `.ci/run` calls) | see the last CI run below |
 
 One bench at one corner runs with `signoff sim signoff/segtap.toml BENCH
