@@ -1671,9 +1671,10 @@ the cold start are left to the behavioural model.
    README): at the cold crossing on ss at 300, 301, 400 and 533 MHz with K
    15.0, 14.5, 15.0 and 15.0 for tau/delta of 14.42, 14.42, 14.60 and
    14.04, 206.3 to 313.3 ns after the hand-over; on tt at 300 and 533 MHz
-   with K 12.0 and 14.0 for 12.46 and 13.32; and at the hot crossing on ff
-   at 300, 400 and 533 MHz and on tt at 300 and 533 MHz with K 8.5 to 11.0
-   for 9.02 to 10.33, 161.3 to 500.0 ns after it. The runs at 301 and 533
+   with K 12.0 and 14.0 for 12.46 and 13.32, 340.0 and 161.3 ns after it;
+   and at the hot crossing on ff at 300, 400 and 533 MHz and on tt at 300
+   and 533 MHz with K 8.5 to 11.0 for 9.02 to 10.33, 191.3 to 500.0 ns
+   after it. The runs at 301 and 533
    MHz on ss held one and two runs of two moves in their windows; at 300
    MHz the new logic gives the same run as the old.
 
