@@ -49,7 +49,7 @@ loop: setup all
 	signoff sim signoff/segtap.toml loop --corner tt_1p20V_25C
 
 # K calibration of the closed loop on transistors from a preset without K, at a
-# crossing (benches/calibration.py, outside CI: 15 to 30 CPU minutes a case).
+# crossing (benches/calibration.py, outside CI: 10 to 25 CPU minutes a case).
 # Its record of states, codes and fb errors is kept in doc/runs.
 CASE              ?= cold_300
 CALIBRATION_CORNER = $(if $(filter tt_%,$(CASE)),tt_1p20V_25C,$(if $(filter hot_%,$(CASE)),ff_1p26V_m40C,ss_1p14V_125C))

@@ -169,6 +169,26 @@ def fb_edges(wave, vdd, handover):
             for edge, error, code in zip(fb, measure.nearest(ref, fb), held)]
 
 
+def register_lags(cycles, edges):
+    """Logic cycles whose code the master register does not hold in the period after the next
+    logic edge. The register loads on an fb edge 2T to 3T after the logic edge, so in that
+    period it holds the code set at the edge before. A code change of the logic that never
+    reached the analog side (a co-simulation drop, design failures 13.6) shows here."""
+    if len(edges) < 2:
+        raise BenchError("too few fb edges to follow the master register")
+    times = np.array([edge["edge"] for edge in edges])
+    half = float(np.median(np.diff(times))) / 2
+    lags = []
+    for cycle, following in zip(cycles, cycles[1:]):
+        later = np.nonzero(times - half > following["edge"])[0]
+        if later.size == 0:
+            break
+        held = edges[later[0]]
+        if (held["tap"], held["fine"]) != (cycle["tap"], cycle["fine"]):
+            lags.append((cycle["edge"], cycle["tap"], cycle["fine"], held["tap"], held["fine"]))
+    return lags
+
+
 def record_lines(name, case, cycles, edges):
     lines = [f"# calibration case {name}: {case['corner']} transistors at the {case['crossing']} crossing, "
              f"{case['frequency'] / 1e6:g} MHz, preset band {case['band']} tap {case['coarse']} "
@@ -254,6 +274,11 @@ def run(name):
             raise BenchError("clk_logic never took over from the set-up clock")
         cycles, k_logic = logic_cycles(wave, vdd, handover)
         edges = fb_edges(wave, vdd, handover)
+        lags = register_lags(cycles, edges)
+        if lags:
+            raise BenchError("the master register did not follow the logic: " + "; ".join(
+                f"logic edge at {edge * 1e9:.2f} ns set tap {tap} fine {fine}, the register held tap "
+                f"{held_tap} fine {held_fine}" for edge, tap, fine, held_tap, held_fine in lags[:3]))
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1

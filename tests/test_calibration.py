@@ -98,3 +98,25 @@ def test_search_preset_takes_the_first_band_past_a_period(monkeypatch):
     lock = (period - coarse * taus[band] - 20e-12) / (taus[band] / 13.0)
     assert preset == {"band": band, "coarse": coarse, "fine": int(np.floor(lock)) - 2}
     assert len(set(asked)) <= 4
+
+
+def fb_edge(time, fine):
+    return {"edge": time, "error": 0.0, "tap": 15, "fine": fine}
+
+
+def test_register_lags_find_a_code_change_that_never_reached_the_register():
+    period, cycle_time = 3.33e-9, 13.33e-9
+    cycles = [cycle(index * cycle_time, 5, fine) for index, fine in enumerate([12, 13, 13, 12])]
+
+    def edges(codes):
+        # the register loads each cycle's code 2.3 periods after its logic edge
+        out = []
+        for index in range(int(4 * cycle_time / period)):
+            time = index * period + 0.2e-9
+            loaded = [fine for number, fine in enumerate(codes) if number * cycle_time + 2.3 * period < time]
+            out.append(fb_edge(time, loaded[-1] if loaded else 11))
+        return out
+
+    assert calibration.register_lags(cycles, edges([12, 13, 13, 12])) == []
+    lags = calibration.register_lags(cycles, edges([12, 12, 13, 12]))
+    assert [(lag[0], lag[2], lag[4]) for lag in lags] == [(cycle_time, 13, 12)]

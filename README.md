@@ -122,7 +122,12 @@ largest, and wcs passives, 125 C and 1.26 V (hot) on ff and tt
 transistors, where it is least. Each row is one run of `make
 calibration-loop CASE=NAME` (outside CI) at the commit named in its record,
 `doc/runs/calibration_NAME.txt`, which holds the state, fine code and vote
-at each logic edge and the fb error of each fb edge. The preset of the
+at each logic edge and the fb error of each fb edge. Every figure is from
+the schematics of the analog top on the kit's transistors with the RTL
+co-simulated (kind: schematic). The bench fails where the master register
+does not hold the code that the logic set in the period after the next
+logic edge; the eleven records were checked against that rule afterwards
+with the same function (`register_lags`), and all hold. The preset of the
 cold cases at 300 and 301 MHz is the code that the fine search left in the
 run that found the fault of design failures, section 13.5; the others are
 two steps below the lock point that the crossing's band decks give. With
@@ -188,7 +193,7 @@ path while working; the last two are the long ones.
 | `make unit` | unit tests of the measurement code | seconds after `make` |
 | `make logic-test` | logic bench, sweep and reset test of the RTL | about 2 CPU minutes |
 | `make loop` | the closed loop on transistors at the typical corner | about 8 CPU minutes |
-| `make calibration-loop CASE=NAME` | K calibration of the closed loop on transistors from a preset without K at a corner crossing (cases `cold_300`, `cold_301`, `cold_400`, `cold_533`, `hot_300`, `hot_400`, `hot_533`, `tt_cold_300`, `tt_cold_533`, `tt_hot_300`, `tt_hot_533`); writes `doc/runs/calibration_NAME.txt` | 10 to 22 CPU minutes a case |
+| `make calibration-loop CASE=NAME` | K calibration of the closed loop on transistors from a preset without K at a corner crossing (cases `cold_300`, `cold_301`, `cold_400`, `cold_533`, `hot_300`, `hot_400`, `hot_533`, `tt_cold_300`, `tt_cold_533`, `tt_hot_300`, `tt_hot_533`); writes `doc/runs/calibration_NAME.txt` | 10 to 25 CPU minutes a case |
 | `make test` | unit and logic tests, then `signoff run` on each configuration in `signoff/` (the command that `.ci/run` calls) | see the last CI run below |
 
 One bench at one corner runs with `signoff sim signoff/segtap.toml BENCH
