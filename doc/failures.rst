@@ -1701,5 +1701,7 @@ the cold start are left to the behavioural model.
    after the hand-over, bit 0 of the read address follows ``clk_logic``
    1 ns late (STATUS while it is high, SLAVE while it is low), so no read
    change comes near a clock edge. Every record in ``doc/runs`` comes from
-   the bench with that fix. The loop bench's own runs hold the read
+   the bench with that fix, and the bench now fails where the master
+   register does not hold the code that the logic set in the period after
+   the next logic edge (``register_lags``; the eleven records hold). The loop bench's own runs hold the read
    address still after the set-up and were not affected.
