@@ -27,13 +27,13 @@ POR ─ logic reset                                          codes ─ code regi
 Every figure below is from the schematics or the model (no layout is drawn
 yet), at the corners of the locked limits: typical (tt, 1.2 V, 25 C), slow
 (ss, 1.14 V, 125 C) and fast (ff, 1.26 V, -40 C). "CI" is the whole
-`.ci/run` of 2026-12-23 on a clean clone under /work with an empty HOME at
-commit aba6abc, which ran every bench below through `signoff run`. Every
+`.ci/run` of 2026-12-23 on a clean clone in /tmp with an empty HOME at
+commit cd3dea1, which ran every bench below through `signoff run`. Every
 figure but the CPU seconds, the logic bench's cases and the model's
 `range_high_mhz` and work at ff is the same as in the whole run at commit
 4a44d36, before the calibration windows of design failure 13.5; the whole
-runs at commits f1cf907 and 6ed589b gave the same figures as this one but
-for the CPU seconds. CPU seconds are printed only; the rows hold each bench's
+runs at commits f1cf907, 6ed589b and aba6abc gave the same figures as this
+one but for the CPU seconds. CPU seconds are printed only; the rows hold each bench's
 transient iterations (`tran_iterations`), which are the same in the three
 runs but for the model at ff, while this machine took about 1.45 times the
 CPU seconds of the one that ran 4a44d36. Figures in bold
@@ -49,7 +49,7 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `loop.settle_error_pct` | 0.09 | -0.21 | 0.28 | -20 to 20% | CI | model against schematic |
 | `loop.k_logic`, `k_measured` | 11, 11.10 | 10.75, 10.63 | 11, 10.88 | (finding F6) | CI | schematic |
 | `loop.tran_iterations` | 90511 | 91376 | 105552 | 164000, the work of 900 CPU s (own row `loop_work`) | CI | schematic |
-| `loop.cpu_s` | 656 | 609 | 760 | (printed) | CI | schematic |
+| `loop.cpu_s` | 599 | 584 | 716 | (printed) | CI | schematic |
 | `line.f_low_mhz` | 195.9 | 163.1 | 237.0 | 300 MHz at most | CI | schematic |
 | `line.f_high_mhz` | 834 | 614 | 1112 | 533 MHz at least | CI | schematic |
 | `line.band_overlap_pct` | 52.7 | 56.2 | 48.0 | 10% at least | CI | schematic |
@@ -57,12 +57,12 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `line.fine_inl_lsb` (both edges) | 0.33 | 0.38 | 0.44 | 0.5 LSB (own row, finding F6) | CI | schematic |
 | `line.path_offset_ps` | **10.36** | **-7.97** | **12.66** | -5 to 5 ps (own row, finding R1, not met) | CI | schematic |
 | `line.tran_iterations` | 67053 | 63510 | 71161 | 82000, the work of 240 CPU s (own row `line_work`) | CI | schematic |
-| `line.cpu_s` | 265 | 243 | 280 | (printed) | CI | schematic |
+| `line.cpu_s` | 258 | 246 | 278 | (printed) | CI | schematic |
 | `crossing.fine_span_steps` (tt: cold and hot crossings, ss: cold, ff: hot) | 2.25 | 2.10 | 3.17 | 2 at least (own row) | CI | schematic |
 | `crossing.k_min` | 8.51 | 13.13 | 8.70 | 8, the least K of the logic (own row) | CI | schematic |
 | `crossing.locked_300`, `locked_533` | 1, 1 | 1, 1 | 1, 1 | 1 (own rows, model on the crossing's delays) | CI | schematic, model |
 | `crossing.range_300`, `range_533` | 0, 0 | 0, 0 | 0, 0 | 0 (own rows) | CI | schematic, model |
-| `crossing.cpu_s` | 466 | 261 | 222 | (printed) | CI | schematic |
+| `crossing.cpu_s` | 458 | 244 | 218 | (printed) | CI | schematic |
 | `mismatch.slave_error_ps` (sigma, 30 samples, rising) | **13.83** | | | 8.33 ps (not met) | CI | schematic |
 | `mismatch.slave_error_fall_ps` (sigma, falling) | 9.11 | | | (printed; above 8.33 ps) | CI (sigma of the 30 printed samples) | schematic |
 | `drift.drift_pct` (band at 400 MHz; eight cells on a short line, the master path at a fixed code not measured) | 1.79 (band 4) | 2.31 (band 1) | 1.90 (band 5) | 5% | CI | schematic |
@@ -73,12 +73,12 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `ripple.added_jitter_pp_ps` (dqs_out against clk_out) | 17.3 | **28.3** | 10.2 | 25 ps (not met at ss) | CI | schematic |
 | `ripple.clk_in_pp_ps` (dqs_out against clk_in) | 70.3 | 115.3 | 43.1 | (printed, finding F3) | CI | schematic |
 | `ripple.tran_iterations` | 4733 | 4379 | 4989 | 7500, the work of 120 CPU s (own row `ripple_work`) | CI | schematic |
-| `ripple.cpu_s` | 97.6 | 93.6 | 106.8 | (printed) | CI | schematic |
+| `ripple.cpu_s` | 91.2 | 94.9 | 106.2 | (printed) | CI | schematic |
 | `power.running_mw` | 1.886 | 1.840 | 2.112 | 2.4 mW at tt | CI | schematic |
 | `power.asleep_mw` | 1.378 | 1.391 | 1.553 | 1.6 mW at tt (stretch) | CI | schematic |
 | `power.fallback_mw` | 1.923 | 1.914 | 2.139 | (printed; an estimate, doc/cells/top.rst) | CI | schematic |
 | `power.tran_iterations` | 5947 | 5643 | 6376 | 13000, the work of 120 CPU s (own row `power_work`) | CI | schematic |
-| `power.cpu_s` | 75.9 | 76.0 | 78.5 | (printed) | CI | schematic |
+| `power.cpu_s` | 75.6 | 66.6 | 75.2 | (printed) | CI | schematic |
 | `model.lock_time_us` (400 MHz) | 1.371 | 1.041 | 1.481 | 3 us | CI | model |
 | `model.lock_time_300_us`, `lock_time_533_us` | 1.98, 0.77 | 1.83, 0.61 | 2.46, 0.94 | (own rows: lock with no flag, finding F1) | CI | model |
 | `model.flag_250`, `flag_650` | **0**, **0** | **0**, 1 | **0**, **0** | 1 (own rows, not met: see pending) | CI | model |
@@ -88,12 +88,12 @@ miss their limit and stand in `signoff/pending` with their reasons.
 | `model.mode_relock_us` | 1.60 | 1.38 | 1.71 | 3 us (own row) | CI | model |
 | `model.jump2_ok`, `jump3_ok` | 1, 1 |  |  | 1 (own rows, finding F9) | CI | model |
 | `model.tran_iterations` | 9184616 | 9194405 | 8748651 | 18000000, the work of 240 CPU s (own row `model_work`) | CI | model |
-| `model.cpu_s` | 134.5 | 106.1 | 162.2 | (printed) | CI | model |
+| `model.cpu_s` | 137.7 | 101.8 | 143.2 | (printed) | CI | model |
 | `register.loads_per_cycle`, `mixed_loads` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edges_per_period_min`, `runts` | 1, 0 | 1, 0 | 1, 0 | 1 and 0 (own rows) | CI | schematic |
 | `slave_carry.edge_shift_ps` (300 MHz) | 42.6 | 125.8 | 35.8 | (printed; a carry moves one strobe edge, see pending) | CI | schematic |
 | `slave_carry.tran_iterations` | 22705 | 21878 | 24148 | 28000, the work of 120 CPU s (own row `slave_carry_work`) | CI | schematic |
-| `slave_carry.cpu_s` | 116.0 | 109.5 | 122.9 | (printed) | CI | schematic |
+| `slave_carry.cpu_s` | 105.1 | 89.8 | 98.0 | (printed) | CI | schematic |
 | `logic.failures`, `unlisted_failures` | 3, 0 |  |  | 0 (3 listed misses of 126 cases, see pending) | CI | model (the RTL around its loop model) |
 | `reset.unknown_outputs` | 0 |  |  | 0 (every clock edge from reset on) | CI | model (the RTL in Icarus) |
 
@@ -159,17 +159,19 @@ to 533 MHz in 3 MHz steps on its loop model.
 
 ### Last CI run
 
-The whole `.ci/run` at commit aba6abc (2026-12-23, `git clone` to a folder
-under /work, empty HOME, nothing else running) took 1282 s of wall time on
-8 cores and 6615 s (110 minutes) of CPU, user and system, within the 150
-CPU minutes that a 2-core machine needs to finish in CI's 120 minutes. It
-ended SIGNOFF OPEN, with every failing item on the pending list, the lock
-check passed, and all three planted faults were caught. The whole runs at
-commits 6ed589b (1385 s and 6952 s, idle) and f1cf907 (1380 s and 6064 s,
-with eight calibration runs sharing the cores) ended the same way, and
-the one at commit 4a44d36 took 922 s and 4569 s on the machine of the
-previous session, with the same transient iterations but for the model at
-ff.
+The whole `.ci/run` at commit cd3dea1 (2026-12-23, `git clone . /tmp/clean`,
+empty HOME, nothing else running) took 1282 s of wall time on 8 cores and
+6356 s (106 minutes) of CPU, user and system, within the 150 CPU minutes
+that a 2-core machine needs to finish in CI's 120 minutes. It ended
+SIGNOFF OPEN, with every failing item on the pending list, and all three
+planted faults were caught. In /tmp there is no `../shared/lock`, so the
+lock check was not applicable there; the whole run at commit aba6abc, in a
+clone under /work, passed it (1282 s and 6615 s), and the locked files
+have not changed since. The whole runs at commits 6ed589b (1385 s and
+6952 s) and f1cf907 (1380 s and 6064 s, with eight calibration runs sharing
+the cores) ended the same way, and the one at commit 4a44d36 took 922 s
+and 4569 s on the machine of the previous session, with the same transient
+iterations but for the model at ff.
 
 ## Sign-off
 
